@@ -1,0 +1,39 @@
+PYTHON ?= python3.11
+VENV := .venv
+BIN := $(VENV)/bin
+CORNER := tt_025C_1v80
+CELLS := dfxtp_1
+TIMED := bash .ci/timed
+
+.PHONY: venv demo test pending signoff check clean
+
+$(BIN)/reflop: pyproject.toml constraints.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -c constraints.txt -e '.[test]'
+	touch $@
+
+venv: $(BIN)/reflop
+
+demo: venv
+	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER) --quiet
+
+test: venv
+	$(BIN)/python -m pytest -q
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+	@echo "=="
+
+signoff:
+	signoff run signoff/characterised.toml
+
+check:
+	@$(MAKE) --no-print-directory pending
+	@$(TIMED) packages $(MAKE) --no-print-directory venv
+	@$(TIMED) pytest $(MAKE) --no-print-directory test
+	@$(TIMED) flow $(MAKE) --no-print-directory demo
+	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
+
+clean:
+	rm -rf build

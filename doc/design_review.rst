@@ -1,0 +1,69 @@
+Design review
+=============
+
+The plan was reviewed before it was built, by working concrete cases through it. Each row gives the failing case, its severity, the fix taken into the design and what covers it now. A row whose part is not built yet names its line in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A closed form in slew and load cannot hold a table. Fitted to the kit's dfxtp_1 CLK to Q rise, it leaves 1.55 times the bound, so no predicted table would be written.
+     - high
+     - Each predicted table is a warp of the unmodified cell's own table, ``T = g T0(s, C / k) + o(s)``.
+     - ``reflop:fit`` and ``reflop:evaluate`` in ``signoff/pending``
+   * - R2
+     - Interpolation had no share of the bound. Between slews 0.651 and 1.5 ns at 0.5 fF, linear interpolation of dfxtp_1's CLK to Q rise is 5.3 ps off, so a point between grid points could miss by 1.36 times the bound.
+     - high
+     - The characteriser adds a midpoint wherever interpolation at an axis midpoint or a cell centre is off by more than a quarter of the bound. Model error gets the other 0.75.
+     - ``tests/test_tables.py`` (a bump just under and just over the quarter, on a table whose corners all differ); signoff's between-point items on dfxtp_1. The model share is ``reflop:fit``.
+   * - R3
+     - The stage rules assumed the drain comes first. The kit lists source and drain either way (dfxtp_1 X11 ``VPWR a_1059_315# Q``), so the output stage came out empty.
+     - medium
+     - Channel terminals are an unordered pair (``Device.channel``); stage tables name devices by model, gate and channel nets.
+     - ``tests/test_extract.py`` compares devices with the channel as a pair; the stage map is ``reflop:stages``
+   * - R4
+     - Stages a cell lacks and stages at the bin floor. A four-scale draw stopped at dlxtp_1, log(0) reached the regressor, and slave=0.8 on dfrtp_4 built the unscaled cell under a wrong name.
+     - medium
+     - Draw only the stages a cell has, from each stage's floor to 2.5; log(1 + W / W0) with presence flags; variants named by their effective scales.
+     - ``reflop:variants`` and ``reflop:sweep``
+   * - R5
+     - A ``.op`` has no history. On dfxtp_1 with CLK low, Q settles to not D, so four of eight leakage states were never reached.
+     - medium
+     - Leakage is read at the end of a transient that stores the state through the cell's pins, with the stored nodes checked. The arc decks already store Q through the clock and fail when Q is off its rail by more than 1% of the supply.
+     - ``tests/test_arcs.py`` (an output level just past the limit fails); leakage itself is ``reflop:leakage:dfxtp_1``
+   * - R6
+     - The clock gate was run as a flop, so every dlclkp_2 fall measure failed and its Liberty had no state.
+     - medium
+     - Arcs, senses, ``when``, functions and state groups come from the kit cell's Liberty structure, and the stimulus follows the timing_type and sense. Types not built yet are refused by name.
+     - ``tests/test_arcs.py`` (the flop and inverter plans, a refused timing type); dlclkp_2 is ``reflop:cell:dlclkp_2``
+   * - R7
+     - Leakage and energy had no independent check. A deck that added the VPWR and VGND currents would double both label and prediction and still pass.
+     - high
+     - The Liberty carries per-state leakage and internal power for signoff; clock energy is compared with the kit within 1.35 and with a hand calculation; leakage is checked by the supply and ground balance and a ``.op`` with ``.nodeset``.
+     - ``reflop:leakage:dfxtp_1`` and ``reflop:energy:dfxtp_1``
+   * - R8
+     - The split test required disjoint cell lists in the sizing split, which has every cell on both sides by design.
+     - medium
+     - Variant lists are disjoint in all three splits, cell lists in topology and function only.
+     - ``reflop:split:*`` and ``reflop:fault:leak_topology_cell``
+   * - R9
+     - The time step and the CI budget. A 10 ps step put dfxtp_1's Q transition 2.4 ps off at 0.5 fF, and the plan's CI came to 59 of 60 minutes.
+     - high
+     - The largest step is a tenth of the smaller of input slew and output transition, and a point is run again when its measured transition asks for less. ``make check`` prints the time of each part.
+     - ``tests/test_arcs.py`` (a grid point against a quarter step, within a tenth of the bound); the CI run's printed times
+   * - R10
+     - A committed sweep dataset is bulk simulation output.
+     - medium
+     - Nothing simulated is committed. The cache stays under ``build/`` and CI characterises afresh.
+     - ``.gitignore`` holds ``build/``; CI's own run
+   * - R11
+     - A new sizing has no direct run, so its Liberty could not be signed off.
+     - medium
+     - ``predict`` writes an unsigned library naming its model and that model's held-out error; it joins the signed-off set only after ``signoff run`` on its own netlist.
+     - ``reflop:predict`` and ``reflop:predicted``

@@ -1,0 +1,98 @@
+"""Direct characterisation of one kit cell at one corner."""
+
+import json
+import shutil
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from reflop.kit import paths
+from reflop.kit.extract import extract
+from reflop.netlist.spice import read_subckt
+from reflop.characterise import arcs, pincap, setup
+from reflop.characterise.arcs import ArcTables
+from reflop.characterise.pincap import PinCap
+
+DELAY_TABLES = ("cell_rise", "cell_fall")
+
+
+def signoff_netlist(cell, corner, work):
+    """The netlist that both the decks and signoff simulate, at build/netlists/CORNER/CELL.sp."""
+    source = extract(cell, Path(work) / "extracted")
+    target = Path(work) / "netlists" / corner / f"{paths.full_name(cell)}.sp"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    if not target.exists() or target.read_bytes() != source.read_bytes():
+        shutil.copyfile(source, target)
+    return target
+
+
+def gate_area(netlist, cell):
+    """Sum of W times L over every device, in um^2; the cell's area label."""
+    subckt = read_subckt(Path(netlist), paths.full_name(cell))
+    return sum(device.params["w"] * device.params["l"] for device in subckt.devices)
+
+
+def grid_of(bench, arc):
+    """The kit cell's own index of the arc's delay tables, in seconds and farads."""
+    for name in DELAY_TABLES:
+        if name in arc.tables:
+            table = arc.tables[name]
+            slews = [value * bench.header.time_scale for value in table["index_1"]]
+            loads = [value * bench.header.cap_scale for value in table["index_2"]]
+            return slews, loads
+    raise arcs.ArcError(f"{bench.cell.name}: arc {arc.related_pin}->{arc.pin} has no delay table in the kit")
+
+
+def characterise(cell, corner, work=Path("build"), refine=True, progress=True, log=print):
+    work = Path(work)
+    started = time.monotonic()
+    netlist = signoff_netlist(cell, corner, work)
+    bench = setup.bench(cell, corner, netlist)
+    name = bench.cell.name
+    label = paths.short_name(name)
+
+    timing = []
+    for arc in bench.cell.arcs:
+        if not arc.is_delay:
+            continue
+        slews, loads = grid_of(bench, arc)
+        tables = arcs.characterise_arc(bench, arc, slews, loads, work,
+                                       progress=f"{label} {arc.related_pin}->{arc.pin}" if progress else None,
+                                       refine=refine)
+        log(f"{label}: {arc.related_pin}->{arc.pin} {arc.timing_type} on a "
+            f"{len(tables.index_1)}x{len(tables.index_2)} grid, {tables.transients} transients "
+            f"in {tables.jobs} jobs, {tables.cpu_seconds:.0f} s of ngspice")
+        if tables.residual:
+            worst = max(tables.residual, key=lambda miss: abs(miss[4] - miss[5]))
+            log(f"{label}: interpolation still misses a quarter of the bound at {len(tables.residual)} "
+                f"probes, worst {worst[3]} at slew {worst[0]:g}, load {worst[1]:g}")
+        timing.append(tables)
+
+    slew = bench.cell.arcs and grid_of(bench, next(arc for arc in bench.cell.arcs if arc.is_delay))[0]
+    reference_slew = slew[pincap.REFERENCE_SLEW_INDEX]
+    capacitances = [pincap.measure_pin(bench, pin, reference_slew, work) for pin in bench.inputs]
+    for item in capacitances:
+        log(f"{label}: pin {item.pin} capacitance rise {item.rise * 1e15:.4f} fF, "
+            f"fall {item.fall * 1e15:.4f} fF over {len(item.states)} states")
+
+    result = {
+        "cell": name, "corner": corner, "netlist": str(netlist),
+        "area": gate_area(netlist, cell),
+        "timing": [asdict(table) for table in timing],
+        "capacitance": [asdict(item) for item in capacitances],
+        "seconds": time.monotonic() - started,
+    }
+    out = work / "characterised" / corner / f"{name}.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(result, indent=1))
+    return result
+
+
+def load(cell, corner, work=Path("build")):
+    path = Path(work) / "characterised" / corner / f"{paths.full_name(cell)}.json"
+    if not path.exists():
+        raise FileNotFoundError(f"{path} is missing; run reflop characterise first")
+    data = json.loads(path.read_text())
+    data["timing"] = [ArcTables(**item) for item in data["timing"]]
+    data["capacitance"] = [PinCap(**item) for item in data["capacitance"]]
+    return data

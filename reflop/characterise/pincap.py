@@ -1,0 +1,161 @@
+"""Input pin capacitance: charge from an ideal ramp over the swing."""
+
+from dataclasses import dataclass, field
+
+from reflop import decks
+from reflop.kit import boolean
+from reflop.characterise import runner, stimulus
+from reflop.characterise.setup import FAST_EDGE
+
+REFERENCE_SLEW_INDEX = 2        # 0.0531329 ns on the kit's slew index
+SETTLE = 1.0e-9
+STEP_SHARE = 0.02               # of the ramp
+
+
+class PinCapError(RuntimeError):
+    pass
+
+
+@dataclass
+class PinCap:
+    pin: str
+    rise: float                     # farads
+    fall: float
+    states: list = field(default_factory=list)   # every state measured, with its two values
+
+
+def quiet_states(bench, pin_name):
+    """States in which the pin can move without any output moving, as input levels and stored value."""
+    cell = bench.cell
+    others = [name for name in bench.inputs if name != pin_name]
+    found = []
+    if cell.ff:
+        state_name, state_bar = cell.ff["names"][:2]
+        clocked_on = cell.ff["clocked_on"].strip('"')
+        next_state = cell.ff["next_state"].strip('"')
+        for stored in (0, 1):
+            for levels in boolean.assignments(others):
+                values = dict(levels, **{state_name: stored, state_bar: 1 - stored})
+                low = dict(values, **{pin_name: 0})
+                high = dict(values, **{pin_name: 1})
+                if boolean.evaluate(clocked_on, low) != boolean.evaluate(clocked_on, high):
+                    # a clock pin may move only where the edge stores what is held
+                    edge_state = high if boolean.evaluate(clocked_on, high) else low
+                    if int(boolean.evaluate(next_state, edge_state)) != stored:
+                        continue
+                for key in ("clear", "preset"):
+                    if cell.ff.get(key) and (boolean.evaluate(cell.ff[key].strip('"'), low)
+                                             or boolean.evaluate(cell.ff[key].strip('"'), high)):
+                        break
+                else:
+                    found.append((stored, levels))
+        return found
+    for levels in boolean.assignments(others):
+        found.append((None, levels))
+    return found
+
+
+def _pwl(points):
+    return " ".join(f"{time} {'{vdd}' if level else '0'}" for time, level in points)
+
+
+def _preamble(bench, stored):
+    """Input levels that store a value on the clock pulse of the preamble."""
+    clock = boolean.names(bench.cell.ff["clocked_on"].strip('"'))[0]
+    next_state = bench.cell.ff["next_state"].strip('"')
+    for candidate in boolean.assignments([name for name in bench.inputs if name != clock]):
+        if int(boolean.evaluate(next_state, dict(candidate, **{clock: 1}))) == stored:
+            return clock, candidate
+    raise PinCapError(f"{bench.cell.name}: no input state stores {stored}")
+
+
+def _sources(bench, pin_name, stored, levels):
+    """A flop stores its value through its own clock first; then the pin toggles."""
+    toggle = [("{ta}", 0), ("{ta+tr}", 1), ("{tb}", 1), ("{tb+tr}", 0)]
+    clock, preamble = (None, {})
+    if bench.cell.ff and stored is not None:
+        clock, preamble = _preamble(bench, stored)
+    on, off = stimulus.PREAMBLE_PULSE
+    lines = []
+    for name in bench.inputs:
+        if name == clock:
+            points = [("0", 0), (f"{on:g}", 0), (f"{on + FAST_EDGE:g}", 1), (f"{off:g}", 1),
+                      (f"{off + FAST_EDGE:g}", 0)]
+        elif clock is not None:
+            points = [("0", preamble[name])]
+        else:
+            points = [("0", levels.get(name, 0))]
+        final = 0 if name == pin_name else levels[name]
+        if clock is not None:
+            points += [("{start}", points[-1][1]), (f"{{start+{FAST_EDGE:g}}}", final)]
+        if name == pin_name:
+            points += toggle
+        lines.append(f"v{name.lower()} {name.lower()} 0 pwl({_pwl(points)})")
+    return "\n".join(lines)
+
+
+def pin_deck(bench, pin_name, stored, levels, slew, step_factor=1.0):
+    ramp = bench.ramp(slew, "rise")
+    start = stimulus.PREAMBLE_PULSE[1] + SETTLE
+    ta = start + 0.5e-9
+    tb = ta + ramp + SETTLE
+    tstop = tb + ramp + SETTLE
+    step = ramp * STEP_SHARE * step_factor
+    node = pin_name.lower()
+    outputs = [name.lower() for name in bench.outputs]
+    lines = [f"alterparam tr={ramp:.6e}", f"alterparam settle={SETTLE:.6e}",
+             f"alterparam start={start:.6e}", f"alterparam ta={ta:.6e}", f"alterparam tb={tb:.6e}",
+             "reset", f"tran {step:.4e} {tstop + 10 * step:.6e} 0 {step:.4e}",
+             f"meas tran charge_rise integ i(v{node}) from={ta:.6e} to={tb:.6e}",
+             f"meas tran charge_fall integ i(v{node}) from={tb:.6e} to={tstop:.6e}"]
+    expect = ["charge_rise", "charge_fall"]
+    for output in outputs:
+        for tag, at in (("a", ta), ("b", tb), ("end", tstop)):
+            name = f"out_{output}_{tag}"
+            lines.append(f"meas tran {name} find v({output}) at={at:.6e}")
+            expect.append(name)
+    lines += [f'echo "{runner.RESULT_TAG} {name} $&{name}"' for name in expect]
+    fields = bench.fields()
+    state_text = " ".join(f"{name}={value}" for name, value in levels.items())
+    if stored is not None:
+        state_text += f" stored={stored}"
+    fields.update(pin=pin_name, state=state_text,
+                  stimulus=_sources(bench, pin_name, stored, levels),
+                  points="\n".join(lines))
+    return decks.render("pin_cap.sp", **fields), expect
+
+
+def charges_to_capacitance(values, vdd):
+    """A source that pushes charge into the pin reads a negative current in ngspice."""
+    return -values["charge_rise"] / vdd, values["charge_fall"] / vdd
+
+
+def check_quiet(bench, values, where):
+    for name in bench.outputs:
+        levels = [values[f"out_{name.lower()}_{tag}"] for tag in ("a", "b", "end")]
+        if max(levels) - min(levels) > 0.05 * bench.vdd:
+            raise PinCapError(f"{where}: output {name} moved ({', '.join(f'{v:.3g}' for v in levels)} V)")
+
+
+def measure_pin(bench, pin_name, slew, work, step_factor=1.0):
+    states = quiet_states(bench, pin_name)
+    if not states:
+        raise PinCapError(f"{bench.cell.name}: no state leaves the outputs still while {pin_name} moves")
+    jobs = []
+    for stored, levels in states:
+        deck, expect = pin_deck(bench, pin_name, stored, levels, slew, step_factor)
+        jobs.append(runner.Job(f"{bench.cell.name} pin {pin_name}", deck, expect))
+    results = runner.run_jobs(jobs, work)
+    measured = []
+    for (stored, levels), result in zip(states, results):
+        values = result.require()
+        where = f"{bench.cell.name} pin {pin_name} in state {levels} stored {stored}"
+        if bench.outputs and bench.cell.ff:
+            check_quiet(bench, values, where)
+        rise, fall = charges_to_capacitance(values, bench.vdd)
+        if rise <= 0 or fall <= 0:
+            raise PinCapError(f"{where}: capacitance not positive ({rise:g}, {fall:g} F)")
+        measured.append({"stored": stored, "levels": levels, "rise": rise, "fall": fall})
+    worst_rise = max(item["rise"] for item in measured)
+    worst_fall = max(item["fall"] for item in measured)
+    return PinCap(pin_name, worst_rise, worst_fall, measured)

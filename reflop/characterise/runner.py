@@ -1,0 +1,269 @@
+"""ngspice jobs, their cache and the process pool."""
+
+import hashlib
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from tqdm import tqdm
+
+RESULT_TAG = "@reflop"
+GMIN_STEPS = (None, 50, 200)    # first run, then two retries
+INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
+LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE | re.MULTILINE)
+LOG_TAIL_LINES = 30
+
+
+class JobError(Exception):
+    """A job failed; the message holds the reason."""
+
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    expect: list = field(default_factory=list)
+
+    def key(self):
+        return job_key(self.deck)
+
+
+@dataclass
+class Result:
+    name: str
+    key: str
+    ok: bool
+    values: dict
+    reason: str = ""
+    log_tail: str = ""
+    retries: int = 0
+    cached: bool = False
+    seconds: float = 0.0
+
+    def require(self):
+        if not self.ok:
+            raise JobError(f"{self.name}: {self.reason}")
+        return self.values
+
+
+@lru_cache(maxsize=1)
+def ngspice_version():
+    try:
+        run = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as error:
+        raise JobError(f"ngspice cannot be run: {error}") from error
+    match = re.search(r"ngspice-\S+", run.stdout + run.stderr)
+    if not match:
+        raise JobError("ngspice -v printed no version")
+    return match.group(0)
+
+
+def included_names(text):
+    """Files named by .include and by .lib FILE SECTION; a lone .lib NAME opens a section."""
+    return INCLUDE.findall(text) + LIBRARY.findall(text)
+
+
+def _included_files(path, seen):
+    path = Path(path).resolve()
+    if path in seen:
+        return
+    if not path.is_file():
+        raise JobError(f"included file not found: {path}")
+    seen[path] = None
+    text = path.read_text(errors="replace")
+    for name in included_names(text):
+        _included_files(path.parent / name, seen)
+
+
+@lru_cache(maxsize=256)
+def _file_digest(path, mtime, size):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def job_key(deck):
+    """SHA-256 of the deck, the text of every file it includes and the ngspice version."""
+    digest = hashlib.sha256()
+    digest.update(ngspice_version().encode())
+    digest.update(b"\0")
+    digest.update(deck.encode())
+    seen = {}
+    for name in included_names(deck):
+        _included_files(name, seen)
+    for path in seen:
+        stat = path.stat()
+        digest.update(str(path).encode())
+        digest.update(_file_digest(str(path), stat.st_mtime_ns, stat.st_size).encode())
+    return digest.hexdigest()
+
+
+def parse_results(log, expect):
+    """Values that the deck echoed as '@reflop NAME VALUE'; a missing or non-finite one fails."""
+    values = {}
+    for line in log.splitlines():
+        if not line.startswith(RESULT_TAG):
+            continue
+        parts = line.split()
+        if len(parts) != 3:
+            raise JobError(f"unparsed result line: {line.strip()!r}")
+        try:
+            value = float(parts[2])
+        except ValueError:
+            raise JobError(f"unparsed result line: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise JobError(f"{parts[1]} is not finite")
+        values[parts[1]] = value
+    missing = [name for name in expect if name not in values]
+    if missing:
+        shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
+        raise JobError(f"{len(missing)} measure(s) missing: {shown}")
+    return values
+
+
+def _with_gmin_steps(deck, steps):
+    if steps is None:
+        return deck
+    lines = deck.splitlines(keepends=True)
+    return lines[0] + f".option gminsteps={steps}\n" + "".join(lines[1:])
+
+
+def _ngspice_error(log):
+    for line in log.splitlines():
+        lowered = line.lower()
+        if "error" in lowered or "timestep too small" in lowered or "singular matrix" in lowered:
+            return line.strip()
+    return ""
+
+
+def run_deck(deck, folder, expect, limit_lines=2_000_000):
+    """Run one deck in its own folder; returns values or raises JobError."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    run = subprocess.run(
+        ["ngspice", "-b", "deck.sp"],
+        cwd=folder, capture_output=True, text=True, env=environment,
+    )
+    log = run.stdout + run.stderr
+    (folder / "deck.log").write_text(log[-limit_lines:])
+    error = _ngspice_error(log)
+    if run.returncode != 0 and not error:
+        error = f"ngspice exited with {run.returncode}"
+    if error:
+        raise JobError(error)
+    return parse_results(log, expect), log
+
+
+def _tail(log):
+    return "\n".join(log.splitlines()[-LOG_TAIL_LINES:])
+
+
+def execute(job, scratch):
+    """Run a job with up to two retries at tighter gmin stepping, in the worker's own folder."""
+    start = time.monotonic()
+    key = job.key()
+    folder = Path(scratch) / f"worker{os.getpid()}"
+    reason, log, retries = "", "", 0
+    for retries, steps in enumerate(GMIN_STEPS):
+        try:
+            values, log = run_deck(_with_gmin_steps(job.deck, steps), folder, job.expect)
+        except JobError as error:
+            reason = str(error)
+            log_path = folder / "deck.log"
+            log = log_path.read_text() if log_path.exists() else ""
+            # a measure that is missing will be missing again; only solver trouble is retried
+            if "measure" in reason or "unparsed" in reason or "not finite" in reason:
+                break
+            continue
+        shutil.rmtree(folder, ignore_errors=True)
+        return Result(job.name, key, True, values, "", _tail(log), retries, False,
+                      time.monotonic() - start)
+    shutil.rmtree(folder, ignore_errors=True)
+    return Result(job.name, key, False, {}, reason, _tail(log), retries, False,
+                  time.monotonic() - start)
+
+
+class Cache:
+    """Measured values and log tails by job key; never waveforms."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+
+    def path(self, key):
+        return self.folder / key[:2] / f"{key}.json"
+
+    def get(self, key):
+        path = self.path(key)
+        if not path.exists():
+            return None
+        try:
+            entry = json.loads(path.read_text())
+            values = {name: float(value) for name, value in entry["values"].items()}
+            if entry["ok"] and not all(math.isfinite(value) for value in values.values()):
+                raise ValueError("non-finite value")
+            return Result(entry["name"], key, bool(entry["ok"]), values, entry["reason"],
+                          entry["log_tail"], int(entry["retries"]), True, float(entry["seconds"]))
+        except (ValueError, KeyError, TypeError, AttributeError):
+            # a garbled entry is dropped and the job runs again
+            path.unlink()
+            return None
+
+    def put(self, result):
+        path = self.path(result.key)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        entry = {
+            "name": result.name, "ok": result.ok, "values": result.values,
+            "reason": result.reason, "log_tail": result.log_tail,
+            "retries": result.retries, "seconds": result.seconds,
+        }
+        with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".tmp") as handle:
+            json.dump(entry, handle)
+        os.replace(handle.name, path)
+
+
+def workers():
+    return len(os.sched_getaffinity(0))
+
+
+def run_jobs(jobs, work, progress=None, jobs_at_once=None):
+    """Run jobs through the cache and a process pool; results in the order of the jobs."""
+    work = Path(work)
+    cache = Cache(work / "cache")
+    results = [None] * len(jobs)
+    pending = []
+    for index, job in enumerate(jobs):
+        cached = cache.get(job.key())
+        if cached is None or (cached.ok and any(name not in cached.values for name in job.expect)):
+            pending.append(index)
+            continue
+        cached.name = job.name
+        results[index] = cached
+
+    if pending:
+        scratch = work / "runs"
+        count = jobs_at_once or workers()
+        bar = tqdm(total=len(pending), desc=progress or "ngspice", unit="job",
+                   disable=progress is None, leave=False)
+        if count == 1 or len(pending) == 1:
+            for index in pending:
+                results[index] = execute(jobs[index], scratch)
+                cache.put(results[index])
+                bar.update()
+        else:
+            with ProcessPoolExecutor(max_workers=min(count, len(pending))) as pool:
+                futures = {index: pool.submit(execute, jobs[index], scratch) for index in pending}
+                for index, future in futures.items():
+                    results[index] = future.result()
+                    cache.put(results[index])
+                    bar.update()
+        bar.close()
+    return results

@@ -1,0 +1,73 @@
+"""What every deck of a cell shares: models, netlist, supplies, thresholds."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from reflop.kit import paths
+from reflop.kit.liberty import read_cell, read_header
+from reflop.netlist.spice import read_subckt
+
+GMIN = "1e-15"
+FAST_EDGE = 10e-12
+
+
+@dataclass
+class Bench:
+    cell: object          # kit Liberty structure of the cell
+    header: object        # kit Liberty header of the corner
+    corner: str
+    netlist: Path
+    ports: list
+    section: str
+    temperature: float
+    vdd: float
+
+    def fields(self):
+        return {
+            "cell": self.cell.name,
+            "models": paths.require(paths.models_path(), "device models"),
+            "section": self.section,
+            "netlist": Path(self.netlist).resolve(),
+            "gmin": GMIN,
+            "temp": self.temperature,
+            "vdd": self.vdd,
+            "supplies": self.supplies(),
+            "ports": " ".join(port.lower() for port in self.ports),
+        }
+
+    def supplies(self):
+        lines = []
+        for name, group in sorted(self.cell.pg_pins.items()):
+            level = "{vdd}" if group.get("pg_type") in ("primary_power", "nwell", "backup_power") else "0"
+            lines.append(f"v{name.lower()} {name.lower()} 0 {level}")
+        return "\n".join(lines)
+
+    def threshold(self, kind, direction):
+        return self.header.thresholds[f"{kind}_threshold_pct_{direction}"] / 100 * self.vdd
+
+    def ramp(self, slew, direction):
+        """Full 0 to 100% time of a straight ramp whose slew points span the index slew."""
+        lower = self.header.thresholds[f"slew_lower_threshold_pct_{direction}"]
+        upper = self.header.thresholds[f"slew_upper_threshold_pct_{direction}"]
+        return slew * self.header.slew_derate / ((upper - lower) / 100)
+
+    def slew_thresholds(self, direction):
+        lower = self.header.thresholds[f"slew_lower_threshold_pct_{direction}"] / 100 * self.vdd
+        upper = self.header.thresholds[f"slew_upper_threshold_pct_{direction}"] / 100 * self.vdd
+        return (lower, upper) if direction == "rise" else (upper, lower)
+
+    @property
+    def inputs(self):
+        return [name for name, pin in self.cell.pins.items() if pin.direction == "input"]
+
+    @property
+    def outputs(self):
+        return [name for name, pin in self.cell.pins.items() if pin.direction == "output"]
+
+
+def bench(cell, corner, netlist):
+    section, temperature, vdd = paths.corner_conditions(corner)
+    header = read_header(corner)
+    structure = read_cell(corner, cell)
+    subckt = read_subckt(Path(netlist), structure.name)
+    return Bench(structure, header, corner, Path(netlist), subckt.ports, section, temperature, vdd)

@@ -1,0 +1,111 @@
+"""The reflop command."""
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+from reflop import __version__
+from reflop.kit import paths
+
+
+def _cells(text):
+    return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
+
+
+def _commit():
+    try:
+        run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
+    except OSError:
+        return "unknown"
+    return run.stdout.strip() or "unknown"
+
+
+def library_path(work, corner, cell):
+    return Path(work) / "lib" / "characterised" / corner / f"{paths.full_name(cell)}.lib"
+
+
+def write_characterised(cell, corner, work):
+    from reflop.characterise import cell as characterised
+    from reflop.kit.liberty import read_cell, read_header
+    from reflop.liberty.writer import write_library
+
+    result = characterised.load(cell, corner, work)
+    header = read_header(corner)
+    kit_cell = read_cell(corner, cell)
+    name = paths.full_name(cell)
+    note = (f"{name} at {corner}, characterised by reflop {__version__} (commit {_commit()}) in ngspice\n"
+            f"on the layout extracted with Magic (capacitance only); area is the sum of W times L in um^2.\n"
+            f"The header is the kit's for this corner; every table and capacitance is reflop's own.")
+    return write_library(library_path(work, corner, cell), f"reflop_{paths.short_name(cell)}_{corner}",
+                         header, [(kit_cell, result)], note)
+
+
+def command_characterise(arguments):
+    from reflop.characterise import cell as characterised
+
+    for cell in _cells(arguments.cells):
+        started = time.monotonic()
+        print(f"{paths.short_name(cell)} at {arguments.corner}: characterising", flush=True)
+        characterised.characterise(cell, arguments.corner, arguments.work,
+                                   refine=not arguments.no_refine, progress=not arguments.quiet)
+        path = write_characterised(cell, arguments.corner, arguments.work)
+        print(f"{paths.short_name(cell)}: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+def command_liberty(arguments):
+    for cell in _cells(arguments.cells):
+        print(write_characterised(cell, arguments.corner, arguments.work))
+    return 0
+
+
+def command_extract(arguments):
+    from reflop.kit.extract import extract
+
+    for cell in _cells(arguments.cells):
+        print(extract(cell, Path(arguments.work) / "extracted"))
+    return 0
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="reflop", description=__doc__)
+    top.add_argument("--version", action="version", version=f"reflop {__version__}")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def common(sub):
+        sub.add_argument("--cells", required=True, help="comma-separated, short or full names")
+        sub.add_argument("--corner", default="tt_025C_1v80")
+        sub.add_argument("--work", type=Path, default=Path("build"))
+
+    sub = commands.add_parser("characterise", help="extract, characterise and write Liberty")
+    common(sub)
+    sub.add_argument("--no-refine", action="store_true", help="kit grid only, no added midpoints")
+    sub.add_argument("--quiet", action="store_true", help="no progress bars")
+    sub.set_defaults(run=command_characterise)
+
+    sub = commands.add_parser("liberty", help="write Liberty from stored characterisation results")
+    common(sub)
+    sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("extract", help="extract kit layouts with Magic")
+    common(sub)
+    sub.set_defaults(run=command_extract)
+    return top
+
+
+def main(argv=None):
+    from reflop.characterise.runner import JobError
+    from reflop.kit.paths import KitError
+
+    arguments = parser().parse_args(argv)
+    try:
+        return arguments.run(arguments)
+    except (KitError, JobError, RuntimeError, ValueError, FileNotFoundError) as error:
+        print(f"reflop: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,169 @@
+"""Liberty for characterised cells, with the header of the kit file of the corner."""
+
+import re
+from pathlib import Path
+
+PIN_ATTRIBUTES = ("direction", "clock", "function", "state_function", "internal_node",
+                  "related_power_pin", "related_ground_pin", "power_down_function",
+                  "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
+                  "clock_gate_obs_pin", "clock_gate_out_pin", "three_state")
+QUOTED = {"direction": False, "clock": True, "clock_gate_clock_pin": False,
+          "clock_gate_enable_pin": False, "clock_gate_test_pin": False,
+          "clock_gate_obs_pin": False, "clock_gate_out_pin": False}
+TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+
+
+class WriterError(ValueError):
+    pass
+
+
+def _number(value):
+    return f"{value:.8g}"
+
+
+def _list(values):
+    return ", ".join(_number(value) for value in values)
+
+
+def _quote(text):
+    text = str(text).strip().strip('"')
+    return f'"{text}"'
+
+
+def template_name(rows, columns):
+    return f"reflop_delay_{rows}x{columns}"
+
+
+def _templates(sizes):
+    lines = []
+    for rows, columns in sorted(sizes):
+        lines += [f"    lu_table_template ({template_name(rows, columns)}) {{",
+                  f"        variable_1 : {DELAY_VARIABLES[0]};",
+                  f"        variable_2 : {DELAY_VARIABLES[1]};",
+                  f"        index_1(\"{', '.join(str(k + 1) for k in range(rows))}\");",
+                  f"        index_2(\"{', '.join(str(k + 1) for k in range(columns))}\");",
+                  "    }"]
+    return "\n".join(lines)
+
+
+def _table(name, template, index_1, index_2, rows, indent):
+    pad = " " * indent
+    lines = [f"{pad}{name} ({template}) {{",
+             f'{pad}    index_1("{_list(index_1)}");',
+             f'{pad}    index_2("{_list(index_2)}");']
+    body = [f'"{_list(row)}"' for row in rows]
+    lines.append(f"{pad}    values(" + f", \\\n{pad}           ".join(body) + ");")
+    lines.append(f"{pad}}}")
+    return "\n".join(lines)
+
+
+def _pin_attributes(kit_pin, indent):
+    pad = " " * indent
+    lines = []
+    for key in PIN_ATTRIBUTES:
+        value = kit_pin.attributes.get(key)
+        if key == "clock" and kit_pin.clock:
+            value = "true"
+        if value is None:
+            continue
+        value = str(value).strip().strip('"')
+        if QUOTED.get(key, True):
+            lines.append(f'{pad}{key} : "{value}";')
+        else:
+            lines.append(f"{pad}{key} : {value};")
+    return lines
+
+
+def _group(kind, group, indent):
+    pad = " " * indent
+    names = ", ".join(_quote(name) for name in group.get("names", []))
+    lines = [f"{pad}{kind} ({names}) {{"]
+    for key, value in group.items():
+        if key == "names":
+            continue
+        lines.append(f"{pad}    {key} : {_quote(value)};")
+    lines.append(f"{pad}}}")
+    return "\n".join(lines)
+
+
+def cell_text(kit_cell, result, header):
+    """One cell group; values come from the characterisation, structure from the kit cell."""
+    time_scale, cap_scale = header.time_scale, header.cap_scale
+    lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(result['area'])};"]
+    for kind in ("ff", "latch"):
+        group = getattr(kit_cell, kind)
+        if group:
+            lines.append(_group(kind, group, 8))
+    for name, group in sorted(kit_cell.pg_pins.items()):
+        lines.append(f'        pg_pin ("{name}") {{')
+        for key, value in group.items():
+            quoted = key not in ("pg_type", "physical_connection")
+            lines.append(f"            {key} : {_quote(value) if quoted else str(value).strip(chr(34))};")
+        lines.append("        }")
+
+    capacitance = {item.pin: item for item in result["capacitance"]}
+    timing = {}
+    for table in result["timing"]:
+        timing.setdefault(table.pin, []).append(table)
+
+    for name, pin in kit_cell.pins.items():
+        if pin.direction == "internal":
+            continue
+        lines.append(f'        pin ("{name}") {{')
+        lines += _pin_attributes(pin, 12)
+        if pin.direction == "input":
+            if name not in capacitance:
+                raise WriterError(f"{kit_cell.name}: pin {name} has no measured capacitance")
+            item = capacitance[name]
+            rise, fall = item.rise / cap_scale, item.fall / cap_scale
+            lines += [f"            capacitance : {_number((rise + fall) / 2)};",
+                      f"            rise_capacitance : {_number(rise)};",
+                      f"            fall_capacitance : {_number(fall)};"]
+            slews = [slew / time_scale for table in result["timing"] for slew in table.index_1]
+            if slews:
+                lines.append(f"            max_transition : {_number(max(slews))};")
+        for table in timing.get(name, []):
+            lines.append("            timing () {")
+            lines.append(f'                related_pin : "{table.related_pin}";')
+            if table.timing_sense:
+                lines.append(f"                timing_sense : {table.timing_sense};")
+            lines.append(f"                timing_type : {table.timing_type};")
+            if table.when:
+                lines.append(f'                when : "{table.when}";')
+            index_1 = [slew / time_scale for slew in table.index_1]
+            index_2 = [load / cap_scale for load in table.index_2]
+            template = template_name(len(index_1), len(index_2))
+            for kind in TABLE_ORDER:
+                rows = [[value / time_scale for value in row] for row in table.values[kind]]
+                lines.append(_table(kind, template, index_1, index_2, rows, 16))
+            lines.append("            }")
+        if pin.direction == "output" and timing.get(name):
+            loads = [load / cap_scale for table in timing[name] for load in table.index_2]
+            lines.append(f"            max_capacitance : {_number(max(loads))};")
+        lines.append("        }")
+    lines.append("    }")
+    return "\n".join(lines)
+
+
+def header_text(header, library_name):
+    text = header.text
+    opening = re.match(r'\s*library\s*\(\s*"?[^)"]*"?\s*\)\s*\{', text)
+    if not opening:
+        raise WriterError(f"{header.path}: header does not open with library (...) {{")
+    return f'library ("{library_name}") {{' + text[opening.end():].rstrip() + "\n"
+
+
+def write_library(path, library_name, header, cells, note):
+    """cells: list of (kit cell structure, characterisation result)."""
+    sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result["timing"]}
+    parts = [f"/* {line} */" for line in note.splitlines()]
+    parts.append(header_text(header, library_name))
+    parts.append(_templates(sizes))
+    for kit_cell, result in cells:
+        parts.append(cell_text(kit_cell, result, header))
+    parts.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(parts) + "\n")
+    return path

@@ -1,0 +1,56 @@
+# reflop
+
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises the unmodified sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 directly: its CLK to Q delay and transition tables and the capacitance of CLK and D. The rest of the flow (more cells, power, variants, models, prediction) is listed in `signoff/pending`.
+
+## Running it
+
+On a fresh machine, from the repository root:
+
+    make demo     # extracts dfxtp_1, characterises it, writes its Liberty
+    make check    # the test command: virtual environment, pytest, the flow, signoff
+
+`make demo` leaves the Liberty in `build/lib/characterised/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib` and the netlist that was simulated in `build/netlists/tt_025C_1v80/`. The same can be run as
+
+    .venv/bin/reflop characterise --cells dfxtp_1 --corner tt_025C_1v80
+
+Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the files it includes and the ngspice version, so a second run only rereads them. `make clean` removes `build/`.
+
+## Tools it needs
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 | the package; `make` builds `.venv` from `pyproject.toml` and `constraints.txt` |
+| ngspice | every measurement (sky130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
+| magic | extraction of the kit layout, with the kit's magicrc |
+| `signoff` | the project's sign-off: OpenSTA and Yosys reading, fresh ngspice runs of the tables, the kit median |
+
+Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
+
+numpy 2.5 needs Python 3.12, so numpy is pinned to 2.4.6 and scipy to 1.17.1, the newest served for Python 3.11.
+
+## How a cell is characterised
+
+The kit layout is extracted with Magic (capacitance only, flattened, in the kit netlist's port order) into `build/extracted/`. Every deck and `signoff` simulate that same netlist.
+
+The arcs, their `timing_type` and `timing_sense`, the pin functions and the `ff` group come from the structure of the kit cell's Liberty, and the grid from its index. No value of a kit table is read. For CLK to Q, one transient stores Q = 0 with a short clock pulse, then takes Q up on one measured CLK edge and down on the next. The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. Q must sit within 1% of its rail before each edge and at the end, otherwise the job fails.
+
+The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds.
+
+Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving Q. The largest value over those states is written.
+
+The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit.
+
+`area` in the written Liberty is the sum of W times L over the devices, in um^2, not the layout footprint. Resized variants have no layout, so the gate area is the only area that the kit cell and its variants share.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `reflop/kit/` | kit paths, the Liberty reader, boolean functions, the Magic extraction script |
+| `reflop/netlist/` | the SPICE subcircuit reader and writer |
+| `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`) |
+| `reflop/characterise/` | the job runner and cache, stimulus, arcs, pin capacitance, table refinement |
+| `reflop/liberty/` | the Liberty writer |
+| `signoff/` | the signoff configuration, its locked limits and `pending` |
+| `tests/` | pytest; `tests/cases/` holds inputs written here |
+| `doc/` | the design review table |

@@ -15,7 +15,7 @@ $(BIN)/reflop: pyproject.toml constraints.txt
 venv: $(BIN)/reflop
 
 demo: venv
-	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER) --quiet
+	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
 
 test: venv
 	$(BIN)/python -m pytest -q

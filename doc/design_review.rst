@@ -67,3 +67,30 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - medium
      - ``predict`` writes an unsigned library naming its model and that model's held-out error; it joins the signed-off set only after ``signoff run`` on its own netlist.
      - ``reflop:predict`` and ``reflop:predicted``
+
+A second reading of the plan found three more cases. Each held for the plan as written, and each concerns a part not built yet, so its rule stands in the pending row until that part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Predicted pin capacitance had no bound. A CLK pin of about 1.8 fF beside an inv_2 input of about 4.5 fF can be predicted 35% low and still keep the ring period within 10%, and held-out variants that never go through the ring have no check at all.
+     - high
+     - ``evaluate`` compares each held-out variant's predicted rise and fall pin capacitances with its own ``pin_cap.sp`` results, at the label bound of 5%, and a variant that misses stays out of the library.
+     - ``reflop:evaluate`` in ``signoff/pending``
+   * - S2
+     - No step mapped a design with Yosys. A ``next_state`` that OpenSTA accepts and Yosys misreads would ship, and a one-cell library cannot map even a divide-by-two, which needs an inverter.
+     - medium
+     - ``make check`` maps a small design with each written library beside the characterised inv_2 and the kit's combinational cells, and fails unless the written cell is used and the result is equivalent.
+     - ``reflop:mapping``
+   * - S3
+     - The model predicted one clock energy with Q held and one mean leakage, while the Liberty needs power per arc and leakage per state. With output=2.5 on dfxtp_1 the Q arc gains roughly 10 fJ a cycle that the held-Q ratio never sees.
+     - medium
+     - Internal energy per arc and edge, and leakage per state, are separate targets of the model, compared with the direct runs in ``evaluate`` at the energy and leakage bounds.
+     - ``reflop:fit`` and ``reflop:evaluate``

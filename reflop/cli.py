@@ -61,6 +61,20 @@ def command_liberty(arguments):
     return 0
 
 
+def command_report(arguments):
+    from reflop.characterise.report import markdown
+
+    command = f"reflop characterise --cells {arguments.cells} --corner {arguments.corner}"
+    text = markdown(_cells(arguments.cells), arguments.corner, arguments.work, command, _commit(),
+                    arguments.signoff if arguments.signoff and arguments.signoff.exists() else None)
+    if arguments.out:
+        arguments.out.parent.mkdir(parents=True, exist_ok=True)
+        arguments.out.write_text(text)
+    else:
+        print(text)
+    return 0
+
+
 def command_extract(arguments):
     from reflop.kit.extract import extract
 
@@ -88,6 +102,12 @@ def parser():
     sub = commands.add_parser("liberty", help="write Liberty from stored characterisation results")
     common(sub)
     sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("report", help="a short Markdown report of stored results")
+    common(sub)
+    sub.add_argument("--signoff", type=Path, default=Path("build/signoff/characterised/report.json"))
+    sub.add_argument("--out", type=Path)
+    sub.set_defaults(run=command_report)
 
     sub = commands.add_parser("extract", help="extract kit layouts with Magic")
     common(sub)

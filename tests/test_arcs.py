@@ -1,7 +1,6 @@
 import pytest
 
 from reflop.characterise import arcs, cell, setup, stimulus, tables
-from reflop.kit.liberty import read_cell
 
 CORNER = "tt_025C_1v80"
 
@@ -75,3 +74,11 @@ def test_grid_point_against_a_quarter_step(dfxtp):
     for name in arcs.TABLES:
         allowed = 0.1 * tables.bound(fine[point][name])
         assert abs(normal[point][name] - fine[point][name]) <= allowed, name
+
+
+def test_step_just_past_the_rule_is_run_again():
+    values = {"rise_transition": 20e-12, "fall_transition": 30e-12}
+    allowed = 2e-12 * arcs.STEP_SLACK
+    assert not arcs.step_too_coarse(0.99 * allowed, 1e-9, values)
+    assert arcs.step_too_coarse(1.01 * allowed, 1e-9, values)
+    assert arcs.step_too_coarse(1.01 * allowed / 4, 1e-9, values, step_factor=0.25)

@@ -333,6 +333,10 @@ GARBLES = {
         lambda header, cell: header + cell.replace('index_2("0.0005000000,', 'index_2("0.0005000000, x,', 1) + "}\n",
         "index_2 is not a list of numbers",
     ),
+    "repeated index point": (
+        lambda header, cell: header + cell.replace('index_1("0.0100000000, 0.0230506000,', 'index_1("0.0100000000, 0.0100000000,', 1) + "}\n",
+        "index_1 does not rise",
+    ),
     "values junk": (
         lambda header, cell: header + cell.replace('values("0.2692208000,', 'values(junk, "0.2692208000,', 1) + "}\n",
         "malformed values statement at line",

@@ -10,6 +10,7 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POINTS_PER_JOB = 24
 LEVEL_TOLERANCE = 0.01      # share of the supply
 STEP_RERUNS = 2
+STEP_SLACK = 1.02
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
 
 
@@ -28,7 +29,7 @@ class ArcTables:
     index_1: list
     index_2: list
     values: dict                                   # table name -> rows over index_1, columns over index_2
-    added: list = field(default_factory=list)      # grid points added, with why
+    added: list = field(default_factory=list)      # slews and loads added each round, with the worst miss
     residual: list = field(default_factory=list)   # probes still past a quarter of the bound
     jobs: int = 0
     transients: int = 0
@@ -104,6 +105,11 @@ def step_needed(slew, values):
     return min(slew, values["rise_transition"], values["fall_transition"]) / 10
 
 
+def step_too_coarse(step, slew, values, step_factor=1.0):
+    """True when a point ran with a larger step than its measured transition allows (2% slack)."""
+    return step > step_needed(slew, values) * step_factor * STEP_SLACK
+
+
 def check_levels(bench, values, where):
     """The output must sit at its rail before each edge and at the end, else the window was short."""
     expected = {"level_a": 0.0, "level_b": bench.vdd, "level_end": 0.0}
@@ -120,13 +126,13 @@ def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
     """
     steps = {point: first_step(*point) * step_factor for point in points}
     found, stats = {}, {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
-    todo = list(points)
+    remaining = list(points)
     for attempt in range(STEP_RERUNS + 1):
-        if not todo:
+        if not remaining:
             break
         jobs = []
-        for start in range(0, len(todo), POINTS_PER_JOB):
-            chunk = [(slew, load, steps[(slew, load)]) for slew, load in todo[start:start + POINTS_PER_JOB]]
+        for start in range(0, len(remaining), POINTS_PER_JOB):
+            chunk = [(slew, load, steps[(slew, load)]) for slew, load in remaining[start:start + POINTS_PER_JOB]]
             deck, expect = arc_deck(bench, plan, arc, chunk)
             jobs.append((chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
         results = runner.run_jobs([job for _, job in jobs], work, progress=progress)
@@ -141,17 +147,16 @@ def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
                                 TABLES + ("level_a", "level_b", "level_end")}
                 where = f"{bench.cell.name} {arc.related_pin}->{arc.pin} at slew {slew:g}, load {load:g}"
                 check_levels(bench, point_values, where)
-                needed = step_needed(slew, point_values) * step_factor
-                if step > needed * 1.02:
-                    steps[(slew, load)] = needed
+                if step_too_coarse(step, slew, point_values, step_factor):
+                    steps[(slew, load)] = step_needed(slew, point_values) * step_factor
                     again.append((slew, load))
                     continue
                 found[(slew, load)] = {name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)
                                        for name in TABLES}
-        todo = again
-    if todo:
+        remaining = again
+    if remaining:
         raise ArcError(f"{bench.cell.name} {arc.related_pin}->{arc.pin}: step rule not met after "
-                       f"{STEP_RERUNS} reruns at {todo[:3]}")
+                       f"{STEP_RERUNS} reruns at {remaining[:3]}")
     return found, stats
 
 
@@ -180,10 +185,11 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
             residual = missed
             break
         add_1, add_2 = tables.additions(axis_1, axis_2, missed)
-        for x, y, tag, name, guess, value in missed:
-            added.append({"round": round_number + 1, "slew": x, "load": y, "table": name,
-                          "interpolated": guess, "measured": value,
-                          "allowed": tables.REFINE_SHARE * tables.bound(value)})
+        worst = max(missed, key=lambda miss: abs(miss[4] - miss[5]) / tables.bound(miss[5]))
+        added.append({"round": round_number + 1, "slews": add_1, "loads": add_2, "misses": len(missed),
+                      "worst": {"slew": worst[0], "load": worst[1], "table": worst[3],
+                                "interpolated": worst[4], "measured": worst[5],
+                                "allowed": tables.REFINE_SHARE * tables.bound(worst[5])}})
         axis_1 = sorted(set(axis_1) | set(add_1))
         axis_2 = sorted(set(axis_2) | set(add_2))
         wanted = [(x, y) for x, y in itertools.product(axis_1, axis_2) if (x, y) not in found]

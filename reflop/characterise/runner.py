@@ -252,7 +252,7 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
         scratch = work / "runs"
         count = jobs_at_once or workers()
         bar = tqdm(total=len(pending), desc=progress or "ngspice", unit="job",
-                   disable=progress is None, leave=False)
+                   disable=None if progress else True, leave=False)
         if count == 1 or len(pending) == 1:
             for index in pending:
                 results[index] = execute(jobs[index], scratch)

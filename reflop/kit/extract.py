@@ -19,7 +19,6 @@ from reflop.kit.paths import (
 from reflop.netlist.spice import NetlistError, read_subckt
 
 SCRIPT = Path(__file__).with_name("extract.tcl")
-TIMEOUT = 120
 LOG_LINES = 20
 
 
@@ -37,9 +36,8 @@ def magic_version(program):
             stdin=subprocess.DEVNULL,
             capture_output=True,
             text=True,
-            timeout=30,
         )
-    except (OSError, subprocess.TimeoutExpired) as error:
+    except OSError as error:
         raise KitError(f"cannot run {program} --version: {error}") from None
     version = result.stdout.strip()
     if result.returncode != 0 or not version:
@@ -90,13 +88,7 @@ def run_magic(name, mag, program, magicrc, scratch):
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
             text=True,
-            timeout=TIMEOUT,
         )
-    except subprocess.TimeoutExpired as error:
-        log = error.stdout or ""
-        if isinstance(log, bytes):
-            log = log.decode(errors="replace")
-        raise KitError(f"magic timed out after {TIMEOUT} s on {name}\n{log_tail(log)}") from None
     except OSError as error:
         raise KitError(f"cannot run magic: {error}") from None
 

@@ -493,7 +493,7 @@ def _header(library, path, text):
     units = {key: reader.required(attributes, key, "library") for key in UNITS}
     load = _load_unit(reader, library)
 
-    # units are checked on reading so that a bad one never waits for its first use
+    # check the units now so that a bad one fails on reading rather than at first use
     _scale(units["time_unit"], "s", path, "time_unit")
     _scale(units["leakage_power_unit"], "W", path, "leakage_power_unit")
     _scale("1" + load[1], "f", path, "capacitive_load_unit")

@@ -9,7 +9,7 @@ from pathlib import Path
 from reflop.kit import paths
 from reflop.kit.extract import extract
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import arcs, pincap, setup
+from reflop.characterise import arcs, pincap, runner, setup
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
 
@@ -81,6 +81,7 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         "timing": [asdict(table) for table in timing],
         "capacitance": [asdict(item) for item in capacitances],
         "seconds": time.monotonic() - started,
+        "workers": runner.workers(),
     }
     out = work / "characterised" / corner / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

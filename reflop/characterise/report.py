@@ -48,7 +48,8 @@ def markdown(cells, corner, work, command, commit, signoff_report=None):
         result = characterised.load(full, corner, work)
         lines += [f"## {paths.short_name(full)}", "",
                   f"Gate area (sum of W times L): {result['area']:.4f} um^2. "
-                  f"Wall time of the run: {result['seconds']:.0f} s.", ""]
+                  f"Wall time of the run: {result['seconds']:.0f} s on {result.get('workers', '?')} workers "
+                  "(cached jobs are not run again).", ""]
         lines += ["| Arc | Grid | Transients | Jobs | ngspice CPU s |", "|---|---|---|---|---|"]
         for table in result["timing"]:
             lines.append(f"| {table.related_pin} to {table.pin} {table.timing_type} | "

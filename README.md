@@ -13,6 +13,8 @@ On a fresh machine, from the repository root:
 
     .venv/bin/reflop characterise --cells dfxtp_1 --corner tt_025C_1v80
 
+`reflop report --cells dfxtp_1 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, job counts and the kit median.
+
 Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the files it includes and the ngspice version, so a second run only rereads them. `make clean` removes `build/`.
 
 ## Tools it needs
@@ -54,3 +56,4 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
 | `doc/` | the design review table |
+| `reports/` | short reports of runs, written by `reflop report` from the results under `build/` |

@@ -45,13 +45,22 @@ def write_characterised(cell, corner, work):
 def command_characterise(arguments):
     from reflop.characterise import cell as characterised
 
+    unmet = []
     for cell in _cells(arguments.cells):
         started = time.monotonic()
         print(f"{paths.short_name(cell)} at {arguments.corner}: characterising", flush=True)
-        characterised.characterise(cell, arguments.corner, arguments.work,
-                                   refine=not arguments.no_refine, progress=not arguments.quiet)
+        result = characterised.characterise(cell, arguments.corner, arguments.work,
+                                            refine=not arguments.no_refine, progress=not arguments.quiet)
         path = write_characterised(cell, arguments.corner, arguments.work)
         print(f"{paths.short_name(cell)}: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)
+        unmet += [f"{paths.short_name(cell)} {table['related_pin']}->{table['pin']}"
+                  for table in result["timing"] if table["residual"]]
+
+    # a grid that interpolation still misses is written for inspection but is not a result
+    if unmet:
+        print(f"reflop: the grid of {', '.join(unmet)} still misses a quarter of the bound "
+              "between points after the last round of refinement", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -1,6 +1,5 @@
 import re
 from functools import lru_cache
-from pathlib import Path
 
 import pytest
 

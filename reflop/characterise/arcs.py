@@ -127,7 +127,7 @@ def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
     steps = {point: first_step(*point) * step_factor for point in points}
     found, stats = {}, {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
     remaining = list(points)
-    for attempt in range(STEP_RERUNS + 1):
+    for _ in range(STEP_RERUNS + 1):
         if not remaining:
             break
         jobs = []

@@ -1,7 +1,6 @@
 """The reflop command."""
 
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -12,14 +11,6 @@ from reflop.kit import paths
 
 def _cells(text):
     return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
-
-
-def _commit():
-    try:
-        run = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    except OSError:
-        return "unknown"
-    return run.stdout.strip() or "unknown"
 
 
 def library_path(work, corner, cell):
@@ -35,7 +26,8 @@ def write_characterised(cell, corner, work):
     header = read_header(corner)
     kit_cell = read_cell(corner, cell)
     name = paths.full_name(cell)
-    note = (f"{name} at {corner}, characterised by reflop {__version__} (commit {_commit()}) in ngspice\n"
+    made_by = f"reflop {__version__} (commit {result.get('commit', 'unknown')})"
+    note = (f"{name} at {corner}, characterised by {made_by} in ngspice\n"
             f"on the layout extracted with Magic (capacitance only); area is the sum of W times L in um^2.\n"
             f"The header is the kit's for this corner; every table and capacitance is reflop's own.")
     return write_library(library_path(work, corner, cell), f"reflop_{paths.short_name(cell)}_{corner}",
@@ -74,7 +66,7 @@ def command_report(arguments):
     from reflop.characterise.report import markdown
 
     command = f"reflop characterise --cells {arguments.cells} --corner {arguments.corner}"
-    text = markdown(_cells(arguments.cells), arguments.corner, arguments.work, command, _commit(),
+    text = markdown(_cells(arguments.cells), arguments.corner, arguments.work, command,
                     arguments.signoff if arguments.signoff and arguments.signoff.exists() else None)
     if arguments.out:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)

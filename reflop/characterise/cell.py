@@ -6,6 +6,7 @@ import time
 from dataclasses import asdict
 from pathlib import Path
 
+from reflop import commit
 from reflop.kit import paths
 from reflop.kit.extract import extract
 from reflop.netlist.spice import read_subckt
@@ -82,6 +83,7 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         "capacitance": [asdict(item) for item in capacitances],
         "seconds": time.monotonic() - started,
         "workers": runner.workers(),
+        "commit": commit(),
     }
     out = work / "characterised" / corner / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)

@@ -37,15 +37,18 @@ def _worst_arc_error(items):
     return worst
 
 
-def markdown(cells, corner, work, command, commit, signoff_report=None):
+def markdown(cells, corner, work, command, signoff_report=None):
     report = json.loads(Path(signoff_report).read_text()) if signoff_report else {}
+    results = {name: characterised.load(paths.full_name(name), corner, work) for name in cells}
+    commits = sorted({result.get("commit", "unknown") for result in results.values()})
     lines = [f"# Characterised cells at {corner}", "",
-             f"Written by `reflop report` from the results of `{command}` at commit {commit}"
-             + (f", and from `signoff run` ({report.get('verdict', 'no verdict')})." if report else "."), ""]
+             f"Written by `reflop report` from the results of `{command}` at commit {', '.join(commits)}"
+             + (f", and from `signoff run` ({report.get('verdict', 'no verdict')})." if report
+                else ". No signoff report was read, so nothing here has been signed off."), ""]
 
     for name in cells:
         full = paths.full_name(name)
-        result = characterised.load(full, corner, work)
+        result = results[name]
         lines += [f"## {paths.short_name(full)}", "",
                   f"Gate area (sum of W times L): {result['area']:.4f} um^2. "
                   f"Wall time of the run: {result['seconds']:.0f} s on {result.get('workers', '?')} workers "

@@ -1,0 +1,33 @@
+import json
+
+from reflop.characterise import report
+from reflop.characterise.arcs import ArcTables
+from reflop.characterise.pincap import PinCap
+
+
+def stored(tmp_path):
+    table = ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
+                      [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0)
+    result = {"cell": "sky130_fd_sc_hd__dfxtp_1", "area": 1.8675, "seconds": 10.0, "workers": 2,
+              "commit": "abc1234", "timing": [table.__dict__],
+              "capacitance": [PinCap("CLK", 2e-15, 2.1e-15).__dict__]}
+    path = tmp_path / "characterised" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(result))
+
+
+def test_report_names_its_run_and_says_when_signoff_was_not_read(tmp_path):
+    stored(tmp_path)
+    text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, "reflop characterise --cells dfxtp_1")
+    assert "commit abc1234" in text
+    assert "No signoff report was read" in text
+    assert "| CLK | 2.0000 | 2.1000 | 0 |" in text
+
+
+def test_worst_arc_error_is_picked_in_either_order():
+    small = ("arcs", {"name": "c/t/delay/CLK-Q/rise", "status": "pass",
+                      "text": "the table gives 100 ps at slew 10 ps; ngspice 101 ps"})
+    large = ("arcs", {"name": "c/t/slew/CLK-Q/fall", "status": "pass",
+                      "text": "the table gives 50 ps at slew 10 ps; ngspice 52 ps"})
+    for items in ([small, large], [large, small]):
+        assert report._worst_arc_error(items)[1] == "c/t/slew/CLK-Q/fall"

@@ -1,10 +1,10 @@
 # Characterised cells at tt_025C_1v80
 
-Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1 --corner tt_025C_1v80` at commit 1a7fdcf, and from `signoff run` (PASS).
+Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1 --corner tt_025C_1v80` at commit 5614df3, and from `signoff run` (PASS).
 
 ## dfxtp_1
 
-Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 126 s on 8 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 4 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Transients | Jobs | ngspice CPU s |
 |---|---|---|---|---|

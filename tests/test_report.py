@@ -30,4 +30,11 @@ def test_worst_arc_error_is_picked_in_either_order():
     large = ("arcs", {"name": "c/t/slew/CLK-Q/fall", "status": "pass",
                       "text": "the table gives 50 ps at slew 10 ps; ngspice 52 ps"})
     for items in ([small, large], [large, small]):
-        assert report._worst_arc_error(items)[1] == "c/t/slew/CLK-Q/fall"
+        worst, unread = report._worst_arc_error(items)
+        assert worst[1] == "c/t/slew/CLK-Q/fall" and unread == []
+
+
+def test_unreadable_arc_item_is_named_not_skipped():
+    garbled = ("arcs", {"name": "c/t/delay/CLK-Q/rise", "status": "pass", "text": "something else"})
+    worst, unread = report._worst_arc_error([garbled])
+    assert worst is None and unread == ["c/t/delay/CLK-Q/rise"]

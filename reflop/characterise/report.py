@@ -13,28 +13,30 @@ def _ps(seconds):
 
 
 def _signoff_items(report, cell):
-    """Arc and capacitance items of one cell from signoff's report.json."""
+    """Items of signoff's report.json that name the cell."""
     items = []
-    for check in ("arcs", "reference", "liberty", "logic"):
+    for check in ("arcs", "liberty", "logic"):
         for item in report.get("checks", {}).get(check, {}).get("items", []):
-            if item["name"].startswith(cell + "/") or check == "reference":
+            if item["name"].startswith(cell + "/"):
                 items.append((check, item))
     return items
 
 
 def _worst_arc_error(items):
-    worst = None
+    """Largest delay or slew error, and the names of arc items whose text could not be read."""
+    worst, unread = None, []
     for check, item in items:
         if check != "arcs" or not ("/delay/" in item["name"] or "/slew/" in item["name"]):
             continue
         found = re.search(r"gives ([\d.]+) ps .*; ngspice ([\d.]+)(?: to [\d.]+)? ps", item["text"])
         if not found:
+            unread.append(item["name"])
             continue
         table, simulated = float(found.group(1)), float(found.group(2))
         error = 100 * abs(table - simulated) / simulated
         if worst is None or error > worst[0]:
             worst = (error, item["name"], table, simulated)
-    return worst
+    return worst, unread
 
 
 def markdown(cells, corner, work, command, signoff_report=None):
@@ -84,15 +86,16 @@ def markdown(cells, corner, work, command, signoff_report=None):
 
         items = _signoff_items(report, full)
         if items:
-            worst = _worst_arc_error(items)
+            worst, unread = _worst_arc_error(items)
             failed = [item for _, item in items if item["status"] != "pass"]
             lines.append(f"signoff: {len(items) - len(failed)} of {len(items)} items of this cell passed.")
             if worst:
                 lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
                              f"({worst[1]}, table {worst[2]} ps, ngspice {worst[3]} ps).")
+            if unread:
+                lines.append(f"The text of {len(unread)} arc items could not be read, so they are not in "
+                             f"that figure: {', '.join(unread)}.")
             lines.append("")
-    median = report.get("figures", {}).get(f"kit_median_error_{corner}_extracted_pct")
-    if median is not None:
-        lines += [f"Kit median error over every characterised table at {corner}: {median:.2f}% "
-                  "(the limit is 10% for extracted netlists).", ""]
+    for item in report.get("checks", {}).get("reference", {}).get("items", []):
+        lines += [f"signoff reference, {item['name']}: {item['status']}, {item['text']}.", ""]
     return "\n".join(lines)

@@ -21,7 +21,7 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 | CLK | 2.0342 | 2.0348 | 2 |
 | D | 1.8274 | 1.8270 | 4 |
 
-signoff: 15 of 15 items of this cell passed.
+signoff: 14 of 14 items of this cell passed.
 The largest delay or slew error is 0.73% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 866.4 ps, ngspice 860.1 ps).
 
-Kit median error over every characterised table at tt_025C_1v80: 4.88% (the limit is 10% for extracted netlists).
+signoff reference, tt_025C_1v80/extracted: pass, 4.8839 % (at most 10), the median of 352 entries; sky130_fd_sc_hd__dfxtp_1 is furthest, at 4.88%.

@@ -6,6 +6,7 @@ import time
 from pathlib import Path
 
 from reflop import __version__
+from reflop.errors import ReflopError
 from reflop.kit import paths
 
 
@@ -13,25 +14,33 @@ def _cells(text):
     return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
 
 
-def library_path(work, corner, cell):
-    return Path(work) / "lib" / "characterised" / corner / f"{paths.full_name(cell)}.lib"
+def library_path(work, corner, cell, checked=True):
+    """Checked libraries go where signoff reads them; the rest go beside them for inspection."""
+    folder = "characterised" if checked else "unchecked"
+    return Path(work) / "lib" / folder / corner / f"{paths.full_name(cell)}.lib"
 
 
 def write_characterised(cell, corner, work):
-    from reflop.characterise import cell as characterised
-    from reflop.kit.liberty import read_cell, read_header
+    from reflop.characterise import results
+    from reflop.liberty.reader import read_cell, read_header
     from reflop.liberty.writer import write_library
 
-    result = characterised.load(cell, corner, work)
+    result = results.load(cell, corner, work)
     header = read_header(corner)
     kit_cell = read_cell(corner, cell)
     name = paths.full_name(cell)
-    made_by = f"reflop {__version__} (commit {result.get('commit', 'unknown')})"
+    made_by = f"reflop {__version__} (commit {result.commit})"
     note = (f"{name} at {corner}, characterised by {made_by} in ngspice\n"
             f"on the layout extracted with Magic (capacitance only); area is the sum of W times L in um^2.\n"
             f"The header is the kit's for this corner; every table and capacitance is reflop's own.")
-    return write_library(library_path(work, corner, cell), f"reflop_{paths.short_name(cell)}_{corner}",
-                         header, [(kit_cell, result)], note)
+    if not result.checked:
+        # a stale checked library would otherwise be signed off in place of this one
+        library_path(work, corner, cell).unlink(missing_ok=True)
+        reason = ("the grid was not refined" if not result.refined
+                  else "interpolation still misses a quarter of the bound after the last round")
+        note = (f"UNCHECKED: {reason}, so the tables are not fit for signoff.\n" + note)
+    return write_library(library_path(work, corner, cell, result.checked),
+                         f"reflop_{paths.short_name(cell)}_{corner}", header, [(kit_cell, result)], note)
 
 
 def command_characterise(arguments):
@@ -45,8 +54,8 @@ def command_characterise(arguments):
                                             refine=not arguments.no_refine, progress=not arguments.quiet)
         path = write_characterised(cell, arguments.corner, arguments.work)
         print(f"{paths.short_name(cell)}: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)
-        unmet += [f"{paths.short_name(cell)} {table['related_pin']}->{table['pin']}"
-                  for table in result["timing"] if table["residual"]]
+        unmet += [f"{paths.short_name(cell)} {table.related_pin}->{table.pin}"
+                  for table in result.timing if table.residual]
 
     # a grid that interpolation still misses is written for inspection but is not a result
     if unmet:
@@ -96,7 +105,8 @@ def parser():
 
     sub = commands.add_parser("characterise", help="extract, characterise and write Liberty")
     common(sub)
-    sub.add_argument("--no-refine", action="store_true", help="kit grid only, no added midpoints")
+    sub.add_argument("--no-refine", action="store_true",
+                     help="kit grid only; the Liberty goes to lib/unchecked/, not where signoff reads")
     sub.add_argument("--quiet", action="store_true", help="no progress bars")
     sub.set_defaults(run=command_characterise)
 
@@ -117,13 +127,10 @@ def parser():
 
 
 def main(argv=None):
-    from reflop.characterise.runner import JobError
-    from reflop.kit.paths import KitError
-
     arguments = parser().parse_args(argv)
     try:
         return arguments.run(arguments)
-    except (KitError, JobError, RuntimeError, ValueError, FileNotFoundError) as error:
+    except ReflopError as error:
         print(f"reflop: {error}", file=sys.stderr)
         return 1
 

@@ -1,6 +1,7 @@
 import pytest
 
-from reflop.characterise import arcs, cell, setup, stimulus, tables
+from reflop.characterise import arcs, cell, refinement, stimulus
+from reflop.characterise.bench import make_bench
 
 CORNER = "tt_025C_1v80"
 
@@ -9,7 +10,7 @@ CORNER = "tt_025C_1v80"
 def dfxtp(tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
     netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    bench = setup.bench("dfxtp_1", CORNER, netlist)
+    bench = make_bench("dfxtp_1", CORNER, netlist)
     arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
     return bench, arc, work
 
@@ -25,7 +26,7 @@ def test_flop_plan_stores_d(dfxtp):
 
 def test_inverter_plan_is_negative_unate(tmp_path):
     netlist = cell.signoff_netlist("inv_2", CORNER, tmp_path)
-    bench = setup.bench("inv_2", CORNER, netlist)
+    bench = make_bench("inv_2", CORNER, netlist)
     arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
     plan = stimulus.plan_arc(bench, arc)
     assert plan.related_edges == ("fall", "rise")
@@ -72,7 +73,7 @@ def test_grid_point_against_a_quarter_step(dfxtp):
     normal, _ = arcs.measure(bench, plan, arc, [point], work)
     fine, _ = arcs.measure(bench, plan, arc, [point], work, step_factor=0.25)
     for name in arcs.TABLES:
-        allowed = 0.1 * tables.bound(fine[point][name])
+        allowed = 0.1 * refinement.bound(fine[point][name])
         assert abs(normal[point][name] - fine[point][name]) <= allowed, name
 
 

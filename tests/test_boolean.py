@@ -1,6 +1,6 @@
 import pytest
 
-from reflop.kit import boolean
+from reflop.liberty import boolean
 
 
 @pytest.mark.parametrize("text, values, expected", [

@@ -22,16 +22,48 @@ def test_liberty_without_results_fails(tmp_path, capsys):
 
 
 def test_grid_that_still_misses_fails_the_command(tmp_path, monkeypatch, capsys):
+    from types import SimpleNamespace
+
     from reflop.characterise import cell as characterised
 
-    def fake(cell, corner, work, refine, progress, residual=(1,)):
-        return {"timing": [{"related_pin": "CLK", "pin": "Q", "residual": list(residual)}]}
+    def fake(residual):
+        table = SimpleNamespace(related_pin="CLK", pin="Q", residual=residual)
+        return lambda cell, corner, work, refine, progress: SimpleNamespace(timing=[table])
 
-    monkeypatch.setattr(characterised, "characterise", fake)
     monkeypatch.setattr(cli, "write_characterised", lambda cell, corner, work: tmp_path / "x.lib")
+    monkeypatch.setattr(characterised, "characterise", fake([1]))
     assert cli.main(["characterise", "--cells", "dfxtp_1", "--work", str(tmp_path)]) == 1
     assert "dfxtp_1 CLK->Q" in capsys.readouterr().err
 
-    monkeypatch.setattr(characterised, "characterise",
-                        lambda cell, corner, work, refine, progress: fake(cell, corner, work, refine, progress, ()))
+    monkeypatch.setattr(characterised, "characterise", fake([]))
     assert cli.main(["characterise", "--cells", "dfxtp_1", "--work", str(tmp_path)]) == 0
+
+
+def test_every_error_of_ours_is_caught_by_the_command():
+    import importlib
+    import inspect
+    import pkgutil
+
+    import reflop
+    from reflop.errors import ReflopError
+
+    strays = []
+    for module_info in pkgutil.walk_packages(reflop.__path__, "reflop."):
+        module = importlib.import_module(module_info.name)
+        for name, item in vars(module).items():
+            if (inspect.isclass(item) and issubclass(item, Exception) and item.__module__ == module.__name__
+                    and not issubclass(item, ReflopError)):
+                strays.append(f"{module.__name__}.{name}")
+    assert strays == []
+
+
+def test_an_error_of_ours_is_reported_without_a_traceback(tmp_path, monkeypatch, capsys):
+    from reflop.netlist.spice import NetlistError
+
+    def fails(arguments):
+        raise NetlistError("cell.sp line 3: garbled")
+
+    monkeypatch.setattr(cli, "command_extract", fails)
+    assert cli.main(["extract", "--cells", "dfxtp_1", "--work", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert err.strip() == "reflop: cell.sp line 3: garbled"

@@ -3,7 +3,8 @@ from liberty.parser import parse_liberty
 
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
-from reflop.kit.liberty import read_cell, read_header
+from reflop.characterise.results import Characterisation
+from reflop.liberty.reader import read_cell, read_header
 from reflop.liberty import writer
 
 CORNER = "tt_025C_1v80"
@@ -17,7 +18,8 @@ def made_up_result():
     timing = [ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
                         slews, loads, values)]
     capacitance = [PinCap("CLK", 2.1e-15, 1.9e-15), PinCap("D", 1.7e-15, 1.75e-15)]
-    return {"area": 1.8675, "timing": timing, "capacitance": capacitance}
+    return Characterisation("sky130_fd_sc_hd__dfxtp_1", CORNER, "x.sp", 1.8675, timing, capacitance,
+                            True, 1.0, 1, "abc1234")
 
 
 def written(tmp_path, result):
@@ -72,6 +74,6 @@ def test_no_kit_table_value_is_written(tmp_path):
 
 def test_missing_pin_capacitance_fails(tmp_path):
     result = made_up_result()
-    result["capacitance"] = result["capacitance"][:1]
+    result.capacitance = result.capacitance[:1]
     with pytest.raises(writer.WriterError, match="D"):
         written(tmp_path, result)

@@ -3,8 +3,9 @@ from types import SimpleNamespace
 
 import pytest
 
-from reflop.characterise import cell, pincap, setup
-from reflop.kit.liberty import read_header
+from reflop.characterise import cell, pincap
+from reflop.characterise.bench import Bench, make_bench
+from reflop.liberty.reader import read_header
 from reflop.netlist.spice import read_subckt
 
 CORNER = "tt_025C_1v80"
@@ -36,7 +37,7 @@ def hand_capacitance(netlist, name, pin):
 def dfxtp(tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
     netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    return setup.bench("dfxtp_1", CORNER, netlist), work
+    return make_bench("dfxtp_1", CORNER, netlist), work
 
 
 def test_quiet_states_of_a_flop(dfxtp):
@@ -83,7 +84,7 @@ def test_rise_and_fall_are_not_swapped(tmp_path):
     pg = {"VGND": {"pg_type": "primary_ground"}, "VNB": {"pg_type": "pwell"},
           "VPB": {"pg_type": "nwell"}, "VPWR": {"pg_type": "primary_power"}}
     fake = SimpleNamespace(name="diode_cap", pins=pins, pg_pins=pg, ff=None)
-    bench = setup.Bench(fake, header, CORNER, CASES / "diode_cap.sp",
+    bench = Bench(fake, header, CORNER, CASES / "diode_cap.sp",
                         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "tt", 25, 1.8)
     measured = pincap.measure_pin(bench, "A", REFERENCE_SLEW, tmp_path)
     assert measured.rise == pytest.approx(3e-15, rel=0.05)

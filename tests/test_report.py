@@ -1,19 +1,15 @@
-import json
-
-from reflop.characterise import report
+from reflop.characterise import report, results
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
+from reflop.characterise.results import Characterisation
 
 
 def stored(tmp_path):
     table = ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
                       [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0)
-    result = {"cell": "sky130_fd_sc_hd__dfxtp_1", "area": 1.8675, "seconds": 10.0, "workers": 2,
-              "commit": "abc1234", "timing": [table.__dict__],
-              "capacitance": [PinCap("CLK", 2e-15, 2.1e-15).__dict__]}
-    path = tmp_path / "characterised" / "tt_025C_1v80" / "sky130_fd_sc_hd__dfxtp_1.json"
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps(result))
+    result = Characterisation("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "x.sp", 1.8675, [table],
+                              [PinCap("CLK", 2e-15, 2.1e-15)], True, 10.0, 2, "abc1234")
+    results.save(result, tmp_path)
 
 
 def test_report_names_its_run_and_says_when_signoff_was_not_read(tmp_path):

@@ -4,7 +4,8 @@ import itertools
 from dataclasses import dataclass, field
 
 from reflop import decks
-from reflop.characterise import runner, stimulus, tables
+from reflop.errors import ReflopError
+from reflop.characterise import refinement, runner, stimulus
 
 TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POINTS_PER_JOB = 24
@@ -14,7 +15,7 @@ STEP_SLACK = 1.02
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
 
 
-class ArcError(RuntimeError):
+class ArcError(ReflopError):
     pass
 
 
@@ -168,8 +169,8 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
     found, stats = measure(bench, plan, arc, grid, work, progress=progress)
     added, residual = [], []
 
-    for round_number in range(tables.REFINE_ROUNDS + 1 if refine else 0):
-        probe_points = tables.probes(axis_1, axis_2)
+    for round_number in range(refinement.REFINE_ROUNDS + 1 if refine else 0):
+        probe_points = refinement.probes(axis_1, axis_2)
         wanted = [(x, y) for x, y, _ in probe_points if (x, y) not in found]
         more, extra = measure(bench, plan, arc, wanted, work, progress=progress)
         found.update(more)
@@ -177,19 +178,19 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
             stats[key] += extra[key]
         grid_values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in TABLES}
         probed = [((x, y, tag), found[(x, y)]) for x, y, tag in probe_points]
-        missed = tables.misses(axis_1, axis_2, grid_values, probed)
+        missed = refinement.misses(axis_1, axis_2, grid_values, probed)
         if not missed:
             residual = []
             break
-        if round_number == tables.REFINE_ROUNDS:
+        if round_number == refinement.REFINE_ROUNDS:
             residual = missed
             break
-        add_1, add_2 = tables.additions(axis_1, axis_2, missed)
-        worst = max(missed, key=lambda miss: abs(miss[4] - miss[5]) / tables.bound(miss[5]))
+        add_1, add_2 = refinement.additions(axis_1, axis_2, missed)
+        worst = refinement.worst_miss(missed)
         added.append({"round": round_number + 1, "slews": add_1, "loads": add_2, "misses": len(missed),
                       "worst": {"slew": worst[0], "load": worst[1], "table": worst[3],
                                 "interpolated": worst[4], "measured": worst[5],
-                                "allowed": tables.REFINE_SHARE * tables.bound(worst[5])}})
+                                "allowed": refinement.REFINE_SHARE * refinement.bound(worst[5])}})
         axis_1 = sorted(set(axis_1) | set(add_1))
         axis_2 = sorted(set(axis_2) | set(add_2))
         wanted = [(x, y) for x, y in itertools.product(axis_1, axis_2) if (x, y) not in found]

@@ -1,18 +1,15 @@
 """Direct characterisation of one kit cell at one corner."""
 
-import json
 import shutil
 import time
-from dataclasses import asdict
 from pathlib import Path
 
 from reflop import commit
 from reflop.kit import paths
 from reflop.kit.extract import extract
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import arcs, pincap, runner, setup
-from reflop.characterise.arcs import ArcTables
-from reflop.characterise.pincap import PinCap
+from reflop.characterise import arcs, pincap, refinement, results, runner
+from reflop.characterise.bench import make_bench
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
 
@@ -48,7 +45,7 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
     work = Path(work)
     started = time.monotonic()
     netlist = signoff_netlist(cell, corner, work)
-    bench = setup.bench(cell, corner, netlist)
+    bench = make_bench(cell, corner, netlist)
     name = bench.cell.name
     label = paths.short_name(name)
 
@@ -64,7 +61,7 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
             f"{len(tables.index_1)}x{len(tables.index_2)} grid, {tables.transients} transients "
             f"in {tables.jobs} jobs, {tables.cpu_seconds:.0f} s of ngspice")
         if tables.residual:
-            worst = max(tables.residual, key=lambda miss: abs(miss[4] - miss[5]))
+            worst = refinement.worst_miss(tables.residual)
             log(f"{label}: interpolation still misses a quarter of the bound at {len(tables.residual)} "
                 f"probes, worst {worst[3]} at slew {worst[0]:g}, load {worst[1]:g}")
         timing.append(tables)
@@ -76,26 +73,9 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         log(f"{label}: pin {item.pin} capacitance rise {item.rise * 1e15:.4f} fF, "
             f"fall {item.fall * 1e15:.4f} fF over {len(item.states)} states")
 
-    result = {
-        "cell": name, "corner": corner, "netlist": str(netlist),
-        "area": gate_area(netlist, cell),
-        "timing": [asdict(table) for table in timing],
-        "capacitance": [asdict(item) for item in capacitances],
-        "seconds": time.monotonic() - started,
-        "workers": runner.workers(),
-        "commit": commit(),
-    }
-    out = work / "characterised" / corner / f"{name}.json"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(json.dumps(result, indent=1))
+    result = results.Characterisation(
+        cell=name, corner=corner, netlist=str(netlist), area=gate_area(netlist, cell),
+        timing=timing, capacitance=capacitances, refined=refine,
+        seconds=time.monotonic() - started, workers=runner.workers(), commit=commit())
+    results.save(result, work)
     return result
-
-
-def load(cell, corner, work=Path("build")):
-    path = Path(work) / "characterised" / corner / f"{paths.full_name(cell)}.json"
-    if not path.exists():
-        raise FileNotFoundError(f"{path} is missing; run reflop characterise first")
-    data = json.loads(path.read_text())
-    data["timing"] = [ArcTables(**item) for item in data["timing"]]
-    data["capacitance"] = [PinCap(**item) for item in data["capacitance"]]
-    return data

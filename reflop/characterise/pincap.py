@@ -3,16 +3,17 @@
 from dataclasses import dataclass, field
 
 from reflop import decks
-from reflop.kit import boolean
-from reflop.characterise import runner, stimulus
-from reflop.characterise.setup import FAST_EDGE
+from reflop.errors import ReflopError
+from reflop.liberty import boolean
+from reflop.characterise import runner, states
+from reflop.characterise.bench import FAST_EDGE
 
 REFERENCE_SLEW_INDEX = 2        # 0.0531329 ns on the kit's slew index
 SETTLE = 1.0e-9
 STEP_SHARE = 0.02               # of the ramp
 
 
-class PinCapError(RuntimeError):
+class PinCapError(ReflopError):
     pass
 
 
@@ -43,11 +44,7 @@ def quiet_states(bench, pin_name):
                     edge_state = high if boolean.evaluate(clocked_on, high) else low
                     if int(boolean.evaluate(next_state, edge_state)) != stored:
                         continue
-                for key in ("clear", "preset"):
-                    if cell.ff.get(key) and (boolean.evaluate(cell.ff[key].strip('"'), low)
-                                             or boolean.evaluate(cell.ff[key].strip('"'), high)):
-                        break
-                else:
+                if states.async_inactive(cell, low) and states.async_inactive(cell, high):
                     found.append((stored, levels))
         return found
     for levels in boolean.assignments(others):
@@ -61,11 +58,9 @@ def _pwl(points):
 
 def _preamble(bench, stored):
     """Input levels that store a value on the clock pulse of the preamble."""
-    clock = boolean.names(bench.cell.ff["clocked_on"].strip('"'))[0]
-    next_state = bench.cell.ff["next_state"].strip('"')
-    for candidate in boolean.assignments([name for name in bench.inputs if name != clock]):
-        if int(boolean.evaluate(next_state, dict(candidate, **{clock: 1}))) == stored:
-            return clock, candidate
+    clock = states.clock_pin(bench.cell)
+    for candidate in states.storing(bench.cell, stored, bench.inputs, clock):
+        return clock, candidate
     raise PinCapError(f"{bench.cell.name}: no input state stores {stored}")
 
 
@@ -75,12 +70,11 @@ def _sources(bench, pin_name, stored, levels):
     clock, preamble = (None, {})
     if bench.cell.ff and stored is not None:
         clock, preamble = _preamble(bench, stored)
-    on, off = stimulus.PREAMBLE_PULSE
     lines = []
     for name in bench.inputs:
         if name == clock:
-            points = [("0", 0), (f"{on:g}", 0), (f"{on + FAST_EDGE:g}", 1), (f"{off:g}", 1),
-                      (f"{off + FAST_EDGE:g}", 0)]
+            idle = 1 - states.active_level(bench.cell, clock)
+            points = [("0", idle)] + states.pulse(idle)
         elif clock is not None:
             points = [("0", preamble[name])]
         else:
@@ -96,7 +90,7 @@ def _sources(bench, pin_name, stored, levels):
 
 def pin_deck(bench, pin_name, stored, levels, slew, step_factor=1.0):
     ramp = bench.ramp(slew, "rise")
-    start = stimulus.PREAMBLE_PULSE[1] + SETTLE
+    start = states.PULSE[1] + SETTLE
     ta = start + 0.5e-9
     tb = ta + ramp + SETTLE
     tstop = tb + ramp + SETTLE

@@ -4,7 +4,7 @@ import json
 import re
 from pathlib import Path
 
-from reflop.characterise import cell as characterised
+from reflop.characterise import results as stored
 from reflop.kit import paths
 
 
@@ -41,8 +41,8 @@ def _worst_arc_error(items):
 
 def markdown(cells, corner, work, command, signoff_report=None):
     report = json.loads(Path(signoff_report).read_text()) if signoff_report else {}
-    results = {name: characterised.load(paths.full_name(name), corner, work) for name in cells}
-    commits = sorted({result.get("commit", "unknown") for result in results.values()})
+    results = {name: stored.load(name, corner, work) for name in cells}
+    commits = sorted({result.commit for result in results.values()})
     lines = [f"# Characterised cells at {corner}", "",
              f"Written by `reflop report` from the results of `{command}` at commit {', '.join(commits)}"
              + (f", and from `signoff run` ({report.get('verdict', 'no verdict')})." if report
@@ -52,16 +52,16 @@ def markdown(cells, corner, work, command, signoff_report=None):
         full = paths.full_name(name)
         result = results[name]
         lines += [f"## {paths.short_name(full)}", "",
-                  f"Gate area (sum of W times L): {result['area']:.4f} um^2. "
-                  f"Wall time of the run: {result['seconds']:.0f} s on {result.get('workers', '?')} workers "
+                  f"Gate area (sum of W times L): {result.area:.4f} um^2. "
+                  f"Wall time of the run: {result.seconds:.0f} s on {result.workers} workers "
                   "(cached jobs are not run again).", ""]
         lines += ["| Arc | Grid | Transients | Jobs | ngspice CPU s |", "|---|---|---|---|---|"]
-        for table in result["timing"]:
+        for table in result.timing:
             lines.append(f"| {table.related_pin} to {table.pin} {table.timing_type} | "
                          f"{len(table.index_1)} x {len(table.index_2)} | {table.transients} | "
                          f"{table.jobs} | {table.cpu_seconds:.0f} |")
         lines.append("")
-        for table in result["timing"]:
+        for table in result.timing:
             if table.added:
                 lines += [f"Points added to the grid of {table.related_pin} to {table.pin}, where linear "
                           "interpolation missed a quarter of the bound:", "",
@@ -80,7 +80,7 @@ def markdown(cells, corner, work, command, signoff_report=None):
                 lines += [f"{len(table.residual)} probes still miss a quarter of the bound after the last round.", ""]
 
         lines += ["| Pin | Rise fF | Fall fF | States |", "|---|---|---|---|"]
-        for item in result["capacitance"]:
+        for item in result.capacitance:
             lines.append(f"| {item.pin} | {item.rise * 1e15:.4f} | {item.fall * 1e15:.4f} | {len(item.states)} |")
         lines.append("")
 

@@ -16,6 +16,8 @@ from pathlib import Path
 
 from tqdm import tqdm
 
+from reflop.errors import ReflopError
+
 RESULT_TAG = "@reflop"
 GMIN_STEPS = (None, 50, 200)    # first run, then two retries
 INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
@@ -23,7 +25,7 @@ LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE |
 LOG_TAIL_LINES = 30
 
 
-class JobError(Exception):
+class JobError(ReflopError):
     """A job failed; the message holds the reason."""
 
 

@@ -2,16 +2,17 @@
 
 from dataclasses import dataclass, field
 
-from reflop.kit import boolean
-from reflop.characterise.setup import FAST_EDGE
+from reflop.errors import ReflopError
+from reflop.liberty import boolean
+from reflop.characterise import states
+from reflop.characterise.bench import FAST_EDGE
 
-PREAMBLE_PULSE = (0.05e-9, 0.35e-9)
 DATA_SETUP = 0.5e-9
 SETTLE_BASE = 0.3e-9
 SETTLE_PER_FARAD = 25e-9 / 1e-12
 
 
-class PlanError(ValueError):
+class PlanError(ReflopError):
     pass
 
 
@@ -52,30 +53,18 @@ def plan_arc(bench, arc):
         if not cell.ff:
             raise PlanError(f"{cell.name}: {arc.timing_type} arc without an ff group")
         state_name, state_bar = cell.ff["names"][:2]
-        clocked_on = cell.ff["clocked_on"].strip('"')
-        active_level = 1 if boolean.evaluate(clocked_on, {arc.related_pin: 1}) else 0
+        active_level = states.active_level(cell, arc.related_pin)
         edge = "rise" if active_level == 1 else "fall"
         expected = "rising_edge" if edge == "rise" else "falling_edge"
         if arc.timing_type != expected:
-            raise PlanError(f"{cell.name}: {arc.timing_type} does not match clocked_on {clocked_on!r}")
-
-        def quiet(state):
-            # asynchronous clear and preset must stay inactive
-            for key in ("clear", "preset"):
-                if cell.ff.get(key) and boolean.evaluate(cell.ff[key].strip('"'), state):
-                    return False
-            return True
+            raise PlanError(f"{cell.name}: {arc.timing_type} does not match clocked_on {cell.ff['clocked_on']}")
 
         def output_for(stored, state):
             return _output_value(pin.function, dict(state, **{state_name: stored, state_bar: 1 - stored}))
 
         def data_state(stored_next, want_output):
-            for state in boolean.assignments(others):
+            for state in states.storing(cell, stored_next, bench.inputs, arc.related_pin):
                 full = dict(state, **{arc.related_pin: active_level})
-                if not quiet(full):
-                    continue
-                if int(boolean.evaluate(cell.ff["next_state"].strip('"'), full)) != stored_next:
-                    continue
                 if output_for(stored_next, full) != want_output:
                     continue
                 check = dict(full, **{state_name: stored_next, state_bar: 1 - stored_next,
@@ -117,7 +106,7 @@ def timeline(bench, plan, slew, load):
     ramp_a = bench.ramp(slew, plan.related_edges[0])
     ramp_b = bench.ramp(slew, plan.related_edges[1])
     settle = SETTLE_BASE + max(ramp_a, ramp_b) + SETTLE_PER_FARAD * load
-    start = PREAMBLE_PULSE[1] + settle if plan.sequential else 0.0
+    start = states.PULSE[1] + settle if plan.sequential else 0.0
     ta = start + DATA_SETUP
     release = ta + ramp_a + settle
     tb = release + (DATA_SETUP + 0.2e-9 if plan.sequential else 0.2e-9)
@@ -140,9 +129,7 @@ def sources(bench, plan):
             active = 1 - idle
             points = [("0", idle)]
             if plan.sequential:
-                on, off = PREAMBLE_PULSE
-                points += [(f"{on:g}", idle), (f"{on + FAST_EDGE:g}", active),
-                           (f"{off:g}", active), (f"{off + FAST_EDGE:g}", idle)]
+                points += states.pulse(idle)
                 points += [("{ta}", idle), ("{ta+tra}", active), ("{release}", active),
                            (f"{{release+{fast}}}", idle), ("{tb}", idle), ("{tb+trb}", active)]
             else:

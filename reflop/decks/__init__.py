@@ -3,10 +3,12 @@
 import re
 from importlib import resources
 
+from reflop.errors import ReflopError
+
 FIELD = re.compile(r"\{\{(\w+)\}\}")
 
 
-class DeckError(KeyError):
+class DeckError(ReflopError):
     pass
 
 

@@ -4,11 +4,13 @@ import os
 import re
 from pathlib import Path
 
+from reflop.errors import ReflopError
+
 LIBRARY = "sky130_fd_sc_hd"
 PREFIX = LIBRARY + "__"
 
 
-class KitError(Exception):
+class KitError(ReflopError):
     """A kit file is missing or unreadable, or the kit lacks what was asked for."""
 
 

@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from reflop.errors import ReflopError
+
 PIN_ATTRIBUTES = ("direction", "clock", "function", "state_function", "internal_node",
                   "related_power_pin", "related_ground_pin", "power_down_function",
                   "clock_gate_clock_pin", "clock_gate_enable_pin", "clock_gate_test_pin",
@@ -14,7 +16,7 @@ TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 
 
-class WriterError(ValueError):
+class WriterError(ReflopError):
     pass
 
 
@@ -90,7 +92,7 @@ def _group(kind, group, indent):
 def cell_text(kit_cell, result, header):
     """One cell group; values come from the characterisation, structure from the kit cell."""
     time_scale, cap_scale = header.time_scale, header.cap_scale
-    lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(result['area'])};"]
+    lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(result.area)};"]
     for kind in ("ff", "latch"):
         group = getattr(kit_cell, kind)
         if group:
@@ -102,9 +104,9 @@ def cell_text(kit_cell, result, header):
             lines.append(f"            {key} : {_quote(value) if quoted else str(value).strip(chr(34))};")
         lines.append("        }")
 
-    capacitance = {item.pin: item for item in result["capacitance"]}
+    capacitance = {item.pin: item for item in result.capacitance}
     timing = {}
-    for table in result["timing"]:
+    for table in result.timing:
         timing.setdefault(table.pin, []).append(table)
 
     for name, pin in kit_cell.pins.items():
@@ -120,7 +122,7 @@ def cell_text(kit_cell, result, header):
             lines += [f"            capacitance : {_number((rise + fall) / 2)};",
                       f"            rise_capacitance : {_number(rise)};",
                       f"            fall_capacitance : {_number(fall)};"]
-            slews = [slew / time_scale for table in result["timing"] for slew in table.index_1]
+            slews = [slew / time_scale for table in result.timing for slew in table.index_1]
             if slews:
                 lines.append(f"            max_transition : {_number(max(slews))};")
         for table in timing.get(name, []):
@@ -156,7 +158,7 @@ def header_text(header, library_name):
 
 def write_library(path, library_name, header, cells, note):
     """cells: list of (kit cell structure, characterisation result)."""
-    sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result["timing"]}
+    sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.timing}
     parts = [f"/* {line} */" for line in note.splitlines()]
     parts.append(header_text(header, library_name))
     parts.append(_templates(sizes))

@@ -6,8 +6,10 @@ from dataclasses import dataclass, field
 from decimal import Decimal
 from pathlib import Path
 
+from reflop.errors import ReflopError
 
-class NetlistError(Exception):
+
+class NetlistError(ReflopError):
     """A netlist is missing, garbled, or lacks the subcircuit asked for."""
 
 

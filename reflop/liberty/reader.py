@@ -12,7 +12,7 @@ from liberty.parser import ExceptionWithLineNum, LibertyParser
 from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
 from liberty.types import ArithExpression, EscapedString, WithUnit
 
-from .paths import KitError, full_name, liberty_path, require
+from reflop.kit.paths import KitError, full_name, liberty_path, require
 
 
 class LibertyError(KitError):
@@ -283,7 +283,7 @@ def _cut(stamp, cell):
     return header, header_line, text[start:end], _line(text, start)
 
 
-class _MalformedValues(Exception):
+class _MalformedValues(LibertyError):
     pass
 
 

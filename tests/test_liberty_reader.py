@@ -3,8 +3,8 @@ from functools import lru_cache
 
 import pytest
 
-from reflop.kit import liberty
-from reflop.kit.liberty import Arc, Cell, Header, LibertyError, read_cell, read_header
+from reflop.liberty import reader as liberty
+from reflop.liberty.reader import Arc, Cell, Header, LibertyError, read_cell, read_header
 from reflop.kit.paths import full_name, liberty_path
 
 CORNER = "tt_025C_1v80"

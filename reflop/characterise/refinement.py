@@ -3,10 +3,16 @@
 import bisect
 import math
 
+from reflop.errors import ReflopError
+
 ARC_ERROR_PCT = 5.0
 ARC_ERROR_PS = 2.0
 REFINE_SHARE = 0.25
 REFINE_ROUNDS = 4
+
+
+class TableError(ReflopError):
+    pass
 
 
 def bound(value_seconds):
@@ -16,7 +22,7 @@ def bound(value_seconds):
 
 def _bracket(axis, x):
     if len(axis) < 2:
-        raise ValueError("an axis needs two points to interpolate")
+        raise TableError("an axis needs two points to interpolate")
     index = bisect.bisect_right(axis, x) - 1
     return min(max(index, 0), len(axis) - 2)
 
@@ -64,6 +70,11 @@ def misses(axis_1, axis_2, tables, probed):
             if abs(guess - measured[name]) > REFINE_SHARE * bound(measured[name]):
                 found.append((x, y, tag, name, guess, measured[name]))
     return found
+
+
+def worst_miss(found):
+    """The miss that uses the largest share of its own bound."""
+    return max(found, key=lambda miss: abs(miss[4] - miss[5]) / bound(miss[5]))
 
 
 def additions(axis_1, axis_2, found):

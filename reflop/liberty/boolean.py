@@ -3,10 +3,12 @@
 import itertools
 import re
 
+from reflop.errors import ReflopError
+
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_\[\]\.]*)|([!'&*|+^()])|(\d))")
 
 
-class ExpressionError(ValueError):
+class ExpressionError(ReflopError):
     pass
 
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from reflop.kit import paths
-from reflop.kit.liberty import read_cell, read_header
+from reflop.liberty.reader import read_cell, read_header
 from reflop.netlist.spice import read_subckt
 
 GMIN = "1e-15"
@@ -65,7 +65,7 @@ class Bench:
         return [name for name, pin in self.cell.pins.items() if pin.direction == "output"]
 
 
-def bench(cell, corner, netlist):
+def make_bench(cell, corner, netlist):
     section, temperature, vdd = paths.corner_conditions(corner)
     header = read_header(corner)
     structure = read_cell(corner, cell)

@@ -1,0 +1,84 @@
+"""Stored results of a characterisation, the one place that reads and writes them."""
+
+import dataclasses
+import json
+import os
+import tempfile
+from dataclasses import dataclass
+from pathlib import Path
+
+from reflop.errors import ReflopError
+from reflop.kit import paths
+from reflop.characterise.arcs import ArcTables
+from reflop.characterise.pincap import PinCap
+
+
+class ResultsError(ReflopError):
+    """A stored results file is missing, truncated or lacks a field."""
+
+
+@dataclass
+class Characterisation:
+    cell: str
+    corner: str
+    netlist: str
+    area: float                     # sum of W times L, um^2
+    timing: list                    # ArcTables, one for each delay arc
+    capacitance: list               # PinCap, one for each input pin
+    refined: bool                   # False when the grid was left as the kit's
+    seconds: float
+    workers: int
+    commit: str
+
+    @property
+    def checked(self):
+        """True when every grid was refined until interpolation met its share of the bound."""
+        return self.refined and not any(table.residual for table in self.timing)
+
+
+def path_of(cell, corner, work):
+    return Path(work) / "characterised" / corner / f"{paths.full_name(cell)}.json"
+
+
+def save(result, work):
+    path = path_of(result.cell, result.corner, work)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".tmp") as handle:
+        json.dump(dataclasses.asdict(result), handle, indent=1)
+    os.replace(handle.name, path)
+    return path
+
+
+def _build(kind, data, path, where):
+    """A dataclass from a stored mapping, naming the file and the field when one is missing."""
+    if not isinstance(data, dict):
+        raise ResultsError(f"{path}: {where} is not a mapping")
+    names = {item.name for item in dataclasses.fields(kind)}
+    required = {item.name for item in dataclasses.fields(kind)
+                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING}
+    missing = sorted(required - set(data))
+    if missing:
+        raise ResultsError(f"{path}: {where} lacks {', '.join(missing)}")
+    unknown = sorted(set(data) - names)
+    if unknown:
+        raise ResultsError(f"{path}: {where} has unknown fields {', '.join(unknown)}")
+    return kind(**data)
+
+
+def load(cell, corner, work):
+    path = path_of(cell, corner, work)
+    if not path.exists():
+        raise ResultsError(f"{path} is missing; run reflop characterise first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ResultsError(f"{path}: not readable as JSON, perhaps truncated ({error})") from None
+    result = _build(Characterisation, data, path, "the file")
+    if not isinstance(result.timing, list) or not isinstance(result.capacitance, list):
+        raise ResultsError(f"{path}: timing and capacitance must be lists")
+    result.timing = [_build(ArcTables, item, path, f"timing entry {k}") for k, item in enumerate(result.timing)]
+    result.capacitance = [_build(PinCap, item, path, f"capacitance entry {k}")
+                          for k, item in enumerate(result.capacitance)]
+    if result.cell != paths.full_name(cell) or result.corner != corner:
+        raise ResultsError(f"{path}: holds {result.cell} at {result.corner}")
+    return result

@@ -21,7 +21,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - Interpolation had no share of the bound. Between slews 0.651 and 1.5 ns at 0.5 fF, linear interpolation of dfxtp_1's CLK to Q rise is 5.3 ps off, so a point between grid points could miss by 1.36 times the bound.
      - high
      - The characteriser adds a midpoint wherever interpolation at an axis midpoint or a cell centre is off by more than a quarter of the bound. Model error gets the other 0.75.
-     - ``tests/test_tables.py`` (a bump just under and just over the quarter, on a table whose corners all differ); signoff's between-point items on dfxtp_1. The model share is ``reflop:fit``.
+     - ``tests/test_refinement.py`` (a bump just under and just over the quarter at a slew midpoint, and a bend in load, on a 2 x 2 table whose corners all differ); signoff's between-point items on dfxtp_1. The model share is ``reflop:fit``.
    * - R3
      - The stage rules assumed the drain comes first. The kit lists source and drain either way (dfxtp_1 X11 ``VPWR a_1059_315# Q``), so the output stage came out empty.
      - medium
@@ -55,8 +55,8 @@ The plan was reviewed before it was built, by working concrete cases through it.
    * - R9
      - The time step and the CI budget. A 10 ps step put dfxtp_1's Q transition 2.4 ps off at 0.5 fF, and the plan's CI came to 59 of 60 minutes.
      - high
-     - The largest step is a tenth of the smaller of input slew and output transition, and a point is run again when its measured transition asks for less. ``make check`` prints the time of each part.
-     - ``tests/test_arcs.py`` (a grid point against a quarter step, within a tenth of the bound); the CI run's printed times
+     - The largest step is a tenth of the smaller of input slew and output transition, and a point is run again, at 0.9 of what its measured transition allows, when it asks for less. ``make check`` prints the time of each part.
+     - ``tests/test_arcs.py`` (the rule just past its limit, the rerun limit, and dfxtp_1 at 122 ps and 1.31 fF against a quarter step, within a tenth of the bound); the CI run's printed times. At 1.5 ns and 162 fF the fall delay is 0.27 of the bound off a quarter step, a listed miss (``reflop:step_rule:far_corner``).
    * - R10
      - A committed sweep dataset is bulk simulation output.
      - medium

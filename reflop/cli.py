@@ -14,18 +14,13 @@ def _cells(text):
     return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
 
 
-def library_path(work, corner, cell, checked=True):
-    """Checked libraries go where signoff reads them; the rest go beside them for inspection."""
-    folder = "characterised" if checked else "unchecked"
-    return Path(work) / "lib" / folder / corner / f"{paths.full_name(cell)}.lib"
-
-
 def write_characterised(cell, corner, work):
     from reflop.characterise import results
     from reflop.liberty.reader import read_cell, read_header
     from reflop.liberty.writer import write_library
 
     result = results.load(cell, corner, work)
+    library_path = results.library_path
     header = read_header(corner)
     kit_cell = read_cell(corner, cell)
     name = paths.full_name(cell)
@@ -76,7 +71,7 @@ def command_report(arguments):
 
     command = f"reflop characterise --cells {arguments.cells} --corner {arguments.corner}"
     text = markdown(_cells(arguments.cells), arguments.corner, arguments.work, command,
-                    arguments.signoff if arguments.signoff and arguments.signoff.exists() else None)
+                    None if arguments.no_signoff else arguments.signoff)
     if arguments.out:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
         arguments.out.write_text(text)
@@ -116,7 +111,11 @@ def parser():
 
     sub = commands.add_parser("report", help="a short Markdown report of stored results")
     common(sub)
-    sub.add_argument("--signoff", type=Path, default=Path("build/signoff/characterised/report.json"))
+    signoff = sub.add_mutually_exclusive_group()
+    signoff.add_argument("--signoff", type=Path, default=Path("build/signoff/characterised/report.json"),
+                         help="signoff's report.json; the report fails when it is missing or incomplete")
+    signoff.add_argument("--no-signoff", action="store_true",
+                         help="write the report without signoff, and say that it was not signed off")
     sub.add_argument("--out", type=Path)
     sub.set_defaults(run=command_report)
 

@@ -1,3 +1,5 @@
+from types import SimpleNamespace
+
 import pytest
 
 from reflop.characterise import arcs, cell, refinement, stimulus
@@ -64,12 +66,18 @@ def test_output_level_just_past_the_tolerance_fails(dfxtp):
             arcs.check_levels(bench, dict(good, **{name: value}), "here")
 
 
+FAR_CORNER_MISS = pytest.mark.xfail(
+    strict=True, reason="listed in signoff/pending as reflop:step_rule:far_corner: the CLK to Q fall delay "
+                        "at 1.5 ns and 162 fF is 0.27 of the bound off a quarter-step run")
+
+
 @pytest.mark.spice
-def test_grid_point_against_a_quarter_step(dfxtp):
+@pytest.mark.parametrize("slew_index, load_index", [(3, 1), pytest.param(-1, -1, marks=FAR_CORNER_MISS)])
+def test_grid_point_against_a_quarter_step(dfxtp, slew_index, load_index):
     bench, arc, work = dfxtp
     plan = stimulus.plan_arc(bench, arc)
     slews, loads = cell.grid_of(bench, arc)
-    point = (slews[3], loads[1])
+    point = (slews[slew_index], loads[load_index])
     normal, _ = arcs.measure(bench, plan, arc, [point], work)
     fine, _ = arcs.measure(bench, plan, arc, [point], work, step_factor=0.25)
     for name in arcs.TABLES:
@@ -79,7 +87,46 @@ def test_grid_point_against_a_quarter_step(dfxtp):
 
 def test_step_just_past_the_rule_is_run_again():
     values = {"rise_transition": 20e-12, "fall_transition": 30e-12}
-    allowed = 2e-12 * arcs.STEP_SLACK
-    assert not arcs.step_too_coarse(0.99 * allowed, 1e-9, values)
-    assert arcs.step_too_coarse(1.01 * allowed, 1e-9, values)
-    assert arcs.step_too_coarse(1.01 * allowed / 4, 1e-9, values, step_factor=0.25)
+    allowed = 2e-12
+    assert not arcs.step_too_coarse(allowed, 1e-9, values)
+    assert arcs.step_too_coarse(1.001 * allowed, 1e-9, values)
+    assert not arcs.step_too_coarse(allowed / 4, 1e-9, values, step_factor=0.25)
+    assert arcs.step_too_coarse(1.001 * allowed / 4, 1e-9, values, step_factor=0.25)
+
+
+def _fake_runs(monkeypatch, transitions):
+    """Each run of the one point measures the next output transition of the list."""
+    steps = []
+
+    def deck(bench, plan, arc, chunk):
+        steps.append(chunk[0][2])
+        return "deck", []
+
+    def run_jobs(jobs, work, progress=None):
+        transition = transitions[len(steps) - 1]
+        values = {"p0cell_rise": 1e-10, "p0cell_fall": 1e-10, "p0rise_transition": transition,
+                  "p0fall_transition": transition, "p0level_a": 0.0, "p0level_b": 1.8, "p0level_end": 0.0}
+        return [SimpleNamespace(seconds=1.0, require=lambda: values)]
+
+    monkeypatch.setattr(arcs, "arc_deck", deck)
+    monkeypatch.setattr(arcs.runner, "run_jobs", run_jobs)
+    return steps
+
+
+STUB_BENCH = SimpleNamespace(cell=SimpleNamespace(name="stub"), vdd=1.8, header=SimpleNamespace(slew_derate=1.0))
+STUB_ARC = SimpleNamespace(related_pin="CLK", pin="Q")
+
+
+def test_step_rerun_limit(monkeypatch, tmp_path):
+    # first step 1.3 ps; each rerun takes 0.9 of what the last transition allowed (0.9, then 0.72 ps)
+    point = (1e-9, 1e-15)
+    steps = _fake_runs(monkeypatch, [10e-12, 8e-12, 7.21e-12])
+    found, stats = arcs.measure(STUB_BENCH, None, STUB_ARC, [point], tmp_path)
+    assert steps == pytest.approx([1.3e-12, 0.9e-12, 0.72e-12])
+    assert found[point]["rise_transition"] == pytest.approx(7.21e-12)
+    assert stats["jobs"] == 1 + arcs.STEP_RERUNS
+
+    steps = _fake_runs(monkeypatch, [10e-12, 8e-12, 7.19e-12])
+    with pytest.raises(arcs.ArcError, match="step rule not met"):
+        arcs.measure(STUB_BENCH, None, STUB_ARC, [point], tmp_path)
+    assert len(steps) == 1 + arcs.STEP_RERUNS

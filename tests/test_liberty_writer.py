@@ -77,3 +77,18 @@ def test_missing_pin_capacitance_fails(tmp_path):
     result.capacitance = result.capacitance[:1]
     with pytest.raises(writer.WriterError, match="D"):
         written(tmp_path, result)
+
+
+def test_max_transition_and_max_capacitance_take_the_largest_index_in_either_order(tmp_path):
+    result = made_up_result()
+    first = result.timing[0]
+    values = {name: [[100e-12] * 2 for _ in range(2)] for name in first.values}
+    wider_slew = ArcTables(first.cell, "Q", "CLK", "rising_edge", "non_unate", "", [10e-12, 2e-9],
+                           [0.5e-15, 100e-15], values)
+    for timing in ([first, wider_slew], [wider_slew, first]):
+        result.timing = timing
+        cell = parse_liberty(written(tmp_path, result)).get_groups("cell")[0]
+        pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+        assert pins["CLK"]["max_transition"] == pytest.approx(2.0)
+        assert pins["D"]["max_transition"] == pytest.approx(2.0)
+        assert pins["Q"]["max_capacitance"] == pytest.approx(0.16)

@@ -54,27 +54,56 @@ def test_pin_capacitance_against_hand_calculation(dfxtp, pin):
     bench, work = dfxtp
     measured = pincap.measure_pin(bench, pin, REFERENCE_SLEW, work)
     hand = hand_capacitance(bench.netlist, bench.cell.name, pin)
-    # the hand figure leaves out Miller and channel charge, so it sits below the simulation;
-    # a factor of 2 either way is far outside this window
+    # The hand figure takes the full oxide capacitance over the whole swing, while the channel
+    # is depleted over part of it, so it sits a few percent above the simulation (CLK 2.082
+    # against 2.034 fF, D 1.921 against 1.827 fF).
     for value in (measured.rise, measured.fall):
-        assert 0.9 * hand < value < 1.4 * hand, (pin, value, hand)
+        assert abs(value - hand) <= 0.10 * hand, (pin, value, hand)
 
 
 QUIET = {"out_q_a": 0.0, "out_q_b": 0.0, "out_q_end": 0.0}
 
 
+def _stub_runs(monkeypatch, charges):
+    """measure_pin over two made-up states whose runs give these (rise, fall) capacitances."""
+    results = [SimpleNamespace(require=lambda rise=rise, fall=fall: {"charge_rise": -rise * 1.8,
+                                                                   "charge_fall": fall * 1.8, **QUIET})
+               for rise, fall in charges]
+    monkeypatch.setattr(pincap, "quiet_states", lambda bench, pin: [(None, {"D": 0}), (None, {"D": 1})])
+    monkeypatch.setattr(pincap, "pin_deck", lambda *arguments, **keywords: ("deck", []))
+    monkeypatch.setattr(pincap.runner, "run_jobs", lambda jobs, work: results)
+
+
 def test_worst_state_is_picked_in_either_order(monkeypatch, dfxtp):
     bench, work = dfxtp
-    for first, second in (((1e-15, 3e-15), (2e-15, 1e-15)), ((2e-15, 1e-15), (1e-15, 3e-15))):
-        results = [SimpleNamespace(require=lambda values=values: values)
-                   for values in ({"charge_rise": -first[0] * 1.8, "charge_fall": first[1] * 1.8, **QUIET},
-                                  {"charge_rise": -second[0] * 1.8, "charge_fall": second[1] * 1.8, **QUIET})]
-        monkeypatch.setattr(pincap, "quiet_states", lambda bench, pin: [(None, {"D": 0}), (None, {"D": 1})])
-        monkeypatch.setattr(pincap, "pin_deck", lambda *arguments, **keywords: ("deck", []))
-        monkeypatch.setattr(pincap.runner, "run_jobs", lambda jobs, work: results)
+    for charges in ([(1e-15, 3e-15), (2e-15, 1e-15)], [(2e-15, 1e-15), (1e-15, 3e-15)]):
+        _stub_runs(monkeypatch, charges)
         measured = pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work)
         assert measured.rise == pytest.approx(2e-15)
         assert measured.fall == pytest.approx(3e-15)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.0, 1e-15), (-1e-18, 1e-15), (1e-15, 0.0), (1e-15, -1e-18)])
+def test_capacitance_not_positive_fails(monkeypatch, dfxtp, rise, fall):
+    bench, work = dfxtp
+    _stub_runs(monkeypatch, [(1e-15, 1e-15), (rise, fall)])
+    with pytest.raises(pincap.PinCapError, match="not positive"):
+        pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work)
+
+
+def test_smallest_positive_capacitance_passes(monkeypatch, dfxtp):
+    bench, work = dfxtp
+    _stub_runs(monkeypatch, [(1e-18, 1e-18), (1e-18, 1e-18)])
+    assert pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work).rise == pytest.approx(1e-18)
+
+
+def test_output_moving_just_past_the_quiet_limit_fails(dfxtp):
+    bench, _ = dfxtp
+    limit = pincap.QUIET_SHARE * bench.vdd
+    for name in QUIET:
+        pincap.check_quiet(bench, dict(QUIET, **{name: 0.999 * limit}), "here")
+        with pytest.raises(pincap.PinCapError, match="moved"):
+            pincap.check_quiet(bench, dict(QUIET, **{name: 1.001 * limit}), "here")
 
 
 @pytest.mark.spice

@@ -75,31 +75,55 @@ def _probe(axis_1, axis_2, truth):
     return [((x, y, tag), {"t": truth(x, y)}) for x, y, tag in refinement.probes(axis_1, axis_2)]
 
 
-def test_refinement_adds_a_midpoint_just_past_a_quarter_of_the_bound():
-    axis_1, axis_2 = [0.0, 2.0], [0.0, 1.0]
-    grid = {"t": [[100e-12, 100e-12], [100e-12, 100e-12]]}
-    quarter = refinement.REFINE_SHARE * refinement.bound(100e-12)
-
-    # a bump at the slew midpoint a little under, then a little over, a quarter of the bound
-    for height, expect_miss in ((0.98 * quarter, False), (1.02 * quarter, True)):
-        def truth(x, y, height=height):
-            return 100e-12 + (height if x == 1.0 else 0.0)
-        found = refinement.misses(axis_1, axis_2, grid, _probe(axis_1, axis_2, truth))
-        assert bool(found) == expect_miss
-        if expect_miss:
-            add_1, add_2 = refinement.additions(axis_1, axis_2, found)
-            assert add_1 == [1.0]
+# a 2 x 2 grid whose four corners all differ, with a twist that a plane would not hold
+GRID_1, GRID_2 = [0.0, 2.0], [0.0, 1.0]
+CORNERS = [[100e-12, 120e-12], [140e-12, 175e-12]]
 
 
-def test_refinement_splits_only_the_axis_that_bends():
-    axis_1, axis_2 = [0.0, 2.0], [0.0, 2.0]
-    grid = {"t": [[100e-12, 100e-12], [100e-12, 100e-12]]}
+def _bilinear(x, y):
+    return refinement.interpolate(GRID_1, GRID_2, CORNERS, x, y)
 
+
+def _bumped(share, on_slew_midpoint):
+    """The grid's own surface, plus a bump at one axis midpoint of this share of a quarter of the bound."""
     def truth(x, y):
-        return 100e-12 + (10e-12 if y == 1.0 else 0.0)
+        base = _bilinear(x, y)
+        if (x == 1.0) if on_slew_midpoint else (y == 0.5):
+            # the bound is taken on the measured value, so solve for the bump that includes itself
+            quarter = share * refinement.REFINE_SHARE * refinement.ARC_ERROR_PCT / 100
+            return base / (1 - quarter)
+        return base
+    return truth
 
-    found = refinement.misses(axis_1, axis_2, grid, _probe(axis_1, axis_2, truth))
-    add_1, add_2 = refinement.additions(axis_1, axis_2, found)
-    assert add_2 == [1.0]
-    assert add_1 == [1.0]      # the cell centre misses too, so both axes split there
-    assert all(tag[0] in ("load", "cell") for _, _, tag, *_ in found)
+
+def test_the_grid_surface_itself_gives_no_miss():
+    found = refinement.misses(GRID_1, GRID_2, {"t": CORNERS}, _probe(GRID_1, GRID_2, _bilinear))
+    assert found == []
+
+
+def test_refinement_adds_a_midpoint_just_past_a_quarter_of_the_bound():
+    for share, expect_miss in ((0.98, False), (1.02, True)):
+        truth = _bumped(share, on_slew_midpoint=True)
+        found = refinement.misses(GRID_1, GRID_2, {"t": CORNERS}, _probe(GRID_1, GRID_2, truth))
+        assert bool(found) == expect_miss, share
+    add_1, _ = refinement.additions(GRID_1, GRID_2, found)
+    assert add_1 == [1.0]
+    assert {tag for _, _, tag, *_ in found} == {("slew", 0), ("cell", 0, 0)}
+
+
+def test_a_bend_in_load_splits_the_load_axis_and_its_cell_centre_splits_slew():
+    truth = _bumped(1.5, on_slew_midpoint=False)
+    found = refinement.misses(GRID_1, GRID_2, {"t": CORNERS}, _probe(GRID_1, GRID_2, truth))
+    assert {tag for _, _, tag, *_ in found} == {("load", 0), ("cell", 0, 0)}
+    add_1, add_2 = refinement.additions(GRID_1, GRID_2, found)
+    assert add_2 == [0.5]
+    # the cell centre lies on the bend as well, and a centre miss splits both axes
+    assert add_1 == [1.0]
+
+
+def test_worst_miss_is_the_largest_share_of_its_bound_in_either_order():
+    # 6 ps off a 400 ps value is 0.3 of its 20 ps bound; 1 ps off a 20 ps value is 0.5 of its 2 ps bound
+    large_absolute = (1.0, 1.0, ("slew", 0), "cell_rise", 406e-12, 400e-12)
+    large_share = (2.0, 2.0, ("load", 0), "rise_transition", 21e-12, 20e-12)
+    for found in ([large_absolute, large_share], [large_share, large_absolute]):
+        assert refinement.worst_miss(found) is large_share

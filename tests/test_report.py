@@ -1,7 +1,14 @@
+import hashlib
+import json
+
+import pytest
+
 from reflop.characterise import report, results
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.results import Characterisation
+
+COMMAND = "reflop characterise --cells dfxtp_1"
 
 
 def stored(tmp_path):
@@ -12,25 +19,91 @@ def stored(tmp_path):
     results.save(result, tmp_path)
 
 
+def arc(kind, table, ngspice):
+    return ("arcs", {"name": f"c/t/{kind}/CLK-Q/rise", "status": "pass", "text": "",
+                     "table_ps": table, "ngspice_ps": ngspice})
+
+
 def test_report_names_its_run_and_says_when_signoff_was_not_read(tmp_path):
     stored(tmp_path)
-    text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, "reflop characterise --cells dfxtp_1")
+    text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)
     assert "commit abc1234" in text
     assert "No signoff report was read" in text
     assert "| CLK | 2.0000 | 2.1000 | 0 |" in text
 
 
+def test_signoff_report_of_only_a_verdict_fails_naming_each_missing_section(tmp_path):
+    stored(tmp_path)
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps({"verdict": "PASS"}))
+    with pytest.raises(report.SignoffError) as error:
+        report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
+    named = str(error.value).split(": ", 1)[1].split(", ")
+    assert named == ["not_run", "inputs", "checks", "checks.arcs", "checks.liberty", "checks.logic",
+                     "checks.reference"]
+
+
+def test_truncated_signoff_report_fails_naming_the_file(tmp_path):
+    stored(tmp_path)
+    path = tmp_path / "report.json"
+    path.write_text('{"verdict": "PASS", "checks": {"arcs": ')
+    with pytest.raises(report.SignoffError, match=str(path)):
+        report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
+
+
+def test_missing_signoff_report_fails(tmp_path):
+    stored(tmp_path)
+    with pytest.raises(report.SignoffError, match="no signoff report"):
+        report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, tmp_path / "absent.json")
+
+
 def test_worst_arc_error_is_picked_in_either_order():
-    small = ("arcs", {"name": "c/t/delay/CLK-Q/rise", "status": "pass",
-                      "text": "the table gives 100 ps at slew 10 ps; ngspice 101 ps"})
-    large = ("arcs", {"name": "c/t/slew/CLK-Q/fall", "status": "pass",
-                      "text": "the table gives 50 ps at slew 10 ps; ngspice 52 ps"})
+    small = arc("delay", 100.0, [101.0, 101.0])
+    large = arc("slew", 50.0, [52.0, 52.0])
     for items in ([small, large], [large, small]):
-        worst, unread = report._worst_arc_error(items)
-        assert worst[1] == "c/t/slew/CLK-Q/fall" and unread == []
+        assert report._worst_arc_error(items)[1] == "c/t/slew/CLK-Q/rise"
 
 
-def test_unreadable_arc_item_is_named_not_skipped():
-    garbled = ("arcs", {"name": "c/t/delay/CLK-Q/rise", "status": "pass", "text": "something else"})
-    worst, unread = report._worst_arc_error([garbled])
-    assert worst is None and unread == ["c/t/delay/CLK-Q/rise"]
+def test_worse_end_of_an_ngspice_range_is_used():
+    for ngspice in ([90.0, 101.0], [101.0, 90.0]):
+        assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 90.0
+    for ngspice in ([99.0, 120.0], [120.0, 99.0]):
+        assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
+
+
+def test_arc_item_without_table_ps_fails_naming_it():
+    _, item = arc("delay", 100.0, [101.0, 101.0])
+    del item["table_ps"]
+    with pytest.raises(report.SignoffError, match="c/t/delay/CLK-Q/rise"):
+        report._worst_arc_error([("arcs", item)])
+
+
+def whole_report(tmp_path, library_bytes):
+    """A report.json with every section, whose inputs hold the Liberty with these bytes."""
+    library = results.library_path(tmp_path, "tt_025C_1v80", "dfxtp_1")
+    library.parent.mkdir(parents=True, exist_ok=True)
+    library.write_text("library (x) { }\n")
+    item = arc("delay", 100.0, [101.0, 101.0])[1]
+    item["name"] = "sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/delay/CLK-Q/rise"
+    checks = {name: {"status": "pass", "items": []} for name in report.SECTIONS}
+    checks["arcs"]["items"] = [item]
+    data = {"verdict": "PASS", "not_run": [], "checks": checks,
+            "inputs": {str(library): hashlib.sha256(library_bytes).hexdigest()}}
+    path = tmp_path / "report.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_report_of_the_liberty_on_disk_gives_the_worst_error(tmp_path):
+    stored(tmp_path)
+    path = whole_report(tmp_path, b"library (x) { }\n")
+    text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
+    assert "1 of 1 items of this cell passed" in text
+    assert "The largest delay or slew error is 0.99%" in text
+
+
+def test_signoff_of_another_liberty_fails(tmp_path):
+    stored(tmp_path)
+    path = whole_report(tmp_path, b"library (y) { }\n")
+    with pytest.raises(report.SignoffError, match="changed since signoff read it"):
+        report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)

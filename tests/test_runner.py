@@ -1,4 +1,5 @@
 import json
+import os
 
 import pytest
 
@@ -48,6 +49,19 @@ def test_key_follows_deck_included_text_and_version(tmp_path, monkeypatch):
     assert runner.job_key(deck) == first
 
     monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-0")
+    assert runner.job_key(deck) != first
+
+
+def test_key_follows_included_bytes_at_same_size_and_mtime(tmp_path):
+    included = tmp_path / "cell.sp"
+    included.write_text("r1 a 0 1k\n")
+    deck = f'* deck\n.include "{included}"\n.end\n'
+    first = runner.job_key(deck)
+    before = included.stat()
+    included.write_text("r1 a 0 2k\n")
+    os.utime(included, ns=(before.st_atime_ns, before.st_mtime_ns))
+    after = included.stat()
+    assert (after.st_size, after.st_mtime_ns) == (before.st_size, before.st_mtime_ns)
     assert runner.job_key(deck) != first
 
 
@@ -107,3 +121,61 @@ def test_ngspice_error_is_a_failure(tmp_path):
     result, = runner.run_jobs([runner.Job("error", deck, ["current"])], tmp_path)
     assert not result.ok
     assert result.retries == len(runner.GMIN_STEPS) - 1
+
+
+def test_failed_job_keeps_its_deck_and_log_and_a_good_job_leaves_nothing(tmp_path):
+    good = runner.Job("tiny", DECK, ["current"])
+    broken = runner.Job("broken", DECK.replace("let current", "let other"), ["current"])
+    runner.run_jobs([good, broken], tmp_path, jobs_at_once=1)
+    failed = tmp_path / "failed"
+    assert [path.name for path in failed.iterdir()] == [broken.key()]
+    assert sorted(path.name for path in (failed / broken.key()).iterdir()) == ["deck.log", "deck.sp"]
+    assert not any((tmp_path / "runs").iterdir())
+
+
+def killing_deck(tmp_path, kills):
+    """DECK whose ngspice kills itself on its first KILLS runs."""
+    script = tmp_path / "kill.sh"
+    script.write_text(f'echo >> "$0.count"\ntest $(wc -l < "$0.count") -gt {kills} || kill -KILL "$1"\n')
+    # ngspice puts its own process id for $$ before the shell sees the line, and would
+    # read $PPID as one of its own variables; the script keeps the shell syntax away from it.
+    return DECK.replace("op\n", f"shell sh {script} $$\nop\n")
+
+
+@pytest.mark.parametrize("kills", [1, runner.KILLED_RERUNS])
+def test_killed_ngspice_is_rerun_and_cached(tmp_path, kills):
+    job = runner.Job("killed", killing_deck(tmp_path, kills), ["current"])
+    result, = runner.run_jobs([job], tmp_path)
+    assert result.ok and result.retries == kills
+    assert runner.Cache(tmp_path / "cache").path(job.key()).exists()
+    assert not (tmp_path / "failed").exists()
+
+
+def test_ngspice_killed_on_every_attempt_fails_and_is_not_cached(tmp_path):
+    job = runner.Job("killed", killing_deck(tmp_path, runner.KILLED_RERUNS + 1), ["current"])
+    result, = runner.run_jobs([job], tmp_path)
+    assert not result.ok and "killed by signal 9" in result.reason
+    assert result.retries == runner.KILLED_RERUNS
+    with pytest.raises(runner.JobError, match="signal 9"):
+        result.require()
+    assert not runner.Cache(tmp_path / "cache").path(job.key()).exists()
+    assert (tmp_path / "failed" / job.key() / "deck.log").exists()
+
+    # the fourth ngspice lives
+    again, = runner.run_jobs([job], tmp_path)
+    assert again.ok and not again.cached
+
+
+def test_dead_worker_leaves_its_job_uncached(tmp_path):
+    script = tmp_path / "kill_parent.sh"
+    script.write_text('kill -KILL $(ps -o ppid= -p "$1")\n')
+    killer = runner.Job("killer", DECK.replace("op\n", f"shell sh {script} $$\nop\n"), ["current"])
+    jobs = [killer, runner.Job("tiny", DECK, ["current"])]
+    with pytest.raises(runner.JobError, match="worker process died"):
+        runner.run_jobs(jobs, tmp_path, jobs_at_once=2)
+    assert not runner.Cache(tmp_path / "cache").path(killer.key()).exists()
+
+
+def test_a_result_named_like_an_error_is_not_an_ngspice_error():
+    assert runner._ngspice_error("@reflop slew_error 1e-12\n") == ""
+    assert runner._ngspice_error("Error: no such vector slew\n") == "Error: no such vector slew"

@@ -11,7 +11,8 @@ TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 POINTS_PER_JOB = 24
 LEVEL_TOLERANCE = 0.01      # share of the supply
 STEP_RERUNS = 2
-STEP_SLACK = 1.02
+# a finer step often measures a slightly faster edge, so a rerun goes 10% below the rule
+RERUN_MARGIN = 0.9
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
 
 
@@ -107,8 +108,8 @@ def step_needed(slew, values):
 
 
 def step_too_coarse(step, slew, values, step_factor=1.0):
-    """True when a point ran with a larger step than its measured transition allows (2% slack)."""
-    return step > step_needed(slew, values) * step_factor * STEP_SLACK
+    """True when a point ran with a larger step than its measured transition allows."""
+    return step > step_needed(slew, values) * step_factor
 
 
 def check_levels(bench, values, where):
@@ -120,7 +121,7 @@ def check_levels(bench, values, where):
 
 
 def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
-    """Measure (slew, load) points; returns {(slew, load): values} and the job count.
+    """Measure (slew, load) points; returns {(slew, load): values} and the job statistics.
 
     The first pass guesses the output transition; a point whose measured transition asks
     for a finer step is run again, twice at most.
@@ -149,7 +150,7 @@ def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
                 where = f"{bench.cell.name} {arc.related_pin}->{arc.pin} at slew {slew:g}, load {load:g}"
                 check_levels(bench, point_values, where)
                 if step_too_coarse(step, slew, point_values, step_factor):
-                    steps[(slew, load)] = step_needed(slew, point_values) * step_factor
+                    steps[(slew, load)] = step_needed(slew, point_values) * step_factor * RERUN_MARGIN
                     again.append((slew, load))
                     continue
                 found[(slew, load)] = {name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)

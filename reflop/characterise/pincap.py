@@ -11,6 +11,7 @@ from reflop.characterise.bench import FAST_EDGE
 REFERENCE_SLEW_INDEX = 2        # 0.0531329 ns on the kit's slew index
 SETTLE = 1.0e-9
 STEP_SHARE = 0.02               # of the ramp
+QUIET_SHARE = 0.05              # of the supply, the most an output may move
 
 
 class PinCapError(ReflopError):
@@ -127,7 +128,7 @@ def charges_to_capacitance(values, vdd):
 def check_quiet(bench, values, where):
     for name in bench.outputs:
         levels = [values[f"out_{name.lower()}_{tag}"] for tag in ("a", "b", "end")]
-        if max(levels) - min(levels) > 0.05 * bench.vdd:
+        if max(levels) - min(levels) > QUIET_SHARE * bench.vdd:
             raise PinCapError(f"{where}: output {name} moved ({', '.join(f'{v:.3g}' for v in levels)} V)")
 
 

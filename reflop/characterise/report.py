@@ -1,52 +1,133 @@
-"""A short Markdown report of a characterisation run and its signoff."""
-
+import hashlib
 import json
-import re
+import math
 from pathlib import Path
 
 from reflop.characterise import results as stored
+from reflop.errors import ReflopError
 from reflop.kit import paths
+
+
+SECTIONS = ("arcs", "liberty", "logic", "reference")
+
+
+class SignoffError(ReflopError):
+    """Signoff's report.json is missing, is not JSON or lacks a section or field the report reads."""
 
 
 def _ps(seconds):
     return f"{seconds * 1e12:.1f}"
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def _missing_fields(section, items):
+    fields = ("name", "status", "text") if section == "reference" else ("name", "status")
+    missing = []
+    for number, item in enumerate(items):
+        if not isinstance(item, dict):
+            missing.append(f"checks.{section} item {number}")
+            continue
+        label = item["name"] if isinstance(item.get("name"), str) else f"item {number}"
+        missing += [f"checks.{section} {label}: {field}" for field in fields
+                    if not isinstance(item.get(field), str)]
+    return missing
+
+
+def read_signoff(path):
+    """Signoff's report.json, with every section and item field that the report reads."""
+    try:
+        report = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise SignoffError(f"there is no signoff report at {path}; run signoff first, "
+                           "or write the report without one by passing --no-signoff") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SignoffError(f"the signoff report {path} could not be read as JSON: {error}") from None
+    if not isinstance(report, dict):
+        raise SignoffError(f"the signoff report {path} does not hold a JSON object")
+
+    # sections and item fields
+    missing = []
+    if not isinstance(report.get("verdict"), str):
+        missing.append("verdict")
+    for key in ("not_run", "inputs"):
+        if not isinstance(report.get(key), dict if key == "inputs" else list):
+            missing.append(key)
+    checks = report.get("checks")
+    if not isinstance(checks, dict):
+        missing.append("checks")
+        checks = {}
+    for section in SECTIONS:
+        check = checks.get(section)
+        if not isinstance(check, dict):
+            missing.append(f"checks.{section}")
+        elif not isinstance(check.get("items"), list):
+            missing.append(f"checks.{section}.items")
+        else:
+            missing += _missing_fields(section, check["items"])
+
+    if missing:
+        raise SignoffError(f"the signoff report {path} lacks, or holds in the wrong form: "
+                           f"{', '.join(missing)}")
+    return report
+
+
+def _check_inputs(report, library):
+    """signoff must have judged the Liberty that is on disk now, else the report would pair them wrongly."""
+    for name, digest in report["inputs"].items():
+        if Path(name).resolve() == library.resolve():
+            if digest != hashlib.sha256(library.read_bytes()).hexdigest():
+                raise SignoffError(f"{library} has changed since signoff read it; run signoff again")
+            return
+    raise SignoffError(f"signoff did not read {library}")
+
+
 def _signoff_items(report, cell):
     """Items of signoff's report.json that name the cell."""
     items = []
     for check in ("arcs", "liberty", "logic"):
-        for item in report.get("checks", {}).get(check, {}).get("items", []):
+        for item in report["checks"][check]["items"]:
             if item["name"].startswith(cell + "/"):
                 items.append((check, item))
     return items
 
 
 def _worst_arc_error(items):
-    """Largest delay or slew error, and the names of arc items whose text could not be read."""
+    """Largest delay or slew error, as percent, item name, table ps and ngspice ps."""
     worst, unread = None, []
     for check, item in items:
         if check != "arcs" or not ("/delay/" in item["name"] or "/slew/" in item["name"]):
             continue
-        found = re.search(r"gives ([\d.]+) ps .*; ngspice ([\d.]+)(?: to [\d.]+)? ps", item["text"])
-        if not found:
+        table, simulated = item.get("table_ps"), item.get("ngspice_ps")
+        if not (_number(table) and isinstance(simulated, list) and len(simulated) == 2
+                and all(_number(value) and value > 0 for value in simulated)):
             unread.append(item["name"])
             continue
-        table, simulated = float(found.group(1)), float(found.group(2))
+
+        # take the end of the ngspice range farther from the table, so the error is never understated
+        simulated = max(simulated, key=lambda value: abs(table - value))
         error = 100 * abs(table - simulated) / simulated
         if worst is None or error > worst[0]:
             worst = (error, item["name"], table, simulated)
-    return worst, unread
+
+    if unread:
+        raise SignoffError("these delay or slew items of the signoff report lack a number in table_ps "
+                           f"or a range of two positive numbers in ngspice_ps: {', '.join(unread)}")
+    return worst
 
 
 def markdown(cells, corner, work, command, signoff_report=None):
-    report = json.loads(Path(signoff_report).read_text()) if signoff_report else {}
+    report = read_signoff(signoff_report) if signoff_report is not None else None
     results = {name: stored.load(name, corner, work) for name in cells}
     commits = sorted({result.commit for result in results.values()})
     lines = [f"# Characterised cells at {corner}", "",
              f"Written by `reflop report` from the results of `{command}` at commit {', '.join(commits)}"
-             + (f", and from `signoff run` ({report.get('verdict', 'no verdict')})." if report
+             + (f", and from `signoff run` ({report['verdict']}, read from {signoff_report})." if report is not None
                 else ". No signoff report was read, so nothing here has been signed off."), ""]
+    if report is not None and report["not_run"]:
+        lines += [f"signoff did not run: {', '.join(map(str, report['not_run']))}.", ""]
 
     for name in cells:
         full = paths.full_name(name)
@@ -78,24 +159,34 @@ def markdown(cells, corner, work, command, signoff_report=None):
                 lines.append("")
             if table.residual:
                 lines += [f"{len(table.residual)} probes still miss a quarter of the bound after the last round.", ""]
+        if not result.checked:
+            lines += ["The grid was not refined, or still misses between points, so this Liberty was written "
+                      f"to {stored.library_path(work, corner, full, checked=False)} and not signed off.", ""]
 
         lines += ["| Pin | Rise fF | Fall fF | States |", "|---|---|---|---|"]
         for item in result.capacitance:
             lines.append(f"| {item.pin} | {item.rise * 1e15:.4f} | {item.fall * 1e15:.4f} | {len(item.states)} |")
         lines.append("")
 
+        # signoff of this cell
+        if report is None or not result.checked:
+            continue
+        _check_inputs(report, stored.library_path(work, corner, full))
         items = _signoff_items(report, full)
-        if items:
-            worst, unread = _worst_arc_error(items)
-            failed = [item for _, item in items if item["status"] != "pass"]
-            lines.append(f"signoff: {len(items) - len(failed)} of {len(items)} items of this cell passed.")
-            if worst:
-                lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
-                             f"({worst[1]}, table {worst[2]} ps, ngspice {worst[3]} ps).")
-            if unread:
-                lines.append(f"The text of {len(unread)} arc items could not be read, so they are not in "
-                             f"that figure: {', '.join(unread)}.")
-            lines.append("")
-    for item in report.get("checks", {}).get("reference", {}).get("items", []):
+        if not items:
+            lines += ["signoff: no arcs, liberty or logic item of the signoff report names this cell, "
+                      "so it was not signed off.", ""]
+            continue
+        worst = _worst_arc_error(items)
+        failed = [item for _, item in items if item["status"] != "pass"]
+        lines.append(f"signoff: {len(items) - len(failed)} of {len(items)} items of this cell passed.")
+        if worst:
+            lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
+                         f"({worst[1]}, table {worst[2]:.1f} ps, ngspice {worst[3]:.1f} ps).")
+        else:
+            lines.append("signoff compared no delay or slew of this cell with ngspice.")
+        lines.append("")
+
+    for item in report["checks"]["reference"]["items"] if report is not None else []:
         lines += [f"signoff reference, {item['name']}: {item['status']}, {item['text']}.", ""]
     return "\n".join(lines)

@@ -40,6 +40,12 @@ def path_of(cell, corner, work):
     return Path(work) / "characterised" / corner / f"{paths.full_name(cell)}.json"
 
 
+def library_path(work, corner, cell, checked=True):
+    """Checked libraries go where signoff reads them; the rest go beside them for inspection."""
+    folder = "characterised" if checked else "unchecked"
+    return Path(work) / "lib" / folder / corner / f"{paths.full_name(cell)}.lib"
+
+
 def save(result, work):
     path = path_of(result.cell, result.corner, work)
     path.parent.mkdir(parents=True, exist_ok=True)

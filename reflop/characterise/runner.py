@@ -1,6 +1,7 @@
 """ngspice jobs, their cache and the process pool."""
 
 import hashlib
+import itertools
 import json
 import math
 import os
@@ -10,6 +11,7 @@ import subprocess
 import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -20,6 +22,7 @@ from reflop.errors import ReflopError
 
 RESULT_TAG = "@reflop"
 GMIN_STEPS = (None, 50, 200)    # first run, then two retries
+KILLED_RERUNS = 2
 INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE | re.MULTILINE)
 LOG_TAIL_LINES = 30
@@ -27,6 +30,26 @@ LOG_TAIL_LINES = 30
 
 class JobError(ReflopError):
     """A job failed; the message holds the reason."""
+
+
+class DeckFailure(JobError):
+    """ngspice ran to its end and the deck failed; only this failure is cached."""
+
+
+class NgspiceError(DeckFailure):
+    """ngspice printed an error, often solver trouble that tighter gmin stepping cures."""
+
+
+class ResultError(DeckFailure):
+    """A value the deck should echo is missing, unparsed or not finite; a retry would not help."""
+
+
+class KilledError(JobError):
+    """ngspice ended by a signal, which says nothing about the deck."""
+
+    def __init__(self, number):
+        super().__init__(f"ngspice was killed by signal {number}")
+        self.number = number
 
 
 @dataclass
@@ -50,6 +73,7 @@ class Result:
     retries: int = 0
     cached: bool = False
     seconds: float = 0.0
+    cacheable: bool = True
 
     def require(self):
         if not self.ok:
@@ -86,9 +110,8 @@ def _included_files(path, seen):
         _included_files(path.parent / name, seen)
 
 
-@lru_cache(maxsize=256)
-def _file_digest(path, mtime, size):
-    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+def _file_digest(path):
+    return hashlib.sha256(path.read_bytes()).hexdigest()
 
 
 def job_key(deck):
@@ -101,9 +124,8 @@ def job_key(deck):
     for name in included_names(deck):
         _included_files(name, seen)
     for path in seen:
-        stat = path.stat()
         digest.update(str(path).encode())
-        digest.update(_file_digest(str(path), stat.st_mtime_ns, stat.st_size).encode())
+        digest.update(_file_digest(path).encode())
     return digest.hexdigest()
 
 
@@ -115,18 +137,18 @@ def parse_results(log, expect):
             continue
         parts = line.split()
         if len(parts) != 3:
-            raise JobError(f"unparsed result line: {line.strip()!r}")
+            raise ResultError(f"unparsed result line: {line.strip()!r}")
         try:
             value = float(parts[2])
         except ValueError:
-            raise JobError(f"unparsed result line: {line.strip()!r}") from None
+            raise ResultError(f"unparsed result line: {line.strip()!r}") from None
         if not math.isfinite(value):
-            raise JobError(f"{parts[1]} is not finite")
+            raise ResultError(f"{parts[1]} is not finite")
         values[parts[1]] = value
     missing = [name for name in expect if name not in values]
     if missing:
         shown = ", ".join(missing[:5]) + (" ..." if len(missing) > 5 else "")
-        raise JobError(f"{len(missing)} measure(s) missing: {shown}")
+        raise ResultError(f"{len(missing)} measure(s) missing: {shown}")
     return values
 
 
@@ -139,14 +161,16 @@ def _with_gmin_steps(deck, steps):
 
 def _ngspice_error(log):
     for line in log.splitlines():
+        if line.startswith(RESULT_TAG):
+            continue
         lowered = line.lower()
         if "error" in lowered or "timestep too small" in lowered or "singular matrix" in lowered:
             return line.strip()
     return ""
 
 
-def run_deck(deck, folder, expect, limit_lines=2_000_000):
-    """Run one deck in its own folder; returns values or raises JobError."""
+def run_deck(deck, folder, expect, max_log_characters=2_000_000):
+    """Run one deck in its own folder; returns values and log or raises JobError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
@@ -156,12 +180,15 @@ def run_deck(deck, folder, expect, limit_lines=2_000_000):
         cwd=folder, capture_output=True, text=True, env=environment,
     )
     log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log[-limit_lines:])
+    (folder / "deck.log").write_text(log[-max_log_characters:])
+
+    if run.returncode < 0:
+        raise KilledError(-run.returncode)
     error = _ngspice_error(log)
-    if run.returncode != 0 and not error:
-        error = f"ngspice exited with {run.returncode}"
     if error:
-        raise JobError(error)
+        raise NgspiceError(error)
+    if run.returncode != 0:
+        raise JobError(f"ngspice exited with {run.returncode} and no error message")
     return parse_results(log, expect), log
 
 
@@ -169,29 +196,45 @@ def _tail(log):
     return "\n".join(log.splitlines()[-LOG_TAIL_LINES:])
 
 
-def execute(job, scratch):
-    """Run a job with up to two retries at tighter gmin stepping, in the worker's own folder."""
+def _keep_failed(folder, kept):
+    kept.mkdir(parents=True, exist_ok=True)
+    for name in ("deck.sp", "deck.log"):
+        os.replace(folder / name, kept / name)
+    shutil.rmtree(folder, ignore_errors=True)
+
+
+def execute(job, work):
+    """Run a job in the worker's own folder under WORK/runs; keep a failed one in WORK/failed/KEY.
+
+    An ngspice error is retried at tighter gmin stepping and a killed ngspice is rerun
+    with the same deck; a missing or garbled value is final.
+    """
     start = time.monotonic()
     key = job.key()
-    folder = Path(scratch) / f"worker{os.getpid()}"
-    reason, log, retries = "", "", 0
-    for retries, steps in enumerate(GMIN_STEPS):
+    work = Path(work)
+    folder = work / "runs" / f"worker{os.getpid()}"
+    kept = work / "failed" / key
+    decks = [_with_gmin_steps(job.deck, steps) for steps in GMIN_STEPS]
+    kills = 0
+    for attempt in itertools.count():
         try:
-            values, log = run_deck(_with_gmin_steps(job.deck, steps), folder, job.expect)
+            values, log = run_deck(decks[0], folder, job.expect)
         except JobError as error:
-            reason = str(error)
-            log_path = folder / "deck.log"
-            log = log_path.read_text() if log_path.exists() else ""
-            # a measure that is missing will be missing again; only solver trouble is retried
-            if "measure" in reason or "unparsed" in reason or "not finite" in reason:
-                break
-            continue
+            if isinstance(error, KilledError) and kills < KILLED_RERUNS:
+                kills += 1
+                continue
+            if isinstance(error, NgspiceError) and len(decks) > 1:
+                decks.pop(0)
+                continue
+            _keep_failed(folder, kept)
+            log = (kept / "deck.log").read_text()
+            return Result(job.name, key, False, {}, str(error), _tail(log), attempt, False,
+                          time.monotonic() - start, cacheable=isinstance(error, DeckFailure))
+
         shutil.rmtree(folder, ignore_errors=True)
-        return Result(job.name, key, True, values, "", _tail(log), retries, False,
+        shutil.rmtree(kept, ignore_errors=True)
+        return Result(job.name, key, True, values, "", _tail(log), attempt, False,
                       time.monotonic() - start)
-    shutil.rmtree(folder, ignore_errors=True)
-    return Result(job.name, key, False, {}, reason, _tail(log), retries, False,
-                  time.monotonic() - start)
 
 
 class Cache:
@@ -249,23 +292,34 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
             continue
         cached.name = job.name
         results[index] = cached
+    if not pending:
+        return results
 
-    if pending:
-        scratch = work / "runs"
-        count = jobs_at_once or workers()
-        bar = tqdm(total=len(pending), desc=progress or "ngspice", unit="job",
-                   disable=None if progress else True, leave=False)
+    count = jobs_at_once or workers()
+    with tqdm(total=len(pending), desc=progress or "ngspice", unit="job",
+              disable=None if progress else True, leave=False) as bar:
+
+        def finish(index, result):
+            results[index] = result
+            if result.cacheable:
+                cache.put(result)
+            bar.update()
+
         if count == 1 or len(pending) == 1:
             for index in pending:
-                results[index] = execute(jobs[index], scratch)
-                cache.put(results[index])
-                bar.update()
-        else:
-            with ProcessPoolExecutor(max_workers=min(count, len(pending))) as pool:
-                futures = {index: pool.submit(execute, jobs[index], scratch) for index in pending}
-                for index, future in futures.items():
-                    results[index] = future.result()
-                    cache.put(results[index])
-                    bar.update()
-        bar.close()
+                finish(index, execute(jobs[index], work))
+            return results
+
+        lost = []
+        with ProcessPoolExecutor(max_workers=min(count, len(pending))) as pool:
+            futures = {index: pool.submit(execute, jobs[index], work) for index in pending}
+            for index, future in futures.items():
+                try:
+                    finish(index, future.result())
+                except BrokenProcessPool:
+                    lost.append(jobs[index].name)
+
+    if lost:
+        shown = ", ".join(lost[:5]) + (" ..." if len(lost) > 5 else "")
+        raise JobError(f"a worker process died; {len(lost)} job(s) not run and not cached: {shown}")
     return results

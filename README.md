@@ -13,9 +13,11 @@ On a fresh machine, from the repository root:
 
     .venv/bin/reflop characterise --cells dfxtp_1 --corner tt_025C_1v80
 
-`reflop report --cells dfxtp_1 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, job counts and the kit median.
+`reflop report --cells dfxtp_1 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, job counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
 
-Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the files it includes and the ngspice version, so a second run only rereads them. `make clean` removes `build/`.
+Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal says nothing about its deck, so it is run again (twice at most) and never cached. `make clean` removes `build/`.
+
+`reflop characterise --no-refine` keeps the kit grid. Its Liberty goes to `build/lib/unchecked/` with an UNCHECKED line at its head, because the between-points check was not made, and any checked Liberty of the same cell is removed so that signoff cannot read a stale one.
 
 ## Tools it needs
 
@@ -36,7 +38,7 @@ The kit layout is extracted with Magic (capacitance only, flattened, in the kit 
 
 The arcs, their `timing_type` and `timing_sense`, the pin functions and the `ff` group come from the structure of the kit cell's Liberty, and the grid from its index. No value of a kit table is read. For CLK to Q, one transient stores Q = 0 with a short clock pulse, then takes Q up on one measured CLK edge and down on the next. The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. Q must sit within 1% of its rail before each edge and at the end, otherwise the job fails.
 
-The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection, and `reflop characterise` exits non-zero.
+The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. At the slowest corner of the grid the rule is not yet enough, because the internal clock edges are much faster than the pin edges there (`reflop:step_rule:far_corner` in `signoff/pending`). Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
 
 Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving Q. The largest value over those states is written.
 
@@ -48,12 +50,22 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 | Folder | Holds |
 |---|---|
-| `reflop/kit/` | kit paths, the Liberty reader, boolean functions, the Magic extraction script |
+| `reflop/kit/` | kit paths and the Magic extraction script |
+| `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer |
 | `reflop/netlist/` | the SPICE subcircuit reader and writer |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`) |
-| `reflop/characterise/` | the job runner and cache, stimulus, arcs, pin capacitance, table refinement |
-| `reflop/liberty/` | the Liberty writer |
+| `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, grid refinement, the stored results and the report |
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
 | `doc/` | the design review table |
 | `reports/` | short reports of runs, written by `reflop report` from the results under `build/` |
+
+Errors of our own derive from `ReflopError` (`reflop/errors.py`), and the command line prints them as one line and exits 1. Any other exception is a bug and keeps its traceback.
+
+## Adding to it
+
+A new cell needs no code when its kit Liberty uses arc types, state groups and functions that are built already. Add it to `CELLS` in the `Makefile` and to `cells` in `signoff/characterised.toml`, run `make demo`, then `signoff run signoff/characterised.toml`. A cell with a new `timing_type` or state group is refused by name in `stimulus.plan_arc` until its stimulus is written there. Input levels that store a value through the clock, and the check that clear and preset stay inactive, are in `characterise/states.py`, so a new deck takes its preamble from there.
+
+A new deck is a template in `reflop/decks/` with `{{field}}` slots, filled by `decks.render`. Its `.control` block echoes each figure as `@reflop NAME VALUE`, and the Python side builds a `runner.Job` with the list of names it expects, so a missing or non-finite figure fails the job. The figure then goes into a field of `Characterisation` in `characterise/results.py`, which is the only code that reads or writes the stored JSON, and from there into `liberty/writer.py`. Every new kind of figure needs a test against a hand calculation or a second simulation at one point.
+
+A new command is a `command_NAME` function and a subparser in `reflop/cli.py`. It reads what earlier steps stored through `results.load`, and raises a `ReflopError` subclass for anything the user can fix.

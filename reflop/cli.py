@@ -20,7 +20,6 @@ def write_characterised(cell, corner, work):
     from reflop.liberty.writer import write_library
 
     result = results.load(cell, corner, work)
-    library_path = results.library_path
     header = read_header(corner)
     kit_cell = read_cell(corner, cell)
     name = paths.full_name(cell)
@@ -30,11 +29,11 @@ def write_characterised(cell, corner, work):
             f"The header is the kit's for this corner; every table and capacitance is reflop's own.")
     if not result.checked:
         # a stale checked library would otherwise be signed off in place of this one
-        library_path(work, corner, cell).unlink(missing_ok=True)
+        results.library_path(work, corner, cell).unlink(missing_ok=True)
         reason = ("the grid was not refined" if not result.refined
                   else "interpolation still misses a quarter of the bound after the last round")
         note = (f"UNCHECKED: {reason}, so the tables are not fit for signoff.\n" + note)
-    return write_library(library_path(work, corner, cell, result.checked),
+    return write_library(results.library_path(work, corner, cell, result.checked),
                          f"reflop_{paths.short_name(cell)}_{corner}", header, [(kit_cell, result)], note)
 
 

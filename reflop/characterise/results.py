@@ -2,12 +2,11 @@
 
 import dataclasses
 import json
-import os
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
 from reflop.errors import ReflopError
+from reflop.files import write_atomic
 from reflop.kit import paths
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
@@ -49,9 +48,7 @@ def library_path(work, corner, cell, checked=True):
 def save(result, work):
     path = path_of(result.cell, result.corner, work)
     path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".tmp") as handle:
-        json.dump(dataclasses.asdict(result), handle, indent=1)
-    os.replace(handle.name, path)
+    write_atomic(path, json.dumps(dataclasses.asdict(result), indent=1))
     return path
 
 

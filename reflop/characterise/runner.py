@@ -8,7 +8,6 @@ import os
 import re
 import shutil
 import subprocess
-import tempfile
 import time
 from concurrent.futures import ProcessPoolExecutor
 from concurrent.futures.process import BrokenProcessPool
@@ -19,6 +18,7 @@ from pathlib import Path
 from tqdm import tqdm
 
 from reflop.errors import ReflopError
+from reflop.files import write_atomic
 
 RESULT_TAG = "@reflop"
 GMIN_STEPS = (None, 50, 200)    # first run, then two retries
@@ -270,9 +270,7 @@ class Cache:
             "reason": result.reason, "log_tail": result.log_tail,
             "retries": result.retries, "seconds": result.seconds,
         }
-        with tempfile.NamedTemporaryFile("w", dir=path.parent, delete=False, suffix=".tmp") as handle:
-            json.dump(entry, handle)
-        os.replace(handle.name, path)
+        write_atomic(path, json.dumps(entry))
 
 
 def workers():

@@ -7,6 +7,7 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from reflop.files import write_atomic
 from reflop.kit.paths import (
     KitError,
     full_name,
@@ -140,19 +141,6 @@ def tidy(text, name, version, ports):
     if not subckt.devices:
         raise KitError(f"magic netlist for {name} has no devices")
     return tidied
-
-
-def write_atomic(path, text):
-    handle = tempfile.NamedTemporaryFile(
-        "w", dir=path.parent, prefix=f".{path.name}.", suffix=".tmp", delete=False
-    )
-    try:
-        with handle:
-            handle.write(text)
-        os.replace(handle.name, path)
-    except BaseException:
-        Path(handle.name).unlink(missing_ok=True)
-        raise
 
 
 def extract(cell, out_dir=Path("build/extracted")):

@@ -56,7 +56,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - The time step and the CI budget. A 10 ps step put dfxtp_1's Q transition 2.4 ps off at 0.5 fF, and the plan's CI came to 59 of 60 minutes.
      - high
      - The largest step is a tenth of the smaller of input slew and output transition, and a point is run again, at 0.9 of what its measured transition allows, when it asks for less. ``make check`` prints the time of each part.
-     - ``tests/test_arcs.py`` (the rule just past its limit, the rerun limit, and dfxtp_1 at 122 ps and 1.31 fF against a quarter step, within a tenth of the bound); the CI run's printed times. At 1.5 ns and 162 fF the fall delay is 0.27 of the bound off a quarter step, a listed miss (``reflop:step_rule:far_corner``).
+     - ``tests/test_arcs.py`` (the rule just past its limit, the rerun limit, and dfxtp_1 at 122 ps and 1.31 fF against a quarter step, within a tenth of the bound); the CI run's printed times. At 1.5 ns and 162 fF the fall delay is 0.27 of the bound off a quarter step (the same measurement at d6074de), a listed miss (``reflop:step_rule:far_corner``).
    * - R10
      - A committed sweep dataset is bulk simulation output.
      - medium

@@ -2,7 +2,7 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
-CELLS := dfxtp_1
+CELLS := dfxtp_1,inv_2
 TIMED := bash .ci/timed
 
 .PHONY: venv demo test pending signoff check clean

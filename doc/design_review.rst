@@ -35,8 +35,8 @@ The plan was reviewed before it was built, by working concrete cases through it.
    * - R5
      - A ``.op`` has no history. On dfxtp_1 with CLK low, Q settles to not D, so four of eight leakage states were never reached.
      - medium
-     - Leakage is read at the end of a transient that stores the state through the cell's pins, with the stored nodes checked. The arc decks already store Q through the clock and fail when Q is off its rail by more than 1% of the supply.
-     - ``tests/test_arcs.py`` (an output level just past the limit fails); leakage itself is ``reflop:leakage:dfxtp_1``
+     - Leakage is read at the end of a transient that stores the state through the cell's pins. The job fails when an output is off the level of its state, when a storage loop is unresolved, or when the loop nearest the output does not follow the stored value from state to state.
+     - ``tests/test_leakage.py`` (every state of dfxtp_1 stored, a preamble that stores the other value fails the job, each node check just past its limit, one state against a ``.op`` with ``.nodeset`` within 1%)
    * - R6
      - The clock gate was run as a flop, so every dlclkp_2 fall measure failed and its Liberty had no state.
      - medium
@@ -46,7 +46,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - Leakage and energy had no independent check. A deck that added the VPWR and VGND currents would double both label and prediction and still pass.
      - high
      - The Liberty carries per-state leakage and internal power for signoff; clock energy is compared with the kit within 1.35 and with a hand calculation; leakage is checked by the supply and ground balance and a ``.op`` with ``.nodeset``.
-     - ``reflop:leakage:dfxtp_1`` and ``reflop:energy:dfxtp_1``
+     - ``tests/test_leakage.py`` (a sum of supply and ground currents fails the balance); ``tests/test_energy.py`` (clock energy against the kit within 1.35 and against the switched capacitance of the clock nets, each failing with a factor of 2 in a copy of the values); signoff's leakage and energy items. Leakage against the kit misses 1.35 on most states, ``reflop:leakage_vs_kit`` in ``signoff/pending``.
    * - R8
      - The split test required disjoint cell lists in the sizing split, which has every cell on both sides by design.
      - medium
@@ -94,3 +94,30 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - medium
      - Internal energy per arc and edge, and leakage per state, are separate targets of the model, compared with the direct runs in ``evaluate`` at the energy and leakage bounds.
      - ``reflop:fit`` and ``reflop:evaluate``
+
+Building the leakage and energy decks turned up three more cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - A quiet window a few ns after the last edge is not quiet. On dfxtp_1 in CLK&D&Q the mean supply current between 150 and 200 ns was 70 pA, and 9.77 pA between 5 and 10 ms, because floating stack nodes charge through pA of leakage (this state's transient run to 200 ns and to 10 ms, with Gear).
+     - high
+     - The state is held for 1 ms and the window is 0.5 to 1 ms. The job fails when the two halves of the window differ by more than 1%.
+     - ``tests/test_leakage.py`` (the settling check just past its limit in both orders; one state against a ``.op``)
+   * - B2
+     - Trapezoidal integration rings through the cell's capacitors. The same transient to 200 ns with the default trapezoidal method read 174 pA where Gear read 70 pA.
+     - medium
+     - The leakage deck integrates with Gear.
+     - The ``.op`` comparison in ``tests/test_leakage.py``
+   * - B3
+     - An arc's energy is the whole event of its clock edge, which signoff compares, and CLK's own energy is charged on the same edge, so OpenSTA counts the rising clock edge twice on a cycle where Q switches (82.0 fJ a cycle from ``report_power`` at 100 MHz with D toggling every cycle, against about 72 fJ from the measured edges).
+     - low
+     - None yet. The kit's tables take the clock's own energy out of the arc, while signoff's energy item compares the whole event (78.34 fJ at 10 ps and 0.5 fF), so the written figure follows signoff.
+     - The energy items of ``signoff run``

@@ -26,7 +26,7 @@ def write_characterised(cell, corner, work):
     made_by = f"reflop {__version__} (commit {result.commit})"
     note = (f"{name} at {corner}, characterised by {made_by} in ngspice\n"
             f"on the layout extracted with Magic (capacitance only); area is the sum of W times L in um^2.\n"
-            f"The header is the kit's for this corner; every table and capacitance is reflop's own.")
+            f"The header is the kit's for this corner; every table, capacitance, leakage and energy is reflop's own.")
     if not result.checked:
         # a stale checked library would otherwise be signed off in place of this one
         results.library_path(work, corner, cell).unlink(missing_ok=True)

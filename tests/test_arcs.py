@@ -17,6 +17,15 @@ def dfxtp(tmp_path_factory):
     return bench, arc, work
 
 
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    work = tmp_path_factory.mktemp("work")
+    netlist = cell.signoff_netlist("inv_2", CORNER, work)
+    bench = make_bench("inv_2", CORNER, netlist)
+    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
+    return bench, arc, work
+
+
 def test_flop_plan_stores_d(dfxtp):
     bench, arc, _ = dfxtp
     plan = stimulus.plan_arc(bench, arc)
@@ -26,10 +35,8 @@ def test_flop_plan_stores_d(dfxtp):
     assert plan.initial == plan.levels_b
 
 
-def test_inverter_plan_is_negative_unate(tmp_path):
-    netlist = cell.signoff_netlist("inv_2", CORNER, tmp_path)
-    bench = make_bench("inv_2", CORNER, netlist)
-    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
+def test_inverter_plan_is_negative_unate(inverter):
+    bench, arc, _ = inverter
     plan = stimulus.plan_arc(bench, arc)
     assert plan.related_edges == ("fall", "rise")
     assert plan.levels_a == {"A": 1}
@@ -71,10 +78,7 @@ FAR_CORNER_MISS = pytest.mark.xfail(
                         "at 1.5 ns and 162 fF is 0.27 of the bound off a quarter-step run")
 
 
-@pytest.mark.spice
-@pytest.mark.parametrize("slew_index, load_index", [(3, 1), pytest.param(-1, -1, marks=FAR_CORNER_MISS)])
-def test_grid_point_against_a_quarter_step(dfxtp, slew_index, load_index):
-    bench, arc, work = dfxtp
+def _against_a_quarter_step(bench, arc, work, slew_index, load_index):
     plan = stimulus.plan_arc(bench, arc)
     slews, loads = cell.grid_of(bench, arc)
     point = (slews[slew_index], loads[load_index])
@@ -83,6 +87,25 @@ def test_grid_point_against_a_quarter_step(dfxtp, slew_index, load_index):
     for name in arcs.TABLES:
         allowed = 0.1 * refinement.bound(fine[point][name])
         assert abs(normal[point][name] - fine[point][name]) <= allowed, name
+    return fine[point]
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("slew_index, load_index", [(3, 1), pytest.param(-1, -1, marks=FAR_CORNER_MISS)])
+def test_grid_point_against_a_quarter_step(dfxtp, slew_index, load_index):
+    _against_a_quarter_step(*dfxtp, slew_index, load_index)
+
+
+@pytest.mark.spice
+def test_inverter_grid_point_against_a_quarter_step(inverter):
+    _against_a_quarter_step(*inverter, 3, 1)
+
+
+@pytest.mark.spice
+def test_inverter_negative_delay_against_a_quarter_step(inverter):
+    # Y falls through 50% before A rises through it at the largest slew and smallest load
+    fine = _against_a_quarter_step(*inverter, -1, 0)
+    assert fine["cell_fall"] < 0
 
 
 def test_step_just_past_the_rule_is_run_again():

@@ -3,6 +3,7 @@ from liberty.parser import parse_liberty
 
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
+from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation
 from reflop.liberty.reader import read_cell, read_header
 from reflop.liberty import writer
@@ -18,8 +19,19 @@ def made_up_result():
     timing = [ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
                         slews, loads, values)]
     capacitance = [PinCap("CLK", 2.1e-15, 1.9e-15), PinCap("D", 1.7e-15, 1.75e-15)]
+
+    # leakage of two held states, in watts
+    leakage = [LeakageState("CLK&D&Q", {"CLK": 1, "D": 1}, 1, 6.25e-12, 6.25e-12 / 1.8, 6.25e-12 / 1.8),
+               LeakageState("!CLK&!D&!Q", {"CLK": 0, "D": 0}, 0, 10.75e-12, 10.75e-12 / 1.8, 10.75e-12 / 1.8)]
+
+    # energy in joules, every value different
+    clock = EnergyTable("CLK", "", "", slews, [],
+                        [[(20 + i) * 1e-15] for i in range(3)], [[(30 + i) * 1e-15] for i in range(3)])
+    output = EnergyTable("Q", "CLK", "", slews, loads,
+                         [[(40 + 4 * i + j) * 1e-15 for j in range(4)] for i in range(3)],
+                         [[(60 + 4 * i + j) * 1e-15 for j in range(4)] for i in range(3)])
     return Characterisation("sky130_fd_sc_hd__dfxtp_1", CORNER, "x.sp", 1.8675, timing, capacitance,
-                            True, 1.0, 1, "abc1234")
+                            True, 1.0, 1, "abc1234", leakage=leakage, energy=[clock, output])
 
 
 def written(tmp_path, result):
@@ -92,3 +104,85 @@ def test_max_transition_and_max_capacitance_take_the_largest_index_in_either_ord
         assert pins["CLK"]["max_transition"] == pytest.approx(2.0)
         assert pins["D"]["max_transition"] == pytest.approx(2.0)
         assert pins["Q"]["max_capacitance"] == pytest.approx(0.16)
+
+
+def test_leakage_states_and_mean_in_nanowatts(tmp_path):
+    cell = parse_liberty(written(tmp_path, made_up_result())).get_groups("cell")[0]
+    states = {group["when"].value: group["value"] for group in cell.get_groups("leakage_power")}
+    assert states.keys() == {"CLK&D&Q", "!CLK&!D&!Q"}
+    assert states["CLK&D&Q"] == pytest.approx(0.00625)
+    assert states["!CLK&!D&!Q"] == pytest.approx(0.01075)
+    assert cell["cell_leakage_power"] == pytest.approx(0.0085)
+
+
+def test_leakage_state_without_condition_has_no_when(tmp_path):
+    result = made_up_result()
+    result.leakage = result.leakage[:1]
+    result.leakage[0].when = ""
+    cell = parse_liberty(written(tmp_path, result)).get_groups("cell")[0]
+    (state,) = cell.get_groups("leakage_power")
+    assert state.get("when") is None
+    assert state["value"] == pytest.approx(0.00625)
+
+
+def test_internal_power_on_clock_and_output(tmp_path):
+    cell = parse_liberty(written(tmp_path, made_up_result())).get_groups("cell")[0]
+    pins = {pin.args[0]: pin for pin in cell.get_groups("pin")}
+    assert not pins["D"].get_groups("internal_power")
+
+    # CLK: one-dimensional over slew, no related pin
+    (clock,) = pins["CLK"].get_groups("internal_power")
+    assert clock.get("related_pin") is None
+    rise = clock.get_groups("rise_power")[0]
+    assert rise.args[0] == "reflop_power_3"
+    assert rise.get("index_2") is None
+    index_1 = [float(x) for x in rise["index_1"][0].value.split(",")]
+    assert index_1 == pytest.approx([0.01, 0.05, 1.5])
+    # 2.1e-14 J is 0.021 pJ, and 3.2e-14 J is 0.032 pJ
+    assert rise.get_array("values")[0][1] == pytest.approx(0.021)
+    assert clock.get_groups("fall_power")[0].get_array("values")[0][2] == pytest.approx(0.032)
+
+    # Q: slew by load, related to CLK
+    (output,) = pins["Q"].get_groups("internal_power")
+    assert output["related_pin"].value == "CLK"
+    fall = output.get_groups("fall_power")[0]
+    assert fall.args[0] == "reflop_power_3x4"
+    index_2 = [float(x) for x in fall["index_2"][0].value.split(",")]
+    assert index_2 == pytest.approx([0.0005, 0.005, 0.02, 0.16])
+    # 7.1e-14 J is 0.071 pJ, and 4.6e-14 J is 0.046 pJ
+    assert fall.get_array("values")[2][3] == pytest.approx(0.071)
+    assert output.get_groups("rise_power")[0].get_array("values")[1][2] == pytest.approx(0.046)
+
+
+def test_power_templates_are_declared(tmp_path):
+    library = parse_liberty(written(tmp_path, made_up_result()))
+    templates = {group.args[0]: group for group in library.get_groups("power_lut_template")}
+    assert templates["reflop_power_3"]["variable_1"] == "input_transition_time"
+    assert templates["reflop_power_3"].get("variable_2") is None
+    assert templates["reflop_power_3x4"]["variable_1"] == "input_transition_time"
+    assert templates["reflop_power_3x4"]["variable_2"] == "total_output_net_capacitance"
+    assert templates["reflop_power_3x4"]["index_2"][0].value == "1, 2, 3, 4"
+
+
+def test_empty_power_lists_write_no_power_group(tmp_path):
+    result = made_up_result()
+    result.leakage, result.energy = [], []
+    text = written(tmp_path, result)
+    cell_text = text[text.index('cell ("sky130_fd_sc_hd__dfxtp_1")'):]
+    for group in ("leakage_power", "internal_power", "rise_power", "fall_power"):
+        assert group not in cell_text
+    assert "reflop_power" not in text
+
+
+def test_energy_table_of_wrong_shape_fails(tmp_path):
+    result = made_up_result()
+    result.energy[1].fall = result.energy[1].fall[:2]
+    with pytest.raises(writer.WriterError, match="fall_power of pin Q"):
+        written(tmp_path, result)
+
+
+def test_energy_table_on_a_pin_the_cell_lacks_fails(tmp_path):
+    result = made_up_result()
+    result.energy[1].pin = "Q_N"
+    with pytest.raises(writer.WriterError, match="Q_N"):
+        written(tmp_path, result)

@@ -19,6 +19,13 @@ OXIDE = {"sky130_fd_pr__nfet_01v8": 4.148e-9, "sky130_fd_pr__special_nfet_01v8":
 OVERLAP = {"sky130_fd_pr__nfet_01v8": 2.449068e-10, "sky130_fd_pr__special_nfet_01v8": 2.449068e-10,
            "sky130_fd_pr__pfet_01v8_hvt": 5.93202e-11}
 
+# inv_2 thresholds, the larger of its two input levels, from an ngspice op of the extracted cell at tt 25C
+THRESHOLD = {"sky130_fd_pr__nfet_01v8": 0.766, "sky130_fd_pr__pfet_01v8_hvt": 0.860}
+
+
+def gate_oxide(device):
+    return EPSILON_OX / OXIDE[device.model] * device.params["w"] * device.params["l"] * 1e-12
+
 
 def hand_capacitance(netlist, name, pin):
     """Gate oxide and both overlaps of every gate on the pin, plus the wiring capacitors on it."""
@@ -26,11 +33,21 @@ def hand_capacitance(netlist, name, pin):
     total = 0.0
     for device in subckt.devices:
         if device.gate == pin:
-            width, length = device.params["w"] * 1e-6, device.params["l"] * 1e-6
-            total += EPSILON_OX / OXIDE[device.model] * width * length
-            total += 2 * OVERLAP[device.model] * width
+            total += gate_oxide(device)
+            total += 2 * OVERLAP[device.model] * device.params["w"] * 1e-6
     total += sum(c.farads for c in subckt.capacitors if pin in (c.a, c.b))
     return total
+
+
+def inverter_window(netlist, name, vdd):
+    """Hand figure of an inverter input with its Miller charge, from oxide above threshold only to all of it."""
+    subckt = read_subckt(netlist, name)
+    gates = [device for device in subckt.devices if device.gate == "A"]
+    miller = sum(OVERLAP[device.model] * device.params["w"] * 1e-6 for device in gates if "Y" in device.channel)
+    miller += sum(c.farads for c in subckt.capacitors if {c.a, c.b} == {"A", "Y"})
+    high = hand_capacitance(netlist, name, "A") + miller
+    below_threshold = sum(gate_oxide(device) * THRESHOLD[device.model] / vdd for device in gates)
+    return high - below_threshold, high
 
 
 @pytest.fixture(scope="module")
@@ -38,6 +55,13 @@ def dfxtp(tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
     netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
     return make_bench("dfxtp_1", CORNER, netlist), work
+
+
+@pytest.fixture(scope="module")
+def inverter(tmp_path_factory):
+    work = tmp_path_factory.mktemp("work")
+    netlist = cell.signoff_netlist("inv_2", CORNER, work)
+    return make_bench("inv_2", CORNER, netlist), work
 
 
 def test_quiet_states_of_a_flop(dfxtp):
@@ -59,6 +83,24 @@ def test_pin_capacitance_against_hand_calculation(dfxtp, pin):
     # against 2.034 fF, D 1.921 against 1.827 fF).
     for value in (measured.rise, measured.fall):
         assert abs(value - hand) <= 0.10 * hand, (pin, value, hand)
+
+
+def test_inverter_has_one_state(inverter):
+    bench, _ = inverter
+    assert pincap.quiet_states(bench, "A") == [(None, {})]
+
+
+@pytest.mark.spice
+def test_inverter_capacitance_with_the_miller_charge(inverter):
+    bench, work = inverter
+    measured = pincap.measure_pin(bench, "A", REFERENCE_SLEW, work)
+    low, high = inverter_window(bench.netlist, bench.cell.name, bench.vdd)
+    # Y swings against A on both edges, so the gate-to-drain overlaps and the A to Y capacitor are
+    # seen twice, for rise and fall alike. A channel only holds charge above its threshold, so the
+    # oxide is counted whole at the top of the window and only above threshold at its bottom.
+    # At ba5758d that is 4.11 to 5.97 fF, and ngspice gives 4.697 fF rise and 4.695 fF fall.
+    for value in (measured.rise, measured.fall):
+        assert low <= value <= high, (value, low, high)
 
 
 QUIET = {"out_q_a": 0.0, "out_q_b": 0.0, "out_q_end": 0.0}

@@ -6,6 +6,7 @@ import pytest
 from reflop.characterise import report, results
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
+from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation
 
 COMMAND = "reflop characterise --cells dfxtp_1"
@@ -15,7 +16,11 @@ def stored(tmp_path):
     table = ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
                       [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0)
     result = Characterisation("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "x.sp", 1.8675, [table],
-                              [PinCap("CLK", 2e-15, 2.1e-15)], True, 10.0, 2, "abc1234")
+                              [PinCap("CLK", 2e-15, 2.1e-15)], True, 10.0, 2, "abc1234",
+                              [LeakageState("CLK", {"CLK": 1}, None, 12.5e-12, 6.9e-12, 6.9e-12),
+                               LeakageState("!CLK", {"CLK": 0}, None, 7.5e-12, 4.2e-12, 4.2e-12)],
+                              [EnergyTable("CLK", "", "", [1e-11, 2e-11, 5e-11], [], [[1e-14], [2e-14], [3e-14]],
+                                           [[4e-14], [5e-14], [6e-14]])])
     results.save(result, tmp_path)
 
 
@@ -30,6 +35,9 @@ def test_report_names_its_run_and_says_when_signoff_was_not_read(tmp_path):
     assert "commit abc1234" in text
     assert "No signoff report was read" in text
     assert "| CLK | 2.0000 | 2.1000 | 0 |" in text
+    assert "| CLK | 12.500 |" in text and "| mean (cell_leakage_power) | 10.000 |" in text
+    # the third slew: 50 ps, 30 fJ rising and 60 fJ falling
+    assert "| CLK (outputs held) | 50.0 | none | 30.000 | 60.000 |" in text
 
 
 def test_signoff_report_of_only_a_verdict_fails_naming_each_missing_section(tmp_path):
@@ -69,6 +77,18 @@ def test_worse_end_of_an_ngspice_range_is_used():
         assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 90.0
     for ngspice in ([99.0, 120.0], [120.0, 99.0]):
         assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
+
+
+def test_negative_delay_of_an_inverter_is_read():
+    # at a slow input and a light load the output crosses half the supply before the input does
+    error, _, table, simulated = report._worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
+    assert simulated == -53.0
+    assert error == pytest.approx(100 / 53)
+
+
+def test_arc_item_with_a_text_in_the_ngspice_range_fails_naming_it():
+    with pytest.raises(report.SignoffError, match="c/t/delay/CLK-Q/rise"):
+        report._worst_arc_error([arc("delay", 100.0, [101.0, "n/a"])])
 
 
 def test_arc_item_without_table_ps_fails_naming_it():

@@ -6,6 +6,7 @@ from reflop import cli
 from reflop.characterise import results
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
+from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation, ResultsError
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
@@ -18,7 +19,10 @@ def made_up(refined=True, residual=()):
     table = ArcTables(CELL, "Q", "CLK", "rising_edge", "non_unate", "", [10e-12, 1.5e-9], [0.5e-15, 160e-15],
                       values, residual=list(residual))
     capacitance = [PinCap("CLK", 2.1e-15, 1.9e-15), PinCap("D", 1.7e-15, 1.75e-15)]
-    return Characterisation(CELL, CORNER, "x.sp", 1.8675, [table], capacitance, refined, 1.0, 2, "abc1234")
+    leakage = [LeakageState("CLK&D&Q", {"CLK": 1, "D": 1}, 1, 18e-12, 10e-12, 10e-12, {"q": 1.8})]
+    energy = [EnergyTable("CLK", "", "", [10e-12, 1.5e-9], [], [[18e-15], [19e-15]], [[23e-15], [24e-15]])]
+    return Characterisation(CELL, CORNER, "x.sp", 1.8675, [table], capacitance, refined, 1.0, 2, "abc1234",
+                            leakage, energy)
 
 
 def test_round_trip(tmp_path):
@@ -42,7 +46,8 @@ def test_truncated_file_is_named(tmp_path):
 
 
 @pytest.mark.parametrize("where, key", [(None, "area"), (None, "refined"), ("timing", "values"),
-                                        ("capacitance", "rise")])
+                                        ("capacitance", "rise"), (None, "leakage"), ("leakage", "power"),
+                                        ("energy", "fall")])
 def test_missing_key_is_named_with_the_file(tmp_path, where, key):
     path = results.save(made_up(), tmp_path)
     data = json.loads(path.read_text())

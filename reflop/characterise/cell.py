@@ -8,7 +8,7 @@ from reflop import commit
 from reflop.kit import paths
 from reflop.kit.extract import extract
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import arcs, pincap, refinement, results, runner
+from reflop.characterise import arcs, energy, leakage, pincap, refinement, results, runner
 from reflop.characterise.bench import make_bench
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -73,9 +73,19 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         log(f"{label}: pin {item.pin} capacitance rise {item.rise * 1e15:.4f} fF, "
             f"fall {item.fall * 1e15:.4f} fF over {len(item.states)} states")
 
+    states = leakage.measure_leakage(bench, work, progress=f"{label} leakage" if progress else None)
+    for item in states:
+        log(f"{label}: leakage {item.power * 1e12:.3f} pW when {item.when}")
+
+    tables = energy.measure_energy(bench, timing, states, work, progress=f"{label} energy" if progress else None)
+    for table in tables:
+        source = f"{table.related_pin}->{table.pin}" if table.related_pin else table.pin
+        log(f"{label}: energy of {source} on {len(table.index_1)}x{max(len(table.index_2), 1)} points")
+
     result = results.Characterisation(
         cell=name, corner=corner, netlist=str(netlist), area=gate_area(netlist, cell),
         timing=timing, capacitance=capacitances, refined=refine,
-        seconds=time.monotonic() - started, workers=runner.workers(), commit=commit())
+        seconds=time.monotonic() - started, workers=runner.workers(), commit=commit(),
+        leakage=states, energy=tables)
     results.save(result, work)
     return result

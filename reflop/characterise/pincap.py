@@ -27,7 +27,11 @@ class PinCap:
 
 
 def quiet_states(bench, pin_name):
-    """States in which the pin can move without any output moving, as input levels and stored value."""
+    """States in which the pin can move, as stored value and input levels.
+
+    A flop gets only states that leave every output still. A combinational cell gets every side
+    state, and its output moves with the pin there, so its figure includes the Miller charge.
+    """
     cell = bench.cell
     others = [name for name in bench.inputs if name != pin_name]
     found = []
@@ -65,7 +69,7 @@ def _preamble(bench, stored):
     raise PinCapError(f"{bench.cell.name}: no input state stores {stored}")
 
 
-def _sources(bench, pin_name, stored, levels):
+def toggle_sources(bench, pin_name, stored, levels):
     """A flop stores its value through its own clock first; then the pin toggles."""
     toggle = [("{ta}", 0), ("{ta+tr}", 1), ("{tb}", 1), ("{tb+tr}", 0)]
     clock, preamble = (None, {})
@@ -115,7 +119,7 @@ def pin_deck(bench, pin_name, stored, levels, slew, step_factor=1.0):
     if stored is not None:
         state_text += f" stored={stored}"
     fields.update(pin=pin_name, state=state_text,
-                  stimulus=_sources(bench, pin_name, stored, levels),
+                  stimulus=toggle_sources(bench, pin_name, stored, levels),
                   points="\n".join(lines))
     return decks.render("pin_cap.sp", **fields), expect
 

@@ -102,20 +102,40 @@ def _worst_arc_error(items):
             continue
         table, simulated = item.get("table_ps"), item.get("ngspice_ps")
         if not (_number(table) and isinstance(simulated, list) and len(simulated) == 2
-                and all(_number(value) and value > 0 for value in simulated)):
+                and all(_number(value) for value in simulated)):
             unread.append(item["name"])
             continue
 
-        # take the end of the ngspice range farther from the table, so the error is never understated
+        # take the end of the ngspice range farther from the table, so the error is never understated;
+        # an inverter's delay can be negative at a slow input and a light load
         simulated = max(simulated, key=lambda value: abs(table - value))
-        error = 100 * abs(table - simulated) / simulated
+        error = 100 * abs(table - simulated) / abs(simulated) if simulated else math.inf
         if worst is None or error > worst[0]:
             worst = (error, item["name"], table, simulated)
 
     if unread:
         raise SignoffError("these delay or slew items of the signoff report lack a number in table_ps "
-                           f"or a range of two positive numbers in ngspice_ps: {', '.join(unread)}")
+                           f"or a range of two numbers in ngspice_ps: {', '.join(unread)}")
     return worst
+
+
+def _power_lines(result):
+    """Leakage per state, and each energy table at its second slew and first load."""
+    if not result.leakage and not result.energy:
+        return []
+    lines = ["| Leakage when | pW |", "|---|---|"]
+    lines += [f"| {item.when or 'always'} | {item.power * 1e12:.3f} |" for item in result.leakage]
+    if result.leakage:
+        mean = sum(item.power for item in result.leakage) / len(result.leakage)
+        lines += [f"| mean (cell_leakage_power) | {mean * 1e12:.3f} |"]
+    lines += ["", "| Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |", "|---|---|---|---|---|"]
+    for table in result.energy:
+        k = min(2, len(table.index_1) - 1)
+        source = f"{table.related_pin} to {table.pin}" if table.related_pin else f"{table.pin} (outputs held)"
+        load = f"{table.index_2[0] * 1e15:.3f}" if table.index_2 else "none"
+        lines.append(f"| {source} | {_ps(table.index_1[k])} | {load} | {table.rise[k][0] * 1e15:.3f} | "
+                     f"{table.fall[k][0] * 1e15:.3f} |")
+    return lines + [""]
 
 
 def markdown(cells, corner, work, command, signoff_report=None):
@@ -167,6 +187,7 @@ def markdown(cells, corner, work, command, signoff_report=None):
         for item in result.capacitance:
             lines.append(f"| {item.pin} | {item.rise * 1e15:.4f} | {item.fall * 1e15:.4f} | {len(item.states)} |")
         lines.append("")
+        lines += _power_lines(result)
 
         # signoff of this cell
         if report is None or not result.checked:
@@ -186,6 +207,11 @@ def markdown(cells, corner, work, command, signoff_report=None):
         else:
             lines.append("signoff compared no delay or slew of this cell with ngspice.")
         lines.append("")
+        power = [item for check, item in items if check == "arcs"
+                 and ("/leakage/" in item["name"] or "/energy/" in item["name"])]
+        lines += [f"- {item['status']} {item['name'].split('/', 2)[-1]}: {item.get('text', '')}" for item in power]
+        if power:
+            lines.append("")
 
     for item in report["checks"]["reference"]["items"] if report is not None else []:
         lines += [f"signoff reference, {item['name']}: {item['status']}, {item['text']}.", ""]

@@ -10,6 +10,7 @@ from reflop.files import write_atomic
 from reflop.kit import paths
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
+from reflop.characterise.power import EnergyTable, LeakageState
 
 
 class ResultsError(ReflopError):
@@ -28,6 +29,8 @@ class Characterisation:
     seconds: float
     workers: int
     commit: str
+    leakage: list                   # LeakageState, one for each state the cell can hold
+    energy: list                    # EnergyTable, one for each internal_power group
 
     @property
     def checked(self):
@@ -77,11 +80,14 @@ def load(cell, corner, work):
     except json.JSONDecodeError as error:
         raise ResultsError(f"{path}: not readable as JSON, perhaps truncated ({error})") from None
     result = _build(Characterisation, data, path, "the file")
-    if not isinstance(result.timing, list) or not isinstance(result.capacitance, list):
-        raise ResultsError(f"{path}: timing and capacitance must be lists")
+    for name in ("timing", "capacitance", "leakage", "energy"):
+        if not isinstance(getattr(result, name), list):
+            raise ResultsError(f"{path}: {name} must be a list")
     result.timing = [_build(ArcTables, item, path, f"timing entry {k}") for k, item in enumerate(result.timing)]
     result.capacitance = [_build(PinCap, item, path, f"capacitance entry {k}")
                           for k, item in enumerate(result.capacitance)]
+    result.leakage = [_build(LeakageState, item, path, f"leakage entry {k}") for k, item in enumerate(result.leakage)]
+    result.energy = [_build(EnergyTable, item, path, f"energy entry {k}") for k, item in enumerate(result.energy)]
     if result.cell != paths.full_name(cell) or result.corner != corner:
         raise ResultsError(f"{path}: holds {result.cell} at {result.corner}")
     return result

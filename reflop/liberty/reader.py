@@ -89,6 +89,15 @@ class Header:
     def leakage_scale(self):
         return _scale(self.leakage_power_unit, "W", self.path, "leakage_power_unit")
 
+    @property
+    def voltage_scale(self):
+        return _scale(self.voltage_unit, "V", self.path, "voltage_unit")
+
+    @property
+    def energy_scale(self):
+        """Joules in the energy unit of internal power, capacitive_load_unit times voltage_unit squared."""
+        return self.cap_scale * self.voltage_scale ** 2
+
 
 @dataclass
 class Pin:

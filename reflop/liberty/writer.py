@@ -14,6 +14,7 @@ QUOTED = {"direction": False, "clock": True, "clock_gate_clock_pin": False,
           "clock_gate_obs_pin": False, "clock_gate_out_pin": False}
 TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
 
 class WriterError(ReflopError):
@@ -37,23 +38,50 @@ def template_name(rows, columns):
     return f"reflop_delay_{rows}x{columns}"
 
 
+def power_template_name(rows, columns):
+    """columns is 0 for an input pin's table, which has no load index."""
+    if columns:
+        return f"reflop_power_{rows}x{columns}"
+    return f"reflop_power_{rows}"
+
+
+def _placeholders(count):
+    return ", ".join(str(k + 1) for k in range(count))
+
+
 def _templates(sizes):
     lines = []
     for rows, columns in sorted(sizes):
         lines += [f"    lu_table_template ({template_name(rows, columns)}) {{",
                   f"        variable_1 : {DELAY_VARIABLES[0]};",
                   f"        variable_2 : {DELAY_VARIABLES[1]};",
-                  f"        index_1(\"{', '.join(str(k + 1) for k in range(rows))}\");",
-                  f"        index_2(\"{', '.join(str(k + 1) for k in range(columns))}\");",
+                  f"        index_1(\"{_placeholders(rows)}\");",
+                  f"        index_2(\"{_placeholders(columns)}\");",
                   "    }"]
     return "\n".join(lines)
 
 
+def _power_templates(sizes):
+    lines = []
+    for rows, columns in sorted(sizes):
+        lines += [f"    power_lut_template ({power_template_name(rows, columns)}) {{",
+                  f"        variable_1 : {POWER_VARIABLES[0]};"]
+        if columns:
+            lines.append(f"        variable_2 : {POWER_VARIABLES[1]};")
+        lines.append(f"        index_1(\"{_placeholders(rows)}\");")
+        if columns:
+            lines.append(f"        index_2(\"{_placeholders(columns)}\");")
+        lines.append("    }")
+    return "\n".join(lines)
+
+
 def _table(name, template, index_1, index_2, rows, indent):
+    """With an empty index_2, rows holds the single row of a one-dimensional table."""
     pad = " " * indent
     lines = [f"{pad}{name} ({template}) {{",
-             f'{pad}    index_1("{_list(index_1)}");',
-             f'{pad}    index_2("{_list(index_2)}");']
+             f'{pad}    index_1("{_list(index_1)}");']
+    if index_2:
+        lines.append(f'{pad}    index_2("{_list(index_2)}");')
     body = [f'"{_list(row)}"' for row in rows]
     lines.append(f"{pad}    values(" + f", \\\n{pad}           ".join(body) + ");")
     lines.append(f"{pad}}}")
@@ -89,10 +117,48 @@ def _group(kind, group, indent):
     return "\n".join(lines)
 
 
+def _leakage(states, header, indent):
+    pad = " " * indent
+    powers = [state.power / header.leakage_scale for state in states]
+    lines = []
+    for state, power in zip(states, powers):
+        lines += [f"{pad}leakage_power () {{", f"{pad}    value : {_number(power)};"]
+        if state.when:
+            lines.append(f'{pad}    when : "{state.when}";')
+        lines.append(f"{pad}}}")
+    if powers:
+        lines.append(f"{pad}cell_leakage_power : {_number(sum(powers) / len(powers))};")
+    return lines
+
+
+def _internal_power(cell, table, header, indent):
+    pad = " " * indent
+    index_1 = [slew / header.time_scale for slew in table.index_1]
+    index_2 = [load / header.cap_scale for load in table.index_2]
+    template = power_template_name(len(index_1), len(index_2))
+    columns = max(len(index_2), 1)
+    scale = header.energy_scale
+    lines = [f"{pad}internal_power () {{"]
+    if table.related_pin:
+        lines.append(f'{pad}    related_pin : "{table.related_pin}";')
+    if table.when:
+        lines.append(f'{pad}    when : "{table.when}";')
+    for kind, energies in (("rise_power", table.rise), ("fall_power", table.fall)):
+        if len(energies) != len(index_1) or any(len(row) != columns for row in energies):
+            raise WriterError(f"{cell}: {kind} of pin {table.pin} is not {len(index_1)} by {columns}")
+        rows = [[value / scale for value in row] for row in energies]
+        if not index_2:
+            rows = [[row[0] for row in rows]]
+        lines.append(_table(kind, template, index_1, index_2, rows, indent + 4))
+    lines.append(f"{pad}}}")
+    return lines
+
+
 def cell_text(kit_cell, result, header):
     """One cell group; values come from the characterisation, structure from the kit cell."""
     time_scale, cap_scale = header.time_scale, header.cap_scale
     lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(result.area)};"]
+    lines += _leakage(result.leakage, header, 8)
     for kind in ("ff", "latch"):
         group = getattr(kit_cell, kind)
         if group:
@@ -108,6 +174,13 @@ def cell_text(kit_cell, result, header):
     timing = {}
     for table in result.timing:
         timing.setdefault(table.pin, []).append(table)
+    energy = {}
+    for table in result.energy:
+        energy.setdefault(table.pin, []).append(table)
+    written = {name for name, pin in kit_cell.pins.items() if pin.direction != "internal"}
+    stray = sorted(set(energy) - written)
+    if stray:
+        raise WriterError(f"{kit_cell.name}: energy tables for pins {', '.join(stray)} that are not written")
 
     for name, pin in kit_cell.pins.items():
         if pin.direction == "internal":
@@ -125,6 +198,8 @@ def cell_text(kit_cell, result, header):
             slews = [slew / time_scale for table in result.timing for slew in table.index_1]
             if slews:
                 lines.append(f"            max_transition : {_number(max(slews))};")
+        for table in energy.get(name, []):
+            lines += _internal_power(kit_cell.name, table, header, 12)
         for table in timing.get(name, []):
             lines.append("            timing () {")
             lines.append(f'                related_pin : "{table.related_pin}";')
@@ -159,9 +234,12 @@ def header_text(header, library_name):
 def write_library(path, library_name, header, cells, note):
     """cells: list of (kit cell structure, characterisation result)."""
     sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.timing}
+    power_sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.energy}
     parts = [f"/* {line} */" for line in note.splitlines()]
     parts.append(header_text(header, library_name))
     parts.append(_templates(sizes))
+    if power_sizes:
+        parts.append(_power_templates(power_sizes))
     for kit_cell, result in cells:
         parts.append(cell_text(kit_cell, result, header))
     parts.append("}")

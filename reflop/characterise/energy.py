@@ -1,0 +1,263 @@
+"""Internal energy: supply charge over a window, less leakage and the load's C V^2."""
+
+from reflop import decks
+from reflop.errors import ReflopError
+from reflop.liberty import boolean
+from reflop.characterise import arcs, pincap, refinement, runner, states, stimulus
+from reflop.characterise.leakage import supply_pins
+from reflop.characterise.power import EnergyTable
+
+# a window opens this long before its edge, after the last input move has settled
+MARGIN = 0.1e-9
+SETTLE = pincap.SETTLE
+# the arcs' own settling ends near the CLK to Q delay at light load, too soon for the charge to be in
+ARC_SETTLE = 1e-9
+POINTS_PER_JOB = 24
+
+
+class EnergyError(ReflopError):
+    pass
+
+
+def _key(levels, stored):
+    return tuple(sorted(levels.items())), stored
+
+
+class LeakageLookup:
+    """Leakage power of a state, for the charge that leaks away over a window."""
+
+    def __init__(self, measured):
+        self.power = {_key(item.levels, item.stored): item.power for item in measured}
+
+    def __call__(self, levels, stored):
+        key = _key(levels, stored)
+        if key not in self.power:
+            raise EnergyError(f"no leakage was measured in state {dict(levels)} stored {stored}")
+        return self.power[key]
+
+    def mean(self, before, after):
+        return (self(*before) + self(*after)) / 2
+
+
+def _supply_measures(bench, tag, start, stop):
+    power, _ = supply_pins(bench)
+    return [(f"{tag}_{pin.lower()}", f"integ i(v{pin.lower()}) from={start:.6e} to={stop:.6e}") for pin in power]
+
+
+def supply_energy(bench, values, tag):
+    """Energy drawn from the supplies at vdd; ngspice reads a delivered current as negative."""
+    power, _ = supply_pins(bench)
+    return -bench.vdd * sum(values[f"{tag}_{pin.lower()}"] for pin in power)
+
+
+def internal_energy(drawn, leakage_power, window, load_charged):
+    """Supply energy less the leakage over the window and, for a rising output, the load's C V^2."""
+    return drawn - leakage_power * window - load_charged
+
+
+def _block(lines, measures, expect):
+    lines += [f"meas tran {name} {text}" for name, text in measures]
+    lines += [f'echo "{runner.RESULT_TAG} {name} $&{name}"' for name, _ in measures]
+    lines.append("destroy all")
+    expect += [name for name, _ in measures]
+
+
+# input pins: the pin toggles in a state that leaves every output still
+
+def pin_times(bench, slew):
+    ramp = bench.ramp(slew, "rise")
+    start = states.PULSE[1] + SETTLE
+    ta = start + 0.5e-9
+    tb = ta + ramp + SETTLE
+    return {"tr": ramp, "start": start, "ta": ta, "tb": tb, "tstop": tb + ramp + SETTLE}
+
+
+def pin_deck(bench, pin_name, stored, levels, points):
+    """One deck of (slew, step) points for one quiet state."""
+    lines, expect = [], []
+    for k, (slew, step) in enumerate(points):
+        times = pin_times(bench, slew)
+        lines.append(f"* point {k}: slew {slew:g} s, step {step:g} s")
+        lines += [f"alterparam {name}={times[name]:.6e}" for name in ("tr", "start", "ta", "tb")]
+        lines += ["reset", f"tran {step:.4e} {times['tstop'] + 10 * step:.6e} 0 {step:.4e}"]
+        measures = _supply_measures(bench, f"p{k}rise", times["ta"] - MARGIN, times["tb"] - MARGIN)
+        measures += _supply_measures(bench, f"p{k}fall", times["tb"] - MARGIN, times["tstop"])
+        for output in bench.outputs:
+            for tag, at in (("a", times["ta"]), ("b", times["tb"]), ("end", times["tstop"])):
+                measures.append((f"p{k}out_{output.lower()}_{tag}", f"find v({output.lower()}) at={at:.6e}"))
+        _block(lines, measures, expect)
+    fields = bench.fields()
+    state_text = " ".join(f"{name}={value}" for name, value in levels.items())
+    fields.update(pin=pin_name, related_pin=f"{state_text} stored={stored}",
+                  parameters="tr=100p settle=1n start=1n ta=2n tb=4n",
+                  stimulus=pincap.toggle_sources(bench, pin_name, stored, levels), load="",
+                  points="\n".join(lines))
+    return decks.render("energy.sp", **fields), expect
+
+
+def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
+    """Rise and fall energy of an input pin on each slew, the mean over its quiet states."""
+    quiet = pincap.quiet_states(bench, pin_name)
+    if not quiet:
+        raise EnergyError(f"{bench.cell.name}: no state leaves the outputs still while {pin_name} moves")
+    points = [(slew, step_of(slew)) for slew in slews]
+    jobs = []
+    for stored, levels in quiet:
+        deck, expect = pin_deck(bench, pin_name, stored, levels, points)
+        jobs.append(runner.Job(f"{bench.cell.name} energy {pin_name}", deck, expect))
+    results = runner.run_jobs(jobs, work, progress=progress)
+
+    per_state = []
+    for (stored, levels), result in zip(quiet, results):
+        values = result.require()
+        rise, fall = [], []
+        for k, slew in enumerate(slews):
+            where = f"{bench.cell.name} energy {pin_name} in state {levels} stored {stored} at slew {slew:g}"
+            point = {name[len(f"p{k}"):]: value for name, value in values.items() if name.startswith(f"p{k}out_")}
+            if bench.cell.ff:
+                pincap.check_quiet(bench, point, where)
+            times = pin_times(bench, slew)
+            low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
+            window_rise = times["tb"] - times["ta"]
+            window_fall = times["tstop"] - times["tb"] + MARGIN
+            rise.append(internal_energy(supply_energy(bench, values, f"p{k}rise"),
+                                        leakage.mean((low, stored), (high, stored)), window_rise, 0.0))
+            fall.append(internal_energy(supply_energy(bench, values, f"p{k}fall"),
+                                        leakage.mean((high, stored), (low, stored)), window_fall, 0.0))
+        per_state.append({"stored": stored, "levels": dict(levels), "rise": rise, "fall": fall})
+
+    count = len(per_state)
+    rise = [[sum(item["rise"][k] for item in per_state) / count] for k in range(len(slews))]
+    fall = [[sum(item["fall"][k] for item in per_state) / count] for k in range(len(slews))]
+    return EnergyTable(pin_name, "", "", list(slews), [], rise, fall, per_state)
+
+
+# arcs: the output rises on the edge at ta and falls on the edge at tb
+
+def _stored_after(bench, levels, clock):
+    """Value a flop holds after the active clock edge at these input levels."""
+    at_edge = dict(levels, **{clock: states.active_level(bench.cell, clock)})
+    return int(boolean.evaluate(bench.cell.ff["next_state"].strip('"'), at_edge))
+
+
+def arc_states(bench, plan):
+    """(state before, state after) the edges at ta and at tb, as (levels, stored)."""
+    related = plan.related
+    if plan.sequential:
+        active = states.active_level(bench.cell, related)
+        stored_a = _stored_after(bench, plan.levels_a, related)
+        stored_b = _stored_after(bench, plan.levels_b, related)
+        clocked_a = dict(plan.levels_a, **{related: active})
+        clocked_b = dict(plan.levels_b, **{related: active})
+        return (((plan.levels_a, stored_b), (clocked_a, stored_a)),
+                ((plan.levels_b, stored_a), (clocked_b, stored_b)))
+    moved = dict(plan.levels_a, **{related: 1 - plan.levels_a[related]})
+    return ((plan.levels_a, None), (moved, None)), ((moved, None), (plan.levels_a, None))
+
+
+def arc_times(bench, plan, slew, load):
+    """The arcs' timeline with every edge after ta moved later, so each window holds its whole event."""
+    times = dict(stimulus.timeline(bench, plan, slew, load))
+    times["settle"] += ARC_SETTLE
+    for name in ("release", "tb"):
+        times[name] += ARC_SETTLE
+    times["tstop"] += 2 * ARC_SETTLE
+    return times
+
+
+def arc_deck(bench, plan, arc, points):
+    lines, expect = [], []
+    output = plan.output.lower()
+    for k, (slew, load, step) in enumerate(points):
+        times = arc_times(bench, plan, slew, load)
+        lines.append(f"* point {k}: slew {slew:g} s, load {load:g} F, step {step:g} s")
+        lines += [f"alterparam {name}={times[name]:.6e}"
+                  for name in ("tra", "trb", "settle", "start", "ta", "release", "tb")]
+        lines += [f"alterparam cload={load:.6e}", "reset",
+                  f"tran {step:.4e} {times['tstop'] + 10 * step:.6e} 0 {step:.4e}"]
+        measures = _supply_measures(bench, f"p{k}rise", times["ta"] - MARGIN, times["release"] - MARGIN)
+        measures += _supply_measures(bench, f"p{k}fall", times["tb"] - MARGIN, times["tstop"])
+        measures += [(f"p{k}level_a", f"find v({output}) at={times['ta']:.6e}"),
+                     (f"p{k}level_b", f"find v({output}) at={times['tb']:.6e}"),
+                     (f"p{k}level_end", f"find v({output}) at={times['tstop']:.6e}")]
+        _block(lines, measures, expect)
+    fields = bench.fields()
+    fields.update(pin=arc.pin, related_pin=arc.related_pin,
+                  parameters="cload=1f tra=100p trb=100p settle=1n start=1n ta=2n release=3n tb=4n",
+                  stimulus=stimulus.sources(bench, plan), load=f"cload {output} 0 {{cload}}",
+                  points="\n".join(lines))
+    return decks.render("energy.sp", **fields), expect
+
+
+def transition_step(tables):
+    """Step of a point from the arc's own measured transitions: the step rule of the arcs."""
+    def step_of(slew, load):
+        transitions = [refinement.interpolate(tables.index_1, tables.index_2, tables.values[name], slew, load)
+                       for name in ("rise_transition", "fall_transition")]
+        return min([slew] + transitions) / 10
+    return step_of
+
+
+def arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=None):
+    """Rise and fall energy of an arc over the power grid, rows over slews."""
+    plan = stimulus.plan_arc(bench, arc)
+    step_of = transition_step(tables)
+    grid = [(slew, load, step_of(slew, load)) for slew in slews for load in loads]
+    jobs = []
+    for start in range(0, len(grid), POINTS_PER_JOB):
+        chunk = grid[start:start + POINTS_PER_JOB]
+        deck, expect = arc_deck(bench, plan, arc, chunk)
+        jobs.append((chunk, runner.Job(f"{bench.cell.name} energy {arc.related_pin}->{arc.pin}", deck, expect)))
+    results = runner.run_jobs([job for _, job in jobs], work, progress=progress)
+
+    (before_a, after_a), (before_b, after_b) = arc_states(bench, plan)
+    found = {}
+    for (chunk, _), result in zip(jobs, results):
+        values = result.require()
+        for k, (slew, load, _) in enumerate(chunk):
+            where = f"{bench.cell.name} energy {arc.related_pin}->{arc.pin} at slew {slew:g}, load {load:g}"
+            arcs.check_levels(bench, {name: values[f"p{k}{name}"] for name in ("level_a", "level_b", "level_end")},
+                              where)
+            times = arc_times(bench, plan, slew, load)
+            rise = internal_energy(supply_energy(bench, values, f"p{k}rise"),
+                                   leakage.mean(before_a, after_a), times["release"] - times["ta"],
+                                   load * bench.vdd ** 2)
+            fall = internal_energy(supply_energy(bench, values, f"p{k}fall"),
+                                   leakage.mean(before_b, after_b), times["tstop"] - times["tb"] + MARGIN, 0.0)
+            found[(slew, load)] = (rise, fall)
+    rise = [[found[(slew, load)][0] for load in loads] for slew in slews]
+    fall = [[found[(slew, load)][1] for load in loads] for slew in slews]
+    return EnergyTable(arc.pin, arc.related_pin, arc.when or "", list(slews), list(loads), rise, fall)
+
+
+def power_grid(bench, pin, related):
+    grid = bench.cell.power_grids.get((pin, related))
+    if not grid or "index_1" not in grid:
+        raise EnergyError(f"{bench.cell.name}: the kit cell has no internal_power grid on {pin}"
+                          + (f" related to {related}" if related else ""))
+    slews = [value * bench.header.time_scale for value in grid["index_1"]]
+    loads = [value * bench.header.cap_scale for value in grid.get("index_2", [])]
+    return slews, loads
+
+
+def measure_energy(bench, timing, leakage_states, work, progress=None):
+    """Energy tables on the kit cell's internal_power grids: input pins and arcs to outputs."""
+    leakage = LeakageLookup(leakage_states)
+    fastest = min(min(min(row) for row in table.values[name]) for table in timing
+                  for name in ("rise_transition", "fall_transition"))
+    found = []
+    for pin, related in sorted(bench.cell.power_grids, key=lambda key: (key[0], key[1] or "")):
+        slews, loads = power_grid(bench, pin, related)
+        if related is None and bench.cell.pins[pin].direction == "input":
+            # the pin's own edge drives internal nodes as fast as the output's fastest edge
+            found.append(pin_energy(bench, pin, slews, lambda slew: min(slew, fastest) / 10, leakage, work,
+                                    progress=progress))
+            continue
+        matching = [table for table in timing if table.pin == pin and table.related_pin == related]
+        if not matching:
+            raise EnergyError(f"{bench.cell.name}: no characterised arc {related}->{pin} for its internal_power")
+        for tables in matching:
+            arc = next(arc for arc in bench.cell.arcs if arc.is_delay and arc.pin == pin
+                       and arc.related_pin == related and (arc.when or "") == tables.when)
+            found.append(arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=progress))
+    return found

@@ -1,0 +1,21 @@
+* reflop leakage {{cell}}
+.lib "{{models}}" {{section}}
+.include "{{netlist}}"
+* Gear, because trapezoidal ringing leaves tens of pA in a mean supply current
+.option gmin={{gmin}} method=gear
+.temp {{temp}}
+.param vdd={{vdd}} {{levels}}
+
+* supplies
+{{supplies}}
+
+* stimulus: the state is stored through the cell's own pins, then held
+{{stimulus}}
+
+xdut {{ports}} {{cell}}
+
+.control
+set num_threads=1
+{{points}}
+.endc
+.end

@@ -1,0 +1,179 @@
+from types import SimpleNamespace
+
+import pytest
+
+import kit_values
+from test_pincap import hand_capacitance
+from reflop.characterise import arcs, cell, energy, leakage, stimulus
+from reflop.characterise.bench import make_bench
+from reflop.characterise.power import LeakageState
+from reflop.netlist import graph
+from reflop.netlist.spice import read_subckt
+
+CORNER = "tt_025C_1v80"
+VDD = 1.8
+KIT_RATIO = 1.35
+REFERENCE_SLEW = 0.0531329e-9
+
+
+@pytest.fixture(scope="module")
+def dfxtp(tmp_path_factory):
+    work = tmp_path_factory.mktemp("work")
+    netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
+    bench = make_bench("dfxtp_1", CORNER, netlist)
+    return bench, work, leakage.measure_leakage(bench, work)
+
+
+def clock_energy(bench, work, states, slews):
+    table = energy.pin_energy(bench, "CLK", slews, lambda slew: slew / 10, energy.LeakageLookup(states), work)
+    return [row[0] for row in table.rise], [row[0] for row in table.fall]
+
+
+def within(ours, reference, low, high):
+    return all(low <= mine / theirs <= high for mine, theirs in zip(ours, reference))
+
+
+# arithmetic and senses
+
+def test_internal_energy_takes_off_leakage_and_the_load():
+    # 50 fJ drawn, 10 pW over 2 ns, 5 fF at 1.8 V
+    assert energy.internal_energy(50e-15, 10e-12, 2e-9, 5e-15 * VDD ** 2) == pytest.approx(
+        50e-15 - 2e-20 - 16.2e-15)
+
+
+def test_supply_energy_counts_only_the_supplies_at_vdd(dfxtp):
+    bench, _, _ = dfxtp
+    # ngspice reads charge delivered by a source as negative
+    values = {"w_vpwr": -10e-15, "w_vpb": -1e-15, "w_vgnd": 30e-15, "w_vnb": 7e-15}
+    assert energy.supply_energy(bench, values, "w") == pytest.approx(VDD * 11e-15)
+
+
+def leakage_states(power_by_state):
+    return [LeakageState("", dict(levels), stored, power, power / VDD, power / VDD)
+            for (levels, stored), power in power_by_state.items()]
+
+
+def test_arc_states_of_the_flop(dfxtp):
+    bench, _, _ = dfxtp
+    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
+    plan = stimulus.plan_arc(bench, arc)
+    (before_a, after_a), (before_b, after_b) = energy.arc_states(bench, plan)
+    assert before_a == ({"CLK": 0, "D": 1}, 0) and after_a == ({"CLK": 1, "D": 1}, 1)
+    assert before_b == ({"CLK": 0, "D": 0}, 1) and after_b == ({"CLK": 1, "D": 0}, 0)
+
+
+def test_missing_leakage_state_fails():
+    lookup = energy.LeakageLookup(leakage_states({((("A", 1),), None): 1e-12}))
+    assert lookup({"A": 1}, None) == 1e-12
+    with pytest.raises(energy.EnergyError, match="no leakage"):
+        lookup({"A": 0}, None)
+
+
+def test_rise_takes_off_the_load_and_fall_does_not(dfxtp, monkeypatch, tmp_path):
+    bench, _, states = dfxtp
+    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
+    load, slew = 10e-15, 0.1e-9
+    tables = SimpleNamespace(index_1=[0.01e-9, 1e-9], index_2=[1e-15, 100e-15],
+                             values={"rise_transition": [[50e-12] * 2] * 2, "fall_transition": [[50e-12] * 2] * 2})
+    values = {"p0rise_vpwr": -40e-15, "p0rise_vpb": 0.0, "p0fall_vpwr": -30e-15, "p0fall_vpb": 0.0,
+              "p0level_a": 0.0, "p0level_b": VDD, "p0level_end": 0.0}
+    monkeypatch.setattr(energy, "arc_deck", lambda *arguments: ("deck", []))
+    monkeypatch.setattr(energy.runner, "run_jobs",
+                        lambda jobs, work, progress=None: [SimpleNamespace(require=lambda: values)])
+    table = energy.arc_energy(bench, arc, tables, [slew], [load], energy.LeakageLookup(states), tmp_path)
+    # leakage over a few ns is below 1e-19 J, far under the tolerance
+    assert table.rise[0][0] == pytest.approx(VDD * 40e-15 - load * VDD ** 2, abs=1e-18)
+    assert table.fall[0][0] == pytest.approx(VDD * 30e-15, abs=1e-18)
+
+
+# clock energy, Q held
+
+@pytest.fixture(scope="module")
+def clock(dfxtp):
+    bench, work, states = dfxtp
+    slews = [value * 1e-9 for value in kit_values.internal_power("dfxtp_1", "CLK")[0]]
+    rise, fall = clock_energy(bench, work, states, slews)
+    return slews, rise, fall
+
+
+def kit_clock():
+    _, rise, fall = kit_values.internal_power("dfxtp_1", "CLK")
+    return [value * 1e-12 for value in rise[0]], [value * 1e-12 for value in fall[0]]
+
+
+def clock_meets_kit(rise, fall):
+    kit_rise, kit_fall = kit_clock()
+    return all(within(ours, kit, 1 / KIT_RATIO, KIT_RATIO) for ours, kit in ((rise, kit_rise), (fall, kit_fall)))
+
+
+@pytest.mark.spice
+def test_clock_energy_against_the_kit(clock):
+    _, rise, fall = clock
+    assert clock_meets_kit(rise, fall), (rise, fall)
+
+
+@pytest.mark.spice
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_clock_energy_scaled_by_two_misses_the_kit(clock, factor):
+    _, rise, fall = clock
+    assert not clock_meets_kit([value * factor for value in rise], fall)
+    assert not clock_meets_kit(rise, [value * factor for value in fall])
+
+
+def hand_clock_energy(bench):
+    """Each internal clock net is charged once a cycle: gate, overlap and wiring capacitance times VDD^2."""
+    subckt = read_subckt(bench.netlist, bench.cell.name)
+    nets = graph.clock_nets(subckt, "CLK") - {"CLK"}
+    return sum(hand_capacitance(bench.netlist, bench.cell.name, net) for net in nets) * VDD ** 2
+
+
+def clock_meets_hand(rise, fall, hand):
+    # The hand figure leaves out the drain junctions of the two clock inverters and their
+    # crowbar current, so a cycle draws somewhat more (41.96 against 38.01 fJ at 53 ps,
+    # pytest at the commit that added this test).
+    return hand <= rise + fall <= 1.25 * hand
+
+
+@pytest.mark.spice
+def test_clock_energy_against_a_hand_calculation(dfxtp, clock):
+    bench, _, _ = dfxtp
+    slews, rise, fall = clock
+    k = slews.index(min(slews, key=lambda slew: abs(slew - REFERENCE_SLEW)))
+    hand = hand_clock_energy(bench)
+    assert clock_meets_hand(rise[k], fall[k], hand), (rise[k] + fall[k], hand)
+    for factor in (2.0, 0.5):
+        assert not clock_meets_hand(factor * rise[k], factor * fall[k], hand)
+
+
+# step
+
+@pytest.mark.spice
+def test_clock_energy_at_a_quarter_step(dfxtp, clock):
+    bench, work, states = dfxtp
+    slews, rise, fall = clock
+    k = 3
+    lookup = energy.LeakageLookup(states)
+    fine = energy.pin_energy(bench, "CLK", [slews[k]], lambda slew: slew / 40, lookup, work)
+    for ours, finer in ((rise[k], fine.rise[0][0]), (fall[k], fine.fall[0][0])):
+        assert abs(ours - finer) <= 0.1 * max(0.05 * abs(finer), 2e-15), (ours, finer)
+
+
+@pytest.mark.spice
+def test_arc_energy_at_a_quarter_step(dfxtp):
+    bench, work, states = dfxtp
+    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
+    slews, loads = energy.power_grid(bench, "Q", "CLK")
+    point = (slews[3], loads[1])
+    plan = stimulus.plan_arc(bench, arc)
+    found, _ = arcs.measure(bench, plan, arc, [point], work)
+    tables = SimpleNamespace(index_1=[point[0], 2 * point[0]], index_2=[point[1], 2 * point[1]],
+                             values={name: [[found[point][name]] * 2] * 2
+                                     for name in ("rise_transition", "fall_transition")})
+    lookup = energy.LeakageLookup(states)
+    normal = energy.arc_energy(bench, arc, tables, [point[0]], [point[1]], lookup, work)
+    quarter = SimpleNamespace(index_1=tables.index_1, index_2=tables.index_2,
+                              values={name: [[value / 4 for value in row] for row in rows]
+                                      for name, rows in tables.values.items()})
+    fine = energy.arc_energy(bench, arc, quarter, [point[0]], [point[1]], lookup, work)
+    for ours, finer in ((normal.rise[0][0], fine.rise[0][0]), (normal.fall[0][0], fine.fall[0][0])):
+        assert abs(ours - finer) <= 0.1 * max(0.05 * abs(finer), 2e-15), (ours, finer)

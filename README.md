@@ -1,6 +1,6 @@
 # reflop
 
-reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises the unmodified sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 directly: its CLK to Q delay and transition tables and the capacitance of CLK and D. The rest of the flow (more cells, power, variants, models, prediction) is listed in `signoff/pending`.
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises the unmodified sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_2 at tt_025C_1v80 directly: delay and transition tables, pin capacitance, leakage in every state and internal energy. The rest of the flow (more cells, variants, models, prediction) is listed in `signoff/pending`.
 
 ## Running it
 
@@ -42,7 +42,11 @@ The largest time step of each transient is a tenth of the smaller of the input s
 
 Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving Q. The largest value over those states is written.
 
-The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit.
+Leakage is measured in every state of the inputs and the stored value (eight on dfxtp_1, two on inv_2). One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
+
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with the mean over those states written. On dfxtp_1 this makes the CLK rise and fall with Q held. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the written dfxtp_1 at 100 MHz and D toggling every cycle, `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
+
+The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 
 `area` in the written Liberty is the sum of W times L over the devices, in um^2, not the layout footprint. Resized variants have no layout, so the gate area is the only area that the kit cell and its variants share.
 
@@ -52,9 +56,9 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 |---|---|
 | `reflop/kit/` | kit paths and the Magic extraction script |
 | `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer |
-| `reflop/netlist/` | the SPICE subcircuit reader and writer |
-| `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`) |
-| `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, grid refinement, the stored results and the report |
+| `reflop/netlist/` | the SPICE subcircuit reader and writer, and the netlist graph (storage loops, clock nets) |
+| `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`) |
+| `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and the report |
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |
 | `doc/` | the design review table |

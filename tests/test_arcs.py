@@ -2,28 +2,23 @@ from types import SimpleNamespace
 
 import pytest
 
+from benches import bench_in, first_delay_arc
+
 from reflop.characterise import arcs, cell, refinement, stimulus
-from reflop.characterise.bench import make_bench
 
 CORNER = "tt_025C_1v80"
 
 
 @pytest.fixture(scope="module")
 def dfxtp(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    bench = make_bench("dfxtp_1", CORNER, netlist)
-    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
-    return bench, arc, work
+    bench, work = bench_in(tmp_path_factory, "dfxtp_1")
+    return bench, first_delay_arc(bench), work
 
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("inv_2", CORNER, work)
-    bench = make_bench("inv_2", CORNER, netlist)
-    arc = next(arc for arc in bench.cell.arcs if arc.is_delay)
-    return bench, arc, work
+    bench, work = bench_in(tmp_path_factory, "inv_2")
+    return bench, first_delay_arc(bench), work
 
 
 def test_flop_plan_stores_d(dfxtp):

@@ -3,9 +3,9 @@ from types import SimpleNamespace
 import pytest
 
 import kit_values
+from benches import bench_in
 from test_pincap import hand_capacitance
-from reflop.characterise import arcs, cell, energy, leakage, stimulus
-from reflop.characterise.bench import make_bench
+from reflop.characterise import arcs, energy, leakage, stimulus
 from reflop.characterise.power import LeakageState
 from reflop.netlist import graph
 from reflop.netlist.spice import read_subckt
@@ -18,9 +18,7 @@ REFERENCE_SLEW = 0.0531329e-9
 
 @pytest.fixture(scope="module")
 def dfxtp(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    bench = make_bench("dfxtp_1", CORNER, netlist)
+    bench, work = bench_in(tmp_path_factory, "dfxtp_1")
     return bench, work, leakage.measure_leakage(bench, work)
 
 
@@ -177,3 +175,12 @@ def test_arc_energy_at_a_quarter_step(dfxtp):
     fine = energy.arc_energy(bench, arc, quarter, [point[0]], [point[1]], lookup, work)
     for ours, finer in ((normal.rise[0][0], fine.rise[0][0]), (normal.fall[0][0], fine.fall[0][0])):
         assert abs(ours - finer) <= 0.1 * max(0.05 * abs(finer), 2e-15), (ours, finer)
+
+
+def test_fastest_transition_is_picked_in_either_order():
+    slow = SimpleNamespace(values={"rise_transition": [[30e-12, 40e-12]], "fall_transition": [[25e-12, 50e-12]]})
+    fast = SimpleNamespace(values={"rise_transition": [[60e-12, 12e-12]], "fall_transition": [[70e-12, 80e-12]]})
+    for timing in ([slow, fast], [fast, slow]):
+        assert energy.fastest_transition(timing) == 12e-12
+    with pytest.raises(energy.EnergyError, match="no timing"):
+        energy.fastest_transition([])

@@ -1,14 +1,15 @@
-import itertools
 import json
 from types import SimpleNamespace
 
 import pytest
 
 import kit_values
-from reflop.characterise import cell, leakage, runner
-from reflop.characterise.bench import make_bench
+from benches import bench_in
+from reflop.characterise import leakage, runner
 from reflop.liberty import boolean
 from reflop.liberty.reader import read_cell
+from reflop.netlist import graph
+from reflop.netlist.spice import read_subckt
 
 CORNER = "tt_025C_1v80"
 VDD = 1.8
@@ -20,16 +21,12 @@ KIT_MISS = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as r
 
 @pytest.fixture(scope="module")
 def dfxtp(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    return make_bench("dfxtp_1", CORNER, netlist), work
+    return bench_in(tmp_path_factory, "dfxtp_1")
 
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("inv_2", CORNER, work)
-    return make_bench("inv_2", CORNER, netlist), work
+    return bench_in(tmp_path_factory, "inv_2")
 
 
 @pytest.fixture(scope="module")
@@ -212,8 +209,6 @@ def test_a_state_whose_stored_nodes_disagree_fails_the_job(dfxtp, monkeypatch):
 @pytest.mark.spice
 def test_a_cache_entry_missing_a_current_is_run_again(dfxtp, dfxtp_states):
     bench, work = dfxtp
-    from reflop.netlist import graph
-    from reflop.netlist.spice import read_subckt
     loops = graph.storage_loops(read_subckt(bench.netlist, bench.cell.name))
     deck, expect = leakage.leakage_deck(bench, leakage.leakage_states(bench), loops)
     cache = runner.Cache(work / "cache")
@@ -229,8 +224,6 @@ def test_a_cache_entry_missing_a_current_is_run_again(dfxtp, dfxtp_states):
 @pytest.mark.spice
 def test_a_garbled_cache_entry_is_run_again(dfxtp, dfxtp_states):
     bench, work = dfxtp
-    from reflop.netlist import graph
-    from reflop.netlist.spice import read_subckt
     loops = graph.storage_loops(read_subckt(bench.netlist, bench.cell.name))
     deck, _ = leakage.leakage_deck(bench, leakage.leakage_states(bench), loops)
     path = runner.Cache(work / "cache").path(runner.job_key(deck))
@@ -261,3 +254,10 @@ def test_inv_2_leakage_against_the_kit(inverter):
     bench, work = inverter
     ratios = kit_ratios(bench, leakage.measure_leakage(bench, work))
     assert all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values()), ratios
+
+
+@pytest.mark.parametrize("order", [LOOPS, LOOPS[::-1]])
+def test_the_loop_nearest_the_output_is_picked_in_either_order(dfxtp, order):
+    bench, _ = dfxtp
+    subckt = read_subckt(bench.netlist, bench.cell.name)
+    assert leakage.nearest_loop(subckt, order, "Q") == ("a_1059_315#", "a_891_413#")

@@ -3,8 +3,10 @@ from types import SimpleNamespace
 
 import pytest
 
-from reflop.characterise import cell, pincap
-from reflop.characterise.bench import Bench, make_bench
+from benches import bench_in
+
+from reflop.characterise import pincap
+from reflop.characterise.bench import Bench
 from reflop.liberty.reader import read_header
 from reflop.netlist.spice import read_subckt
 
@@ -52,16 +54,12 @@ def inverter_window(netlist, name, vdd):
 
 @pytest.fixture(scope="module")
 def dfxtp(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("dfxtp_1", CORNER, work)
-    return make_bench("dfxtp_1", CORNER, netlist), work
+    return bench_in(tmp_path_factory, "dfxtp_1")
 
 
 @pytest.fixture(scope="module")
 def inverter(tmp_path_factory):
-    work = tmp_path_factory.mktemp("work")
-    netlist = cell.signoff_netlist("inv_2", CORNER, work)
-    return make_bench("inv_2", CORNER, netlist), work
+    return bench_in(tmp_path_factory, "inv_2")
 
 
 def test_quiet_states_of_a_flop(dfxtp):

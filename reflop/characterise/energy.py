@@ -240,11 +240,18 @@ def power_grid(bench, pin, related):
     return slews, loads
 
 
+def fastest_transition(timing):
+    """The fastest output transition anywhere in the cell's tables."""
+    if not timing:
+        raise EnergyError("no timing tables to take the fastest output transition from")
+    return min(min(min(row) for row in table.values[name]) for table in timing
+               for name in ("rise_transition", "fall_transition"))
+
+
 def measure_energy(bench, timing, leakage_states, work, progress=None):
     """Energy tables on the kit cell's internal_power grids: input pins and arcs to outputs."""
     leakage = LeakageLookup(leakage_states)
-    fastest = min(min(min(row) for row in table.values[name]) for table in timing
-                  for name in ("rise_transition", "fall_transition"))
+    fastest = fastest_transition(timing)
     found = []
     for pin, related in sorted(bench.cell.power_grids, key=lambda key: (key[0], key[1] or "")):
         slews, loads = power_grid(bench, pin, related)

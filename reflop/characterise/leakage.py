@@ -233,8 +233,15 @@ def measure_leakage(bench, work, progress=None):
         check_nodes(bench, levels, stored, loops, levels_at_end, where)
         measured.append(LeakageState(when, dict(levels), stored, power, supply, ground, levels_at_end))
     if loops and bench.cell.ff:
-        output = state_pin(bench.cell)[0]
-        nearest = min(loops, key=lambda loop: graph.output_distance(subckt, loop[0], output) or len(subckt.devices))
-        for net in nearest:
+        for net in nearest_loop(subckt, loops, state_pin(bench.cell)[0]):
             check_loop_follows_state(measured, net, bench.vdd)
     return measured
+
+
+def nearest_loop(subckt, loops, output):
+    """The storage loop with a net the fewest stages from the output; a loop that never reaches it is last."""
+    def distance(loop):
+        steps = [graph.output_distance(subckt, net, output) for net in loop]
+        steps = [step for step in steps if step is not None]
+        return min(steps) if steps else float("inf")
+    return min(loops, key=distance)

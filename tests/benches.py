@@ -1,0 +1,15 @@
+"""Benches of kit cells on their extracted netlists, each in a work folder of its own."""
+
+from reflop.characterise import cell
+from reflop.characterise.bench import make_bench
+
+CORNER = "tt_025C_1v80"
+
+
+def bench_in(tmp_path_factory, name, corner=CORNER):
+    work = tmp_path_factory.mktemp("work")
+    return make_bench(name, corner, cell.signoff_netlist(name, corner, work)), work
+
+
+def first_delay_arc(bench):
+    return next(arc for arc in bench.cell.arcs if arc.is_delay)

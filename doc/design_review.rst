@@ -117,7 +117,7 @@ Building the leakage and energy decks turned up three more cases.
      - The leakage deck integrates with Gear.
      - The ``.op`` comparison in ``tests/test_leakage.py``
    * - B3
-     - An arc's energy is the whole event of its clock edge, which signoff compares, and CLK's own energy is charged on the same edge, so OpenSTA counts the rising clock edge twice on a cycle where Q switches (82.0 fJ a cycle from ``report_power`` at 100 MHz with D toggling every cycle, against about 72 fJ from the measured edges).
+     - An arc's energy is the whole event of its clock edge, which signoff compares, and CLK's own energy is charged on the same edge, so OpenSTA counts the rising clock edge twice on a cycle where Q switches (82.0 fJ a cycle from OpenSTA's ``report_power`` on the Liberty written at b7bfb04, at 100 MHz with D toggling every cycle, against about 72 fJ from the measured edges).
      - low
-     - None yet. The kit's tables take the clock's own energy out of the arc, while signoff's energy item compares the whole event (78.34 fJ at 10 ps and 0.5 fF), so the written figure follows signoff.
+     - None yet. The kit's tables take the clock's own energy out of the arc, while signoff's energy item compares the whole event (78.34 fJ at 10 ps and 0.5 fF in its run at b7bfb04), so the written figure follows signoff.
      - The energy items of ``signoff run``

@@ -9,7 +9,6 @@ from reflop.characterise.power import EnergyTable
 
 # a window opens this long before its edge, after the last input move has settled
 MARGIN = 0.1e-9
-SETTLE = pincap.SETTLE
 # the arcs' own settling ends near the CLK to Q delay at light load, too soon for the charge to be in
 ARC_SETTLE = 1e-9
 POINTS_PER_JOB = 24
@@ -64,19 +63,11 @@ def _block(lines, measures, expect):
 
 # input pins: the pin toggles in a state that leaves every output still
 
-def pin_times(bench, slew):
-    ramp = bench.ramp(slew, "rise")
-    start = states.PULSE[1] + SETTLE
-    ta = start + 0.5e-9
-    tb = ta + ramp + SETTLE
-    return {"tr": ramp, "start": start, "ta": ta, "tb": tb, "tstop": tb + ramp + SETTLE}
-
-
 def pin_deck(bench, pin_name, stored, levels, points):
     """One deck of (slew, step) points for one quiet state."""
     lines, expect = [], []
     for k, (slew, step) in enumerate(points):
-        times = pin_times(bench, slew)
+        times = pincap.toggle_times(bench, slew)
         lines.append(f"* point {k}: slew {slew:g} s, step {step:g} s")
         lines += [f"alterparam {name}={times[name]:.6e}" for name in ("tr", "start", "ta", "tb")]
         lines += ["reset", f"tran {step:.4e} {times['tstop'] + 10 * step:.6e} 0 {step:.4e}"]
@@ -116,7 +107,7 @@ def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
             point = {name[len(f"p{k}"):]: value for name, value in values.items() if name.startswith(f"p{k}out_")}
             if bench.cell.ff:
                 pincap.check_quiet(bench, point, where)
-            times = pin_times(bench, slew)
+            times = pincap.toggle_times(bench, slew)
             low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
             window_rise = times["tb"] - times["ta"]
             window_fall = times["tstop"] - times["tb"] + MARGIN

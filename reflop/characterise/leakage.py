@@ -102,12 +102,7 @@ def _stimulus(bench):
 
 def _preamble(bench, stored):
     """Levels that store the value on the clock pulse; a combinational cell has none."""
-    if stored is None:
-        return {}
-    clock = states.clock_pin(bench.cell)
-    for levels in states.storing(bench.cell, stored, bench.inputs, clock):
-        return levels
-    raise LeakageError(f"{bench.cell.name}: no input state stores {stored}")
+    return {} if stored is None else states.preamble(bench.cell, stored, bench.inputs)
 
 
 def observed_nodes(bench, loops):

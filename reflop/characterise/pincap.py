@@ -61,12 +61,13 @@ def _pwl(points):
     return " ".join(f"{time} {'{vdd}' if level else '0'}" for time, level in points)
 
 
-def _preamble(bench, stored):
-    """Input levels that store a value on the clock pulse of the preamble."""
-    clock = states.clock_pin(bench.cell)
-    for candidate in states.storing(bench.cell, stored, bench.inputs, clock):
-        return clock, candidate
-    raise PinCapError(f"{bench.cell.name}: no input state stores {stored}")
+def toggle_times(bench, slew):
+    """The pin rises at ta and falls at tb, each edge followed by SETTLE."""
+    ramp = bench.ramp(slew, "rise")
+    start = states.PULSE[1] + SETTLE
+    ta = start + 0.5e-9
+    tb = ta + ramp + SETTLE
+    return {"tr": ramp, "start": start, "ta": ta, "tb": tb, "tstop": tb + ramp + SETTLE}
 
 
 def toggle_sources(bench, pin_name, stored, levels):
@@ -74,7 +75,7 @@ def toggle_sources(bench, pin_name, stored, levels):
     toggle = [("{ta}", 0), ("{ta+tr}", 1), ("{tb}", 1), ("{tb+tr}", 0)]
     clock, preamble = (None, {})
     if bench.cell.ff and stored is not None:
-        clock, preamble = _preamble(bench, stored)
+        clock, preamble = states.clock_pin(bench.cell), states.preamble(bench.cell, stored, bench.inputs)
     lines = []
     for name in bench.inputs:
         if name == clock:
@@ -94,11 +95,8 @@ def toggle_sources(bench, pin_name, stored, levels):
 
 
 def pin_deck(bench, pin_name, stored, levels, slew, step_factor=1.0):
-    ramp = bench.ramp(slew, "rise")
-    start = states.PULSE[1] + SETTLE
-    ta = start + 0.5e-9
-    tb = ta + ramp + SETTLE
-    tstop = tb + ramp + SETTLE
+    times = toggle_times(bench, slew)
+    ramp, start, ta, tb, tstop = (times[name] for name in ("tr", "start", "ta", "tb", "tstop"))
     step = ramp * STEP_SHARE * step_factor
     node = pin_name.lower()
     outputs = [name.lower() for name in bench.outputs]

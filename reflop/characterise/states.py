@@ -1,5 +1,6 @@
 """Stored state of a flop: its asynchronous pins, and the clock pulse that stores a value."""
 
+from reflop.errors import ReflopError
 from reflop.liberty import boolean
 from reflop.characterise.bench import FAST_EDGE
 
@@ -31,6 +32,17 @@ def storing(cell, value, inputs, clock):
         at_edge = dict(levels, **{clock: active})
         if async_inactive(cell, at_edge) and int(boolean.evaluate(next_state, at_edge)) == value:
             yield levels
+
+
+class StateError(ReflopError):
+    pass
+
+
+def preamble(cell, stored, inputs):
+    """The first input levels that store the value on the clock pulse of a preamble."""
+    for levels in storing(cell, stored, inputs, clock_pin(cell)):
+        return levels
+    raise StateError(f"{cell.name}: no input state stores {stored}")
 
 
 def pulse(idle):

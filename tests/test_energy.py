@@ -128,7 +128,7 @@ def hand_clock_energy(bench):
 def clock_meets_hand(rise, fall, hand):
     # The hand figure leaves out the drain junctions of the two clock inverters and their
     # crowbar current, so a cycle draws somewhat more (41.96 against 38.01 fJ at 53 ps,
-    # pytest at the commit that added this test).
+    # this test at b7bfb04).
     return hand <= rise + fall <= 1.25 * hand
 
 

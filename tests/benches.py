@@ -8,7 +8,7 @@ CORNER = "tt_025C_1v80"
 
 def bench_in(tmp_path_factory, name, corner=CORNER):
     work = tmp_path_factory.mktemp("work")
-    return make_bench(name, corner, cell.signoff_netlist(name, corner, work)), work
+    return make_bench(name, corner, cell.signoff_netlist(name, corner, work), work), work
 
 
 def first_delay_arc(bench):

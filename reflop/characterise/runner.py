@@ -26,6 +26,8 @@ KILLED_RERUNS = 2
 INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE | re.MULTILINE)
 LOG_TAIL_LINES = 30
+# the kit's ngspice settings for sky130, which signoff's decks use as well
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 class JobError(ReflopError):
@@ -115,9 +117,11 @@ def _file_digest(path):
 
 
 def job_key(deck):
-    """SHA-256 of the deck, the text of every file it includes and the ngspice version."""
+    """SHA-256 of the deck, the text of every file it includes, .spiceinit and the ngspice version."""
     digest = hashlib.sha256()
     digest.update(ngspice_version().encode())
+    digest.update(b"\0")
+    digest.update(SPICEINIT.encode())
     digest.update(b"\0")
     digest.update(deck.encode())
     seen = {}
@@ -174,6 +178,7 @@ def run_deck(deck, folder, expect, max_log_characters=2_000_000):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     run = subprocess.run(
         ["ngspice", "-b", "deck.sp"],
@@ -273,6 +278,26 @@ class Cache:
         write_atomic(path, json.dumps(entry))
 
 
+@dataclass
+class Tally:
+    """ngspice work of run_jobs since the last reset: jobs run, transients in them, their seconds."""
+    jobs: int = 0
+    cached: int = 0
+    transients: int = 0
+    seconds: float = 0.0
+
+    def add(self, job, result):
+        if result.cached:
+            self.cached += 1
+            return
+        self.jobs += 1
+        self.seconds += result.seconds
+        self.transients += sum(1 for line in job.deck.splitlines() if line.startswith("tran "))
+
+
+TALLY = Tally()
+
+
 def workers():
     return len(os.sched_getaffinity(0))
 
@@ -290,6 +315,7 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
             continue
         cached.name = job.name
         results[index] = cached
+        TALLY.add(job, cached)
     if not pending:
         return results
 
@@ -299,6 +325,7 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
 
         def finish(index, result):
             results[index] = result
+            TALLY.add(jobs[index], result)
             if result.cacheable:
                 cache.put(result)
             bar.update()

@@ -1,7 +1,7 @@
 * reflop arcs {{cell}} {{related_pin}} to {{pin}} {{timing_type}} {{when}}
-.lib "{{models}}" {{section}}
+.include "{{models}}"
 .include "{{netlist}}"
-.option gmin={{gmin}}
+.option gmin={{gmin}} klu
 .temp {{temp}}
 .param vdd={{vdd}} cload=1f tra=100p trb=100p settle=1n start=1n ta=2n release=3n tb=4n
 

@@ -1,7 +1,7 @@
 * reflop energy {{cell}} {{pin}} {{related_pin}}
-.lib "{{models}}" {{section}}
+.include "{{models}}"
 .include "{{netlist}}"
-.option gmin={{gmin}}
+.option gmin={{gmin}} klu
 .temp {{temp}}
 .param vdd={{vdd}} {{parameters}}
 

@@ -1,8 +1,8 @@
 * reflop leakage {{cell}}
-.lib "{{models}}" {{section}}
+.include "{{models}}"
 .include "{{netlist}}"
 * Gear, because trapezoidal ringing leaves tens of pA in a mean supply current
-.option gmin={{gmin}} method=gear
+.option gmin={{gmin}} method=gear klu
 .temp {{temp}}
 .param vdd={{vdd}} {{levels}}
 

@@ -1,7 +1,7 @@
 * reflop pin capacitance {{cell}} {{pin}} {{state}}
-.lib "{{models}}" {{section}}
+.include "{{models}}"
 .include "{{netlist}}"
-.option gmin={{gmin}}
+.option gmin={{gmin}} klu
 .temp {{temp}}
 .param vdd={{vdd}} tr=100p settle=1n start=1n ta=2n tb=4n
 

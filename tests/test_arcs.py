@@ -27,7 +27,9 @@ def test_flop_plan_stores_d(dfxtp):
     assert plan.related_edges == ("rise", "rise")
     assert plan.levels_a == {"D": 1, "CLK": 0}
     assert plan.levels_b == {"D": 0, "CLK": 0}
-    assert plan.initial == plan.levels_b
+    # the preamble stores 0 first, so that the edge at ta takes Q up
+    assert plan.waves["D"][0] == ("0", 0)
+    assert plan.tables == arcs.TABLES
 
 
 def test_inverter_plan_is_negative_unate(inverter):
@@ -47,14 +49,14 @@ def test_unbuilt_timing_type_is_refused(dfxtp):
 def test_ramp_spans_the_index_slew_between_the_slew_thresholds(dfxtp):
     bench, _, _ = dfxtp
     # 20% to 80% of a straight ramp is 60% of its length
-    assert bench.ramp(60e-12, "rise") == pytest.approx(100e-12)
+    assert bench.ramp(60e-12, "rise") == pytest.approx(100e-12, rel=1e-6, abs=0)
 
 
 def test_step_rule_takes_the_smaller_of_slew_and_transition():
     values = {"rise_transition": 30e-12, "fall_transition": 20e-12}
-    assert arcs.step_needed(100e-12, values) == pytest.approx(2e-12)
-    assert arcs.step_needed(10e-12, values) == pytest.approx(1e-12)
-    assert arcs.step_needed(100e-12, {"rise_transition": 20e-12, "fall_transition": 30e-12}) == pytest.approx(2e-12)
+    assert arcs.step_needed(100e-12, values) == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert arcs.step_needed(10e-12, values) == pytest.approx(1e-12, rel=1e-6, abs=0)
+    assert arcs.step_needed(100e-12, {"rise_transition": 20e-12, "fall_transition": 30e-12}) == pytest.approx(2e-12, rel=1e-6, abs=0)
 
 
 def test_output_level_just_past_the_tolerance_fails(dfxtp):
@@ -79,7 +81,7 @@ def _against_a_quarter_step(bench, arc, work, slew_index, load_index):
     point = (slews[slew_index], loads[load_index])
     normal, _ = arcs.measure(bench, plan, arc, [point], work)
     fine, _ = arcs.measure(bench, plan, arc, [point], work, step_factor=0.25)
-    for name in arcs.TABLES:
+    for name in plan.tables:
         allowed = 0.1 * refinement.bound(fine[point][name])
         assert abs(normal[point][name] - fine[point][name]) <= allowed, name
     return fine[point]
@@ -101,6 +103,30 @@ def test_inverter_negative_delay_against_a_quarter_step(inverter):
     # Y falls through 50% before A rises through it at the largest slew and smallest load
     fine = _against_a_quarter_step(*inverter, -1, 0)
     assert fine["cell_fall"] < 0
+
+
+@pytest.fixture(scope="module")
+def reset(tmp_path_factory):
+    bench, work = bench_in(tmp_path_factory, "dfrtp_4")
+    return bench, next(arc for arc in bench.cell.arcs if arc.timing_type == "clear"), work
+
+
+@pytest.fixture(scope="module")
+def latch(tmp_path_factory):
+    bench, work = bench_in(tmp_path_factory, "dlxtp_1")
+    return bench, next(arc for arc in bench.cell.arcs if arc.timing_type == "combinational"), work
+
+
+@pytest.mark.spice
+def test_clear_arc_against_a_quarter_step(reset):
+    fine = _against_a_quarter_step(*reset, 3, 1)
+    assert set(fine) == {"cell_fall", "fall_transition"}
+
+
+@pytest.mark.spice
+def test_latch_data_arc_against_a_quarter_step(latch):
+    fine = _against_a_quarter_step(*latch, 3, 1)
+    assert set(fine) == set(arcs.TABLES)
 
 
 def test_step_just_past_the_rule_is_run_again():
@@ -133,18 +159,52 @@ def _fake_runs(monkeypatch, transitions):
 
 STUB_BENCH = SimpleNamespace(cell=SimpleNamespace(name="stub"), vdd=1.8, header=SimpleNamespace(slew_derate=1.0))
 STUB_ARC = SimpleNamespace(related_pin="CLK", pin="Q")
+STUB_PLAN = SimpleNamespace(tables=arcs.TABLES, side_state="stub",
+                            expected={"level_a": 0, "level_b": 1, "level_end": 0})
 
 
 def test_step_rerun_limit(monkeypatch, tmp_path):
     # first step 1.3 ps; each rerun takes 0.9 of what the last transition allowed (0.9, then 0.72 ps)
     point = (1e-9, 1e-15)
     steps = _fake_runs(monkeypatch, [10e-12, 8e-12, 7.21e-12])
-    found, stats = arcs.measure(STUB_BENCH, None, STUB_ARC, [point], tmp_path)
-    assert steps == pytest.approx([1.3e-12, 0.9e-12, 0.72e-12])
-    assert found[point]["rise_transition"] == pytest.approx(7.21e-12)
+    found, stats = arcs.measure(STUB_BENCH, STUB_PLAN, STUB_ARC, [point], tmp_path)
+    assert steps == pytest.approx([1.3e-12, 0.9e-12, 0.72e-12], rel=1e-6, abs=0)
+    assert found[point]["rise_transition"] == pytest.approx(7.21e-12, rel=1e-6, abs=0)
     assert stats["jobs"] == 1 + arcs.STEP_RERUNS
 
     steps = _fake_runs(monkeypatch, [10e-12, 8e-12, 7.19e-12])
     with pytest.raises(arcs.ArcError, match="step rule not met"):
-        arcs.measure(STUB_BENCH, None, STUB_ARC, [point], tmp_path)
+        arcs.measure(STUB_BENCH, STUB_PLAN, STUB_ARC, [point], tmp_path)
     assert len(steps) == 1 + arcs.STEP_RERUNS
+
+
+def test_first_step_from_the_transitions_around_a_point():
+    # corners all differ: 20, 40 ps at the light load, 200, 260 ps at the heavy one
+    known = ([10e-12, 1.5e-9], [0.5e-15, 100e-15], [[20e-12, 200e-12], [40e-12, 260e-12]])
+
+    def close(value):
+        return pytest.approx(value, rel=1e-9, abs=0)
+
+    # off the grid in both axes: a quarter of the way in slew and half in load
+    slew, load = 10e-12 + 0.25 * (1.5e-9 - 10e-12), 0.5e-15 + 0.5 * 99.5e-15
+    expected = ((0.75 * 20 + 0.25 * 40) * 0.5 + (0.75 * 200 + 0.25 * 260) * 0.5) * 1e-12
+    assert arcs.first_step(slew, load, known) == close(arcs.RERUN_MARGIN * expected / 10)
+    # the input slew still caps the step
+    assert arcs.first_step(10e-12, 100e-15, known) == close(1e-12)
+    # past the last interval the estimate is extrapolated along it
+    beyond = (40 + 220 * (150 - 0.5) / 99.5) * 1e-12
+    assert arcs.first_step(1.5e-9, 150e-15, known) == close(arcs.RERUN_MARGIN * beyond / 10)
+    # without neighbours the low guess is used
+    assert arcs.first_step(1e-9, 1e-15) == close((5e-12 + 8e-12) / 10)
+
+
+def test_known_transitions_take_the_faster_edge_in_either_order():
+    bench = SimpleNamespace(header=SimpleNamespace(slew_derate=0.5))
+    found = {(1.0, 2.0): {"rise_transition": 30e-12, "fall_transition": 20e-12},
+             (1.0, 3.0): {"rise_transition": 20e-12, "fall_transition": 30e-12},
+             (4.0, 2.0): {"fall_transition": 50e-12},
+             (4.0, 3.0): {"fall_transition": 60e-12}}
+    axis_1, axis_2, table = arcs.known_transitions(bench, [1.0, 4.0], [2.0, 3.0], found)
+    # tables hold the transition over the derate; ngspice's own figure is the table's times it
+    assert table == [[pytest.approx(value, rel=1e-9, abs=0) for value in row]
+                     for row in [[10e-12, 10e-12], [25e-12, 30e-12]]]

@@ -43,7 +43,7 @@ def test_supply_energy_counts_only_the_supplies_at_vdd(dfxtp):
     bench, _, _ = dfxtp
     # ngspice reads charge delivered by a source as negative
     values = {"w_vpwr": -10e-15, "w_vpb": -1e-15, "w_vgnd": 30e-15, "w_vnb": 7e-15}
-    assert energy.supply_energy(bench, values, "w") == pytest.approx(VDD * 11e-15)
+    assert energy.supply_energy(bench, values, "w") == pytest.approx(VDD * 11e-15, rel=1e-6, abs=0)
 
 
 def leakage_states(power_by_state):
@@ -184,3 +184,12 @@ def test_fastest_transition_is_picked_in_either_order():
         assert energy.fastest_transition(timing) == 12e-12
     with pytest.raises(energy.EnergyError, match="no timing"):
         energy.fastest_transition([])
+
+
+def test_operating_states_release_the_reset_except_on_the_reset_pin(tmp_path_factory):
+    bench, _ = bench_in(tmp_path_factory, "dfrtp_4")
+    clock = energy.operating_states(bench, "CLK")
+    assert clock == [(0, {"D": 0, "RESET_B": 1}), (1, {"D": 1, "RESET_B": 1})]
+    assert all(levels["RESET_B"] == 1 for _, levels in energy.operating_states(bench, "D"))
+    # the reset pin's own toggle is taken with Q cleared, in all four of its quiet states
+    assert len(energy.operating_states(bench, "RESET_B")) == 4

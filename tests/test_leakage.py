@@ -160,7 +160,7 @@ def test_every_state_of_dfxtp_1_is_stored_and_balanced(dfxtp_states):
 
 
 OP_DECK = """* reflop leakage by operating point
-.lib "{models}" {section}
+.include "{models}"
 .include "{netlist}"
 .option gmin={gmin}
 .temp {temp}

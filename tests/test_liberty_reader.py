@@ -46,7 +46,7 @@ def test_header_units_and_thresholds():
     assert header.pulling_resistance_unit == "1kohm"
     assert header.capacitive_load_unit == (1.0, "pf")
     assert header.time_scale == pytest.approx(1e-9)
-    assert header.cap_scale == pytest.approx(1e-12)
+    assert header.cap_scale == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert header.leakage_scale == pytest.approx(1e-9)
 
     assert len(header.thresholds) == 8

@@ -7,6 +7,7 @@ from benches import bench_in
 
 from reflop.characterise import pincap
 from reflop.characterise.bench import Bench
+from reflop.kit import models
 from reflop.liberty.reader import read_header
 from reflop.netlist.spice import read_subckt
 
@@ -119,8 +120,8 @@ def test_worst_state_is_picked_in_either_order(monkeypatch, dfxtp):
     for charges in ([(1e-15, 3e-15), (2e-15, 1e-15)], [(2e-15, 1e-15), (1e-15, 3e-15)]):
         _stub_runs(monkeypatch, charges)
         measured = pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work)
-        assert measured.rise == pytest.approx(2e-15)
-        assert measured.fall == pytest.approx(3e-15)
+        assert measured.rise == pytest.approx(2e-15, rel=1e-6, abs=0)
+        assert measured.fall == pytest.approx(3e-15, rel=1e-6, abs=0)
 
 
 @pytest.mark.parametrize("rise, fall", [(0.0, 1e-15), (-1e-18, 1e-15), (1e-15, 0.0), (1e-15, -1e-18)])
@@ -134,7 +135,7 @@ def test_capacitance_not_positive_fails(monkeypatch, dfxtp, rise, fall):
 def test_smallest_positive_capacitance_passes(monkeypatch, dfxtp):
     bench, work = dfxtp
     _stub_runs(monkeypatch, [(1e-18, 1e-18), (1e-18, 1e-18)])
-    assert pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work).rise == pytest.approx(1e-18)
+    assert pincap.measure_pin(bench, "CLK", REFERENCE_SLEW, work).rise == pytest.approx(1e-18, rel=1e-6, abs=0)
 
 
 def test_output_moving_just_past_the_quiet_limit_fails(dfxtp):
@@ -152,9 +153,11 @@ def test_rise_and_fall_are_not_swapped(tmp_path):
     pins = {"A": SimpleNamespace(direction="input"), "Y": SimpleNamespace(direction="output")}
     pg = {"VGND": {"pg_type": "primary_ground"}, "VNB": {"pg_type": "pwell"},
           "VPB": {"pg_type": "nwell"}, "VPWR": {"pg_type": "primary_power"}}
-    fake = SimpleNamespace(name="diode_cap", pins=pins, pg_pins=pg, ff=None)
+    fake = SimpleNamespace(name="diode_cap", pins=pins, pg_pins=pg, ff=None, latch=None, statetable=None)
+    # the drive width only sets the arcs' settling time, which this deck does not use
     bench = Bench(fake, header, CORNER, CASES / "diode_cap.sp",
-                        ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "tt", 25, 1.8)
+                  ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], "tt", 25, 1.8,
+                  models.write_section("tt", tmp_path / "spice"), 1.0)
     measured = pincap.measure_pin(bench, "A", REFERENCE_SLEW, tmp_path)
     assert measured.rise == pytest.approx(3e-15, rel=0.05)
     assert measured.fall == pytest.approx(1e-15, rel=0.05)

@@ -48,10 +48,10 @@ def test_axis_too_short_fails():
 
 
 def test_bound_is_five_percent_or_two_ps():
-    assert refinement.bound(100e-12) == pytest.approx(5e-12)
-    assert refinement.bound(40e-12) == pytest.approx(2e-12)
-    assert refinement.bound(39e-12) == pytest.approx(2e-12)
-    assert refinement.bound(41e-12) == pytest.approx(2.05e-12)
+    assert refinement.bound(100e-12) == pytest.approx(5e-12, rel=1e-6, abs=0)
+    assert refinement.bound(40e-12) == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert refinement.bound(39e-12) == pytest.approx(2e-12, rel=1e-6, abs=0)
+    assert refinement.bound(41e-12) == pytest.approx(2.05e-12, rel=1e-6, abs=0)
 
 
 def test_bound_matches_the_locked_limits():

@@ -111,7 +111,42 @@ def whole_report(tmp_path, library_bytes):
             "inputs": {str(library): hashlib.sha256(library_bytes).hexdigest()}}
     path = tmp_path / "report.json"
     path.write_text(json.dumps(data))
+    reference = tmp_path / "models" / "reference.tt_025C_1v80.csv"
+    reference.parent.mkdir(parents=True, exist_ok=True)
+    reference.write_text(REFERENCE)
     return path
+
+
+# errors of 10%, 2% and 4% for dfxtp_1, so a median of 4%; inv_2 has one entry of 50%
+REFERENCE = """cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_rise,0 0,110,100
+sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_rise,0 1,196,200
+sky130_fd_sc_hd__dfxtp_1,CLK-Q,rising_edge,cell_fall,0 0,312,300
+sky130_fd_sc_hd__inv_2,A-Y,combinational,cell_fall,0 0,15,10
+"""
+
+
+def test_reference_median_per_cell(tmp_path):
+    path = tmp_path / "reference.csv"
+    path.write_text(REFERENCE)
+    medians = report.reference_medians(path)
+    assert medians["sky130_fd_sc_hd__dfxtp_1"] == (pytest.approx(4.0), 3)
+    assert medians["sky130_fd_sc_hd__inv_2"] == (pytest.approx(50.0), 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "is missing"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\n", "holds no entry"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\nx,a,t,cell_rise,0 0,ten,100\n", "line 2"),
+    ("cell,arc,timing_type,table,index,own_ps,kit_ps\nx,a,t,cell_rise,0 0,10,0\n", "line 2"),
+    ("cell,arc\nx,a\n", "line 2"),
+])
+def test_missing_or_garbled_reference_fails(tmp_path, text, message):
+    path = tmp_path / "reference.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(report.SignoffError, match=message):
+        report.reference_medians(path)
 
 
 def test_report_of_the_liberty_on_disk_gives_the_worst_error(tmp_path):
@@ -120,6 +155,7 @@ def test_report_of_the_liberty_on_disk_gives_the_worst_error(tmp_path):
     text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
     assert "1 of 1 items of this cell passed" in text
     assert "The largest delay or slew error is 0.99%" in text
+    assert "the median delay and slew error is 4.00% over 3 entries" in text
 
 
 def test_signoff_of_another_liberty_fails(tmp_path):

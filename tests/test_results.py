@@ -19,7 +19,11 @@ def made_up(refined=True, residual=()):
     table = ArcTables(CELL, "Q", "CLK", "rising_edge", "non_unate", "", [10e-12, 1.5e-9], [0.5e-15, 160e-15],
                       values, residual=list(residual))
     capacitance = [PinCap("CLK", 2.1e-15, 1.9e-15), PinCap("D", 1.7e-15, 1.75e-15)]
-    leakage = [LeakageState("CLK&D&Q", {"CLK": 1, "D": 1}, 1, 18e-12, 10e-12, 10e-12, {"q": 1.8})]
+    # every state of the kit cell, so that the written library reads back as the kit's structure
+    leakage = [LeakageState(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q",
+                            {"CLK": clock, "D": data}, stored, (10 + 4 * clock + 2 * data + stored) * 1e-12,
+                            10e-12, 10e-12, {"q": 1.8 * stored})
+               for stored in (0, 1) for clock in (0, 1) for data in (0, 1)]
     energy = [EnergyTable("CLK", "", "", [10e-12, 1.5e-9], [], [[18e-15], [19e-15]], [[23e-15], [24e-15]])]
     return Characterisation(CELL, CORNER, "x.sp", 1.8675, [table], capacitance, refined, 1.0, 2, "abc1234",
                             leakage, energy)

@@ -1,6 +1,7 @@
 """Delay and transition tables of one arc, on the kit grid and refined between it."""
 
 import itertools
+import math
 from dataclasses import dataclass, field
 
 from reflop import decks
@@ -14,6 +15,9 @@ STEP_RERUNS = 2
 # a finer step often measures a slightly faster edge, so a rerun goes 10% below the rule
 RERUN_MARGIN = 0.9
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
+# a side state slower than the chosen one by more than this share of the bound at a grid
+# corner gets its own grid as well; closer than that, the two are the same to the bound
+SCREEN_SHARE = 0.1
 
 
 class ArcError(ReflopError):
@@ -33,6 +37,7 @@ class ArcTables:
     values: dict                                   # table name -> rows over index_1, columns over index_2
     added: list = field(default_factory=list)      # slews and loads added each round, with the worst miss
     residual: list = field(default_factory=list)   # probes still past a quarter of the bound
+    side_states: list = field(default_factory=list)  # screened side states, their delays and whether run
     jobs: int = 0
     transients: int = 0
     cpu_seconds: float = 0.0
@@ -55,26 +60,30 @@ def point_block(bench, plan, k, slew, load, step):
     lines.append("reset")
     lines.append(f"tran {step:.4e} {times['tstop'] + 10 * step:.6e} 0 {step:.4e}")
 
-    trigger_a = bench.threshold("input", edge_a)
-    trigger_b = bench.threshold("input", edge_b)
     out_rise = bench.threshold("output", "rise")
     out_fall = bench.threshold("output", "fall")
     rise_from, rise_to = bench.slew_thresholds("rise")
     fall_from, fall_to = bench.slew_thresholds("fall")
     ta, tb = times["ta"], times["tb"]
-    measures = {
-        "cell_rise": f"trig v({related}) val={trigger_a:.6g} td={ta:.6e} {edge_a}=1 "
-                     f"targ v({output}) val={out_rise:.6g} td={ta:.6e} rise=1",
-        "rise_transition": f"trig v({output}) val={rise_from:.6g} td={ta:.6e} rise=1 "
-                           f"targ v({output}) val={rise_to:.6g} td={ta:.6e} rise=1",
-        "cell_fall": f"trig v({related}) val={trigger_b:.6g} td={tb:.6e} {edge_b}=1 "
-                     f"targ v({output}) val={out_fall:.6g} td={tb:.6e} fall=1",
-        "fall_transition": f"trig v({output}) val={fall_from:.6g} td={tb:.6e} fall=1 "
-                           f"targ v({output}) val={fall_to:.6g} td={tb:.6e} fall=1",
+    # the rise is measured from the related edge at ta, the fall from the one at tb
+    measures = {}
+    if "cell_rise" in plan.tables:
+        trigger = bench.threshold("input", edge_a)
+        measures["cell_rise"] = (f"trig v({related}) val={trigger:.6g} td={ta:.6e} {edge_a}=1 "
+                                 f"targ v({output}) val={out_rise:.6g} td={ta:.6e} rise=1")
+        measures["rise_transition"] = (f"trig v({output}) val={rise_from:.6g} td={ta:.6e} rise=1 "
+                                       f"targ v({output}) val={rise_to:.6g} td={ta:.6e} rise=1")
+    if "cell_fall" in plan.tables:
+        trigger = bench.threshold("input", edge_b)
+        measures["cell_fall"] = (f"trig v({related}) val={trigger:.6g} td={tb:.6e} {edge_b}=1 "
+                                 f"targ v({output}) val={out_fall:.6g} td={tb:.6e} fall=1")
+        measures["fall_transition"] = (f"trig v({output}) val={fall_from:.6g} td={tb:.6e} fall=1 "
+                                       f"targ v({output}) val={fall_to:.6g} td={tb:.6e} fall=1")
+    measures.update({
         "level_a": f"find v({output}) at={ta:.6e}",
         "level_b": f"find v({output}) at={tb:.6e}",
         "level_end": f"find v({output}) at={times['tstop']:.6e}",
-    }
+    })
     for name, text in measures.items():
         lines.append(f"meas tran {_label(k, name)} {text}")
     for name in measures:
@@ -97,14 +106,28 @@ def arc_deck(bench, plan, arc, points):
     return decks.render("arcs.sp", **fields), expect
 
 
-def first_step(slew, load):
+def first_step(slew, load, known=None):
+    """The step a point is first run at: from the transitions measured around it where there are some."""
     guess = FIRST_GUESS_TRANSITION[0] + FIRST_GUESS_TRANSITION[1] * load
+    if known is not None:
+        estimate = refinement.interpolate(*known, slew, load)
+        if estimate > 0:
+            guess = RERUN_MARGIN * estimate
     return min(slew, guess) / 10
+
+
+def known_transitions(bench, axis_1, axis_2, found):
+    """(slews, loads, the faster of the two output transitions as ngspice measured it) on a grid."""
+    def fastest(values):
+        return min(values[name] for name in ("rise_transition", "fall_transition") if name in values)
+    table = [[fastest(found[(x, y)]) * bench.header.slew_derate for y in axis_2] for x in axis_1]
+    return list(axis_1), list(axis_2), table
 
 
 def step_needed(slew, values):
     """The step rule: a tenth of the smaller of input slew and output transition."""
-    return min(slew, values["rise_transition"], values["fall_transition"]) / 10
+    transitions = [values[name] for name in ("rise_transition", "fall_transition") if name in values]
+    return min([slew] + transitions) / 10
 
 
 def step_too_coarse(step, slew, values, step_factor=1.0):
@@ -112,72 +135,211 @@ def step_too_coarse(step, slew, values, step_factor=1.0):
     return step > step_needed(slew, values) * step_factor
 
 
-def check_levels(bench, values, where):
+def check_levels(bench, values, where, expected=None):
     """The output must sit at its rail before each edge and at the end, else the window was short."""
-    expected = {"level_a": 0.0, "level_b": bench.vdd, "level_end": 0.0}
-    for name, rail in expected.items():
+    expected = expected or {"level_a": 0, "level_b": 1, "level_end": 0}
+    for name, level in expected.items():
+        rail = level * bench.vdd
         if abs(values[name] - rail) > LEVEL_TOLERANCE * bench.vdd:
             raise ArcError(f"{where}: output at {values[name]:.4g} V for {name}, expected {rail:g} V")
 
 
-def measure(bench, plan, arc, points, work, step_factor=1.0, progress=None):
-    """Measure (slew, load) points; returns {(slew, load): values} and the job statistics.
+def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None):
+    """{plan index: {(slew, load): values}} and the job statistics, all plans' jobs in one pool.
 
-    The first pass guesses the output transition; a point whose measured transition asks
-    for a finer step is run again, twice at most.
+    The first pass guesses the output transition, or takes it from the transitions known
+    around each point; a point whose measured transition asks for a finer step is run again,
+    twice at most.
     """
-    steps = {point: first_step(*point) * step_factor for point in points}
-    found, stats = {}, {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
-    remaining = list(points)
+    steps = {(k, point): first_step(*point, known) * step_factor for k in range(len(plans)) for point in points}
+    found = {k: {} for k in range(len(plans))}
+    stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
+    remaining = [(k, point) for k in range(len(plans)) for point in points]
     for _ in range(STEP_RERUNS + 1):
         if not remaining:
             break
         jobs = []
-        for start in range(0, len(remaining), POINTS_PER_JOB):
-            chunk = [(slew, load, steps[(slew, load)]) for slew, load in remaining[start:start + POINTS_PER_JOB]]
-            deck, expect = arc_deck(bench, plan, arc, chunk)
-            jobs.append((chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
-        results = runner.run_jobs([job for _, job in jobs], work, progress=progress)
+        for k, plan in enumerate(plans):
+            mine = [point for index, point in remaining if index == k]
+            for start in range(0, len(mine), POINTS_PER_JOB):
+                chunk = [(slew, load, steps[(k, (slew, load))]) for slew, load in mine[start:start + POINTS_PER_JOB]]
+                deck, expect = arc_deck(bench, plan, arc, chunk)
+                jobs.append((k, chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
+        results = runner.run_jobs([job for _, _, job in jobs], work, progress=progress)
         again = []
-        for (chunk, _), result in zip(jobs, results):
+        for (k, chunk, _), result in zip(jobs, results):
+            plan = plans[k]
             stats["jobs"] += 1
             stats["transients"] += len(chunk)
             stats["cpu_seconds"] += result.seconds
             values = result.require()
-            for k, (slew, load, step) in enumerate(chunk):
-                point_values = {name: values[_label(k, name)] for name in
-                                TABLES + ("level_a", "level_b", "level_end")}
-                where = f"{bench.cell.name} {arc.related_pin}->{arc.pin} at slew {slew:g}, load {load:g}"
-                check_levels(bench, point_values, where)
+            for j, (slew, load, step) in enumerate(chunk):
+                point_values = {name: values[_label(j, name)] for name in
+                                plan.tables + ("level_a", "level_b", "level_end")}
+                where = (f"{bench.cell.name} {arc.related_pin}->{arc.pin} ({plan.side_state}) "
+                         f"at slew {slew:g}, load {load:g}")
+                check_levels(bench, point_values, where, plan.expected)
                 if step_too_coarse(step, slew, point_values, step_factor):
-                    steps[(slew, load)] = step_needed(slew, point_values) * step_factor * RERUN_MARGIN
-                    again.append((slew, load))
+                    steps[(k, (slew, load))] = step_needed(slew, point_values) * step_factor * RERUN_MARGIN
+                    again.append((k, (slew, load)))
                     continue
-                found[(slew, load)] = {name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)
-                                       for name in TABLES}
+                found[k][(slew, load)] = {
+                    name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)
+                    for name in plan.tables}
         remaining = again
     if remaining:
         raise ArcError(f"{bench.cell.name} {arc.related_pin}->{arc.pin}: step rule not met after "
-                       f"{STEP_RERUNS} reruns at {remaining[:3]}")
+                       f"{STEP_RERUNS} reruns at {[point for _, point in remaining[:3]]}")
     return found, stats
+
+
+def worst_of(measured):
+    """Per edge, the values of the side state with the larger delay; measured is a list of value dicts."""
+    worst = {}
+    for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
+        having = [values for values in measured if delay in values]
+        if having:
+            slowest = max(having, key=lambda values: values[delay])
+            worst[delay], worst[transition] = slowest[delay], slowest[transition]
+    return worst
+
+
+def measure(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None):
+    """Measure (slew, load) points; returns {(slew, load): values} and the job statistics.
+
+    With several plans each edge takes the values of the slowest side state at each point.
+    """
+    if not isinstance(plans, (list, tuple)):
+        plans = [plans]
+    found, stats = _measure_plans(bench, plans, arc, points, work, step_factor, progress, known)
+    merged = {point: worst_of([found[k][point] for k in range(len(plans))]) for point in points}
+    return merged, stats
+
+
+def screen_points(slews, loads):
+    """Two grid points for the first screen: the reference slew at light load, and the grid's middle."""
+    return [(slews[min(2, len(slews) - 1)], loads[0]), (slews[len(slews) // 2], loads[len(loads) // 2])]
+
+
+def corner_points(slews, loads):
+    return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
+
+
+def slowest(delays):
+    """Index of the side state whose delays, each over the largest at its point, add up highest.
+
+    delays holds one list per side state, one delay per point.
+    """
+    points = range(len(delays[0]))
+    largest = [max(abs(row[j]) for row in delays) or 1.0 for j in points]
+    return max(range(len(delays)), key=lambda k: sum(delays[k][j] / largest[j] for j in points))
+
+
+def slower_at(chosen, other):
+    """True where other is slower than chosen by more than SCREEN_SHARE of the bound."""
+    return other - chosen > SCREEN_SHARE * refinement.bound(chosen)
+
+
+def _screen(bench, arc, plans, points, work, progress):
+    """Delays of every plan at the points: {plan index: {point: values}}."""
+    found, stats = _measure_plans(bench, plans, arc, points, work, progress=progress)
+    return found, stats
+
+
+def choose_side_states(bench, arc, slews, loads, work, progress=None):
+    """Plans to run on the grid: the slowest side state of each edge, and any slower at a corner."""
+    found = stimulus.candidates(bench, arc)
+    rises, falls = found["rise"], found["fall"]
+    plans = stimulus.side_state_plans(bench, arc)
+    stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
+    if len(plans) == 1:
+        return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True}], stats
+
+    # screen at two points
+    first = screen_points(slews, loads)
+    screened, extra = _screen(bench, arc, plans, first, work, progress)
+    for key in stats:
+        stats[key] += extra[key]
+    combinational = arc.timing_type == "combinational"
+    chosen = {}
+    for edge, delay, sides in (("rise", "cell_rise", rises), ("fall", "cell_fall", falls)):
+        if not sides:
+            continue
+        if combinational:
+            rows = [[screened[k][point]["cell_rise"] + screened[k][point]["cell_fall"] for point in first]
+                    for k in range(len(plans))]
+            chosen[edge] = slowest(rows)
+            continue
+        # plan k took side state k % len(sides) for this edge
+        rows = [[screened[k][point][delay] for point in first] for k in range(len(sides))]
+        chosen[edge] = slowest(rows)
+
+    def compose(rise_index, fall_index):
+        if combinational:
+            return plans[rise_index if rise_index is not None else fall_index]
+        return stimulus.build(bench, arc, rises[rise_index] if rises else None,
+                              falls[fall_index] if falls else None)
+
+    best = compose(chosen.get("rise"), chosen.get("fall"))
+
+    # screen again at the four corners, the chosen plan with the rest
+    corners = corner_points(slews, loads)
+    at_corners, extra = _screen(bench, arc, plans + [best], corners, work, progress)
+    for key in stats:
+        stats[key] += extra[key]
+    best_index = len(plans)
+    run = [best]
+    notes = []
+    for edge, delay, sides in (("rise", "cell_rise", rises), ("fall", "cell_fall", falls)):
+        if not sides:
+            continue
+        # at each corner only the slowest side state can join, so two that run alike are not both run
+        for point in corners:
+            k = max(range(len(plans)), key=lambda index: at_corners[index][point].get(delay, -math.inf))
+            side = k if combinational else k % len(sides)
+            if side == chosen[edge] or not slower_at(at_corners[best_index][point][delay],
+                                                     at_corners[k][point][delay]):
+                continue
+            extra_plan = (plans[k] if combinational else
+                          compose(side, chosen.get("fall")) if edge == "rise" else compose(chosen.get("rise"), side))
+            if all(extra_plan.side_state != plan.side_state for plan in run):
+                run.append(extra_plan)
+    for k, plan in enumerate(plans):
+        notes.append({"side_state": plan.side_state,
+                      "screened": {f"{x:g},{y:g}": screened[k][(x, y)] for x, y in first},
+                      "corners": {f"{x:g},{y:g}": at_corners[k][(x, y)] for x, y in corners},
+                      "run": any(plan.side_state == other.side_state for other in run)})
+    notes.append({"side_state": best.side_state, "screened": {}, "corners": {}, "run": True, "chosen": True})
+    return run, notes, stats
 
 
 def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True):
     """Tables of one arc on the grid, with midpoints added where interpolation misses."""
-    plan = stimulus.plan_arc(bench, arc)
     axis_1, axis_2 = sorted(slews), sorted(loads)
-    grid = list(itertools.product(axis_1, axis_2))
-    found, stats = measure(bench, plan, arc, grid, work, progress=progress)
+    plans, side_states, stats = choose_side_states(bench, arc, axis_1, axis_2, work, progress)
+    names = plans[0].tables
+
+    # the corners first, so that every other point starts at the step its neighbours' transitions allow
+    corners = corner_points(axis_1, axis_2)
+    found, stats_corners = measure(bench, plans, arc, corners, work, progress=progress)
+    corner_axes = ([axis_1[0], axis_1[-1]], [axis_2[0], axis_2[-1]])
+    grid = [point for point in itertools.product(axis_1, axis_2) if point not in found]
+    more, extra = measure(bench, plans, arc, grid, work, progress=progress,
+                          known=known_transitions(bench, *corner_axes, found))
+    found.update(more)
+    for key in stats:
+        stats[key] += stats_corners[key] + extra[key]
     added, residual = [], []
 
     for round_number in range(refinement.REFINE_ROUNDS + 1 if refine else 0):
         probe_points = refinement.probes(axis_1, axis_2)
         wanted = [(x, y) for x, y, _ in probe_points if (x, y) not in found]
-        more, extra = measure(bench, plan, arc, wanted, work, progress=progress)
+        more, extra = measure(bench, plans, arc, wanted, work, progress=progress,
+                              known=known_transitions(bench, axis_1, axis_2, found))
         found.update(more)
         for key in stats:
             stats[key] += extra[key]
-        grid_values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in TABLES}
+        grid_values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in names}
         probed = [((x, y, tag), found[(x, y)]) for x, y, tag in probe_points]
         missed = refinement.misses(axis_1, axis_2, grid_values, probed)
         if not missed:
@@ -192,14 +354,16 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
                       "worst": {"slew": worst[0], "load": worst[1], "table": worst[3],
                                 "interpolated": worst[4], "measured": worst[5],
                                 "allowed": refinement.REFINE_SHARE * refinement.bound(worst[5])}})
+        previous_1, previous_2 = axis_1, axis_2
         axis_1 = sorted(set(axis_1) | set(add_1))
         axis_2 = sorted(set(axis_2) | set(add_2))
+        known = known_transitions(bench, previous_1, previous_2, found)
         wanted = [(x, y) for x, y in itertools.product(axis_1, axis_2) if (x, y) not in found]
-        more, extra = measure(bench, plan, arc, wanted, work, progress=progress)
+        more, extra = measure(bench, plans, arc, wanted, work, progress=progress, known=known)
         found.update(more)
         for key in stats:
             stats[key] += extra[key]
 
-    values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in TABLES}
+    values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in names}
     return ArcTables(bench.cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
-                     arc.when or "", axis_1, axis_2, values, added, residual, **stats)
+                     arc.when or "", axis_1, axis_2, values, added, residual, side_states=side_states, **stats)

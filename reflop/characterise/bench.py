@@ -3,11 +3,17 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from reflop.kit import paths
+from reflop.errors import ReflopError
+from reflop.kit import models, paths
 from reflop.liberty.reader import read_cell, read_header
 from reflop.netlist.spice import read_subckt
 
 GMIN = "1e-15"
+
+
+class BenchError(ReflopError):
+    pass
+
 FAST_EDGE = 10e-12
 
 
@@ -21,12 +27,13 @@ class Bench:
     section: str
     temperature: float
     vdd: float
+    models: Path
+    drive_width: float    # um, the least over outputs of the channel width on the output net
 
     def fields(self):
         return {
             "cell": self.cell.name,
-            "models": paths.require(paths.models_path(), "device models"),
-            "section": self.section,
+            "models": self.models.resolve(),
             "netlist": Path(self.netlist).resolve(),
             "gmin": GMIN,
             "temp": self.temperature,
@@ -65,9 +72,27 @@ class Bench:
         return [name for name, pin in self.cell.pins.items() if pin.direction == "output"]
 
 
-def make_bench(cell, corner, netlist):
+def make_bench(cell, corner, netlist, work):
     section, temperature, vdd = paths.corner_conditions(corner)
     header = read_header(corner)
     structure = read_cell(corner, cell)
     subckt = read_subckt(Path(netlist), structure.name)
-    return Bench(structure, header, corner, Path(netlist), subckt.ports, section, temperature, vdd)
+    section_models = models.write_section(section, Path(work) / "spice")
+    models.check_devices(section_models, netlist)
+    return Bench(structure, header, corner, Path(netlist), subckt.ports, section, temperature, vdd,
+                 section_models, drive_width(subckt, structure))
+
+
+def drive_width(subckt, cell):
+    """Width of the devices whose channel ends on an output, the least over the outputs, in um."""
+    widths = []
+    for name, pin in cell.pins.items():
+        if pin.direction != "output":
+            continue
+        width = sum(device.params["w"] for device in subckt.devices if name in device.channel)
+        if width <= 0:
+            raise BenchError(f"{cell.name}: no device drives output {name}")
+        widths.append(width)
+    if not widths:
+        raise BenchError(f"{cell.name}: no output")
+    return min(widths)

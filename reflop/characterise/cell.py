@@ -1,5 +1,6 @@
 """Direct characterisation of one kit cell at one corner."""
 
+import dataclasses
 import shutil
 import time
 from pathlib import Path
@@ -44,8 +45,9 @@ def grid_of(bench, arc):
 def characterise(cell, corner, work=Path("build"), refine=True, progress=True, log=print):
     work = Path(work)
     started = time.monotonic()
+    runner.TALLY = runner.Tally()
     netlist = signoff_netlist(cell, corner, work)
-    bench = make_bench(cell, corner, netlist)
+    bench = make_bench(cell, corner, netlist, work)
     name = bench.cell.name
     label = paths.short_name(name)
 
@@ -86,6 +88,8 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         cell=name, corner=corner, netlist=str(netlist), area=gate_area(netlist, cell),
         timing=timing, capacitance=capacitances, refined=refine,
         seconds=time.monotonic() - started, workers=runner.workers(), commit=commit(),
-        leakage=states, energy=tables)
+        leakage=states, energy=tables, ngspice=dataclasses.asdict(runner.TALLY))
+    log(f"{label}: {runner.TALLY.transients} transients in {runner.TALLY.jobs} ngspice jobs, "
+        f"{runner.TALLY.seconds:.0f} s of ngspice ({runner.TALLY.cached} jobs cached)")
     results.save(result, work)
     return result

@@ -2,7 +2,6 @@
 
 from reflop import decks
 from reflop.errors import ReflopError
-from reflop.liberty import boolean
 from reflop.characterise import arcs, pincap, refinement, runner, states, stimulus
 from reflop.characterise.leakage import supply_pins
 from reflop.characterise.power import EnergyTable
@@ -86,9 +85,22 @@ def pin_deck(bench, pin_name, stored, levels, points):
     return decks.render("energy.sp", **fields), expect
 
 
-def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
-    """Rise and fall energy of an input pin on each slew, the mean over its quiet states."""
+def operating_states(bench, pin_name):
+    """Quiet states of the pin in normal operation: clear and preset released, unless the pin is one.
+
+    In reset, dfrtp_4's clock toggles its master against the cleared slave and draws twice
+    the energy of a normal clock edge (36.6 against 17.5 fJ at 10 ps), which no clock sees in use.
+    """
     quiet = pincap.quiet_states(bench, pin_name)
+    if pin_name in states.async_pins(bench.cell):
+        return quiet
+    return [(stored, levels) for stored, levels in quiet
+            if all(states.async_inactive(bench.cell, dict(levels, **{pin_name: level})) for level in (0, 1))]
+
+
+def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
+    """Rise and fall energy of an input pin on each slew, the mean over its quiet states in operation."""
+    quiet = operating_states(bench, pin_name)
     if not quiet:
         raise EnergyError(f"{bench.cell.name}: no state leaves the outputs still while {pin_name} moves")
     points = [(slew, step_of(slew)) for slew in slews]
@@ -105,8 +117,8 @@ def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
         for k, slew in enumerate(slews):
             where = f"{bench.cell.name} energy {pin_name} in state {levels} stored {stored} at slew {slew:g}"
             point = {name[len(f"p{k}"):]: value for name, value in values.items() if name.startswith(f"p{k}out_")}
-            if bench.cell.ff:
-                pincap.check_quiet(bench, point, where)
+            if states.storage(bench.cell):
+                pincap.check_quiet(bench, point, where, pincap.stored_levels(bench, pin_name, stored, levels))
             times = pincap.toggle_times(bench, slew)
             low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
             window_rise = times["tb"] - times["ta"]
@@ -125,25 +137,9 @@ def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
 
 # arcs: the output rises on the edge at ta and falls on the edge at tb
 
-def _stored_after(bench, levels, clock):
-    """Value a flop holds after the active clock edge at these input levels."""
-    at_edge = dict(levels, **{clock: states.active_level(bench.cell, clock)})
-    return int(boolean.evaluate(bench.cell.ff["next_state"].strip('"'), at_edge))
-
-
 def arc_states(bench, plan):
     """(state before, state after) the edges at ta and at tb, as (levels, stored)."""
-    related = plan.related
-    if plan.sequential:
-        active = states.active_level(bench.cell, related)
-        stored_a = _stored_after(bench, plan.levels_a, related)
-        stored_b = _stored_after(bench, plan.levels_b, related)
-        clocked_a = dict(plan.levels_a, **{related: active})
-        clocked_b = dict(plan.levels_b, **{related: active})
-        return (((plan.levels_a, stored_b), (clocked_a, stored_a)),
-                ((plan.levels_b, stored_a), (clocked_b, stored_b)))
-    moved = dict(plan.levels_a, **{related: 1 - plan.levels_a[related]})
-    return ((plan.levels_a, None), (moved, None)), ((moved, None), (plan.levels_a, None))
+    return plan.states
 
 
 def arc_times(bench, plan, slew, load):
@@ -166,8 +162,11 @@ def arc_deck(bench, plan, arc, points):
                   for name in ("tra", "trb", "settle", "start", "ta", "release", "tb")]
         lines += [f"alterparam cload={load:.6e}", "reset",
                   f"tran {step:.4e} {times['tstop'] + 10 * step:.6e} 0 {step:.4e}"]
-        measures = _supply_measures(bench, f"p{k}rise", times["ta"] - MARGIN, times["release"] - MARGIN)
-        measures += _supply_measures(bench, f"p{k}fall", times["tb"] - MARGIN, times["tstop"])
+        measures = []
+        if "cell_rise" in plan.tables:
+            measures += _supply_measures(bench, f"p{k}rise", times["ta"] - MARGIN, times["release"] - MARGIN)
+        if "cell_fall" in plan.tables:
+            measures += _supply_measures(bench, f"p{k}fall", times["tb"] - MARGIN, times["tstop"])
         measures += [(f"p{k}level_a", f"find v({output}) at={times['ta']:.6e}"),
                      (f"p{k}level_b", f"find v({output}) at={times['tb']:.6e}"),
                      (f"p{k}level_end", f"find v({output}) at={times['tstop']:.6e}")]
@@ -184,13 +183,13 @@ def transition_step(tables):
     """Step of a point from the arc's own measured transitions: the step rule of the arcs."""
     def step_of(slew, load):
         transitions = [refinement.interpolate(tables.index_1, tables.index_2, tables.values[name], slew, load)
-                       for name in ("rise_transition", "fall_transition")]
+                       for name in ("rise_transition", "fall_transition") if name in tables.values]
         return min([slew] + transitions) / 10
     return step_of
 
 
 def arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=None):
-    """Rise and fall energy of an arc over the power grid, rows over slews."""
+    """Rise and fall energy of an arc over the power grid, rows over slews; None for an edge it lacks."""
     plan = stimulus.plan_arc(bench, arc)
     step_of = transition_step(tables)
     grid = [(slew, load, step_of(slew, load)) for slew in slews for load in loads]
@@ -208,17 +207,24 @@ def arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=None):
         for k, (slew, load, _) in enumerate(chunk):
             where = f"{bench.cell.name} energy {arc.related_pin}->{arc.pin} at slew {slew:g}, load {load:g}"
             arcs.check_levels(bench, {name: values[f"p{k}{name}"] for name in ("level_a", "level_b", "level_end")},
-                              where)
+                              where, plan.expected)
             times = arc_times(bench, plan, slew, load)
-            rise = internal_energy(supply_energy(bench, values, f"p{k}rise"),
-                                   leakage.mean(before_a, after_a), times["release"] - times["ta"],
-                                   load * bench.vdd ** 2)
-            fall = internal_energy(supply_energy(bench, values, f"p{k}fall"),
-                                   leakage.mean(before_b, after_b), times["tstop"] - times["tb"] + MARGIN, 0.0)
+            rise = fall = None
+            if "cell_rise" in plan.tables:
+                rise = internal_energy(supply_energy(bench, values, f"p{k}rise"),
+                                       leakage.mean(before_a, after_a), times["release"] - times["ta"],
+                                       load * bench.vdd ** 2)
+            if "cell_fall" in plan.tables:
+                fall = internal_energy(supply_energy(bench, values, f"p{k}fall"),
+                                       leakage.mean(before_b, after_b), times["tstop"] - times["tb"] + MARGIN, 0.0)
             found[(slew, load)] = (rise, fall)
-    rise = [[found[(slew, load)][0] for load in loads] for slew in slews]
-    fall = [[found[(slew, load)][1] for load in loads] for slew in slews]
-    return EnergyTable(arc.pin, arc.related_pin, arc.when or "", list(slews), list(loads), rise, fall)
+
+    def table(edge):
+        if found[(slews[0], loads[0])][edge] is None:
+            return None
+        return [[found[(slew, load)][edge] for load in loads] for slew in slews]
+
+    return EnergyTable(arc.pin, arc.related_pin, arc.when or "", list(slews), list(loads), table(0), table(1))
 
 
 def power_grid(bench, pin, related):

@@ -2,7 +2,6 @@
 
 from reflop import decks
 from reflop.errors import ReflopError
-from reflop.liberty import boolean
 from reflop.netlist import graph
 from reflop.netlist.spice import read_subckt
 from reflop.characterise import runner, states
@@ -11,8 +10,8 @@ from reflop.characterise.power import LeakageState
 
 # store, then hold for a millisecond: floating stack nodes charge through pA of leakage,
 # so a window a few ns after the last edge still carries tens of pA of charging current
-CLOCK_MOVES = 0.6e-9
-DATA_MOVES = 0.9e-9
+CLOCK_MOVES = states.PULSE[1] + 0.5e-9
+DATA_MOVES = CLOCK_MOVES + 0.3e-9
 END = 1e-3
 MAX_STEP = END / 200
 WINDOW = (END / 2, 3 * END / 4, END)
@@ -39,39 +38,37 @@ def supply_pins(bench):
 
 def state_pin(cell):
     """The output that shows the stored value, and whether it shows it inverted."""
-    state_name, state_bar = cell.ff["names"][:2]
+    place = states.storage(cell)
+    if place is None:
+        raise LeakageError(f"{cell.name}: no storage, so no output shows a stored value")
+    names = {place.state, f"({place.state})"}
+    inverted = {f"!{place.state}", f"(!{place.state})"}
+    if place.complement:
+        names_bar = {place.complement, f"({place.complement})"}
+        inverted |= names_bar
     for name, pin in cell.pins.items():
         if pin.direction != "output" or not pin.function:
             continue
         function = pin.function.strip('"').replace(" ", "")
-        if function in (state_name, f"({state_name})"):
+        if function in names:
             return name, False
-        if function in (state_bar, f"({state_bar})", f"!{state_name}", f"(!{state_name})"):
+        if function in inverted:
             return name, True
-    raise LeakageError(f"{cell.name}: no output shows the stored value {state_name}")
+    raise LeakageError(f"{cell.name}: no output shows the stored value {place.state}")
 
 
 def when_text(bench, levels, stored):
+    """The kit's form of a state: every input, then every output at the level the state gives it."""
     terms = [name if levels[name] else f"!{name}" for name in bench.inputs]
     if stored is not None:
-        pin, inverted = state_pin(bench.cell)
-        terms.append(pin if stored != inverted else f"!{pin}")
+        outputs = states.output_levels(bench.cell, bench.outputs, levels, stored)
+        terms += [name if level else f"!{name}" for name, level in outputs.items()]
     return "&".join(terms)
 
 
 def leakage_states(bench):
     """(levels, stored) of every state the cell can hold."""
-    cell = bench.cell
-    if cell.latch or cell.statetable:
-        raise LeakageError(f"{cell.name}: leakage states of a latch or statetable are not built yet")
-    if not cell.ff:
-        return [(levels, None) for levels in boolean.assignments(bench.inputs)]
-    found = []
-    for stored in (0, 1):
-        for levels in boolean.assignments(bench.inputs):
-            if states.async_inactive(cell, levels):
-                found.append((levels, stored))
-    return found
+    return states.held_states(bench.cell, bench.inputs)
 
 
 def _parameter(pin, phase):
@@ -81,7 +78,7 @@ def _parameter(pin, phase):
 def _stimulus(bench):
     """PWL sources whose levels are deck parameters, set for each state by alterparam."""
     lines = []
-    clock = states.clock_pin(bench.cell) if bench.cell.ff else None
+    clock = states.clock_pin(bench.cell) if states.storage(bench.cell) else None
     for name in bench.inputs:
         node = name.lower()
         final = f"{{{_parameter(name, 'f')}*vdd}}"
@@ -170,12 +167,7 @@ def check_settled(halves, where):
 
 
 def expected_outputs(bench, levels, stored):
-    values = dict(levels)
-    if stored is not None:
-        state_name, state_bar = bench.cell.ff["names"][:2]
-        values.update({state_name: stored, state_bar: 1 - stored})
-    return {name: int(boolean.evaluate(bench.cell.pins[name].function.strip('"'), values))
-            for name in bench.outputs}
+    return states.output_levels(bench.cell, bench.outputs, levels, stored)
 
 
 def check_nodes(bench, levels, stored, loops, nodes, where):
@@ -227,8 +219,8 @@ def measure_leakage(bench, work, progress=None):
         levels_at_end = {node: values[f"s{k}_node{j}"] for j, node in enumerate(nodes)}
         check_nodes(bench, levels, stored, loops, levels_at_end, where)
         measured.append(LeakageState(when, dict(levels), stored, power, supply, ground, levels_at_end))
-    if loops and bench.cell.ff:
-        for net in nearest_loop(subckt, loops, state_pin(bench.cell)[0]):
+    if loops and states.storage(bench.cell):
+        for net in nearest_loop(subckt, loops, bench.outputs[0]):
             check_loop_follows_state(measured, net, bench.vdd)
     return measured
 

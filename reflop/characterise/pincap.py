@@ -12,6 +12,7 @@ REFERENCE_SLEW_INDEX = 2        # 0.0531329 ns on the kit's slew index
 SETTLE = 1.0e-9
 STEP_SHARE = 0.02               # of the ramp
 QUIET_SHARE = 0.05              # of the supply, the most an output may move
+DATA_AFTER_CLOCK = 0.3e-9       # the clock's last move has passed its buffers by then
 
 
 class PinCapError(ReflopError):
@@ -27,33 +28,32 @@ class PinCap:
 
 
 def quiet_states(bench, pin_name):
-    """States in which the pin can move, as stored value and input levels.
+    """States in which the pin can move, as stored value and the other inputs' levels.
 
-    A flop gets only states that leave every output still. A combinational cell gets every side
-    state, and its output moves with the pin there, so its figure includes the Miller charge.
+    A cell with storage gets only states that keep the stored value and every output still,
+    both ways. A combinational cell gets every side state, and its output moves with the pin
+    there, so its figure includes the Miller charge.
     """
     cell = bench.cell
     others = [name for name in bench.inputs if name != pin_name]
+    place = states.storage(cell)
+    if place is None:
+        return [(None, levels) for levels in boolean.assignments(others)]
     found = []
-    if cell.ff:
-        state_name, state_bar = cell.ff["names"][:2]
-        clocked_on = cell.ff["clocked_on"].strip('"')
-        next_state = cell.ff["next_state"].strip('"')
-        for stored in (0, 1):
-            for levels in boolean.assignments(others):
-                values = dict(levels, **{state_name: stored, state_bar: 1 - stored})
-                low = dict(values, **{pin_name: 0})
-                high = dict(values, **{pin_name: 1})
-                if boolean.evaluate(clocked_on, low) != boolean.evaluate(clocked_on, high):
-                    # a clock pin may move only where the edge stores what is held
-                    edge_state = high if boolean.evaluate(clocked_on, high) else low
-                    if int(boolean.evaluate(next_state, edge_state)) != stored:
-                        continue
-                if states.async_inactive(cell, low) and states.async_inactive(cell, high):
-                    found.append((stored, levels))
-        return found
-    for levels in boolean.assignments(others):
-        found.append((None, levels))
+    for stored in (0, 1):
+        for levels in boolean.assignments(others):
+            low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
+            if any(states.forced(cell, side) not in (None, stored) for side in (low, high)):
+                continue
+            if place.kind == "ff" and pin_name == place.clock:
+                # a clock pin may move only where its edge stores what is held
+                edge = high if place.active == 1 else low
+                if states.after_edge(cell, edge, stored) != stored:
+                    continue
+            outputs = bench.outputs
+            if states.output_levels(cell, outputs, low, stored) != states.output_levels(cell, outputs, high, stored):
+                continue
+            found.append((stored, levels))
     return found
 
 
@@ -65,16 +65,20 @@ def toggle_times(bench, slew):
     """The pin rises at ta and falls at tb, each edge followed by SETTLE."""
     ramp = bench.ramp(slew, "rise")
     start = states.PULSE[1] + SETTLE
-    ta = start + 0.5e-9
+    ta = start + DATA_AFTER_CLOCK + SETTLE
     tb = ta + ramp + SETTLE
     return {"tr": ramp, "start": start, "ta": ta, "tb": tb, "tstop": tb + ramp + SETTLE}
 
 
 def toggle_sources(bench, pin_name, stored, levels):
-    """A flop stores its value through its own clock first; then the pin toggles."""
+    """A cell with storage stores its value through its own clock first; then the pin toggles.
+
+    After the preamble the clock takes its level first and the other pins follow once it
+    has, so a clock that ends at its active level stores the preamble's value again.
+    """
     toggle = [("{ta}", 0), ("{ta+tr}", 1), ("{tb}", 1), ("{tb+tr}", 0)]
     clock, preamble = (None, {})
-    if bench.cell.ff and stored is not None:
+    if states.storage(bench.cell) and stored is not None:
         clock, preamble = states.clock_pin(bench.cell), states.preamble(bench.cell, stored, bench.inputs)
     lines = []
     for name in bench.inputs:
@@ -87,7 +91,8 @@ def toggle_sources(bench, pin_name, stored, levels):
             points = [("0", levels.get(name, 0))]
         final = 0 if name == pin_name else levels[name]
         if clock is not None:
-            points += [("{start}", points[-1][1]), (f"{{start+{FAST_EDGE:g}}}", final)]
+            moves = "{start}" if name == clock else f"{{start+{DATA_AFTER_CLOCK:g}}}"
+            points += [(moves, points[-1][1]), (f"{moves[:-1]}+{FAST_EDGE:g}}}", final)]
         if name == pin_name:
             points += toggle
         lines.append(f"v{name.lower()} {name.lower()} 0 pwl({_pwl(points)})")
@@ -127,28 +132,39 @@ def charges_to_capacitance(values, vdd):
     return -values["charge_rise"] / vdd, values["charge_fall"] / vdd
 
 
-def check_quiet(bench, values, where):
+def check_quiet(bench, values, where, expected=None):
+    """Every output still, and where expected is given, at the level of the state that was stored."""
     for name in bench.outputs:
         levels = [values[f"out_{name.lower()}_{tag}"] for tag in ("a", "b", "end")]
         if max(levels) - min(levels) > QUIET_SHARE * bench.vdd:
             raise PinCapError(f"{where}: output {name} moved ({', '.join(f'{v:.3g}' for v in levels)} V)")
+        if expected is not None and abs(levels[0] - expected[name] * bench.vdd) > QUIET_SHARE * bench.vdd:
+            raise PinCapError(f"{where}: output {name} at {levels[0]:.3g} V, the stored state needs "
+                              f"{expected[name] * bench.vdd:g} V")
+
+
+def stored_levels(bench, pin_name, stored, levels):
+    """Output levels of a quiet state before the pin moves; None where nothing is stored."""
+    if stored is None:
+        return None
+    return states.output_levels(bench.cell, bench.outputs, dict(levels, **{pin_name: 0}), stored)
 
 
 def measure_pin(bench, pin_name, slew, work, step_factor=1.0):
-    states = quiet_states(bench, pin_name)
-    if not states:
+    quiet = quiet_states(bench, pin_name)
+    if not quiet:
         raise PinCapError(f"{bench.cell.name}: no state leaves the outputs still while {pin_name} moves")
     jobs = []
-    for stored, levels in states:
+    for stored, levels in quiet:
         deck, expect = pin_deck(bench, pin_name, stored, levels, slew, step_factor)
         jobs.append(runner.Job(f"{bench.cell.name} pin {pin_name}", deck, expect))
     results = runner.run_jobs(jobs, work)
     measured = []
-    for (stored, levels), result in zip(states, results):
+    for (stored, levels), result in zip(quiet, results):
         values = result.require()
         where = f"{bench.cell.name} pin {pin_name} in state {levels} stored {stored}"
-        if bench.outputs and bench.cell.ff:
-            check_quiet(bench, values, where)
+        if bench.outputs and states.storage(bench.cell):
+            check_quiet(bench, values, where, stored_levels(bench, pin_name, stored, levels))
         rise, fall = charges_to_capacitance(values, bench.vdd)
         if rise <= 0 or fall <= 0:
             raise PinCapError(f"{where}: capacitance not positive ({rise:g}, {fall:g} F)")

@@ -21,6 +21,7 @@ class EnergyTable:
     when: str
     index_1: list                   # input transition, seconds
     index_2: list                   # output load, farads; empty for an input pin's table
-    rise: list                      # joules, rows over index_1, one column per index_2 entry (one if empty)
+    rise: list | None               # joules, rows over index_1, one column per index_2 entry (one if empty);
+                                    # None for an edge the arc never makes (a clear arc has no rise)
     fall: list
     states: list = field(default_factory=list)   # per held state, where the table is their mean

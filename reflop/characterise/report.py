@@ -1,6 +1,8 @@
+import csv
 import hashlib
 import json
 import math
+import statistics
 from pathlib import Path
 
 from reflop.characterise import results as stored
@@ -119,6 +121,34 @@ def _worst_arc_error(items):
     return worst
 
 
+REFERENCE_FIELDS = ("cell", "own_ps", "kit_ps")
+
+
+def reference_medians(path):
+    """{cell: (median error in percent, entries)} from signoff's comparison with the kit's tables.
+
+    The error of an entry is |own - kit| / kit, as signoff's reference check takes it.
+    """
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise SignoffError(f"signoff's comparison with the kit, {path}, is missing") from None
+    errors = {}
+    for number, row in enumerate(rows, start=2):
+        try:
+            own, kit = float(row["own_ps"]), float(row["kit_ps"])
+            cell = row["cell"]
+        except (KeyError, TypeError, ValueError):
+            raise SignoffError(f"{path}, line {number}: not a row of {', '.join(REFERENCE_FIELDS)}") from None
+        if not (math.isfinite(own) and math.isfinite(kit)) or kit == 0 or not cell:
+            raise SignoffError(f"{path}, line {number}: no error can be taken from {row}")
+        errors.setdefault(cell, []).append(100 * abs(own - kit) / abs(kit))
+    if not errors:
+        raise SignoffError(f"{path} holds no entry")
+    return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
+
+
 def _power_lines(result):
     """Leakage per state, and each energy table at its second slew and first load."""
     if not result.leakage and not result.energy:
@@ -133,13 +163,34 @@ def _power_lines(result):
         k = min(2, len(table.index_1) - 1)
         source = f"{table.related_pin} to {table.pin}" if table.related_pin else f"{table.pin} (outputs held)"
         load = f"{table.index_2[0] * 1e15:.3f}" if table.index_2 else "none"
-        lines.append(f"| {source} | {_ps(table.index_1[k])} | {load} | {table.rise[k][0] * 1e15:.3f} | "
-                     f"{table.fall[k][0] * 1e15:.3f} |")
+        edges = [f"{edge[k][0] * 1e15:.3f}" if edge is not None else "none" for edge in (table.rise, table.fall)]
+        lines.append(f"| {source} | {_ps(table.index_1[k])} | {load} | {edges[0]} | {edges[1]} |")
     return lines + [""]
+
+
+def _side_state_lines(result):
+    """Side states screened on each arc that has more than one, and which ran on the grid."""
+    lines = []
+    for table in result.timing:
+        screened = [note for note in table.side_states if not note.get("chosen")]
+        if len(screened) < 2:
+            continue
+        run = [note["side_state"] for note in table.side_states if note.get("run")]
+        lines += [f"Side states of {table.related_pin} to {table.pin}, screened at two grid points and at the "
+                  "four corners (delays in ps):", "", "| Side state | Screen | Corners |", "|---|---|---|"]
+        for note in screened:
+            def delays(points):
+                return ", ".join("/".join(_ps(values[name]) for name in ("cell_rise", "cell_fall") if name in values)
+                                 for values in points.values())
+            lines.append(f"| {note['side_state']} | {delays(note['screened'])} | {delays(note['corners'])} |")
+        lines += ["", f"Run on the grid: {'; '.join(run)}.", ""]
+    return lines
 
 
 def markdown(cells, corner, work, command, signoff_report=None):
     report = read_signoff(signoff_report) if signoff_report is not None else None
+    medians = (reference_medians(Path(signoff_report).parent / "models" / f"reference.{corner}.csv")
+               if report is not None else {})
     results = {name: stored.load(name, corner, work) for name in cells}
     commits = sorted({result.commit for result in results.values()})
     lines = [f"# Characterised cells at {corner}", "",
@@ -161,7 +212,16 @@ def markdown(cells, corner, work, command, signoff_report=None):
             lines.append(f"| {table.related_pin} to {table.pin} {table.timing_type} | "
                          f"{len(table.index_1)} x {len(table.index_2)} | {table.transients} | "
                          f"{table.jobs} | {table.cpu_seconds:.0f} |")
+        total = sum(table.transients for table in result.timing)
+        cpu = sum(table.cpu_seconds for table in result.timing)
+        lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU."]
+        if result.ngspice:
+            work_done = result.ngspice
+            lines.append(f"Every deck of the cell (arcs, pins, leakage, energy): {work_done['transients']} transients "
+                         f"in {work_done['jobs']} jobs, {work_done['seconds']:.0f} s of ngspice CPU, "
+                         f"and {work_done['cached']} jobs read from the cache.")
         lines.append("")
+        lines += _side_state_lines(result)
         for table in result.timing:
             if table.added:
                 lines += [f"Points added to the grid of {table.related_pin} to {table.pin}, where linear "
@@ -201,6 +261,11 @@ def markdown(cells, corner, work, command, signoff_report=None):
         worst = _worst_arc_error(items)
         failed = [item for _, item in items if item["status"] != "pass"]
         lines.append(f"signoff: {len(items) - len(failed)} of {len(items)} items of this cell passed.")
+        if full not in medians:
+            raise SignoffError(f"signoff's comparison with the kit holds no entry of {full}")
+        median, entries = medians[full]
+        lines.append(f"Against the kit's tables, the median delay and slew error is {median:.2f}% "
+                     f"over {entries} entries (from signoff's reference comparison).")
         if worst:
             lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
                          f"({worst[1]}, table {worst[2]:.1f} ps, ngspice {worst[3]:.1f} ps).")

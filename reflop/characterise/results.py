@@ -31,6 +31,7 @@ class Characterisation:
     commit: str
     leakage: list                   # LeakageState, one for each state the cell can hold
     energy: list                    # EnergyTable, one for each internal_power group
+    ngspice: dict = dataclasses.field(default_factory=dict)   # jobs, cached, transients, seconds of every deck
 
     @property
     def checked(self):

@@ -1,0 +1,67 @@
+"""Clock energy and leakage of the other five cells against the kit's tables, within 1.35."""
+
+import pytest
+
+import kit_values
+from benches import bench_in
+from reflop.characterise import energy, leakage
+from reflop.liberty import boolean
+
+KIT_RATIO = 1.35
+# the step of every clock edge: a tenth of the smaller of the slew and a 10 ps internal edge
+FASTEST_EDGE = 10e-12
+
+CLOCKS = {"dfrtp_4": "CLK", "sdfxtp_2": "CLK", "edfxtp_1": "CLK", "dlxtp_1": "GATE", "dlclkp_2": "CLK"}
+# listed in signoff/pending as reflop:leakage_vs_kit:CELL, as dfxtp_1 and inv_2 are
+LEAKAGE_MISSES = {name: f"listed in signoff/pending as reflop:leakage_vs_kit:{name}"
+                  for name in ("dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")}
+
+
+def same_condition(first, second):
+    names = sorted(set(boolean.names(first)) | set(boolean.names(second)))
+    return all(boolean.evaluate(first, levels) == boolean.evaluate(second, levels)
+               for levels in boolean.assignments(names))
+
+
+@pytest.fixture(scope="module", params=sorted(CLOCKS))
+def measured(request, tmp_path_factory):
+    name = request.param
+    bench, work = bench_in(tmp_path_factory, name)
+    states = leakage.measure_leakage(bench, work)
+    slews = [value * 1e-9 for value in kit_values.internal_power(name, CLOCKS[name])[0]]
+    clock = energy.pin_energy(bench, CLOCKS[name], slews, lambda slew: min(slew, FASTEST_EDGE) / 10,
+                              energy.LeakageLookup(states), work)
+    return name, bench, states, clock
+
+
+def within(ours, kit):
+    return all(1 / KIT_RATIO <= a / b <= KIT_RATIO for a, b in zip(ours, kit))
+
+
+@pytest.mark.spice
+def test_clock_energy_against_the_kit(measured):
+    name, _, _, clock = measured
+    _, rise, fall = kit_values.internal_power(name, CLOCKS[name])
+    ours_rise = [row[0] for row in clock.rise]
+    ours_fall = [row[0] for row in clock.fall]
+    kit_rise = [value * 1e-12 for value in rise[0]]
+    kit_fall = [value * 1e-12 for value in fall[0]]
+    assert within(ours_rise, kit_rise) and within(ours_fall, kit_fall), \
+        ([a / b for a, b in zip(ours_rise, kit_rise)], [a / b for a, b in zip(ours_fall, kit_fall)])
+    # twice or half the figure must miss
+    for factor in (2.0, 0.5):
+        assert not within([factor * value for value in ours_rise], kit_rise)
+        assert not within([factor * value for value in ours_fall], kit_fall)
+
+
+@pytest.mark.spice
+def test_leakage_against_the_kit(measured, request):
+    name, bench, states, _ = measured
+    if name in LEAKAGE_MISSES:
+        request.applymarker(pytest.mark.xfail(strict=True, reason=LEAKAGE_MISSES[name]))
+    ratios = {}
+    for when, power in kit_values.leakage(bench.cell.name):
+        match = [item for item in states if same_condition(when, item.when)]
+        assert len(match) == 1, when
+        ratios[match[0].when] = round(match[0].power / power, 3)
+    assert all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values()), ratios

@@ -17,6 +17,7 @@ def _cells(text):
 def write_characterised(cell, corner, work):
     from reflop.characterise import results
     from reflop.liberty.reader import read_cell, read_header
+    from reflop.liberty.structure import require_match
     from reflop.liberty.writer import write_library
 
     result = results.load(cell, corner, work)
@@ -33,8 +34,18 @@ def write_characterised(cell, corner, work):
         reason = ("the grid was not refined" if not result.refined
                   else "interpolation still misses a quarter of the bound after the last round")
         note = (f"UNCHECKED: {reason}, so the tables are not fit for signoff.\n" + note)
-    return write_library(results.library_path(work, corner, cell, result.checked),
+    path = write_library(results.library_path(work, corner, cell, result.checked),
                          f"reflop_{paths.short_name(cell)}_{corner}", header, [(kit_cell, result)], note)
+
+    # a library that reads back unlike the kit cell is removed so that it cannot be signed off
+    try:
+        not_compared = require_match(read_cell(path, name), kit_cell)
+    except Exception:
+        path.unlink(missing_ok=True)
+        raise
+    if not_compared:
+        print(f"{paths.short_name(cell)}: not compared with the kit: {', '.join(not_compared)}", flush=True)
+    return path
 
 
 def command_characterise(arguments):
@@ -79,6 +90,16 @@ def command_report(arguments):
     return 0
 
 
+def command_map(arguments):
+    from reflop.characterise import results
+    from reflop.mapping import FLOP, GATE, run_mapping
+
+    libraries = [paths.require(results.library_path(arguments.work, arguments.corner, cell), "written Liberty")
+                 for cell in (FLOP, GATE)]
+    run_mapping(arguments.corner, arguments.work, libraries)
+    return 0
+
+
 def command_extract(arguments):
     from reflop.kit.extract import extract
 
@@ -117,6 +138,12 @@ def parser():
                          help="write the report without signoff, and say that it was not signed off")
     sub.add_argument("--out", type=Path)
     sub.set_defaults(run=command_report)
+
+    sub = commands.add_parser("map", help="map a divide-by-8 counter with Yosys onto the written flop and "
+                                          "clock gate, prove it, and time it in OpenSTA with SDF")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.set_defaults(run=command_map)
 
     sub = commands.add_parser("extract", help="extract kit layouts with Magic")
     common(sub)

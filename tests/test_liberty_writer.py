@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import pytest
 from liberty.parser import parse_liberty
 
@@ -186,3 +189,176 @@ def test_energy_table_on_a_pin_the_cell_lacks_fails(tmp_path):
     result.energy[1].pin = "Q_N"
     with pytest.raises(writer.WriterError, match="Q_N"):
         written(tmp_path, result)
+
+
+# Made-up results that follow a kit cell's structure
+
+KIT_CELLS = ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2", "inv_2")
+
+
+def made_up_from_kit(cell):
+    """Every delay arc with the kit arc's tables, every value different from every other."""
+    header = read_header(CORNER)
+    kit = read_cell(CORNER, cell)
+    counter = iter(range(1, 1_000_000))
+    slews = [10e-12, 50e-12, 1.5e-9]
+    loads = [0.5e-15, 5e-15, 20e-15, 160e-15]
+
+    timing = []
+    for arc in kit.arcs:
+        if not arc.is_delay:
+            continue
+        values = {name: [[next(counter) * 1e-12 for _ in loads] for _ in slews] for name in arc.tables}
+        timing.append(ArcTables(kit.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense or "",
+                                arc.when or "", slews, loads, values))
+
+    capacitance = [PinCap(name, next(counter) * 1e-16, next(counter) * 1e-16)
+                   for name, pin in kit.pins.items() if pin.direction == "input"]
+    leakage = [LeakageState(when, {}, None, next(counter) * 1e-13, 0.0, 0.0) for when in kit.leakage_whens]
+
+    energy = []
+    for (pin, related), grid in kit.power_grids.items():
+        index_1 = [slew * header.time_scale for slew in grid["index_1"]]
+        index_2 = [load * header.cap_scale for load in grid.get("index_2", [])]
+        columns = max(len(index_2), 1)
+        rise, fall = ([[next(counter) * 1e-16 for _ in range(columns)] for _ in index_1] for _ in range(2))
+        energy.append(EnergyTable(pin, related or "", "", index_1, index_2, rise, fall))
+
+    return kit, Characterisation(kit.name, CORNER, "x.sp", 10.5, timing, capacitance, True, 1.0, 1, "abc1234",
+                                 leakage=leakage, energy=energy)
+
+
+def write_kit_cell(tmp_path, cell, result=None):
+    """Writes a made-up library of one kit cell and returns its path and the kit cell."""
+    kit, made_up = made_up_from_kit(cell)
+    path = tmp_path / f"{cell}.lib"
+    writer.write_library(path, f"reflop_{cell}", read_header(CORNER), [(kit, result or made_up)], "a note")
+    return path, kit
+
+
+def cell_of(path):
+    return parse_liberty(path.read_text()).get_groups("cell")[0]
+
+
+def pins_of(path):
+    return {pin.args[0]: pin for pin in cell_of(path).get_groups("pin")}
+
+
+def test_clear_arc_has_only_its_fall_tables(tmp_path):
+    path, _ = write_kit_cell(tmp_path, "dfrtp_4")
+    arcs = {timing["related_pin"].value: timing for timing in pins_of(path)["Q"].get_groups("timing")}
+    assert arcs["RESET_B"]["timing_type"] == "clear"
+    assert arcs["RESET_B"]["timing_sense"] == "positive_unate"
+    assert [group.group_name for group in arcs["RESET_B"].groups] == ["cell_fall", "fall_transition"]
+    assert [group.group_name for group in arcs["CLK"].groups] == ["cell_fall", "cell_rise", "fall_transition",
+                                                                  "rise_transition"]
+
+
+def test_latch_arcs_follow_the_kit_order_whatever_the_result_order(tmp_path):
+    kit, result = made_up_from_kit("dlxtp_1")
+    for timing in (result.timing, result.timing[::-1]):
+        result.timing = timing
+        path, _ = write_kit_cell(tmp_path, "dlxtp_1", result)
+        arcs = pins_of(path)["Q"].get_groups("timing")
+        assert [(arc["related_pin"].value, arc["timing_type"]) for arc in arcs] == [("D", "combinational"),
+                                                                                     ("GATE", "rising_edge")]
+        assert cell_of(path).get_groups("latch")[0]["enable"].value == "GATE"
+
+
+def test_clock_gate_is_written_with_its_statetable_and_internal_pin(tmp_path):
+    path, _ = write_kit_cell(tmp_path, "dlclkp_2")
+    cell = cell_of(path)
+    assert cell["clock_gating_integrated_cell"].value == "latch_posedge"
+    (statetable,) = cell.get_groups("statetable")
+    assert [argument.value for argument in statetable.args] == ["CLK GATE", "M0"]
+    assert statetable["table"].value == "L L : - : L,L H : - : H,H - : - : N"
+    assert not cell.get_groups("ff") and not cell.get_groups("latch")
+
+    pins = pins_of(path)
+    assert list(pins) == ["CLK", "GATE", "GCLK", "M0"]
+    assert pins["M0"]["direction"] == "internal"
+    assert pins["M0"]["internal_node"].value == "M0"
+    assert pins["M0"].get("capacitance") is None and not pins["M0"].get_groups("timing")
+    assert pins["GCLK"]["state_function"].value == "(CLK*M0)"
+    assert pins["CLK"]["clock_gate_clock_pin"] == "true"
+    assert pins["GATE"]["clock_gate_enable_pin"] == "true"
+    assert pins["GCLK"]["clock_gate_out_pin"] == "true"
+
+
+def replaced_tables(result, names):
+    arc = result.timing[0]
+    arc.values = {name: arc.values.get(name, arc.values["cell_fall"]) for name in names}
+    return result
+
+
+@pytest.mark.parametrize("names, message", [
+    ((), "neither cell_rise nor cell_fall"),
+    (("rise_transition", "fall_transition"), "neither cell_rise nor cell_fall"),
+    (("cell_rise",), "cell_rise without rise_transition"),
+    (("rise_transition", "cell_fall", "fall_transition"), "rise_transition without cell_rise"),
+    (("cell_rise", "rise_transition", "cell_fall"), "cell_fall without fall_transition"),
+    (("fall_transition", "cell_rise", "rise_transition"), "fall_transition without cell_fall"),
+    (("cell_rise", "rise_transition", "rise_constraint"), "rise_constraint"),
+])
+def test_arc_tables_that_cannot_stand_alone_fail(tmp_path, names, message):
+    result = replaced_tables(made_up_result(), names)
+    with pytest.raises(writer.WriterError, match=f"rising_edge arc from CLK to Q.*{message}"):
+        written(tmp_path, result)
+
+
+def test_rise_tables_alone_are_written(tmp_path):
+    result = replaced_tables(made_up_result(), ("rise_transition", "cell_rise"))
+    cell = parse_liberty(written(tmp_path, result)).get_groups("cell")[0]
+    (output,) = [pin for pin in cell.get_groups("pin") if pin.args[0] == "Q"]
+    (timing,) = output.get_groups("timing")
+    assert [group.group_name for group in timing.groups] == ["cell_rise", "rise_transition"]
+
+
+@pytest.mark.parametrize("rows, columns", [(2, 4), (4, 4), (3, 3), (3, 5)])
+def test_delay_table_of_wrong_shape_fails(tmp_path, rows, columns):
+    result = made_up_result()
+    result.timing[0].values["cell_rise"] = [[1e-10] * columns for _ in range(rows)]
+    with pytest.raises(writer.WriterError, match="cell_rise of CLK to Q is not 3 by 4"):
+        written(tmp_path, result)
+
+
+def test_timing_on_a_pin_the_cell_lacks_fails(tmp_path):
+    result = made_up_result()
+    result.timing[0].pin = "Q_N"
+    with pytest.raises(writer.WriterError, match="timing tables for pins Q_N"):
+        written(tmp_path, result)
+
+
+# OpenSTA
+
+def opensta_complaints(tmp_path, library):
+    """Lines of OpenSTA's output that warn or err while it reads the library."""
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on the PATH"
+    script = tmp_path / f"read_{library.stem}.tcl"
+    script.write_text(f"read_liberty {library}\nputs \"reflop: read done\"\n")
+    command = ["taskset", "-c", "4,5", sta, "-no_init", "-exit", str(script)]
+    run = subprocess.run(command, capture_output=True, text=True, timeout=120)
+    lines = (run.stdout + run.stderr).splitlines()
+    complaints = [line for line in lines if "Warning" in line or "Error" in line]
+    if not complaints:
+        assert run.returncode == 0, f"sta exited {run.returncode} without a warning or error"
+        assert "reflop: read done" in lines, "sta stopped before the end of the script"
+    return complaints
+
+
+@pytest.mark.parametrize("cell", ["dlclkp_2", "dlxtp_1"])
+def test_opensta_reads_the_written_library_without_a_warning(tmp_path, cell):
+    path, _ = write_kit_cell(tmp_path, cell)
+    assert opensta_complaints(tmp_path, path) == []
+
+
+def test_opensta_complaints_are_caught(tmp_path):
+    path, _ = write_kit_cell(tmp_path, "dlclkp_2")
+    bad_sense = tmp_path / "bad_sense.lib"
+    bad_sense.write_text(path.read_text().replace("timing_sense : positive_unate;", "timing_sense : up_unate;"))
+    assert any("Warning" in line and "timing_sense" in line for line in opensta_complaints(tmp_path, bad_sense))
+
+    cut_short = tmp_path / "cut_short.lib"
+    cut_short.write_text(path.read_text()[:300])
+    assert any("Error" in line for line in opensta_complaints(tmp_path, cut_short))

@@ -13,6 +13,8 @@ QUOTED = {"direction": False, "clock": True, "clock_gate_clock_pin": False,
           "clock_gate_enable_pin": False, "clock_gate_test_pin": False,
           "clock_gate_obs_pin": False, "clock_gate_out_pin": False}
 TABLE_ORDER = ("cell_fall", "cell_rise", "fall_transition", "rise_transition")
+TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+STATE_GROUPS = ("ff", "latch")
 DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 POWER_VARIABLES = ("input_transition_time", "total_output_net_capacitance")
 
@@ -91,12 +93,11 @@ def _table(name, template, index_1, index_2, rows, indent):
 def _pin_attributes(kit_pin, indent):
     pad = " " * indent
     lines = []
-    for key in PIN_ATTRIBUTES:
-        value = kit_pin.attributes.get(key)
-        if key == "clock" and kit_pin.clock:
-            value = "true"
-        if value is None:
-            continue
+    keys = [key for key in kit_pin.attributes if key in PIN_ATTRIBUTES]
+    if kit_pin.clock and "clock" not in keys:
+        keys.append("clock")
+    for key in keys:
+        value = "true" if key == "clock" and kit_pin.clock else kit_pin.attributes[key]
         value = str(value).strip().strip('"')
         if QUOTED.get(key, True):
             lines.append(f'{pad}{key} : "{value}";')
@@ -143,7 +144,12 @@ def _internal_power(cell, table, header, indent):
         lines.append(f'{pad}    related_pin : "{table.related_pin}";')
     if table.when:
         lines.append(f'{pad}    when : "{table.when}";')
+    if table.rise is None and table.fall is None:
+        raise WriterError(f"{cell}: internal_power of pin {table.pin} has neither rise nor fall energy")
     for kind, energies in (("rise_power", table.rise), ("fall_power", table.fall)):
+        # an edge the arc never makes (the rise of a clear arc) has no table
+        if energies is None:
+            continue
         if len(energies) != len(index_1) or any(len(row) != columns for row in energies):
             raise WriterError(f"{cell}: {kind} of pin {table.pin} is not {len(index_1)} by {columns}")
         rows = [[value / scale for value in row] for row in energies]
@@ -154,12 +160,60 @@ def _internal_power(cell, table, header, indent):
     return lines
 
 
+def _arc_tables(cell, table):
+    """The table names to write for one arc, in the kit's order."""
+    where = f"{cell}: {table.timing_type} arc from {table.related_pin} to {table.pin}"
+    names = set(table.values)
+    unknown = sorted(names - set(TABLE_ORDER))
+    if unknown:
+        raise WriterError(f"{where} holds tables {', '.join(unknown)} that are not delay or transition tables")
+    if not names & set(TRANSITIONS):
+        raise WriterError(f"{where} has neither cell_rise nor cell_fall")
+    for delay, transition in TRANSITIONS.items():
+        if (delay in names) != (transition in names):
+            present, absent = (delay, transition) if delay in names else (transition, delay)
+            raise WriterError(f"{where} has {present} without {absent}")
+    return [name for name in TABLE_ORDER if name in names]
+
+
+def _timing(cell, table, header, indent):
+    pad = " " * indent
+    index_1 = [slew / header.time_scale for slew in table.index_1]
+    index_2 = [load / header.cap_scale for load in table.index_2]
+    template = template_name(len(index_1), len(index_2))
+    lines = [f"{pad}timing () {{", f'{pad}    related_pin : "{table.related_pin}";']
+    if table.timing_sense:
+        lines.append(f"{pad}    timing_sense : {table.timing_sense};")
+    lines.append(f"{pad}    timing_type : {table.timing_type};")
+    if table.when:
+        lines.append(f'{pad}    when : "{table.when}";')
+    for kind in _arc_tables(cell, table):
+        values = table.values[kind]
+        if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
+            raise WriterError(f"{cell}: {kind} of {table.related_pin} to {table.pin} "
+                              f"is not {len(index_1)} by {len(index_2)}")
+        rows = [[value / header.time_scale for value in row] for row in values]
+        lines.append(_table(kind, template, index_1, index_2, rows, indent + 4))
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def _kit_order(kit_cell, tables):
+    """Arcs of one pin in the order the kit cell gives them, any others after."""
+    order = {(arc.pin, arc.related_pin, arc.timing_type, arc.when or ""): k for k, arc in enumerate(kit_cell.arcs)}
+    return sorted(tables, key=lambda table: order.get((table.pin, table.related_pin, table.timing_type,
+                                                       table.when or ""), len(order)))
+
+
 def cell_text(kit_cell, result, header):
     """One cell group; values come from the characterisation, structure from the kit cell."""
     time_scale, cap_scale = header.time_scale, header.cap_scale
-    lines = [f'    cell ("{kit_cell.name}") {{', f"        area : {_number(result.area)};"]
+    lines = [f'    cell ("{kit_cell.name}") {{']
     lines += _leakage(result.leakage, header, 8)
-    for kind in ("ff", "latch"):
+    if kit_cell.clock_gating_integrated_cell:
+        lines.append(f"        clock_gating_integrated_cell : {_quote(kit_cell.clock_gating_integrated_cell)};")
+    lines.append(f"        area : {_number(result.area)};")
+    for kind in STATE_GROUPS:
         group = getattr(kit_cell, kind)
         if group:
             lines.append(_group(kind, group, 8))
@@ -178,13 +232,12 @@ def cell_text(kit_cell, result, header):
     for table in result.energy:
         energy.setdefault(table.pin, []).append(table)
     written = {name for name, pin in kit_cell.pins.items() if pin.direction != "internal"}
-    stray = sorted(set(energy) - written)
-    if stray:
-        raise WriterError(f"{kit_cell.name}: energy tables for pins {', '.join(stray)} that are not written")
+    for what, tables in (("energy", energy), ("timing", timing)):
+        stray = sorted(set(tables) - written)
+        if stray:
+            raise WriterError(f"{kit_cell.name}: {what} tables for pins {', '.join(stray)} that are not written")
 
     for name, pin in kit_cell.pins.items():
-        if pin.direction == "internal":
-            continue
         lines.append(f'        pin ("{name}") {{')
         lines += _pin_attributes(pin, 12)
         if pin.direction == "input":
@@ -200,25 +253,15 @@ def cell_text(kit_cell, result, header):
                 lines.append(f"            max_transition : {_number(max(slews))};")
         for table in energy.get(name, []):
             lines += _internal_power(kit_cell.name, table, header, 12)
-        for table in timing.get(name, []):
-            lines.append("            timing () {")
-            lines.append(f'                related_pin : "{table.related_pin}";')
-            if table.timing_sense:
-                lines.append(f"                timing_sense : {table.timing_sense};")
-            lines.append(f"                timing_type : {table.timing_type};")
-            if table.when:
-                lines.append(f'                when : "{table.when}";')
-            index_1 = [slew / time_scale for slew in table.index_1]
-            index_2 = [load / cap_scale for load in table.index_2]
-            template = template_name(len(index_1), len(index_2))
-            for kind in TABLE_ORDER:
-                rows = [[value / time_scale for value in row] for row in table.values[kind]]
-                lines.append(_table(kind, template, index_1, index_2, rows, 16))
-            lines.append("            }")
+        for table in _kit_order(kit_cell, timing.get(name, [])):
+            lines += _timing(kit_cell.name, table, header, 12)
         if pin.direction == "output" and timing.get(name):
             loads = [load / cap_scale for table in timing[name] for load in table.index_2]
             lines.append(f"            max_capacitance : {_number(max(loads))};")
         lines.append("        }")
+
+    if kit_cell.statetable:
+        lines.append(_group("statetable", kit_cell.statetable, 8))
     lines.append("    }")
     return "\n".join(lines)
 

@@ -2,10 +2,10 @@ PYTHON ?= python3.11
 VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
-CELLS := dfxtp_1,inv_2
+CELLS := dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2
 TIMED := bash .ci/timed
 
-.PHONY: venv demo test pending signoff check clean
+.PHONY: venv demo mapping test pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -16,6 +16,9 @@ venv: $(BIN)/reflop
 
 demo: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
+
+mapping: venv
+	$(BIN)/reflop map --corner $(CORNER)
 
 test: venv
 	$(BIN)/python -m pytest -q
@@ -33,6 +36,7 @@ check:
 	@$(TIMED) packages $(MAKE) --no-print-directory venv
 	@$(TIMED) pytest $(MAKE) --no-print-directory test
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
+	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 
 clean:

@@ -41,7 +41,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - The clock gate was run as a flop, so every dlclkp_2 fall measure failed and its Liberty had no state.
      - medium
      - Arcs, senses, ``when``, functions and state groups come from the kit cell's Liberty structure, and the stimulus follows the timing_type and sense. Types not built yet are refused by name.
-     - ``tests/test_arcs.py`` (the flop and inverter plans, a refused timing type); dlclkp_2 is ``reflop:cell:dlclkp_2``
+     - ``tests/test_arcs.py`` (the flop and inverter plans, a refused timing type); ``tests/test_clock_gate.py`` (the CLK to GCLK plan with the latch open, and a deck in which GATE at 0 keeps GCLK low and GATE at 1 passes the clock); ``tests/test_structure.py`` (the written state groups, arcs and senses of all seven cells against the kit's, and copies with an arc dropped or a sense flipped); signoff's logic, liberty and arcs items on dlclkp_2
    * - R7
      - Leakage and energy had no independent check. A deck that added the VPWR and VGND currents would double both label and prediction and still pass.
      - high
@@ -88,7 +88,7 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - No step mapped a design with Yosys. A ``next_state`` that OpenSTA accepts and Yosys misreads would ship, and a one-cell library cannot map even a divide-by-two, which needs an inverter.
      - medium
      - ``make check`` maps a small design with each written library beside the characterised inv_2 and the kit's combinational cells, and fails unless the written cell is used and the result is equivalent.
-     - ``reflop:mapping``
+     - ``reflop map`` in ``make check`` maps a divide-by-8 counter onto the written dfrtp_4 and dlclkp_2, proves it equivalent to the RTL and times it in OpenSTA with SDF written and read back; ``tests/test_mapping.py``. The other written libraries are ``reflop:mapping`` in ``signoff/pending``.
    * - S3
      - The model predicted one clock energy with Q held and one mean leakage, while the Liberty needs power per arc and leakage per state. With output=2.5 on dfxtp_1 the Q arc gains roughly 10 fJ a cycle that the held-Q ratio never sees.
      - medium
@@ -121,3 +121,50 @@ Building the leakage and energy decks turned up three more cases.
      - low
      - None yet. The kit's tables take the clock's own energy out of the arc, while signoff's energy item compares the whole event (78.34 fJ at 10 ps and 0.5 fF in its run at b7bfb04), so the written figure follows signoff.
      - The energy items of ``signoff run``
+
+Bringing in the other five cells turned up these cases. The first was also given to a reviewer who had no part in it, with the requirements and the changed plan only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B4
+     - Reading the whole sky130 section took about 9.4 s of every ngspice process, and the legacy discrete models that ``corners/tt.spice`` pulls in through ``all.spice`` were about 97% of that. At seven cells with side states, pins and states, that load alone would have used most of the CI budget on two cores.
+     - high
+     - Each deck includes a generated ``build/spice/sky130_SECTION.spice`` that names the kit's own files for the section, less ``all.spice`` and the corner's ``legacy``, ``nonfet`` and ``rf`` files, and keeps the special_nfet_01v8 and special_pfet_01v8_hvt includes of the corner file. A netlist that uses a device the kept files do not define fails. Run folders get the kit's ``.spiceinit`` lines (``ngbehavior=hsa``, ``ng_nomodcheck``), as signoff's decks do, and their text joins the cache key.
+     - ``tests/test_models.py`` (one dfxtp_1 arc point through both model sets gives the same values; each of tt, ss, ff, sf and fs takes its own corner's special-device files; a missing section, an unknown layout and an undefined device fail)
+   * - B5
+     - The review of B4 found the load figures inconsistent (the dropped files are about 97% of the load, not 7 of 9.4 s), an equivalence test at tt only while a file is written for every corner (an ff file naming tt's special-device files would move dfxtp_1's ff delays by 2.4 to 3.5%), and ``build/models/`` shared with the stored models of ``fit``. It also found that a leakage window shortly after the last edge reads high, which B1 already covers.
+     - low
+     - The figures were corrected, the per-corner test was added, and the file moved to ``build/spice/``.
+     - ``tests/test_models.py``
+   * - B6
+     - OpenSTA links an instance of a cell held by two libraries to the first library read and times it from the last one read. With a copy of dfrtp_4 whose delays were multiplied by 10, the counter was timed from the kit's tables whichever order the two files were read in.
+     - high
+     - The mapping flow gives OpenSTA a copy of the kit Liberty without the written cells, made at run time outside the project and removed after the run, and the Tcl fails when a written cell is defined by two libraries.
+     - ``tests/test_mapping.py`` (the whole kit next to a written cell is refused)
+   * - B7
+     - A 0.3 ns preamble clock pulse did not store a value in edfxtp_1. Every state of stored 0 with CLK low kept the 1 of the operating point, and the leakage job failed on Q.
+     - high
+     - The preamble pulse is 0.8 ns wide. Pin capacitance and input energy now also fail when an output is off the level of the stored state, where before they checked only that it did not move.
+     - The node checks of the leakage job; ``tests/test_pincap.py``
+   * - B8
+     - The window after the second measured edge was one settling time, 0.35 ns at 0.5 fF, and dfrtp_4's Q had not crossed 50% by then, so every point at light load failed its fall measure. At 160 fF dlxtp_1's Q was 21 mV short of the rail 4.3 ns after its edge.
+     - medium
+     - The second edge gets as long as the first, and the settling time grows by 35 ps per fF of load. A window that is still short fails its level or measure and is never read.
+     - The level checks of every arc point; signoff's arcs items on every cell
+   * - B9
+     - An input pin's energy was the mean over every state that keeps the outputs still, and on dfrtp_4 three of the clock's four such states had the reset asserted. With D high in reset the clock drives the master against the cleared slave and draws 36.6 fJ on a rising edge at 10 ps, against 17.5 fJ with the reset released, so the written CLK energy came out 1.35 to 1.37 times the kit's (the measurement of ``tests/test_kit_power.py`` before the change).
+     - medium
+     - An input pin's energy is taken with clear and preset released, and the reset pin's own toggle with Q cleared. Pin capacitance still takes the largest value over every quiet state, reset or not.
+     - ``tests/test_energy.py`` (the operating states of dfrtp_4's pins); ``tests/test_kit_power.py`` (each cell's clock energy within 1.35 of the kit's, and twice or half that figure outside it)
+   * - B10
+     - The first side-state rule chose the slowest of each edge at two grid points, ran any side state slower at a corner by a tenth of the bound as well, and took each point's transition from the slower of them. On dfrtp_4's clear arc CLK high was slower by 0.4 ps at light load and CLK low by 46 ps at 1.5 ns and 551 fF, while the two fall transitions were 65 and 95 ps at 1.5 ns. The written transition jumped between them wherever the delays traded places, and the grid grew to 19 x 25 with 3667 transients and 3430 s of ngspice for the one arc (this session's run of the arc alone, before the change).
+     - high
+     - For each edge the side state that falls least short of the slowest over the two screen points and the four corners is chosen, and another runs on the grid only where it is slower by more than a quarter of the bound. The table takes the largest delay over the side states that ran and the transitions of the chosen one, which signoff accepts anywhere within the side states' range. With interpolation's quarter and the step's tenth, a table stays within 0.6 of the bound of the slowest side state.
+     - ``tests/test_side_states.py`` (the least shortfall and the largest delay picked in either order, a side state slower at one corner only, one past and one within the quarter); signoff's arcs items on dfrtp_4 and sdfxtp_2

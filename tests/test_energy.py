@@ -193,3 +193,25 @@ def test_operating_states_release_the_reset_except_on_the_reset_pin(tmp_path_fac
     assert all(levels["RESET_B"] == 1 for _, levels in energy.operating_states(bench, "D"))
     # the reset pin's own toggle is taken with Q cleared, in all four of its quiet states
     assert len(energy.operating_states(bench, "RESET_B")) == 4
+
+
+def test_pin_step_follows_the_slower_of_the_two_edges():
+    fastest = 15e-12
+    assert energy.pin_step(10e-12, fastest) == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert energy.pin_step(122e-12, fastest) == pytest.approx(1.5e-12, rel=1e-9, abs=0)
+    # past ten times the fastest edge the pin's own slew sets the step
+    assert energy.pin_step(1.5e-9, fastest) == pytest.approx(15e-12, rel=1e-9, abs=0)
+    assert energy.pin_step(0.99 * 150e-12, fastest) == pytest.approx(1.5e-12, rel=1e-9, abs=0)
+
+
+@pytest.mark.spice
+def test_clock_energy_at_the_largest_slew_against_a_quarter_step(dfxtp):
+    bench, work, states = dfxtp
+    slew = 1.5e-9
+    lookup = energy.LeakageLookup(states)
+    # 15 ps is about the fastest Q transition of dfxtp_1 at light load
+    ours = energy.pin_energy(bench, "CLK", [slew], lambda slew: energy.pin_step(slew, 15e-12), lookup, work)
+    fine = energy.pin_energy(bench, "CLK", [slew], lambda slew: energy.pin_step(slew, 15e-12) / 4, lookup, work)
+    for edge in ("rise", "fall"):
+        mine, finer = getattr(ours, edge)[0][0], getattr(fine, edge)[0][0]
+        assert abs(mine - finer) <= 0.1 * max(0.05 * abs(finer), 2e-15), (edge, mine, finer)

@@ -8,7 +8,7 @@ from reflop.characterise import energy, leakage
 from reflop.liberty import boolean
 
 KIT_RATIO = 1.35
-# the step of every clock edge: a tenth of the smaller of the slew and a 10 ps internal edge
+# the fastest internal edge taken for the step of every clock edge (energy.pin_step)
 FASTEST_EDGE = 10e-12
 
 CLOCKS = {"dfrtp_4": "CLK", "sdfxtp_2": "CLK", "edfxtp_1": "CLK", "dlxtp_1": "GATE", "dlclkp_2": "CLK"}
@@ -29,7 +29,7 @@ def measured(request, tmp_path_factory):
     bench, work = bench_in(tmp_path_factory, name)
     states = leakage.measure_leakage(bench, work)
     slews = [value * 1e-9 for value in kit_values.internal_power(name, CLOCKS[name])[0]]
-    clock = energy.pin_energy(bench, CLOCKS[name], slews, lambda slew: min(slew, FASTEST_EDGE) / 10,
+    clock = energy.pin_energy(bench, CLOCKS[name], slews, lambda slew: energy.pin_step(slew, FASTEST_EDGE),
                               energy.LeakageLookup(states), work)
     return name, bench, states, clock
 

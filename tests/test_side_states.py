@@ -45,25 +45,29 @@ def test_clear_arc_has_four_side_states_and_one_edge(reset):
     assert plan.waves["D"][1][0] == "{release}"
 
 
-def test_worst_of_picks_the_slower_side_state_in_either_order():
-    fast = {"cell_rise": 100e-12, "rise_transition": 30e-12, "cell_fall": 90e-12, "fall_transition": 20e-12}
-    slow = {"cell_rise": 110e-12, "rise_transition": 25e-12, "cell_fall": 80e-12, "fall_transition": 22e-12}
-    for measured in ([fast, slow], [slow, fast]):
-        worst = arcs.worst_of(measured)
-        # the rise takes the slow state's delay and its own transition, the fall the fast state's
-        assert worst == {"cell_rise": 110e-12, "rise_transition": 25e-12,
-                         "cell_fall": 90e-12, "fall_transition": 20e-12}
+def test_worst_of_takes_the_largest_delay_in_either_order():
+    chosen = {"cell_rise": 100e-12, "rise_transition": 30e-12, "cell_fall": 90e-12, "fall_transition": 20e-12}
+    other = {"cell_rise": 110e-12, "rise_transition": 25e-12, "cell_fall": 80e-12, "fall_transition": 22e-12}
+    # each delay is the slower state's; the transitions stay the chosen state's
+    assert arcs.worst_of([chosen, other]) == {"cell_rise": 110e-12, "rise_transition": 30e-12,
+                                              "cell_fall": 90e-12, "fall_transition": 20e-12}
+    assert arcs.worst_of([other, chosen]) == {"cell_rise": 110e-12, "rise_transition": 25e-12,
+                                              "cell_fall": 90e-12, "fall_transition": 22e-12}
 
 
 def test_worst_of_a_fall_only_arc():
     assert arcs.worst_of([{"cell_fall": 1e-10, "fall_transition": 2e-11},
                           {"cell_fall": 2e-10, "fall_transition": 3e-11}]) == {
-        "cell_fall": 2e-10, "fall_transition": 3e-11}
+        "cell_fall": 2e-10, "fall_transition": 2e-11}
 
 
-def test_slowest_over_the_screen_points_in_either_order():
-    assert arcs.slowest([[100e-12, 300e-12], [101e-12, 301e-12]]) == 1
-    assert arcs.slowest([[101e-12, 301e-12], [100e-12, 300e-12]]) == 0
+def test_least_shortfall_in_either_order():
+    # the second is 1 ps slower at the first point, the first 30 ps slower at the second
+    first, second = [100e-12, 630e-12], [101e-12, 600e-12]
+    assert arcs.least_shortfall([first, second]) == 0
+    assert arcs.least_shortfall([second, first]) == 1
+    # equal rows go to the first
+    assert arcs.least_shortfall([first, list(first)]) == 0
 
 
 def test_slower_at_a_corner_just_past_the_share():
@@ -95,16 +99,36 @@ def test_a_side_state_slower_only_at_a_corner_is_run(monkeypatch, scan, first, s
     def rise_delay(side, point):
         delay = 300e-12
         if side == first:
-            delay += 5e-12                      # slowest at both screen points
+            delay += 0.5e-12                    # slowest at every point but one, by a little
         if side == second and point == far:
-            delay += 40e-12                     # slower than the chosen one at one corner only
+            delay += 40e-12                     # slower than every other at one corner only
         return delay
 
     _stub(monkeypatch, rise_delay)
     run, notes, _ = arcs.choose_side_states(bench, arc, SLEWS, LOADS, work)
-    assert run[0].side_state.startswith(f"rise {first},")
-    assert len(run) == 2 and run[1].side_state.startswith(f"rise {second},")
+    # the second falls short by 0.5 ps where the first by 40 ps, so it is chosen, and the
+    # first, 0.5 ps slower elsewhere, is within a tenth of the bound and is not run
+    assert [plan.side_state.split(",")[0] for plan in run] == [f"rise {second}"]
     assert [note["side_state"] for note in notes if note.get("chosen")] == [run[0].side_state]
+
+
+def test_a_side_state_slower_by_more_than_the_share_joins_the_chosen(monkeypatch, scan):
+    bench, arc, work = scan
+    far = (SLEWS[-1], LOADS[-1])
+
+    def rise_delay(side, point):
+        if side == "D&!SCD&!SCE":
+            return 305e-12                      # 5 ps slower at every point but the far corner
+        if side == "!D&SCD&SCE" and point == far:
+            return 345e-12                      # 40 ps slower at the far corner
+        return 300e-12
+
+    _stub(monkeypatch, rise_delay)
+    run, _, _ = arcs.choose_side_states(bench, arc, SLEWS, LOADS, work)
+    sides = [plan.side_state.split(",")[0] for plan in run]
+    # falling 5 ps short is the smaller shortfall (a third of the bound against 2.3 bounds), so the
+    # corner's slowest is chosen, and the other, 5 ps slower elsewhere, is past a tenth of the bound
+    assert sides == ["rise !D&SCD&SCE", "rise D&!SCD&!SCE"]
 
 
 def test_a_side_state_within_the_share_at_the_corners_is_not_run(monkeypatch, scan):

@@ -15,9 +15,10 @@ STEP_RERUNS = 2
 # a finer step often measures a slightly faster edge, so a rerun goes 10% below the rule
 RERUN_MARGIN = 0.9
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
-# a side state slower than the chosen one by more than this share of the bound at a grid
-# corner gets its own grid as well; closer than that, the two are the same to the bound
-SCREEN_SHARE = 0.1
+# a side state slower than the chosen one by more than this share of the bound at a screened
+# point gets its own grid as well. With interpolation's quarter and the step's tenth, a table
+# stays within 0.6 of the bound of the slowest side state.
+SCREEN_SHARE = 0.25
 
 
 class ArcError(ReflopError):
@@ -194,13 +195,19 @@ def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=No
 
 
 def worst_of(measured):
-    """Per edge, the values of the side state with the larger delay; measured is a list of value dicts."""
+    """The largest delay over the side states, and the transitions of the first (the chosen one).
+
+    A transition taken from whichever side state is slower would jump where two of them trade
+    places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with
+    CLK high and 95 ps with CLK low at 1.5 ns, while the two delays lie within 2 ps. The chosen
+    side state's own transition is smooth, and lies within the range of the side states.
+    """
     worst = {}
     for delay, transition in (("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")):
-        having = [values for values in measured if delay in values]
+        having = [values[delay] for values in measured if delay in values]
         if having:
-            slowest = max(having, key=lambda values: values[delay])
-            worst[delay], worst[transition] = slowest[delay], slowest[transition]
+            worst[delay] = max(having)
+            worst[transition] = measured[0][transition]
     return worst
 
 
@@ -225,14 +232,18 @@ def corner_points(slews, loads):
     return [(slews[0], loads[0]), (slews[0], loads[-1]), (slews[-1], loads[0]), (slews[-1], loads[-1])]
 
 
-def slowest(delays):
-    """Index of the side state whose delays, each over the largest at its point, add up highest.
+def least_shortfall(delays):
+    """Index of the side state that falls least short of the slowest at any point, as a share of the bound.
 
-    delays holds one list per side state, one delay per point.
+    delays holds one list per side state, one delay per point; a tie goes to the first.
     """
     points = range(len(delays[0]))
-    largest = [max(abs(row[j]) for row in delays) or 1.0 for j in points]
-    return max(range(len(delays)), key=lambda k: sum(delays[k][j] / largest[j] for j in points))
+    slowest_at = [max(row[j] for row in delays) for j in points]
+
+    def shortfall(k):
+        return max((slowest_at[j] - delays[k][j]) / refinement.bound(slowest_at[j]) for j in points)
+
+    return min(range(len(delays)), key=lambda k: (shortfall(k), k))
 
 
 def slower_at(chosen, other):
@@ -247,32 +258,36 @@ def _screen(bench, arc, plans, points, work, progress):
 
 
 def choose_side_states(bench, arc, slews, loads, work, progress=None):
-    """Plans to run on the grid: the slowest side state of each edge, and any slower at a corner."""
+    """Plans to run on the grid: for each edge the side state that falls least short of the slowest
+    at the two screen points and the four corners, and any still slower somewhere by a tenth of the bound.
+    """
     found = stimulus.candidates(bench, arc)
     rises, falls = found["rise"], found["fall"]
     plans = stimulus.side_state_plans(bench, arc)
     stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
     if len(plans) == 1:
-        return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True}], stats
+        return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True, "chosen": True}], stats
 
-    # screen at two points
-    first = screen_points(slews, loads)
-    screened, extra = _screen(bench, arc, plans, first, work, progress)
-    for key in stats:
-        stats[key] += extra[key]
+    points = screen_points(slews, loads) + corner_points(slews, loads)
+    screened, stats = _screen(bench, arc, plans, points, work, progress)
     combinational = arc.timing_type == "combinational"
-    chosen = {}
+
+    def side_of(k, sides):
+        # plan k took side state k % len(sides) for this edge; a combinational plan is its own
+        return k if combinational else k % len(sides)
+
+    chosen, extras = {}, {}
     for edge, delay, sides in (("rise", "cell_rise", rises), ("fall", "cell_fall", falls)):
         if not sides:
             continue
-        if combinational:
-            rows = [[screened[k][point]["cell_rise"] + screened[k][point]["cell_fall"] for point in first]
-                    for k in range(len(plans))]
-            chosen[edge] = slowest(rows)
-            continue
-        # plan k took side state k % len(sides) for this edge
-        rows = [[screened[k][point][delay] for point in first] for k in range(len(sides))]
-        chosen[edge] = slowest(rows)
+        count = len(plans) if combinational else len(sides)
+        rows = [[screened[k][point][delay] for point in points] for k in range(count)]
+        chosen[edge] = least_shortfall(rows)
+        extras[edge] = []
+        for j in range(len(points)):
+            k = max(range(count), key=lambda index: rows[index][j])
+            if k != chosen[edge] and slower_at(rows[chosen[edge]][j], rows[k][j]) and k not in extras[edge]:
+                extras[edge].append(k)
 
     def compose(rise_index, fall_index):
         if combinational:
@@ -280,36 +295,22 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
         return stimulus.build(bench, arc, rises[rise_index] if rises else None,
                               falls[fall_index] if falls else None)
 
-    best = compose(chosen.get("rise"), chosen.get("fall"))
+    run = [compose(chosen.get("rise"), chosen.get("fall"))]
+    for edge in extras:
+        for k in extras[edge]:
+            plan = compose(k, chosen.get("fall")) if edge == "rise" else compose(chosen.get("rise"), k)
+            if combinational and edge == "fall":
+                plan = plans[k]
+            if all(plan.side_state != other.side_state for other in run):
+                run.append(plan)
+    if combinational and chosen.get("rise") != chosen.get("fall") and plans[chosen["fall"]] not in run:
+        run.append(plans[chosen["fall"]])
 
-    # screen again at the four corners, the chosen plan with the rest
-    corners = corner_points(slews, loads)
-    at_corners, extra = _screen(bench, arc, plans + [best], corners, work, progress)
-    for key in stats:
-        stats[key] += extra[key]
-    best_index = len(plans)
-    run = [best]
-    notes = []
-    for edge, delay, sides in (("rise", "cell_rise", rises), ("fall", "cell_fall", falls)):
-        if not sides:
-            continue
-        # at each corner only the slowest side state can join, so two that run alike are not both run
-        for point in corners:
-            k = max(range(len(plans)), key=lambda index: at_corners[index][point].get(delay, -math.inf))
-            side = k if combinational else k % len(sides)
-            if side == chosen[edge] or not slower_at(at_corners[best_index][point][delay],
-                                                     at_corners[k][point][delay]):
-                continue
-            extra_plan = (plans[k] if combinational else
-                          compose(side, chosen.get("fall")) if edge == "rise" else compose(chosen.get("rise"), side))
-            if all(extra_plan.side_state != plan.side_state for plan in run):
-                run.append(extra_plan)
-    for k, plan in enumerate(plans):
-        notes.append({"side_state": plan.side_state,
-                      "screened": {f"{x:g},{y:g}": screened[k][(x, y)] for x, y in first},
-                      "corners": {f"{x:g},{y:g}": at_corners[k][(x, y)] for x, y in corners},
-                      "run": any(plan.side_state == other.side_state for other in run)})
-    notes.append({"side_state": best.side_state, "screened": {}, "corners": {}, "run": True, "chosen": True})
+    notes = [{"side_state": plan.side_state,
+              "screened": {f"{x:g},{y:g}": screened[k][(x, y)] for x, y in points},
+              "run": any(plan.side_state == other.side_state for other in run)}
+             for k, plan in enumerate(plans)]
+    notes.append({"side_state": run[0].side_state, "screened": {}, "run": True, "chosen": True})
     return run, notes, stats
 
 

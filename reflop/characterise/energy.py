@@ -237,6 +237,15 @@ def power_grid(bench, pin, related):
     return slews, loads
 
 
+def pin_step(slew, fastest):
+    """Step of an input pin's toggle: a tenth of the fastest internal edge it can cause.
+
+    That edge is taken as the output's fastest transition, or a tenth of the pin's own slew
+    where that is slower, since a slow input ramp switches nothing inside the cell fast.
+    """
+    return min(slew, max(fastest, slew / 10)) / 10
+
+
 def fastest_transition(timing):
     """The fastest output transition anywhere in the cell's tables."""
     if not timing:
@@ -253,8 +262,7 @@ def measure_energy(bench, timing, leakage_states, work, progress=None):
     for pin, related in sorted(bench.cell.power_grids, key=lambda key: (key[0], key[1] or "")):
         slews, loads = power_grid(bench, pin, related)
         if related is None and bench.cell.pins[pin].direction == "input":
-            # the pin's own edge drives internal nodes as fast as the output's fastest edge
-            found.append(pin_energy(bench, pin, slews, lambda slew: min(slew, fastest) / 10, leakage, work,
+            found.append(pin_energy(bench, pin, slews, lambda slew: pin_step(slew, fastest), leakage, work,
                                     progress=progress))
             continue
         matching = [table for table in timing if table.pin == pin and table.related_pin == related]

@@ -177,12 +177,11 @@ def _side_state_lines(result):
             continue
         run = [note["side_state"] for note in table.side_states if note.get("run")]
         lines += [f"Side states of {table.related_pin} to {table.pin}, screened at two grid points and at the "
-                  "four corners (delays in ps):", "", "| Side state | Screen | Corners |", "|---|---|---|"]
+                  "four corners (delays in ps, rise/fall):", "", "| Side state | Delays |", "|---|---|"]
         for note in screened:
-            def delays(points):
-                return ", ".join("/".join(_ps(values[name]) for name in ("cell_rise", "cell_fall") if name in values)
-                                 for values in points.values())
-            lines.append(f"| {note['side_state']} | {delays(note['screened'])} | {delays(note['corners'])} |")
+            delays = ", ".join("/".join(_ps(values[name]) for name in ("cell_rise", "cell_fall") if name in values)
+                               for values in note["screened"].values())
+            lines.append(f"| {note['side_state']} | {delays} |")
         lines += ["", f"Run on the grid: {'; '.join(run)}.", ""]
     return lines
 

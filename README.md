@@ -1,19 +1,20 @@
 # reflop
 
-reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises the unmodified sky130_fd_sc_hd__dfxtp_1 and sky130_fd_sc_hd__inv_2 at tt_025C_1v80 directly: delay and transition tables, pin capacitance, leakage in every state and internal energy. The rest of the flow (more cells, variants, models, prediction) is listed in `signoff/pending`.
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. The rest of the flow (variants, models, prediction) is listed in `signoff/pending`.
 
 ## Running it
 
 On a fresh machine, from the repository root:
 
-    make demo     # extracts dfxtp_1, characterises it, writes its Liberty
-    make check    # the test command: virtual environment, pytest, the flow, signoff
+    make demo     # extracts the seven cells, characterises them, writes their Liberty
+    make mapping  # maps a divide-by-8 counter onto the written dfrtp_4 and dlclkp_2, times it in OpenSTA
+    make check    # the test command: virtual environment, pytest, the flow, mapping, signoff
 
-`make demo` leaves the Liberty in `build/lib/characterised/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib` and the netlist that was simulated in `build/netlists/tt_025C_1v80/`. The same can be run as
+`make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
 
-    .venv/bin/reflop characterise --cells dfxtp_1 --corner tt_025C_1v80
+    .venv/bin/reflop characterise --cells dfrtp_4 --corner tt_025C_1v80
 
-`reflop report --cells dfxtp_1 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, job counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
+`reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, the side states screened, job and transient counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
 
 Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal says nothing about its deck, so it is run again (twice at most) and never cached. `make clean` removes `build/`.
 
@@ -26,6 +27,7 @@ Results of every ngspice job are cached under `build/cache/` by a hash of the de
 | Python 3.11 | the package; `make` builds `.venv` from `pyproject.toml` and `constraints.txt` |
 | ngspice | every measurement (sky130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
 | magic | extraction of the kit layout, with the kit's magicrc |
+| yosys, sta | `reflop map`: the counter mapped onto the written cells, proved against its RTL, timed with SDF written and read back |
 | `signoff` | the project's sign-off: OpenSTA and Yosys reading, fresh ngspice runs of the tables, the kit median |
 
 Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
@@ -36,15 +38,27 @@ numpy 2.5 needs Python 3.12, so numpy is pinned to 2.4.6 and scipy to 1.17.1, th
 
 The kit layout is extracted with Magic (capacitance only, flattened, in the kit netlist's port order) into `build/extracted/`. Every deck and `signoff` simulate that same netlist.
 
-The arcs, their `timing_type` and `timing_sense`, the pin functions and the `ff` group come from the structure of the kit cell's Liberty, and the grid from its index. No value of a kit table is read. For CLK to Q, one transient stores Q = 0 with a short clock pulse, then takes Q up on one measured CLK edge and down on the next. The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. Q must sit within 1% of its rail before each edge and at the end, otherwise the job fails.
+Each deck includes the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a file that reflop writes to `build/spice/sky130_SECTION.spice`. It names the same kit files, less the legacy discrete models of `corners/all.spice` and the corner's `legacy`, `nonfet` and `rf` files, which hold no device of a standard cell. ngspice reads the whole section in about 9.4 s and this one in about 0.3 s, and a dfxtp_1 arc point measures the same through both (`tests/test_models.py`). A netlist device that the kept files do not define fails the run. Each run folder also gets the kit's `.spiceinit` lines for sky130, which signoff's decks use too.
+
+The arcs, their `timing_type`, `timing_sense` and `when`, the pin functions and the `ff`, `latch` or `statetable` group come from the structure of the kit cell's Liberty, and the grid from its index. No value of a kit table is read. The stimulus follows the arc:
+
+| timing_type | Cells | One transient |
+|---|---|---|
+| rising_edge | the four flops (CLK to Q), dlxtp_1 (GATE to Q) | a clock pulse stores Q = 0, then the data takes the side state and Q goes up on one measured clock edge and down on the next |
+| combinational | dlxtp_1 (D to Q, GATE held high), dlclkp_2 (CLK to GCLK, GATE held high), inv_2 | the related pin goes one way at ta and back at tb |
+| clear | dfrtp_4 (RESET_B to Q) | a clock pulse stores Q = 1, the clock then takes its side level and the data follow, and RESET_B falls at tb; only cell_fall and fall_transition are measured |
+
+The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. The output must sit within 1% of its rail before each edge and at the end, otherwise the job fails. The clock pulse that stores a value is 0.8 ns wide, because edfxtp_1 kept the value of its operating point after a 0.3 ns pulse.
+
+A side state is a level of every input other than the related pin that lets the arc happen, and where the kit gives no `when`, the table must hold the slowest of them. sdfxtp_2 has four per edge, and dfrtp_4's clear arc four (CLK and D). Every side state is run at two grid points (the third slew at the lightest load, and the grid's middle) and at the four corners of the grid. For each edge the side state that falls least short of the slowest at any of those six points, as a share of the bound, is run on the grid. Another side state that is slower than it somewhere by more than a quarter of the bound gets its own grid as well. With interpolation's quarter of the bound and the step's tenth, a table then stays within 0.6 of the bound of the slowest side state. The table then takes, point by point, the largest delay over the side states that ran, and the transitions of the chosen one. A transition taken from whichever side state is slower would jump where two of them trade places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with CLK high against 95 ps with CLK low at a 1.5 ns slew, while the two delays lie within 2 ps. signoff accepts a transition anywhere within the range of the side states.
 
 The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. At the slowest corner of the grid the rule is not yet enough (`reflop:step_rule:far_corner` in `signoff/pending`). The likely cause, not yet measured, is internal clock edges much faster than the pin edges there. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
 
-Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving Q. The largest value over those states is written.
+Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving an output or the stored value. That includes states with the reset asserted (dfrtp_4) and the latch closed (dlxtp_1's D with GATE low, dlclkp_2's GATE with CLK high). The largest value over those states is written. After the preamble the clock takes its level first and the other pins follow 0.3 ns later, so that a clock ending at its active level stores the preamble's value again. The job fails when an output moves by more than 5% of the supply or sits off the level of the stored state.
 
-Leakage is measured in every state of the inputs and the stored value (eight on dfxtp_1, two on inv_2). One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
+Leakage is measured in every state of the inputs and the stored value that the cell can hold, as the kit lists them: 8 on dfxtp_1, 12 on dfrtp_4 (with the reset asserted only Q = 0), 32 on sdfxtp_2, 16 on edfxtp_1, 6 on dlxtp_1 (with GATE high Q follows D), 6 on dlclkp_2 (with CLK low M0 follows GATE) and 2 on inv_2. One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
 
-Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with the mean over those states written. On dfxtp_1 this makes the CLK rise and fall with Q held. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge, so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 
@@ -54,8 +68,9 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 | Folder | Holds |
 |---|---|
-| `reflop/kit/` | kit paths and the Magic extraction script |
-| `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer |
+| `reflop/kit/` | kit paths, the Magic extraction script and the trimmed model section |
+| `reflop/mapping/` | the counter RTL, the Yosys and OpenSTA scripts, and `reflop map` |
+| `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer, and the check of a written cell's structure against the kit's |
 | `reflop/netlist/` | the SPICE subcircuit reader and writer, and the netlist graph (storage loops, clock nets) |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`) |
 | `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and the report |
@@ -68,7 +83,7 @@ Errors of our own derive from `ReflopError` (`reflop/errors.py`), and the comman
 
 ## Adding to it
 
-A new cell needs no code when its kit Liberty uses arc types, state groups and functions that are built already. Add it to `CELLS` in the `Makefile` and to `cells` in `signoff/characterised.toml`, run `make demo`, then `signoff run signoff/characterised.toml`. A cell with a new `timing_type` or state group is refused by name in `stimulus.plan_arc` until its stimulus is written there. Input levels that store a value through the clock, and the check that clear and preset stay inactive, are in `characterise/states.py`, so a new deck takes its preamble from there.
+A new cell needs no code when its kit Liberty uses arc types, state groups and functions that are built already. Add it to `CELLS` in the `Makefile` and to `cells` in `signoff/characterised.toml`, run `make demo`, then `signoff run signoff/characterised.toml`. A cell with a new `timing_type` or state group is refused by name in `stimulus.candidates` until its side states and stimulus are written there (the table `KINDS`). The storage of a cell (the ff, latch or statetable, its clock and the level at which it takes a value), the values that clear, preset, an open latch or a statetable row force, and the input levels that store a value through the clock are in `characterise/states.py`, so a new deck takes its preamble from there. After a Liberty file is written, it is read back and its arcs, senses, pins, state groups and leakage states are compared with the kit cell's (`liberty/structure.py`). A difference deletes the file and fails the run. Setup, hold, recovery, removal and pulse-width arcs are not characterised yet and are printed as not compared.
 
 A new deck is a template in `reflop/decks/` with `{{field}}` slots, filled by `decks.render`. Its `.control` block echoes each figure as `@reflop NAME VALUE`, and the Python side builds a `runner.Job` with the list of names it expects, so a missing or non-finite figure fails the job. The figure then goes into a field of `Characterisation` in `characterise/results.py`, which is the only code that reads or writes the stored JSON, and from there into `liberty/writer.py`. Every new kind of figure needs a test against a hand calculation or a second simulation at one point.
 

@@ -182,6 +182,10 @@ def test_fastest_transition_is_picked_in_either_order():
     fast = SimpleNamespace(values={"rise_transition": [[60e-12, 12e-12]], "fall_transition": [[70e-12, 80e-12]]})
     for timing in ([slow, fast], [fast, slow]):
         assert energy.fastest_transition(timing) == 12e-12
+    # a clear arc has fall tables only
+    clear = SimpleNamespace(values={"fall_transition": [[9e-12, 90e-12]], "cell_fall": [[1e-12, 1e-12]]})
+    for timing in ([slow, clear], [clear, slow]):
+        assert energy.fastest_transition(timing) == 9e-12
     with pytest.raises(energy.EnergyError, match="no timing"):
         energy.fastest_transition([])
 

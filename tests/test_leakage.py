@@ -41,9 +41,9 @@ def same_condition(first, second):
                for levels in boolean.assignments(names))
 
 
-@pytest.mark.parametrize("name", ["dfxtp_1", "inv_2"])
-def test_states_cover_the_kit_cells_conditions(name, dfxtp, inverter):
-    bench = dfxtp[0] if name == "dfxtp_1" else inverter[0]
+@pytest.mark.parametrize("name", ["dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2", "inv_2"])
+def test_states_cover_the_kit_cells_conditions(name, tmp_path_factory):
+    bench, _ = bench_in(tmp_path_factory, name)
     ours = [leakage.when_text(bench, levels, stored) for levels, stored in leakage.leakage_states(bench)]
     kit = read_cell(CORNER, name).leakage_whens
     assert len(ours) == len(kit)

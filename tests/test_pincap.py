@@ -147,6 +147,20 @@ def test_output_moving_just_past_the_quiet_limit_fails(dfxtp):
             pincap.check_quiet(bench, dict(QUIET, **{name: 1.001 * limit}), "here")
 
 
+def test_output_just_off_the_stored_level_fails(dfxtp):
+    bench, _ = dfxtp
+    limit = pincap.QUIET_SHARE * bench.vdd
+    high = {name: bench.vdd for name in QUIET}
+    pincap.check_quiet(bench, {name: bench.vdd - 0.999 * limit for name in QUIET}, "here", {"Q": 1})
+    with pytest.raises(pincap.PinCapError, match="stored state needs 1.8 V"):
+        pincap.check_quiet(bench, {name: bench.vdd - 1.001 * limit for name in QUIET}, "here", {"Q": 1})
+    # a Q of the other stored value is still, but wrong
+    with pytest.raises(pincap.PinCapError, match="stored state needs 0 V"):
+        pincap.check_quiet(bench, high, "here", {"Q": 0})
+    assert pincap.stored_levels(bench, "D", 1, {"CLK": 0}) == {"Q": 1}
+    assert pincap.stored_levels(bench, "D", None, {"CLK": 0}) is None
+
+
 @pytest.mark.spice
 def test_rise_and_fall_are_not_swapped(tmp_path):
     header = read_header(CORNER)

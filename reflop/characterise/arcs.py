@@ -199,7 +199,7 @@ def worst_of(measured):
 
     A transition taken from whichever side state is slower would jump where two of them trade
     places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with
-    CLK high and 95 ps with CLK low at 1.5 ns, while the two delays lie within 2 ps. The chosen
+    CLK high and 95 ps with CLK low at 1.5 ns, while the two delays lie within 2 ps (before 6dae230). The chosen
     side state's own transition is smooth, and lies within the range of the side states.
     """
     worst = {}

@@ -251,7 +251,7 @@ def fastest_transition(timing):
     if not timing:
         raise EnergyError("no timing tables to take the fastest output transition from")
     return min(min(min(row) for row in table.values[name]) for table in timing
-               for name in ("rise_transition", "fall_transition"))
+               for name in ("rise_transition", "fall_transition") if name in table.values)
 
 
 def measure_energy(bench, timing, leakage_states, work, progress=None):

@@ -38,7 +38,7 @@ numpy 2.5 needs Python 3.12, so numpy is pinned to 2.4.6 and scipy to 1.17.1, th
 
 The kit layout is extracted with Magic (capacitance only, flattened, in the kit netlist's port order) into `build/extracted/`. Every deck and `signoff` simulate that same netlist.
 
-Each deck includes the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a file that reflop writes to `build/spice/sky130_SECTION.spice`. It names the same kit files, less the legacy discrete models of `corners/all.spice` and the corner's `legacy`, `nonfet` and `rf` files, which hold no device of a standard cell. ngspice reads the whole section in about 9.4 s and this one in about 0.3 s, and a dfxtp_1 arc point measures the same through both (`tests/test_models.py`). A netlist device that the kept files do not define fails the run. Each run folder also gets the kit's `.spiceinit` lines for sky130, which signoff's decks use too.
+Each deck includes the corner's section of the kit's `libs.tech/combined/sky130.lib.spice` through a file that reflop writes to `build/spice/sky130_SECTION.spice`. It names the same kit files, less the legacy discrete models of `corners/all.spice` and the corner's `legacy`, `nonfet` and `rf` files, which hold no device of a standard cell. ngspice read the whole section in about 9.4 s and this one in about 0.3 s (a deck of one resistor timed on this machine before 64179af), and a dfxtp_1 arc point measures the same through both (`tests/test_models.py`). A netlist device that the kept files do not define fails the run. Each run folder also gets the kit's `.spiceinit` lines for sky130, which signoff's decks use too.
 
 The arcs, their `timing_type`, `timing_sense` and `when`, the pin functions and the `ff`, `latch` or `statetable` group come from the structure of the kit cell's Liberty, and the grid from its index. No value of a kit table is read. The stimulus follows the arc:
 
@@ -48,9 +48,9 @@ The arcs, their `timing_type`, `timing_sense` and `when`, the pin functions and 
 | combinational | dlxtp_1 (D to Q, GATE held high), dlclkp_2 (CLK to GCLK, GATE held high), inv_2 | the related pin goes one way at ta and back at tb |
 | clear | dfrtp_4 (RESET_B to Q) | a clock pulse stores Q = 1, the clock then takes its side level and the data follow, and RESET_B falls at tb; only cell_fall and fall_transition are measured |
 
-The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. The output must sit within 1% of its rail before each edge and at the end, otherwise the job fails. The clock pulse that stores a value is 0.8 ns wide, because edfxtp_1 kept the value of its operating point after a 0.3 ns pulse.
+The driver is a straight ramp whose 20 to 80% time is the index slew times `slew_derate_from_library`. Thresholds come from the kit header. The output must sit within 1% of its rail before each edge and at the end, otherwise the job fails. The clock pulse that stores a value is 0.8 ns wide, because edfxtp_1 kept the value of its operating point after a 0.3 ns pulse (its leakage job before f89ab61).
 
-A side state is a level of every input other than the related pin that lets the arc happen, and where the kit gives no `when`, the table must hold the slowest of them. sdfxtp_2 has four per edge, and dfrtp_4's clear arc four (CLK and D). Every side state is run at two grid points (the third slew at the lightest load, and the grid's middle) and at the four corners of the grid. For each edge the side state that falls least short of the slowest at any of those six points, as a share of the bound, is run on the grid. Another side state that is slower than it somewhere by more than a quarter of the bound gets its own grid as well. With interpolation's quarter of the bound and the step's tenth, a table then stays within 0.6 of the bound of the slowest side state. The table then takes, point by point, the largest delay over the side states that ran, and the transitions of the chosen one. A transition taken from whichever side state is slower would jump where two of them trade places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with CLK high against 95 ps with CLK low at a 1.5 ns slew, while the two delays lie within 2 ps. signoff accepts a transition anywhere within the range of the side states.
+A side state is a level of every input other than the related pin that lets the arc happen, and where the kit gives no `when`, the table must hold the slowest of them. sdfxtp_2 has four per edge, and dfrtp_4's clear arc four (CLK and D). Every side state is run at two grid points (the third slew at the lightest load, and the grid's middle) and at the four corners of the grid. For each edge the side state that falls least short of the slowest at any of those six points, as a share of the bound, is run on the grid. Another side state that is slower than it somewhere by more than a quarter of the bound gets its own grid as well. With interpolation's quarter of the bound and the step's tenth, a table then stays within 0.6 of the bound of the slowest side state. The table then takes, point by point, the largest delay over the side states that ran, and the transitions of the chosen one. A transition taken from whichever side state is slower would jump where two of them trade places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with CLK high against 95 ps with CLK low at a 1.5 ns slew, while the two delays lie within 2 ps (`arcs.measure` of each side state alone, before 6dae230). signoff accepts a transition anywhere within the range of the side states.
 
 The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. At the slowest corner of the grid the rule is not yet enough (`reflop:step_rule:far_corner` in `signoff/pending`). The likely cause, not yet measured, is internal clock edges much faster than the pin edges there. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
 
@@ -58,7 +58,7 @@ Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns in
 
 Leakage is measured in every state of the inputs and the stored value that the cell can hold, as the kit lists them: 8 on dfxtp_1, 12 on dfrtp_4 (with the reset asserted only Q = 0), 32 on sdfxtp_2, 16 on edfxtp_1, 6 on dlxtp_1 (with GATE high Q follows D), 6 on dlclkp_2 (with CLK low M0 follows GATE) and 2 on inv_2. One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
 
-Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge, so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 

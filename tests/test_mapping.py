@@ -207,6 +207,28 @@ def test_broken_timing_report_fails(tmp_path, old, new, message):
         mapping.check_timing(STA_LOG.replace(old, new), sdf, LIBRARIES)
 
 
+def test_no_timing_check_passes_only_where_none_is_expected(tmp_path):
+    sdf = tmp_path / "counter.sdf"
+    sdf.write_text("(DELAYFILE)\n")
+    unchecked = STA_LOG.replace("                                     21          21           0",
+                                "                                      0           0           0")
+    assert unchecked != STA_LOG
+    mapping.check_timing(unchecked, sdf, LIBRARIES, checks_expected=False)
+    with pytest.raises(MappingError, match="0 of 0 checks annotated"):
+        mapping.check_timing(unchecked, sdf, LIBRARIES)
+    # delays are always expected
+    undelayed = STA_LOG.replace("                                     37          37           0",
+                                "                                      0           0           0")
+    assert undelayed != STA_LOG
+    with pytest.raises(MappingError, match="0 of 0 delays annotated"):
+        mapping.check_timing(undelayed, sdf, LIBRARIES, checks_expected=False)
+
+
+def test_constraint_arcs_of_the_written_cells_are_seen(stand_ins):
+    # the stand-ins are the kit's cells, with setup and hold; reflop's own carry none yet
+    assert mapping.has_constraints(stand_ins.values())
+
+
 def test_missing_sdf_fails(tmp_path):
     with pytest.raises(MappingError, match="SDF not written"):
         mapping.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)

@@ -242,8 +242,12 @@ def _worst_slack(section, where):
     return value * 1e-9
 
 
-def check_timing(text, sdf, libraries, required=(FLOP, GATE), where="sta log"):
-    """Worst slack from the Liberty and from the SDF read back, both in seconds."""
+def check_timing(text, sdf, libraries, required=(FLOP, GATE), where="sta log", checks_expected=True):
+    """Worst slack from the Liberty and from the SDF read back, both in seconds.
+
+    Every delay must be annotated, and every timing check. Written cells without setup or
+    hold arcs give no check at all, so checks_expected says whether there must be some.
+    """
     parts = re.split(r"^reflop: timing from (?:Liberty|SDF)$", text, flags=re.M)
     if len(parts) != 3 or not re.search(r"^reflop: done$", parts[2], re.M):
         raise MappingError(f"{where}: the timing script did not run to its end")
@@ -264,12 +268,22 @@ def check_timing(text, sdf, libraries, required=(FLOP, GATE), where="sta log"):
     totals = [tuple(map(int, row)) for row in TOTALS.findall(parts[2])]
     if len(totals) != 2:
         raise MappingError(f"{where}: expected the totals of report_annotated_delay and _check, found {len(totals)}")
-    for total, annotated, missing in totals:
-        if total == 0 or missing or annotated != total:
+    for kind, (total, annotated, missing) in zip(("delays", "checks"), totals):
+        empty = total == 0 and (kind == "delays" or checks_expected)
+        if empty or missing or annotated != total:
             raise MappingError(f"{where}: the SDF was not read back in full "
-                               f"({annotated} of {total} annotated, {missing} not)")
+                               f"({annotated} of {total} {kind} annotated, {missing} not)")
 
     return _worst_slack(parts[1], f"{where}, Liberty timing"), _worst_slack(parts[2], f"{where}, SDF timing")
+
+
+def has_constraints(libraries):
+    """True when any of the written Liberty files holds a setup, hold, recovery or removal arc."""
+    for path in dict.fromkeys(libraries):
+        for name in cell_spans(Path(path).read_text()):
+            if any(not arc.is_delay for arc in read_cell(path, name).arcs):
+                return True
+    return False
 
 
 # The flow
@@ -321,7 +335,11 @@ def _map_and_time(yosys, sta, owners, written, library_names, kit_liberty, folde
                        REFLOP_SDF=str(sdf.resolve()))
     log(f"mapping: sta, log in {logs['sta']}")
     text = run_tool([sta, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], logs["sta"], environment, folder)
-    worst, worst_sdf = check_timing(text, sdf, library_names, where=str(logs["sta"]))
+    worst, worst_sdf = check_timing(text, sdf, library_names, where=str(logs["sta"]),
+                                    checks_expected=has_constraints(owners.values()))
+    if not has_constraints(owners.values()):
+        log("mapping: the written cells carry no setup or hold arcs, so OpenSTA has no check to time "
+            "and the SDF none to annotate")
 
     summary = Mapping(cells, worst, worst_sdf, netlist, sdf, kit, logs)
     log(f"mapping: {sum(cells.values())} cells, worst slack {worst * 1e9:.4f} ns from Liberty, "

@@ -79,6 +79,20 @@ def test_worse_end_of_an_ngspice_range_is_used():
         assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
 
 
+def test_judged_error_takes_the_slowest_delay_and_the_slew_range():
+    for ngspice in ([90.0, 101.0], [101.0, 90.0]):
+        # a delay is judged against the slowest side state
+        assert report.judged_error([arc("delay", 100.0, ngspice)])[3] == 101.0
+        # a slew inside the range of the side states has no error
+        assert report.judged_error([arc("slew", 95.0, ngspice)])[0] == 0.0
+        # outside it, against the nearer end
+        assert report.judged_error([arc("slew", 105.0, ngspice)])[3] == 101.0
+        assert report.judged_error([arc("slew", 85.0, ngspice)])[3] == 90.0
+    small, large = arc("delay", 100.0, [100.5, 100.5]), arc("delay", 100.0, [102.0, 98.0])
+    for items in ([small, large], [large, small]):
+        assert report.judged_error(items)[0] == pytest.approx(100 * 2 / 102, rel=1e-9, abs=0)
+
+
 def test_negative_delay_of_an_inverter_is_read():
     # at a slow input and a light load the output crosses half the supply before the input does
     error, _, table, simulated = report._worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
@@ -155,6 +169,7 @@ def test_report_of_the_liberty_on_disk_gives_the_worst_error(tmp_path):
     text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
     assert "1 of 1 items of this cell passed" in text
     assert "The largest delay or slew error is 0.99%" in text
+    assert "the largest is 0.99%" in text
     assert "the median delay and slew error is 4.00% over 3 entries" in text
 
 

@@ -149,6 +149,24 @@ def reference_medians(path):
     return {cell: (statistics.median(values), len(values)) for cell, values in errors.items()}
 
 
+def judged_error(items):
+    """Largest error as signoff judges it: a delay against the slowest side state, a slew against
+    the range of the side states (none inside it). As percent, item name, table ps and ngspice ps."""
+    worst = None
+    for check, item in items:
+        if check != "arcs" or not ("/delay/" in item["name"] or "/slew/" in item["name"]):
+            continue
+        table, low, high = item["table_ps"], min(item["ngspice_ps"]), max(item["ngspice_ps"])
+        if "/delay/" in item["name"]:
+            reference = high
+        else:
+            reference = min(max(table, low), high)
+        error = 100 * abs(table - reference) / abs(reference) if reference else math.inf
+        if worst is None or error > worst[0]:
+            worst = (error, item["name"], table, reference)
+    return worst
+
+
 def _power_lines(result):
     """Leakage per state, and each energy table at its second slew and first load."""
     if not result.leakage and not result.energy:
@@ -175,14 +193,15 @@ def _side_state_lines(result):
         screened = [note for note in table.side_states if not note.get("chosen")]
         if len(screened) < 2:
             continue
-        run = [note["side_state"] for note in table.side_states if note.get("run")]
+        chosen = next(note["side_state"] for note in table.side_states if note.get("chosen"))
+        also = [note["side_state"] for note in screened if note.get("run") and note["side_state"] != chosen]
         lines += [f"Side states of {table.related_pin} to {table.pin}, screened at two grid points and at the "
                   "four corners (delays in ps, rise/fall):", "", "| Side state | Delays |", "|---|---|"]
         for note in screened:
             delays = ", ".join("/".join(_ps(values[name]) for name in ("cell_rise", "cell_fall") if name in values)
                                for values in note["screened"].values())
             lines.append(f"| {note['side_state']} | {delays} |")
-        lines += ["", f"Run on the grid: {'; '.join(run)}.", ""]
+        lines += ["", f"Run on the grid: {chosen}" + (f", and also {'; '.join(also)}" if also else "") + ".", ""]
     return lines
 
 
@@ -267,7 +286,12 @@ def markdown(cells, corner, work, command, signoff_report=None):
                      f"over {entries} entries (from signoff's reference comparison).")
         if worst:
             lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
-                         f"({worst[1]}, table {worst[2]:.1f} ps, ngspice {worst[3]:.1f} ps).")
+                         f"({worst[1]}, table {worst[2]:.1f} ps, ngspice {worst[3]:.1f} ps), "
+                         "against the end of signoff's ngspice range farther from the table.")
+            judged = judged_error(items)
+            lines.append(f"As signoff judges it, a delay against the slowest side state and a slew against "
+                         f"the range of the side states, the largest is {judged[0]:.2f}% "
+                         f"({judged[1]}, table {judged[2]:.1f} ps, ngspice {judged[3]:.1f} ps).")
         else:
             lines.append("signoff compared no delay or slew of this cell with ngspice.")
         lines.append("")

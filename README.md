@@ -64,6 +64,12 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 `area` in the written Liberty is the sum of W times L over the devices, in um^2, not the layout footprint. Resized variants have no layout, so the gate area is the only area that the kit cell and its variants share.
 
+## Mapping a design
+
+`reflop map` (in `make check` after the flow) takes a divide-by-8 counter with an asynchronous reset and an enable (`reflop/mapping/counter.v`). Yosys's `clockgate -liberty` turns the enable into the written dlclkp_2 on the clock, `dfflibmap -liberty` maps the three flops onto the written dfrtp_4, and `abc -liberty` maps the logic onto the kit's combinational cells. The mapped netlist is proved equivalent to the RTL with `equiv_make`, `equiv_induct` and `equiv_status -assert`, after `clk2fflogic` on both sides, so the gated clock is compared as logic. OpenSTA then reads the written and the kit Liberty, reports the worst path, writes SDF and reads it back. Any warning or error line in either log fails the step, and so does a written cell that was not instantiated or was linked from another library.
+
+OpenSTA links an instance of a cell held by two libraries to the first library read but times it from the last one read. The kit Liberty is therefore given to it without the written cells, as a copy made at run time outside the project and removed afterwards. The written cells carry no setup or hold arcs yet (`reflop:constraints`), so OpenSTA has no timing check on the counter and the SDF has none to annotate, and the step says so. The other written libraries are not mapped yet (`reflop:mapping`).
+
 ## Layout of the repository
 
 | Folder | Holds |

@@ -52,13 +52,13 @@ The driver is a straight ramp whose 20 to 80% time is the index slew times `slew
 
 A side state is a level of every input other than the related pin that lets the arc happen, and where the kit gives no `when`, the table must hold the slowest of them. sdfxtp_2 has four per edge, and dfrtp_4's clear arc four (CLK and D). Every side state is run at two grid points (the third slew at the lightest load, and the grid's middle) and at the four corners of the grid. For each edge the side state that falls least short of the slowest at any of those six points, as a share of the bound, is run on the grid. Another side state that is slower than it somewhere by more than a quarter of the bound gets its own grid as well. With interpolation's quarter of the bound and the step's tenth, a table then stays within 0.6 of the bound of the slowest side state. The table then takes, point by point, the largest delay over the side states that ran, and the transitions of the chosen one. A transition taken from whichever side state is slower would jump where two of them trade places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with CLK high against 95 ps with CLK low at a 1.5 ns slew, while the two delays lie within 2 ps (`arcs.measure` of each side state alone, before 6dae230). signoff accepts a transition anywhere within the range of the side states.
 
-The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. At the slowest corner of the grid the rule is not yet enough (`reflop:step_rule:far_corner` in `signoff/pending`). The likely cause, not yet measured, is internal clock edges much faster than the pin edges there. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
+The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point's first step comes from the transitions measured around it: the grid's corners run first at a low guess, then every other point starts at 0.9 of what its neighbours' transitions allow. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. The settling time after each edge grows with the load over the width of the devices that drive the output, so a x4 output gets a quarter of the time a x1 output needs. At the slowest corner of the grid the rule is not yet enough (`reflop:step_rule:far_corner` in `signoff/pending`). The likely cause, not yet measured, is internal clock edges much faster than the pin edges there. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
 
 Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving an output or the stored value. That includes states with the reset asserted (dfrtp_4) and the latch closed (dlxtp_1's D with GATE low, dlclkp_2's GATE with CLK high). The largest value over those states is written. After the preamble the clock takes its level first and the other pins follow 0.3 ns later, so that a clock ending at its active level stores the preamble's value again. The job fails when an output moves by more than 5% of the supply or sits off the level of the stored state.
 
 Leakage is measured in every state of the inputs and the stored value that the cell can hold, as the kit lists them: 8 on dfxtp_1, 12 on dfrtp_4 (with the reset asserted only Q = 0), 32 on sdfxtp_2, 16 on edfxtp_1, 6 on dlxtp_1 (with GATE high Q follows D), 6 on dlclkp_2 (with CLK low M0 follows GATE) and 2 on inv_2. One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
 
-Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's toggle runs at a tenth of the slower of the cell's fastest output transition and a tenth of the pin's own slew, because a slow input ramp switches nothing inside the cell fast. At 1.5 ns a run at a quarter of that step agrees within a tenth of the bound (`tests/test_energy.py`). An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 

@@ -251,12 +251,6 @@ def slower_at(chosen, other):
     return other - chosen > SCREEN_SHARE * refinement.bound(chosen)
 
 
-def _screen(bench, arc, plans, points, work, progress):
-    """Delays of every plan at the points: {plan index: {point: values}}."""
-    found, stats = _measure_plans(bench, plans, arc, points, work, progress=progress)
-    return found, stats
-
-
 def choose_side_states(bench, arc, slews, loads, work, progress=None):
     """Plans to run on the grid: for each edge the side state that falls least short of the slowest
     at the two screen points and the four corners, and any still slower somewhere by a tenth of the bound.
@@ -269,7 +263,7 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
         return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True, "chosen": True}], stats
 
     points = screen_points(slews, loads) + corner_points(slews, loads)
-    screened, stats = _screen(bench, arc, plans, points, work, progress)
+    screened, stats = _measure_plans(bench, plans, arc, points, work, progress=progress)
     combinational = arc.timing_type == "combinational"
 
     def side_of(k, sides):

@@ -36,27 +36,6 @@ def supply_pins(bench):
     return power, ground
 
 
-def state_pin(cell):
-    """The output that shows the stored value, and whether it shows it inverted."""
-    place = states.storage(cell)
-    if place is None:
-        raise LeakageError(f"{cell.name}: no storage, so no output shows a stored value")
-    names = {place.state, f"({place.state})"}
-    inverted = {f"!{place.state}", f"(!{place.state})"}
-    if place.complement:
-        names_bar = {place.complement, f"({place.complement})"}
-        inverted |= names_bar
-    for name, pin in cell.pins.items():
-        if pin.direction != "output" or not pin.function:
-            continue
-        function = pin.function.strip('"').replace(" ", "")
-        if function in names:
-            return name, False
-        if function in inverted:
-            return name, True
-    raise LeakageError(f"{cell.name}: no output shows the stored value {place.state}")
-
-
 def when_text(bench, levels, stored):
     """The kit's form of a state: every input, then every output at the level the state gives it."""
     terms = [name if levels[name] else f"!{name}" for name in bench.inputs]

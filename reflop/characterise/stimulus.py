@@ -45,9 +45,9 @@ def _when_allows(arc, levels):
     return boolean.evaluate(arc.when or "1", levels)
 
 
-def side_text(levels, skip=()):
+def side_text(levels):
     """The side inputs of a plan as a Liberty condition, e.g. D&!SCE."""
-    terms = [name if level else f"!{name}" for name, level in levels.items() if name not in skip]
+    terms = [name if level else f"!{name}" for name, level in levels.items()]
     return "&".join(terms) or "1"
 
 

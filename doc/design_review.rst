@@ -134,7 +134,7 @@ Bringing in the other five cells turned up these cases. The first was also given
      - Fix
      - Covered by
    * - B4
-     - Reading the whole sky130 section took about 9.4 s of every ngspice process, and the legacy discrete models that ``corners/tt.spice`` pulls in through ``all.spice`` were about 97% of that. At seven cells with side states, pins and states, that load alone would have used most of the CI budget on two cores.
+     - Reading the whole sky130 section took about 9.4 s of every ngspice process, and the legacy discrete models that ``corners/tt.spice`` pulls in through ``all.spice`` were about 97% of that (a deck of one resistor timed before 64179af, and the reviewer's op-only dfxtp_1 decks). At seven cells with side states, pins and states, that load alone would have used most of the CI budget on two cores.
      - high
      - Each deck includes a generated ``build/spice/sky130_SECTION.spice`` that names the kit's own files for the section, less ``all.spice`` and the corner's ``legacy``, ``nonfet`` and ``rf`` files, and keeps the special_nfet_01v8 and special_pfet_01v8_hvt includes of the corner file. A netlist that uses a device the kept files do not define fails. Run folders get the kit's ``.spiceinit`` lines (``ngbehavior=hsa``, ``ng_nomodcheck``), as signoff's decks do, and their text joins the cache key.
      - ``tests/test_models.py`` (one dfxtp_1 arc point through both model sets gives the same values; each of tt, ss, ff, sf and fs takes its own corner's special-device files; a missing section, an unknown layout and an undefined device fail)
@@ -144,17 +144,17 @@ Bringing in the other five cells turned up these cases. The first was also given
      - The figures were corrected, the per-corner test was added, and the file moved to ``build/spice/``.
      - ``tests/test_models.py``
    * - B6
-     - OpenSTA links an instance of a cell held by two libraries to the first library read and times it from the last one read. With a copy of dfrtp_4 whose delays were multiplied by 10, the counter was timed from the kit's tables whichever order the two files were read in.
+     - OpenSTA links an instance of a cell held by two libraries to the first library read and times it from the last one read. With a copy of dfrtp_4 whose delays were multiplied by 10, the counter was timed from the kit's tables whichever order the two files were read in (OpenSTA runs while the mapping flow was built, before e59beb4).
      - high
      - The mapping flow gives OpenSTA a copy of the kit Liberty without the written cells, made at run time outside the project and removed after the run, and the Tcl fails when a written cell is defined by two libraries.
      - ``tests/test_mapping.py`` (the whole kit next to a written cell is refused)
    * - B7
-     - A 0.3 ns preamble clock pulse did not store a value in edfxtp_1. Every state of stored 0 with CLK low kept the 1 of the operating point, and the leakage job failed on Q.
+     - A 0.3 ns preamble clock pulse did not store a value in edfxtp_1. Every state of stored 0 with CLK low kept the 1 of the operating point, and the leakage job failed on Q (``tests/test_kit_power.py`` before f89ab61).
      - high
      - The preamble pulse is 0.8 ns wide. Pin capacitance and input energy now also fail when an output is off the level of the stored state, where before they checked only that it did not move.
      - The node checks of the leakage job; ``tests/test_pincap.py``
    * - B8
-     - The window after the second measured edge was one settling time, 0.35 ns at 0.5 fF, and dfrtp_4's Q had not crossed 50% by then, so every point at light load failed its fall measure. At 160 fF dlxtp_1's Q was 21 mV short of the rail 4.3 ns after its edge.
+     - The window after the second measured edge was one settling time, 0.35 ns at 0.5 fF, and dfrtp_4's Q had not crossed 50% by then, so every point at light load failed its fall measure. At 160 fF dlxtp_1's Q was 21 mV short of the rail 4.3 ns after its edge (both in ``reflop characterise`` runs before f89ab61).
      - medium
      - The second edge gets as long as the first, and the settling time grows by 35 ps per fF of load. A window that is still short fails its level or measure and is never read.
      - The level checks of every arc point; signoff's arcs items on every cell

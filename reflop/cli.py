@@ -48,10 +48,22 @@ def write_characterised(cell, corner, work):
     return path
 
 
+def print_work(done):
+    """ngspice work of the cells just characterised, by deck kind, with the CPU seconds of all of them."""
+    from reflop.characterise import results, report
+
+    print("\nngspice work by cell and deck kind (CPU seconds of the ngspice processes; wall seconds "
+          "grow when jobs share cores):", flush=True)
+    print("\n".join(report.work_lines(done)))
+    whole = [work for result in done for kind, work in results.ngspice_work(result) if kind == "all"]
+    print(f"all cells: {sum(work.transients for work in whole)} transients in {sum(work.jobs for work in whole)} "
+          f"jobs, {sum(work.cpu_seconds for work in whole):.0f} s of ngspice CPU", flush=True)
+
+
 def command_characterise(arguments):
     from reflop.characterise import cell as characterised
 
-    unmet = []
+    unmet, done = [], []
     for cell in _cells(arguments.cells):
         started = time.monotonic()
         print(f"{paths.short_name(cell)} at {arguments.corner}: characterising", flush=True)
@@ -61,6 +73,9 @@ def command_characterise(arguments):
         print(f"{paths.short_name(cell)}: wrote {path} in {time.monotonic() - started:.0f} s", flush=True)
         unmet += [f"{paths.short_name(cell)} {table.related_pin}->{table.pin}"
                   for table in result.timing if table.residual]
+        done.append(result)
+
+    print_work(done)
 
     # a grid that interpolation still misses is written for inspection but is not a result
     if unmet:

@@ -146,11 +146,11 @@ def _fake_runs(monkeypatch, transitions):
         steps.append(chunk[0][2])
         return "deck", []
 
-    def run_jobs(jobs, work, progress=None):
+    def run_jobs(jobs, work, kind, progress=None):
         transition = transitions[len(steps) - 1]
         values = {"p0cell_rise": 1e-10, "p0cell_fall": 1e-10, "p0rise_transition": transition,
                   "p0fall_transition": transition, "p0level_a": 0.0, "p0level_b": 1.8, "p0level_end": 0.0}
-        return [SimpleNamespace(seconds=1.0, require=lambda: values)]
+        return [SimpleNamespace(cpu_seconds=1.0, require=lambda: values)]
 
     monkeypatch.setattr(arcs, "arc_deck", deck)
     monkeypatch.setattr(arcs.runner, "run_jobs", run_jobs)

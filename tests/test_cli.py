@@ -29,7 +29,9 @@ def test_grid_that_still_misses_fails_the_command(tmp_path, monkeypatch, capsys)
 
     def fake(residual):
         table = SimpleNamespace(related_pin="CLK", pin="Q", residual=residual)
-        return lambda cell, corner, work, refine, progress: SimpleNamespace(timing=[table])
+        ngspice = {"jobs": 1, "cached": 0, "transients": 2, "cpu_seconds": 3.0, "wall_seconds": 4.0, "kinds": {}}
+        return lambda cell, corner, work, refine, progress: SimpleNamespace(
+            cell=cell, corner=corner, timing=[table], ngspice=ngspice)
 
     monkeypatch.setattr(cli, "write_characterised", lambda cell, corner, work: tmp_path / "x.lib")
     monkeypatch.setattr(characterised, "characterise", fake([1]))

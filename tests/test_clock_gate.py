@@ -30,7 +30,7 @@ def _gclk_levels(bench, arc, work, gate_level):
     waves = dict(plan.waves, GATE=[("0", gate_level)])
     plan = dataclasses.replace(plan, waves=waves, tables=())
     deck, expect = arcs.arc_deck(bench, plan, arc, [(53.1329e-12, 5e-15, 5e-12)])
-    values, _ = runner.run_deck(deck, work / f"gate{gate_level}", expect)
+    values, _, _ = runner.run_deck(deck, work / f"gate{gate_level}", expect)
     return [values[f"p0{name}"] for name in ("level_a", "level_b", "level_end")]
 
 

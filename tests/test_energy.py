@@ -77,7 +77,7 @@ def test_rise_takes_off_the_load_and_fall_does_not(dfxtp, monkeypatch, tmp_path)
               "p0level_a": 0.0, "p0level_b": VDD, "p0level_end": 0.0}
     monkeypatch.setattr(energy, "arc_deck", lambda *arguments: ("deck", []))
     monkeypatch.setattr(energy.runner, "run_jobs",
-                        lambda jobs, work, progress=None: [SimpleNamespace(require=lambda: values)])
+                        lambda jobs, work, kind, progress=None: [SimpleNamespace(require=lambda: values)])
     table = energy.arc_energy(bench, arc, tables, [slew], [load], energy.LeakageLookup(states), tmp_path)
     # leakage over a few ns is below 1e-19 J, far under the tolerance
     assert table.rise[0][0] == pytest.approx(VDD * 40e-15 - load * VDD ** 2, abs=1e-18)

@@ -190,7 +190,7 @@ def test_one_state_against_an_operating_point_with_nodesets(dfxtp, dfxtp_states)
     echo = "\n".join(f'let i_{pin.lower()} = i(v{pin.lower()})\necho "@reflop {pin.lower()} $&i_{pin.lower()}"'
                      for pin in power + ground)
     deck = OP_DECK.format(inputs=inputs, nodeset=nodeset, echo=echo, **fields)
-    values, _ = runner.run_deck(deck, work / "op", [pin.lower() for pin in power + ground])
+    values, _, _ = runner.run_deck(deck, work / "op", [pin.lower() for pin in power + ground])
     supply = -sum(values[pin.lower()] for pin in power)
     # a .op alone has no history; the nodesets carry the stored state into it
     assert VDD * supply == pytest.approx(state.power, rel=0.01)

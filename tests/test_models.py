@@ -46,8 +46,8 @@ def test_trimmed_section_measures_what_the_whole_library_does(tmp_path_factory):
     deck, expect = arcs.arc_deck(bench, plan, arc, [(53.1329e-12, 5e-15, 1e-12)])
     whole = re.sub(r'^\.include "[^"]*sky130_tt\.spice"$', f'.lib "{models_path()}" tt', deck, flags=re.M)
     assert whole != deck
-    trimmed, _ = runner.run_deck(deck, work / "trimmed", expect)
-    full, _ = runner.run_deck(whole, work / "whole", expect)
+    trimmed, _, _ = runner.run_deck(deck, work / "trimmed", expect)
+    full, _, _ = runner.run_deck(whole, work / "whole", expect)
     assert trimmed == full
 
 

@@ -112,7 +112,7 @@ def _stub_runs(monkeypatch, charges):
                for rise, fall in charges]
     monkeypatch.setattr(pincap, "quiet_states", lambda bench, pin: [(None, {"D": 0}), (None, {"D": 1})])
     monkeypatch.setattr(pincap, "pin_deck", lambda *arguments, **keywords: ("deck", []))
-    monkeypatch.setattr(pincap.runner, "run_jobs", lambda jobs, work: results)
+    monkeypatch.setattr(pincap.runner, "run_jobs", lambda jobs, work, kind: results)
 
 
 def test_worst_state_is_picked_in_either_order(monkeypatch, dfxtp):

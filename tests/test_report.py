@@ -12,7 +12,12 @@ from reflop.characterise.results import Characterisation
 COMMAND = "reflop characterise --cells dfxtp_1"
 
 
-def stored(tmp_path):
+WORK = {"jobs": 5, "cached": 1, "transients": 40, "cpu_seconds": 30.0, "wall_seconds": 12.0,
+        "kinds": {"grid": {"jobs": 3, "cached": 1, "transients": 36, "cpu_seconds": 27.0, "wall_seconds": 9.0},
+                  "leakage": {"jobs": 2, "cached": 0, "transients": 4, "cpu_seconds": 3.0, "wall_seconds": 3.0}}}
+
+
+def stored(tmp_path, ngspice=WORK):
     table = ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
                       [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0)
     result = Characterisation("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "x.sp", 1.8675, [table],
@@ -20,7 +25,7 @@ def stored(tmp_path):
                               [LeakageState("CLK", {"CLK": 1}, None, 12.5e-12, 6.9e-12, 6.9e-12),
                                LeakageState("!CLK", {"CLK": 0}, None, 7.5e-12, 4.2e-12, 4.2e-12)],
                               [EnergyTable("CLK", "", "", [1e-11, 2e-11, 5e-11], [], [[1e-14], [2e-14], [3e-14]],
-                                           [[4e-14], [5e-14], [6e-14]])])
+                                           [[4e-14], [5e-14], [6e-14]])], ngspice)
     results.save(result, tmp_path)
 
 
@@ -79,6 +84,18 @@ def test_worse_end_of_an_ngspice_range_is_used():
         assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
 
 
+def test_largest_error_against_another_side_state_says_so():
+    # dfrtp_4's clear-arc slew: the table holds the chosen side state's 96.0 ps, the other gives 86.9 ps
+    line = report.farthest_line(*report._worst_arc_error([arc("slew", 96.0, [86.9, 96.3])]))
+    assert "10.47%, against another side state" in line
+    assert "86.9 to 96.3 ps there, and the table lies within it" in line
+    line = report.farthest_line(*report._worst_arc_error([arc("slew", 97.0, [96.3, 86.9])]))
+    assert "and the table lies outside it" in line
+    # with one side state there is no other to speak of
+    line = report.farthest_line(*report._worst_arc_error([arc("delay", 100.0, [101.0, 101.0])]))
+    assert "side state" not in line and "0.99% (c/t/delay/CLK-Q/rise, table 100.0 ps, ngspice 101.0 ps)" in line
+
+
 def test_judged_error_takes_the_slowest_delay_and_the_slew_range():
     for ngspice in ([90.0, 101.0], [101.0, 90.0]):
         # a delay is judged against the slowest side state
@@ -95,7 +112,7 @@ def test_judged_error_takes_the_slowest_delay_and_the_slew_range():
 
 def test_negative_delay_of_an_inverter_is_read():
     # at a slow input and a light load the output crosses half the supply before the input does
-    error, _, table, simulated = report._worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
+    error, _, table, simulated, _, _ = report._worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
     assert simulated == -53.0
     assert error == pytest.approx(100 / 53)
 
@@ -178,3 +195,23 @@ def test_signoff_of_another_liberty_fails(tmp_path):
     path = whole_report(tmp_path, b"library (y) { }\n")
     with pytest.raises(report.SignoffError, match="changed since signoff read it"):
         report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND, path)
+
+
+def test_report_gives_the_ngspice_work_of_each_deck_kind(tmp_path):
+    stored(tmp_path)
+    text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)
+    assert "| dfxtp_1 | grid | 3 | 1 | 36 | 27 | 9 |" in text
+    assert "| dfxtp_1 | leakage | 2 | 0 | 4 | 3 | 3 |" in text
+    assert "| dfxtp_1 | all | 5 | 1 | 40 | 30 | 12 |" in text
+
+
+@pytest.mark.parametrize("ngspice, reason", [
+    ({key: value for key, value in WORK.items() if key != "kinds"}, "no deck kinds"),
+    (dict(WORK, kinds={"grids": WORK["kinds"]["grid"]}), "unknown deck kind"),
+    (dict(WORK, kinds={"grid": {"jobs": 3}}), "lacks a figure"),
+    (dict(WORK, cpu_seconds="30"), "not a number"),
+])
+def test_stored_ngspice_work_that_is_missing_or_garbled_fails(tmp_path, ngspice, reason):
+    stored(tmp_path, ngspice)
+    with pytest.raises(results.ResultsError, match=reason):
+        report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)

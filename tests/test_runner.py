@@ -1,5 +1,8 @@
+import errno
 import json
 import os
+import resource
+import shutil
 
 import pytest
 
@@ -77,48 +80,48 @@ def test_lib_section_line_names_no_file():
 
 def test_job_runs_and_is_cached(tmp_path):
     job = runner.Job("tiny", DECK, ["current"])
-    first, = runner.run_jobs([job], tmp_path)
+    first, = runner.run_jobs([job], tmp_path, kind="grid")
     assert first.ok and not first.cached
     assert first.values["current"] == pytest.approx(1e-3)
-    again, = runner.run_jobs([job], tmp_path)
+    again, = runner.run_jobs([job], tmp_path, kind="grid")
     assert again.cached and again.values == first.values
 
 
 def test_garbled_cache_entry_is_run_again(tmp_path):
     job = runner.Job("tiny", DECK, ["current"])
-    runner.run_jobs([job], tmp_path)
+    runner.run_jobs([job], tmp_path, kind="grid")
     path = runner.Cache(tmp_path / "cache").path(job.key())
     path.write_text('{"name": "tiny", "ok": true, "values": {"current": ')
-    result, = runner.run_jobs([job], tmp_path)
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
     assert result.ok and not result.cached
     assert json.loads(path.read_text())["values"]["current"] == pytest.approx(1e-3)
 
 
 def test_cached_entry_without_a_value_is_not_read_as_zero(tmp_path):
     job = runner.Job("tiny", DECK, ["current"])
-    runner.run_jobs([job], tmp_path)
+    runner.run_jobs([job], tmp_path, kind="grid")
     path = runner.Cache(tmp_path / "cache").path(job.key())
     entry = json.loads(path.read_text())
     entry["values"] = {}
     path.write_text(json.dumps(entry))
-    result, = runner.run_jobs([job], tmp_path)
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
     assert result.ok and not result.cached and result.values["current"] == pytest.approx(1e-3)
 
 
 def test_failed_measure_is_stored_as_failed_with_its_reason(tmp_path):
     deck = DECK.replace('echo "@reflop current $&current"', "meas op nothing find v(nowhere)")
     job = runner.Job("broken", deck, ["current"])
-    result, = runner.run_jobs([job], tmp_path)
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
     assert not result.ok and result.reason
     with pytest.raises(runner.JobError):
         result.require()
-    again, = runner.run_jobs([job], tmp_path)
+    again, = runner.run_jobs([job], tmp_path, kind="grid")
     assert again.cached and not again.ok
 
 
 def test_ngspice_error_is_a_failure(tmp_path):
     deck = DECK.replace("r1 a 0 1k", "r1 a 0 {undefined_parameter}")
-    result, = runner.run_jobs([runner.Job("error", deck, ["current"])], tmp_path)
+    result, = runner.run_jobs([runner.Job("error", deck, ["current"])], tmp_path, kind="grid")
     assert not result.ok
     assert result.retries == len(runner.GMIN_STEPS) - 1
 
@@ -126,7 +129,7 @@ def test_ngspice_error_is_a_failure(tmp_path):
 def test_failed_job_keeps_its_deck_and_log_and_a_good_job_leaves_nothing(tmp_path):
     good = runner.Job("tiny", DECK, ["current"])
     broken = runner.Job("broken", DECK.replace("let current", "let other"), ["current"])
-    runner.run_jobs([good, broken], tmp_path, jobs_at_once=1)
+    runner.run_jobs([good, broken], tmp_path, kind="grid", jobs_at_once=1)
     failed = tmp_path / "failed"
     assert [path.name for path in failed.iterdir()] == [broken.key()]
     assert sorted(path.name for path in (failed / broken.key()).iterdir()) == ["deck.log", "deck.sp"]
@@ -142,27 +145,27 @@ def killing_deck(tmp_path, kills):
     return DECK.replace("op\n", f"shell sh {script} $$\nop\n")
 
 
-@pytest.mark.parametrize("kills", [1, runner.KILLED_RERUNS])
+@pytest.mark.parametrize("kills", [1, runner.LOST_RERUNS])
 def test_killed_ngspice_is_rerun_and_cached(tmp_path, kills):
     job = runner.Job("killed", killing_deck(tmp_path, kills), ["current"])
-    result, = runner.run_jobs([job], tmp_path)
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
     assert result.ok and result.retries == kills
     assert runner.Cache(tmp_path / "cache").path(job.key()).exists()
     assert not (tmp_path / "failed").exists()
 
 
 def test_ngspice_killed_on_every_attempt_fails_and_is_not_cached(tmp_path):
-    job = runner.Job("killed", killing_deck(tmp_path, runner.KILLED_RERUNS + 1), ["current"])
-    result, = runner.run_jobs([job], tmp_path)
+    job = runner.Job("killed", killing_deck(tmp_path, runner.LOST_RERUNS + 1), ["current"])
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
     assert not result.ok and "killed by signal 9" in result.reason
-    assert result.retries == runner.KILLED_RERUNS
+    assert result.retries == runner.LOST_RERUNS
     with pytest.raises(runner.JobError, match="signal 9"):
         result.require()
     assert not runner.Cache(tmp_path / "cache").path(job.key()).exists()
     assert (tmp_path / "failed" / job.key() / "deck.log").exists()
 
     # the fourth ngspice lives
-    again, = runner.run_jobs([job], tmp_path)
+    again, = runner.run_jobs([job], tmp_path, kind="grid")
     assert again.ok and not again.cached
 
 
@@ -172,10 +175,108 @@ def test_dead_worker_leaves_its_job_uncached(tmp_path):
     killer = runner.Job("killer", DECK.replace("op\n", f"shell sh {script} $$\nop\n"), ["current"])
     jobs = [killer, runner.Job("tiny", DECK, ["current"])]
     with pytest.raises(runner.JobError, match="worker process died"):
-        runner.run_jobs(jobs, tmp_path, jobs_at_once=2)
+        runner.run_jobs(jobs, tmp_path, kind="grid", jobs_at_once=2)
     assert not runner.Cache(tmp_path / "cache").path(killer.key()).exists()
 
 
 def test_a_result_named_like_an_error_is_not_an_ngspice_error():
     assert runner._ngspice_error("@reflop slew_error 1e-12\n") == ""
     assert runner._ngspice_error("Error: no such vector slew\n") == "Error: no such vector slew"
+
+
+# CPU time of the ngspice processes
+
+BUSY = DECK.replace("op\n", "let count = 0\nrepeat 40000\nlet count = count + 1\nend\nop\n")
+
+
+def test_cpu_seconds_agree_with_the_resource_usage_of_the_children(tmp_path):
+    job = runner.Job("busy", BUSY, ["current"])
+    job.key()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result, = runner.run_jobs([job], tmp_path, kind="grid", jobs_at_once=1)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    assert result.ok and result.cpu_seconds > 0.3
+    assert result.cpu_seconds == pytest.approx(children, rel=0.02, abs=0.02)
+    assert result.wall_seconds >= result.cpu_seconds * 0.9
+
+
+def test_tally_by_deck_kind(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "TALLY", runner.Tally())
+    job = runner.Job("tiny", DECK, ["current"])
+    first, = runner.run_jobs([job], tmp_path, kind="pins")
+    runner.run_jobs([job], tmp_path, kind="leakage")
+    stored = runner.TALLY.stored()
+    assert list(stored["kinds"]) == ["pins", "leakage"]
+    pins, leakage = stored["kinds"]["pins"], stored["kinds"]["leakage"]
+    assert (pins["jobs"], pins["cached"], leakage["jobs"], leakage["cached"]) == (1, 0, 0, 1)
+    assert pins["cpu_seconds"] == pytest.approx(first.cpu_seconds, rel=1e-9, abs=0)
+    assert leakage["cpu_seconds"] == 0 and leakage["wall_seconds"] > 0
+    assert (stored["jobs"], stored["cached"]) == (1, 1)
+    assert stored["wall_seconds"] == pytest.approx(pins["wall_seconds"] + leakage["wall_seconds"], rel=1e-9, abs=0)
+
+
+def test_unknown_deck_kind_is_refused(tmp_path):
+    with pytest.raises(ValueError, match="deck kind"):
+        runner.run_jobs([runner.Job("tiny", DECK, ["current"])], tmp_path, kind="grids")
+
+
+# a run short of memory says nothing about the deck
+
+OUT_OF_MEMORY = "Error: malloc: can't allocate 8589934592 bytes."
+
+
+def stand_in(tmp_path, monkeypatch, failures):
+    """An ngspice on PATH that prints ngspice's out-of-memory message and exits 1 on its first FAILURES runs."""
+    runner.ngspice_version()
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    count = tmp_path / "count"
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\necho >> "{count}"\n'
+                      f'if [ $(wc -l < "{count}") -le {failures} ]; then\n'
+                      f'    echo "{OUT_OF_MEMORY}" >&2\n    exit 1\nfi\n'
+                      f'exec {shutil.which("ngspice")} "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+@pytest.mark.parametrize("failures", [1, runner.LOST_RERUNS])
+def test_out_of_memory_is_run_again_and_then_cached(tmp_path, monkeypatch, failures):
+    stand_in(tmp_path, monkeypatch, failures)
+    job = runner.Job("memory", DECK, ["current"])
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert result.ok and result.retries == failures
+    assert runner.Cache(tmp_path / "cache").path(job.key()).exists()
+
+
+def test_out_of_memory_on_every_run_fails_and_is_not_cached(tmp_path, monkeypatch):
+    stand_in(tmp_path, monkeypatch, runner.LOST_RERUNS + 1)
+    job = runner.Job("memory", DECK, ["current"])
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert not result.ok and "can't allocate" in result.reason
+    assert result.retries == runner.LOST_RERUNS
+    with pytest.raises(runner.JobError, match="can't allocate"):
+        result.require()
+    assert not runner.Cache(tmp_path / "cache").path(job.key()).exists()
+    assert (tmp_path / "failed" / job.key() / "deck.log").exists()
+
+
+def test_a_launch_that_fails_for_memory_is_not_cached(tmp_path, monkeypatch):
+    job = runner.Job("memory", DECK, ["current"])
+    job.key()
+
+    def refuse(*arguments, **options):
+        raise OSError(errno.ENOMEM, "Cannot allocate memory")
+
+    monkeypatch.setattr(runner.subprocess, "Popen", refuse)
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert not result.ok and "Cannot allocate memory" in result.reason
+    assert result.retries == runner.LOST_RERUNS
+    assert not runner.Cache(tmp_path / "cache").path(job.key()).exists()
+
+
+def test_resource_messages_and_deck_errors_apart():
+    assert runner._resource_error(f"Note: x\n{OUT_OF_MEMORY}\n") == OUT_OF_MEMORY
+    assert runner._resource_error("Error: LU Decomposition Failed - NO MEMORY\n")
+    assert runner._resource_error("Error: no such vector slew\n") == ""

@@ -81,7 +81,7 @@ def test_slower_at_a_corner_just_past_the_share():
 
 def _stub(monkeypatch, rise_delay):
     """_measure_plans giving each plan a rise delay from its rise side state and the point."""
-    def measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=None):
+    def measure_plans(bench, plans, arc, points, work, kind, step_factor=1.0, progress=None):
         found = {}
         for k, plan in enumerate(plans):
             rise_side = plan.side_state.split(",")[0].removeprefix("rise ")

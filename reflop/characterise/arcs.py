@@ -145,7 +145,7 @@ def check_levels(bench, values, where, expected=None):
             raise ArcError(f"{where}: output at {values[name]:.4g} V for {name}, expected {rail:g} V")
 
 
-def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None):
+def _measure_plans(bench, plans, arc, points, work, kind, step_factor=1.0, progress=None, known=None):
     """{plan index: {(slew, load): values}} and the job statistics, all plans' jobs in one pool.
 
     The first pass guesses the output transition, or takes it from the transitions known
@@ -166,13 +166,13 @@ def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=No
                 chunk = [(slew, load, steps[(k, (slew, load))]) for slew, load in mine[start:start + POINTS_PER_JOB]]
                 deck, expect = arc_deck(bench, plan, arc, chunk)
                 jobs.append((k, chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
-        results = runner.run_jobs([job for _, _, job in jobs], work, progress=progress)
+        results = runner.run_jobs([job for _, _, job in jobs], work, kind=kind, progress=progress)
         again = []
         for (k, chunk, _), result in zip(jobs, results):
             plan = plans[k]
             stats["jobs"] += 1
             stats["transients"] += len(chunk)
-            stats["cpu_seconds"] += result.seconds
+            stats["cpu_seconds"] += result.cpu_seconds
             values = result.require()
             for j, (slew, load, step) in enumerate(chunk):
                 point_values = {name: values[_label(j, name)] for name in
@@ -211,14 +211,14 @@ def worst_of(measured):
     return worst
 
 
-def measure(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None):
+def measure(bench, plans, arc, points, work, kind="grid", step_factor=1.0, progress=None, known=None):
     """Measure (slew, load) points; returns {(slew, load): values} and the job statistics.
 
     With several plans each edge takes the values of the slowest side state at each point.
     """
     if not isinstance(plans, (list, tuple)):
         plans = [plans]
-    found, stats = _measure_plans(bench, plans, arc, points, work, step_factor, progress, known)
+    found, stats = _measure_plans(bench, plans, arc, points, work, kind, step_factor, progress, known)
     merged = {point: worst_of([found[k][point] for k in range(len(plans))]) for point in points}
     return merged, stats
 
@@ -263,7 +263,7 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
         return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True, "chosen": True}], stats
 
     points = screen_points(slews, loads) + corner_points(slews, loads)
-    screened, stats = _measure_plans(bench, plans, arc, points, work, progress=progress)
+    screened, stats = _measure_plans(bench, plans, arc, points, work, "screen", progress=progress)
     combinational = arc.timing_type == "combinational"
 
     def side_of(k, sides):
@@ -329,7 +329,7 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
     for round_number in range(refinement.REFINE_ROUNDS + 1 if refine else 0):
         probe_points = refinement.probes(axis_1, axis_2)
         wanted = [(x, y) for x, y, _ in probe_points if (x, y) not in found]
-        more, extra = measure(bench, plans, arc, wanted, work, progress=progress,
+        more, extra = measure(bench, plans, arc, wanted, work, "refinement", progress=progress,
                               known=known_transitions(bench, axis_1, axis_2, found))
         found.update(more)
         for key in stats:
@@ -354,7 +354,7 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
         axis_2 = sorted(set(axis_2) | set(add_2))
         known = known_transitions(bench, previous_1, previous_2, found)
         wanted = [(x, y) for x, y in itertools.product(axis_1, axis_2) if (x, y) not in found]
-        more, extra = measure(bench, plans, arc, wanted, work, progress=progress, known=known)
+        more, extra = measure(bench, plans, arc, wanted, work, "refinement", progress=progress, known=known)
         found.update(more)
         for key in stats:
             stats[key] += extra[key]

@@ -1,6 +1,5 @@
 """Direct characterisation of one kit cell at one corner."""
 
-import dataclasses
 import shutil
 import time
 from pathlib import Path
@@ -61,7 +60,7 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
                                        refine=refine)
         log(f"{label}: {arc.related_pin}->{arc.pin} {arc.timing_type} on a "
             f"{len(tables.index_1)}x{len(tables.index_2)} grid, {tables.transients} transients "
-            f"in {tables.jobs} jobs, {tables.cpu_seconds:.0f} s of ngspice")
+            f"in {tables.jobs} jobs, {tables.cpu_seconds:.0f} s of ngspice CPU")
         if tables.residual:
             worst = refinement.worst_miss(tables.residual)
             log(f"{label}: interpolation still misses a quarter of the bound at {len(tables.residual)} "
@@ -88,8 +87,9 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         cell=name, corner=corner, netlist=str(netlist), area=gate_area(netlist, cell),
         timing=timing, capacitance=capacitances, refined=refine,
         seconds=time.monotonic() - started, workers=runner.workers(), commit=commit(),
-        leakage=states, energy=tables, ngspice=dataclasses.asdict(runner.TALLY))
-    log(f"{label}: {runner.TALLY.transients} transients in {runner.TALLY.jobs} ngspice jobs, "
-        f"{runner.TALLY.seconds:.0f} s of ngspice ({runner.TALLY.cached} jobs cached)")
+        leakage=states, energy=tables, ngspice=runner.TALLY.stored())
+    whole = runner.TALLY.total()
+    log(f"{label}: {whole.transients} transients in {whole.jobs} ngspice jobs, {whole.cpu_seconds:.0f} s of "
+        f"ngspice CPU in {whole.wall_seconds:.0f} s of wall time ({whole.cached} jobs cached)")
     results.save(result, work)
     return result

@@ -108,7 +108,7 @@ def pin_energy(bench, pin_name, slews, step_of, leakage, work, progress=None):
     for stored, levels in quiet:
         deck, expect = pin_deck(bench, pin_name, stored, levels, points)
         jobs.append(runner.Job(f"{bench.cell.name} energy {pin_name}", deck, expect))
-    results = runner.run_jobs(jobs, work, progress=progress)
+    results = runner.run_jobs(jobs, work, kind="energy", progress=progress)
 
     per_state = []
     for (stored, levels), result in zip(quiet, results):
@@ -198,7 +198,7 @@ def arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=None):
         chunk = grid[start:start + POINTS_PER_JOB]
         deck, expect = arc_deck(bench, plan, arc, chunk)
         jobs.append((chunk, runner.Job(f"{bench.cell.name} energy {arc.related_pin}->{arc.pin}", deck, expect)))
-    results = runner.run_jobs([job for _, job in jobs], work, progress=progress)
+    results = runner.run_jobs([job for _, job in jobs], work, kind="energy", progress=progress)
 
     (before_a, after_a), (before_b, after_b) = arc_states(bench, plan)
     found = {}

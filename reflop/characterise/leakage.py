@@ -184,7 +184,7 @@ def measure_leakage(bench, work, progress=None):
     cell_states = leakage_states(bench)
     deck, expect = leakage_deck(bench, cell_states, loops)
     result = runner.run_jobs([runner.Job(f"{bench.cell.name} leakage", deck, expect)], work,
-                             progress=progress)[0]
+                             kind="leakage", progress=progress)[0]
     values = result.require()
     nodes = observed_nodes(bench, loops)
     measured = []

@@ -158,7 +158,7 @@ def measure_pin(bench, pin_name, slew, work, step_factor=1.0):
     for stored, levels in quiet:
         deck, expect = pin_deck(bench, pin_name, stored, levels, slew, step_factor)
         jobs.append(runner.Job(f"{bench.cell.name} pin {pin_name}", deck, expect))
-    results = runner.run_jobs(jobs, work)
+    results = runner.run_jobs(jobs, work, kind="pins")
     measured = []
     for (stored, levels), result in zip(quiet, results):
         values = result.require()

@@ -6,6 +6,7 @@ import statistics
 from pathlib import Path
 
 from reflop.characterise import results as stored
+from reflop.characterise import runner
 from reflop.errors import ReflopError
 from reflop.kit import paths
 
@@ -97,7 +98,7 @@ def _signoff_items(report, cell):
 
 
 def _worst_arc_error(items):
-    """Largest delay or slew error, as percent, item name, table ps and ngspice ps."""
+    """Largest delay or slew error, as percent, item name, table ps, ngspice ps and signoff's ngspice range."""
     worst, unread = None, []
     for check, item in items:
         if check != "arcs" or not ("/delay/" in item["name"] or "/slew/" in item["name"]):
@@ -110,15 +111,27 @@ def _worst_arc_error(items):
 
         # take the end of the ngspice range farther from the table, so the error is never understated;
         # an inverter's delay can be negative at a slow input and a light load
+        low, high = min(simulated), max(simulated)
         simulated = max(simulated, key=lambda value: abs(table - value))
         error = 100 * abs(table - simulated) / abs(simulated) if simulated else math.inf
         if worst is None or error > worst[0]:
-            worst = (error, item["name"], table, simulated)
+            worst = (error, item["name"], table, simulated, low, high)
 
     if unread:
         raise SignoffError("these delay or slew items of the signoff report lack a number in table_ps "
                            f"or a range of two numbers in ngspice_ps: {', '.join(unread)}")
     return worst
+
+
+def farthest_line(error, name, table, simulated, low, high):
+    """The largest error against the far end of signoff's range, saying when that end is another side state's."""
+    if low == high:
+        return (f"The largest delay or slew error is {error:.2f}% ({name}, table {table:.1f} ps, "
+                f"ngspice {simulated:.1f} ps).")
+    inside = "lies within it" if low <= table <= high else "lies outside it"
+    return (f"The largest delay or slew error is {error:.2f}%, against another side state than the one "
+            f"nearest the table ({name}, table {table:.1f} ps, ngspice {simulated:.1f} ps). signoff's ngspice "
+            f"range over the side states is {low:.1f} to {high:.1f} ps there, and the table {inside}.")
 
 
 REFERENCE_FIELDS = ("cell", "own_ps", "kit_ps")
@@ -165,6 +178,22 @@ def judged_error(items):
         if worst is None or error > worst[0]:
             worst = (error, item["name"], table, reference)
     return worst
+
+
+def work_lines(results):
+    """A table of the ngspice work of each characterised cell, by deck kind and in all.
+
+    CPU seconds are those of the ngspice processes; wall seconds are the time spent on the kind,
+    which grows when jobs share cores, so only CPU seconds add up to a cost.
+    """
+    lines = ["| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |",
+             "|---|---|---|---|---|---|---|"]
+    for result in results:
+        for kind, work in stored.ngspice_work(result):
+            name = runner.KINDS.get(kind, kind)
+            lines.append(f"| {paths.short_name(result.cell)} | {name} | {work.jobs} | {work.cached} | "
+                         f"{work.transients} | {work.cpu_seconds:.0f} | {work.wall_seconds:.0f} |")
+    return lines
 
 
 def _power_lines(result):
@@ -232,12 +261,10 @@ def markdown(cells, corner, work, command, signoff_report=None):
                          f"{table.jobs} | {table.cpu_seconds:.0f} |")
         total = sum(table.transients for table in result.timing)
         cpu = sum(table.cpu_seconds for table in result.timing)
-        lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU."]
-        if result.ngspice:
-            work_done = result.ngspice
-            lines.append(f"Every deck of the cell (arcs, pins, leakage, energy): {work_done['transients']} transients "
-                         f"in {work_done['jobs']} jobs, {work_done['seconds']:.0f} s of ngspice CPU, "
-                         f"and {work_done['cached']} jobs read from the cache.")
+        lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU.", "",
+                  "Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time "
+                  "spent on each kind:", ""]
+        lines += work_lines([result])
         lines.append("")
         lines += _side_state_lines(result)
         for table in result.timing:
@@ -285,9 +312,7 @@ def markdown(cells, corner, work, command, signoff_report=None):
         lines.append(f"Against the kit's tables, the median delay and slew error is {median:.2f}% "
                      f"over {entries} entries (from signoff's reference comparison).")
         if worst:
-            lines.append(f"The largest delay or slew error is {worst[0]:.2f}% "
-                         f"({worst[1]}, table {worst[2]:.1f} ps, ngspice {worst[3]:.1f} ps), "
-                         "against the end of signoff's ngspice range farther from the table.")
+            lines.append(farthest_line(*worst))
             judged = judged_error(items)
             lines.append(f"As signoff judges it, a delay against the slowest side state and a slew against "
                          f"the range of the side states, the largest is {judged[0]:.2f}% "

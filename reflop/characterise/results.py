@@ -8,6 +8,7 @@ from pathlib import Path
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.kit import paths
+from reflop.characterise import runner
 from reflop.characterise.arcs import ArcTables
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.power import EnergyTable, LeakageState
@@ -31,7 +32,7 @@ class Characterisation:
     commit: str
     leakage: list                   # LeakageState, one for each state the cell can hold
     energy: list                    # EnergyTable, one for each internal_power group
-    ngspice: dict = dataclasses.field(default_factory=dict)   # jobs, cached, transients, seconds of every deck
+    ngspice: dict = dataclasses.field(default_factory=dict)   # runner.Tally.stored(): totals and each deck kind
 
     @property
     def checked(self):
@@ -92,3 +93,23 @@ def load(cell, corner, work):
     if result.cell != paths.full_name(cell) or result.corner != corner:
         raise ResultsError(f"{path}: holds {result.cell} at {result.corner}")
     return result
+
+
+def ngspice_work(result):
+    """[(deck kind, runner.Work)] of a stored characterisation, its kinds in order and then 'all'."""
+    where = f"{result.cell} at {result.corner}"
+    tally = result.ngspice
+    if not isinstance(tally, dict) or not isinstance(tally.get("kinds"), dict):
+        raise ResultsError(f"{where}: the stored ngspice work has no deck kinds; characterise the cell again")
+    rows = []
+    for kind, work in list(tally["kinds"].items()) + [("all", tally)]:
+        if kind != "all" and kind not in runner.KINDS:
+            raise ResultsError(f"{where}: unknown deck kind {kind!r} in the stored ngspice work")
+        try:
+            figures = {name.name: work[name.name] for name in dataclasses.fields(runner.Work)}
+        except (KeyError, TypeError):
+            raise ResultsError(f"{where}: the stored ngspice work of {kind} lacks a figure") from None
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) for value in figures.values()):
+            raise ResultsError(f"{where}: the stored ngspice work of {kind} holds a value that is not a number")
+        rows.append((kind, runner.Work(**figures)))
+    return rows

@@ -1,5 +1,6 @@
 """ngspice jobs, their cache and the process pool."""
 
+import dataclasses
 import hashlib
 import itertools
 import json
@@ -22,7 +23,7 @@ from reflop.files import write_atomic
 
 RESULT_TAG = "@reflop"
 GMIN_STEPS = (None, 50, 200)    # first run, then two retries
-KILLED_RERUNS = 2
+LOST_RERUNS = 2
 INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE | re.MULTILINE)
 LOG_TAIL_LINES = 30
@@ -32,6 +33,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 class JobError(ReflopError):
     """A job failed; the message holds the reason."""
+
+    cpu_seconds = 0.0
 
 
 class DeckFailure(JobError):
@@ -46,12 +49,27 @@ class ResultError(DeckFailure):
     """A value the deck should echo is missing, unparsed or not finite; a retry would not help."""
 
 
-class KilledError(JobError):
-    """ngspice ended by a signal, which says nothing about the deck."""
+class LostRunError(JobError):
+    """The run says nothing about the deck: it is run again, and never cached."""
+
+
+class KilledError(LostRunError):
+    """ngspice ended by a signal."""
 
     def __init__(self, number):
         super().__init__(f"ngspice was killed by signal {number}")
         self.number = number
+
+
+class ResourceError(LostRunError):
+    """ngspice, or the launch of it, ran short of memory, disk or another resource of the machine."""
+
+
+# ngspice's own messages when an allocation fails, and the system's for a short resource
+RESOURCE_MESSAGES = re.compile(
+    r"can't allocate|can't reallocate|out of memory|no memory|memory exhausted|memory allocation error"
+    r"|cannot allocate memory|no space left on device|too many open files|resource temporarily unavailable",
+    re.IGNORECASE)
 
 
 @dataclass
@@ -74,7 +92,8 @@ class Result:
     log_tail: str = ""
     retries: int = 0
     cached: bool = False
-    seconds: float = 0.0
+    wall_seconds: float = 0.0
+    cpu_seconds: float = 0.0        # user plus system time of the ngspice processes
     cacheable: bool = True
 
     def require(self):
@@ -163,6 +182,13 @@ def _with_gmin_steps(deck, steps):
     return lines[0] + f".option gminsteps={steps}\n" + "".join(lines[1:])
 
 
+def _resource_error(log):
+    for line in log.splitlines():
+        if not line.startswith(RESULT_TAG) and RESOURCE_MESSAGES.search(line):
+            return line.strip()
+    return ""
+
+
 def _ngspice_error(log):
     for line in log.splitlines():
         if line.startswith(RESULT_TAG):
@@ -173,28 +199,53 @@ def _ngspice_error(log):
     return ""
 
 
-def run_deck(deck, folder, expect, max_log_characters=2_000_000):
-    """Run one deck in its own folder; returns values and log or raises JobError."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    run = subprocess.run(
-        ["ngspice", "-b", "deck.sp"],
-        cwd=folder, capture_output=True, text=True, env=environment,
-    )
-    log = run.stdout + run.stderr
-    (folder / "deck.log").write_text(log[-max_log_characters:])
-
-    if run.returncode < 0:
-        raise KilledError(-run.returncode)
+def _judge(returncode, log, expect):
+    if returncode < 0:
+        raise KilledError(-returncode)
+    short = _resource_error(log)
+    if short:
+        raise ResourceError(short)
     error = _ngspice_error(log)
     if error:
         raise NgspiceError(error)
-    if run.returncode != 0:
-        raise JobError(f"ngspice exited with {run.returncode} and no error message")
-    return parse_results(log, expect), log
+    if returncode != 0:
+        raise JobError(f"ngspice exited with {returncode} and no error message")
+    return parse_results(log, expect)
+
+
+def run_deck(deck, folder, expect, max_log_characters=2_000_000):
+    """Run one deck in its own folder; returns values, log and the CPU seconds of ngspice, or raises JobError.
+
+    A JobError carries the CPU seconds of the run in cpu_seconds.
+    """
+    folder = Path(folder)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+    # output goes to files, so that os.wait4 can reap ngspice and read its resource usage
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.sp").write_text(deck)
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        with open(folder / "deck.out", "w") as out, open(folder / "deck.err", "w") as err:
+            process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                                       stdout=out, stderr=err, env=environment)
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log = ((folder / "deck.out").read_text(errors="replace")
+               + (folder / "deck.err").read_text(errors="replace"))
+        (folder / "deck.log").write_text(log[-max_log_characters:])
+    except OSError as error:
+        # a fork or a write that fails for want of memory or disk says nothing about the deck
+        lost = ResourceError(f"ngspice could not be run: {error}")
+        lost.cpu_seconds = 0.0
+        raise lost from error
+
+    cpu_seconds = usage.ru_utime + usage.ru_stime
+    try:
+        return _judge(process.returncode, log, expect), log, cpu_seconds
+    except JobError as error:
+        error.cpu_seconds = cpu_seconds
+        raise
 
 
 def _tail(log):
@@ -204,15 +255,16 @@ def _tail(log):
 def _keep_failed(folder, kept):
     kept.mkdir(parents=True, exist_ok=True)
     for name in ("deck.sp", "deck.log"):
-        os.replace(folder / name, kept / name)
+        if (folder / name).exists():
+            os.replace(folder / name, kept / name)
     shutil.rmtree(folder, ignore_errors=True)
 
 
 def execute(job, work):
     """Run a job in the worker's own folder under WORK/runs; keep a failed one in WORK/failed/KEY.
 
-    An ngspice error is retried at tighter gmin stepping and a killed ngspice is rerun
-    with the same deck; a missing or garbled value is final.
+    An ngspice error is retried at tighter gmin stepping, and a run that was killed or ran
+    short of a resource is run again with the same deck; a missing or garbled value is final.
     """
     start = time.monotonic()
     key = job.key()
@@ -220,26 +272,30 @@ def execute(job, work):
     folder = work / "runs" / f"worker{os.getpid()}"
     kept = work / "failed" / key
     decks = [_with_gmin_steps(job.deck, steps) for steps in GMIN_STEPS]
-    kills = 0
+    lost = 0
+    cpu_seconds = 0.0
     for attempt in itertools.count():
         try:
-            values, log = run_deck(decks[0], folder, job.expect)
+            values, log, used = run_deck(decks[0], folder, job.expect)
+            cpu_seconds += used
         except JobError as error:
-            if isinstance(error, KilledError) and kills < KILLED_RERUNS:
-                kills += 1
+            cpu_seconds += error.cpu_seconds
+            if isinstance(error, LostRunError) and lost < LOST_RERUNS:
+                lost += 1
                 continue
             if isinstance(error, NgspiceError) and len(decks) > 1:
                 decks.pop(0)
                 continue
             _keep_failed(folder, kept)
-            log = (kept / "deck.log").read_text()
+            log_path = kept / "deck.log"
+            log = log_path.read_text() if log_path.exists() else ""
             return Result(job.name, key, False, {}, str(error), _tail(log), attempt, False,
-                          time.monotonic() - start, cacheable=isinstance(error, DeckFailure))
+                          time.monotonic() - start, cpu_seconds, cacheable=isinstance(error, DeckFailure))
 
         shutil.rmtree(folder, ignore_errors=True)
         shutil.rmtree(kept, ignore_errors=True)
         return Result(job.name, key, True, values, "", _tail(log), attempt, False,
-                      time.monotonic() - start)
+                      time.monotonic() - start, cpu_seconds)
 
 
 class Cache:
@@ -261,7 +317,8 @@ class Cache:
             if entry["ok"] and not all(math.isfinite(value) for value in values.values()):
                 raise ValueError("non-finite value")
             return Result(entry["name"], key, bool(entry["ok"]), values, entry["reason"],
-                          entry["log_tail"], int(entry["retries"]), True, float(entry["seconds"]))
+                          entry["log_tail"], int(entry["retries"]), True, float(entry["wall_seconds"]),
+                          float(entry["cpu_seconds"]))
         except (ValueError, KeyError, TypeError, AttributeError):
             # a garbled entry is dropped and the job runs again
             path.unlink()
@@ -273,26 +330,71 @@ class Cache:
         entry = {
             "name": result.name, "ok": result.ok, "values": result.values,
             "reason": result.reason, "log_tail": result.log_tail,
-            "retries": result.retries, "seconds": result.seconds,
+            "retries": result.retries, "wall_seconds": result.wall_seconds, "cpu_seconds": result.cpu_seconds,
         }
         write_atomic(path, json.dumps(entry))
 
 
+# deck kinds, in the order a characterisation runs them
+KINDS = {
+    "screen": "side-state screens",
+    "grid": "grid",
+    "refinement": "refinement probes",
+    "step_check": "quarter-step check",
+    "pins": "pins",
+    "leakage": "leakage",
+    "energy": "energy",
+}
+
+
 @dataclass
-class Tally:
-    """ngspice work of run_jobs since the last reset: jobs run, transients in them, their seconds."""
+class Work:
+    """ngspice work of one deck kind: jobs run and read from the cache, transients, CPU and wall seconds.
+
+    CPU seconds are those of the ngspice processes; wall seconds are the time run_jobs spent on the
+    kind, which grows when jobs share cores.
+    """
     jobs: int = 0
     cached: int = 0
     transients: int = 0
-    seconds: float = 0.0
+    cpu_seconds: float = 0.0
+    wall_seconds: float = 0.0
 
-    def add(self, job, result):
+    def add(self, other):
+        for item in dataclasses.fields(self):
+            setattr(self, item.name, getattr(self, item.name) + getattr(other, item.name))
+
+
+class Tally:
+    """ngspice work of run_jobs since the last reset, by deck kind."""
+
+    def __init__(self):
+        self.kinds = {}
+
+    def of(self, kind):
+        if kind not in KINDS:
+            raise ValueError(f"unknown deck kind {kind!r}")
+        return self.kinds.setdefault(kind, Work())
+
+    def add(self, kind, job, result):
+        work = self.of(kind)
         if result.cached:
-            self.cached += 1
+            work.cached += 1
             return
-        self.jobs += 1
-        self.seconds += result.seconds
-        self.transients += sum(1 for line in job.deck.splitlines() if line.startswith("tran "))
+        work.jobs += 1
+        work.cpu_seconds += result.cpu_seconds
+        work.transients += sum(1 for line in job.deck.splitlines() if line.startswith("tran "))
+
+    def total(self):
+        whole = Work()
+        for work in self.kinds.values():
+            whole.add(work)
+        return whole
+
+    def stored(self):
+        """The tally as stored with a characterisation: totals, and each kind in KINDS order."""
+        kinds = {kind: dataclasses.asdict(self.kinds[kind]) for kind in KINDS if kind in self.kinds}
+        return dict(dataclasses.asdict(self.total()), kinds=kinds)
 
 
 TALLY = Tally()
@@ -302,8 +404,20 @@ def workers():
     return len(os.sched_getaffinity(0))
 
 
-def run_jobs(jobs, work, progress=None, jobs_at_once=None):
-    """Run jobs through the cache and a process pool; results in the order of the jobs."""
+def run_jobs(jobs, work, *, kind, progress=None, jobs_at_once=None):
+    """Run jobs through the cache and a process pool; results in the order of the jobs.
+
+    kind is the deck kind that the jobs are tallied under (KINDS).
+    """
+    started = time.monotonic()
+    TALLY.of(kind)
+    try:
+        return _run_jobs(jobs, work, progress, jobs_at_once, kind)
+    finally:
+        TALLY.of(kind).wall_seconds += time.monotonic() - started
+
+
+def _run_jobs(jobs, work, progress, jobs_at_once, kind):
     work = Path(work)
     cache = Cache(work / "cache")
     results = [None] * len(jobs)
@@ -315,7 +429,7 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
             continue
         cached.name = job.name
         results[index] = cached
-        TALLY.add(job, cached)
+        TALLY.add(kind, job, cached)
     if not pending:
         return results
 
@@ -325,7 +439,7 @@ def run_jobs(jobs, work, progress=None, jobs_at_once=None):
 
         def finish(index, result):
             results[index] = result
-            TALLY.add(jobs[index], result)
+            TALLY.add(kind, jobs[index], result)
             if result.cacheable:
                 cache.put(result)
             bar.update()

@@ -14,9 +14,11 @@ On a fresh machine, from the repository root:
 
     .venv/bin/reflop characterise --cells dfrtp_4 --corner tt_025C_1v80
 
-`reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, the side states screened, job and transient counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
+`reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, the side states screened, the ngspice work of each deck kind and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
 
-Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal says nothing about its deck, so it is run again (twice at most) and never cached. `make clean` removes `build/`.
+Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal, or one that ran short of memory, disk or another resource of the machine (ngspice's `can't allocate` and `out of memory` messages, or a launch that fails), says nothing about its deck. It is run again (twice at most) and never cached, and the run fails if it still does not finish. `make clean` removes `build/`.
+
+The flow prints, at the end of `make demo`, the ngspice work of each cell by deck kind (side-state screens, grid, refinement probes, quarter-step check, pins, leakage, energy), and the report gives the same table. CPU seconds are the user and system time of each ngspice process, read from the operating system when the process is reaped, and they are the cost of a part. Wall seconds are the time spent on a kind, and they grow when jobs share cores.
 
 `reflop characterise --no-refine` keeps the kit grid. Its Liberty goes to `build/lib/unchecked/` with an UNCHECKED line at its head, because the between-points check was not made, and any checked Liberty of the same cell is removed so that signoff cannot read a stale one.
 

@@ -15,7 +15,7 @@ def _cells(text):
 
 
 def write_characterised(cell, corner, work):
-    from reflop.characterise import results
+    from reflop.characterise import energy, results
     from reflop.liberty.reader import read_cell, read_header
     from reflop.liberty.structure import require_match
     from reflop.liberty.writer import write_library
@@ -23,6 +23,7 @@ def write_characterised(cell, corner, work):
     result = results.load(cell, corner, work)
     header = read_header(corner)
     kit_cell = read_cell(corner, cell)
+    result.energy = energy.library_tables(kit_cell, result.energy)
     name = paths.full_name(cell)
     made_by = f"reflop {__version__} (commit {result.commit})"
     note = (f"{name} at {corner}, characterised by {made_by} in ngspice\n"

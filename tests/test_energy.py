@@ -6,7 +6,8 @@ import kit_values
 from benches import bench_in
 from test_pincap import hand_capacitance
 from reflop.characterise import arcs, energy, leakage, stimulus
-from reflop.characterise.power import LeakageState
+from reflop.characterise.power import EnergyTable, LeakageState
+from reflop.liberty.reader import read_cell
 from reflop.netlist import graph
 from reflop.netlist.spice import read_subckt
 
@@ -219,3 +220,126 @@ def test_clock_energy_at_the_largest_slew_against_a_quarter_step(dfxtp):
     for edge in ("rise", "fall"):
         mine, finer = getattr(ours, edge)[0][0], getattr(fine, edge)[0][0]
         assert abs(mine - finer) <= 0.1 * max(0.05 * abs(finer), 2e-15), (edge, mine, finer)
+
+
+# the tables as the Liberty holds them
+
+def kit(name):
+    return read_cell(CORNER, name)
+
+
+FEMTO = 1e-15
+
+
+def pin_table(pin, states=()):
+    # 10 ps, 50 ps and 1.5 ns; every value different
+    return EnergyTable(pin, "", "", [10e-12, 50e-12, 1.5e-9], [], [[20 * FEMTO], [22 * FEMTO], [30 * FEMTO]],
+                       [[40 * FEMTO], [44 * FEMTO], [50 * FEMTO]], list(states))
+
+
+def arc_table(pin, related, rise=True):
+    slews, loads = [10e-12, 30e-12, 1.5e-9], [1e-15, 5e-15]
+    rows = [[(100 + 10 * i + j) * FEMTO for j in range(2)] for i in range(3)]
+    return EnergyTable(pin, related, "", slews, loads, rows if rise else None,
+                       [[(200 + 10 * i + j) * FEMTO for j in range(2)] for i in range(3)])
+
+
+def femto(rows):
+    return [[round(value / FEMTO, 9) for value in row] for row in rows]
+
+
+def test_flop_arc_loses_the_clock_rise_on_both_edges():
+    clock, arc = pin_table("CLK"), arc_table("Q", "CLK")
+    _, written = energy.arcs_less_own_energy(kit("dfxtp_1"), [clock, arc])
+    # the clock's rise at 30 ps lies halfway between 20 and 22 fJ
+    assert femto(written.rise) == [[80, 81], [89, 90], [90, 91]]
+    assert femto(written.fall) == [[180, 181], [189, 190], [190, 191]]
+
+
+def test_unate_arcs_lose_the_pin_edge_that_moves_the_output():
+    # the clock gate's CLK to GCLK is positive unate, inv_2's A to Y negative
+    clock, arc = pin_table("CLK"), arc_table("GCLK", "CLK")
+    _, written = energy.arcs_less_own_energy(kit("dlclkp_2"), [clock, arc])
+    assert femto(written.rise)[0] == [80, 81] and femto(written.fall)[0] == [160, 161]
+    edges = [energy.related_edges(SimpleNamespace(timing_type="combinational", timing_sense=sense))
+             for sense in ("positive_unate", "negative_unate")]
+    assert edges == [("rise", "fall"), ("fall", "rise")]
+    assert energy.related_edges(SimpleNamespace(timing_type="falling_edge", timing_sense="non_unate")) == \
+        ("fall", "fall")
+    with pytest.raises(energy.EnergyError, match="no one edge"):
+        energy.related_edges(SimpleNamespace(timing_type="combinational", timing_sense="non_unate",
+                                             related_pin="A", pin="Y"))
+
+
+def test_clear_arc_loses_the_reset_fall_and_keeps_no_rise():
+    reset, arc = pin_table("RESET_B"), arc_table("Q", "RESET_B", rise=False)
+    _, written = energy.arcs_less_own_energy(kit("dfrtp_4"), [reset, arc])
+    assert written.rise is None
+    assert femto(written.fall)[0] == [160, 161]
+
+
+def test_arc_without_a_pin_table_keeps_the_whole_event():
+    arc = arc_table("Y", "A")
+    assert energy.arcs_less_own_energy(kit("inv_2"), [arc]) == [arc]
+
+
+def test_arc_past_the_pin_table_slews_fails():
+    clock, arc = pin_table("CLK"), arc_table("Q", "CLK")
+    arc.index_1[-1] = 2e-9
+    with pytest.raises(energy.EnergyError, match="outside the CLK table"):
+        energy.arcs_less_own_energy(kit("dfxtp_1"), [clock, arc])
+    with pytest.raises(energy.EnergyError, match="two energy tables"):
+        energy.arcs_less_own_energy(kit("dfxtp_1"), [clock, clock])
+
+
+def per_state(levels, stored, value):
+    return {"stored": stored, "levels": levels, "rise": [value * FEMTO] * 3, "fall": [2 * value * FEMTO] * 3}
+
+
+def test_flop_data_pin_takes_the_states_with_the_master_open():
+    # the master follows D while CLK is low
+    states = [per_state({"CLK": 0}, 0, 13), per_state({"CLK": 1}, 0, 1), per_state({"CLK": 0}, 1, 15),
+              per_state({"CLK": 1}, 1, 3)]
+    clock, data = pin_table("CLK", [per_state({"D": 0}, 0, 7)]), pin_table("D", states)
+    written_clock, written_data = energy.pins_where_storage_follows(kit("dfxtp_1"), [clock, data])
+    assert written_clock == clock
+    assert femto(written_data.rise) == [[14]] * 3 and femto(written_data.fall) == [[28]] * 3
+    data.states = []
+    with pytest.raises(energy.EnergyError, match="no energy per state"):
+        energy.pins_where_storage_follows(kit("dfxtp_1"), [data])
+
+
+def test_followed_states_of_each_storage():
+    follows = energy.storage_follows
+    assert follows(kit("dfrtp_4"), "D", {"CLK": 0, "RESET_B": 1}, 0)
+    assert not follows(kit("dfrtp_4"), "D", {"CLK": 1, "RESET_B": 1}, 0)
+    # the scan flop's D is followed only when selected, SCE only where D and SCD differ
+    assert follows(kit("sdfxtp_2"), "D", {"CLK": 0, "SCD": 1, "SCE": 0}, 1)
+    assert not follows(kit("sdfxtp_2"), "D", {"CLK": 0, "SCD": 1, "SCE": 1}, 1)
+    assert follows(kit("sdfxtp_2"), "SCE", {"CLK": 0, "D": 0, "SCD": 1}, 0)
+    assert not follows(kit("sdfxtp_2"), "SCE", {"CLK": 0, "D": 1, "SCD": 1}, 0)
+    assert follows(kit("edfxtp_1"), "D", {"CLK": 0, "DE": 1}, 0)
+    assert not follows(kit("edfxtp_1"), "D", {"CLK": 0, "DE": 0}, 0)
+    # the clock gate's latch is open while CLK is low; the latch's D is followed only while it
+    # is open, where Q moves as well, so no quiet state of it is followed
+    assert follows(kit("dlclkp_2"), "GATE", {"CLK": 0}, 0)
+    assert not follows(kit("dlclkp_2"), "GATE", {"CLK": 1}, 0)
+    assert not follows(kit("dlxtp_1"), "D", {"GATE": 0}, 0)
+
+
+def test_pins_no_state_follows_keep_their_mean():
+    reset = pin_table("RESET_B", [per_state({"CLK": 0, "D": 1}, 0, 5)])
+    data = pin_table("D", [per_state({"GATE": 0}, 0, 5), per_state({"GATE": 0}, 1, 6)])
+    assert energy.pins_where_storage_follows(kit("dfrtp_4"), [reset]) == [reset]
+    assert energy.pins_where_storage_follows(kit("dlxtp_1"), [data]) == [data]
+    arc = arc_table("Y", "A")
+    assert energy.pins_where_storage_follows(kit("inv_2"), [arc]) == [arc]
+
+
+def test_library_tables_take_the_chosen_pin_figures_out_of_the_arc():
+    states = [per_state({"CLK": 0}, 0, 13), per_state({"CLK": 1}, 0, 1)]
+    clock, data, arc = pin_table("CLK"), pin_table("D", states), arc_table("Q", "CLK")
+    written = energy.library_tables(kit("dfxtp_1"), [clock, data, arc])
+    assert written[0] == clock
+    assert femto(written[1].rise) == [[13]] * 3
+    assert femto(written[2].rise)[0] == [80, 81]

@@ -212,8 +212,8 @@ def made_up_from_kit(cell):
         timing.append(ArcTables(kit.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense or "",
                                 arc.when or "", slews, loads, values))
 
-    capacitance = [PinCap(name, next(counter) * 1e-16, next(counter) * 1e-16)
-                   for name, pin in kit.pins.items() if pin.direction == "input"]
+    inputs = [name for name, pin in kit.pins.items() if pin.direction == "input"]
+    capacitance = [PinCap(name, next(counter) * 1e-16, next(counter) * 1e-16) for name in inputs]
     leakage = [LeakageState(when, {}, None, next(counter) * 1e-13, 0.0, 0.0) for when in kit.leakage_whens]
 
     energy = []
@@ -222,7 +222,10 @@ def made_up_from_kit(cell):
         index_2 = [load * header.cap_scale for load in grid.get("index_2", [])]
         columns = max(len(index_2), 1)
         rise, fall = ([[next(counter) * 1e-16 for _ in range(columns)] for _ in index_1] for _ in range(2))
-        energy.append(EnergyTable(pin, related or "", "", index_1, index_2, rise, fall))
+        # an input pin's table keeps its figure per state, here one state with every other input low
+        states = [] if related else [{"stored": 0, "levels": {name: 0 for name in inputs if name != pin},
+                                      "rise": [row[0] for row in rise], "fall": [row[0] for row in fall]}]
+        energy.append(EnergyTable(pin, related or "", "", index_1, index_2, rise, fall, states))
 
     return kit, Characterisation(kit.name, CORNER, "x.sp", 10.5, timing, capacitance, True, 1.0, 1, "abc1234",
                                  leakage=leakage, energy=energy)

@@ -1,5 +1,8 @@
 """Internal energy: supply charge over a window, less leakage and the load's C V^2."""
 
+import bisect
+import dataclasses
+
 from reflop import decks
 from reflop.errors import ReflopError
 from reflop.characterise import arcs, pincap, refinement, runner, states, stimulus
@@ -273,3 +276,124 @@ def measure_energy(bench, timing, leakage_states, work, progress=None):
                        and arc.related_pin == related and (arc.when or "") == tables.when)
             found.append(arc_energy(bench, arc, tables, slews, loads, leakage, work, progress=progress))
     return found
+
+
+# the tables as the Liberty holds them
+
+def related_edges(arc):
+    """Edge of the related pin under an output rise, and under an output fall."""
+    if arc.timing_type == "rising_edge":
+        return "rise", "rise"
+    if arc.timing_type == "falling_edge":
+        return "fall", "fall"
+    if arc.timing_sense == "positive_unate":
+        return "rise", "fall"
+    if arc.timing_sense == "negative_unate":
+        return "fall", "rise"
+    raise EnergyError(f"{arc.timing_type} arc {arc.related_pin}->{arc.pin} with sense {arc.timing_sense} "
+                      "has no one edge of its related pin")
+
+
+def _arc_of(cell, table):
+    for arc in cell.arcs:
+        if (arc.is_delay and arc.pin == table.pin and arc.related_pin == table.related_pin
+                and (arc.when or "") == (table.when or "")):
+            return arc
+    raise EnergyError(f"{cell.name}: no delay arc {table.related_pin}->{table.pin} for its energy table")
+
+
+def _at_slew(table, edge, slew):
+    """The pin table's energy on one edge at a slew, linear between its points."""
+    index = table.index_1
+    values = [row[0] for row in (table.rise if edge == "rise" else table.fall)]
+    if not index[0] * (1 - 1e-6) <= slew <= index[-1] * (1 + 1e-6):
+        raise EnergyError(f"slew {slew:g} s is outside the {table.pin} table ({index[0]:g} to {index[-1]:g} s)")
+    if len(index) == 1:
+        return values[0]
+    k = min(max(bisect.bisect_right(index, slew) - 1, 0), len(index) - 2)
+    share = (slew - index[k]) / (index[k + 1] - index[k])
+    return values[k] + share * (values[k + 1] - values[k])
+
+
+def _less(rows, slews, pin_table, edge):
+    if rows is None:
+        return None
+    return [[value - _at_slew(pin_table, edge, slew) for value in row] for row, slew in zip(rows, slews)]
+
+
+def arcs_less_own_energy(cell, tables):
+    """Each arc less its related pin's own table at the same slew, on the edge of the pin that moves the output.
+
+    OpenSTA charges a pin's own table on every move of the pin and an arc's table on
+    every move of its output, so an arc that held the whole event would count the pin's
+    own share twice. A related pin without a table of its own (inv_2's A) leaves the
+    whole event in the arc.
+    """
+    own = {}
+    for table in tables:
+        if not table.related_pin:
+            if table.pin in own:
+                raise EnergyError(f"{cell.name}: two energy tables of pin {table.pin} alone")
+            own[table.pin] = table
+    found = []
+    for table in tables:
+        if not table.related_pin or table.related_pin not in own:
+            found.append(table)
+            continue
+        rise_edge, fall_edge = related_edges(_arc_of(cell, table))
+        pin_table = own[table.related_pin]
+        found.append(dataclasses.replace(table, rise=_less(table.rise, table.index_1, pin_table, rise_edge),
+                                         fall=_less(table.fall, table.index_1, pin_table, fall_edge)))
+    return found
+
+
+def storage_follows(cell, pin_name, levels, stored):
+    """True when the storage takes each move of the pin at once, at these levels of the other inputs.
+
+    A flop's master does so with the clock at its idle level, wherever the pin decides
+    what the next clock edge stores. A latch or a clock gate's latch does so while open.
+    """
+    place = states.storage(cell)
+    low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
+    if place.kind == "ff":
+        if levels.get(place.clock) != 1 - place.active:
+            return False
+        edge = {place.clock: place.active}
+        stores = [states.after_edge(cell, dict(side, **edge), stored) for side in (low, high)]
+        return stores[0] != stores[1]
+    return states.forced(cell, low) != states.forced(cell, high)
+
+
+def pins_where_storage_follows(cell, tables):
+    """A pin that the storage follows with its outputs held takes the mean over those states alone.
+
+    Each change that a later clock edge stores flips the storage once, either at once
+    when it is open or when the clock opens it, so that flip belongs to every move of
+    the pin. The clock and the clear and preset pins keep the mean over their states.
+    """
+    place = states.storage(cell)
+    if place is None:
+        return list(tables)
+    skip = {place.clock} | states.async_pins(cell)
+    found = []
+    for table in tables:
+        if table.related_pin or table.pin in skip:
+            found.append(table)
+            continue
+        if not table.states:
+            raise EnergyError(f"{cell.name}: pin {table.pin} has no energy per state to choose from")
+        chosen = [item for item in table.states
+                  if storage_follows(cell, table.pin, item["levels"], item["stored"])]
+        if not chosen:
+            found.append(table)
+            continue
+        count, points = len(chosen), range(len(table.index_1))
+        found.append(dataclasses.replace(
+            table, rise=[[sum(item["rise"][k] for item in chosen) / count] for k in points],
+            fall=[[sum(item["fall"][k] for item in chosen) / count] for k in points]))
+    return found
+
+
+def library_tables(cell, tables):
+    """The energy tables that the Liberty holds, from the measured events."""
+    return arcs_less_own_energy(cell, pins_where_storage_follows(cell, tables))

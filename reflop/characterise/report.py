@@ -179,7 +179,8 @@ def _power_lines(result):
     lines += ["", "| Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |", "|---|---|---|---|---|"]
     for table in result.energy:
         k = min(2, len(table.index_1) - 1)
-        source = f"{table.related_pin} to {table.pin}" if table.related_pin else f"{table.pin} (outputs held)"
+        source = (f"{table.related_pin} to {table.pin} (whole event)" if table.related_pin
+                  else f"{table.pin} (outputs held)")
         load = f"{table.index_2[0] * 1e15:.3f}" if table.index_2 else "none"
         edges = [f"{edge[k][0] * 1e15:.3f}" if edge is not None else "none" for edge in (table.rise, table.fall)]
         lines.append(f"| {source} | {_ps(table.index_1[k])} | {load} | {edges[0]} | {edges[1]} |")

@@ -58,7 +58,25 @@ Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns in
 
 Leakage is measured in every state of the inputs and the stored value that the cell can hold, as the kit lists them: 8 on dfxtp_1, 12 on dfrtp_4 (with the reset asserted only Q = 0), 32 on sdfxtp_2, 16 on edfxtp_1, 6 on dlxtp_1 (with GATE high Q follows D), 6 on dlclkp_2 (with CLK low M0 follows GATE) and 2 on inv_2. One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
 
-Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's toggle runs at a tenth of the slower of the cell's fastest output transition and a tenth of the pin's own slew, because a slow input ramp switches nothing inside the cell fast. At 1.5 ns a run at a quarter of that step agrees within a tenth of the bound (`tests/test_energy.py`). An input pin's energy is its toggle in every state that leaves the outputs still, with clear and preset released, and the mean over those states is written. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is the whole event of the edge that switches the output, clock edge included, because that is the figure that signoff compares. Note that OpenSTA adds CLK's own energy on every clock edge as well, so its power report counts the rising clock edge twice on a cycle where Q switches. With the dfxtp_1 Liberty written at b7bfb04, at 100 MHz and with D toggling every cycle, OpenSTA's `report_power` gave 82.0 fJ of internal energy a cycle, where the edges measured here add up to about 72 fJ.
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's toggle runs at a tenth of the slower of the cell's fastest output transition and a tenth of the pin's own slew, because a slow input ramp switches nothing inside the cell fast. At 1.5 ns a run at a quarter of that step agrees within a tenth of the bound (`tests/test_energy.py`). An input pin's energy is measured as its toggle in every state that leaves the outputs still, with clear and preset released. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is measured as the whole event of the edge that switches the output, clock edge included.
+
+The Liberty holds these events in the form that OpenSTA adds up. OpenSTA charges an input pin's own table on every move of the pin and an arc's table on every move of its output, so an arc that held the whole event would count the related pin's own share twice. An arc is therefore written less its related pin's own table at the same slew, on the edge of the pin that moves the output. Both edges of a flop's CLK to Q lose the CLK rise, and dlxtp_1's GATE to Q loses the GATE rise. dlxtp_1's D to Q and dlclkp_2's CLK to GCLK are positive unate, so the output's rise loses the pin's rise and its fall the pin's fall. dfrtp_4's clear arc loses the RESET_B fall. inv_2's A has no table of its own, and its arc keeps the whole event.
+
+A flop's data pin is written as the mean over the states in which its master follows it, that is with the clock low and where the pin decides what the next clock edge stores (D with SCE low on sdfxtp_2, with DE high on edfxtp_1). Each change that the next edge stores flips the master once, at once when it is open or when the clock falls if it is not, and the clock's own table is measured without that flip. A mean over every quiet state would give a D that toggles once a cycle half a flip. dlxtp_1's latch moves Q whenever it follows D, so its D keeps the mean over its quiet states and the flip is in the GATE to Q arc. The clock and reset pins keep the mean over their states too. dlclkp_2's latch follows GATE only with CLK low, a state that the pin's toggle does not take because the latch moves there, so its GATE table (0.03 fJ at 10 ps) leaves out the latch's flip. The stored results keep the measured events, and `reflop liberty` writes the Liberty from them.
+
+The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps slews, 0.5 fF on Q and Q toggling every cycle where D moves. ngspice gives the supply energy over eight cycles after two of start-up, less leakage and the load's C V^2, and OpenSTA's `report_power` the internal power times the period, each on four forms of the same measured events (`tests/test_cycle_energy.py`, fJ a cycle):
+
+| Form of the tables | D moves 1 ns after the clock rises | D moves 1 ns after the clock falls | D held at 0 |
+|---|---|---|---|
+| ngspice, whole cycles | 80.36 | 78.67 | 41.85 |
+| Whole event in the arc | 89.78 (+11.7%) | 89.78 (+14.1%) | 41.91 (+0.2%) |
+| Arc less the clock's own energy, as in the kit's tables | 71.41 (-11.1%) | 71.41 (-9.2%) | 41.91 (+0.2%) |
+| The clock's own table split by `when` on whether Q moves, nothing in the arc | 61.05 (-24.0%) | 61.05 (-22.4%) | 41.91 (+0.2%) |
+| As written: arc less the clock's own energy, D from the states with the master open | 77.78 (-3.2%) | 77.78 (-1.1%) | 41.91 (+0.2%) |
+
+The whole event counts the clock's rise twice whenever Q moves. Taking the clock's share out of the arc counts it once, but the mean over D's states is half a master flip short, because a D that moves while the clock is high flips the master when the clock falls. OpenSTA weighs a `when` by the probability of its condition, which it takes from the pins' duties as if they were independent. With D toggling every cycle, D and Q differ at every clock edge, yet the third form counts only half of those edges as moving Q. The written form is the only one within the bound of 5% or 2 fJ in all three cases. It would count a D that moves twice while the clock is high, which never flips the master, as two flips. The same test runs sdfxtp_2 with SCD and SCE low, where the written form is within the bound in all three cases as well.
+
+signoff's energy items compare each pin's rise plus fall energy with its own ngspice runs. In `signoff run signoff/characterised.toml` on the Liberty that `reflop liberty` wrote at 7c381c1 from the results of 1f70399, the output items pass, although signoff's figure is the whole event (dfxtp_1's Q gives 41.45 fJ in the Liberty against 78.34 fJ at 10 ps and 0.5 fF). On dfxtp_1 the largest of signoff's D runs, 30.89 fJ, agrees with the written 30.67 fJ. On sdfxtp_2 its D runs give -0.33 to 22.81 fJ, while the written D is 35.34 fJ, the mean over the four states with CLK and SCE low (35.23 to 35.45 fJ each). That item stands in `signoff/pending`, and the sdfxtp_2 cases of `tests/test_cycle_energy.py` stand in for it.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 
@@ -78,7 +96,8 @@ OpenSTA links an instance of a cell held by two libraries to the first library r
 | `reflop/mapping/` | the counter RTL, the Yosys and OpenSTA scripts, and `reflop map` |
 | `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer, and the check of a written cell's structure against the kit's |
 | `reflop/netlist/` | the SPICE subcircuit reader and writer, and the netlist graph (storage loops, clock nets) |
-| `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`) |
+| `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`, `cycle.sp`) |
+| `reflop/power/` | the check of internal energy over whole clock cycles, in ngspice and in OpenSTA's `report_power` |
 | `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and the report |
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here |

@@ -5,10 +5,9 @@ from functools import lru_cache
 
 import pytest
 
-from reflop import mapping
 from reflop.errors import ReflopError
 from reflop.kit import paths
-from reflop.mapping import FLOP, GATE, MappingError
+from reflop.mapping import FLOP, GATE, MappingError, flow
 
 CORNER = "tt_025C_1v80"
 
@@ -73,7 +72,7 @@ LIBRARIES = ["reflop_dfrtp_4_tt_025C_1v80", "reflop_dlclkp_2_tt_025C_1v80"]
 @lru_cache(maxsize=1)
 def kit(corner=CORNER):
     text = paths.liberty_path(corner).read_text()
-    return text, mapping.cell_spans(text)
+    return text, flow.cell_spans(text)
 
 
 def stand_in(cell, folder, corner=CORNER, library=None):
@@ -96,9 +95,9 @@ def stand_ins(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def flow(stand_ins, tmp_path_factory):
+def mapped(stand_ins, tmp_path_factory):
     work = tmp_path_factory.mktemp("work")
-    return mapping.run_mapping(CORNER, work, list(stand_ins.values()), log=lambda line: None)
+    return flow.run_mapping(CORNER, work, list(stand_ins.values()), log=lambda line: None)
 
 
 # log check
@@ -106,7 +105,7 @@ def flow(stand_ins, tmp_path_factory):
 def test_clean_log_passes(tmp_path):
     log = tmp_path / "tool.log"
     log.write_text(CLEAN_LOG)
-    assert mapping.check_log(log) == CLEAN_LOG
+    assert flow.check_log(log) == CLEAN_LOG
 
 
 @pytest.mark.parametrize("line", [
@@ -122,19 +121,19 @@ def test_log_with_a_problem_line_fails(tmp_path, line):
     log = tmp_path / "tool.log"
     log.write_text(CLEAN_LOG + line + "\n")
     with pytest.raises(MappingError, match="1 warning or error line"):
-        mapping.check_log(log)
+        flow.check_log(log)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(MappingError, match="log not found"):
-        mapping.check_log(tmp_path / "tool.log")
+        flow.check_log(tmp_path / "tool.log")
 
 
 def test_empty_log_fails(tmp_path):
     log = tmp_path / "tool.log"
     log.write_text("\n")
     with pytest.raises(MappingError, match="empty"):
-        mapping.check_log(log)
+        flow.check_log(log)
 
 
 # cell use
@@ -142,7 +141,7 @@ def test_empty_log_fails(tmp_path):
 def test_netlist_cells_are_counted(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST)
-    assert mapping.check_cells(netlist) == {"sky130_fd_sc_hd__clkinv_1": 1, FLOP: 2, GATE: 1}
+    assert flow.check_cells(netlist) == {"sky130_fd_sc_hd__clkinv_1": 1, FLOP: 2, GATE: 1}
 
 
 @pytest.mark.parametrize("cell", [FLOP, GATE])
@@ -150,40 +149,40 @@ def test_netlist_without_a_written_cell_fails(tmp_path, cell):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST.replace(cell, cell[:-1] + "1"))
     with pytest.raises(MappingError, match=f"does not use the written {cell}"):
-        mapping.check_cells(netlist)
+        flow.check_cells(netlist)
 
 
 def test_netlist_with_an_unmapped_cell_fails(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST.replace("sky130_fd_sc_hd__clkinv_1 _04_", "\\$_NOT_  _04_"))
     with pytest.raises(MappingError, match=r"unmapped: \\\$_NOT_"):
-        mapping.check_cells(netlist)
+        flow.check_cells(netlist)
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     with pytest.raises(MappingError, match="not found"):
-        mapping.check_cells(netlist)
+        flow.check_cells(netlist)
     netlist.write_text(NETLIST.replace("endmodule", ""))
     with pytest.raises(MappingError, match="not a Verilog netlist"):
-        mapping.check_cells(netlist)
+        flow.check_cells(netlist)
 
 
 # proof and timing reports
 
 def test_proof_is_required():
-    mapping.check_proof(CLEAN_LOG)
+    flow.check_proof(CLEAN_LOG)
     unproven = "Found 4 $equiv cells in equiv:\n  Of those cells 3 are proven and 1 are unproven.\n"
     with pytest.raises(MappingError, match="3 are proven and 1 are unproven"):
-        mapping.check_proof(unproven)
+        flow.check_proof(unproven)
     with pytest.raises(MappingError, match="printed nothing"):
-        mapping.check_proof("")
+        flow.check_proof("")
 
 
 def test_timing_report_is_read(tmp_path):
     sdf = tmp_path / "counter.sdf"
     sdf.write_text("(DELAYFILE)\n")
-    liberty, read_back = mapping.check_timing(STA_LOG, sdf, LIBRARIES)
+    liberty, read_back = flow.check_timing(STA_LOG, sdf, LIBRARIES)
     assert liberty == pytest.approx(9.2649e-9)
     assert read_back == pytest.approx(9.2544e-9)
 
@@ -204,7 +203,7 @@ def test_broken_timing_report_fails(tmp_path, old, new, message):
     sdf.write_text("(DELAYFILE)\n")
     assert old in STA_LOG
     with pytest.raises(MappingError, match=re.escape(message)):
-        mapping.check_timing(STA_LOG.replace(old, new), sdf, LIBRARIES)
+        flow.check_timing(STA_LOG.replace(old, new), sdf, LIBRARIES)
 
 
 def test_no_timing_check_passes_only_where_none_is_expected(tmp_path):
@@ -213,34 +212,34 @@ def test_no_timing_check_passes_only_where_none_is_expected(tmp_path):
     unchecked = STA_LOG.replace("                                     21          21           0",
                                 "                                      0           0           0")
     assert unchecked != STA_LOG
-    mapping.check_timing(unchecked, sdf, LIBRARIES, checks_expected=False)
+    flow.check_timing(unchecked, sdf, LIBRARIES, checks_expected=False)
     with pytest.raises(MappingError, match="0 of 0 checks annotated"):
-        mapping.check_timing(unchecked, sdf, LIBRARIES)
+        flow.check_timing(unchecked, sdf, LIBRARIES)
     # delays are always expected
     undelayed = STA_LOG.replace("                                     37          37           0",
                                 "                                      0           0           0")
     assert undelayed != STA_LOG
     with pytest.raises(MappingError, match="0 of 0 delays annotated"):
-        mapping.check_timing(undelayed, sdf, LIBRARIES, checks_expected=False)
+        flow.check_timing(undelayed, sdf, LIBRARIES, checks_expected=False)
 
 
 def test_constraint_arcs_of_the_written_cells_are_seen(stand_ins):
     # the stand-ins are the kit's cells, with setup and hold; reflop's own carry none yet
-    assert mapping.has_constraints(stand_ins.values())
+    assert flow.has_constraints(stand_ins.values())
 
 
 def test_missing_sdf_fails(tmp_path):
     with pytest.raises(MappingError, match="SDF not written"):
-        mapping.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
+        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
     (tmp_path / "counter.sdf").write_text("")
     with pytest.raises(MappingError, match="SDF not written"):
-        mapping.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
+        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
 
 
 # written libraries
 
 def test_gate_model_matches_the_kit_gate(stand_ins):
-    mapping.check_gate_model(stand_ins[GATE])
+    flow.check_gate_model(stand_ins[GATE])
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -255,42 +254,42 @@ def test_gate_other_than_the_model_fails(stand_ins, tmp_path, old, new, message)
     changed = tmp_path / stand_ins[GATE].name
     changed.write_text(text.replace(old, new))
     with pytest.raises(MappingError, match=re.escape(message)):
-        mapping.check_gate_model(changed)
+        flow.check_gate_model(changed)
 
 
 def test_written_libraries_need_both_cells(stand_ins):
-    assert mapping.written_libraries(stand_ins.values(), CORNER) == stand_ins
+    assert flow.written_libraries(stand_ins.values(), CORNER) == stand_ins
     with pytest.raises(MappingError, match=f"no written Liberty holds {GATE}"):
-        mapping.written_libraries([stand_ins[FLOP]], CORNER)
+        flow.written_libraries([stand_ins[FLOP]], CORNER)
 
 
 def test_written_cell_in_two_libraries_fails(stand_ins, tmp_path):
     copy = tmp_path / "copy.lib"
     copy.write_text(stand_ins[FLOP].read_text())
     with pytest.raises(MappingError, match=f"{FLOP} is in both"):
-        mapping.written_libraries([*stand_ins.values(), copy], CORNER)
+        flow.written_libraries([*stand_ins.values(), copy], CORNER)
 
 
 def test_written_library_of_another_corner_fails(tmp_path, stand_ins):
     other = stand_in(FLOP, tmp_path, library="reflop_dfrtp_4_ss_100C_1v60")
     with pytest.raises(MappingError, match="not for corner tt_025C_1v80"):
-        mapping.written_libraries([other, stand_ins[GATE]], CORNER)
+        flow.written_libraries([other, stand_ins[GATE]], CORNER)
 
 
 def test_missing_or_garbled_written_library_fails(stand_ins, tmp_path):
     with pytest.raises(MappingError, match="not found"):
-        mapping.written_libraries([tmp_path / "none.lib", stand_ins[GATE]], CORNER)
+        flow.written_libraries([tmp_path / "none.lib", stand_ins[GATE]], CORNER)
     cut = tmp_path / "cut.lib"
     cut.write_text(stand_ins[FLOP].read_text().rstrip().removesuffix("}"))
     with pytest.raises(ReflopError):
-        mapping.written_libraries([cut, stand_ins[GATE]], CORNER)
+        flow.written_libraries([cut, stand_ins[GATE]], CORNER)
 
 
 def test_unbalanced_liberty_fails():
     with pytest.raises(MappingError, match="unbalanced"):
-        mapping.cell_spans('library (x) { cell ("a") { } } }')
+        flow.cell_spans('library (x) { cell ("a") { } } }')
     with pytest.raises(MappingError, match="still open"):
-        mapping.cell_spans('library (x) { cell ("a") { }')
+        flow.cell_spans('library (x) { cell ("a") { }')
 
 
 # tools
@@ -298,31 +297,31 @@ def test_unbalanced_liberty_fails():
 def test_missing_tool_fails(monkeypatch, tmp_path, stand_ins):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MappingError, match="yosys not found"):
-        mapping.run_mapping(CORNER, tmp_path, list(stand_ins.values()), log=lambda line: None)
+        flow.run_mapping(CORNER, tmp_path, list(stand_ins.values()), log=lambda line: None)
 
 
-def test_flow_on_stand_ins(flow):
-    assert flow.cells[FLOP] == 3
-    assert flow.cells[GATE] == 1
-    assert 0 < flow.worst_slack < 10e-9
-    assert 0 < flow.worst_slack_sdf < 10e-9
-    assert flow.netlist.is_file() and flow.sdf.is_file()
-    for log in flow.logs.values():
-        mapping.check_log(log)
+def test_flow_on_stand_ins(mapped):
+    assert mapped.cells[FLOP] == 3
+    assert mapped.cells[GATE] == 1
+    assert 0 < mapped.worst_slack < 10e-9
+    assert 0 < mapped.worst_slack_sdf < 10e-9
+    assert mapped.netlist.is_file() and mapped.sdf.is_file()
+    for log in mapped.logs.values():
+        flow.check_log(log)
 
     # the kit copy keeps every cell but the written ones, and is gone with its run
-    assert not flow.kit.exists() and not flow.kit.is_relative_to(Path.cwd())
-    copy = mapping.cell_spans(mapping.without_cells(paths.liberty_path(CORNER).read_text(), [FLOP, GATE]))
+    assert not mapped.kit.exists() and not mapped.kit.is_relative_to(Path.cwd())
+    copy = flow.cell_spans(flow.without_cells(paths.liberty_path(CORNER).read_text(), [FLOP, GATE]))
     assert set(kit()[1]) - set(copy) == {FLOP, GATE}
 
 
-def test_timing_with_the_whole_kit_fails(flow, stand_ins, tmp_path):
+def test_timing_with_the_whole_kit_fails(mapped, stand_ins, tmp_path):
     # OpenSTA would time the flops from the kit's tables, so the script must refuse
     environment = dict(os.environ,
                        REFLOP_WRITTEN_LIBERTY="\n".join(str(path) for path in stand_ins.values()),
                        REFLOP_KIT_LIBERTY=str(paths.liberty_path(CORNER)),
-                       REFLOP_NETLIST=str(flow.netlist),
+                       REFLOP_NETLIST=str(mapped.netlist),
                        REFLOP_SDF=str(tmp_path / "counter.sdf"))
-    command = [mapping.tool("sta"), "-no_init", "-no_splash", "-exit", str(mapping.STA_SCRIPT)]
+    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="defined by 2 libraries"):
-        mapping.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)

@@ -92,11 +92,24 @@ def command_report(arguments):
 
 def command_map(arguments):
     from reflop.characterise import results
-    from reflop.mapping import FLOP, GATE, run_mapping
+    from reflop.mapping import DESIGNS, MappingError, run_mapping
 
-    libraries = [paths.require(results.library_path(arguments.work, arguments.corner, cell), "written Liberty")
-                 for cell in (FLOP, GATE)]
-    run_mapping(arguments.corner, arguments.work, libraries)
+    names = arguments.designs.split(",") if arguments.designs else list(DESIGNS)
+    unknown = [name for name in names if name not in DESIGNS]
+    if unknown:
+        raise MappingError(f"unknown design {', '.join(unknown)}; the designs are {', '.join(DESIGNS)}")
+    designs = [DESIGNS[name] for name in dict.fromkeys(names)]
+
+    # every written library first, so that one missing fails before any run
+    libraries = {design.name: [results.library_path(arguments.work, arguments.corner, cell)
+                               for cell in design.cells]
+                 for design in designs}
+    missing = sorted({str(path) for group in libraries.values() for path in group if not path.is_file()})
+    if missing:
+        raise MappingError(f"written Liberty not found: {', '.join(missing)}")
+
+    for design in designs:
+        run_mapping(design, arguments.corner, arguments.work, libraries[design.name])
     return 0
 
 
@@ -139,8 +152,9 @@ def parser():
     sub.add_argument("--out", type=Path)
     sub.set_defaults(run=command_report)
 
-    sub = commands.add_parser("map", help="map a divide-by-8 counter with Yosys onto the written flop and "
-                                          "clock gate, prove it, and time it in OpenSTA with SDF")
+    sub = commands.add_parser("map", help="map small designs with Yosys onto the written flops, latch and "
+                                          "clock gate, prove them, and time them in OpenSTA with SDF")
+    sub.add_argument("--designs", help="comma-separated; every design when left out")
     sub.add_argument("--corner", default="tt_025C_1v80")
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.set_defaults(run=command_map)

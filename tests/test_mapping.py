@@ -7,7 +7,8 @@ import pytest
 
 from reflop.errors import ReflopError
 from reflop.kit import paths
-from reflop.mapping import FLOP, GATE, MappingError, flow
+from reflop import cli
+from reflop.mapping import DESIGNS, FLOP, GATE, MappingError, flow
 
 CORNER = "tt_025C_1v80"
 
@@ -68,6 +69,15 @@ reflop: done
 
 LIBRARIES = ["reflop_dfrtp_4_tt_025C_1v80", "reflop_dlclkp_2_tt_025C_1v80"]
 
+# instances of each written cell in each mapped design
+WRITTEN_COUNTS = {
+    "counter": {FLOP: 3, GATE: 1},
+    "counter_plain": {"sky130_fd_sc_hd__dfxtp_1": 3},
+    "counter_scan": {"sky130_fd_sc_hd__sdfxtp_2": 3},
+    "counter_enable": {"sky130_fd_sc_hd__edfxtp_1": 3},
+    "latch_stage": {"sky130_fd_sc_hd__dlxtp_1": 1},
+}
+
 
 @lru_cache(maxsize=1)
 def kit(corner=CORNER):
@@ -88,16 +98,23 @@ def stand_in(cell, folder, corner=CORNER, library=None):
     return path
 
 
+def written(design, stand_ins):
+    return [stand_ins[cell] for cell in design.cells]
+
+
 @pytest.fixture(scope="module")
 def stand_ins(tmp_path_factory):
     folder = tmp_path_factory.mktemp("standin") / CORNER
-    return {FLOP: stand_in(FLOP, folder), GATE: stand_in(GATE, folder)}
+    cells = dict.fromkeys(cell for design in DESIGNS.values() for cell in design.cells)
+    return {cell: stand_in(cell, folder) for cell in cells}
 
 
 @pytest.fixture(scope="module")
 def mapped(stand_ins, tmp_path_factory):
+    """Every design mapped on the stand-ins, by name."""
     work = tmp_path_factory.mktemp("work")
-    return flow.run_mapping(CORNER, work, list(stand_ins.values()), log=lambda line: None)
+    return {name: flow.run_mapping(design, CORNER, work, written(design, stand_ins), log=lambda line: None)
+            for name, design in DESIGNS.items()}
 
 
 # log check
@@ -141,7 +158,7 @@ def test_empty_log_fails(tmp_path):
 def test_netlist_cells_are_counted(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST)
-    assert flow.check_cells(netlist) == {"sky130_fd_sc_hd__clkinv_1": 1, FLOP: 2, GATE: 1}
+    assert flow.check_cells(netlist, (FLOP, GATE)) == {"sky130_fd_sc_hd__clkinv_1": 1, FLOP: 2, GATE: 1}
 
 
 @pytest.mark.parametrize("cell", [FLOP, GATE])
@@ -149,23 +166,23 @@ def test_netlist_without_a_written_cell_fails(tmp_path, cell):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST.replace(cell, cell[:-1] + "1"))
     with pytest.raises(MappingError, match=f"does not use the written {cell}"):
-        flow.check_cells(netlist)
+        flow.check_cells(netlist, (FLOP, GATE))
 
 
 def test_netlist_with_an_unmapped_cell_fails(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     netlist.write_text(NETLIST.replace("sky130_fd_sc_hd__clkinv_1 _04_", "\\$_NOT_  _04_"))
     with pytest.raises(MappingError, match=r"unmapped: \\\$_NOT_"):
-        flow.check_cells(netlist)
+        flow.check_cells(netlist, (FLOP, GATE))
 
 
 def test_missing_or_garbled_netlist_fails(tmp_path):
     netlist = tmp_path / "counter.mapped.v"
     with pytest.raises(MappingError, match="not found"):
-        flow.check_cells(netlist)
+        flow.check_cells(netlist, (FLOP, GATE))
     netlist.write_text(NETLIST.replace("endmodule", ""))
     with pytest.raises(MappingError, match="not a Verilog netlist"):
-        flow.check_cells(netlist)
+        flow.check_cells(netlist, (FLOP, GATE))
 
 
 # proof and timing reports
@@ -182,7 +199,7 @@ def test_proof_is_required():
 def test_timing_report_is_read(tmp_path):
     sdf = tmp_path / "counter.sdf"
     sdf.write_text("(DELAYFILE)\n")
-    liberty, read_back = flow.check_timing(STA_LOG, sdf, LIBRARIES)
+    liberty, read_back = flow.check_timing(STA_LOG, sdf, LIBRARIES, (FLOP, GATE))
     assert liberty == pytest.approx(9.2649e-9)
     assert read_back == pytest.approx(9.2544e-9)
 
@@ -203,7 +220,7 @@ def test_broken_timing_report_fails(tmp_path, old, new, message):
     sdf.write_text("(DELAYFILE)\n")
     assert old in STA_LOG
     with pytest.raises(MappingError, match=re.escape(message)):
-        flow.check_timing(STA_LOG.replace(old, new), sdf, LIBRARIES)
+        flow.check_timing(STA_LOG.replace(old, new), sdf, LIBRARIES, (FLOP, GATE))
 
 
 def test_no_timing_check_passes_only_where_none_is_expected(tmp_path):
@@ -212,15 +229,15 @@ def test_no_timing_check_passes_only_where_none_is_expected(tmp_path):
     unchecked = STA_LOG.replace("                                     21          21           0",
                                 "                                      0           0           0")
     assert unchecked != STA_LOG
-    flow.check_timing(unchecked, sdf, LIBRARIES, checks_expected=False)
+    flow.check_timing(unchecked, sdf, LIBRARIES, (FLOP, GATE), checks_expected=False)
     with pytest.raises(MappingError, match="0 of 0 checks annotated"):
-        flow.check_timing(unchecked, sdf, LIBRARIES)
+        flow.check_timing(unchecked, sdf, LIBRARIES, (FLOP, GATE))
     # delays are always expected
     undelayed = STA_LOG.replace("                                     37          37           0",
                                 "                                      0           0           0")
     assert undelayed != STA_LOG
     with pytest.raises(MappingError, match="0 of 0 delays annotated"):
-        flow.check_timing(undelayed, sdf, LIBRARIES, checks_expected=False)
+        flow.check_timing(undelayed, sdf, LIBRARIES, (FLOP, GATE), checks_expected=False)
 
 
 def test_constraint_arcs_of_the_written_cells_are_seen(stand_ins):
@@ -230,10 +247,10 @@ def test_constraint_arcs_of_the_written_cells_are_seen(stand_ins):
 
 def test_missing_sdf_fails(tmp_path):
     with pytest.raises(MappingError, match="SDF not written"):
-        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
+        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES, (FLOP, GATE))
     (tmp_path / "counter.sdf").write_text("")
     with pytest.raises(MappingError, match="SDF not written"):
-        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES)
+        flow.check_timing(STA_LOG, tmp_path / "counter.sdf", LIBRARIES, (FLOP, GATE))
 
 
 # written libraries
@@ -257,32 +274,40 @@ def test_gate_other_than_the_model_fails(stand_ins, tmp_path, old, new, message)
         flow.check_gate_model(changed)
 
 
-def test_written_libraries_need_both_cells(stand_ins):
-    assert flow.written_libraries(stand_ins.values(), CORNER) == stand_ins
-    with pytest.raises(MappingError, match=f"no written Liberty holds {GATE}"):
-        flow.written_libraries([stand_ins[FLOP]], CORNER)
+@pytest.mark.parametrize("name", DESIGNS)
+def test_written_libraries_need_every_cell_of_the_design(stand_ins, name):
+    design = DESIGNS[name]
+    assert flow.written_libraries(written(design, stand_ins), CORNER, design.cells) == \
+        {cell: stand_ins[cell] for cell in design.cells}
+    for cell in design.cells:
+        others = [stand_ins[other] for other in design.cells if other != cell]
+        with pytest.raises(MappingError, match=f"no written Liberty holds {cell}"):
+            flow.written_libraries(others, CORNER, design.cells)
 
 
 def test_written_cell_in_two_libraries_fails(stand_ins, tmp_path):
     copy = tmp_path / "copy.lib"
     copy.write_text(stand_ins[FLOP].read_text())
     with pytest.raises(MappingError, match=f"{FLOP} is in both"):
-        flow.written_libraries([*stand_ins.values(), copy], CORNER)
+        flow.written_libraries([stand_ins[FLOP], stand_ins[GATE], copy], CORNER, (FLOP, GATE))
 
 
 def test_written_library_of_another_corner_fails(tmp_path, stand_ins):
     other = stand_in(FLOP, tmp_path, library="reflop_dfrtp_4_ss_100C_1v60")
     with pytest.raises(MappingError, match="not for corner tt_025C_1v80"):
-        flow.written_libraries([other, stand_ins[GATE]], CORNER)
+        flow.written_libraries([other, stand_ins[GATE]], CORNER, (FLOP, GATE))
 
 
-def test_missing_or_garbled_written_library_fails(stand_ins, tmp_path):
+@pytest.mark.parametrize("name", DESIGNS)
+def test_missing_or_garbled_written_library_fails(stand_ins, tmp_path, name):
+    design = DESIGNS[name]
+    first, *others = written(design, stand_ins)
     with pytest.raises(MappingError, match="not found"):
-        flow.written_libraries([tmp_path / "none.lib", stand_ins[GATE]], CORNER)
+        flow.written_libraries([tmp_path / "none.lib", *others], CORNER, design.cells)
     cut = tmp_path / "cut.lib"
-    cut.write_text(stand_ins[FLOP].read_text().rstrip().removesuffix("}"))
+    cut.write_text(first.read_text().rstrip().removesuffix("}"))
     with pytest.raises(ReflopError):
-        flow.written_libraries([cut, stand_ins[GATE]], CORNER)
+        flow.written_libraries([cut, *others], CORNER, design.cells)
 
 
 def test_unbalanced_liberty_fails():
@@ -297,31 +322,132 @@ def test_unbalanced_liberty_fails():
 def test_missing_tool_fails(monkeypatch, tmp_path, stand_ins):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(MappingError, match="yosys not found"):
-        flow.run_mapping(CORNER, tmp_path, list(stand_ins.values()), log=lambda line: None)
+        flow.run_mapping(DESIGNS["counter"], CORNER, tmp_path, [stand_ins[FLOP], stand_ins[GATE]],
+                         log=lambda line: None)
 
 
-def test_flow_on_stand_ins(mapped):
-    assert mapped.cells[FLOP] == 3
-    assert mapped.cells[GATE] == 1
-    assert 0 < mapped.worst_slack < 10e-9
-    assert 0 < mapped.worst_slack_sdf < 10e-9
-    assert mapped.netlist.is_file() and mapped.sdf.is_file()
-    for log in mapped.logs.values():
+@pytest.mark.parametrize("name", DESIGNS)
+def test_flow_on_stand_ins(mapped, name):
+    result = mapped[name]
+    assert result.design == name
+    assert {cell: result.cells.get(cell) for cell in WRITTEN_COUNTS[name]} == WRITTEN_COUNTS[name]
+    assert 0 < result.worst_slack < 10e-9
+    assert 0 < result.worst_slack_sdf < 10e-9
+    assert result.netlist.is_file() and result.sdf.is_file()
+    assert result.netlist.parent.name == name
+    for log in result.logs.values():
         flow.check_log(log)
 
     # the kit copy keeps every cell but the written ones, and is gone with its run
-    assert not mapped.kit.exists() and not mapped.kit.is_relative_to(Path.cwd())
-    copy = flow.cell_spans(flow.without_cells(paths.liberty_path(CORNER).read_text(), [FLOP, GATE]))
-    assert set(kit()[1]) - set(copy) == {FLOP, GATE}
+    assert not result.kit.exists() and not result.kit.is_relative_to(Path.cwd())
+    cells = DESIGNS[name].cells
+    copy = flow.cell_spans(flow.without_cells(paths.liberty_path(CORNER).read_text(), cells))
+    assert set(kit()[1]) - set(copy) == set(cells)
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_mapped_netlist_without_a_written_cell_fails(mapped, tmp_path, name):
+    text = mapped[name].netlist.read_text()
+    for cell in DESIGNS[name].cells:
+        netlist = tmp_path / f"{cell}.v"
+        netlist.write_text(text.replace(f"{cell} ", f"{cell[:-1]}9 "))
+        with pytest.raises(MappingError, match=f"does not use the written {cell}"):
+            flow.check_cells(netlist, DESIGNS[name].cells)
+
+
+@pytest.mark.parametrize("name", DESIGNS)
+def test_timing_without_a_written_cell_linked_fails(mapped, name):
+    design = DESIGNS[name]
+    result = mapped[name]
+    text = result.logs["sta"].read_text()
+    libraries = [f"reflop_{paths.short_name(cell)}_{CORNER}" for cell in design.cells]
+    flow.check_timing(text, result.sdf, libraries, design.cells)
+    for cell in design.cells:
+        unlinked = re.sub(rf"^reflop: linked \S+ {cell} .*\n", "", text, flags=re.M)
+        assert unlinked != text
+        with pytest.raises(MappingError, match=f"no instance of {cell} was linked"):
+            flow.check_timing(unlinked, result.sdf, libraries, design.cells)
+        stranger = text.replace(f" {cell} reflop_", f" {cell} other_")
+        with pytest.raises(MappingError, match=f"{cell} was linked from other_"):
+            flow.check_timing(stranger, result.sdf, libraries, design.cells)
+
+
+def test_latch_stage_is_timed_without_borrowing(mapped):
+    # inputs launched on the falling edge reach the latch before it opens
+    text = mapped["latch_stage"].logs["sta"].read_text()
+    assert "clock clk (fall edge)" in text
+    assert re.search(r"^actual time borrow\s+0\.0000$", text, re.M)
+    assert mapped["latch_stage"].worst_slack < 5e-9
+
+
+def test_scan_flop_is_proved_from_its_liberty_function(stand_ins, tmp_path):
+    # The techmap ties SCE low. Read with the scan sense swapped, the same
+    # netlist shifts SCD in, so the proof must fail.
+    cell = "sky130_fd_sc_hd__sdfxtp_2"
+    text = stand_ins[cell].read_text()
+    old = 'next_state : "(D&!SCE) | (SCD&SCE)"'
+    assert old in text
+    swapped = tmp_path / CORNER / stand_ins[cell].name
+    swapped.parent.mkdir()
+    swapped.write_text(text.replace(old, 'next_state : "(D&SCE) | (SCD&!SCE)"'))
+    with pytest.raises(MappingError, match="yosys exited with 1"):
+        flow.run_mapping(DESIGNS["counter_scan"], CORNER, tmp_path, [swapped], log=lambda line: None)
+    log = (tmp_path / "mapping" / "counter_scan" / "yosys.log").read_text()
+    assert "unproven $equiv cells in 'equiv_status -assert'" in log
+
+
+def test_every_written_sequential_cell_has_a_design():
+    cells = {cell for design in DESIGNS.values() for cell in design.cells}
+    assert cells == {paths.full_name(cell) for cell in
+                     ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")}
+    for design in DESIGNS.values():
+        assert design.rtl_path.is_file()
+        assert design.techmap_path is None or design.techmap_path.is_file()
+
+
+def test_input_edge_other_than_rise_or_fall_fails(mapped, stand_ins, tmp_path):
+    kit_copy = tmp_path / "kit.lib"
+    kit_copy.write_text(flow.without_cells(kit()[0], DESIGNS["latch_stage"].cells))
+    environment = dict(os.environ,
+                       REFLOP_WRITTEN_LIBERTY=str(stand_ins["sky130_fd_sc_hd__dlxtp_1"]),
+                       REFLOP_KIT_LIBERTY=str(kit_copy),
+                       REFLOP_NETLIST=str(mapped["latch_stage"].netlist),
+                       REFLOP_TOP="latch_stage",
+                       REFLOP_INPUT_EDGE="middle",
+                       REFLOP_SDF=str(tmp_path / "latch_stage.sdf"))
+    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
+    with pytest.raises(MappingError, match="neither rise nor fall"):
+        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
 
 
 def test_timing_with_the_whole_kit_fails(mapped, stand_ins, tmp_path):
     # OpenSTA would time the flops from the kit's tables, so the script must refuse
     environment = dict(os.environ,
-                       REFLOP_WRITTEN_LIBERTY="\n".join(str(path) for path in stand_ins.values()),
+                       REFLOP_WRITTEN_LIBERTY="\n".join(str(stand_ins[cell]) for cell in (FLOP, GATE)),
                        REFLOP_KIT_LIBERTY=str(paths.liberty_path(CORNER)),
-                       REFLOP_NETLIST=str(mapped.netlist),
+                       REFLOP_NETLIST=str(mapped["counter"].netlist),
+                       REFLOP_TOP="counter",
+                       REFLOP_INPUT_EDGE="rise",
                        REFLOP_SDF=str(tmp_path / "counter.sdf"))
     command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="defined by 2 libraries"):
         flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+
+
+# command
+
+def test_map_without_a_written_library_fails_before_any_run(stand_ins, tmp_path, capsys):
+    folder = tmp_path / "lib" / "characterised" / CORNER
+    folder.mkdir(parents=True)
+    present = (FLOP, GATE, "sky130_fd_sc_hd__dfxtp_1")
+    for cell in present:
+        (folder / stand_ins[cell].name).write_text(stand_ins[cell].read_text())
+    assert cli.main(["map", "--work", str(tmp_path)]) == 1
+    named = set(re.findall(r"(sky130_fd_sc_hd__\w+)\.lib", capsys.readouterr().err))
+    assert named == set(stand_ins) - set(present)
+    assert not (tmp_path / "mapping").exists()
+
+
+def test_map_of_an_unknown_design_fails(tmp_path, capsys):
+    assert cli.main(["map", "--designs", "counter,nodesign", "--work", str(tmp_path)]) == 1
+    assert "unknown design nodesign" in capsys.readouterr().err

@@ -1,5 +1,6 @@
 """Small designs mapped in Yosys and timed in OpenSTA on reflop's written cells."""
 
-from reflop.mapping.flow import FLOP, GATE, Mapping, MappingError, run_mapping
+from reflop.mapping.designs import DESIGNS, FLOP, GATE, Design
+from reflop.mapping.flow import Mapping, MappingError, run_mapping
 
-__all__ = ["FLOP", "GATE", "Mapping", "MappingError", "run_mapping"]
+__all__ = ["DESIGNS", "FLOP", "GATE", "Design", "Mapping", "MappingError", "run_mapping"]

@@ -1,4 +1,4 @@
-"""Map, prove and time the counter on the written cells."""
+"""Map, prove and time a design on the written cells."""
 
 import os
 import tempfile
@@ -13,13 +13,12 @@ from reflop.errors import ReflopError
 from reflop.kit import paths
 from reflop.liberty import boolean
 from reflop.liberty.reader import read_cell, read_header
+from reflop.mapping.designs import FOLDER, GATE
 
-FOLDER = Path(__file__).parent
 MAP_SCRIPT = FOLDER / "map.tcl"
 STA_SCRIPT = FOLDER / "sta.tcl"
+GATE_MODEL = FOLDER / "dlclkp.sv"
 
-FLOP = "sky130_fd_sc_hd__dfrtp_4"
-GATE = "sky130_fd_sc_hd__dlclkp_2"
 TIMEOUT = 300
 LOG_LINES = 20
 
@@ -31,13 +30,14 @@ GATE_KIND = "latch_posedge"
 
 
 class MappingError(ReflopError):
-    """Mapping or timing of the counter failed, or a tool said something it should not."""
+    """Mapping or timing of a design failed, or a tool said something it should not."""
 
 
 @dataclass
 class Mapping:
     """Instance count by cell, worst slacks in seconds and the files written."""
 
+    design: str
     cells: dict
     worst_slack: float
     worst_slack_sdf: float
@@ -92,7 +92,7 @@ def without_cells(text, names, where="Liberty text"):
     return text
 
 
-def written_libraries(libraries, corner):
+def written_libraries(libraries, corner, required):
     """Path of each written cell, checked for one cell per name and the corner in the library name."""
     owners = {}
     for path in map(Path, libraries):
@@ -108,7 +108,7 @@ def written_libraries(libraries, corner):
             if name in owners:
                 raise MappingError(f"{name} is in both {owners[name]} and {path}")
             owners[name] = path
-    missing = [name for name in (FLOP, GATE) if name not in owners]
+    missing = [name for name in required if name not in owners]
     if missing:
         raise MappingError(f"no written Liberty holds {', '.join(missing)}")
     return owners
@@ -196,7 +196,7 @@ INSTANCE = re.compile(r"^\s*(\\?[A-Za-z_$][\w$]*)\s+(\\?\S+?)\s*\($", re.M)
 KEYWORDS = {"module", "input", "output", "inout", "wire", "reg", "assign"}
 
 
-def check_cells(netlist, required=(FLOP, GATE)):
+def check_cells(netlist, required):
     """Instance count of every cell in the mapped netlist, which must use every required cell."""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -242,7 +242,7 @@ def _worst_slack(section, where):
     return value * 1e-9
 
 
-def check_timing(text, sdf, libraries, required=(FLOP, GATE), where="sta log", checks_expected=True):
+def check_timing(text, sdf, libraries, required, where="sta log", checks_expected=True):
     """Worst slack from the Liberty and from the SDF read back, both in seconds.
 
     Every delay must be annotated, and every timing check. Written cells without setup or
@@ -288,60 +288,73 @@ def has_constraints(libraries):
 
 # The flow
 
-def run_mapping(corner, work, libraries, log=print):
-    """Map, prove and time the counter on the written Liberty files given."""
+def run_mapping(design, corner, work, libraries, log=print):
+    """Map, prove and time a design on the written Liberty files given."""
     yosys = tool("yosys")
     sta = tool("sta")
 
-    owners = written_libraries(libraries, corner)
-    check_gate_model(owners[GATE])
-    written = list(dict.fromkeys(owners.values()))
-    library_names = [read_header(path).library_name for path in written]
+    owners = written_libraries(libraries, corner, design.cells)
+    if GATE in design.cells:
+        check_gate_model(owners[GATE])
     kit_liberty = paths.require(paths.liberty_path(corner), "kit Liberty")
 
-    folder = Path(work) / "mapping"
+    folder = Path(work) / "mapping" / design.name
     folder.mkdir(parents=True, exist_ok=True)
-    netlist = folder / "counter.mapped.v"
-    sdf = folder / "counter.sdf"
+    netlist = folder / f"{design.name}.mapped.v"
+    sdf = folder / f"{design.name}.sdf"
     for stale in (netlist, sdf):
         stale.unlink(missing_ok=True)
     with tempfile.TemporaryDirectory(prefix="reflop-kit-") as scratch:
-        return _map_and_time(yosys, sta, owners, written, library_names, kit_liberty, folder, netlist, sdf,
-                             Path(scratch) / "kit_without_written.lib", log)
+        kit = Path(scratch) / "kit_without_written.lib"
+        return _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf, kit, log)
 
 
-def _map_and_time(yosys, sta, owners, written, library_names, kit_liberty, folder, netlist, sdf, kit, log):
-    # OpenSTA times a cell held by two libraries from the last one read, so it gets
-    # a copy of the kit Liberty without the written cells. The copy lives outside the
-    # project and goes when the run ends.
+def _lines(files):
+    return "\n".join(str(Path(path).resolve()) for path in files)
+
+
+def _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf, kit, log):
+    # Both tools get a copy of the kit Liberty without the written cells, so
+    # that neither can take the kit's definition of one. OpenSTA in particular
+    # times a cell held by two libraries from the last one read. The copy
+    # lives outside the project and goes when the run ends.
     kit.write_text(without_cells(kit_liberty.read_text(), owners, str(kit_liberty)))
 
+    written = list(dict.fromkeys(owners.values()))
+    library_names = [read_header(path).library_name for path in written]
+    mapped_by_liberty = [owners[name] for name in design.cells if name != GATE]
+    gated = GATE in design.cells
     environment = dict(os.environ,
-                       REFLOP_FLOP_LIBERTY=str(owners[FLOP].resolve()),
-                       REFLOP_GATE_LIBERTY=str(owners[GATE].resolve()),
-                       REFLOP_KIT_LIBERTY=str(kit_liberty.resolve()),
+                       REFLOP_RTL=str(design.rtl_path),
+                       REFLOP_TOP=design.top,
+                       REFLOP_CELL_LIBERTY=_lines(mapped_by_liberty),
+                       REFLOP_GATE_LIBERTY=_lines([owners[GATE]] if gated else []),
+                       REFLOP_MODELS=_lines([GATE_MODEL] if gated else []),
+                       REFLOP_TECHMAP=_lines([design.techmap_path] if design.techmap else []),
+                       REFLOP_KIT_LIBERTY=str(kit.resolve()),
                        REFLOP_NETLIST=str(netlist.resolve()))
     logs = {"yosys": folder / "yosys.log", "sta": folder / "sta.log"}
 
     # synthesis and proof
-    log(f"mapping: yosys, log in {logs['yosys']}")
+    log(f"mapping {design.name}: yosys, log in {logs['yosys']}")
     text = run_tool([yosys, "-c", str(MAP_SCRIPT)], logs["yosys"], environment, folder)
-    cells = check_cells(netlist)
+    cells = check_cells(netlist, design.cells)
     check_proof(text, str(logs["yosys"]))
 
     # timing
-    environment.update(REFLOP_WRITTEN_LIBERTY="\n".join(str(path.resolve()) for path in written),
-                       REFLOP_KIT_LIBERTY=str(kit.resolve()),
+    environment.update(REFLOP_WRITTEN_LIBERTY=_lines(written),
+                       REFLOP_INPUT_EDGE=design.input_edge,
                        REFLOP_SDF=str(sdf.resolve()))
-    log(f"mapping: sta, log in {logs['sta']}")
+    log(f"mapping {design.name}: sta, log in {logs['sta']}")
     text = run_tool([sta, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], logs["sta"], environment, folder)
-    worst, worst_sdf = check_timing(text, sdf, library_names, where=str(logs["sta"]),
-                                    checks_expected=has_constraints(owners.values()))
-    if not has_constraints(owners.values()):
-        log("mapping: the written cells carry no setup or hold arcs, so OpenSTA has no check to time "
-            "and the SDF none to annotate")
+    checked = has_constraints(written)
+    worst, worst_sdf = check_timing(text, sdf, library_names, design.cells, where=str(logs["sta"]),
+                                    checks_expected=checked)
+    if not checked:
+        log(f"mapping {design.name}: the written cells carry no setup or hold arcs, so OpenSTA has no check "
+            "to time and the SDF none to annotate")
 
-    summary = Mapping(cells, worst, worst_sdf, netlist, sdf, kit, logs)
-    log(f"mapping: {sum(cells.values())} cells, worst slack {worst * 1e9:.4f} ns from Liberty, "
+    summary = Mapping(design.name, cells, worst, worst_sdf, netlist, sdf, kit, logs)
+    log(f"mapping {design.name}: {sum(cells.values())} cells, worst slack {worst * 1e9:.4f} ns from Liberty, "
         f"{worst_sdf * 1e9:.4f} ns from SDF")
     return summary

@@ -1,10 +1,15 @@
-# Yosys (yosys -c): map the counter onto reflop's written cells and prove it against the RTL
+# Yosys (yosys -c): map a design onto reflop's written cells and prove it against the RTL
 
-set here [file dirname [file normalize [info script]]]
-set rtl [file join $here counter.v]
-set gate_model [file join $here dlclkp.sv]
-set flop_liberty $::env(REFLOP_FLOP_LIBERTY)
-set gate_liberty $::env(REFLOP_GATE_LIBERTY)
+proc listed {name} {
+    return [split [string trim $::env($name)] "\n"]
+}
+
+set rtl $::env(REFLOP_RTL)
+set top $::env(REFLOP_TOP)
+set cell_liberty [listed REFLOP_CELL_LIBERTY]
+set gate_liberty [listed REFLOP_GATE_LIBERTY]
+set models [listed REFLOP_MODELS]
+set techmap [listed REFLOP_TECHMAP]
 set kit_liberty $::env(REFLOP_KIT_LIBERTY)
 set netlist $::env(REFLOP_NETLIST)
 
@@ -21,16 +26,36 @@ set dont_use {
 set abc_script {+strash;&get,-n;&fraig,-x;&put;dc2;strash;&get,-n;&dch,-f;&nf;&put}
 
 # synthesis
-yosys read_verilog $rtl
-yosys synth -top counter -noabc
-yosys clockgate -liberty $gate_liberty
-yosys dfflibmap -liberty $flop_liberty
+# read_verilog warns of every latch it infers, even from always_latch, so
+# the RTL is read with slang, which does not.
+yosys read_slang $rtl
+yosys synth -top $top -noabc
+foreach path $gate_liberty {
+    yosys clockgate -liberty $path
+}
+
+# A written cell that dfflibmap cannot match is placed by a techmap file
+# instead, and the proof below still reads the cell's own Liberty function.
+if {[llength $techmap]} {
+    foreach path $techmap {
+        yosys techmap -map $path
+    }
+} else {
+    set dfflibmap dfflibmap
+    foreach path $cell_liberty {
+        lappend dfflibmap -liberty $path
+    }
+    yosys {*}$dfflibmap
+}
 
 set abc [list abc -liberty $kit_liberty -script $abc_script]
 foreach pattern $dont_use {
     lappend abc -dont_use $pattern
 }
 yosys {*}$abc
+
+# tied pins
+yosys hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 yosys opt_clean
 yosys stat
 yosys select -assert-none {t:$*}
@@ -38,22 +63,26 @@ yosys write_verilog -noattr -noexpr $netlist
 
 # gold: the RTL as written
 yosys design -reset
-yosys read_verilog $rtl
-yosys hierarchy -top counter
+yosys read_slang $rtl
+yosys hierarchy -top $top
 yosys proc
 yosys opt_clean
 yosys clk2fflogic
 yosys design -stash gold
 
-# gate: the mapped netlist on the written flop and the kit's own gates
-# The written flop is read first and without -ignore_miss_func, so that a
+# gate: the mapped netlist on the written cells and the kit's own gates
+# The written cells are read first and without -ignore_miss_func, so that a
 # written cell without a function fails here instead of being replaced by
 # the kit's definition.
-yosys read_slang $gate_model
-yosys read_liberty $flop_liberty
+foreach model $models {
+    yosys read_slang $model
+}
+foreach path $cell_liberty {
+    yosys read_liberty $path
+}
 yosys read_liberty -nooverwrite -ignore_miss_func $kit_liberty
 yosys read_verilog $netlist
-yosys hierarchy -check -top counter
+yosys hierarchy -check -top $top
 yosys proc
 yosys flatten
 yosys opt_clean
@@ -61,10 +90,10 @@ yosys clk2fflogic
 yosys design -stash gate
 
 # equivalence
-# clk2fflogic puts every flop and the gate's latch on one global clock, so
-# the gated clock is compared as logic and not taken on trust.
-yosys design -copy-from gold -as gold counter
-yosys design -copy-from gate -as gate counter
+# clk2fflogic puts every flop and latch on one global clock, so a gated
+# clock or an open latch is compared as logic and not taken on trust.
+yosys design -copy-from gold -as gold $top
+yosys design -copy-from gate -as gate $top
 yosys equiv_make gold gate equiv
 yosys hierarchy -top equiv
 yosys equiv_simple

@@ -1,9 +1,11 @@
-# OpenSTA (sta -no_init -exit): time the mapped counter on reflop's written cells, then again from its SDF
+# OpenSTA (sta -no_init -exit): time a mapped design on reflop's written cells, then again from its SDF
 
 set written [split [string trim $::env(REFLOP_WRITTEN_LIBERTY)] "\n"]
 set kit_liberty $::env(REFLOP_KIT_LIBERTY)
 set netlist $::env(REFLOP_NETLIST)
+set top $::env(REFLOP_TOP)
 set sdf $::env(REFLOP_SDF)
+set input_edge $::env(REFLOP_INPUT_EDGE)
 set period 10.0
 
 proc library_name {path} {
@@ -41,7 +43,7 @@ foreach name $written_cells {
 
 # design
 read_verilog $netlist
-link_design counter
+link_design $top
 foreach instance [get_cells *] {
     set cell [get_property $instance liberty_cell]
     set library [get_name [get_property $cell library]]
@@ -58,7 +60,15 @@ foreach instance [get_cells *] {
 set_cmd_units -time ns
 create_clock -name clk -period $period [get_ports clk]
 set_propagated_clock [all_clocks]
-set_input_delay 0 -clock clk [get_ports {enable rst_n}]
+switch -- $input_edge {
+    rise {set launch {}}
+    fall {set launch -clock_fall}
+    default {error "input edge $input_edge is neither rise nor fall"}
+}
+set inputs [all_inputs -no_clocks]
+if {[llength $inputs]} {
+    set_input_delay 0 -clock clk {*}$launch $inputs
+}
 set_output_delay 0 -clock clk [all_outputs]
 
 # timing from the Liberty

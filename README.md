@@ -7,7 +7,7 @@ reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Libe
 On a fresh machine, from the repository root:
 
     make demo     # extracts the seven cells, characterises them, writes their Liberty
-    make mapping  # maps a divide-by-8 counter onto the written dfrtp_4 and dlclkp_2, times it in OpenSTA
+    make mapping  # maps five small designs onto the written flops, latch and clock gate, times them in OpenSTA
     make check    # the test command: virtual environment, pytest, the flow, mapping, signoff
 
 `make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
@@ -27,7 +27,7 @@ Results of every ngspice job are cached under `build/cache/` by a hash of the de
 | Python 3.11 | the package; `make` builds `.venv` from `pyproject.toml` and `constraints.txt` |
 | ngspice | every measurement (sky130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
 | magic | extraction of the kit layout, with the kit's magicrc |
-| yosys, sta | `reflop map`: the counter mapped onto the written cells, proved against its RTL, timed with SDF written and read back |
+| yosys, sta | `reflop map`: five small designs mapped onto the written cells, proved against their RTL, timed with SDF written and read back |
 | `signoff` | the project's sign-off: OpenSTA and Yosys reading, fresh ngspice runs of the tables, the kit median |
 
 Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
@@ -66,16 +66,44 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 ## Mapping a design
 
-`reflop map` (in `make check` after the flow) takes a divide-by-8 counter with an asynchronous reset and an enable (`reflop/mapping/counter.v`). Yosys's `clockgate -liberty` turns the enable into the written dlclkp_2 on the clock, `dfflibmap -liberty` maps the three flops onto the written dfrtp_4, and `abc -liberty` maps the logic onto the kit's combinational cells. The mapped netlist is proved equivalent to the RTL with `equiv_make`, `equiv_induct` and `equiv_status -assert`, after `clk2fflogic` on both sides, so the gated clock is compared as logic. OpenSTA then reads the written and the kit Liberty, reports the worst path, writes SDF and reads it back. Any warning or error line in either log fails the step, and so does a written cell that was not instantiated or was linked from another library.
+`reflop map` (in `make check` after the flow) maps five small designs in Yosys, one for each kind of written sequential cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
 
-OpenSTA links an instance of a cell held by two libraries to the first library read but times it from the last one read. The kit Liberty is therefore given to it without the written cells, as a copy made at run time outside the project and removed afterwards. The written cells carry no setup or hold arcs yet (`reflop:constraints`), so OpenSTA has no timing check on the counter and the SDF has none to annotate, and the step says so. The other written libraries are not mapped yet (`reflop:mapping`).
+| Design | RTL | Written cells | Placed by |
+|---|---|---|---|
+| `counter` | divide-by-8 counter with an asynchronous reset and an enable (`counter.v`) | dfrtp_4, dlclkp_2 | `clockgate -liberty` (the enable, as a gate on the clock) and `dfflibmap -liberty` |
+| `counter_plain` | divide-by-8 counter without reset or enable (`counter_plain.v`) | dfxtp_1 | `dfflibmap -liberty` |
+| `counter_scan` | the same counter (`counter_plain.v`) | sdfxtp_2 | `techmap` with `scan_tied.v` |
+| `counter_enable` | divide-by-8 counter with an enable and without reset (`counter_enable.v`) | edfxtp_1 | `dfflibmap -liberty`, with the enable on DE |
+| `latch_stage` | parity of a nibble through a latch that is open while clk is high (`latch_stage.sv`) | dlxtp_1 | `dfflibmap -liberty` |
+
+This Yosys's `dfflibmap` matches a Liberty `next_state` of D alone, or of D and an enable such as edfxtp_1's `(D&DE) | (IQ&!DE)`, but not the scan flop's `(D&!SCE) | (SCD&SCE)`. The scan counter's flops are therefore placed by a techmap file that ties SCE and SCD low. In every design `abc -liberty` maps the logic onto the kit's combinational cells, and `hilomap` takes any constant to the kit's conb_1.
+
+For the proof the mapped netlist is read back on the written cells' own Liberty functions and the kit's combinational cells. A written cell without a function fails there. The clock gate is the exception, because Yosys cannot read a `statetable`. It is read from `dlclkp.sv`, which the flow first compares with the written statetable and `state_function`. `clk2fflogic` runs on both sides, so a gated clock or an open latch is compared as logic, and then `equiv_make`, `equiv_induct -seq 5` and `equiv_status -assert` must prove every signal matched by name. This is the step of an induction without its base: when the mapped flops and latches hold the values of the RTL's registers of the same names for five cycles, they and the outputs agree on the next one. The proof therefore says nothing about power-up. This matters for the four designs without a reset, whose state starts unknown on both sides. The test suite swaps SCE's sense in the scan flop's `next_state` and checks that the scan counter is then not proved, so the techmap is not taken on trust. A misreading of a `next_state` that `dfflibmap` and `read_liberty` share would not be caught by the proof.
+
+OpenSTA reads the written Liberty and the kit's, and fails unless every written cell in the design is instantiated and linked from its written library. The clock on clk has a 10 ns period, and inputs and outputs have zero delay from its rising edge. The latch stage takes its inputs from the falling edge instead, as from the stage before it in a two-phase pipeline. Data launched on the rising edge would arrive while the latch is open and borrow the whole path, which OpenSTA reports as zero slack. OpenSTA reports the worst path, writes SDF, reads it back and reports the worst path again, and fails unless every delay and check in the SDF is annotated. Any warning or error line in the Yosys or OpenSTA log fails the step.
+
+OpenSTA links an instance of a cell held by two libraries to the first library read but times it from the last one read. Both tools therefore get the kit Liberty without the design's written cells, so that neither can take the kit's definition of one. It is a copy made at run time outside the project and removed afterwards. The written cells carry no setup or hold arcs yet (`reflop:constraints`), so OpenSTA has no timing check on them and the SDF has none to annotate, and the step says so.
+
+`reflop map` maps every design unless `--designs` names some, and it fails before the first run when a written library of any chosen design is missing. Each design leaves its netlist, SDF and logs in `build/mapping/DESIGN/`.
+
+With the Liberty written by `make demo` at 1f70399, `reflop map --corner tt_025C_1v80` at fc8d7c5 gave the following. Every design was proved, and each worst slack from the SDF read back equals the one from the Liberty.
+
+| Design | Cells | Written cells | Worst path | Worst slack (ns) |
+|---|---|---|---|---|
+| `counter` | 8 | 3 dfrtp_4, 1 dlclkp_2 | clk through dlclkp_2 and dfrtp_4 to clk_div8 | 9.3643 |
+| `counter_plain` | 7 | 3 dfxtp_1 | dfxtp_1 CLK to clk_div8 | 9.6964 |
+| `counter_scan` | 8 | 3 sdfxtp_2 | sdfxtp_2 CLK to clk_div8 | 9.6893 |
+| `counter_enable` | 7 | 3 edfxtp_1 | edfxtp_1 CLK to clk_div8 | 9.6323 |
+| `latch_stage` | 4 | 1 dlxtp_1 | dlxtp_1 GATE to parity | 9.7244 |
+
+Without setup arcs no path ends at a D pin, so each worst path runs from the clock through a written cell to the output. On the kit's own cells (`test_latch_stage_is_timed_without_borrowing`) the latch stage's worst path ends at the latch's D instead, with no time borrowed.
 
 ## Layout of the repository
 
 | Folder | Holds |
 |---|---|
 | `reflop/kit/` | kit paths, the Magic extraction script and the trimmed model section |
-| `reflop/mapping/` | the counter RTL, the Yosys and OpenSTA scripts, and `reflop map` |
+| `reflop/mapping/` | the RTL of the mapped designs, the scan techmap, the Yosys and OpenSTA scripts, and `reflop map` |
 | `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer, and the check of a written cell's structure against the kit's |
 | `reflop/netlist/` | the SPICE subcircuit reader and writer, and the netlist graph (storage loops, clock nets) |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`) |

@@ -152,8 +152,8 @@ def parser():
     sub.add_argument("--out", type=Path)
     sub.set_defaults(run=command_report)
 
-    sub = commands.add_parser("map", help="map small designs with Yosys onto the written flops, latch and "
-                                          "clock gate, prove them, and time them in OpenSTA with SDF")
+    sub = commands.add_parser("map", help="map small designs with Yosys onto the written flops, latch, "
+                                          "clock gate and inverter, prove them, and time them in OpenSTA with SDF")
     sub.add_argument("--designs", help="comma-separated; every design when left out")
     sub.add_argument("--corner", default="tt_025C_1v80")
     sub.add_argument("--work", type=Path, default=Path("build"))

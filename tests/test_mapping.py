@@ -5,10 +5,13 @@ from functools import lru_cache
 
 import pytest
 
+import kit_values
+from reflop.characterise.refinement import interpolate
 from reflop.errors import ReflopError
 from reflop.kit import paths
+from reflop.liberty.reader import read_cell
 from reflop import cli
-from reflop.mapping import DESIGNS, FLOP, GATE, MappingError, flow
+from reflop.mapping import DESIGNS, FLOP, GATE, INVERTER, MappingError, flow
 
 CORNER = "tt_025C_1v80"
 
@@ -76,7 +79,11 @@ WRITTEN_COUNTS = {
     "counter_scan": {"sky130_fd_sc_hd__sdfxtp_2": 3},
     "counter_enable": {"sky130_fd_sc_hd__edfxtp_1": 3},
     "latch_stage": {"sky130_fd_sc_hd__dlxtp_1": 1},
+    "ripple_divider": {"sky130_fd_sc_hd__dfxtp_1": 3, INVERTER: 3},
 }
+
+# every single-input inverting cell of the kit, by name
+KIT_INVERTERS = re.compile(r"sky130_fd_sc_hd__(inv|clkinv|clkinvlp|bufinv|lpflow_clkinvkapwr)_\d+")
 
 
 @lru_cache(maxsize=1)
@@ -338,11 +345,15 @@ def test_flow_on_stand_ins(mapped, name):
     for log in result.logs.values():
         flow.check_log(log)
 
-    # the kit copy keeps every cell but the written ones, and is gone with its run
+    # The kit copy keeps every cell but the written ones and, beside the
+    # written inverter, the kit's own inverters. It is gone with its run.
     assert not result.kit.exists() and not result.kit.is_relative_to(Path.cwd())
-    cells = DESIGNS[name].cells
-    copy = flow.cell_spans(flow.without_cells(paths.liberty_path(CORNER).read_text(), cells))
-    assert set(kit()[1]) - set(copy) == set(cells)
+    cells = set(DESIGNS[name].cells)
+    if INVERTER in cells:
+        cells |= {cell for cell in kit()[1] if KIT_INVERTERS.fullmatch(cell)}
+    assert set(result.left_out) == cells
+    copy = flow.cell_spans(flow.without_cells(paths.liberty_path(CORNER).read_text(), result.left_out))
+    assert set(kit()[1]) - set(copy) == cells
 
 
 @pytest.mark.parametrize("name", DESIGNS)
@@ -396,13 +407,14 @@ def test_scan_flop_is_proved_from_its_liberty_function(stand_ins, tmp_path):
     assert "unproven $equiv cells in 'equiv_status -assert'" in log
 
 
-def test_every_written_sequential_cell_has_a_design():
+def test_every_written_cell_has_a_design():
     cells = {cell for design in DESIGNS.values() for cell in design.cells}
     assert cells == {paths.full_name(cell) for cell in
-                     ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")}
+                     ("dfxtp_1", "dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2", "inv_2")}
     for design in DESIGNS.values():
         assert design.rtl_path.is_file()
         assert design.techmap_path is None or design.techmap_path.is_file()
+        assert design.clocks_path is None or design.clocks_path.is_file()
 
 
 def test_input_edge_other_than_rise_or_fall_fails(mapped, stand_ins, tmp_path):
@@ -414,6 +426,7 @@ def test_input_edge_other_than_rise_or_fall_fails(mapped, stand_ins, tmp_path):
                        REFLOP_NETLIST=str(mapped["latch_stage"].netlist),
                        REFLOP_TOP="latch_stage",
                        REFLOP_INPUT_EDGE="middle",
+                       REFLOP_CLOCKS="",
                        REFLOP_SDF=str(tmp_path / "latch_stage.sdf"))
     command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="neither rise nor fall"):
@@ -428,9 +441,109 @@ def test_timing_with_the_whole_kit_fails(mapped, stand_ins, tmp_path):
                        REFLOP_NETLIST=str(mapped["counter"].netlist),
                        REFLOP_TOP="counter",
                        REFLOP_INPUT_EDGE="rise",
+                       REFLOP_CLOCKS="",
                        REFLOP_SDF=str(tmp_path / "counter.sdf"))
     command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="defined by 2 libraries"):
+        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+
+
+# written gates and their kit twins
+
+def kit_cell(name):
+    return read_cell(paths.liberty_path(CORNER), paths.full_name(name))
+
+
+def test_kit_twins_of_the_inverter_are_the_kit_inverters(stand_ins):
+    written = read_cell(stand_ins[INVERTER], INVERTER)
+    twins = flow.kit_twins(paths.liberty_path(CORNER), [written])
+    assert twins == {cell for cell in kit()[1] if KIT_INVERTERS.fullmatch(cell)}
+    assert len(twins) == 21
+
+
+def test_kit_twins_take_the_inputs_in_any_order():
+    # and2b is !A_N&B and nor2b is !A&B_N, the same gate with the inputs swapped
+    twins = flow.kit_twins(paths.liberty_path(CORNER), [kit_cell("and2b_1")])
+    assert {paths.full_name(cell) for cell in ("and2b_2", "nor2b_1", "nor2b_4")} <= twins
+    assert not twins & {paths.full_name(cell) for cell in ("and2_1", "nor2_1", "or2b_1")}
+
+
+def test_three_state_cell_has_no_twin():
+    # einvn and einvp both drive !A, but under an enable that the function leaves out
+    assert flow.kit_twins(paths.liberty_path(CORNER), [kit_cell("einvp_1")]) == set()
+
+
+def test_written_gate_without_a_function_fails(stand_ins, tmp_path):
+    text = stand_ins[INVERTER].read_text()
+    old = 'function : "(!A)";'
+    assert old in text
+    path = tmp_path / stand_ins[INVERTER].name
+    path.write_text(text.replace(old, ""))
+    with pytest.raises(MappingError, match=f"output Y of {INVERTER} has no function"):
+        flow.kit_twins(paths.liberty_path(CORNER), [read_cell(path, INVERTER)])
+
+
+# ripple divider
+
+def test_ripple_divider_is_timed_through_its_stages(mapped):
+    text = mapped["ripple_divider"].logs["sta"].read_text()
+    liberty = text.split("reflop: timing from Liberty")[1].split("reflop: timing from SDF")[0]
+    paths_by_end = {re.search(r"^Endpoint: (.*)$", path, re.M).group(1): path
+                    for path in liberty.split("Startpoint: ")[1:]}
+
+    # the output path runs through every stage and the inverters between them
+    output = paths_by_end["clk_div8 (output port clocked by clk)"]
+    assert re.search(r"^\s+30\.0000\s+30\.0000\s+clock div8 \(rise edge\)$", output, re.M)
+    assert len(re.findall(r"/Q \(sky130_fd_sc_hd__dfxtp_1\)", output)) == 3
+    assert len(re.findall(rf"/Y \({INVERTER}\)", output)) == 2
+
+    # The stand-ins have setup arcs, so the second stage's toggle is checked.
+    # It is launched on the fall of div2 at 10 ns and must be caught on the
+    # next fall at 30 ns, which the inverter turns into a rising CLK (div2').
+    second = next(path for end, path in paths_by_end.items() if end.endswith("clocked by div2')"))
+    assert re.search(r"^\s+10\.0000\s+10\.0000\s+clock div4 \(rise edge\)$", second, re.M)
+    assert re.search(r"^\s+30\.0000\s+30\.0000\s+clock div2' \(rise edge\)$", second, re.M)
+    assert any(end.endswith("clocked by div4')") for end in paths_by_end)
+
+
+PATH_LINE = re.compile(r"^\s+(?:(\S+)\s+)?(\S+)\s+(\S+)\s+\S+ ([v^]) (\S+) \((\S+)\)$", re.M)
+
+
+def test_inverter_in_the_ripple_path_is_timed_from_its_table(mapped):
+    # OpenSTA's delay of the first inverter, which rises after the first
+    # stage's Q falls, must be the stand-in's cell_rise at the slew and load
+    # printed with it, read here by bilinear interpolation.
+    text = mapped["ripple_divider"].logs["sta"].read_text()
+    output = text.split("Endpoint: clk_div8")[1].split("slack (")[0]
+    lines = PATH_LINE.findall(output)
+    inverter = next(index for index, line in enumerate(lines) if line[5] == INVERTER)
+    _, input_slew, _, input_edge, _, driver = lines[inverter - 1]
+    load, _, delay, edge, _, _ = lines[inverter]
+    assert (driver, input_edge, edge) == ("sky130_fd_sc_hd__dfxtp_1", "v", "^")
+
+    for pin in kit_values.kit_cell(INVERTER).get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            table = timing.get_groups("cell_rise")[0]
+    axes = [[float(x) for x in table[index][0].value.split(",")] for index in ("index_1", "index_2")]
+    expected = interpolate(*axes, table.get_array("values").tolist(), float(input_slew), float(load))
+    assert float(delay) == pytest.approx(expected, rel=0.01)
+
+
+def test_ripple_divider_without_its_generated_clocks_fails(mapped, stand_ins, tmp_path):
+    # without them the later stages have no clock, so nothing reaches clk_div8
+    design = DESIGNS["ripple_divider"]
+    kit_copy = tmp_path / "kit.lib"
+    kit_copy.write_text(flow.without_cells(kit()[0], mapped["ripple_divider"].left_out))
+    environment = dict(os.environ,
+                       REFLOP_WRITTEN_LIBERTY="\n".join(str(stand_ins[cell]) for cell in design.cells),
+                       REFLOP_KIT_LIBERTY=str(kit_copy),
+                       REFLOP_NETLIST=str(mapped["ripple_divider"].netlist),
+                       REFLOP_TOP="ripple_divider",
+                       REFLOP_INPUT_EDGE="rise",
+                       REFLOP_CLOCKS="",
+                       REFLOP_SDF=str(tmp_path / "ripple_divider.sdf"))
+    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
+    with pytest.raises(MappingError, match="unclocked register/latch pins"):
         flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
 
 

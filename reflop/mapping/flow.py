@@ -7,6 +7,7 @@ import shutil
 import subprocess
 from collections import Counter
 from dataclasses import dataclass
+from itertools import permutations
 from pathlib import Path
 
 from reflop.errors import ReflopError
@@ -35,7 +36,7 @@ class MappingError(ReflopError):
 
 @dataclass
 class Mapping:
-    """Instance count by cell, worst slacks in seconds and the files written."""
+    """Instance count by cell, worst slacks in seconds, the files written and the kit cells left out."""
 
     design: str
     cells: dict
@@ -44,6 +45,7 @@ class Mapping:
     netlist: Path
     sdf: Path
     kit: Path
+    left_out: tuple
     logs: dict
 
 
@@ -112,6 +114,57 @@ def written_libraries(libraries, corner, required):
     if missing:
         raise MappingError(f"no written Liberty holds {', '.join(missing)}")
     return owners
+
+
+def is_combinational(cell):
+    return cell.ff is None and cell.latch is None and cell.statetable is None
+
+
+def _inputs(cell):
+    return sorted(name for name, pin in cell.pins.items() if pin.direction == "input")
+
+
+def truth_tables(cell, inputs, where="Liberty"):
+    """Truth table of each output over the inputs in the order given, sorted."""
+    tables = []
+    for name, pin in cell.pins.items():
+        if pin.direction != "output":
+            continue
+        if not pin.function:
+            raise MappingError(f"{where}: output {name} of {cell.name} has no function")
+        tables.append(tuple(boolean.evaluate(pin.function, values) for values in boolean.assignments(inputs)))
+    return sorted(tables)
+
+
+INPUT_PIN = re.compile(r'\bdirection\s*:\s*"?input\b')
+STORAGE = re.compile(r"\b(ff|ff_bank|latch|latch_bank|statetable)\s*\(")
+THREE_STATE = re.compile(r"\bthree_state\s*:")
+
+
+def kit_twins(kit_liberty, cells):
+    """Kit cells that compute exactly what one of the written combinational cells computes.
+
+    Inputs may be in any order. A three-state cell is no twin.
+    """
+    kit_liberty = Path(kit_liberty)
+    text = kit_liberty.read_text()
+    spans = cell_spans(text, str(kit_liberty))
+    twins = set()
+    for cell in cells:
+        inputs = _inputs(cell)
+        tables = truth_tables(cell, inputs, f"written {cell.name}")
+        for name, (start, end) in spans.items():
+            # only a cell with as many inputs and no storage is read in full
+            group = text[start:end]
+            if len(INPUT_PIN.findall(group)) != len(inputs) or STORAGE.search(group) or THREE_STATE.search(group):
+                continue
+            other = read_cell(kit_liberty, name)
+            if not is_combinational(other) or len(_inputs(other)) != len(inputs):
+                continue
+            if any(truth_tables(other, list(order), str(kit_liberty)) == tables
+                   for order in permutations(_inputs(other))):
+                twins.add(name)
+    return twins
 
 
 def check_gate_model(path):
@@ -298,6 +351,12 @@ def run_mapping(design, corner, work, libraries, log=print):
         check_gate_model(owners[GATE])
     kit_liberty = paths.require(paths.liberty_path(corner), "kit Liberty")
 
+    # abc takes the cheapest cell of a function, so the kit's twins of a
+    # written gate are left out of the kit copy with the written cells.
+    cells = {name: read_cell(owners[name], name) for name in design.cells}
+    logic = [name for name in design.cells if is_combinational(cells[name])]
+    left_out = set(owners) | kit_twins(kit_liberty, [cells[name] for name in logic])
+
     folder = Path(work) / "mapping" / design.name
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / f"{design.name}.mapped.v"
@@ -306,28 +365,30 @@ def run_mapping(design, corner, work, libraries, log=print):
         stale.unlink(missing_ok=True)
     with tempfile.TemporaryDirectory(prefix="reflop-kit-") as scratch:
         kit = Path(scratch) / "kit_without_written.lib"
-        return _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf, kit, log)
+        return _map_and_time(yosys, sta, design, owners, logic, left_out, kit_liberty, folder, netlist, sdf,
+                             kit, log)
 
 
 def _lines(files):
     return "\n".join(str(Path(path).resolve()) for path in files)
 
 
-def _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf, kit, log):
+def _map_and_time(yosys, sta, design, owners, logic, left_out, kit_liberty, folder, netlist, sdf, kit, log):
     # Both tools get a copy of the kit Liberty without the written cells, so
     # that neither can take the kit's definition of one. OpenSTA in particular
     # times a cell held by two libraries from the last one read. The copy
     # lives outside the project and goes when the run ends.
-    kit.write_text(without_cells(kit_liberty.read_text(), owners, str(kit_liberty)))
+    kit.write_text(without_cells(kit_liberty.read_text(), left_out, str(kit_liberty)))
 
     written = list(dict.fromkeys(owners.values()))
     library_names = [read_header(path).library_name for path in written]
-    mapped_by_liberty = [owners[name] for name in design.cells if name != GATE]
+    mapped_by_liberty = [owners[name] for name in design.cells if name != GATE and name not in logic]
     gated = GATE in design.cells
     environment = dict(os.environ,
                        REFLOP_RTL=str(design.rtl_path),
                        REFLOP_TOP=design.top,
                        REFLOP_CELL_LIBERTY=_lines(mapped_by_liberty),
+                       REFLOP_LOGIC_LIBERTY=_lines(owners[name] for name in logic),
                        REFLOP_GATE_LIBERTY=_lines([owners[GATE]] if gated else []),
                        REFLOP_MODELS=_lines([GATE_MODEL] if gated else []),
                        REFLOP_TECHMAP=_lines([design.techmap_path] if design.techmap else []),
@@ -344,6 +405,7 @@ def _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf,
     # timing
     environment.update(REFLOP_WRITTEN_LIBERTY=_lines(written),
                        REFLOP_INPUT_EDGE=design.input_edge,
+                       REFLOP_CLOCKS=_lines([design.clocks_path] if design.clocks else []),
                        REFLOP_SDF=str(sdf.resolve()))
     log(f"mapping {design.name}: sta, log in {logs['sta']}")
     text = run_tool([sta, "-no_init", "-no_splash", "-exit", str(STA_SCRIPT)], logs["sta"], environment, folder)
@@ -354,7 +416,7 @@ def _map_and_time(yosys, sta, design, owners, kit_liberty, folder, netlist, sdf,
         log(f"mapping {design.name}: the written cells carry no setup or hold arcs, so OpenSTA has no check "
             "to time and the SDF none to annotate")
 
-    summary = Mapping(design.name, cells, worst, worst_sdf, netlist, sdf, kit, logs)
+    summary = Mapping(design.name, cells, worst, worst_sdf, netlist, sdf, kit, tuple(sorted(left_out)), logs)
     log(f"mapping {design.name}: {sum(cells.values())} cells, worst slack {worst * 1e9:.4f} ns from Liberty, "
         f"{worst_sdf * 1e9:.4f} ns from SDF")
     return summary

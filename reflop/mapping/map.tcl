@@ -7,6 +7,7 @@ proc listed {name} {
 set rtl $::env(REFLOP_RTL)
 set top $::env(REFLOP_TOP)
 set cell_liberty [listed REFLOP_CELL_LIBERTY]
+set logic_liberty [listed REFLOP_LOGIC_LIBERTY]
 set gate_liberty [listed REFLOP_GATE_LIBERTY]
 set models [listed REFLOP_MODELS]
 set techmap [listed REFLOP_TECHMAP]
@@ -48,7 +49,12 @@ if {[llength $techmap]} {
     yosys {*}$dfflibmap
 }
 
+# The kit copy lacks every cell that does what a written gate does, so abc
+# can only take the written one for that function.
 set abc [list abc -liberty $kit_liberty -script $abc_script]
+foreach path $logic_liberty {
+    lappend abc -liberty $path
+}
 foreach pattern $dont_use {
     lappend abc -dont_use $pattern
 }
@@ -77,7 +83,7 @@ yosys design -stash gold
 foreach model $models {
     yosys read_slang $model
 }
-foreach path $cell_liberty {
+foreach path [concat $cell_liberty $logic_liberty] {
     yosys read_liberty $path
 }
 yosys read_liberty -nooverwrite -ignore_miss_func $kit_liberty

@@ -6,6 +6,7 @@ set netlist $::env(REFLOP_NETLIST)
 set top $::env(REFLOP_TOP)
 set sdf $::env(REFLOP_SDF)
 set input_edge $::env(REFLOP_INPUT_EDGE)
+set clocks [split [string trim $::env(REFLOP_CLOCKS)] "\n"]
 set period 10.0
 
 proc library_name {path} {
@@ -59,6 +60,9 @@ foreach instance [get_cells *] {
 # constraints
 set_cmd_units -time ns
 create_clock -name clk -period $period [get_ports clk]
+foreach path $clocks {
+    source $path
+}
 set_propagated_clock [all_clocks]
 switch -- $input_edge {
     rise {set launch {}}
@@ -70,6 +74,10 @@ if {[llength $inputs]} {
     set_input_delay 0 -clock clk {*}$launch $inputs
 }
 set_output_delay 0 -clock clk [all_outputs]
+
+# A register without a clock, such as a ripple stage whose generated clock
+# is missing, gives no path at all, so check_setup must find nothing.
+check_setup -verbose
 
 # timing from the Liberty
 puts "reflop: timing from Liberty"

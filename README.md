@@ -7,7 +7,7 @@ reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Libe
 On a fresh machine, from the repository root:
 
     make demo     # extracts the seven cells, characterises them, writes their Liberty
-    make mapping  # maps five small designs onto the written flops, latch and clock gate, times them in OpenSTA
+    make mapping  # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
     make check    # the test command: virtual environment, pytest, the flow, mapping, signoff
 
 `make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
@@ -27,7 +27,7 @@ Results of every ngspice job are cached under `build/cache/` by a hash of the de
 | Python 3.11 | the package; `make` builds `.venv` from `pyproject.toml` and `constraints.txt` |
 | ngspice | every measurement (sky130 models from `$PDK_ROOT/sky130A/libs.tech/combined`) |
 | magic | extraction of the kit layout, with the kit's magicrc |
-| yosys, sta | `reflop map`: five small designs mapped onto the written cells, proved against their RTL, timed with SDF written and read back |
+| yosys, sta | `reflop map`: six small designs mapped onto the written cells, proved against their RTL, timed with SDF written and read back |
 | `signoff` | the project's sign-off: OpenSTA and Yosys reading, fresh ngspice runs of the tables, the kit median |
 
 Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
@@ -66,7 +66,7 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 ## Mapping a design
 
-`reflop map` (in `make check` after the flow) maps five small designs in Yosys, one for each kind of written sequential cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
+`reflop map` (in `make check` after the flow) maps six small designs in Yosys, one for each kind of written cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
 
 | Design | RTL | Written cells | Placed by |
 |---|---|---|---|
@@ -75,18 +75,33 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 | `counter_scan` | the same counter (`counter_plain.v`) | sdfxtp_2 | `techmap` with `scan_tied.v` |
 | `counter_enable` | divide-by-8 counter with an enable and without reset (`counter_enable.v`) | edfxtp_1 | `dfflibmap -liberty`, with the enable on DE |
 | `latch_stage` | parity of a nibble through a latch that is open while clk is high (`latch_stage.sv`) | dlxtp_1 | `dfflibmap -liberty` |
+| `ripple_divider` | divide-by-8 ripple counter whose stages after the first are clocked by the inverted output of the stage before (`ripple_divider.v`) | dfxtp_1, inv_2 | `dfflibmap -liberty` for the flops and `abc -liberty` for the inverters |
 
 This Yosys's `dfflibmap` matches a Liberty `next_state` of D alone, or of D and an enable such as edfxtp_1's `(D&DE) | (IQ&!DE)`, but not the scan flop's `(D&!SCE) | (SCD&SCE)`. The scan counter's flops are therefore placed by a techmap file that ties SCE and SCD low. In every design `abc -liberty` maps the logic onto the kit's combinational cells, and `hilomap` takes any constant to the kit's conb_1.
 
-For the proof the mapped netlist is read back on the written cells' own Liberty functions and the kit's combinational cells. A written cell without a function fails there. The clock gate is the exception, because Yosys cannot read a `statetable`. It is read from `dlclkp.sv`, which the flow first compares with the written statetable and `state_function`. `clk2fflogic` runs on both sides, so a gated clock or an open latch is compared as logic, and then `equiv_make`, `equiv_induct -seq 5` and `equiv_status -assert` must prove every signal matched by name. This is the step of an induction without its base: when the mapped flops and latches hold the values of the RTL's registers of the same names for five cycles, they and the outputs agree on the next one. The proof therefore says nothing about power-up. This matters for the four designs without a reset, whose state starts unknown on both sides. The test suite swaps SCE's sense in the scan flop's `next_state` and checks that the scan counter is then not proved, so the techmap is not taken on trust. A misreading of a `next_state` that `dfflibmap` and `read_liberty` share would not be caught by the proof.
+A written combinational cell is given to `abc` as a Liberty file of its own beside the kit's. Because `abc` takes the cheapest cell of a function, the kit copy (see below) then also lacks every kit cell that computes the same function, found by comparing truth tables with the inputs in any order. A three-state cell is not counted. For inv_2 these are the 21 single-input inverting cells of the kit (inv, clkinv, clkinvlp, bufinv and lpflow_clkinvkapwr), so the ripple divider's inverters can only be the written inv_2.
 
-OpenSTA reads the written Liberty and the kit's, and fails unless every written cell in the design is instantiated and linked from its written library. The clock on clk has a 10 ns period, and inputs and outputs have zero delay from its rising edge. The latch stage takes its inputs from the falling edge instead, as from the stage before it in a two-phase pipeline. Data launched on the rising edge would arrive while the latch is open and borrow the whole path, which OpenSTA reports as zero slack. OpenSTA reports the worst path, writes SDF, reads it back and reports the worst path again, and fails unless every delay and check in the SDF is annotated. Any warning or error line in the Yosys or OpenSTA log fails the step.
+Each stage of the ripple divider feeds its own D from its Q through an inverter, and that inverter's output also clocks the next stage. The count therefore rises, and the written inv_2 lies on the clock path from clk to clk_div8, where OpenSTA times it.
+
+For the proof the mapped netlist is read back on the written cells' own Liberty functions and the kit's combinational cells. A written cell without a function fails there. The clock gate is the exception, because Yosys cannot read a `statetable`. It is read from `dlclkp.sv`, which the flow first compares with the written statetable and `state_function`. `clk2fflogic` runs on both sides, so a gated clock, a clock made inside the design or an open latch is compared as logic, and then `equiv_make`, `equiv_induct -seq 5` and `equiv_status -assert` must prove every signal matched by name. This is the step of an induction without its base: when the mapped flops and latches hold the values of the RTL's registers of the same names for five cycles, they and the outputs agree on the next one. The proof therefore says nothing about power-up. This matters for the five designs without a reset, whose state starts unknown on both sides. The test suite swaps SCE's sense in the scan flop's `next_state` and checks that the scan counter is then not proved, so the techmap is not taken on trust. A misreading of a `next_state` that `dfflibmap` and `read_liberty` share would not be caught by the proof.
+
+OpenSTA reads the written Liberty and the kit's, and fails unless every written cell in the design is instantiated and linked from its written library. The clock on clk has a 10 ns period, and inputs and outputs have zero delay from its rising edge. The latch stage takes its inputs from the falling edge instead, as from the stage before it in a two-phase pipeline. Data launched on the rising edge would arrive while the latch is open and borrow the whole path, which OpenSTA reports as zero slack. OpenSTA reports the worst path, writes SDF, reads it back and reports the worst path again, and fails unless every delay and check in the SDF is annotated. `check_setup` runs before the reports, so an unclocked register or an unconstrained endpoint appears as a warning. Any warning or error line in the Yosys or OpenSTA log fails the step.
+
+OpenSTA does not carry a clock through a flop, so the ripple divider's second and third stages would have no clock and clk_div8 no path. `ripple_clocks.tcl` therefore declares a generated clock at each stage's Q, as below. Each is found from the net of the RTL register, and its source is the CLK pin of the flop that drives it.
+
+| Generated clock | At | Master | Edges | Period (ns) |
+|---|---|---|---|---|
+| div2 | Q of `count[0]` | clk | `-divide_by 2` | 20 |
+| div4 | Q of `count[1]` | div2 | `-edges {2 4 6}` | 40 |
+| div8 | Q of `count[2]` | div4 | `-edges {2 4 6}` | 80 |
+
+The second and third stages toggle on the falling edges of their master, because they are clocked through an inverter. The master clock is named in each declaration. When it was left out, OpenSTA 3.1.0 did not finish `report_checks` within 300 s on the kit's dfxtp_1, which has setup arcs.
 
 OpenSTA links an instance of a cell held by two libraries to the first library read but times it from the last one read. Both tools therefore get the kit Liberty without the design's written cells, so that neither can take the kit's definition of one. It is a copy made at run time outside the project and removed afterwards. The written cells carry no setup or hold arcs yet (`reflop:constraints`), so OpenSTA has no timing check on them and the SDF has none to annotate, and the step says so.
 
 `reflop map` maps every design unless `--designs` names some, and it fails before the first run when a written library of any chosen design is missing. Each design leaves its netlist, SDF and logs in `build/mapping/DESIGN/`.
 
-With the Liberty written by `make demo` at 1f70399, `reflop map --corner tt_025C_1v80` at fc8d7c5 gave the following. Every design was proved, and each worst slack from the SDF read back equals the one from the Liberty.
+With the Liberty written by `make demo` at 1f70399, `reflop map --corner tt_025C_1v80` at 340d002 gave the following. Every design was proved, and each worst slack from the SDF read back equals the one from the Liberty.
 
 | Design | Cells | Written cells | Worst path | Worst slack (ns) |
 |---|---|---|---|---|
@@ -95,8 +110,9 @@ With the Liberty written by `make demo` at 1f70399, `reflop map --corner tt_025C
 | `counter_scan` | 8 | 3 sdfxtp_2 | sdfxtp_2 CLK to clk_div8 | 9.6893 |
 | `counter_enable` | 7 | 3 edfxtp_1 | edfxtp_1 CLK to clk_div8 | 9.6323 |
 | `latch_stage` | 4 | 1 dlxtp_1 | dlxtp_1 GATE to parity | 9.7244 |
+| `ripple_divider` | 6 | 3 dfxtp_1, 3 inv_2 | clk through three dfxtp_1 and two inv_2 to clk_div8 | 8.9748 |
 
-Without setup arcs no path ends at a D pin, so each worst path runs from the clock through a written cell to the output. On the kit's own cells (`test_latch_stage_is_timed_without_borrowing`) the latch stage's worst path ends at the latch's D instead, with no time borrowed.
+Without setup arcs no path ends at a D pin, so each worst path runs from the clock through a written cell to the output. On the kit's own cells (`test_latch_stage_is_timed_without_borrowing`) the latch stage's worst path ends at the latch's D instead, with no time borrowed. On the kit's cells the ripple divider's second stage is launched by the fall of div2 at 10 ns and checked at its next fall at 30 ns (`test_ripple_divider_is_timed_through_its_stages`). On the same cells `test_inverter_in_the_ripple_path_is_timed_from_its_table` checks the delay of the first inv_2 on the path to clk_div8 against its cell_rise table, interpolated at the slew and load that OpenSTA prints.
 
 ## Layout of the repository
 

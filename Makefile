@@ -5,7 +5,7 @@ CORNER := tt_025C_1v80
 CELLS := dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2
 TIMED := bash .ci/timed
 
-.PHONY: venv demo mapping test pending signoff check clean
+.PHONY: venv demo mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -21,7 +21,10 @@ mapping: venv
 	$(BIN)/reflop map --corner $(CORNER)
 
 test: venv
-	$(BIN)/python -m pytest -q
+	$(BIN)/python -m pytest -q -m "not built"
+
+test-built: venv
+	$(BIN)/python -m pytest -q -m built
 
 pending:
 	@echo "== signoff/pending"
@@ -36,6 +39,7 @@ check:
 	@$(TIMED) packages $(MAKE) --no-print-directory venv
 	@$(TIMED) pytest $(MAKE) --no-print-directory test
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
+	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff
 

@@ -1,25 +1,22 @@
 import dataclasses
+import math
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 from liberty.parser import parse_liberty
 
-from benches import CORNER, bench_in, first_delay_arc
+from benches import CORNER, bench_in
 from test_mapping import stand_in
-from reflop import commit, power
-from reflop.cli import write_characterised
-from reflop.characterise import arcs, energy, leakage, pincap, results, runner, stimulus
-from reflop.characterise.cell import gate_area
-from reflop.characterise.results import Characterisation
+from reflop.characterise import energy, results, runner
+from reflop.characterise.bench import make_bench
 from reflop.liberty.reader import read_cell, read_header
 from reflop.liberty.writer import write_library
 from reflop.mapping import MappingError
+from reflop.power import cycle as power
 
 VDD = 1.8
 CELL = "dfxtp_1"
-# the kit's second and third slews and first two loads, so that the case point is a grid point
-SLEWS = [0.0230506e-9, power.SLEW]
-LOADS = [power.LOAD, 1.310449e-15]
 
 AFTER_RISE = power.Case("after_rise", "D", "rise")
 AFTER_FALL = power.Case("after_fall", "D", "fall")
@@ -110,7 +107,7 @@ def test_missing_or_garbled_ngspice_figure_fails(dfxtp_bench, monkeypatch, tmp_p
     with pytest.raises(runner.ResultError, match="unparsed"):
         runner.parse_results(log + f"\n{runner.RESULT_TAG} {expect[0]} 1.0e-15fJ", expect)
     failed = runner.Result("cycle", "key", False, {}, "ngspice printed an error")
-    monkeypatch.setattr(power.runner, "run_jobs", lambda jobs, work: [failed])
+    monkeypatch.setattr(power.runner, "run_jobs", lambda jobs, work, kind: [failed])
     with pytest.raises(runner.JobError, match="ngspice printed an error"):
         power.measure_cycles(bench, [HELD], 0.0, 5e-12, tmp_path)
 
@@ -256,59 +253,49 @@ def test_missing_sta_or_library_fails(dfxtp_bench, kit_library, tmp_path, monkey
         power.sta_energy(kit_library, bench, HELD, tmp_path / "run")
 
 
-# the written cell: measured at the case point and one neighbour in slew and load, written, then
-# run through OpenSTA and against whole cycles in ngspice
+# the written cell: the flow's own results and Liberty under build/, run through OpenSTA and
+# against whole cycles in ngspice
+
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 # sdfxtp_2 with D selected: its energy item in signoff samples D only with CLK high
 SCAN_LEVELS = (("SCD", 0), ("SCE", 0))
 SCAN_CASES = [dataclasses.replace(case, levels=SCAN_LEVELS) for case in CASES]
 
 
-def write_cell(tmp_path_factory, name, cases):
-    bench, work = bench_in(tmp_path_factory, name)
-    states = leakage.measure_leakage(bench, work)
-    lookup = energy.LeakageLookup(states)
-
-    arc = first_delay_arc(bench)
-    points = [(slew, load) for slew in SLEWS for load in LOADS]
-    found, _ = arcs.measure(bench, stimulus.plan_arc(bench, arc), arc, points, work)
-    names = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-    timing = arcs.ArcTables(bench.cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
-                            arc.when or "", SLEWS, LOADS,
-                            {name: [[found[(slew, load)][name] for load in LOADS] for slew in SLEWS]
-                             for name in names})
-    fastest = energy.fastest_transition([timing])
-    # the pins that hold still in every case add nothing in OpenSTA, so they get no table
-    tables = [energy.pin_energy(bench, pin, SLEWS, lambda slew: energy.pin_step(slew, fastest), lookup, work)
-              for pin in ("CLK", "D")]
-    tables.append(energy.arc_energy(bench, arc, timing, SLEWS, LOADS, lookup, work))
-    capacitance = [pincap.measure_pin(bench, pin, power.SLEW, work) for pin in bench.inputs]
-
-    result = Characterisation(bench.cell.name, CORNER, str(bench.netlist), gate_area(bench.netlist, name),
-                              [timing], capacitance, True, 0.0, 1, commit(), leakage=states, energy=tables)
-    results.save(result, work)
-    library = write_characterised(name, CORNER, work)
-    mean_leakage = sum(item.power for item in states) / len(states)
-    cycles = power.measure_cycles(bench, cases, mean_leakage, power.cycle_step([timing]), work)
+def built_cell(tmp_path_factory, name, cases):
+    """The flow's stored results and written Liberty of a cell, and its cycles in ngspice."""
+    library = results.library_path(BUILD, CORNER, name)
+    try:
+        result = results.load(name, CORNER, BUILD)
+    except results.ResultsError as error:
+        pytest.fail(f"{error}; these tests read the flow's results, so make check runs them after the flow")
+    if not library.is_file():
+        pytest.fail(f"{library} is missing; these tests read the flow's written Liberty")
+    work = tmp_path_factory.mktemp(name)
+    netlist = BUILD / "netlists" / CORNER / f"{result.cell}.sp"
+    bench = make_bench(name, CORNER, netlist, work)
+    mean_leakage = sum(item.power for item in result.leakage) / len(result.leakage)
+    cycles = power.measure_cycles(bench, cases, mean_leakage, power.cycle_step(result.timing), work)
     return SimpleNamespace(bench=bench, work=work, result=result, library=library, cases=cases,
                            cycles={item.case: item for item in cycles})
 
 
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
-    return write_cell(tmp_path_factory, CELL, CASES)
+    return built_cell(tmp_path_factory, CELL, CASES)
 
 
 @pytest.fixture(scope="module")
 def written_scan(tmp_path_factory):
-    return write_cell(tmp_path_factory, "sdfxtp_2", SCAN_CASES)
+    return built_cell(tmp_path_factory, "sdfxtp_2", SCAN_CASES)
 
 
 def sta(written, library, case):
     return power.sta_energy(library, written.bench, case, written.work / "sta" / library.stem).per_cycle
 
 
-@pytest.mark.spice
+@pytest.mark.built
 @pytest.mark.parametrize("cell", ["written", "written_scan"])
 @pytest.mark.parametrize("index", range(len(CASES)), ids=[case.name for case in CASES])
 def test_written_cell_meets_a_whole_cycle_in_ngspice(request, cell, index):
@@ -319,15 +306,21 @@ def test_written_cell_meets_a_whole_cycle_in_ngspice(request, cell, index):
     assert power.within_bound(ours, spice), (ours * 1e15, spice * 1e15)
 
 
-@pytest.mark.spice
+@pytest.mark.built
 def test_sta_on_the_written_cell_against_a_hand_sum(written):
     found = sta(written, written.library, AFTER_FALL)
     hand = hand_sta_energy(written.library, {"CLK": 2, "D": 1, "Q": 1})
     assert found == pytest.approx(hand, rel=1e-5, abs=0)
 
 
+def position(axis, value):
+    """Index of a grid value; the kit's power index holds 0.05313293 ns where its delay index holds 0.0531329."""
+    (k,) = [k for k, item in enumerate(axis) if math.isclose(item, value, rel_tol=1e-5)]
+    return k
+
+
 def edge(table, edge_name, stored, levels, slew=power.SLEW):
-    k = table.index_1.index(slew)
+    k = position(table.index_1, slew)
     (item,) = [item for item in table.states if item["stored"] == stored and item["levels"] == levels]
     return item[edge_name][k]
 
@@ -336,7 +329,7 @@ def edge_sum(written, clock_fall="fall", data_clock=0):
     """Two cycles of after_fall from the measured events: both whole CLK to Q edges, the clock
     falling with Q and D equal, and D rising on Q = 0 and falling on Q = 1 with the clock at data_clock."""
     clock, data, arc = written.result.energy
-    k, j = arc.index_1.index(power.SLEW), arc.index_2.index(power.LOAD)
+    k, j = position(arc.index_1, power.SLEW), position(arc.index_2, power.LOAD)
     total = arc.rise[k][j] + arc.fall[k][j]
     total += edge(clock, clock_fall, 0, {"D": 0}) + edge(clock, clock_fall, 1, {"D": 1})
     total += edge(data, "rise", 0, {"CLK": data_clock}) + edge(data, "fall", 1, {"CLK": data_clock})
@@ -352,7 +345,7 @@ def energy_share(reference):
     return power.energy_bound(reference) / 2
 
 
-@pytest.mark.spice
+@pytest.mark.built
 def test_whole_cycle_against_the_measured_edges(written):
     cycle = written.cycles["after_fall"].per_cycle
     edges = edge_sum(written)
@@ -371,7 +364,7 @@ def test_whole_cycle_against_the_measured_edges(written):
 def when_split(tables):
     """The clock's own table in two parts by whether the edge moves Q, and nothing in the arc."""
     clock, data, arc = tables
-    j = arc.index_2.index(power.LOAD)
+    j = position(arc.index_2, power.LOAD)
     moves_q = [[(arc.rise[k][j] + arc.fall[k][j]) / 2] for k in range(len(arc.index_1))]
     nothing = [[0.0] * len(row) for row in arc.rise]
     return [dataclasses.replace(clock, when="D&!Q | !D&Q", rise=moves_q),
@@ -379,7 +372,7 @@ def when_split(tables):
             dataclasses.replace(arc, rise=nothing, fall=nothing)]
 
 
-@pytest.mark.spice
+@pytest.mark.built
 def test_adopted_convention_has_the_least_worst_error(written, capsys):
     kit_cell, header = read_cell(CORNER, CELL), read_header(CORNER)
     measured = written.result.energy

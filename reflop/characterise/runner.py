@@ -344,6 +344,7 @@ KINDS = {
     "pins": "pins",
     "leakage": "leakage",
     "energy": "energy",
+    "cycle": "whole cycles",
 }
 
 

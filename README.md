@@ -8,7 +8,7 @@ On a fresh machine, from the repository root:
 
     make demo     # extracts the seven cells, characterises them, writes their Liberty
     make mapping  # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
-    make check    # the test command: virtual environment, pytest, the flow, mapping, signoff
+    make check    # the test command: virtual environment, pytest, the flow, the tests that read its results, mapping, signoff
 
 `make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
 

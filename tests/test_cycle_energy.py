@@ -258,9 +258,11 @@ def test_missing_sta_or_library_fails(dfxtp_bench, kit_library, tmp_path, monkey
 
 BUILD = Path(__file__).resolve().parent.parent / "build"
 
-# sdfxtp_2 with D selected: its energy item in signoff samples D only with CLK high
-SCAN_LEVELS = (("SCD", 0), ("SCE", 0))
-SCAN_CASES = [dataclasses.replace(case, levels=SCAN_LEVELS) for case in CASES]
+# sdfxtp_2 and edfxtp_1 with D selected, and with D moving while the flop keeps its own value
+SCAN_CASES = [dataclasses.replace(case, levels=(("SCD", 0), ("SCE", 0))) for case in CASES] + [
+    power.Case("deselected", "D", "rise", levels=(("SCD", 0), ("SCE", 1)), selected=False)]
+ENABLE_CASES = [dataclasses.replace(case, levels=(("DE", 1),)) for case in CASES] + [
+    power.Case("deselected", "D", "rise", levels=(("DE", 0),), selected=False)]
 
 
 def built_cell(tmp_path_factory, name, cases):
@@ -291,16 +293,24 @@ def written_scan(tmp_path_factory):
     return built_cell(tmp_path_factory, "sdfxtp_2", SCAN_CASES)
 
 
+@pytest.fixture(scope="module")
+def written_enable(tmp_path_factory):
+    return built_cell(tmp_path_factory, "edfxtp_1", ENABLE_CASES)
+
+
 def sta(written, library, case):
     return power.sta_energy(library, written.bench, case, written.work / "sta" / library.stem).per_cycle
 
 
+WHOLE_CYCLES = ([("written", case.name) for case in CASES] + [("written_scan", case.name) for case in SCAN_CASES]
+                + [("written_enable", case.name) for case in ENABLE_CASES])
+
+
 @pytest.mark.built
-@pytest.mark.parametrize("cell", ["written", "written_scan"])
-@pytest.mark.parametrize("index", range(len(CASES)), ids=[case.name for case in CASES])
-def test_written_cell_meets_a_whole_cycle_in_ngspice(request, cell, index):
+@pytest.mark.parametrize("cell, name", WHOLE_CYCLES, ids=[f"{cell}-{name}" for cell, name in WHOLE_CYCLES])
+def test_written_cell_meets_a_whole_cycle_in_ngspice(request, cell, name):
     found = request.getfixturevalue(cell)
-    case = found.cases[index]
+    (case,) = [case for case in found.cases if case.name == name]
     ours = sta(found, found.library, case)
     spice = found.cycles[case.name].per_cycle
     assert power.within_bound(ours, spice), (ours * 1e15, spice * 1e15)
@@ -359,6 +369,55 @@ def test_whole_cycle_against_the_measured_edges(written):
     assert meets_edges(held, edges), (held * 1e15, edges * 1e15)
     for wrong in (2 * edges, edges / 2):
         assert not meets_edges(held, wrong)
+
+
+# 61.8 fF on dfxtp_1's power grid, where the load takes 200 fJ from the supply on each rise of Q
+HEAVY_LOAD_INDEX = 5
+DATA_AFTER_RISE_MISS = pytest.mark.xfail(
+    strict=True, reason="listed in signoff/pending as reflop:energy:data_after_clock_rise: a D that moves while "
+                        "CLK is high is charged as if the master were open, and the cycle in which Q rises "
+                        "draws 5.2 fJ more than the tables give")
+
+
+@pytest.fixture(scope="module")
+def heavy(written):
+    load = written.result.energy[2].index_2[HEAVY_LOAD_INDEX]
+    cases = [dataclasses.replace(case, name=f"{case.name}_heavy", load=load) for case in (AFTER_FALL, AFTER_RISE)]
+    mean_leakage = sum(item.power for item in written.result.leakage) / len(written.result.leakage)
+    found = power.measure_cycles(written.bench, cases, mean_leakage,
+                                 power.cycle_step(written.result.timing, load=load), written.work)
+    return {case.name: (case, item) for case, item in zip(cases, found)}
+
+
+def cycle_sums(tables, load):
+    """Internal energy of a cycle in which Q rises and of one in which it falls, from the written tables.
+
+    D moves once in each cycle after the edge that stored it, so a cycle in which Q rises holds the fall of D.
+    """
+    clock, data, arc = tables
+    pin, k, j = position(clock.index_1, power.SLEW), position(arc.index_1, power.SLEW), position(arc.index_2, load)
+    clock_edges = clock.rise[pin][0] + clock.fall[pin][0]
+    return clock_edges + arc.rise[k][j] + data.fall[pin][0], clock_edges + arc.fall[k][j] + data.rise[pin][0]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("name", ["after_fall_heavy", pytest.param("after_rise_heavy", marks=DATA_AFTER_RISE_MISS)])
+def test_rise_and_fall_cycles_at_a_heavy_load_against_the_written_tables(written, heavy, name):
+    case, found = heavy[name]
+    tables = energy.library_tables(read_cell(CORNER, CELL), written.result.energy)
+    seen = found.levels["Q"]
+    rising = [value for k, value in enumerate(found.cycles) if seen[k] == 0]
+    falling = [value for k, value in enumerate(found.cycles) if seen[k] == 1]
+    assert len(rising) == len(falling) == power.CYCLES // 2
+    measured = (sum(rising) / len(rising), sum(falling) / len(falling))
+    expected = cycle_sums(tables, case.load)
+
+    # the load's C V^2 taken off the fall of Q instead of its rise would be far off
+    charge = case.load * VDD ** 2
+    assert not power.within_bound(expected[0] + charge, measured[0])
+    assert not power.within_bound(expected[1] - charge, measured[1])
+    for spice, table in zip(measured, expected):
+        assert power.within_bound(table, spice), (table * 1e15, spice * 1e15)
 
 
 def when_split(tables):

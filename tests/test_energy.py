@@ -1,3 +1,5 @@
+import dataclasses
+import itertools
 from types import SimpleNamespace
 
 import pytest
@@ -288,8 +290,6 @@ def test_arc_past_the_pin_table_slews_fails():
     arc.index_1[-1] = 2e-9
     with pytest.raises(energy.EnergyError, match="outside the CLK table"):
         energy.arcs_less_own_energy(kit("dfxtp_1"), [clock, arc])
-    with pytest.raises(energy.EnergyError, match="two energy tables"):
-        energy.arcs_less_own_energy(kit("dfxtp_1"), [clock, clock])
 
 
 def per_state(levels, stored, value):
@@ -343,3 +343,45 @@ def test_library_tables_take_the_chosen_pin_figures_out_of_the_arc():
     assert written[0] == clock
     assert femto(written[1].rise) == [[13]] * 3
     assert femto(written[2].rise)[0] == [80, 81]
+
+
+def test_selected_data_pin_gets_a_second_table_where_it_does_not_decide():
+    # sdfxtp_2's D decides what is stored only with SCE low; the master follows it with CLK low as well
+    states, expected = [], {True: [], False: []}
+    for value, (clock, scd, sce, stored) in enumerate(itertools.product((0, 1), repeat=4), start=1):
+        states.append(per_state({"CLK": clock, "SCD": scd, "SCE": sce}, stored, value))
+        if sce:
+            expected[False].append(value)
+        elif not clock:
+            expected[True].append(value)
+    selected, idle = energy.pins_where_storage_follows(kit("sdfxtp_2"), [pin_table("D", states)])
+    assert (selected.when, idle.when) == ("!SCE", "SCE")
+    for table, values in ((selected, expected[True]), (idle, expected[False])):
+        mean = sum(values) / len(values)
+        assert femto(table.rise) == [[pytest.approx(mean, rel=1e-12)]] * 3
+        assert femto(table.fall) == [[pytest.approx(2 * mean, rel=1e-12)]] * 3
+
+
+def test_enable_pin_condition_names_the_stored_value():
+    # DE of edfxtp_1 decides only where D and the stored value differ, and Q stands for the stored value
+    states = [per_state({"CLK": clock, "D": data}, stored, 1 + clock + 2 * data + 4 * stored)
+              for clock, data, stored in itertools.product((0, 1), repeat=3)]
+    selected, idle = energy.pins_where_storage_follows(kit("edfxtp_1"), [pin_table("DE", states)])
+    assert (selected.when, idle.when) == ("!D&Q | D&!Q", "!D&!Q | D&Q")
+    # stored 0 with D high, and stored 1 with D low, with the clock low: 1 + 2 = 3 and 1 + 4 = 5
+    assert femto(selected.rise) == [[4]] * 3
+
+
+def test_condition_of_states_that_the_levels_do_not_tell_apart_fails():
+    rows = [({"SCE": 0}, True), ({"SCE": 0}, False)]
+    with pytest.raises(energy.EnergyError, match="depends on more than the input levels"):
+        energy.condition(rows, "here")
+    with pytest.raises(energy.EnergyError, match="no condition"):
+        energy.condition([({"SCE": 0}, True), ({"SCE": 1}, True)], "here")
+    assert energy.condition([({"SCE": 0, "D": 1}, True), ({"SCE": 1, "D": 1}, False)], "here") == "!SCE"
+
+
+def test_arc_whose_pin_has_two_tables_fails():
+    tables = [pin_table("CLK"), dataclasses.replace(pin_table("CLK"), when="D"), arc_table("Q", "CLK")]
+    with pytest.raises(energy.EnergyError, match="two energy tables of pin CLK"):
+        energy.arcs_less_own_energy(kit("dfxtp_1"), tables)

@@ -332,19 +332,28 @@ def arcs_less_own_energy(cell, tables):
     own = {}
     for table in tables:
         if not table.related_pin:
-            if table.pin in own:
-                raise EnergyError(f"{cell.name}: two energy tables of pin {table.pin} alone")
-            own[table.pin] = table
+            own.setdefault(table.pin, []).append(table)
     found = []
     for table in tables:
         if not table.related_pin or table.related_pin not in own:
             found.append(table)
             continue
+        if len(own[table.related_pin]) > 1:
+            raise EnergyError(f"{cell.name}: two energy tables of pin {table.related_pin} alone, "
+                              f"so its share of the arc to {table.pin} is not one figure")
         rise_edge, fall_edge = related_edges(_arc_of(cell, table))
-        pin_table = own[table.related_pin]
+        (pin_table,) = own[table.related_pin]
         found.append(dataclasses.replace(table, rise=_less(table.rise, table.index_1, pin_table, rise_edge),
                                          fall=_less(table.fall, table.index_1, pin_table, fall_edge)))
     return found
+
+
+def decides(cell, pin_name, levels, stored):
+    """True when the pin decides what the next clock edge of a flop stores, at these levels."""
+    place = states.storage(cell)
+    edge = {place.clock: place.active}
+    low, high = dict(levels, **{pin_name: 0}, **edge), dict(levels, **{pin_name: 1}, **edge)
+    return states.after_edge(cell, low, stored) != states.after_edge(cell, high, stored)
 
 
 def storage_follows(cell, pin_name, levels, stored):
@@ -356,12 +365,39 @@ def storage_follows(cell, pin_name, levels, stored):
     place = states.storage(cell)
     low, high = dict(levels, **{pin_name: 0}), dict(levels, **{pin_name: 1})
     if place.kind == "ff":
-        if levels.get(place.clock) != 1 - place.active:
-            return False
-        edge = {place.clock: place.active}
-        stores = [states.after_edge(cell, dict(side, **edge), stored) for side in (low, high)]
-        return stores[0] != stores[1]
+        return levels.get(place.clock) == 1 - place.active and decides(cell, pin_name, levels, stored)
     return states.forced(cell, low) != states.forced(cell, high)
+
+
+def condition(rows, where):
+    """A Liberty condition that holds at the levels of the rows marked True and at no other row's.
+
+    rows holds (levels, marked). Inputs at one level in every row, and those that the mark
+    does not depend on, are left out.
+    """
+    names = [name for name in rows[0][0] if len({levels[name] for levels, _ in rows}) > 1]
+    marks = {}
+    for levels, marked in rows:
+        if marks.setdefault(tuple(levels[name] for name in names), marked) != marked:
+            raise EnergyError(f"{where}: the choice depends on more than the input levels")
+    for name in list(names):
+        k = names.index(name)
+        reduced = {}
+        if all(reduced.setdefault(key[:k] + key[k + 1:], marked) == marked for key, marked in marks.items()):
+            names.pop(k)
+            marks = reduced
+    terms = sorted("&".join(name if level else f"!{name}" for name, level in zip(names, key))
+                   for key, marked in marks.items() if marked)
+    if not terms or not names:
+        raise EnergyError(f"{where}: no condition separates the states")
+    return " | ".join(terms)
+
+
+def _mean(table, chosen, when=""):
+    count, points = len(chosen), range(len(table.index_1))
+    return dataclasses.replace(
+        table, when=when, rise=[[sum(item["rise"][k] for item in chosen) / count] for k in points],
+        fall=[[sum(item["fall"][k] for item in chosen) / count] for k in points])
 
 
 def pins_where_storage_follows(cell, tables):
@@ -369,7 +405,10 @@ def pins_where_storage_follows(cell, tables):
 
     Each change that a later clock edge stores flips the storage once, either at once
     when it is open or when the clock opens it, so that flip belongs to every move of
-    the pin. The clock and the clear and preset pins keep the mean over their states.
+    the pin. Where a flop's pin decides what is stored only at some levels of the other
+    inputs (D with SCE low, or DE high), it gets a second table, when it does not decide,
+    from the mean over those states. The clock and the clear and preset pins keep the
+    mean over their states.
     """
     place = states.storage(cell)
     if place is None:
@@ -387,10 +426,23 @@ def pins_where_storage_follows(cell, tables):
         if not chosen:
             found.append(table)
             continue
-        count, points = len(chosen), range(len(table.index_1))
-        found.append(dataclasses.replace(
-            table, rise=[[sum(item["rise"][k] for item in chosen) / count] for k in points],
-            fall=[[sum(item["fall"][k] for item in chosen) / count] for k in points]))
+        deciding = [place.kind != "ff" or decides(cell, table.pin, item["levels"], item["stored"])
+                    for item in table.states]
+        if all(deciding):
+            found.append(_mean(table, chosen))
+            continue
+
+        # the clock's level says nothing of the choice, so it is left out of both conditions; the
+        # outputs stand for the stored value, on which an enable pin's choice depends
+        where = f"{cell.name} pin {table.pin}"
+        outputs = [name for name, pin in cell.pins.items() if pin.direction == "output"]
+        sides = [dict({name: level for name, level in item["levels"].items() if name != place.clock},
+                      **states.output_levels(cell, outputs, item["levels"], item["stored"]))
+                 for item in table.states]
+        idle = [item for item, marked in zip(table.states, deciding) if not marked]
+        found.append(_mean(table, chosen, condition(list(zip(sides, deciding)), where)))
+        found.append(_mean(table, idle, condition([(side, not marked) for side, marked in zip(sides, deciding)],
+                                                  where)))
     return found
 
 

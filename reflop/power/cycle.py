@@ -46,6 +46,13 @@ class Case:
     after: str | None           # "rise" or "fall": data moves DATA_DELAY after that clock edge; None: held
     held: int = 0               # level of a held data pin
     levels: tuple = ()          # (pin, level) of every other input but the clock
+    load: float = LOAD          # farads on every output
+    selected: bool = True       # False where the other inputs keep the moving data pin from the storage
+
+    @property
+    def toggles(self):
+        """True when the output moves at every clock edge."""
+        return self.after is not None and self.selected
 
 
 @dataclass
@@ -139,7 +146,7 @@ def cycle_deck(bench, case, step):
     lines += [f'echo "{runner.RESULT_TAG} {name} $&{name}"' for name, _ in measures]
     fields = bench.fields()
     fields.update(case=case.name, stimulus=stimulus(bench, case),
-                  load="\n".join(f"cload_{name.lower()} {name.lower()} 0 {LOAD:.6e}" for name in bench.outputs),
+                  load="\n".join(f"cload_{name.lower()} {name.lower()} 0 {case.load:.6e}" for name in bench.outputs),
                   step=f"{step:.4e}", stop=f"{edges[-1] + 10 * step:.6e}", measures="\n".join(lines))
     return decks.render("cycle.sp", **fields), [name for name, _ in measures]
 
@@ -162,12 +169,12 @@ def output_levels(bench, values, where):
 
 
 def check_pattern(case, levels, where):
-    """Outputs toggle at every edge while data moves, and never while it is held."""
+    """Outputs toggle at every edge while selected data moves, and never otherwise."""
     for output, seen in levels.items():
         steps = [seen[k] != seen[k + 1] for k in range(len(seen) - 1)]
-        if case.after is None and any(steps):
-            raise CycleError(f"{where}: {output} switched with {case.data} held ({seen})")
-        if case.after is not None and not all(steps):
+        if not case.toggles and any(steps):
+            raise CycleError(f"{where}: {output} switched with {case.data} held or not selected ({seen})")
+        if case.toggles and not all(steps):
             raise CycleError(f"{where}: {output} missed a toggle ({seen})")
 
 
@@ -188,7 +195,7 @@ def cycle_energy(bench, case, values, leakage_power):
     for k in range(CYCLES):
         drawn = supply_energy(bench, values, f"c{k}")
         rises = sum(1 for seen in levels.values() if seen[k] == 0 and seen[k + 1] == 1)
-        load = rises * LOAD * bench.vdd ** 2
+        load = rises * case.load * bench.vdd ** 2
         cycles.append(drawn - leakage_power * PERIOD - load)
         drawn_total += drawn
         load_total += load
@@ -277,7 +284,7 @@ def sta_energy(liberty, bench, case, folder):
                        REFLOP_NETLIST=str(netlist.resolve()),
                        REFLOP_TOP=TOP, REFLOP_INSTANCE=INSTANCE, REFLOP_CLOCK=_clock(bench),
                        REFLOP_PERIOD_NS=f"{PERIOD * 1e9:.9g}", REFLOP_SLEW_NS=f"{SLEW * 1e9:.9g}",
-                       REFLOP_LOAD_FF=f"{LOAD * 1e15:.9g}",
+                       REFLOP_LOAD_FF=f"{case.load * 1e15:.9g}",
                        REFLOP_ACTIVITIES="\n".join(f"{name} {activity:g} {duty:g}"
                                                    for name, activity, duty in activities(bench, case)))
     log = folder / f"{case.name}.sta.log"

@@ -1,15 +1,16 @@
-"""Clock energy and leakage of the other five cells against the kit's tables, within 1.35."""
+"""Clock energy and leakage of the other five cells, as the flow measured them, against the kit's tables."""
+
+from pathlib import Path
 
 import pytest
 
 import kit_values
-from benches import bench_in
-from reflop.characterise import energy, leakage
+from benches import CORNER
+from reflop.characterise import results
 from reflop.liberty import boolean
 
 KIT_RATIO = 1.35
-# the fastest internal edge taken for the step of every clock edge (energy.pin_step)
-FASTEST_EDGE = 10e-12
+BUILD = Path(__file__).resolve().parent.parent / "build"
 
 CLOCKS = {"dfrtp_4": "CLK", "sdfxtp_2": "CLK", "edfxtp_1": "CLK", "dlxtp_1": "GATE", "dlclkp_2": "CLK"}
 # listed in signoff/pending as reflop:leakage_vs_kit:CELL, as dfxtp_1 and inv_2 are
@@ -24,21 +25,23 @@ def same_condition(first, second):
 
 
 @pytest.fixture(scope="module", params=sorted(CLOCKS))
-def measured(request, tmp_path_factory):
+def measured(request):
     name = request.param
-    bench, work = bench_in(tmp_path_factory, name)
-    states = leakage.measure_leakage(bench, work)
+    try:
+        result = results.load(name, CORNER, BUILD)
+    except results.ResultsError as error:
+        pytest.fail(f"{error}; these tests read the flow's results, so make check runs them after the flow")
+    (clock,) = [table for table in result.energy if table.pin == CLOCKS[name] and not table.related_pin]
     slews = [value * 1e-9 for value in kit_values.internal_power(name, CLOCKS[name])[0]]
-    clock = energy.pin_energy(bench, CLOCKS[name], slews, lambda slew: energy.pin_step(slew, FASTEST_EDGE),
-                              energy.LeakageLookup(states), work)
-    return name, bench, states, clock
+    assert clock.index_1 == pytest.approx(slews, rel=1e-5, abs=0)
+    return name, result, result.leakage, clock
 
 
 def within(ours, kit):
     return all(1 / KIT_RATIO <= a / b <= KIT_RATIO for a, b in zip(ours, kit))
 
 
-@pytest.mark.spice
+@pytest.mark.built
 def test_clock_energy_against_the_kit(measured):
     name, _, _, clock = measured
     _, rise, fall = kit_values.internal_power(name, CLOCKS[name])
@@ -54,13 +57,13 @@ def test_clock_energy_against_the_kit(measured):
         assert not within([factor * value for value in ours_fall], kit_fall)
 
 
-@pytest.mark.spice
+@pytest.mark.built
 def test_leakage_against_the_kit(measured, request):
-    name, bench, states, _ = measured
+    name, result, states, _ = measured
     if name in LEAKAGE_MISSES:
         request.applymarker(pytest.mark.xfail(strict=True, reason=LEAKAGE_MISSES[name]))
     ratios = {}
-    for when, power in kit_values.leakage(bench.cell.name):
+    for when, power in kit_values.leakage(result.cell):
         match = [item for item in states if same_condition(when, item.when)]
         assert len(match) == 1, when
         ratios[match[0].when] = round(match[0].power / power, 3)

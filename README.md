@@ -64,7 +64,7 @@ Internal energy is the energy drawn from the supplies over a window, less the le
 
 The Liberty holds these events in the form that OpenSTA adds up. OpenSTA charges an input pin's own table on every move of the pin and an arc's table on every move of its output, so an arc that held the whole event would count the related pin's own share twice. An arc is therefore written less its related pin's own table at the same slew, on the edge of the pin that moves the output. Both edges of a flop's CLK to Q lose the CLK rise, and dlxtp_1's GATE to Q loses the GATE rise. dlxtp_1's D to Q and dlclkp_2's CLK to GCLK are positive unate, so the output's rise loses the pin's rise and its fall the pin's fall. dfrtp_4's clear arc loses the RESET_B fall. inv_2's A has no table of its own, and its arc keeps the whole event.
 
-A flop's data pin is written as the mean over the states in which its master follows it, that is with the clock low and where the pin decides what the next clock edge stores (D with SCE low on sdfxtp_2, with DE high on edfxtp_1). Each change that the next edge stores flips the master once, at once when it is open or when the clock falls if it is not, and the clock's own table is measured without that flip. A mean over every quiet state would give a D that toggles once a cycle half a flip. dlxtp_1's latch moves Q whenever it follows D, so its D keeps the mean over its quiet states and the flip is in the GATE to Q arc. The clock and reset pins keep the mean over their states too. dlclkp_2's latch follows GATE only with CLK low, a state that the pin's toggle does not take because the latch moves there, so its GATE table (0.03 fJ at 10 ps) leaves out the latch's flip. The stored results keep the measured events, and `reflop liberty` writes the Liberty from them.
+A flop's data pin is written as the mean over the states in which its master follows it, that is with the clock low and where the pin decides what the next clock edge stores. Each change that the next edge stores flips the master once, at once when it is open or when the clock falls if it is not, and the clock's own table is measured without that flip. A mean over every quiet state would give a D that toggles once a cycle half a flip. Where the pin decides only at some levels of the other inputs, it gets a second table, with a `when` for the levels at which it does not decide, from the mean over those states. sdfxtp_2's D is written under `!SCE` (35.34 fJ rise plus fall at 10 ps) and under `SCE` (0.47 fJ), its SCD the other way round, and its SCE under `!D&SCD | D&!SCD` and `!D&!SCD | D&SCD`. edfxtp_1's D is written under `DE` and `!DE`, and its DE under `!D&Q | D&!Q` and `!D&!Q | D&Q`, where Q stands for the stored value. A single table would charge every move of a deselected D (scan shift, or an enable flop holding) with a master flip that never happens, 17 fJ a cycle too much on sdfxtp_2. dlxtp_1's latch moves Q whenever it follows D, so its D keeps the mean over its quiet states and the flip is in the GATE to Q arc. The clock and reset pins keep the mean over their states too. dlclkp_2's latch follows GATE only with CLK low, a state that the pin's toggle does not take because the latch moves there, so its GATE table (0.03 fJ at 10 ps) leaves out the latch's flip (`reflop:energy:dlclkp_2_gate` in `signoff/pending`). The stored results keep the measured events, and `reflop liberty` writes the Liberty from them.
 
 The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps slews, 0.5 fF on Q and Q toggling every cycle where D moves. ngspice gives the supply energy over eight cycles after two of start-up, less leakage and the load's C V^2, and OpenSTA's `report_power` the internal power times the period, each on four forms of the same measured events (`tests/test_cycle_energy.py`, fJ a cycle):
 
@@ -76,9 +76,9 @@ The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps sl
 | The clock's own table split by `when` on whether Q moves, nothing in the arc | 61.05 (-24.0%) | 61.05 (-22.4%) | 41.91 (+0.2%) |
 | As written: arc less the clock's own energy, D from the states with the master open | 77.78 (-3.2%) | 77.78 (-1.1%) | 41.91 (+0.2%) |
 
-The whole event counts the clock's rise twice whenever Q moves. Taking the clock's share out of the arc counts it once, but the mean over D's states is half a master flip short, because a D that moves while the clock is high flips the master when the clock falls. OpenSTA weighs a `when` by the probability of its condition, which it takes from the pins' duties as if they were independent. With D toggling every cycle, D and Q differ at every clock edge, yet the third form counts only half of those edges as moving Q. The written form is the only one within the bound of 5% or 2 fJ in all three cases. It would count a D that moves twice while the clock is high, which never flips the master, as two flips. The same test runs sdfxtp_2 with SCD and SCE low, where the written form is within the bound in all three cases as well.
+The whole event counts the clock's rise twice whenever Q moves. Taking the clock's share out of the arc counts it once, but the mean over D's states is half a master flip short, because a D that moves while the clock is high flips the master when the clock falls. OpenSTA weighs a `when` by the probability of its condition, which it takes from the pins' duties as if they were independent. With D toggling every cycle, D and Q differ at every clock edge, yet the third form counts only half of those edges as moving Q. The written form is the only one within the bound of 5% or 2 fJ in all three cases. It would count a D that moves twice while the clock is high, which never flips the master, as two flips. The same test runs sdfxtp_2 with SCD and SCE low and edfxtp_1 with DE high, in the same three cases, and both with D moving after the clock rises while deselected (SCE high, or DE low), so that Q holds. The written form is within the bound in all of them. A cycle in which Q rises and one in which it falls are also compared apart, at 61.8 fF on dfxtp_1, with the sum of the clock's rise and fall, the arc's edge and the opposite move of D from the written tables. There the load takes 200 fJ on each rise of Q, so its C V^2 taken off the wrong edge would be far outside the bound. With D moving after the clock falls both cycles are within the bound. With D moving after the clock rises the cycle in which Q rises draws 5.2 fJ (6%) more than the tables give, at 0.5 fF as at 61.8 fF, while the pair of cycles is within the bound. A D that moves while the clock is high flips the master on the clock's fall, which costs more than a flip while the master is open. That case is a listed miss (`reflop:energy:data_after_clock_rise`).
 
-signoff's energy items compare each pin's rise plus fall energy with its own ngspice runs. In `signoff run signoff/characterised.toml` on the Liberty that `reflop liberty` wrote at 7c381c1 from the results of 1f70399, the output items pass, although signoff's figure is the whole event (dfxtp_1's Q gives 41.45 fJ in the Liberty against 78.34 fJ at 10 ps and 0.5 fF). On dfxtp_1 the largest of signoff's D runs, 30.89 fJ, agrees with the written 30.67 fJ. On sdfxtp_2 its D runs give -0.33 to 22.81 fJ, while the written D is 35.34 fJ, the mean over the four states with CLK and SCE low (35.23 to 35.45 fJ each). That item stands in `signoff/pending`, and the sdfxtp_2 cases of `tests/test_cycle_energy.py` stand in for it.
+signoff's energy items compare each pin's rise plus fall energy with its own ngspice runs, within a factor of 1.35, and take one `when` of a pin with two. In `signoff run signoff/characterised.toml` on the Liberty written at 8c5168d from the results of 1f70399 every energy item passed. The output items pass, although signoff's figure is the whole event (dfxtp_1's Q gives 41.45 fJ in the Liberty against 78.34 fJ at 10 ps and 0.5 fF). On dfxtp_1 the largest of signoff's D runs, 30.89 fJ, agrees with the written 30.67 fJ. On sdfxtp_2 signoff judged D under `SCE` (0.47 fJ written, 0.72 fJ in its run), so the table under `!SCE` is checked only by the cycle tests.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 

@@ -2,7 +2,7 @@ import pytest
 
 from reflop.characterise import cell
 from reflop.kit.paths import full_name
-from reflop.netlist.graph import GraphError, clock_nets, output_distance, storage_loops
+from reflop.netlist.graph import GraphError, clock_nets, gate_nets, output_distance, storage_loops
 from reflop.netlist.spice import NetlistError, read_subckt
 
 CORNER = "tt_025C_1v80"
@@ -70,6 +70,12 @@ def test_no_loop_net_is_a_clock(dfxtp):
     assert not (set(MASTER) | set(SLAVE)) & CLOCKS
 
 
+def test_gate_nets_of_the_flop_leave_out_the_stack_nodes(dfxtp):
+    # the other internal nets (a_1017_47#, a_381_47#, a_561_413#, a_592_47#, a_975_413#) sit
+    # only on channels
+    assert gate_nets(dfxtp) == sorted(set(MASTER) | set(SLAVE) | CLOCKS - {"CLK"})
+
+
 def test_slave_sits_nearer_the_output(dfxtp):
     master = [output_distance(dfxtp, net, "Q") for net in MASTER]
     slave = [output_distance(dfxtp, net, "Q") for net in SLAVE]
@@ -100,6 +106,7 @@ def test_channel_order_does_not_matter(dfxtp, netlists):
 
 def test_inverter_holds_nothing(inverter):
     assert storage_loops(inverter) == []
+    assert gate_nets(inverter) == []
 
 
 def test_inverter_clock_nets(inverter):

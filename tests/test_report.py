@@ -4,7 +4,7 @@ import json
 import pytest
 
 from reflop.characterise import report, results
-from reflop.characterise.arcs import ArcTables
+from reflop.characterise.arcs import ArcTables, QuarterStep
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation
@@ -12,9 +12,10 @@ from reflop.characterise.results import Characterisation
 COMMAND = "reflop characterise --cells dfxtp_1"
 
 
-def stored(tmp_path):
+def stored(tmp_path, quarter_step=()):
     table = ArcTables("sky130_fd_sc_hd__dfxtp_1", "Q", "CLK", "rising_edge", "non_unate", "",
-                      [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0)
+                      [1e-11, 2e-11], [1e-15, 2e-15], {}, transients=4, jobs=1, cpu_seconds=9.0,
+                      quarter_step=list(quarter_step))
     result = Characterisation("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "x.sp", 1.8675, [table],
                               [PinCap("CLK", 2e-15, 2.1e-15)], True, 10.0, 2, "abc1234",
                               [LeakageState("CLK", {"CLK": 1}, None, 12.5e-12, 6.9e-12, 6.9e-12),
@@ -38,6 +39,20 @@ def test_report_names_its_run_and_says_when_signoff_was_not_read(tmp_path):
     assert "| CLK | 12.500 |" in text and "| mean (cell_leakage_power) | 10.000 |" in text
     # the third slew: 50 ps, 30 fJ rising and 60 fJ falling
     assert "| CLK (outputs held) | 50.0 | none | 30.000 | 60.000 |" in text
+
+
+def test_arc_line_gives_the_worst_quarter_step_corner_in_either_order(tmp_path):
+    small = QuarterStep("D", 2e-11, 2e-15, 1e-12, "cell_rise", 100.1e-12, 100.0e-12, 0.05)
+    large = QuarterStep("D", 2e-11, 1e-15, 1e-12, "fall_transition", 20.12e-12, 20.0e-12, 0.06)
+    for rows in ([small, large], [large, small]):
+        stored(tmp_path, rows)
+        text = report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)
+        assert "| 4 | 1 | 9 | 0.060 (fall_transition at 20.0 ps, 1.000 fF: 20.12 against 20.00 ps) |" in text
+
+
+def test_arc_line_says_when_the_quarter_step_check_was_not_run(tmp_path):
+    stored(tmp_path)
+    assert "| 4 | 1 | 9 | not run |" in report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)
 
 
 def test_signoff_report_of_only_a_verdict_fails_naming_each_missing_section(tmp_path):

@@ -4,7 +4,7 @@ import pytest
 
 from reflop import cli
 from reflop.characterise import results
-from reflop.characterise.arcs import ArcTables
+from reflop.characterise.arcs import ArcTables, QuarterStep
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation, ResultsError
@@ -16,8 +16,9 @@ CORNER = "tt_025C_1v80"
 def made_up(refined=True, residual=()):
     values = {name: [[(100 + 10 * i + j) * 1e-12 for j in range(2)] for i in range(2)]
               for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition")}
+    checked = [QuarterStep("rise D, fall !D", 1.5e-9, 160e-15, 16e-12, "cell_fall", 1033.5e-12, 1033.0e-12, 0.0097)]
     table = ArcTables(CELL, "Q", "CLK", "rising_edge", "non_unate", "", [10e-12, 1.5e-9], [0.5e-15, 160e-15],
-                      values, residual=list(residual))
+                      values, residual=list(residual), quarter_step=checked)
     capacitance = [PinCap("CLK", 2.1e-15, 1.9e-15), PinCap("D", 1.7e-15, 1.75e-15)]
     # every state of the kit cell, so that the written library reads back as the kit's structure
     leakage = [LeakageState(f"{'' if clock else '!'}CLK&{'' if data else '!'}D&{'' if stored else '!'}Q",
@@ -58,6 +59,28 @@ def test_missing_key_is_named_with_the_file(tmp_path, where, key):
     del (data[where][0] if where else data)[key]
     path.write_text(json.dumps(data))
     with pytest.raises(ResultsError, match=f"{path}.*lacks {key}"):
+        results.load("dfxtp_1", CORNER, tmp_path)
+
+
+def test_round_trip_keeps_the_quarter_step_rows(tmp_path):
+    results.save(made_up(), tmp_path)
+    loaded = results.load("dfxtp_1", CORNER, tmp_path)
+    assert loaded.timing[0].quarter_step == made_up().timing[0].quarter_step
+    assert isinstance(loaded.timing[0].quarter_step[0], QuarterStep)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda table: table.update(quarter_steps=[]), "timing entry 0 has unknown fields quarter_steps"),
+    (lambda table: table["quarter_step"][0].update(ratio=0.5), "quarter-step row 0 .* unknown fields ratio"),
+    (lambda table: table["quarter_step"][0].pop("quarter"), "quarter-step row 0 .* lacks quarter"),
+    (lambda table: table.update(quarter_step={}), "quarter_step of timing entry 0 must be a list"),
+])
+def test_quarter_step_rows_are_checked_on_loading(tmp_path, change, message):
+    path = results.save(made_up(), tmp_path)
+    data = json.loads(path.read_text())
+    change(data["timing"][0])
+    path.write_text(json.dumps(data))
+    with pytest.raises(ResultsError, match=message):
         results.load("dfxtp_1", CORNER, tmp_path)
 
 

@@ -15,6 +15,15 @@ STEP_RERUNS = 2
 # a finer step often measures a slightly faster edge, so a rerun goes 10% below the rule
 RERUN_MARGIN = 0.9
 FIRST_GUESS_TRANSITION = (5e-12, 8e-9 / 1e-12)    # a low guess of the output transition: a + b * load
+FIRST_GUESS_EDGE = 30e-12                          # and of the fastest internal edge
+INTERNAL = "internal_edge"
+# at every cell's slowest corner the storage nodes next to the output switch in about 50 ps
+# while the output takes 600 ps or more. A step of a third of that edge put the delay within
+# 0.02 of the bound of a 3 ps run, where a tenth of the output's left dfxtp_1 0.28 off.
+INTERNAL_EDGE_STEPS = 3
+EDGE_MARGIN_STEPS = 2
+# a corner run at a quarter of its step may differ by this share of the bound
+QUARTER_STEP_SHARE = 0.1
 # a side state slower than the chosen one by more than this share of the bound at a screened
 # point gets its own grid as well. With interpolation's quarter and the step's tenth, a table
 # stays within 0.6 of the bound of the slowest side state.
@@ -39,6 +48,7 @@ class ArcTables:
     added: list = field(default_factory=list)      # slews and loads added each round, with the worst miss
     residual: list = field(default_factory=list)   # probes still past a quarter of the bound
     side_states: list = field(default_factory=list)  # screened side states, their delays and whether run
+    quarter_step: list = field(default_factory=list)  # grid corners against a quarter of their step
     jobs: int = 0
     transients: int = 0
     cpu_seconds: float = 0.0
@@ -85,6 +95,18 @@ def point_block(bench, plan, k, slew, load, step):
         "level_b": f"find v({output}) at={tb:.6e}",
         "level_end": f"find v({output}) at={times['tstop']:.6e}",
     })
+
+    # steepest slope of each internal gate net after each measured edge. deriv fits across
+    # neighbouring time points, so the first window stops short of the clock's fast release,
+    # which kicks the clock nets through their coupling
+    end_a = times["release"] - EDGE_MARGIN_STEPS * step
+    slopes = []
+    for j, net in enumerate(bench.gate_nets):
+        slope = _label(k, f"slope{j}")
+        slopes.append(f"let {slope} = abs(deriv(v(xdut.{net.lower()})))")
+        measures[f"slope{j}a"] = f"max {slope} from={ta:.6e} to={end_a:.6e}"
+        measures[f"slope{j}b"] = f"max {slope} from={tb:.6e} to={times['tstop']:.6e}"
+    lines += slopes
     for name, text in measures.items():
         lines.append(f"meas tran {_label(k, name)} {text}")
     for name in measures:
@@ -107,28 +129,52 @@ def arc_deck(bench, plan, arc, points):
     return decks.render("arcs.sp", **fields), expect
 
 
-def first_step(slew, load, known=None):
-    """The step a point is first run at: from the transitions measured around it where there are some."""
-    guess = FIRST_GUESS_TRANSITION[0] + FIRST_GUESS_TRANSITION[1] * load
+def first_step(slew, load, known=None, internal=False):
+    """The step a point is first run at: from the edges measured around it where there are some."""
+    guess = (FIRST_GUESS_TRANSITION[0] + FIRST_GUESS_TRANSITION[1] * load) / 10
+    if internal:
+        guess = min(guess, FIRST_GUESS_EDGE / INTERNAL_EDGE_STEPS)
     if known is not None:
         estimate = refinement.interpolate(*known, slew, load)
         if estimate > 0:
             guess = RERUN_MARGIN * estimate
-    return min(slew, guess) / 10
+    return min(slew / 10, guess)
 
 
-def known_transitions(bench, axis_1, axis_2, found):
-    """(slews, loads, the faster of the two output transitions as ngspice measured it) on a grid."""
-    def fastest(values):
-        return min(values[name] for name in ("rise_transition", "fall_transition") if name in values)
-    table = [[fastest(found[(x, y)]) * bench.header.slew_derate for y in axis_2] for x in axis_1]
+def known_steps(bench, axis_1, axis_2, found):
+    """(slews, loads, the step that the output and internal edges allowed at each point) on a grid."""
+    def allowed(values):
+        edges = {name: value * (bench.header.slew_derate if "transition" in name else 1.0)
+                 for name, value in values.items() if name in ("rise_transition", "fall_transition", INTERNAL)}
+        return edge_step(edges)
+    table = [[allowed(found[(x, y)]) for y in axis_2] for x in axis_1]
     return list(axis_1), list(axis_2), table
 
 
+def internal_edge(bench, values):
+    """The fastest internal edge: the 20 to 80% time of a ramp at the steepest slope measured.
+
+    None for a cell without internal gate nets, or where none of them moved.
+    """
+    slopes = [values[f"slope{j}{window}"] for j in range(len(bench.gate_nets)) for window in "ab"]
+    steepest = max(slopes, default=0.0)
+    if steepest <= 0:
+        return None
+    lower, upper = bench.slew_thresholds("rise")
+    return (upper - lower) / steepest
+
+
+def edge_step(values):
+    """A tenth of the faster output transition and a third of the fastest internal edge, whichever is less."""
+    limits = [values[name] / 10 for name in ("rise_transition", "fall_transition") if name in values]
+    if INTERNAL in values:
+        limits.append(values[INTERNAL] / INTERNAL_EDGE_STEPS)
+    return min(limits)
+
+
 def step_needed(slew, values):
-    """The step rule: a tenth of the smaller of input slew and output transition."""
-    transitions = [values[name] for name in ("rise_transition", "fall_transition") if name in values]
-    return min([slew] + transitions) / 10
+    """The step rule: a tenth of the input slew, unless the point's own edges ask for less."""
+    return min(slew / 10, edge_step(values))
 
 
 def step_too_coarse(step, slew, values, step_factor=1.0):
@@ -145,48 +191,87 @@ def check_levels(bench, values, where, expected=None):
             raise ArcError(f"{where}: output at {values[name]:.4g} V for {name}, expected {rail:g} V")
 
 
-def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None):
+def _where(bench, arc, plan, slew, load):
+    return f"{bench.cell.name} {arc.related_pin}->{arc.pin} ({plan.side_state}) at slew {slew:g}, load {load:g}"
+
+
+def _run_points(bench, plans, arc, runs, work, stats, progress=None, single=()):
+    """Run (plan index, slew, load, step) points; returns ngspice's figures of each, levels checked.
+
+    The runs of single go first, one a job, so that long fine runs spread over the pool.
+    """
+    jobs = []
+    for k, slew, load, step in single:
+        deck, expect = arc_deck(bench, plans[k], arc, [(slew, load, step)])
+        jobs.append((k, [(slew, load, step)], runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}",
+                                                         deck, expect)))
+    for k, plan in enumerate(plans):
+        mine = [run for run in runs if run[0] == k]
+        for start in range(0, len(mine), POINTS_PER_JOB):
+            chunk = [(slew, load, step) for _, slew, load, step in mine[start:start + POINTS_PER_JOB]]
+            deck, expect = arc_deck(bench, plan, arc, chunk)
+            jobs.append((k, chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
+    results = runner.run_jobs([job for _, _, job in jobs], work, progress=progress)
+    measured = {}
+    slopes = tuple(f"slope{n}{window}" for n in range(len(bench.gate_nets)) for window in "ab")
+    for (k, chunk, _), result in zip(jobs, results):
+        plan = plans[k]
+        names = plan.tables + ("level_a", "level_b", "level_end") + slopes
+        stats["jobs"] += 1
+        stats["transients"] += len(chunk)
+        stats["cpu_seconds"] += result.seconds
+        values = result.require()
+        for j, (slew, load, step) in enumerate(chunk):
+            point_values = {name: values[_label(j, name)] for name in names}
+            check_levels(bench, point_values, _where(bench, arc, plan, slew, load), plan.expected)
+            edge = internal_edge(bench, point_values)
+            if edge is not None:
+                point_values[INTERNAL] = edge
+            measured[(k, slew, load, step)] = point_values
+    return measured
+
+
+def _table_values(bench, plan, point_values, step):
+    """Table values of a point (transitions over the derate), its internal edge and the step it ran at."""
+    found = {name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)
+             for name in plan.tables}
+    if INTERNAL in point_values:
+        found[INTERNAL] = point_values[INTERNAL]
+    found["step"] = step
+    return found
+
+
+def _measure_plans(bench, plans, arc, points, work, step_factor=1.0, progress=None, known=None, also=None):
     """{plan index: {(slew, load): values}} and the job statistics, all plans' jobs in one pool.
 
-    The first pass guesses the output transition, or takes it from the transitions known
-    around each point; a point whose measured transition asks for a finer step is run again,
-    twice at most.
+    The first pass guesses the output transition and the internal edge, or takes them from the
+    edges known around each point; a point whose measured edges ask for a finer step is run
+    again, twice at most. The (plan index, slew, load, step) keys of also are run alongside
+    the first pass, and their figures filled in.
     """
-    steps = {(k, point): first_step(*point, known) * step_factor for k in range(len(plans)) for point in points}
+    internal = bool(bench.gate_nets)
+    steps = {(k, point): first_step(*point, known, internal) * step_factor
+             for k in range(len(plans)) for point in points}
     found = {k: {} for k in range(len(plans))}
     stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
     remaining = [(k, point) for k in range(len(plans)) for point in points]
+    single = list(also or ())
     for _ in range(STEP_RERUNS + 1):
-        if not remaining:
+        if not remaining and not single:
             break
-        jobs = []
-        for k, plan in enumerate(plans):
-            mine = [point for index, point in remaining if index == k]
-            for start in range(0, len(mine), POINTS_PER_JOB):
-                chunk = [(slew, load, steps[(k, (slew, load))]) for slew, load in mine[start:start + POINTS_PER_JOB]]
-                deck, expect = arc_deck(bench, plan, arc, chunk)
-                jobs.append((k, chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
-        results = runner.run_jobs([job for _, _, job in jobs], work, progress=progress)
+        runs = [(k, slew, load, steps[(k, (slew, load))]) for k, (slew, load) in remaining]
+        measured = _run_points(bench, plans, arc, runs, work, stats, progress, single)
+        for run in single:
+            also[run] = measured[run]
+        single = []
         again = []
-        for (k, chunk, _), result in zip(jobs, results):
-            plan = plans[k]
-            stats["jobs"] += 1
-            stats["transients"] += len(chunk)
-            stats["cpu_seconds"] += result.seconds
-            values = result.require()
-            for j, (slew, load, step) in enumerate(chunk):
-                point_values = {name: values[_label(j, name)] for name in
-                                plan.tables + ("level_a", "level_b", "level_end")}
-                where = (f"{bench.cell.name} {arc.related_pin}->{arc.pin} ({plan.side_state}) "
-                         f"at slew {slew:g}, load {load:g}")
-                check_levels(bench, point_values, where, plan.expected)
-                if step_too_coarse(step, slew, point_values, step_factor):
-                    steps[(k, (slew, load))] = step_needed(slew, point_values) * step_factor * RERUN_MARGIN
-                    again.append((k, (slew, load)))
-                    continue
-                found[k][(slew, load)] = {
-                    name: point_values[name] / (bench.header.slew_derate if "transition" in name else 1.0)
-                    for name in plan.tables}
+        for k, slew, load, step in runs:
+            point_values = measured[(k, slew, load, step)]
+            if step_too_coarse(step, slew, point_values, step_factor):
+                steps[(k, (slew, load))] = step_needed(slew, point_values) * step_factor * RERUN_MARGIN
+                again.append((k, (slew, load)))
+                continue
+            found[k][(slew, load)] = _table_values(bench, plans[k], point_values, step)
         remaining = again
     if remaining:
         raise ArcError(f"{bench.cell.name} {arc.related_pin}->{arc.pin}: step rule not met after "
@@ -219,8 +304,88 @@ def measure(bench, plans, arc, points, work, step_factor=1.0, progress=None, kno
     if not isinstance(plans, (list, tuple)):
         plans = [plans]
     found, stats = _measure_plans(bench, plans, arc, points, work, step_factor, progress, known)
-    merged = {point: worst_of([found[k][point] for k in range(len(plans))]) for point in points}
-    return merged, stats
+    return merged(found, points), stats
+
+
+def merged(found, points):
+    """{(slew, load): values} over the plans of found, each point with the fastest internal edge of any."""
+    table = {}
+    for point in points:
+        each = [found[k][point] for k in range(len(found))]
+        table[point] = worst_of(each)
+        edges = [values[INTERNAL] for values in each if INTERNAL in values]
+        if edges:
+            table[point][INTERNAL] = min(edges)
+    return table
+
+
+class QuarterStepError(ArcError):
+    """A grid corner run at a quarter of its step differs by more than QUARTER_STEP_SHARE of the bound."""
+
+
+@dataclass
+class QuarterStep:
+    side_state: str
+    slew: float
+    load: float
+    step: float            # the point's own step; the check ran at a quarter of it
+    table: str
+    value: float           # at the point's own step
+    quarter: float         # at a quarter of it
+    share: float           # their difference over the bound of the quarter-step value
+
+
+def quarter_step_rows(side_state, slew, load, step, tables, normal, quarter):
+    """One row for each table of a point, measured at its own step and at a quarter of it."""
+    rows = []
+    for name in tables:
+        for run, values in (("its own step", normal), ("a quarter of its step", quarter)):
+            if name not in values:
+                raise QuarterStepError(f"({side_state}) at slew {slew:g}, load {load:g}: no {name} at {run}")
+        share = abs(normal[name] - quarter[name]) / refinement.bound(quarter[name])
+        rows.append(QuarterStep(side_state, slew, load, step, name, normal[name], quarter[name], share))
+    return rows
+
+
+def check_quarter_step(name, rows):
+    """Fails on rows past QUARTER_STEP_SHARE, naming the worst with both figures."""
+    missed = [row for row in rows if row.share > QUARTER_STEP_SHARE]
+    if missed:
+        worst = worst_quarter_step(missed)
+        raise QuarterStepError(
+            f"{name} ({worst.side_state}) at slew {worst.slew:g}, load {worst.load:g}: {worst.table} is "
+            f"{worst.value * 1e12:.2f} ps at a step of {worst.step * 1e12:.3g} ps and {worst.quarter * 1e12:.2f} ps "
+            f"at a quarter of it, {worst.share:.3f} of the bound where {QUARTER_STEP_SHARE:g} is allowed "
+            f"({len(missed)} of {len(rows)} figures miss)")
+
+
+def worst_quarter_step(rows):
+    """The row that uses the largest share of its bound; the first of equals."""
+    return max(rows, key=lambda row: row.share)
+
+
+def quarter_step_runs(plans, points, found):
+    """(plan index, slew, load, step) of every plan at each point, at a quarter of the step it used there."""
+    return [(k, slew, load, found[k][(slew, load)]["step"] / 4) for k in range(len(plans)) for slew, load in points]
+
+
+def quarter_step(bench, plans, arc, found, measured):
+    """QuarterStep rows of the runs in measured against the figures found at each plan's own step.
+
+    Fails where a figure differs by more than QUARTER_STEP_SHARE of the bound.
+    """
+    name = f"{bench.cell.name} {arc.related_pin}->{arc.pin}"
+    rows = []
+    for (k, slew, load, step), values in measured.items():
+        plan = plans[k]
+        quarter = _table_values(bench, plan, values, step)
+        try:
+            rows += quarter_step_rows(plan.side_state, slew, load, 4 * step, plan.tables,
+                                      found[k][(slew, load)], quarter)
+        except QuarterStepError as error:
+            raise QuarterStepError(f"{name} {error}") from None
+    check_quarter_step(name, rows)
+    return rows
 
 
 def screen_points(slews, loads):
@@ -301,7 +466,8 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
         run.append(plans[chosen["fall"]])
 
     notes = [{"side_state": plan.side_state,
-              "screened": {f"{x:g},{y:g}": screened[k][(x, y)] for x, y in points},
+              "screened": {f"{x:g},{y:g}": {name: screened[k][(x, y)][name] for name in plan.tables}
+                           for x, y in points},
               "run": any(plan.side_state == other.side_state for other in run)}
              for k, plan in enumerate(plans)]
     notes.append({"side_state": run[0].side_state, "screened": {}, "run": True, "chosen": True})
@@ -316,12 +482,18 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
 
     # the corners first, so that every other point starts at the step its neighbours' transitions allow
     corners = corner_points(axis_1, axis_2)
-    found, stats_corners = measure(bench, plans, arc, corners, work, progress=progress)
+    at_corners, stats_corners = _measure_plans(bench, plans, arc, corners, work, progress=progress)
+    found = merged(at_corners, corners)
     corner_axes = ([axis_1[0], axis_1[-1]], [axis_2[0], axis_2[-1]])
     grid = [point for point in itertools.product(axis_1, axis_2) if point not in found]
-    more, extra = measure(bench, plans, arc, grid, work, progress=progress,
-                          known=known_transitions(bench, *corner_axes, found))
-    found.update(more)
+
+    # the corners again at a quarter of their step, in the pool of the grid's first pass.
+    # Refinement only adds points between the kit's, so these are the final grid's corners.
+    quarter = dict.fromkeys(quarter_step_runs(plans, corners, at_corners))
+    at_grid, extra = _measure_plans(bench, plans, arc, grid, work, progress=progress,
+                                    known=known_steps(bench, *corner_axes, found), also=quarter)
+    checked = quarter_step(bench, plans, arc, at_corners, quarter)
+    found.update(merged(at_grid, grid))
     for key in stats:
         stats[key] += stats_corners[key] + extra[key]
     added, residual = [], []
@@ -330,7 +502,7 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
         probe_points = refinement.probes(axis_1, axis_2)
         wanted = [(x, y) for x, y, _ in probe_points if (x, y) not in found]
         more, extra = measure(bench, plans, arc, wanted, work, progress=progress,
-                              known=known_transitions(bench, axis_1, axis_2, found))
+                              known=known_steps(bench, axis_1, axis_2, found))
         found.update(more)
         for key in stats:
             stats[key] += extra[key]
@@ -352,7 +524,7 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
         previous_1, previous_2 = axis_1, axis_2
         axis_1 = sorted(set(axis_1) | set(add_1))
         axis_2 = sorted(set(axis_2) | set(add_2))
-        known = known_transitions(bench, previous_1, previous_2, found)
+        known = known_steps(bench, previous_1, previous_2, found)
         wanted = [(x, y) for x, y in itertools.product(axis_1, axis_2) if (x, y) not in found]
         more, extra = measure(bench, plans, arc, wanted, work, progress=progress, known=known)
         found.update(more)
@@ -361,4 +533,5 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
 
     values = {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in names}
     return ArcTables(bench.cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
-                     arc.when or "", axis_1, axis_2, values, added, residual, side_states=side_states, **stats)
+                     arc.when or "", axis_1, axis_2, values, added, residual, side_states=side_states,
+                     quarter_step=checked, **stats)

@@ -6,6 +6,7 @@ from pathlib import Path
 from reflop.errors import ReflopError
 from reflop.kit import models, paths
 from reflop.liberty.reader import read_cell, read_header
+from reflop.netlist import graph
 from reflop.netlist.spice import read_subckt
 
 GMIN = "1e-15"
@@ -29,6 +30,7 @@ class Bench:
     vdd: float
     models: Path
     drive_width: float    # um, the least over outputs of the channel width on the output net
+    gate_nets: tuple = ()   # internal nets that drive a gate, whose edges bound the time step
 
     def fields(self):
         return {
@@ -80,7 +82,7 @@ def make_bench(cell, corner, netlist, work):
     section_models = models.write_section(section, Path(work) / "spice")
     models.check_devices(section_models, netlist)
     return Bench(structure, header, corner, Path(netlist), subckt.ports, section, temperature, vdd,
-                 section_models, drive_width(subckt, structure))
+                 section_models, drive_width(subckt, structure), tuple(graph.gate_nets(subckt)))
 
 
 def drive_width(subckt, cell):

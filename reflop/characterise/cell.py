@@ -62,6 +62,9 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         log(f"{label}: {arc.related_pin}->{arc.pin} {arc.timing_type} on a "
             f"{len(tables.index_1)}x{len(tables.index_2)} grid, {tables.transients} transients "
             f"in {tables.jobs} jobs, {tables.cpu_seconds:.0f} s of ngspice")
+        worst = arcs.worst_quarter_step(tables.quarter_step)
+        log(f"{label}: {arc.related_pin}->{arc.pin} at a quarter of the step within {worst.share:.3f} of the "
+            f"bound at the grid corners, worst {worst.table} at slew {worst.slew:g}, load {worst.load:g}")
         if tables.residual:
             worst = refinement.worst_miss(tables.residual)
             log(f"{label}: interpolation still misses a quarter of the bound at {len(tables.residual)} "

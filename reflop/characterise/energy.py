@@ -180,7 +180,7 @@ def arc_deck(bench, plan, arc, points):
 
 
 def transition_step(tables):
-    """Step of a point from the arc's own measured transitions: the step rule of the arcs."""
+    """Step of a point from the arc's own measured transitions: the arcs' step rule on the pin edges alone."""
     def step_of(slew, load):
         transitions = [refinement.interpolate(tables.index_1, tables.index_2, tables.values[name], slew, load)
                        for name in ("rise_transition", "fall_transition") if name in tables.values]

@@ -6,6 +6,7 @@ import statistics
 from pathlib import Path
 
 from reflop.characterise import results as stored
+from reflop.characterise.arcs import worst_quarter_step
 from reflop.errors import ReflopError
 from reflop.kit import paths
 
@@ -186,6 +187,15 @@ def _power_lines(result):
     return lines + [""]
 
 
+def _quarter_step_text(table):
+    """The worst corner of the quarter-step check, or 'not run' for results stored without it."""
+    if not table.quarter_step:
+        return "not run"
+    worst = worst_quarter_step(table.quarter_step)
+    return (f"{worst.share:.3f} ({worst.table} at {_ps(worst.slew)} ps, {worst.load * 1e15:.3f} fF: "
+            f"{worst.value * 1e12:.2f} against {worst.quarter * 1e12:.2f} ps)")
+
+
 def _side_state_lines(result):
     """Side states screened on each arc that has more than one, and which ran on the grid."""
     lines = []
@@ -225,11 +235,12 @@ def markdown(cells, corner, work, command, signoff_report=None):
                   f"Gate area (sum of W times L): {result.area:.4f} um^2. "
                   f"Wall time of the run: {result.seconds:.0f} s on {result.workers} workers "
                   "(cached jobs are not run again).", ""]
-        lines += ["| Arc | Grid | Transients | Jobs | ngspice CPU s |", "|---|---|---|---|---|"]
+        lines += ["| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |",
+                  "|---|---|---|---|---|---|"]
         for table in result.timing:
             lines.append(f"| {table.related_pin} to {table.pin} {table.timing_type} | "
                          f"{len(table.index_1)} x {len(table.index_2)} | {table.transients} | "
-                         f"{table.jobs} | {table.cpu_seconds:.0f} |")
+                         f"{table.jobs} | {table.cpu_seconds:.0f} | {_quarter_step_text(table)} |")
         total = sum(table.transients for table in result.timing)
         cpu = sum(table.cpu_seconds for table in result.timing)
         lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU."]

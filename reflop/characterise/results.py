@@ -8,7 +8,7 @@ from pathlib import Path
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.kit import paths
-from reflop.characterise.arcs import ArcTables
+from reflop.characterise.arcs import ArcTables, QuarterStep
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.power import EnergyTable, LeakageState
 
@@ -85,6 +85,11 @@ def load(cell, corner, work):
         if not isinstance(getattr(result, name), list):
             raise ResultsError(f"{path}: {name} must be a list")
     result.timing = [_build(ArcTables, item, path, f"timing entry {k}") for k, item in enumerate(result.timing)]
+    for k, table in enumerate(result.timing):
+        if not isinstance(table.quarter_step, list):
+            raise ResultsError(f"{path}: quarter_step of timing entry {k} must be a list")
+        table.quarter_step = [_build(QuarterStep, item, path, f"quarter-step row {j} of timing entry {k}")
+                              for j, item in enumerate(table.quarter_step)]
     result.capacitance = [_build(PinCap, item, path, f"capacitance entry {k}")
                           for k, item in enumerate(result.capacitance)]
     result.leakage = [_build(LeakageState, item, path, f"leakage entry {k}") for k, item in enumerate(result.leakage)]

@@ -33,6 +33,12 @@ def internal_nets(subckt):
     return all_nets(subckt) - set(subckt.ports) - SUPPLIES
 
 
+def gate_nets(subckt):
+    """Internal nets that drive a gate, sorted: clock nets, storage nodes and the logic between
+    them, but not the series nodes inside a stack."""
+    return sorted({device.gate for device in subckt.devices} & internal_nets(subckt))
+
+
 def require_port(subckt, pin, role):
     if pin not in subckt.ports:
         raise GraphError(

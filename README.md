@@ -14,7 +14,7 @@ On a fresh machine, from the repository root:
 
     .venv/bin/reflop characterise --cells dfrtp_4 --corner tt_025C_1v80
 
-`reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, pin capacitances, the side states screened, job and transient counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
+`reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, the worst share of the bound in each arc's quarter-step check, pin capacitances, the side states screened, job and transient counts and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
 
 Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal says nothing about its deck, so it is run again (twice at most) and never cached. `make clean` removes `build/`.
 
@@ -52,7 +52,23 @@ The driver is a straight ramp whose 20 to 80% time is the index slew times `slew
 
 A side state is a level of every input other than the related pin that lets the arc happen, and where the kit gives no `when`, the table must hold the slowest of them. sdfxtp_2 has four per edge, and dfrtp_4's clear arc four (CLK and D). Every side state is run at two grid points (the third slew at the lightest load, and the grid's middle) and at the four corners of the grid. For each edge the side state that falls least short of the slowest at any of those six points, as a share of the bound, is run on the grid. Another side state that is slower than it somewhere by more than a quarter of the bound gets its own grid as well. With interpolation's quarter of the bound and the step's tenth, a table then stays within 0.6 of the bound of the slowest side state. The table then takes, point by point, the largest delay over the side states that ran, and the transitions of the chosen one. A transition taken from whichever side state is slower would jump where two of them trade places, and the largest transition would bend there: dfrtp_4's clear arc falls in 65 ps with CLK high against 95 ps with CLK low at a 1.5 ns slew, while the two delays lie within 2 ps (`arcs.measure` of each side state alone, before 6dae230). signoff accepts a transition anywhere within the range of the side states.
 
-The largest time step of each transient is a tenth of the smaller of the input slew and the output transition. A point's first step comes from the transitions measured around it: the grid's corners run first at a low guess, then every other point starts at 0.9 of what its neighbours' transitions allow. A point whose measured transition asks for a finer step than the one it ran with is run again at 0.9 of what that transition allows, twice at most, and the characterisation fails if the rule is still not met. The settling time after each edge grows with the load over the width of the devices that drive the output, so a x4 output gets a quarter of the time a x1 output needs. At the slowest corner of the grid the rule is not yet enough (`reflop:step_rule:far_corner` in `signoff/pending`). The likely cause, not yet measured, is internal clock edges much faster than the pin edges there. Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
+The largest time step of each transient is a tenth of the smaller of the input slew and the output transition, and at most a third of the fastest internal edge. That edge is measured in the same transient on every internal net that drives a gate (the clock nets, the storage nodes and the logic between them, but not the series nodes inside a stack). It is the 20 to 80% time of a ramp at the net's steepest slope after each measured edge. The window after the first edge ends two steps before the clock's 10 ps release, because that edge kicks the clock nets by 0.15 V through their coupling. A point's first step comes from the edges measured around it: the grid's corners run first at a low guess, then every other point starts at 0.9 of what its neighbours' edges allow. A point whose measured edges ask for a finer step than the one it ran with is run again at 0.9 of what they allow, twice at most, and the characterisation fails if the rule is still not met. The settling time after each edge grows with the load over the width of the devices that drive the output, so a x4 output gets a quarter of the time a x1 output needs.
+
+The internal edge matters at the slow corners. There the storage nodes next to the output switch in about 50 ps while the output takes 600 ps or more, so the pin edges alone allowed a step of about 60 ps. The table below is dfxtp_1's CLK to Q at 1.5 ns and 162 fF, where Q falls on the clock edge at tb, with the step that the pin edges allowed halved four times (one-point decks of `arcs.arc_deck` at 1f70399, with the internal nets written out by `wrdata`). The error of the delay builds up along the slave latch, from a_891_413# to a_1059_315# (which drives Q's inverter), while the clock nets a_27_47# and a_193_47# cross their midpoint within 2 ps of the finest run.
+
+| Step (ps) | cell_fall (ps) | Off the 3.9 ps run, share of the bound | a_891_413# fall (ps) | a_1059_315# rise (ps) | a_193_47# rise (ps) | Q fall (ps) |
+|---|---|---|---|---|---|---|
+| 62.5 | 1047.28 | 0.277 | 96.8 | 78.8 | 120.6 | 693.1 |
+| 31.2 | 1034.31 | 0.026 | 80.1 | 64.9 | 112.4 | 692.5 |
+| 15.6 | 1033.59 | 0.012 | 72.8 | 60.3 | 109.5 | 692.2 |
+| 7.8 | 1033.11 | 0.002 | 71.0 | 60.0 | 108.4 | 692.1 |
+| 3.9 | 1032.99 | 0 | 70.7 | 59.7 | 108.3 | 692.1 |
+
+The edges are 20 to 80% times after tb. At the slowest corner of every arc of the six sequential cells the fastest internal edge is 46 to 73 ps. Against a run at a 3 ps step, a tenth of the output transition left the worst table of each side state 0.03 to 0.24 of the bound off, and a third of the internal edge 0.003 to 0.013 (one-point runs of every side state at d3feccd).
+
+Every side state that runs on the grid is run once more at the four corners of the grid at a quarter of the step that it used there. These runs share the pool of the grid's first pass. The characterisation fails where a table's value differs by more than a tenth of the bound from the quarter-step run, and the error names the arc, the corner, the table and both figures. The figures of the check are stored with the arc's tables, and `reflop characterise` and `reflop report` print the worst share of each arc.
+
+Wherever linear interpolation between grid points is off by more than a quarter of the bound (5% or 2 ps) at a midpoint or a cell centre, the midpoint is added to the grid and simulated, for up to four rounds. A grid that still misses after the fourth round is written for inspection to `build/lib/unchecked/`, and `reflop characterise` exits non-zero.
 
 Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns index slew) over the swing, in every state where the pin moves without moving an output or the stored value. That includes states with the reset asserted (dfrtp_4) and the latch closed (dlxtp_1's D with GATE low, dlclkp_2's GATE with CLK high). The largest value over those states is written. After the preamble the clock takes its level first and the other pins follow 0.3 ns later, so that a clock ending at its active level stores the preamble's value again. The job fails when an output moves by more than 5% of the supply or sits off the level of the stored state.
 

@@ -216,6 +216,16 @@ def test_tally_by_deck_kind(tmp_path, monkeypatch):
     assert stored["wall_seconds"] == pytest.approx(pins["wall_seconds"] + leakage["wall_seconds"], rel=1e-9, abs=0)
 
 
+def test_a_job_of_its_own_kind_is_tallied_under_it(tmp_path, monkeypatch):
+    monkeypatch.setattr(runner, "TALLY", runner.Tally())
+    own = runner.Job("fine", DECK.replace("1k", "2k"), ["current"], kind="step_check")
+    runner.run_jobs([runner.Job("tiny", DECK, ["current"]), own], tmp_path, kind="grid")
+    stored = runner.TALLY.stored()["kinds"]
+    assert (stored["grid"]["jobs"], stored["step_check"]["jobs"]) == (1, 1)
+    # the call's wall time goes to the call's kind
+    assert stored["step_check"]["wall_seconds"] == 0 and stored["grid"]["wall_seconds"] > 0
+
+
 def test_unknown_deck_kind_is_refused(tmp_path):
     with pytest.raises(ValueError, match="deck kind"):
         runner.run_jobs([runner.Job("tiny", DECK, ["current"])], tmp_path, kind="grids")

@@ -77,6 +77,7 @@ class Job:
     name: str
     deck: str
     expect: list = field(default_factory=list)
+    kind: str = ""          # deck kind of the tally where it is not that of its run_jobs call
 
     def key(self):
         return job_key(self.deck)
@@ -378,7 +379,7 @@ class Tally:
         return self.kinds.setdefault(kind, Work())
 
     def add(self, kind, job, result):
-        work = self.of(kind)
+        work = self.of(job.kind or kind)
         if result.cached:
             work.cached += 1
             return

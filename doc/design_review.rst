@@ -56,7 +56,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - The time step and the CI budget. A 10 ps step put dfxtp_1's Q transition 2.4 ps off at 0.5 fF, and the plan's CI came to 59 of 60 minutes.
      - high
      - The largest step is a tenth of the smaller of input slew and output transition, and a point is run again, at 0.9 of what its measured transition allows, when it asks for less. ``make check`` prints the time of each part.
-     - ``tests/test_arcs.py`` (the rule just past its limit, the rerun limit, and dfxtp_1 at 122 ps and 1.31 fF against a quarter step, within a tenth of the bound); the CI run's printed times. At 1.5 ns and 162 fF the fall delay is 0.27 of the bound off a quarter step (the same measurement at d6074de), a listed miss (``reflop:step_rule:far_corner``).
+     - ``tests/test_arcs.py`` (the rule just past its limit, the rerun limit, and dfxtp_1 at 122 ps and 1.31 fF against a quarter step, within a tenth of the bound); the CI run's printed times. At 1.5 ns and 162 fF the pin edges alone were not enough (B11).
    * - R10
      - A committed sweep dataset is bulk simulation output.
      - medium
@@ -88,7 +88,7 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - No step mapped a design with Yosys. A ``next_state`` that OpenSTA accepts and Yosys misreads would ship, and a one-cell library cannot map even a divide-by-two, which needs an inverter.
      - medium
      - ``make check`` maps a small design with each written library beside the characterised inv_2 and the kit's combinational cells, and fails unless the written cell is used and the result is equivalent.
-     - ``reflop map`` in ``make check`` maps a divide-by-8 counter onto the written dfrtp_4 and dlclkp_2, proves it equivalent to the RTL and times it in OpenSTA with SDF written and read back; ``tests/test_mapping.py``. The other written libraries are ``reflop:mapping`` in ``signoff/pending``.
+     - ``reflop map`` in ``make check`` maps six small designs onto the seven written cells (a divide-by-8 counter on dfrtp_4 and dlclkp_2; plain, scan-tied and enabled counters on dfxtp_1, sdfxtp_2 and edfxtp_1; a latch stage on dlxtp_1; a ripple divider on dfxtp_1 and inv_2 with generated clocks), proves each equivalent to its RTL and times it in OpenSTA with SDF written and read back; ``tests/test_mapping.py``.
    * - S3
      - The model predicted one clock energy with Q held and one mean leakage, while the Liberty needs power per arc and leakage per state. With output=2.5 on dfxtp_1 the Q arc gains roughly 10 fJ a cycle that the held-Q ratio never sees.
      - medium
@@ -117,10 +117,10 @@ Building the leakage and energy decks turned up three more cases.
      - The leakage deck integrates with Gear.
      - The ``.op`` comparison in ``tests/test_leakage.py``
    * - B3
-     - An arc's energy is the whole event of its clock edge, which signoff compares, and CLK's own energy is charged on the same edge, so OpenSTA counts the rising clock edge twice on a cycle where Q switches (82.0 fJ a cycle from OpenSTA's ``report_power`` on the Liberty written at b7bfb04, at 100 MHz with D toggling every cycle, against about 72 fJ from the measured edges).
-     - low
-     - None yet. The kit's tables take the clock's own energy out of the arc, while signoff's energy item compares the whole event (78.34 fJ at 10 ps and 0.5 fF in its run at b7bfb04), so the written figure follows signoff.
-     - The energy items of ``signoff run``
+     - OpenSTA's ``report_power`` charges an input pin's own table on every move of the pin and an arc's table on every move of its output. With the whole clock edge in CLK to Q it counted the rising clock edge twice on a cycle where Q switches, and with D written as the mean over its states it gave each change of D half a master flip. On the extracted dfxtp_1 at 100 MHz, 53 ps slews, 0.5 fF on Q and Q toggling every cycle, the Liberty written from the results of 1f70399 gave 89.78 fJ of internal energy a cycle, against 80.36 fJ (D moving 1 ns after the rising edge) and 78.67 fJ (after the falling edge) in ngspice.
+     - medium
+     - Each arc is written less its related pin's own table at the same slew, on the edge of the pin that moves the output, and a flop's data pin as the mean over the states in which its master follows it, with a second table under a ``when`` where the pin does not decide what is stored (C3). Of four forms that OpenSTA reads (whole edge, arc less the clock as in the kit, the clock's table split by ``when``, and this one), only this one is within 5% or 2 fJ in all three cases (77.78 fJ against 80.36 and 78.67, and 41.91 against 41.85 with D held). The stored results keep the measured events.
+     - ``tests/test_cycle_energy.py``, after the flow in ``make check``: report_power on the flow's written dfxtp_1, sdfxtp_2 (SCD and SCE low) and edfxtp_1 (DE high), with D moving 1 ns after the rising edge, 1 ns after the falling edge, and held, against eight whole cycles in ngspice, within 5% or 2 fJ; the ngspice cycle against the sum of the measured edges; report_power against a hand sum of the tables; the four forms compared on dfxtp_1. ``tests/test_energy.py`` covers the arc and data-pin tables on made-up values.
 
 Bringing in the other five cells turned up these cases. The first was also given to a reviewer who had no part in it, with the requirements and the changed plan only.
 
@@ -168,3 +168,77 @@ Bringing in the other five cells turned up these cases. The first was also given
      - high
      - For each edge the side state that falls least short of the slowest over the two screen points and the four corners is chosen, and another runs on the grid only where it is slower by more than a quarter of the bound. The table takes the largest delay over the side states that ran and the transitions of the chosen one, which signoff accepts anywhere within the side states' range. With interpolation's quarter and the step's tenth, a table stays within 0.6 of the bound of the slowest side state.
      - ``tests/test_side_states.py`` (the least shortfall and the largest delay picked in either order, a side state slower at one corner only, one past and one within the quarter); signoff's arcs items on dfrtp_4 and sdfxtp_2
+
+The repairs that followed the review of the seven-cell characteriser turned up these cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B11
+     - The step rule saw only the pin edges. At dfxtp_1's slowest grid corner (1.5 ns, 162 fF) it allowed 62.5 ps, while the slave latch's a_891_413# and a_1059_315# switch in 71 and 60 ps and Q falls in 692 ps. The fall delay came out at 1047.28 ps against 1032.99 ps at a 3.9 ps step, 0.28 of the bound, and the error built up along the slave latch while the clock nets moved by 2 ps at most. At the slowest corner of every sequential arc the old rule left the worst table 0.03 to 0.24 of the bound off a 3 ps run (one-point decks of ``arcs.arc_deck`` at 1f70399 and d3feccd).
+     - high
+     - The largest step is also at most a third of the fastest internal edge, the 20 to 80% time of a ramp at the steepest slope of any internal net that drives a gate, measured in the same transient after each measured edge. The first window ends two steps before the clock's release, whose edge couples 0.15 V onto the clock nets. Every side state on the grid is run again at the four grid corners at a quarter of its step, and characterisation fails past a tenth of the bound.
+     - ``tests/test_arcs.py`` (the internal-edge rule just past its limit, the least edge and the steepest slope in either order, the edge against a second deck, the release outside the first window, the quarter-step share inside and past a tenth with both signs and a missing value, dfxtp_1 at 1.5 ns and 162 fF against a quarter step); the quarter-step check of every arc in ``reflop characterise``
+   * - B12
+     - The flow printed "s of ngspice" and the report "ngspice CPU", but each was the wall time of a job, which grows when jobs share cores. The committed report gave 4601 s for the seven cells, while the whole flow took 1295 s of wall time on two cores, 2590 core-seconds at most (the review's clean-clone run of 1f70399).
+     - medium
+     - Each ngspice process is reaped with ``os.wait4`` and its user plus system time is kept with the job. The flow and the report give jobs, cached jobs, transients, CPU and wall seconds per cell and per deck kind.
+     - ``tests/test_runner.py`` (a job's CPU seconds against the resource usage of the test's children, within 2%; the tally by kind, a job of its own kind, an unknown kind refused); ``tests/test_report.py`` (the table, and a stored tally missing or garbled)
+   * - B13
+     - ngspice's out-of-memory message (``Error: malloc: can't allocate N bytes.``) contains "Error", so the runner read it as a deck error, retried it at tighter gmin stepping and cached it as a failure of the deck.
+     - medium
+     - A run that prints ngspice's allocation messages or the system's messages for a short resource, or that cannot be launched, is run again twice at most and never cached, and the run fails if it still does not finish, as a killed ngspice is.
+     - ``tests/test_runner.py`` (a stand-in for ngspice that prints the message once, twice and on every run; a launch that fails for memory)
+
+The changed plan (the step rule, the energy tables as OpenSTA adds them, the work by deck kind, the six mapped designs and the order of ``make check``) was given to a reviewer who had no part in it, with the requirements only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With sdfxtp_2's D written as one table from the states with CLK and SCE low (35.34 fJ rise plus fall at 10 ps), signoff judged it against its own D runs, which gave -0.33 to 22.81 fJ, and failed the item past its factor of 1.35 (``signoff run`` on the Liberty written at 7c381c1).
+     - high
+     - The fix of C3. signoff takes one ``when`` of a pin with two, and judged D under ``SCE`` (0.47 fJ written, 0.72 fJ in its run).
+     - ``signoff run signoff/characterised.toml`` on the Liberty written at 8c5168d, SIGNOFF PASS; the table under ``!SCE`` is checked by ``tests/test_cycle_energy.py`` only
+   * - C2
+     - signoff compares rise plus fall energy, and in each cycle test Q rises as often as it falls, so a load's C V^2 taken off the fall of the output instead of its rise would change no checked figure. At 0.5 fF the term is 0.81 fJ a cycle, under the 2 fJ floor.
+     - high
+     - A cycle in which Q rises and one in which it falls are compared apart with the written tables at 61.8 fF on dfxtp_1, where C V^2 is 200 fJ on each rise. With D moving after the clock falls both are within the bound. With D moving after the clock rises the cycle in which Q rises draws 5.2 fJ more than the tables give, at 0.5 fF as at 61.8 fF.
+     - ``tests/test_cycle_energy.py`` (C V^2 moved to the other edge misses by far); the case with D moving after the rising edge is ``reflop:energy:data_after_clock_rise`` in ``signoff/pending``
+   * - C3
+     - One table for a data pin charges a master flip on every move, also where the pin does not decide what is stored. With SCE high, sdfxtp_2's D moves cost 0.47 fJ rise plus fall, not the 35.34 fJ written, so OpenSTA overstated a cycle of scan shift by 17.6 fJ (59.65 against 42.08 fJ, the deselected cycle test at 8c5168d on the Liberty that the code of 0e64dbb wrote).
+     - high
+     - A flop's data pin that decides only at some levels of the other inputs gets a second table under a ``when`` for the levels at which it does not, from the mean over those states: D of sdfxtp_2 under ``!SCE`` and ``SCE``, SCD the other way, SCE under ``!D&SCD | D&!SCD`` and its complement, D of edfxtp_1 under ``DE`` and ``!DE``, DE under ``!D&Q | D&!Q`` and its complement.
+     - ``tests/test_energy.py`` (the two tables of sdfxtp_2's D and edfxtp_1's DE from made-up values per state, a choice that the levels do not tell apart); ``tests/test_cycle_energy.py`` (D moving while deselected on sdfxtp_2 and edfxtp_1, within 5% or 2 fJ)
+   * - C4
+     - A design whose cell dfflibmap does not take would map onto another flop plus logic, still prove equivalent and count the written cell as covered.
+     - medium
+     - None needed. The flow already fails when the mapped netlist does not instantiate every written cell of its design, or links one from another library. The plan given to the reviewer did not say so.
+     - ``tests/test_mapping.py`` (a netlist missing a written cell fails, for every design)
+   * - C5
+     - A failure that comes from the machine, not the deck (a full disk, an unmounted include) would be cached under the deck's hash and returned after the cause was gone.
+     - medium
+     - None needed beyond B13. An ngspice that exits non-zero without an error message is not cached, a missing include fails before any run, and the resource messages are run again and never cached.
+     - ``tests/test_runner.py``
+   * - C6
+     - inv_2 has no internal net that drives a gate, so a third of the fastest internal edge has no value.
+     - low
+     - None needed. A cell without such a net, or whose nets do not move, takes its step from the input slew and the output transitions alone.
+     - ``tests/test_arcs.py`` (no edge without gate nets or movement; inv_2 against a quarter step)
+   * - C7
+     - Mapping edits a copy of the kit's shipped Liberty, which the specification puts out of scope.
+     - low
+     - None. The copy is made at run time outside the project, read only by Yosys and OpenSTA, and removed after the run, because OpenSTA times a cell held by two libraries from the last one read (B6). Nothing of the kit's Liberty is committed or written into reflop's libraries.
+     - ``tests/test_mapping.py`` (the copy lacks exactly the written cells and their kit twins, and is gone after the run)

@@ -417,35 +417,33 @@ def test_every_written_cell_has_a_design():
         assert design.clocks_path is None or design.clocks_path.is_file()
 
 
+def run_sta_script(tmp_path, written, kit_liberty, netlist, top, edge="rise"):
+    """The mapping flow's OpenSTA script on its own, without generated clocks."""
+    environment = dict(os.environ,
+                       REFLOP_WRITTEN_LIBERTY="\n".join(str(path) for path in written),
+                       REFLOP_KIT_LIBERTY=str(kit_liberty),
+                       REFLOP_NETLIST=str(netlist),
+                       REFLOP_TOP=top,
+                       REFLOP_INPUT_EDGE=edge,
+                       REFLOP_CLOCKS="",
+                       REFLOP_SDF=str(tmp_path / f"{top}.sdf"))
+    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
+    return flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+
+
 def test_input_edge_other_than_rise_or_fall_fails(mapped, stand_ins, tmp_path):
     kit_copy = tmp_path / "kit.lib"
     kit_copy.write_text(flow.without_cells(kit()[0], DESIGNS["latch_stage"].cells))
-    environment = dict(os.environ,
-                       REFLOP_WRITTEN_LIBERTY=str(stand_ins["sky130_fd_sc_hd__dlxtp_1"]),
-                       REFLOP_KIT_LIBERTY=str(kit_copy),
-                       REFLOP_NETLIST=str(mapped["latch_stage"].netlist),
-                       REFLOP_TOP="latch_stage",
-                       REFLOP_INPUT_EDGE="middle",
-                       REFLOP_CLOCKS="",
-                       REFLOP_SDF=str(tmp_path / "latch_stage.sdf"))
-    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="neither rise nor fall"):
-        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+        run_sta_script(tmp_path, [stand_ins["sky130_fd_sc_hd__dlxtp_1"]], kit_copy, mapped["latch_stage"].netlist,
+                       "latch_stage", edge="middle")
 
 
 def test_timing_with_the_whole_kit_fails(mapped, stand_ins, tmp_path):
     # OpenSTA would time the flops from the kit's tables, so the script must refuse
-    environment = dict(os.environ,
-                       REFLOP_WRITTEN_LIBERTY="\n".join(str(stand_ins[cell]) for cell in (FLOP, GATE)),
-                       REFLOP_KIT_LIBERTY=str(paths.liberty_path(CORNER)),
-                       REFLOP_NETLIST=str(mapped["counter"].netlist),
-                       REFLOP_TOP="counter",
-                       REFLOP_INPUT_EDGE="rise",
-                       REFLOP_CLOCKS="",
-                       REFLOP_SDF=str(tmp_path / "counter.sdf"))
-    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="defined by 2 libraries"):
-        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+        run_sta_script(tmp_path, [stand_ins[cell] for cell in (FLOP, GATE)], paths.liberty_path(CORNER),
+                       mapped["counter"].netlist, "counter")
 
 
 # written gates and their kit twins
@@ -534,17 +532,9 @@ def test_ripple_divider_without_its_generated_clocks_fails(mapped, stand_ins, tm
     design = DESIGNS["ripple_divider"]
     kit_copy = tmp_path / "kit.lib"
     kit_copy.write_text(flow.without_cells(kit()[0], mapped["ripple_divider"].left_out))
-    environment = dict(os.environ,
-                       REFLOP_WRITTEN_LIBERTY="\n".join(str(stand_ins[cell]) for cell in design.cells),
-                       REFLOP_KIT_LIBERTY=str(kit_copy),
-                       REFLOP_NETLIST=str(mapped["ripple_divider"].netlist),
-                       REFLOP_TOP="ripple_divider",
-                       REFLOP_INPUT_EDGE="rise",
-                       REFLOP_CLOCKS="",
-                       REFLOP_SDF=str(tmp_path / "ripple_divider.sdf"))
-    command = [flow.tool("sta"), "-no_init", "-no_splash", "-exit", str(flow.STA_SCRIPT)]
     with pytest.raises(MappingError, match="unclocked register/latch pins"):
-        flow.run_tool(command, tmp_path / "sta.log", environment, tmp_path)
+        run_sta_script(tmp_path, [stand_ins[cell] for cell in design.cells], kit_copy,
+                       mapped["ripple_divider"].netlist, "ripple_divider")
 
 
 # command

@@ -96,7 +96,7 @@ def far_corner(dfxtp):
     slews, loads = cell.grid_of(bench, arc)
     run = (0, slews[-1], loads[-1], 3e-12)
     stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
-    measured = arcs._run_points(bench, [plan], arc, [run], work, stats)[run]
+    measured = arcs._run_points(bench, [plan], arc, [run], work, stats, "grid")[run]
     return bench, plan, run, measured
 
 

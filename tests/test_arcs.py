@@ -113,7 +113,7 @@ def test_internal_edge_against_the_slave_node_in_a_second_deck(dfxtp, far_corner
     deck = deck.replace("destroy all", f"meas tran node trig {node} val={lower:g} td={tb:.6e} rise=1 "
                                        f"targ {node} val={upper:g} td={tb:.6e} rise=1\n"
                                        f'echo "{runner.RESULT_TAG} node $&node"\ndestroy all')
-    values, _ = runner.run_deck(deck, work / "second", expect + ["node"])
+    values, _, _ = runner.run_deck(deck, work / "second", expect + ["node"])
     assert 0.7 * values["node"] < measured[arcs.INTERNAL] <= values["node"]
 
 

@@ -82,7 +82,7 @@ The Liberty holds these events in the form that OpenSTA adds up. OpenSTA charges
 
 A flop's data pin is written as the mean over the states in which its master follows it, that is with the clock low and where the pin decides what the next clock edge stores. Each change that the next edge stores flips the master once, at once when it is open or when the clock falls if it is not, and the clock's own table is measured without that flip. A mean over every quiet state would give a D that toggles once a cycle half a flip. Where the pin decides only at some levels of the other inputs, it gets a second table, with a `when` for the levels at which it does not decide, from the mean over those states. sdfxtp_2's D is written under `!SCE` (35.34 fJ rise plus fall at 10 ps) and under `SCE` (0.47 fJ), its SCD the other way round, and its SCE under `!D&SCD | D&!SCD` and `!D&!SCD | D&SCD`. edfxtp_1's D is written under `DE` and `!DE`, and its DE under `!D&Q | D&!Q` and `!D&!Q | D&Q`, where Q stands for the stored value. A single table would charge every move of a deselected D (scan shift, or an enable flop holding) with a master flip that never happens, 17 fJ a cycle too much on sdfxtp_2. dlxtp_1's latch moves Q whenever it follows D, so its D keeps the mean over its quiet states and the flip is in the GATE to Q arc. The clock and reset pins keep the mean over their states too. dlclkp_2's latch follows GATE only with CLK low, a state that the pin's toggle does not take because the latch moves there, so its GATE table (0.03 fJ at 10 ps) leaves out the latch's flip (`reflop:energy:dlclkp_2_gate` in `signoff/pending`). The stored results keep the measured events, and `reflop liberty` writes the Liberty from them.
 
-The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps slews, 0.5 fF on Q and Q toggling every cycle where D moves. ngspice gives the supply energy over eight cycles after two of start-up, less leakage and the load's C V^2, and OpenSTA's `report_power` the internal power times the period, each on four forms of the same measured events (`tests/test_cycle_energy.py`, fJ a cycle):
+The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps slews, 0.5 fF on Q and Q toggling every cycle where D moves. ngspice gives the supply energy over eight cycles after two of start-up, less leakage and the load's C V^2, and OpenSTA's `report_power` the internal power times the period, each on four forms of the same measured events (`tests/test_cycle_energy.py` at 8dbf283, on the results of `make demo` at 587f315, fJ a cycle):
 
 | Form of the tables | D moves 1 ns after the clock rises | D moves 1 ns after the clock falls | D held at 0 |
 |---|---|---|---|
@@ -92,9 +92,22 @@ The choice was made on dfxtp_1 over whole clock cycles at 100 MHz, with 53 ps sl
 | The clock's own table split by `when` on whether Q moves, nothing in the arc | 61.05 (-24.0%) | 61.05 (-22.4%) | 41.91 (+0.2%) |
 | As written: arc less the clock's own energy, D from the states with the master open | 77.78 (-3.2%) | 77.78 (-1.1%) | 41.91 (+0.2%) |
 
-The whole event counts the clock's rise twice whenever Q moves. Taking the clock's share out of the arc counts it once, but the mean over D's states is half a master flip short, because a D that moves while the clock is high flips the master when the clock falls. OpenSTA weighs a `when` by the probability of its condition, which it takes from the pins' duties as if they were independent. With D toggling every cycle, D and Q differ at every clock edge, yet the third form counts only half of those edges as moving Q. The written form is the only one within the bound of 5% or 2 fJ in all three cases. It would count a D that moves twice while the clock is high, which never flips the master, as two flips. The same test runs sdfxtp_2 with SCD and SCE low and edfxtp_1 with DE high, in the same three cases, and both with D moving after the clock rises while deselected (SCE high, or DE low), so that Q holds. The written form is within the bound in all of them. A cycle in which Q rises and one in which it falls are also compared apart, at 61.8 fF on dfxtp_1, with the sum of the clock's rise and fall, the arc's edge and the opposite move of D from the written tables. There the load takes 200 fJ on each rise of Q, so its C V^2 taken off the wrong edge would be far outside the bound. With D moving after the clock falls both cycles are within the bound. With D moving after the clock rises the cycle in which Q rises draws 5.2 fJ (6%) more than the tables give, at 0.5 fF as at 61.8 fF, while the pair of cycles is within the bound. A D that moves while the clock is high flips the master on the clock's fall, which costs more than a flip while the master is open. That case is a listed miss (`reflop:energy:data_after_clock_rise`).
+The whole event counts the clock's rise twice whenever Q moves. Taking the clock's share out of the arc counts it once, but the mean over D's states is half a master flip short, because a D that moves while the clock is high flips the master when the clock falls. OpenSTA weighs a `when` by the probability of its condition, which it takes from the pins' duties as if they were independent. With D toggling every cycle, D and Q differ at every clock edge, yet the third form counts only half of those edges as moving Q. The written form is the only one within the bound of 5% or 2 fJ in all three cases. It would count a D that moves twice while the clock is high, which never flips the master, as two flips. These tests read the flow's own results and Liberty, so `make check` runs them after the flow (`make test-built`, pytest's `built` marker). The same test runs sdfxtp_2 with SCD and SCE low and edfxtp_1 with DE high, in the same three cases, and both with D moving after the clock rises while deselected (SCE high, or DE low), so that Q holds. The written form is within the bound in all of them (the same run):
 
-signoff's energy items compare each pin's rise plus fall energy with its own ngspice runs, within a factor of 1.35, and take one `when` of a pin with two. In `signoff run signoff/characterised.toml` on the Liberty written at 8c5168d from the results of 1f70399 every energy item passed. The output items pass, although signoff's figure is the whole event (dfxtp_1's Q gives 41.45 fJ in the Liberty against 78.34 fJ at 10 ps and 0.5 fF). On dfxtp_1 the largest of signoff's D runs, 30.89 fJ, agrees with the written 30.67 fJ. On sdfxtp_2 signoff judged D under `SCE` (0.47 fJ written, 0.72 fJ in its run), so the table under `!SCE` is checked only by the cycle tests.
+| Cell | Case | Other inputs | ngspice fJ a cycle | report_power fJ a cycle |
+|---|---|---|---|---|
+| sdfxtp_2 | D moves 1 ns after the clock rises | SCD, SCE low | 87.48 | 85.47 (-2.3%) |
+| sdfxtp_2 | D moves 1 ns after the clock falls | SCD, SCE low | 85.81 | 85.47 (-0.4%) |
+| sdfxtp_2 | D held at 0 | SCD, SCE low | 42.07 | 42.13 (+0.1%) |
+| sdfxtp_2 | D moves, deselected | SCD low, SCE high | 42.08 | 42.36 (+0.7%) |
+| edfxtp_1 | D moves 1 ns after the clock rises | DE high | 97.64 | 96.03 (-1.7%) |
+| edfxtp_1 | D moves 1 ns after the clock falls | DE high | 95.48 | 96.03 (+0.6%) |
+| edfxtp_1 | D held at 0 | DE high | 48.42 | 48.27 (-0.3%) |
+| edfxtp_1 | D moves, deselected | DE low | 48.41 | 48.55 (+0.3%) |
+
+A cycle in which Q rises and one in which it falls are also compared apart, at 61.8 fF on dfxtp_1, with the sum of the clock's rise and fall, the arc's edge and the opposite move of D from the written tables. There the load takes 200 fJ on each rise of Q, so its C V^2 taken off the wrong edge would be far outside the bound. With D moving after the clock falls both cycles are within the bound. With D moving after the clock rises the cycle in which Q rises draws 5.2 fJ (6%) more than the tables give, at 0.5 fF as at 61.8 fF (84.03 against 78.83 fJ at 61.8 fF, a one-off run of `power.measure_cycles` against the written tables at 8c5168d, on the results of 1f70399), while the pair of cycles is within the bound. A D that moves while the clock is high flips the master on the clock's fall, which costs more than a flip while the master is open. That case is a listed miss (`reflop:energy:data_after_clock_rise`).
+
+signoff's energy items compare each pin's rise plus fall energy with its own ngspice runs, within a factor of 1.35, and take one `when` of a pin with two. In `signoff run signoff/characterised.toml` on the Liberty that `make demo` wrote at 587f315 every energy item passed. The output items pass, although signoff's figure is the whole event (dfxtp_1's Q gives 41.45 fJ in the Liberty against 78.34 fJ at 10 ps and 0.5 fF). On dfxtp_1 the largest of signoff's D runs, 30.89 fJ, agrees with the written 30.67 fJ. On sdfxtp_2 signoff judged D under `SCE` (0.47 fJ written, 0.72 fJ in its run), so the table under `!SCE` is checked only by the cycle tests.
 
 The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configuration, so that both simulate the same circuit. Leakage depends on it. signoff's run on the extracted dfxtp_1 gave 61.8 pW at ngspice's default gmin and 18.35 pW at 1e-15 for CLK&D&Q, against 8.04 pW in the kit's table.
 
@@ -137,7 +150,7 @@ OpenSTA links an instance of a cell held by two libraries to the first library r
 
 `reflop map` maps every design unless `--designs` names some, and it fails before the first run when a written library of any chosen design is missing. Each design leaves its netlist, SDF and logs in `build/mapping/DESIGN/`.
 
-With the Liberty written by `make demo` at 1f70399, `reflop map --corner tt_025C_1v80` at 340d002 gave the following. Every design was proved, and each worst slack from the SDF read back equals the one from the Liberty.
+With the Liberty written by `make demo` at 587f315, `reflop map --corner tt_025C_1v80` at 8dbf283 gave the following. Every design was proved, and each worst slack from the SDF read back equals the one from the Liberty.
 
 | Design | Cells | Written cells | Worst path | Worst slack (ns) |
 |---|---|---|---|---|

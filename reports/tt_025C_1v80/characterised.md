@@ -1,23 +1,34 @@
 # Characterised cells at tt_025C_1v80
 
-Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit e63d145, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
+Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit 587f315, 8dbf283, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
 
 ## dfxtp_1
 
-Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 123 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 157 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| CLK to Q rising_edge | 8 x 11 | 316 | 16 | 237 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| CLK to Q rising_edge | 8 x 12 | 349 | 20 | 376 | 0.007 (fall_transition at 1500.0 ps, 0.500 fF: 18.25 against 18.24 ps) |
 
-Arcs in all: 316 transients, 237 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 421 transients in 32 jobs, 315 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 349 transients, 376 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| dfxtp_1 | grid | 3 | 0 | 49 | 64 | 39 |
+| dfxtp_1 | refinement probes | 13 | 0 | 296 | 268 | 64 |
+| dfxtp_1 | quarter-step check | 4 | 0 | 4 | 45 | 0 |
+| dfxtp_1 | pins | 6 | 0 | 6 | 7 | 3 |
+| dfxtp_1 | leakage | 1 | 0 | 8 | 1 | 2 |
+| dfxtp_1 | energy | 9 | 0 | 91 | 90 | 47 |
+| dfxtp_1 | all | 36 | 0 | 454 | 474 | 155 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.905, 2.372, 6.218, 16.297 | 17 | cell_fall at 1075.4 ps, 6.218 fF: 493.1 against 501.1 ps, 6.3 ps allowed |
+| 1 | 1075.4 | 0.905, 2.372, 6.218, 16.297, 42.713 | 18 | cell_fall at 1075.4 ps, 6.218 fF: 493.1 against 501.1 ps, 6.3 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -40,41 +51,53 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 |---|---|---|---|---|
 | CLK (outputs held) | 53.1 | none | 18.365 | 23.548 |
 | D (outputs held) | 53.1 | none | 6.292 | 11.261 |
-| CLK to Q | 53.1 | 0.500 | 37.242 | 40.928 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 37.242 | 40.928 |
 
 signoff: 21 of 21 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 4.92% over 352 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.82% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 867.2 ps, ngspice 860.1 ps), against the end of signoff's ngspice range farther from the table.
-As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.82% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 867.2 ps, ngspice 860.1 ps).
+Against the kit's tables, the median delay and slew error is 4.86% over 384 entries (from signoff's reference comparison).
+The largest delay or slew error is 0.29% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
+As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.29% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
 
 - pass leakage/mean: the cell's figure is 15.27 pW, and its states' are 10.12 to 20.49 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 42.55 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 43.27 fJ beyond leakage and the load's CV2
 - pass leakage/CLK&!D&Q: Liberty gives 10.12 pW; all sources in ngspice give 10.13 pW at the configured gmin and 10.13 pW at 1e-15
 - pass leakage/CLK&D&!Q: Liberty gives 20.49 pW; all sources in ngspice give 20.48 pW at the configured gmin and 20.48 pW at 1e-15
 - pass leakage/!CLK&!D&Q: Liberty gives 12.48 pW; all sources in ngspice give 12.44 pW at the configured gmin and 12.44 pW at 1e-15
-- pass energy/D: rise_power plus fall_power from D, when 1, is 18 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 5.187 to 30.89 fJ beyond leakage and the load's CV2
-- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 78.68 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 78.34 fJ beyond leakage and the load's CV2
+- pass energy/D: rise_power plus fall_power from D, when 1, is 30.67 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 5.187 to 30.89 fJ beyond leakage and the load's CV2
+- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 41.45 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 78.34 fJ beyond leakage and the load's CV2
 
 ## dfrtp_4
 
-Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 442 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 498 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| CLK to Q rising_edge | 13 x 12 | 576 | 26 | 451 |
-| RESET_B to Q clear | 25 x 16 | 1554 | 75 | 1076 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| CLK to Q rising_edge | 13 x 12 | 579 | 29 | 569 | 0.003 (rise_transition at 10.0 ps, 0.500 fF: 40.71 against 40.70 ps) |
+| RESET_B to Q clear | 25 x 16 | 1553 | 78 | 1222 | 0.001 (fall_transition at 1500.0 ps, 551.157 fF: 597.50 against 597.45 ps) |
 
-Arcs in all: 2130 transients, 1527 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 2324 transients in 132 jobs, 1693 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 2132 transients, 1790 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| dfrtp_4 | side-state screens | 8 | 0 | 28 | 72 | 21 |
+| dfrtp_4 | grid | 7 | 0 | 100 | 114 | 79 |
+| dfrtp_4 | refinement probes | 84 | 0 | 1996 | 1496 | 298 |
+| dfrtp_4 | quarter-step check | 8 | 0 | 8 | 108 | 0 |
+| dfrtp_4 | pins | 14 | 0 | 14 | 21 | 7 |
+| dfrtp_4 | leakage | 1 | 0 | 12 | 2 | 3 |
+| dfrtp_4 | energy | 16 | 0 | 168 | 159 | 88 |
+| dfrtp_4 | all | 138 | 0 | 2326 | 1974 | 496 |
 
 Side states of RESET_B to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
 | Side state | Delays |
 |---|---|
-| fall !CLK&!D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.8 |
-| fall !CLK&D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.8 |
-| fall CLK&!D | 295.2, 380.9, 276.6, 824.4, 923.5, 1435.8 |
-| fall CLK&D | 295.2, 380.9, 276.6, 824.4, 923.5, 1435.8 |
+| fall !CLK&!D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.9 |
+| fall !CLK&D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.9 |
+| fall CLK&!D | 295.2, 380.9, 276.6, 824.4, 923.5, 1434.8 |
+| fall CLK&D | 295.2, 380.9, 276.6, 824.4, 923.5, 1434.8 |
 
 Run on the grid: fall !CLK&!D.
 
@@ -82,13 +105,13 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419 | 24 | cell_fall at 1075.4 ps, 112.419 fF: 824.2 against 837.4 ps, 10.5 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419 | 24 | cell_fall at 1075.4 ps, 112.419 fF: 823.8 against 837.2 ps, 10.5 ps allowed |
 
 Points added to the grid of RESET_B to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419, 361.320 | 56 | fall_transition at 1075.4 ps, 112.419 fF: 178.0 against 171.7 ps, 2.1 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419, 361.320 | 55 | fall_transition at 1500.0 ps, 34.978 fF: 131.2 against 136.3 ps, 1.7 ps allowed |
 | 2 | 13.3, 19.8, 30.6, 45.6, 70.5, 105.1, 162.4, 242.4, 374.4, 558.6, 863.1, 1287.7 | 13.742, 25.789, 44.166 | 30 | fall_transition at 863.1 ps, 16.601 fF: 93.9 against 92.1 ps, 1.2 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
@@ -117,43 +140,55 @@ Points added to the grid of RESET_B to Q, where linear interpolation missed a qu
 |---|---|---|---|---|
 | CLK (outputs held) | 53.1 | none | 17.011 | 25.992 |
 | D (outputs held) | 53.1 | none | 5.971 | 12.578 |
-| CLK to Q | 53.1 | 0.500 | 52.898 | 56.681 |
-| RESET_B to Q | 53.1 | 0.500 | none | 45.917 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 52.898 | 56.681 |
+| RESET_B to Q (whole event) | 53.1 | 0.500 | none | 45.917 |
 | RESET_B (outputs held) | 53.1 | none | -5.234 | 5.469 |
 
 signoff: 27 of 27 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 2.55% over 1424 entries (from signoff's reference comparison).
-The largest delay or slew error is 10.47% (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/RESET_B-Q/fall/between, table 96.0 ps, ngspice 86.9 ps), against the end of signoff's ngspice range farther from the table.
-As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 1.01% (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/CLK-Q/fall/between, table 93.1 ps, ngspice 94.1 ps).
+The largest delay or slew error is 10.47%, against another side state than the one nearest the table (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/RESET_B-Q/fall/between, table 96.0 ps, ngspice 86.9 ps). signoff's ngspice range over the side states is 86.9 to 95.4 ps there, and the table lies outside it.
+As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 1.02% (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/CLK-Q/fall/between, table 93.1 ps, ngspice 94.1 ps).
 
 - pass leakage/mean: the cell's figure is 23.18 pW, and its states' are 16.25 to 28.51 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 43.65 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 44.77 fJ beyond leakage and the load's CV2
+- pass energy/D: rise_power plus fall_power from D, when 1, is 32.48 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 32.09 fJ beyond leakage and the load's CV2
 - pass energy/RESET_B: rise_power plus fall_power from RESET_B, when 1, is 0.2555 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give -0.003566 fJ beyond leakage and the load's CV2
 - pass leakage/CLK&!D&RESET_B&Q: Liberty gives 16.25 pW; all sources in ngspice give 16.25 pW at the configured gmin and 16.25 pW at 1e-15
 - pass leakage/CLK&D&RESET_B&!Q: Liberty gives 28.51 pW; all sources in ngspice give 28.49 pW at the configured gmin and 28.49 pW at 1e-15
 - pass leakage/CLK&D&RESET_B&Q: Liberty gives 24.22 pW; all sources in ngspice give 24.22 pW at the configured gmin and 24.22 pW at 1e-15
-- pass energy/D: rise_power plus fall_power from D, when 1, is 19.03 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 5.378 to 32.99 fJ beyond leakage and the load's CV2
-- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 110 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 109.4 fJ beyond leakage and the load's CV2
+- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 75.52 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 109.4 fJ beyond leakage and the load's CV2
 
 ## sdfxtp_2
 
-Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 276 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 323 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| CLK to Q rising_edge | 8 x 12 | 378 | 25 | 448 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| CLK to Q rising_edge | 8 x 12 | 377 | 28 | 553 | 0.006 (rise_transition at 1500.0 ps, 0.500 fF: 21.57 against 21.55 ps) |
 
-Arcs in all: 378 transients, 448 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 907 transients in 141 jobs, 970 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 377 transients, 553 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| sdfxtp_2 | side-state screens | 8 | 0 | 28 | 73 | 20 |
+| sdfxtp_2 | grid | 3 | 0 | 49 | 76 | 49 |
+| sdfxtp_2 | refinement probes | 13 | 0 | 296 | 354 | 85 |
+| sdfxtp_2 | quarter-step check | 4 | 0 | 4 | 50 | 0 |
+| sdfxtp_2 | pins | 56 | 0 | 56 | 86 | 24 |
+| sdfxtp_2 | leakage | 1 | 0 | 32 | 5 | 6 |
+| sdfxtp_2 | energy | 59 | 0 | 441 | 497 | 137 |
+| sdfxtp_2 | all | 144 | 0 | 906 | 1142 | 321 |
 
 Side states of CLK to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
 | Side state | Delays |
 |---|---|
-| rise !D&SCD&SCE, fall !D&!SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1646.9/1040.2 |
-| rise D&!SCD&!SCE, fall !D&!SCD&SCE | 295.0/315.1, 370.7/376.0, 279.2/299.4, 1422.7/819.2, 500.9/512.6, 1646.9/1040.2 |
-| rise D&SCD&!SCE, fall !D&SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1646.9/1040.2 |
-| rise D&SCD&SCE, fall D&!SCD&SCE | 295.1/315.1, 370.8/375.9, 279.3/299.3, 1422.8/819.2, 500.9/512.6, 1646.9/1040.2 |
+| rise !D&SCD&SCE, fall !D&!SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1644.2/1033.0 |
+| rise D&!SCD&!SCE, fall !D&!SCD&SCE | 295.0/315.1, 370.7/376.0, 279.2/299.4, 1422.7/819.2, 500.9/512.6, 1644.2/1033.0 |
+| rise D&SCD&!SCE, fall !D&SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1644.2/1033.0 |
+| rise D&SCD&SCE, fall D&!SCD&SCE | 295.1/315.1, 370.8/375.9, 279.3/299.3, 1422.8/819.2, 500.9/512.6, 1644.2/1033.0 |
 
 Run on the grid: rise D&SCD&SCE, fall !D&!SCD&SCE.
 
@@ -210,41 +245,52 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 |---|---|---|---|---|
 | CLK (outputs held) | 53.1 | none | 19.029 | 23.098 |
 | D (outputs held) | 53.1 | none | 3.359 | 8.025 |
-| CLK to Q | 53.1 | 0.500 | 43.309 | 46.401 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 43.309 | 46.401 |
 | SCD (outputs held) | 53.1 | none | 3.354 | 11.004 |
 | SCE (outputs held) | 53.1 | none | 6.125 | 18.063 |
 
 signoff: 25 of 25 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 2.96% over 384 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.83% (sky130_fd_sc_hd__sdfxtp_2/tt_025C_1v80/slew/CLK-Q/fall, table 24.9 ps, ngspice 25.2 ps), against the end of signoff's ngspice range farther from the table.
+Against the kit's tables, the median delay and slew error is 2.95% over 384 entries (from signoff's reference comparison).
+The largest delay or slew error is 0.83%, against another side state than the one nearest the table (sky130_fd_sc_hd__sdfxtp_2/tt_025C_1v80/slew/CLK-Q/fall, table 24.9 ps, ngspice 25.2 ps). signoff's ngspice range over the side states is 25.0 to 25.2 ps there, and the table lies outside it.
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.35% (sky130_fd_sc_hd__sdfxtp_2/tt_025C_1v80/slew/CLK-Q/fall, table 24.9 ps, ngspice 25.0 ps).
 
 - pass leakage/mean: the cell's figure is 17.71 pW, and its states' are 10.43 to 24.47 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 42.76 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 43.48 fJ beyond leakage and the load's CV2
-- pass energy/SCD: rise_power plus fall_power from SCD, when 1, is 14.55 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 17.05 fJ beyond leakage and the load's CV2
+- pass energy/D: rise_power plus fall_power from D, when SCE, is 0.4695 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 0.7208 fJ beyond leakage and the load's CV2
+- pass energy/SCD: rise_power plus fall_power from SCD, when !SCE, is 0.05276 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 0.08689 fJ beyond leakage and the load's CV2
+- pass energy/SCE: rise_power plus fall_power from SCE, when !D&!SCD | D&SCD, is 12.78 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 13.15 fJ beyond leakage and the load's CV2
 - pass leakage/CLK&!D&!SCD&!SCE&Q: Liberty gives 10.43 pW; all sources in ngspice give 10.4 pW at the configured gmin and 10.4 pW at 1e-15
 - pass leakage/CLK&D&SCD&SCE&!Q: Liberty gives 24.47 pW; all sources in ngspice give 24.44 pW at the configured gmin and 24.44 pW at 1e-15
 - pass leakage/CLK&D&SCD&SCE&Q: Liberty gives 19.55 pW; all sources in ngspice give 19.55 pW at the configured gmin and 19.55 pW at 1e-15
-- pass energy/D: rise_power plus fall_power from D, when 1, is 11.59 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give -0.3315 to 22.81 fJ beyond leakage and the load's CV2
-- pass energy/SCE: rise_power plus fall_power from SCE, when 1, is 25.23 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 12.21 to 51.86 fJ beyond leakage and the load's CV2
-- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 90.18 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 89.18 fJ beyond leakage and the load's CV2
+- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 51.63 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 89.18 fJ beyond leakage and the load's CV2
 
 ## edfxtp_1
 
-Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 241 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 249 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| CLK to Q rising_edge | 13 x 12 | 576 | 26 | 524 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| CLK to Q rising_edge | 13 x 12 | 579 | 29 | 638 | 0.007 (rise_transition at 1500.0 ps, 0.500 fF: 32.50 against 32.49 ps) |
 
-Arcs in all: 576 transients, 524 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 817 transients in 74 jobs, 773 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 579 transients, 638 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| edfxtp_1 | grid | 3 | 0 | 49 | 75 | 50 |
+| edfxtp_1 | refinement probes | 22 | 0 | 526 | 498 | 101 |
+| edfxtp_1 | quarter-step check | 4 | 0 | 4 | 65 | 0 |
+| edfxtp_1 | pins | 22 | 0 | 22 | 35 | 11 |
+| edfxtp_1 | leakage | 1 | 0 | 16 | 4 | 5 |
+| edfxtp_1 | energy | 25 | 0 | 203 | 201 | 81 |
+| edfxtp_1 | all | 77 | 0 | 820 | 878 | 248 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.911, 2.410, 6.375, 16.863, 44.602 | 33 | fall_transition at 122.5 ps, 16.863 fF: 145.8 against 148.8 ps, 1.9 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.911, 2.410, 6.375, 16.863, 44.602 | 36 | fall_transition at 282.3 ps, 16.863 fF: 145.7 against 148.8 ps, 1.9 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -277,45 +323,56 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 | CLK (outputs held) | 53.1 | none | 21.651 | 26.623 |
 | D (outputs held) | 53.1 | none | 4.928 | 10.315 |
 | DE (outputs held) | 53.1 | none | 7.334 | 18.833 |
-| CLK to Q | 53.1 | 0.500 | 46.975 | 47.246 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 46.975 | 47.246 |
 
 signoff: 23 of 23 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 7.06% over 624 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.26% (sky130_fd_sc_hd__edfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 624.2 ps, ngspice 625.8 ps), against the end of signoff's ngspice range farther from the table.
+The largest delay or slew error is 0.26% (sky130_fd_sc_hd__edfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 624.2 ps, ngspice 625.8 ps).
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.26% (sky130_fd_sc_hd__edfxtp_1/tt_025C_1v80/delay/CLK-Q/fall/between, table 624.2 ps, ngspice 625.8 ps).
 
 - pass leakage/mean: the cell's figure is 15.43 pW, and its states' are 10.79 to 23.32 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 48.88 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 49.82 fJ beyond leakage and the load's CV2
-- pass energy/D: rise_power plus fall_power from D, when 1, is 15.45 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 14.8 fJ beyond leakage and the load's CV2
+- pass energy/D: rise_power plus fall_power from D, when !DE, is 0.5418 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give -0.1315 fJ beyond leakage and the load's CV2
+- pass energy/DE: rise_power plus fall_power from DE, when !D&!Q | D&Q, is 11.19 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 11.21 fJ beyond leakage and the load's CV2
 - pass leakage/!CLK&!D&!DE&!Q: Liberty gives 10.79 pW; all sources in ngspice give 10.76 pW at the configured gmin and 10.76 pW at 1e-15
 - pass leakage/CLK&D&DE&Q: Liberty gives 23.32 pW; all sources in ngspice give 23.33 pW at the configured gmin and 23.33 pW at 1e-15
 - pass leakage/!CLK&D&!DE&Q: Liberty gives 16.62 pW; all sources in ngspice give 16.6 pW at the configured gmin and 16.6 pW at 1e-15
-- pass energy/DE: rise_power plus fall_power from DE, when 1, is 27.02 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 11.14 to 59.97 fJ beyond leakage and the load's CV2
-- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 94.67 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 92.09 fJ beyond leakage and the load's CV2
+- pass energy/Q: rise_power plus fall_power from CLK, when 1, is 50.9 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 92.09 fJ beyond leakage and the load's CV2
 
 ## dlxtp_1
 
 Gate area (sum of W times L): 1.4820 um^2. Wall time of the run: 161 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| D to Q combinational | 8 x 10 | 286 | 14 | 124 |
-| GATE to Q rising_edge | 8 x 11 | 316 | 16 | 213 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| D to Q combinational | 8 x 11 | 319 | 19 | 146 | 0.007 (fall_transition at 10.0 ps, 0.500 fF: 17.50 against 17.48 ps) |
+| GATE to Q rising_edge | 8 x 12 | 349 | 20 | 246 | 0.006 (rise_transition at 10.0 ps, 0.500 fF: 25.71 against 25.70 ps) |
 
-Arcs in all: 602 transients, 337 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 738 transients in 45 jobs, 427 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 668 transients, 392 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| dlxtp_1 | grid | 6 | 0 | 98 | 70 | 45 |
+| dlxtp_1 | refinement probes | 25 | 0 | 562 | 278 | 67 |
+| dlxtp_1 | quarter-step check | 8 | 0 | 8 | 45 | 0 |
+| dlxtp_1 | pins | 4 | 0 | 4 | 3 | 2 |
+| dlxtp_1 | leakage | 1 | 0 | 6 | 1 | 1 |
+| dlxtp_1 | energy | 10 | 0 | 126 | 74 | 45 |
+| dlxtp_1 | all | 54 | 0 | 804 | 470 | 160 |
 
 Points added to the grid of D to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.904, 2.365, 6.186 | 5 | cell_fall at 1075.4 ps, 6.186 fF: 536.0 against 543.2 ps, 6.8 ps allowed |
+| 1 | 1075.4 | 0.904, 2.365, 6.186, 16.182 | 6 | cell_fall at 1075.4 ps, 6.186 fF: 536.0 against 543.2 ps, 6.8 ps allowed |
 
 Points added to the grid of GATE to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.904, 2.365, 6.186, 16.182 | 15 | cell_fall at 1075.4 ps, 6.186 fF: 425.9 against 432.9 ps, 5.4 ps allowed |
+| 1 | 1075.4 | 0.904, 2.365, 6.186, 16.182, 42.332 | 16 | cell_fall at 1075.4 ps, 6.186 fF: 425.8 against 432.9 ps, 5.4 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -336,12 +393,12 @@ Points added to the grid of GATE to Q, where linear interpolation missed a quart
 |---|---|---|---|---|
 | D (outputs held) | 53.1 | none | 2.013 | 7.976 |
 | GATE (outputs held) | 53.1 | none | 10.421 | 17.339 |
-| D to Q | 53.1 | 0.500 | 22.822 | 28.880 |
-| GATE to Q | 53.1 | 0.500 | 29.576 | 31.149 |
+| D to Q (whole event) | 53.1 | 0.500 | 22.822 | 28.880 |
+| GATE to Q (whole event) | 53.1 | 0.500 | 29.576 | 31.149 |
 
 signoff: 28 of 28 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 5.98% over 672 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.82% (sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/delay/D-Q/fall/between, table 245.8 ps, ngspice 247.8 ps), against the end of signoff's ngspice range farther from the table.
+Against the kit's tables, the median delay and slew error is 5.93% over 736 entries (from signoff's reference comparison).
+The largest delay or slew error is 0.82% (sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/delay/D-Q/fall/between, table 245.8 ps, ngspice 247.8 ps).
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.82% (sky130_fd_sc_hd__dlxtp_1/tt_025C_1v80/delay/D-Q/fall/between, table 245.8 ps, ngspice 247.8 ps).
 
 - pass leakage/mean: the cell's figure is 9.029 pW, and its states' are 5.767 to 12.36 pW
@@ -349,18 +406,29 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 - pass energy/GATE: rise_power plus fall_power from GATE, when 1, is 28.49 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 28.98 fJ beyond leakage and the load's CV2
 - pass leakage/!D&!GATE&Q: Liberty gives 5.767 pW; all sources in ngspice give 5.763 pW at the configured gmin and 5.763 pW at 1e-15
 - pass leakage/D&!GATE&!Q: Liberty gives 12.36 pW; all sources in ngspice give 12.36 pW at the configured gmin and 12.36 pW at 1e-15
-- pass energy/Q: rise_power plus fall_power from D, when 1, is 52.52 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 52.61 fJ beyond leakage and the load's CV2
+- pass energy/Q: rise_power plus fall_power from D, when 1, is 41.78 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 52.61 fJ beyond leakage and the load's CV2
 
 ## dlclkp_2
 
-Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 86 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 87 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| CLK to GCLK combinational | 10 x 13 | 477 | 23 | 182 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| CLK to GCLK combinational | 10 x 13 | 480 | 26 | 223 | 0.005 (rise_transition at 10.0 ps, 0.500 fF: 26.39 against 26.38 ps) |
 
-Arcs in all: 477 transients, 182 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 556 transients in 33 jobs, 232 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 480 transients, 223 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| dlclkp_2 | grid | 4 | 0 | 50 | 31 | 22 |
+| dlclkp_2 | refinement probes | 18 | 0 | 426 | 167 | 36 |
+| dlclkp_2 | quarter-step check | 4 | 0 | 4 | 25 | 0 |
+| dlclkp_2 | pins | 3 | 0 | 3 | 3 | 2 |
+| dlclkp_2 | leakage | 1 | 0 | 6 | 1 | 1 |
+| dlclkp_2 | energy | 6 | 0 | 70 | 36 | 25 |
+| dlclkp_2 | all | 36 | 0 | 559 | 263 | 86 |
 
 Points added to the grid of CLK to GCLK, where linear interpolation missed a quarter of the bound:
 
@@ -387,11 +455,11 @@ Points added to the grid of CLK to GCLK, where linear interpolation missed a qua
 |---|---|---|---|---|
 | CLK (outputs held) | 53.1 | none | 5.478 | 20.749 |
 | GATE (outputs held) | 53.1 | none | -3.024 | 3.035 |
-| CLK to GCLK | 53.1 | 0.500 | 22.590 | 35.003 |
+| CLK to GCLK (whole event) | 53.1 | 0.500 | 22.590 | 35.003 |
 
 signoff: 20 of 20 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 1.83% over 520 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.76% (sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/delay/CLK-GCLK/fall, table 488.5 ps, ngspice 492.2 ps), against the end of signoff's ngspice range farther from the table.
+Against the kit's tables, the median delay and slew error is 1.88% over 520 entries (from signoff's reference comparison).
+The largest delay or slew error is 0.76%, against another side state than the one nearest the table (sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/delay/CLK-GCLK/fall, table 488.5 ps, ngspice 492.2 ps). signoff's ngspice range over the side states is 488.9 to 492.2 ps there, and the table lies outside it.
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.76% (sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/delay/CLK-GCLK/fall, table 488.5 ps, ngspice 492.2 ps).
 
 - pass leakage/mean: the cell's figure is 11.76 pW, and its states' are 10.89 to 12.65 pW
@@ -399,18 +467,29 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 - pass leakage/!CLK&!GATE&!GCLK: Liberty gives 10.89 pW; all sources in ngspice give 10.84 pW at the configured gmin and 10.84 pW at 1e-15
 - pass leakage/CLK&!GATE&GCLK: Liberty gives 12.65 pW; all sources in ngspice give 12.65 pW at the configured gmin and 12.65 pW at 1e-15
 - pass energy/GATE: rise_power plus fall_power from GATE, when 1, is 0.02891 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 0.05102 to 35 fJ beyond leakage and the load's CV2
-- pass energy/GCLK: rise_power plus fall_power from CLK, when 1, is 58.8 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 58.7 fJ beyond leakage and the load's CV2
+- pass energy/GCLK: rise_power plus fall_power from CLK, when 1, is 31.76 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 58.7 fJ beyond leakage and the load's CV2
 
 ## inv_2
 
-Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 56 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 48 s on 6 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s |
-|---|---|---|---|---|
-| A to Y combinational | 24 x 26 | 2399 | 103 | 183 |
+| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|
+| A to Y combinational | 24 x 26 | 2403 | 107 | 157 | 0.058 (fall_transition at 1500.0 ps, 331.431 fF: 851.37 against 848.90 ps) |
 
-Arcs in all: 2399 transients, 183 s of ngspice CPU.
-Every deck of the cell (arcs, pins, leakage, energy): 2451 transients in 108 jobs, 191 s of ngspice CPU, and 0 jobs read from the cache.
+Arcs in all: 2403 transients, 157 s of ngspice CPU.
+
+Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
+
+| Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
+|---|---|---|---|---|---|---|
+| inv_2 | grid | 4 | 0 | 51 | 6 | 7 |
+| inv_2 | refinement probes | 99 | 0 | 2348 | 144 | 35 |
+| inv_2 | quarter-step check | 4 | 0 | 4 | 7 | 0 |
+| inv_2 | pins | 1 | 0 | 1 | 0 | 0 |
+| inv_2 | leakage | 1 | 0 | 2 | 0 | 0 |
+| inv_2 | energy | 3 | 0 | 49 | 5 | 4 |
+| inv_2 | all | 112 | 0 | 2455 | 163 | 47 |
 
 Points added to the grid of A to Y, where linear interpolation missed a quarter of the bound:
 
@@ -432,11 +511,11 @@ Points added to the grid of A to Y, where linear interpolation missed a quarter 
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| A to Y | 53.1 | 0.500 | 11.273 | -3.542 |
+| A to Y (whole event) | 53.1 | 0.500 | 11.273 | -3.542 |
 
 signoff: 17 of 17 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 7.01% over 2496 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.46% (sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall/between, table 31.0 ps, ngspice 31.1 ps), against the end of signoff's ngspice range farther from the table.
+The largest delay or slew error is 0.46% (sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall/between, table 31.0 ps, ngspice 31.1 ps).
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.46% (sky130_fd_sc_hd__inv_2/tt_025C_1v80/slew/A-Y/fall/between, table 31.0 ps, ngspice 31.1 ps).
 
 - pass leakage/mean: the cell's figure is 2.917 pW, and its states' are 0.4148 to 5.42 pW
@@ -444,4 +523,4 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 - pass leakage/A: Liberty gives 5.42 pW; all sources in ngspice give 5.42 pW at the configured gmin and 5.42 pW at 1e-15
 - pass energy/Y: rise_power plus fall_power from A, when 1, is 9.128 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 9.102 fJ beyond leakage and the load's CV2
 
-signoff reference, tt_025C_1v80/extracted: pass, 4.6326 % (at most 10), the median of 6472 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 7.06%.
+signoff reference, tt_025C_1v80/extracted: pass, 4.6403 % (at most 10), the median of 6568 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 7.06%.

@@ -8,8 +8,8 @@ from pathlib import Path
 
 from reflop import decks
 from reflop.errors import ReflopError
-from reflop.characterise import refinement, runner, states
-from reflop.characterise.energy import supply_energy
+from reflop.characterise import runner, states
+from reflop.characterise.energy import supply_energy, transition_step
 from reflop.characterise.leakage import supply_pins
 from reflop.mapping.flow import run_tool, tool
 
@@ -206,11 +206,9 @@ def cycle_energy(bench, case, values, leakage_power):
 
 def cycle_step(timing, slew=SLEW, load=LOAD):
     """A tenth of the smaller of the slew and the fastest output transition of the cell at the point."""
-    transitions = [refinement.interpolate(table.index_1, table.index_2, table.values[name], slew, load)
-                   for table in timing for name in ("rise_transition", "fall_transition") if name in table.values]
-    if not transitions:
+    if not any(name in table.values for table in timing for name in ("rise_transition", "fall_transition")):
         raise CycleError("no transition table to take the step from")
-    return min([slew] + transitions) / 10
+    return min(transition_step(table)(slew, load) for table in timing)
 
 
 def measure_cycles(bench, cases, leakage_power, step, work):

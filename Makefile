@@ -3,9 +3,17 @@ VENV := .venv
 BIN := $(VENV)/bin
 CORNER := tt_025C_1v80
 CELLS := dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2
+SWEPT := dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2
+# CI characterises the sample afresh and writes the kept cells from the results that
+# full-check made, once their provenance is shown current
+SAMPLE := dfxtp_1,dlxtp_1,dlclkp_2,inv_2
+KEPT := dfrtp_4,sdfxtp_2,edfxtp_1
+STORED := tests/cases/characterised/$(CORNER)
+# the CI sample's sweep, sized by make check on two cores
+CI_VARIANTS := 15
 TIMED := bash .ci/timed
 
-.PHONY: venv demo mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep full-check full-sweep variants mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -15,7 +23,29 @@ $(BIN)/reflop: pyproject.toml constraints.txt
 venv: $(BIN)/reflop
 
 demo: venv
+	$(BIN)/reflop characterise --cells $(SAMPLE) --corner $(CORNER)
+	$(BIN)/reflop liberty --cells $(KEPT) --corner $(CORNER) --stored $(STORED)
+
+sweep: venv
+	$(BIN)/reflop sweep --cells dfxtp_1 --variants $(CI_VARIANTS) --corner $(CORNER)
+
+# outside CI: every cell afresh, kept for CI, with the six cells' sweep and two variants by
+# the full method, each signed off
+full-check: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
+	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
+	@$(MAKE) --no-print-directory sweep test-built mapping signoff
+	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
+	@$(MAKE) --no-print-directory full-sweep variants
+
+full-sweep: venv
+	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
+	$(BIN)/reflop sweep-report --corner $(CORNER) --label full --out reports/$(CORNER)/sweep.md
+
+variants: venv
+	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)
+	$(BIN)/reflop variant --cell dfrtp_4 --scale clkbuf=1.4,slave=0.8 --corner $(CORNER)
+	signoff run signoff/variants.toml
 
 mapping: venv
 	$(BIN)/reflop map --corner $(CORNER)
@@ -39,6 +69,7 @@ check:
 	@$(TIMED) packages $(MAKE) --no-print-directory venv
 	@$(TIMED) pytest $(MAKE) --no-print-directory test
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
+	@$(TIMED) sweep $(MAKE) --no-print-directory sweep
 	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff

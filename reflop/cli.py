@@ -14,29 +14,48 @@ def _cells(text):
     return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
 
 
-def write_characterised(cell, corner, work):
+def kit_load_range(kit_cell, header, tables):
+    """The arc's tables on the kit's own load range: a base's extended index is for prediction only."""
+    from reflop.characterise import arcs, cell as characterised
+
+    arc = next((arc for arc in kit_cell.arcs if arc.is_delay and arc.pin == tables.pin
+                and arc.related_pin == tables.related_pin and arc.timing_type == tables.timing_type
+                and (arc.when or "") == tables.when), None)
+    if arc is None:
+        raise ReflopError(f"{kit_cell.name}: the kit cell has no arc {tables.related_pin}->{tables.pin} "
+                          f"{tables.timing_type}")
+    _, loads = characterised.kit_index(header, arc, kit_cell.name)
+    return arcs.within_loads(tables, min(loads), max(loads))
+
+
+def write_characterised(cell, corner, work, variant=None):
+    """Liberty of a characterised kit cell, or with variant (its name) of a variant of it."""
+    import dataclasses
+
     from reflop.characterise import energy, results
     from reflop.liberty.reader import read_cell, read_header
     from reflop.liberty.structure import require_match
     from reflop.liberty.writer import write_library
 
-    result = results.load(cell, corner, work)
+    name = variant or paths.full_name(cell)
+    result = results.load(name, corner, work)
     header = read_header(corner)
-    kit_cell = read_cell(corner, cell)
+    kit_cell = dataclasses.replace(read_cell(corner, cell), name=name)
     result.energy = energy.library_tables(kit_cell, result.energy)
-    name = paths.full_name(cell)
+    result.timing = [kit_load_range(kit_cell, header, table) for table in result.timing]
     made_by = f"reflop {__version__} (commit {result.commit})"
-    note = (f"{name} at {corner}, characterised by {made_by} in ngspice\n"
+    what = f"a variant of {paths.full_name(cell)} with its widths scaled by stage" if variant else "the kit cell"
+    note = (f"{name} at {corner}, {what}, characterised by {made_by} in ngspice\n"
             f"on the layout extracted with Magic (capacitance only); area is the sum of W times L in um^2.\n"
             f"The header is the kit's for this corner; every table, capacitance, leakage and energy is reflop's own.")
     if not result.checked:
         # a stale checked library would otherwise be signed off in place of this one
-        results.library_path(work, corner, cell).unlink(missing_ok=True)
+        results.library_path(work, corner, name, variant=bool(variant)).unlink(missing_ok=True)
         reason = ("the grid was not refined" if not result.refined
                   else "interpolation still misses a quarter of the bound after the last round")
         note = (f"UNCHECKED: {reason}, so the tables are not fit for signoff.\n" + note)
-    path = write_library(results.library_path(work, corner, cell, result.checked),
-                         f"reflop_{paths.short_name(cell)}_{corner}", header, [(kit_cell, result)], note)
+    path = write_library(results.library_path(work, corner, name, result.checked, variant=bool(variant)),
+                         f"reflop_{paths.short_name(name)}_{corner}", header, [(kit_cell, result)], note)
 
     # a library that reads back unlike the kit cell is removed so that it cannot be signed off
     try:
@@ -45,7 +64,7 @@ def write_characterised(cell, corner, work):
         path.unlink(missing_ok=True)
         raise
     if not_compared:
-        print(f"{paths.short_name(cell)}: not compared with the kit: {', '.join(not_compared)}", flush=True)
+        print(f"{paths.short_name(name)}: not compared with the kit: {', '.join(not_compared)}", flush=True)
     return path
 
 
@@ -86,9 +105,98 @@ def command_characterise(arguments):
     return 0
 
 
+def command_sweep(arguments):
+    from reflop.characterise import sweep
+    from reflop.netlist import variants
+
+    if arguments.variants < 0:
+        raise ReflopError("--variants must be 0 or more")
+    started = time.monotonic()
+    seed = variants.DEFAULT_SEED if arguments.seed is None else arguments.seed
+    done = sweep.run(_cells(arguments.cells), arguments.corner, arguments.variants, seed, arguments.work,
+                     progress=not arguments.quiet, label=arguments.label)
+    print(f"\nsweep of {len(done)} variants at {arguments.corner} in {time.monotonic() - started:.0f} s, "
+          f"stored in {sweep.sweep_path(arguments.work, arguments.corner, arguments.label)}", flush=True)
+    sweep.print_summary(done)
+    failed = [result for result in done if result.status == "failed"]
+    if failed:
+        print(f"reflop: {len(failed)} variant(s) failed and have no values: "
+              f"{', '.join(result.name for result in failed)}", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_variant(arguments):
+    import warnings
+
+    from reflop.characterise import cell as characterised, states
+    from reflop.liberty.reader import read_cell
+    from reflop.netlist import stages, variants
+    from reflop.netlist.spice import read_subckt
+
+    cell = paths.full_name(arguments.cell)
+    scales = variants.parse_scales(arguments.scale)
+    netlist = characterised.signoff_netlist(cell, arguments.corner, arguments.work)
+    kit = read_cell(arguments.corner, cell)
+    subckt = read_subckt(netlist, cell)
+    stage_map = stages.stage_map(subckt, states.clock_pin(kit),
+                                 [pin for pin, item in kit.pins.items() if item.direction == "output"])
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always", variants.ScaleCancelled)
+        variant = variants.build(cell, subckt, stage_map, scales)
+    for warning in caught:
+        print(f"reflop: warning: {warning.message}", file=sys.stderr, flush=True)
+    path = variants.write(variant, Path(arguments.work) / "sweep" / "netlists")
+    print(f"{variant.name}: netlist {path}", flush=True)
+    started = time.monotonic()
+    result = characterised.characterise(cell, arguments.corner, arguments.work, progress=not arguments.quiet,
+                                        variant=(variant.name, path))
+    library = write_characterised(cell, arguments.corner, arguments.work, variant=variant.name)
+    print(f"{variant.name}: wrote {library} in {time.monotonic() - started:.0f} s", flush=True)
+    print_work([result])
+    if not result.checked:
+        print(f"reflop: the grid of {variant.name} still misses a quarter of the bound between points "
+              "after the last round of refinement", file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_sweep_report(arguments):
+    from reflop.characterise import sweep, sweep_report
+
+    settings, found = sweep.load(arguments.work, arguments.corner, arguments.label)
+    cells = ",".join(paths.short_name(cell) for cell in settings["cells"])
+    command = (f"reflop sweep --cells {cells} --variants {settings['count']} --corner {arguments.corner}"
+               + (f" --label {arguments.label}" if arguments.label else ""))
+    text = sweep_report.markdown(settings, found, command)
+    figure = sweep_report.plot(found, Path(arguments.work) / "reports" / arguments.corner / "sweep_delay_area.png")
+    if arguments.out:
+        arguments.out.parent.mkdir(parents=True, exist_ok=True)
+        arguments.out.write_text(text)
+    else:
+        print(text)
+    print(f"plot: {figure}", file=sys.stderr)
+    return 0
+
+
 def command_liberty(arguments):
+    if arguments.stored:
+        from reflop.characterise import cell as characterised, stored
+
+        restored = stored.restore(_cells(arguments.cells), arguments.corner, arguments.work, arguments.stored,
+                                  lambda cell: characterised.signoff_netlist(cell, arguments.corner, arguments.work))
+        for path in restored:
+            print(f"{path}: from {arguments.stored}")
     for cell in _cells(arguments.cells):
         print(write_characterised(cell, arguments.corner, arguments.work))
+    return 0
+
+
+def command_keep(arguments):
+    from reflop.characterise import stored
+
+    folder = stored.save(_cells(arguments.cells), arguments.corner, arguments.work, arguments.to)
+    print(f"{folder}: stored results of {arguments.cells} with their provenance")
     return 0
 
 
@@ -154,9 +262,43 @@ def parser():
     sub.add_argument("--quiet", action="store_true", help="no progress bars")
     sub.set_defaults(run=command_characterise)
 
+    sub = commands.add_parser("sweep", help="draw sizing variants of each cell and characterise them on the "
+                                            "training grid, with the unmodified cell by the full method")
+    common(sub)
+    sub.add_argument("--variants", type=int, default=12, help="variants drawn for each cell, besides the unmodified one")
+    sub.add_argument("--seed", type=int, default=None, help="seed of the draw (default: fixed)")
+    sub.add_argument("--label", help="store as build/sweep/CORNER.LABEL.json, apart from the CI sample's")
+    sub.add_argument("--quiet", action="store_true", help="no progress bars")
+    sub.set_defaults(run=command_sweep)
+
+    sub = commands.add_parser("sweep-report", help="a short Markdown report of the stored sweep and a plot of "
+                                                   "its labels under build/reports")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep stored under this label")
+    sub.add_argument("--out", type=Path)
+    sub.set_defaults(run=command_sweep_report)
+
+    sub = commands.add_parser("variant", help="build one sizing variant of a cell, characterise it by the full "
+                                              "method and write its Liberty")
+    sub.add_argument("--cell", required=True, help="short or full name of the kit cell")
+    sub.add_argument("--scale", required=True, help="scales by stage, e.g. clkbuf=1.4,slave=0.8")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--quiet", action="store_true", help="no progress bars")
+    sub.set_defaults(run=command_variant)
+
     sub = commands.add_parser("liberty", help="write Liberty from stored characterisation results")
     common(sub)
+    sub.add_argument("--stored", type=Path, help="take the results from this folder of kept results, "
+                                                 "once their provenance is shown current")
     sub.set_defaults(run=command_liberty)
+
+    sub = commands.add_parser("keep", help="copy stored characterisation results, with their provenance, into a "
+                                           "folder that is committed")
+    common(sub)
+    sub.add_argument("--to", type=Path, required=True)
+    sub.set_defaults(run=command_keep)
 
     sub = commands.add_parser("report", help="a short Markdown report of stored results")
     common(sub)

@@ -1,5 +1,6 @@
 """Delay and transition tables of one arc, on the kit grid and refined between it."""
 
+import dataclasses
 import itertools
 import math
 from dataclasses import dataclass, field
@@ -319,6 +320,17 @@ def merged(found, points):
     return table
 
 
+def within_loads(tables, low, high):
+    """A copy of an arc's tables with only the loads from low to high, both kept."""
+    keep = [j for j, load in enumerate(tables.index_2)
+            if low * (1 - 1e-9) <= load <= high * (1 + 1e-9)]
+    if len(keep) < 2:
+        raise ArcError(f"{tables.cell} {tables.related_pin}->{tables.pin}: fewer than two loads from "
+                       f"{low:g} to {high:g} F in {tables.index_2}")
+    values = {name: [[row[j] for j in keep] for row in rows] for name, rows in tables.values.items()}
+    return dataclasses.replace(tables, index_2=[tables.index_2[j] for j in keep], values=values)
+
+
 class QuarterStepError(ArcError):
     """A grid corner run at a quarter of its step differs by more than QUARTER_STEP_SHARE of the bound."""
 
@@ -416,24 +428,32 @@ def slower_at(chosen, other):
     return other - chosen > SCREEN_SHARE * refinement.bound(chosen)
 
 
-def choose_side_states(bench, arc, slews, loads, work, progress=None):
-    """Plans to run on the grid: for each edge the side state that falls least short of the slowest
-    at the two screen points and the four corners, and any still slower somewhere by a tenth of the bound.
-    """
+def _sides(bench, arc):
     found = stimulus.candidates(bench, arc)
-    rises, falls = found["rise"], found["fall"]
+    return found["rise"], found["fall"]
+
+
+def choose_side_states(bench, arc, slews, loads, work, progress=None, chosen_text=None, points=None):
+    """Plans to run on the grid: for each edge the side state that falls least short of the slowest
+    at the two screen points and the four corners, and any slower somewhere by SCREEN_SHARE of the bound.
+
+    With chosen_text (a side state of the unmodified cell) that side state is taken for each edge
+    instead, and points (default: the screen points and the corners) are those screened.
+    """
+    rises, falls = _sides(bench, arc)
     plans = stimulus.side_state_plans(bench, arc)
     stats = {"jobs": 0, "transients": 0, "cpu_seconds": 0.0}
     if len(plans) == 1:
+        if chosen_text is not None and plans[0].side_state != chosen_text:
+            raise ArcError(f"{bench.cell.name} {arc.related_pin}->{arc.pin}: the unmodified cell's side state "
+                           f"{chosen_text} is not the cell's only one, {plans[0].side_state}")
         return plans, [{"side_state": plans[0].side_state, "screened": {}, "run": True, "chosen": True}], stats
 
-    points = screen_points(slews, loads) + corner_points(slews, loads)
+    if points is None:
+        points = screen_points(slews, loads) + corner_points(slews, loads)
     screened, stats = _measure_plans(bench, plans, arc, points, work, "screen", progress=progress)
     combinational = arc.timing_type == "combinational"
-
-    def side_of(k, sides):
-        # plan k took side state k % len(sides) for this edge; a combinational plan is its own
-        return k if combinational else k % len(sides)
+    taken = None if chosen_text is None else chosen_sides(bench, arc, plans, rises, falls, chosen_text)
 
     chosen, extras = {}, {}
     for edge, delay, sides in (("rise", "cell_rise", rises), ("fall", "cell_fall", falls)):
@@ -441,7 +461,7 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
             continue
         count = len(plans) if combinational else len(sides)
         rows = [[screened[k][point][delay] for point in points] for k in range(count)]
-        chosen[edge] = least_shortfall(rows)
+        chosen[edge] = least_shortfall(rows) if taken is None else taken[edge]
         extras[edge] = []
         for j in range(len(points)):
             k = max(range(count), key=lambda index: rows[index][j])
@@ -472,6 +492,23 @@ def choose_side_states(bench, arc, slews, loads, work, progress=None):
              for k, plan in enumerate(plans)]
     notes.append({"side_state": run[0].side_state, "screened": {}, "run": True, "chosen": True})
     return run, notes, stats
+
+
+def chosen_sides(bench, arc, plans, rises, falls, text):
+    """{'rise': index, 'fall': index} of the side states that make up the plan named text."""
+    name = f"{bench.cell.name} {arc.related_pin}->{arc.pin}"
+    if arc.timing_type == "combinational":
+        for k, plan in enumerate(plans):
+            if plan.side_state == text:
+                return {"rise": k, "fall": k}
+    else:
+        for rise_index in range(len(rises)) if rises else [None]:
+            for fall_index in range(len(falls)) if falls else [None]:
+                plan = stimulus.build(bench, arc, rises[rise_index] if rises else None,
+                                      falls[fall_index] if falls else None)
+                if plan.side_state == text:
+                    return {"rise": rise_index, "fall": fall_index}
+    raise ArcError(f"{name}: the unmodified cell's side state {text} is not one of the cell's")
 
 
 def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True):
@@ -536,3 +573,69 @@ def characterise_arc(bench, arc, slews, loads, work, progress=None, refine=True)
     return ArcTables(bench.cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
                      arc.when or "", axis_1, axis_2, values, added, residual, side_states=side_states,
                      quarter_step=checked, **stats)
+
+
+@dataclass
+class ArcSample:
+    """An arc of a sweep variant: its training grid, the centres of the grid's cells and the reference point."""
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    index_1: list                                  # training slews, seconds
+    index_2: list                                  # training loads, farads
+    values: dict                                   # table name -> rows over index_1, columns over index_2
+    centre_1: list                                 # slews between the training slews
+    centre_2: list
+    centres: dict                                  # table name -> rows over centre_1, columns over centre_2
+    reference: dict                                # table name -> value at the reference point
+    reference_point: list                          # [slew, load]
+    side_states: list = field(default_factory=list)
+    quarter_step: list = field(default_factory=list)
+    jobs: int = 0
+    transients: int = 0
+    cpu_seconds: float = 0.0
+
+
+def sample_arc(bench, arc, slews, loads, centres, reference, chosen_text, work, progress=None):
+    """An arc of a variant on its training grid, at its cell centres and at the reference point.
+
+    Every side state is screened at the grid's four corners; the unmodified cell's choice is run,
+    and with it any side state slower at a corner by more than SCREEN_SHARE of the bound. Each
+    point takes the largest delay of the side states run. The corners are run again at a quarter
+    of their step, as in the full method.
+    """
+    axis_1, axis_2 = sorted(slews), sorted(loads)
+    corners = corner_points(axis_1, axis_2)
+    plans, side_states, stats = choose_side_states(bench, arc, axis_1, axis_2, work, progress,
+                                                   chosen_text=chosen_text, points=corners)
+    at_corners, extra = _measure_plans(bench, plans, arc, corners, work, "grid", progress=progress)
+    for key in stats:
+        stats[key] += extra[key]
+    found = merged(at_corners, corners)
+    centre_1, centre_2 = sorted(centres[0]), sorted(centres[1])
+    others = [point for point in itertools.product(axis_1, axis_2) if point not in found]
+    others += [point for point in itertools.product(centre_1, centre_2) if point not in found]
+    if tuple(reference) not in found and tuple(reference) not in others:
+        others.append(tuple(reference))
+    quarter = dict.fromkeys(quarter_step_runs(plans, corners, at_corners))
+    at_others, extra = _measure_plans(bench, plans, arc, others, work, "grid", progress=progress,
+                                      known=known_steps(bench, [axis_1[0], axis_1[-1]], [axis_2[0], axis_2[-1]],
+                                                        found),
+                                      also=quarter)
+    for key in stats:
+        stats[key] += extra[key]
+    checked = quarter_step(bench, plans, arc, at_corners, quarter)
+    found.update(merged(at_others, others))
+
+    names = plans[0].tables
+    return ArcSample(bench.cell.name, arc.pin, arc.related_pin, arc.timing_type, arc.timing_sense,
+                     arc.when or "", axis_1, axis_2,
+                     {name: [[found[(x, y)][name] for y in axis_2] for x in axis_1] for name in names},
+                     centre_1, centre_2,
+                     {name: [[found[(x, y)][name] for y in centre_2] for x in centre_1] for name in names},
+                     {name: found[tuple(reference)][name] for name in names}, list(reference),
+                     side_states=side_states, quarter_step=checked, **stats)
+

@@ -1,5 +1,6 @@
 """What every deck of a cell shares: models, netlist, supplies, thresholds."""
 
+import dataclasses
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -74,10 +75,14 @@ class Bench:
         return [name for name, pin in self.cell.pins.items() if pin.direction == "output"]
 
 
-def make_bench(cell, corner, netlist, work):
+def make_bench(cell, corner, netlist, work, name=None):
+    """The bench of a kit cell, or with name of a variant of it: the kit cell's pins and arcs,
+    the subcircuit called name in netlist."""
     section, temperature, vdd = paths.corner_conditions(corner)
     header = read_header(corner)
     structure = read_cell(corner, cell)
+    if name is not None:
+        structure = dataclasses.replace(structure, name=name)
     subckt = read_subckt(Path(netlist), structure.name)
     section_models = models.write_section(section, Path(work) / "spice")
     models.check_devices(section_models, netlist)

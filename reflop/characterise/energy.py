@@ -257,13 +257,17 @@ def fastest_transition(timing):
                for name in ("rise_transition", "fall_transition") if name in table.values)
 
 
-def measure_energy(bench, timing, leakage_states, work, progress=None):
-    """Energy tables on the kit cell's internal_power grids: input pins and arcs to outputs."""
+def measure_energy(bench, timing, leakage_states, work, progress=None, grid=None):
+    """Energy tables on the kit cell's internal_power grids: input pins and arcs to outputs.
+
+    grid(pin, related) gives other (slews, loads) to run on in place of the kit's; an input
+    pin's table takes only the slews.
+    """
     leakage = LeakageLookup(leakage_states)
     fastest = fastest_transition(timing)
     found = []
     for pin, related in sorted(bench.cell.power_grids, key=lambda key: (key[0], key[1] or "")):
-        slews, loads = power_grid(bench, pin, related)
+        slews, loads = (grid or (lambda *key: power_grid(bench, *key)))(pin, related)
         if related is None and bench.cell.pins[pin].direction == "input":
             found.append(pin_energy(bench, pin, slews, lambda slew: pin_step(slew, fastest), leakage, work,
                                     progress=progress))

@@ -33,6 +33,7 @@ class Characterisation:
     leakage: list                   # LeakageState, one for each state the cell can hold
     energy: list                    # EnergyTable, one for each internal_power group
     ngspice: dict = dataclasses.field(default_factory=dict)   # runner.Tally.stored(): totals and each deck kind
+    sources: str = ""               # stored.sources_digest() of the code that made it
 
     @property
     def checked(self):
@@ -44,9 +45,10 @@ def path_of(cell, corner, work):
     return Path(work) / "characterised" / corner / f"{paths.full_name(cell)}.json"
 
 
-def library_path(work, corner, cell, checked=True):
-    """Checked libraries go where signoff reads them; the rest go beside them for inspection."""
-    folder = "characterised" if checked else "unchecked"
+def library_path(work, corner, cell, checked=True, variant=False):
+    """Checked libraries go where signoff reads them, a variant's beside the kit cells'; the rest
+    go to lib/unchecked for inspection."""
+    folder = "unchecked" if not checked else "variants" if variant else "characterised"
     return Path(work) / "lib" / folder / corner / f"{paths.full_name(cell)}.lib"
 
 

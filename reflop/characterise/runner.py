@@ -400,10 +400,12 @@ class Tally:
 
 
 TALLY = Tally()
+# jobs at once where a call names none; a sweep's worker processes run one each
+LIMIT = None
 
 
 def workers():
-    return len(os.sched_getaffinity(0))
+    return LIMIT or len(os.sched_getaffinity(0))
 
 
 def run_jobs(jobs, work, *, kind, progress=None, jobs_at_once=None):

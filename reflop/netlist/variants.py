@@ -15,8 +15,7 @@ from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.kit.paths import full_name
 from reflop.netlist.spice import Subckt, format_value
-
-STAGES = ("clkbuf", "master", "slave", "output")
+from reflop.netlist.stages import STAGES
 
 SCALE_MAX = 2.5
 FLOOR_LEAST = 0.5
@@ -46,7 +45,7 @@ class VariantError(ReflopError):
     """A scale, stage map or device that no variant can be built from."""
 
 
-class ScaleCancelled(UserWarning):
+class ScaleCancelled(ReflopError, UserWarning):
     """Legalisation built a stage at another scale than the one asked for."""
 
 

@@ -4,7 +4,7 @@ import pytest
 
 from benches import bench_in, first_delay_arc
 
-from reflop.characterise import arcs, cell, labels, refinement, runner, sweep
+from reflop.characterise import arcs, cell, labels, refinement, runner, sample, sweep
 from reflop.characterise.power import EnergyTable, LeakageState
 
 KIT_SLEWS = [0.01e-9, 0.0230506e-9, 0.0531329e-9, 0.122474e-9, 0.282311e-9, 0.650743e-9, 1.5e-9]
@@ -165,20 +165,19 @@ def test_a_side_state_planted_slower_at_one_corner_is_run_and_taken(monkeypatch,
         return 300e-12
 
     calls = _stub_measure(monkeypatch, rise_delay)
-    sample = arcs.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
+    taken = sample.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
                              CHOSEN, work)
     # screened at the four corners only, every side state
     assert calls[0][0] == "screen" and sorted(calls[0][2]) == sorted(arcs.corner_points(slews, loads))
     assert len(calls[0][1]) == 4
-    run = [note["side_state"] for note in sample.side_states if note["run"] and not note.get("chosen")]
-    assert any(text.startswith("rise !D&SCD&SCE") for text in run)
-    assert [note["side_state"] for note in sample.side_states if note.get("chosen")] == [CHOSEN]
+    assert taken.run[0] == CHOSEN and [text.split(",")[0] for text in taken.run[1:]] == ["rise !D&SCD&SCE"]
+    assert [note["side_state"] for note in taken.side_states if note.get("chosen")] == [CHOSEN]
     # the table takes the slower side state's delay at that corner and the chosen one's elsewhere
     i, j = slews.index(planted[0]), loads.index(planted[1])
-    assert sample.values["cell_rise"][i][j] == 340e-12
-    assert sample.values["cell_rise"][1][1] == 300e-12
-    assert sample.reference["cell_rise"] == 300e-12
-    assert len(sample.centres["cell_rise"]) == 3 and len(sample.centres["cell_rise"][0]) == 3
+    assert taken.values["cell_rise"][i][j] == 340e-12
+    assert taken.values["cell_rise"][1][1] == 300e-12
+    assert taken.reference["cell_rise"] == 300e-12
+    assert len(taken.centres["cell_rise"]) == 3 and len(taken.centres["cell_rise"][0]) == 3
 
 
 def test_a_side_state_within_the_share_at_the_corners_is_screened_and_not_run(monkeypatch, scan):
@@ -186,9 +185,9 @@ def test_a_side_state_within_the_share_at_the_corners_is_screened_and_not_run(mo
     (slews, centre_slews), (loads, centre_loads) = _grid()
     allowed = arcs.SCREEN_SHARE * refinement.bound(300e-12)
     _stub_measure(monkeypatch, lambda side, point: 300e-12 + (0.9 * allowed if side == "!D&SCD&SCE" else 0.0))
-    sample = arcs.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
+    taken = sample.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
                              CHOSEN, work)
-    assert [note["side_state"] for note in sample.side_states if note["run"]] == [CHOSEN]
+    assert taken.run == [CHOSEN]
 
 
 def test_a_base_side_state_the_variant_lacks_fails(monkeypatch, scan):
@@ -196,7 +195,7 @@ def test_a_base_side_state_the_variant_lacks_fails(monkeypatch, scan):
     (slews, centre_slews), (loads, centre_loads) = _grid()
     _stub_measure(monkeypatch, lambda side, point: 300e-12)
     with pytest.raises(arcs.ArcError, match="rise D&D"):
-        arcs.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
+        sample.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), (slews[1], 5e-15),
                         "rise D&D, fall D", work)
 
 

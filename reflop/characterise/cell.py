@@ -9,7 +9,7 @@ from reflop.kit import paths
 from reflop.kit.extract import extract
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import arcs, energy, labels, leakage, pincap, refinement, results, runner, states, stored
+from reflop.characterise import arcs, energy, leakage, pincap, refinement, results, runner, states, stored
 from reflop.characterise.bench import make_bench
 
 DELAY_TABLES = ("cell_rise", "cell_fall")
@@ -29,7 +29,8 @@ def signoff_netlist(cell, corner, work):
 
 def gate_area(netlist, cell):
     """Sum of W times L over every device, in um^2; the cell's area label."""
-    return labels.gate_area(read_subckt(Path(netlist), paths.full_name(cell)))
+    subckt = read_subckt(Path(netlist), paths.full_name(cell))
+    return sum(device.w * device.l for device in subckt.devices)
 
 
 def kit_index(header, arc, cell):

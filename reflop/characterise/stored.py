@@ -20,7 +20,7 @@ from reflop.characterise import results, runner
 PACKAGE = Path(__file__).resolve().parent.parent
 # every source that decides a kit cell's stored results; the Liberty writer, reports and the sweep do not
 SOURCES = ("characterise/arcs.py", "characterise/bench.py", "characterise/cell.py", "characterise/energy.py",
-           "characterise/labels.py", "characterise/leakage.py", "characterise/pincap.py", "characterise/power.py",
+           "characterise/leakage.py", "characterise/pincap.py", "characterise/power.py",
            "characterise/refinement.py", "characterise/results.py", "characterise/runner.py",
            "characterise/states.py", "characterise/stimulus.py", "decks/*.sp", "kit/*.py", "kit/*.tcl",
            "netlist/*.py", "liberty/boolean.py", "liberty/reader.py")

@@ -19,8 +19,9 @@ from reflop.kit import paths
 from reflop.liberty.reader import read_cell
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import arcs, energy, labels, leakage, pincap, runner, states
-from reflop.characterise.arcs import ArcSample, QuarterStep
+from reflop.characterise import energy, labels, leakage, pincap, runner, sample, states
+from reflop.characterise.arcs import QuarterStep
+from reflop.characterise.sample import ArcSample
 from reflop.characterise.bench import make_bench
 from reflop.characterise.cell import characterise, grid_of
 from reflop.characterise.pincap import PinCap
@@ -147,7 +148,7 @@ def measure_variant(task):
             key = arc_key(arc)
             if key not in task.chosen:
                 raise SweepError(f"{task.name}: the unmodified cell has no characterised arc {key}")
-            samples.append(arcs.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), reference,
+            samples.append(sample.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), reference,
                                            task.chosen[key], work))
         result.arcs = samples
         result.capacitance = [pincap.measure_pin(bench, pin, slew, work) for pin in bench.inputs]
@@ -207,9 +208,9 @@ def variant_from(data, where):
     if missing:
         raise SweepError(f"{where}: labels lack {', '.join(missing)}")
     result.arcs = [_build(ArcSample, item, f"{where}, arc {k}") for k, item in enumerate(result.arcs)]
-    for k, sample in enumerate(result.arcs):
-        sample.quarter_step = [_build(QuarterStep, item, f"{where}, arc {k} quarter-step row {j}")
-                               for j, item in enumerate(sample.quarter_step)]
+    for k, arc in enumerate(result.arcs):
+        arc.quarter_step = [_build(QuarterStep, item, f"{where}, arc {k} quarter-step row {j}")
+                            for j, item in enumerate(arc.quarter_step)]
     result.capacitance = [_build(PinCap, item, f"{where}, pin {k}") for k, item in enumerate(result.capacitance)]
     result.leakage = [_build(LeakageState, item, f"{where}, leakage {k}") for k, item in enumerate(result.leakage)]
     result.energy = [_build(EnergyTable, item, f"{where}, energy {k}") for k, item in enumerate(result.energy)]

@@ -29,6 +29,11 @@ def _kinds(results):
     return {kind: totals[kind] for kind in runner.KINDS if kind in totals}
 
 
+def extra_side_states(sample):
+    """Side states run on a variant's grid besides the unmodified cell's choice, which runs first."""
+    return sample.run[1:]
+
+
 def markdown(settings, results, command):
     cells = _cells(results)
     lines = [f"# Sizing sweep at {settings['corner']}", "",
@@ -57,6 +62,26 @@ def markdown(settings, results, command):
         lines += [f"| {result.name} | {result.reason.splitlines()[0] if result.reason else ''} |" for result in failed]
     else:
         lines.append("No variant failed.")
+    lines.append("")
+
+    lines += ["## Side states", "",
+              "Every side state of an arc was screened at the four corners of each variant's training grid. "
+              "Besides the unmodified cell's choice, a side state slower there by more than a quarter of the "
+              "bound was run on the grid too, and each point took the largest delay.", "",
+              "| Cell | Arc | Side states | Variants that ran more than the unmodified cell's choice |",
+              "|---|---|---|---|"]
+    for cell in cells:
+        ran = [result for result in results if result.cell == cell and result.status != "failed"]
+        arcs = list(dict.fromkeys((sample.related_pin, sample.pin, sample.timing_type)
+                                  for result in ran for sample in result.arcs))
+        for related, pin, kind in arcs:
+            samples = [(result, sample) for result in ran for sample in result.arcs
+                       if (sample.related_pin, sample.pin, sample.timing_type) == (related, pin, kind)]
+            screened = max(max(1, sum(1 for note in sample.side_states if not note.get("chosen")))
+                           for _, sample in samples)
+            more = [result.name for result, sample in samples if extra_side_states(sample)]
+            lines.append(f"| {paths.short_name(cell)} | {related} to {pin} {kind} | {screened} | "
+                         f"{len(more)} of {len(samples)} |")
     lines.append("")
 
     lines += ["## Labels", "",

@@ -26,12 +26,12 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - The stage rules assumed the drain comes first. The kit lists source and drain either way (dfxtp_1 X11 ``VPWR a_1059_315# Q``), so the output stage came out empty.
      - medium
      - Channel terminals are an unordered pair (``Device.channel``); stage tables name devices by model, gate and channel nets.
-     - ``tests/test_extract.py`` compares devices with the channel as a pair; the stage map is ``reflop:stages``
+     - ``tests/test_extract.py`` compares devices with the channel as a pair; ``tests/test_stages.py`` (the map of each of the six cells against its table in ``tests/cases/stages/``, labelled by reading each extracted device, and again with source and drain swapped on every device)
    * - R4
      - Stages a cell lacks and stages at the bin floor. A four-scale draw stopped at dlxtp_1, log(0) reached the regressor, and slave=0.8 on dfrtp_4 built the unscaled cell under a wrong name.
      - medium
      - Draw only the stages a cell has, from each stage's floor to 2.5; log(1 + W / W0) with presence flags; variants named by their effective scales.
-     - ``reflop:variants`` and ``reflop:sweep``
+     - ``tests/test_variants.py`` (each floor, legalisation just under each bin floor, a name without the missing stage, a refused stage); ``tests/test_sweep.py`` (slave=0.8 on dfrtp_4 builds ``..._s100_...`` and warns, slave on dlxtp_1 refused); the sweep of dlxtp_1 and dlclkp_2 in ``reports/tt_025C_1v80/sweep.md``. Features with presence flags are ``reflop:fit``.
    * - R5
      - A ``.op`` has no history. On dfxtp_1 with CLK low, Q settles to not D, so four of eight leakage states were never reached.
      - medium
@@ -60,8 +60,8 @@ The plan was reviewed before it was built, by working concrete cases through it.
    * - R10
      - A committed sweep dataset is bulk simulation output.
      - medium
-     - Nothing simulated is committed. The cache stays under ``build/`` and CI characterises afresh.
-     - ``.gitignore`` holds ``build/``; CI's own run
+     - No sweep data and no cache is committed; they stay under ``build/``. The only measured values committed are the stored results of the three kept cells (E1), about 190 kB of figures and no waveform, which CI refuses once they are out of date.
+     - ``.gitignore`` holds ``build/``; ``tests/test_stored.py``
    * - R11
      - A new sizing has no direct run, so its Liberty could not be signed off.
      - medium
@@ -242,3 +242,95 @@ The changed plan (the step rule, the energy tables as OpenSTA adds them, the wor
      - low
      - None. The copy is made at run time outside the project, read only by Yosys and OpenSTA, and removed after the run, because OpenSTA times a cell held by two libraries from the last one read (B6). Nothing of the kit's Liberty is committed or written into reflop's libraries.
      - ``tests/test_mapping.py`` (the copy lacks exactly the written cells and their kit twins, and is gone after the run)
+
+The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. Its changed plan (the step rule, the base's load index, the cell centres, the energy points, the arcs of the delay labels, the special device at its top bin, the sweep's job control and the CI budget) was given to a reviewer who had no part in it, with the requirements only, and the plan that followed (the CI sample) to another. Their findings are D1 to D8 and E1 to E5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - Predicted tables on the base's own load index need T0 outside it for any k other than 1. With dfxtp_1's output floor at 0.646 the base must run from 0.0002 to 0.251 pF.
+     - high
+     - Every kit cell with storage is characterised by the full method on the kit's loads and two more, the first over 2.5 times 1.1 and the last times 1.1 over the output stage's floor. The written Liberty keeps the kit's load range (D2). Writing a prediction on the base's index times k and refusing a k outside the spread belong to ``predict``.
+     - ``tests/test_sweep.py`` (the two loads by hand, the index times 0.646, 1 and 2.5 spans the kit's loads, a floor of 0 or 1.01 refused, the written tables keep the kit's range); the flow's dfxtp_1 on an 8 x 15 grid; ``reflop:predict``
+   * - T4
+     - A variant that ran only its base's side state could be optimistic where scaling reorders the side states (dfrtp_4's clear arc, sdfxtp_2's four CLK to Q side states).
+     - medium
+     - Each variant screens every side state at the four corners of its training grid, runs the unmodified cell's choice and any side state slower at a corner by more than a quarter of the bound, and each point takes the largest delay.
+     - ``tests/test_sweep.py`` (a side state planted slower at one corner, at the first and at the last, is run and taken; one within the share is not; a base side state the variant lacks fails); the side-state table of ``reports/tt_025C_1v80/sweep.md``
+   * - T5
+     - Two swept cells left about four variants a cell in CI, too few rows for a regressor.
+     - high
+     - CI sweeps dfxtp_1 alone, 15 variants besides the unmodified cell, and the CI sample of cells is cut (E1) so that they fit.
+     - ``make check`` timed on two cores (``reflop:ci_budget:two_cores`` until it is within the limit); the held-out gate is ``reflop:evaluate``
+   * - D1
+     - Dropping the input-slew term of the step rule saved 19% of dfxtp_1's CLK to Q ngspice CPU (360 against 293 s) and 28% of dfrtp_4's (513 against 371 s), with every value of dfxtp_1's tables within 0.046 of the bound of the old rule's (one-off runs of ``arcs.characterise_arc`` on the code of 4f44d3d; dfrtp_4's values were not compared). On the first slew row the step then grows with the load until the internal-edge term takes over, at a load inside the grid, where the quarter-step check at the corners does not look.
+     - high
+     - Not taken. The rule keeps the tenth of the input slew.
+     - the unchanged rule's tests in ``tests/test_arcs.py``
+   * - D2
+     - A library compared with the kit on an extended load index holds columns where the kit has none.
+     - high
+     - The Liberty is written on the loads within the kit's range (the kit's own and those refinement added between them); the extended tables are stored for the sweep and for prediction.
+     - ``tests/test_sweep.py`` (extensions and points beyond the kit's last load dropped, a refined point inside kept); ``signoff run`` on the written libraries
+   * - D3
+     - The kit's second, fourth and sixth points as centres lie on every written index in slew, so no centre would test interpolation in slew.
+     - medium
+     - The centres are the arithmetic midpoints of the training intervals (dfxtp_1's slews 0.0316, 0.1677 and 0.8912 ns), one of them in the last interval.
+     - ``tests/test_sweep.py`` (the midpoints, none on the kit's index)
+   * - D4
+     - A variant's energies (3 x 3 points per arc: the kit power index's first and last and the reference) hold no point between them, so energy between points is never compared for a variant.
+     - low
+     - None here. Energy at points no fit saw is compared by ``evaluate``.
+     - ``reflop:evaluate``
+   * - D5
+     - The delay labels did not say which arcs they speak for, and a clear arc that shares the CLK to Q warp could miss twice the bound unseen.
+     - high
+     - delay_rise and delay_fall are the worst of the clock and data arcs (rising_edge, falling_edge, combinational), so a latch's D to Q counts and dfrtp_4's clear arc does not. Every arc's own points are stored with each variant as targets of their own.
+     - ``tests/test_sweep.py`` (the worst in either order, a clear arc left out, a missing edge fails); a prediction per arc is ``reflop:fit``
+   * - D6
+     - A special_nfet_01v8 widened to 0.42 um becomes an nfet_01v8, which drives about 6% less at the bin edge (196.8 against 184.9 uA at 1.8 V, tt), so the labels jump where no width feature explains it.
+     - medium
+     - The specification asks for the substitution, and ngspice finds no special model at 0.42 um. Each variant records the devices substituted, for the features to count by stage.
+     - ``tests/test_variants.py`` (0.42 um finds no special model in ngspice, a special device past its bins is substituted and recorded); the count as a feature is ``reflop:fit``
+   * - D7
+     - A result left half written, or a changed ``.spiceinit``, could be read from the cache as finished.
+     - medium
+     - None needed. Cache entries are written to a temporary file and renamed, a garbled entry is run again, and ``.spiceinit``, the ngspice version and every included file are in the key.
+     - ``tests/test_runner.py`` (a garbled entry is run again); ``tests/test_sweep.py`` (a changed variant netlist gives a new key)
+   * - D8
+     - With 3377 s of the 3600 used before any sweep, 15 variants at about 105 CPU s each could not fit on two cores.
+     - high
+     - The CI sample of directly characterised cells is cut (E1).
+     - ``make check`` timed on two cores
+   * - E1
+     - With dfrtp_4, sdfxtp_2 and edfxtp_1 out of CI, a writer that dropped the ff group's ``clear`` or wrote RESET_B to Q as combinational would pass CI, since no CI cell has a reset.
+     - high
+     - CI characterises dfxtp_1, dlxtp_1, dlclkp_2 and inv_2 afresh and writes the other three from their stored results, kept in ``tests/cases/characterised/`` by ``make full-check``. Those carry the digest of the characteriser's sources, the ngspice version and each netlist's digest, and CI refuses them when any differs. CI then writes, maps and signs off all seven libraries and runs every test that reads the flow's results.
+     - ``tests/test_stored.py`` (a changed source, ngspice or netlist refuses them, results of older code are not kept); ``make check``
+   * - E2
+     - The CI sweep holds one cell, so the topology split would have nothing to hold out and the leak fault nothing to leak.
+     - medium
+     - None here. The split runs on every cell's netlist, with no ngspice, and fails on an empty held-out set.
+     - ``reflop:split:topology`` and ``reflop:fault:leak_topology_cell``
+   * - E3
+     - A variant written on the base's index times k would end short of the kit's last load at k = 1.4, or run past max_capacitance at k near 1.
+     - medium
+     - None here. Writing each variant on the run of base points times k that just spans the kit's loads is ``predict``'s.
+     - ``reflop:predict``
+   * - E4
+     - Centres fixed before k is fitted can fall on a written load (at k = 1.76 on a kit index of ratio 3.2) and miss the last interval of a written index.
+     - medium
+     - None here. The 25 points are run before any fit; points chosen on the written index are ``evaluate``'s.
+     - ``reflop:evaluate``
+   * - E5
+     - slave=0.8 on dfrtp_4 would take 0.42 um devices to 0.336 um, below every bin.
+     - low
+     - None needed. A width below its bin floor is raised to it, so the stage is built at 1.00 and named so, with a warning.
+     - ``tests/test_sweep.py`` (slave=0.8 on dfrtp_4); ``tests/test_variants.py`` (legalisation just under each floor)

@@ -335,3 +335,22 @@ def test_the_written_tables_keep_the_kit_load_range():
     assert tables.index_2 == loads
     with pytest.raises(arcs.ArcError, match="fewer than two loads"):
         arcs.within_loads(tables, KIT_LOADS[0], KIT_LOADS[0])
+
+
+def test_a_variant_that_fails_after_its_arcs_keeps_none_of_them(monkeypatch, tmp_path):
+    netlist = tmp_path / "v.sp"
+    netlist.write_text("* empty\n")
+    arc = SimpleNamespace(is_delay=True, related_pin="CLK", pin="Q", timing_type="rising_edge", when="")
+    bench = SimpleNamespace(cell=SimpleNamespace(arcs=[arc]), inputs=["CLK"], header=SimpleNamespace(cap_scale=1e-12))
+    monkeypatch.setattr(sweep, "make_bench", lambda *_, **__: bench)
+    monkeypatch.setattr(sweep, "grid_of", lambda *_: (KIT_SLEWS, KIT_LOADS))
+    monkeypatch.setattr(sample, "sample_arc", lambda *_, **__: SimpleNamespace(reference={"cell_rise": 1e-10}))
+
+    def refuse(*_, **__):
+        raise arcs.ArcError("pin CLK: no quiet state")
+
+    monkeypatch.setattr(sweep.pincap, "measure_pin", refuse)
+    task = sweep.Task("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", str(tmp_path), 3, "v", str(netlist),
+                      {}, {}, [], {"CLK->Q rising_edge": "side"})
+    result = sweep.measure_variant(task)
+    assert (result.status, result.reason, result.arcs, result.labels) == ("failed", "pin CLK: no quiet state", [], {})

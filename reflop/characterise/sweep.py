@@ -150,19 +150,19 @@ def measure_variant(task):
                 raise SweepError(f"{task.name}: the unmodified cell has no characterised arc {key}")
             samples.append(sample.sample_arc(bench, arc, slews, loads, (centre_slews, centre_loads), reference,
                                            task.chosen[key], work))
-        result.arcs = samples
-        result.capacitance = [pincap.measure_pin(bench, pin, slew, work) for pin in bench.inputs]
-        result.leakage = leakage.measure_leakage(bench, work)
-        result.energy = energy.measure_energy(bench, samples, result.leakage, work, grid=energy_grid(bench, slew))
+        capacitance = [pincap.measure_pin(bench, pin, slew, work) for pin in bench.inputs]
+        states_measured = leakage.measure_leakage(bench, work)
+        tables = energy.measure_energy(bench, samples, states_measured, work, grid=energy_grid(bench, slew))
         subckt = read_subckt(Path(task.netlist), task.name)
-        result.labels = labels.labels(bench.cell, subckt, samples, result.leakage, result.energy, slew)
+        found = labels.labels(bench.cell, subckt, samples, states_measured, tables, slew)
     except ReflopError as error:
         result.reason = str(error)
         result.ngspice = runner.TALLY.stored()
         return result
+    result.arcs, result.capacitance, result.leakage, result.energy = samples, capacitance, states_measured, tables
+    result.labels = found
     result.ngspice = runner.TALLY.stored()
-    whole = runner.TALLY.total()
-    result.status = "cached" if whole.jobs == 0 else "characterised"
+    result.status = "cached" if runner.TALLY.total().jobs == 0 else "characterised"
     return result
 
 

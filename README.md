@@ -1,14 +1,20 @@
 # reflop
 
-reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. The rest of the flow (variants, models, prediction) is listed in `signoff/pending`.
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. `reflop sweep` draws sizing variants of the six sequential cells and characterises them on a training grid with their five labels. The rest of the flow (models, prediction) is listed in `signoff/pending`.
 
 ## Running it
 
 On a fresh machine, from the repository root:
 
-    make demo     # extracts the seven cells, characterises them, writes their Liberty
-    make mapping  # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
-    make check    # the test command: virtual environment, pytest, the flow, the tests that read its results, mapping, signoff
+    make demo        # characterises the CI sample afresh and writes the Liberty of all seven cells
+    make sweep       # the CI sample's sweep: dfxtp_1 and 15 variants
+    make mapping     # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
+    make check       # the test command: virtual environment, pytest, the flow, the sweep, the tests that read their results, mapping, signoff
+    make full-check  # outside CI: every cell afresh, kept for CI, the six cells' sweep and two variants by the full method
+
+`signoff run signoff/characterised.toml` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+
+CI characterises a fixed sample of four cells afresh (dfxtp_1, dlxtp_1, dlclkp_2, inv_2), the cells that its own later checks build on. dfrtp_4, sdfxtp_2 and edfxtp_1 take about three quarters of the seven cells' ngspice time, so `make full-check` characterises them and keeps their stored results in `tests/cases/characterised/tt_025C_1v80/` with `provenance.json`. That file holds the SHA-256 of every source that decides a stored result (`stored.SOURCES`), the ngspice version and each cell's extracted netlist. `make demo` writes their Liberty from those results only while all three match today's, and otherwise fails and asks for `make full-check`. CI then maps and signs off all seven libraries and runs every test that reads the flow's results. A change to the characteriser therefore needs `make full-check` and a commit of what it keeps.
 
 `make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
 
@@ -113,6 +119,40 @@ The decks set `gmin=1e-15`, and so does `[spice] options` in the signoff configu
 
 `area` in the written Liberty is the sum of W times L over the devices, in um^2, not the layout footprint. Resized variants have no layout, so the gate area is the only area that the kit cell and its variants share.
 
+## Sizing sweep
+
+    .venv/bin/reflop sweep --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2 --variants 12 --corner tt_025C_1v80
+
+The sweep first characterises each unmodified cell by the full method (from the cache when `make demo` has run), then draws `--variants` sizings of it and characterises each on the training grid. It shows a progress bar over the variants and ends with a line per cell giving the variants characterised, read from the cache and failed, and the ngspice CPU time by deck kind. A variant whose run fails is listed with the reason and has no values, and the command then exits 1. A second run with the same arguments reads every finished job from the cache, so an interrupted sweep resumes where it stopped. `--seed` changes the draw (default 7), and `--label NAME` stores the sweep apart from the CI sample's. `reflop sweep-report` writes a short Markdown report of a stored sweep and a plot of the delay labels against gate area (`build/reports/CORNER/sweep_delay_area.png`).
+
+**Stages.** Every transistor belongs to one stage, found on the netlist graph (`reflop/netlist/stages.py`). The clock nets are the clock pin (CLK, or GATE of the latch) and every net that an inverter drives from a clock net, and clkbuf is those inverters. The storage loops are pairs of nets that drive each other. The one farther from the output is the master and the nearer one the slave. A device takes the latest stage among the nets its channel reaches, so a clocked pass device between the latches belongs to the slave, whose input it is. The output stage is every device between the last storage node and the output pin, so the clock gate's NAND and inverter are its output stage and its latch its master. The two channel terminals are never told apart. `tests/cases/stages/` holds a table of each cell, labelled by reading each device of the extracted netlist by model, gate net and channel nets, and the map must equal it.
+
+| Cell | clkbuf | master | slave | output |
+|---|---|---|---|---|
+| dfxtp_1 | 4 | 10 | 8 | 2 |
+| dfrtp_4 | 4 | 12 | 10 | 8 |
+| sdfxtp_2 | 4 | 18 | 8 | 4 |
+| edfxtp_1 | 4 | 18 | 10 | 2 |
+| dlxtp_1 | 4 | 12 | | 2 |
+| dlclkp_2 | 4 | 10 | | 8 |
+
+**Variants.** A variant is the extracted netlist with each stage's widths scaled (`reflop/netlist/variants.py`). Widths are snapped to the 5 nm grid and raised to their model's smallest bin (0.42 um for nfet_01v8 and pfet_01v8_hvt, 0.36 um for special_nfet_01v8). special_nfet_01v8 has bins only up to 0.42 um, and ngspice finds no model at 0.42 um itself, so a special device widened to 0.42 um or more is written as nfet_01v8 of the same width and the variant records it. Drain and source areas scale with the device's width and perimeters follow 2 W plus the original's perimeter less 2 W0, and the wiring capacitors stay as extracted. The draw is a Latin hypercube over the stages the cell has, each scale log-uniform from the stage's floor to 2.5, and depends only on the seed, the cell and the count. A stage's floor is the largest ratio of bin minimum to width over its devices, and at least 0.5. On dfxtp_1 only the output stage can shrink (floor 0.646), as every other stage holds a device at its bin minimum. A variant is named after its effective scales (the stage's legal widths over the original ones), for example `sky130_fd_sc_hd__dfrtp_4__c140_m100_s100_o100`, and the unmodified cell keeps its kit name. A stage that the cell lacks is refused, and a requested scale that legalisation cancels is built as it comes out and warned of (slave=0.8 on dfrtp_4 builds s100). Variant netlists go to `build/sweep/netlists/`.
+
+**What a variant runs.** Every delay arc runs on the training grid (the first, third, fifth and seventh of the kit's seven slews and loads), at the midpoints of its intervals in both axes (nine points, one in each cell of the grid, which no fit sees) and at the reference condition (0.0531329 ns, 0.005 pF). Every side state is screened at the grid's four corners. The unmodified cell's choice runs on the grid, together with any side state slower at a corner by more than a quarter of the bound, and each point takes the largest delay. The step rule, its reruns and the quarter-step check at the four corners are the full method's. Each input pin's capacitance is measured at the reference slew, leakage in every state, and the energies on the kit power index's first and last slew and load and at the reference (3 x 3 points per arc, three slews per pin).
+
+**Labels.** Each variant gets five labels at the reference condition.
+
+| Label | Definition |
+|---|---|
+| `delay_rise`, `delay_fall` | the largest output delay over the clock and data arcs (rising_edge, falling_edge and combinational: a flop's CLK to Q, dlxtp_1's GATE to Q and D to Q, dlclkp_2's CLK to GCLK), each the worst of its side states; dfrtp_4's clear arc is kept with its points but is not a label |
+| `leakage` | supply leakage power averaged over every state the cell can hold |
+| `energy` | internal energy of the clock pin's edge with the outputs held, the mean of its rise and fall |
+| `gate_area` | the sum of W times L over every device, in um^2 |
+
+The unmodified cell is characterised by the full method on the kit's load index with one load added below it and one above (the kit's first over 2.5 times 1.1, and its last times 1.1 over the output stage's floor), so that the index times any load scale from the floor to 2.5 still spans the kit's loads. This is done for every kit cell with storage, and the written Liberty keeps only the loads within the kit's range, so signoff compares the kit's range with the kit. The sweep stores its settings and every variant in `build/sweep/CORNER.json` (each variant also in `build/sweep/CORNER/NAME.json` as it finishes), with the training grid, centres and reference of each arc, pin capacitances, leakage states, energies, the labels and the ngspice work by deck kind. Nothing of it is committed.
+
+Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. A dfxtp_1 variant is about 70 transients and 100 to 110 s of ngspice CPU (a sweep of two variants at 8386cf9).
+
 ## Mapping a design
 
 `reflop map` (in `make check` after the flow) maps six small designs in Yosys, one for each kind of written cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
@@ -170,12 +210,12 @@ Without setup arcs no path ends at a D pin, so each worst path runs from the clo
 | `reflop/kit/` | kit paths, the Magic extraction script and the trimmed model section |
 | `reflop/mapping/` | the RTL of the mapped designs, the scan techmap, the Yosys and OpenSTA scripts, and `reflop map` |
 | `reflop/liberty/` | the kit Liberty reader, boolean expressions, the Liberty writer, and the check of a written cell's structure against the kit's |
-| `reflop/netlist/` | the SPICE subcircuit reader and writer, and the netlist graph (storage loops, clock nets) |
+| `reflop/netlist/` | the SPICE subcircuit reader and writer, the netlist graph (storage loops, clock nets), the stage map, and variants with their legalisation and draw |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`, `cycle.sp`) |
 | `reflop/power/` | the check of internal energy over whole clock cycles, in ngspice and in OpenSTA's `report_power` |
-| `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and the report |
+| `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and their kept copies, the report, and the sweep with its arc samples, labels and report |
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
-| `tests/` | pytest; `tests/cases/` holds inputs written here |
+| `tests/` | pytest; `tests/cases/` holds inputs written here, among them the stage tables and the kept results of three cells |
 | `doc/` | the design review table |
 | `reports/` | short reports of runs, written by `reflop report` from the results under `build/` |
 

@@ -13,3 +13,15 @@ def bench_in(tmp_path_factory, name, corner=CORNER):
 
 def first_delay_arc(bench):
     return next(arc for arc in bench.cell.arcs if arc.is_delay)
+
+
+def swapped_text(path):
+    """The netlist with drain and source exchanged on every transistor line."""
+    lines = []
+    for line in path.read_text().splitlines():
+        tokens = line.split()
+        if tokens and tokens[0][0] in "Xx":
+            tokens[1], tokens[3] = tokens[3], tokens[1]
+            line = " ".join(tokens)
+        lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -1,5 +1,6 @@
 import pytest
 
+from benches import swapped_text
 from reflop.characterise import cell
 from reflop.kit.paths import full_name
 from reflop.netlist.graph import GraphError, clock_nets, gate_nets, output_distance, storage_loops
@@ -31,18 +32,6 @@ def dfxtp(netlists):
 @pytest.fixture(scope="module")
 def inverter(netlists):
     return read_subckt(netlists["inv_2"], full_name("inv_2"))
-
-
-def swapped_text(path):
-    """The netlist with drain and source exchanged on every transistor line."""
-    lines = []
-    for line in path.read_text().splitlines():
-        tokens = line.split()
-        if tokens and tokens[0][0] in "Xx":
-            tokens[1], tokens[3] = tokens[3], tokens[1]
-            line = " ".join(tokens)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 # the labelling still fits the extraction

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from benches import swapped_text
 from reflop.characterise import cell
 from reflop.kit.paths import full_name
 from reflop.netlist.spice import NetlistError, read_subckt
@@ -44,17 +45,6 @@ def labelled(subckt, mapped):
         (device.model, device.gate, " ".join(sorted(device.channel)), mapped[device.name])
         for device in subckt.devices
     )
-
-
-def swapped_text(path):
-    lines = []
-    for line in path.read_text().splitlines():
-        tokens = line.split()
-        if tokens and tokens[0][0] in "Xx":
-            tokens[1], tokens[3] = tokens[3], tokens[1]
-            line = " ".join(tokens)
-        lines.append(line)
-    return "\n".join(lines) + "\n"
 
 
 def without(netlists, name, device):

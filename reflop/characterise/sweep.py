@@ -19,7 +19,7 @@ from reflop.kit import paths
 from reflop.liberty.reader import read_cell
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import energy, labels, leakage, pincap, runner, sample, states
+from reflop.characterise import energy, labels, leakage, pincap, results, runner, sample, states
 from reflop.characterise.arcs import QuarterStep
 from reflop.characterise.sample import ArcSample
 from reflop.characterise.bench import make_bench
@@ -180,17 +180,10 @@ def save_variant(result, work):
 
 
 def _build(kind, data, where):
-    if not isinstance(data, dict):
-        raise SweepError(f"{where} is not a mapping")
-    names = {item.name for item in dataclasses.fields(kind)}
-    required = {item.name for item in dataclasses.fields(kind)
-                if item.default is dataclasses.MISSING and item.default_factory is dataclasses.MISSING}
-    missing, unknown = sorted(required - set(data)), sorted(set(data) - names)
-    if missing or unknown:
-        raise SweepError(f"{where}: " + "; ".join(
-            part for part in (missing and f"lacks {', '.join(missing)}",
-                              unknown and f"has unknown fields {', '.join(unknown)}") if part))
-    return kind(**data)
+    try:
+        return results._build(kind, data, "sweep", where)
+    except results.ResultsError as error:
+        raise SweepError(str(error)) from None
 
 
 def variant_from(data, where):
@@ -306,12 +299,12 @@ def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print
     return done
 
 
-def summary_lines(results):
+def summary_lines(variants_done):
     """Per cell: variants characterised, read from the cache and failed; ngspice CPU by deck kind."""
     lines = []
-    cells = list(dict.fromkeys(result.cell for result in results))
+    cells = list(dict.fromkeys(result.cell for result in variants_done))
     for cell in cells:
-        mine = [result for result in results if result.cell == cell]
+        mine = [result for result in variants_done if result.cell == cell]
         counts = {status: sum(1 for result in mine if result.status == status)
                   for status in ("characterised", "cached", "failed")}
         lines.append(f"{paths.short_name(cell)}: {len(mine)} variants, {counts['characterised']} characterised, "
@@ -329,5 +322,5 @@ def summary_lines(results):
     return lines
 
 
-def print_summary(results, out=sys.stdout):
-    print("\n".join(summary_lines(results)), file=out, flush=True)
+def print_summary(variants_done, out=sys.stdout):
+    print("\n".join(summary_lines(variants_done)), file=out, flush=True)

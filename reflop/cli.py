@@ -168,7 +168,8 @@ def command_sweep_report(arguments):
     cells = ",".join(paths.short_name(cell) for cell in settings["cells"])
     command = (f"reflop sweep --cells {cells} --variants {settings['count']} --corner {arguments.corner}"
                + (f" --label {arguments.label}" if arguments.label else ""))
-    text = sweep_report.markdown(settings, found, command)
+    text = sweep_report.markdown(settings, found, command,
+                                 None if arguments.no_variants_signoff else arguments.variants_signoff)
     figure = sweep_report.plot(found, Path(arguments.work) / "reports" / arguments.corner / "sweep_delay_area.png")
     if arguments.out:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)
@@ -277,6 +278,11 @@ def parser():
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.add_argument("--label", help="the sweep stored under this label")
     sub.add_argument("--out", type=Path)
+    judged = sub.add_mutually_exclusive_group()
+    judged.add_argument("--variants-signoff", type=Path, default=Path("build/signoff/variants/report.json"),
+                        help="signoff's report.json on the variants characterised by the full method")
+    judged.add_argument("--no-variants-signoff", action="store_true",
+                        help="leave the variants by the full method out, and say so")
     sub.set_defaults(run=command_sweep_report)
 
     sub = commands.add_parser("variant", help="build one sizing variant of a cell, characterise it by the full "

@@ -249,6 +249,10 @@ def markdown(cells, corner, work, command, signoff_report=None):
     report = read_signoff(signoff_report) if signoff_report is not None else None
     medians = (reference_medians(Path(signoff_report).parent / "models" / f"reference.{corner}.csv")
                if report is not None else {})
+    from reflop.cli import kit_load_range
+    from reflop.liberty.reader import read_cell, read_header
+
+    header = read_header(corner)
     results = {name: stored.load(name, corner, work) for name in cells}
     commits = sorted({result.commit for result in results.values()})
     lines = [f"# Characterised cells at {corner}", "",
@@ -265,15 +269,20 @@ def markdown(cells, corner, work, command, signoff_report=None):
                   f"Gate area (sum of W times L): {result.area:.4f} um^2. "
                   f"Wall time of the run: {result.seconds:.0f} s on {result.workers} workers "
                   "(cached jobs are not run again).", ""]
-        lines += ["| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |",
-                  "|---|---|---|---|---|---|"]
+        lines += ["| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |",
+                  "|---|---|---|---|---|---|---|"]
+        kit = read_cell(corner, full)
         for table in result.timing:
+            written = kit_load_range(kit, header, table)
             lines.append(f"| {table.related_pin} to {table.pin} {table.timing_type} | "
-                         f"{len(table.index_1)} x {len(table.index_2)} | {table.transients} | "
+                         f"{len(table.index_1)} x {len(table.index_2)} | {len(written.index_1)} x "
+                         f"{len(written.index_2)} | {table.transients} | "
                          f"{table.jobs} | {table.cpu_seconds:.0f} | {_quarter_step_text(table)} |")
         total = sum(table.transients for table in result.timing)
         cpu = sum(table.cpu_seconds for table in result.timing)
-        lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU.", "",
+        lines += ["", f"Arcs in all: {total} transients, {cpu:.0f} s of ngspice CPU. The Liberty holds the "
+                  "loads within the kit's range (Written); a cell with storage is also run below and above it "
+                  "for the predictions of its sweep.", "",
                   "Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time "
                   "spent on each kind:", ""]
         lines += work_lines([result])

@@ -67,15 +67,19 @@ def markdown(settings, results, command, variants_signoff=None):
              f"({labels.REFERENCE_SLEW_NS} ns, {labels.REFERENCE_LOAD_PF} pF). The sweep's data stays under "
              "`build/sweep/`.", ""]
 
-    lines += ["| Cell | Stages | Variants | Characterised | Read from the cache | Failed |", "|---|---|---|---|---|---|"]
+    lines += ["| Cell | Stages | Variants | Characterised | Read from the cache | Failed | "
+              "With special_nfet_01v8 written as nfet_01v8 |", "|---|---|---|---|---|---|---|"]
     for cell in cells:
         mine = [result for result in results if result.cell == cell]
         count = {status: sum(1 for result in mine if result.status == status)
                  for status in ("characterised", "cached", "failed")}
         stages = ", ".join(settings["cells"][cell]["floors"])
+        substituted = sum(1 for result in mine if result.substitutions)
         lines.append(f"| {paths.short_name(cell)} | {stages} | {len(mine)} | {count['characterised']} | "
-                     f"{count['cached']} | {count['failed']} |")
-    lines.append("")
+                     f"{count['cached']} | {count['failed']} | {substituted} |")
+    lines += ["", "A special_nfet_01v8 widened to 0.42 um or more is written as nfet_01v8, whose bins reach "
+              "further. The two models differ, so a label can step where a stage's scale takes its special "
+              "devices across 0.42 um.", ""]
 
     failed = [result for result in results if result.status == "failed"]
     lines += ["## Failed variants", ""]

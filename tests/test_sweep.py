@@ -354,3 +354,19 @@ def test_a_variant_that_fails_after_its_arcs_keeps_none_of_them(monkeypatch, tmp
                       {}, {}, [], {"CLK->Q rising_edge": "side"})
     result = sweep.measure_variant(task)
     assert (result.status, result.reason, result.arcs, result.labels) == ("failed", "pin CLK: no quiet state", [], {})
+
+
+def test_the_base_is_read_where_todays_code_made_it(monkeypatch, tmp_path):
+    from reflop.characterise import results, stored
+
+    made = []
+    monkeypatch.setattr(sweep, "characterise", lambda *args, **kwargs: made.append(args) or "new")
+    base = results.Characterisation("sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "n.sp", 1.0, [], [], True, 1.0, 1,
+                                    "abc", [], [], sources=stored.sources_digest())
+    results.save(base, tmp_path)
+    assert sweep.unmodified("dfxtp_1", "tt_025C_1v80", tmp_path, False, lambda *_: None).commit == "abc"
+    # other code, or a grid left unchecked, is characterised again
+    for changes in ({"sources": "0" * 64}, {"refined": False}):
+        results.save(results.Characterisation(**dict(vars(base), **changes)), tmp_path)
+        assert sweep.unmodified("dfxtp_1", "tt_025C_1v80", tmp_path, False, lambda *_: None) == "new"
+    assert len(made) == 2

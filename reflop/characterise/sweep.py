@@ -19,7 +19,7 @@ from reflop.kit import paths
 from reflop.liberty.reader import read_cell
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
-from reflop.characterise import energy, labels, leakage, pincap, results, runner, sample, states
+from reflop.characterise import energy, labels, leakage, pincap, results, runner, sample, states, stored
 from reflop.characterise.arcs import QuarterStep
 from reflop.characterise.sample import ArcSample
 from reflop.characterise.bench import make_bench
@@ -233,9 +233,26 @@ def load(work, corner, label=None):
 
 # the sweep
 
+def unmodified(cell, corner, work, progress, log):
+    """The unmodified cell's stored characterisation where today's code made it, else a new one.
+
+    Reading it keeps the stored ngspice work of the run that made it, which a run from the cache
+    would overwrite with cached jobs.
+    """
+    try:
+        base = results.load(cell, corner, work)
+    except results.ResultsError:
+        base = None
+    if base is not None and base.checked and base.sources == stored.sources_digest():
+        log(f"{paths.short_name(cell)}: the unmodified cell's characterisation is read from "
+            f"{results.path_of(cell, corner, work)}")
+        return base
+    return characterise(cell, corner, work, progress=progress, log=log)
+
+
 def cell_tasks(cell, corner, work, count, seed, progress, log):
     """The unmodified cell characterised by the full method, and a Task for it and each variant drawn."""
-    base = characterise(cell, corner, work, progress=progress, log=log)
+    base = unmodified(cell, corner, work, progress, log)
     name = paths.full_name(cell)
     kit = read_cell(corner, cell)
     subckt = read_subckt(Path(base.netlist), name)

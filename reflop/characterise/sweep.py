@@ -74,7 +74,7 @@ class Task:
 
 def split_index(index, what):
     """(training points, centres) of a kit index of seven points: the centres are the midpoints of the
-    training intervals, off the kit's index and so off every written one in slew."""
+    training intervals, which lie off the kit's index."""
     if len(index) != KIT_POINTS:
         raise SweepError(f"{what} has {len(index)} points; the training grid needs the kit's {KIT_POINTS}")
     training = [index[k] for k in TRAINING]
@@ -91,6 +91,7 @@ def reference_slew(slews):
 
 
 def arc_key(arc):
+    """An arc of the kit cell or of its stored tables, by pins, timing type and when."""
     return f"{arc.related_pin}->{arc.pin} {arc.timing_type} {arc.when or ''}".strip()
 
 
@@ -102,7 +103,7 @@ def base_choices(result):
         if len(notes) != 1:
             raise SweepError(f"{result.cell}: the characterisation of {table.related_pin}->{table.pin} "
                              "names no chosen side state")
-        chosen[f"{table.related_pin}->{table.pin} {table.timing_type} {table.when or ''}".strip()] = notes[0]
+        chosen[arc_key(table)] = notes[0]
     return chosen
 
 

@@ -35,14 +35,14 @@ def sample_arc(bench, arc, slews, loads, centres, reference, chosen_text, work, 
     """An arc of a variant on its training grid, at its cell centres and at the reference point.
 
     Every side state is screened at the grid's four corners; the unmodified cell's choice is run,
-    and with it any side state slower at a corner by more than SCREEN_SHARE of the bound. Each
+    and with it any side state slower at a corner by more than arcs.SCREEN_SHARE of the bound. Each
     point takes the largest delay of the side states run. The corners are run again at a quarter
     of their step, as in the full method.
     """
     axis_1, axis_2 = sorted(slews), sorted(loads)
     corners = arcs.corner_points(axis_1, axis_2)
     plans, side_states, stats = arcs.choose_side_states(bench, arc, axis_1, axis_2, work, progress,
-                                                   chosen_text=chosen_text, points=corners)
+                                                        chosen_text=chosen_text, points=corners)
     at_corners, extra = arcs._measure_plans(bench, plans, arc, corners, work, "grid", progress=progress)
     for key in stats:
         stats[key] += extra[key]
@@ -53,10 +53,9 @@ def sample_arc(bench, arc, slews, loads, centres, reference, chosen_text, work, 
     if tuple(reference) not in found and tuple(reference) not in others:
         others.append(tuple(reference))
     quarter = dict.fromkeys(arcs.quarter_step_runs(plans, corners, at_corners))
+    known = arcs.known_steps(bench, [axis_1[0], axis_1[-1]], [axis_2[0], axis_2[-1]], found)
     at_others, extra = arcs._measure_plans(bench, plans, arc, others, work, "grid", progress=progress,
-                                      known=arcs.known_steps(bench, [axis_1[0], axis_1[-1]], [axis_2[0], axis_2[-1]],
-                                                        found),
-                                      also=quarter)
+                                           known=known, also=quarter)
     for key in stats:
         stats[key] += extra[key]
     checked = arcs.quarter_step(bench, plans, arc, at_corners, quarter)

@@ -36,7 +36,7 @@ full-check: venv
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
 	@$(MAKE) --no-print-directory sweep test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
-	@$(MAKE) --no-print-directory full-sweep variants
+	@$(MAKE) --no-print-directory variants full-sweep
 
 full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full

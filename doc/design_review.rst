@@ -268,7 +268,7 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
      - Two swept cells left about four variants a cell in CI, too few rows for a regressor.
      - high
      - CI sweeps dfxtp_1 alone, 15 variants besides the unmodified cell, and the CI sample of cells is cut (E1) so that they fit.
-     - ``make check`` timed on two cores (``reflop:ci_budget:two_cores`` until it is within the limit); the held-out gate is ``reflop:evaluate``
+     - ``.ci/run`` on a clean clone of fae2958 under ``taskset -c 0,1``: green in 2804 s, the sweep 1087 s of it (``reflop:ci_budget:two_cores`` holds the parts); the held-out gate is ``reflop:evaluate``
    * - D1
      - Dropping the input-slew term of the step rule saved 19% of dfxtp_1's CLK to Q ngspice CPU (360 against 293 s) and 28% of dfrtp_4's (513 against 371 s), with every value of dfxtp_1's tables within 0.046 of the bound of the old rule's (one-off runs of ``arcs.characterise_arc`` on the code of 4f44d3d; dfrtp_4's values were not compared). On the first slew row the step then grows with the load until the internal-edge term takes over, at a load inside the grid, where the quarter-step check at the corners does not look.
      - high
@@ -308,7 +308,7 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
      - With 3377 s of the 3600 used before any sweep, 15 variants at about 105 CPU s each could not fit on two cores.
      - high
      - The CI sample of directly characterised cells is cut (E1).
-     - ``make check`` timed on two cores
+     - ``.ci/run`` on a clean clone of fae2958 under ``taskset -c 0,1``, 2804 s
    * - E1
      - With dfrtp_4, sdfxtp_2 and edfxtp_1 out of CI, a writer that dropped the ff group's ``clear`` or wrote RESET_B to Q as combinational would pass CI, since no CI cell has a reset.
      - high

@@ -168,8 +168,11 @@ def command_sweep_report(arguments):
     cells = ",".join(paths.short_name(cell) for cell in settings["cells"])
     command = (f"reflop sweep --cells {cells} --variants {settings['count']} --corner {arguments.corner}"
                + (f" --label {arguments.label}" if arguments.label else ""))
+    from reflop.characterise import results
+
+    bases = {cell: results.load(cell, arguments.corner, arguments.work).ngspice for cell in settings["cells"]}
     text = sweep_report.markdown(settings, found, command,
-                                 None if arguments.no_variants_signoff else arguments.variants_signoff)
+                                 None if arguments.no_variants_signoff else arguments.variants_signoff, bases)
     figure = sweep_report.plot(found, Path(arguments.work) / "reports" / arguments.corner / "sweep_delay_area.png")
     if arguments.out:
         arguments.out.parent.mkdir(parents=True, exist_ok=True)

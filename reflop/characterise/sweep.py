@@ -70,6 +70,7 @@ class Task:
     effective: dict
     substitutions: list
     chosen: dict                    # arc key -> the unmodified cell's side state
+    commit: str = ""                # of the checkout when the sweep started, whose code runs
 
 
 def split_index(index, what):
@@ -133,7 +134,7 @@ def measure_variant(task):
     runner.TALLY = runner.Tally()
     work = Path(task.work)
     result = VariantResult(task.name, task.cell, task.corner, task.index, task.netlist, digest(task.netlist),
-                           task.requested, task.effective, task.substitutions, "failed", commit=commit())
+                           task.requested, task.effective, task.substitutions, "failed", commit=task.commit)
     try:
         bench = make_bench(task.cell, task.corner, Path(task.netlist), work, name=task.name)
         samples = []
@@ -282,6 +283,7 @@ def cell_tasks(cell, corner, work, count, seed, progress, log):
 def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print, label=None):
     """Characterise every cell's variants; returns the VariantResults, failed ones included."""
     work = Path(work)
+    started = commit()
     tasks, cell_settings, duplicates = [], {}, []
     for cell in cells:
         log(f"{paths.short_name(cell)}: the unmodified cell by the full method, then {count} variants")
@@ -290,6 +292,8 @@ def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print
         cell_settings[paths.full_name(cell)] = settings
         duplicates += [(paths.full_name(cell), index, name, reason) for index, name, reason in failed]
 
+    for task in tasks:
+        task.commit = started
     done = []
     with tqdm(total=len(tasks), desc="sweep", unit="variant", disable=None if progress else True) as bar:
         with ProcessPoolExecutor(max_workers=max(1, min(runner.workers(), len(tasks))),
@@ -308,10 +312,10 @@ def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print
     done.sort(key=lambda result: order[result.name])
     for cell, index, name, reason in duplicates:
         done.append(VariantResult(name, cell, corner, index, "", "", {}, {}, [], "failed", reason,
-                                  commit=commit()))
+                                  commit=started))
 
     path = sweep_path(work, corner, label)
-    write_atomic(path, json.dumps({"corner": corner, "seed": seed, "count": count, "commit": commit(),
+    write_atomic(path, json.dumps({"corner": corner, "seed": seed, "count": count, "commit": started,
                                    "cells": cell_settings,
                                    "variants": [dataclasses.asdict(result) for result in done]}, indent=1))
     return done

@@ -151,7 +151,7 @@ The sweep first characterises each unmodified cell by the full method (from the 
 
 The unmodified cell is characterised by the full method on the kit's load index with one load added below it and one above (the kit's first over 2.5 times 1.1, and its last times 1.1 over the output stage's floor), so that the index times any load scale from the floor to 2.5 still spans the kit's loads. This is done for every kit cell with storage, and the written Liberty keeps only the loads within the kit's range, so signoff compares the kit's range with the kit. The sweep stores its settings and every variant in `build/sweep/CORNER.json` (each variant also in `build/sweep/CORNER/NAME.json` as it finishes), with the training grid, centres and reference of each arc, pin capacitances, leakage states, energies, the labels and the ngspice work by deck kind. Nothing of it is committed.
 
-Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. In CI's sweep of dfxtp_1 and 15 variants (`.ci/run` on a clean clone of fae2958 on two cores) a variant took 127 s of ngspice CPU on average: grid and centres 40 s, the quarter-step check 44 s, pins 7 s, leakage 1 s and energy 35 s. The whole sweep took 1087 s of the run's 2804 s.
+Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. In CI's sweep of dfxtp_1 and 15 variants (`.ci/run` on a clean clone of fae2958 on two cores) a variant took 127 s of ngspice CPU on average: grid and centres 40 s, the quarter-step check 44 s, pins 7 s, leakage 1 s and energy 35 s. The whole sweep took 1087 s of the run's 2804 s. `reports/tt_025C_1v80/sweep.md` reports the six cells' sweep of `make full-sweep` (12 variants a cell), with its one failed variant and the reason.
 
 ## Mapping a design
 

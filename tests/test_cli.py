@@ -70,3 +70,22 @@ def test_an_error_of_ours_is_reported_without_a_traceback(tmp_path, monkeypatch,
     assert cli.main(["extract", "--cells", "dfxtp_1", "--work", str(tmp_path)]) == 1
     err = capsys.readouterr().err
     assert err.strip() == "reflop: cell.sp line 3: garbled"
+
+
+def test_sweep_and_variant_refuse_bad_input_with_a_clear_error(tmp_path, capsys):
+    assert cli.main(["sweep", "--cells", "dfxtp_1", "--variants", "-1", "--work", str(tmp_path)]) == 1
+    assert "--variants" in capsys.readouterr().err
+    assert cli.main(["variant", "--cell", "dlxtp_1", "--scale", "slave=1.2", "--work", str(tmp_path)]) == 1
+    assert "no stage 'slave'" in capsys.readouterr().err
+    assert cli.main(["variant", "--cell", "dfxtp_1", "--scale", "clkbuf=fast", "--work", str(tmp_path)]) == 1
+    assert "not understood" in capsys.readouterr().err
+
+
+def test_a_sweep_report_without_a_sweep_fails(tmp_path, capsys):
+    assert cli.main(["sweep-report", "--work", str(tmp_path), "--no-variants-signoff"]) == 1
+    assert "run reflop sweep first" in capsys.readouterr().err
+
+
+def test_kept_results_that_are_missing_fail(tmp_path, capsys):
+    assert cli.main(["liberty", "--cells", "dfrtp_4", "--work", str(tmp_path), "--stored", str(tmp_path / "kept")]) == 1
+    assert "provenance.json" in capsys.readouterr().err

@@ -38,7 +38,7 @@ The flow prints, at the end of `make demo`, the ngspice work of each cell by dec
 | yosys, sta | `reflop map`: six small designs mapped onto the written cells, proved against their RTL, timed with SDF written and read back |
 | `signoff` | the project's sign-off: OpenSTA and Yosys reading, fresh ngspice runs of the tables, the kit median |
 
-Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
+Sign-off is `signoff run signoff/characterised.toml`, and `make check` runs it whole. `make variants` characterises two variants by the full method (dfxtp_1 with clkbuf=1.6 and slave=1.5, and dfrtp_4 with clkbuf=1.4 and slave=0.8, which builds s100) and signs them off with `signoff run signoff/variants.toml`, on their own netlists and with the same locked limits. signoff passed both in the run that `reports/tt_025C_1v80/sweep.md` names. Having no kit twin, they are not compared with the kit's tables. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, which `make check` prints first. The specification's part of the configuration (`signoff/*.limits.toml`) is a locked copy and is never edited here.
 
 numpy 2.5 needs Python 3.12, so numpy is pinned to 2.4.6 and scipy to 1.17.1, the newest served for Python 3.11.
 

@@ -1,34 +1,34 @@
 # Characterised cells at tt_025C_1v80
 
-Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit 587f315, 8dbf283, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
+Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit 611257a, 84beb0e, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
 
 ## dfxtp_1
 
-Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 157 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 201 s on 8 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| CLK to Q rising_edge | 8 x 12 | 349 | 20 | 376 | 0.007 (fall_transition at 1500.0 ps, 0.500 fF: 18.25 against 18.24 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 599 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.64 against 16.63 ps) |
 
-Arcs in all: 349 transients, 376 s of ngspice CPU.
+Arcs in all: 439 transients, 599 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | grid | 3 | 0 | 49 | 64 | 39 |
-| dfxtp_1 | refinement probes | 13 | 0 | 296 | 268 | 64 |
-| dfxtp_1 | quarter-step check | 4 | 0 | 4 | 45 | 0 |
-| dfxtp_1 | pins | 6 | 0 | 6 | 7 | 3 |
+| dfxtp_1 | grid | 4 | 0 | 63 | 115 | 61 |
+| dfxtp_1 | refinement probes | 16 | 0 | 372 | 409 | 83 |
+| dfxtp_1 | quarter-step check | 4 | 0 | 4 | 74 | 0 |
+| dfxtp_1 | pins | 6 | 0 | 6 | 7 | 4 |
 | dfxtp_1 | leakage | 1 | 0 | 8 | 1 | 2 |
-| dfxtp_1 | energy | 9 | 0 | 91 | 90 | 47 |
-| dfxtp_1 | all | 36 | 0 | 454 | 474 | 155 |
+| dfxtp_1 | energy | 9 | 0 | 91 | 95 | 50 |
+| dfxtp_1 | all | 40 | 0 | 544 | 703 | 199 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.905, 2.372, 6.218, 16.297, 42.713 | 18 | cell_fall at 1075.4 ps, 6.218 fF: 493.1 against 501.1 ps, 6.3 ps allowed |
+| 1 | 1075.4 | 0.341, 0.905, 2.372, 6.218, 16.297, 42.713 | 22 | cell_fall at 1075.4 ps, 6.218 fF: 493.1 against 501.1 ps, 6.3 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -49,14 +49,14 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| CLK (outputs held) | 53.1 | none | 18.365 | 23.548 |
+| CLK (outputs held) | 53.1 | none | 18.367 | 23.547 |
 | D (outputs held) | 53.1 | none | 6.292 | 11.261 |
-| CLK to Q (whole event) | 53.1 | 0.500 | 37.242 | 40.928 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 37.243 | 40.929 |
 
 signoff: 21 of 21 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 4.86% over 384 entries (from signoff's reference comparison).
-The largest delay or slew error is 0.29% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
-As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.29% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
+Against the kit's tables, the median delay and slew error is 4.85% over 384 entries (from signoff's reference comparison).
+The largest delay or slew error is 0.30% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
+As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.30% (sky130_fd_sc_hd__dfxtp_1/tt_025C_1v80/slew/CLK-Q/fall, table 52.5 ps, ngspice 52.6 ps).
 
 - pass leakage/mean: the cell's figure is 15.27 pW, and its states' are 10.12 to 20.49 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 42.55 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 43.27 fJ beyond leakage and the load's CV2
@@ -68,51 +68,51 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dfrtp_4
 
-Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 498 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 806 s on 4 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| CLK to Q rising_edge | 13 x 12 | 579 | 29 | 569 | 0.003 (rise_transition at 10.0 ps, 0.500 fF: 40.71 against 40.70 ps) |
-| RESET_B to Q clear | 25 x 16 | 1553 | 78 | 1222 | 0.001 (fall_transition at 1500.0 ps, 551.157 fF: 597.50 against 597.45 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | 13 x 15 | 13 x 12 | 729 | 36 | 754 | 0.007 (rise_transition at 10.0 ps, 0.182 fF: 39.55 against 39.54 ps) |
+| RESET_B to Q clear | 25 x 19 | 25 x 16 | 1848 | 92 | 1533 | 0.001 (cell_fall at 10.0 ps, 0.182 fF: 274.46 against 274.47 ps) |
 
-Arcs in all: 2132 transients, 1790 s of ngspice CPU.
+Arcs in all: 2577 transients, 2286 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dfrtp_4 | side-state screens | 8 | 0 | 28 | 72 | 21 |
-| dfrtp_4 | grid | 7 | 0 | 100 | 114 | 79 |
-| dfrtp_4 | refinement probes | 84 | 0 | 1996 | 1496 | 298 |
-| dfrtp_4 | quarter-step check | 8 | 0 | 8 | 108 | 0 |
-| dfrtp_4 | pins | 14 | 0 | 14 | 21 | 7 |
-| dfrtp_4 | leakage | 1 | 0 | 12 | 2 | 3 |
-| dfrtp_4 | energy | 16 | 0 | 168 | 159 | 88 |
-| dfrtp_4 | all | 138 | 0 | 2326 | 1974 | 496 |
+| dfrtp_4 | side-state screens | 4 | 4 | 24 | 77 | 21 |
+| dfrtp_4 | grid | 9 | 0 | 129 | 183 | 138 |
+| dfrtp_4 | refinement probes | 103 | 0 | 2412 | 1853 | 535 |
+| dfrtp_4 | quarter-step check | 8 | 0 | 8 | 171 | 0 |
+| dfrtp_4 | pins | 0 | 14 | 0 | 0 | 2 |
+| dfrtp_4 | leakage | 0 | 1 | 0 | 0 | 0 |
+| dfrtp_4 | energy | 16 | 0 | 168 | 191 | 108 |
+| dfrtp_4 | all | 140 | 19 | 2741 | 2474 | 805 |
 
 Side states of RESET_B to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
 | Side state | Delays |
 |---|---|
-| fall !CLK&!D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.9 |
-| fall !CLK&D | 294.7, 380.3, 276.2, 820.4, 913.6, 1482.9 |
-| fall CLK&!D | 295.2, 380.9, 276.6, 824.4, 923.5, 1434.8 |
-| fall CLK&D | 295.2, 380.9, 276.6, 824.4, 923.5, 1434.8 |
+| fall !CLK&!D | 293.0, 380.3, 274.5, 1130.9, 911.4, 1793.1 |
+| fall !CLK&D | 293.0, 380.3, 274.5, 1130.9, 911.4, 1793.1 |
+| fall CLK&!D | 293.4, 380.9, 274.8, 1134.9, 922.0, 1745.8 |
+| fall CLK&D | 293.4, 380.9, 274.8, 1134.9, 922.0, 1745.8 |
 
-Run on the grid: fall !CLK&!D.
+Run on the grid: fall !CLK&D.
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419 | 24 | cell_fall at 1075.4 ps, 112.419 fF: 823.8 against 837.2 ps, 10.5 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.341, 1.054, 3.386, 10.883, 34.978, 112.419 | 26 | cell_fall at 1075.4 ps, 112.419 fF: 823.8 against 837.2 ps, 10.5 ps allowed |
 
 Points added to the grid of RESET_B to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 1.054, 3.386, 10.883, 34.978, 112.419, 361.320 | 55 | fall_transition at 1500.0 ps, 34.978 fF: 131.2 against 136.3 ps, 1.7 ps allowed |
-| 2 | 13.3, 19.8, 30.6, 45.6, 70.5, 105.1, 162.4, 242.4, 374.4, 558.6, 863.1, 1287.7 | 13.742, 25.789, 44.166 | 30 | fall_transition at 863.1 ps, 16.601 fF: 93.9 against 92.1 ps, 1.2 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.341, 1.054, 3.386, 10.883, 34.978, 112.419, 361.320 | 57 | fall_transition at 1500.0 ps, 34.978 fF: 131.2 against 136.3 ps, 1.7 ps allowed |
+| 2 | 13.3, 19.8, 30.6, 45.6, 70.5, 105.1, 162.4, 242.4, 374.4, 558.6, 863.1, 1287.7 | 13.742, 25.789, 44.166 | 30 | fall_transition at 863.1 ps, 34.978 fF: 115.4 against 113.3 ps, 1.4 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -138,16 +138,16 @@ Points added to the grid of RESET_B to Q, where linear interpolation missed a qu
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| CLK (outputs held) | 53.1 | none | 17.011 | 25.992 |
-| D (outputs held) | 53.1 | none | 5.971 | 12.578 |
-| CLK to Q (whole event) | 53.1 | 0.500 | 52.898 | 56.681 |
+| CLK (outputs held) | 53.1 | none | 17.007 | 25.993 |
+| D (outputs held) | 53.1 | none | 5.974 | 12.579 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 52.841 | 56.682 |
 | RESET_B to Q (whole event) | 53.1 | 0.500 | none | 45.917 |
-| RESET_B (outputs held) | 53.1 | none | -5.234 | 5.469 |
+| RESET_B (outputs held) | 53.1 | none | -5.219 | 5.470 |
 
 signoff: 27 of 27 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 2.55% over 1424 entries (from signoff's reference comparison).
-The largest delay or slew error is 10.47%, against another side state than the one nearest the table (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/RESET_B-Q/fall/between, table 96.0 ps, ngspice 86.9 ps). signoff's ngspice range over the side states is 86.9 to 95.4 ps there, and the table lies outside it.
-As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 1.02% (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/CLK-Q/fall/between, table 93.1 ps, ngspice 94.1 ps).
+The largest delay or slew error is 10.45%, against another side state than the one nearest the table (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/RESET_B-Q/fall/between, table 95.9 ps, ngspice 86.9 ps). signoff's ngspice range over the side states is 86.9 to 95.4 ps there, and the table lies outside it.
+As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 1.01% (sky130_fd_sc_hd__dfrtp_4/tt_025C_1v80/slew/CLK-Q/fall/between, table 93.1 ps, ngspice 94.1 ps).
 
 - pass leakage/mean: the cell's figure is 23.18 pW, and its states' are 16.25 to 28.51 pW
 - pass energy/CLK: rise_power plus fall_power from CLK, when 1, is 43.65 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 44.77 fJ beyond leakage and the load's CV2
@@ -160,35 +160,35 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## sdfxtp_2
 
-Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 323 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 508 s on 4 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| CLK to Q rising_edge | 8 x 12 | 377 | 28 | 553 | 0.006 (rise_transition at 1500.0 ps, 0.500 fF: 21.57 against 21.55 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | 8 x 15 | 8 x 12 | 467 | 32 | 925 | 0.006 (rise_transition at 1500.0 ps, 0.182 fF: 20.05 against 20.04 ps) |
 
-Arcs in all: 377 transients, 553 s of ngspice CPU.
+Arcs in all: 467 transients, 925 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| sdfxtp_2 | side-state screens | 8 | 0 | 28 | 73 | 20 |
-| sdfxtp_2 | grid | 3 | 0 | 49 | 76 | 49 |
-| sdfxtp_2 | refinement probes | 13 | 0 | 296 | 354 | 85 |
-| sdfxtp_2 | quarter-step check | 4 | 0 | 4 | 50 | 0 |
-| sdfxtp_2 | pins | 56 | 0 | 56 | 86 | 24 |
-| sdfxtp_2 | leakage | 1 | 0 | 32 | 5 | 6 |
-| sdfxtp_2 | energy | 59 | 0 | 441 | 497 | 137 |
-| sdfxtp_2 | all | 144 | 0 | 906 | 1142 | 321 |
+| sdfxtp_2 | side-state screens | 4 | 4 | 24 | 103 | 32 |
+| sdfxtp_2 | grid | 4 | 0 | 63 | 144 | 80 |
+| sdfxtp_2 | refinement probes | 16 | 0 | 372 | 587 | 190 |
+| sdfxtp_2 | quarter-step check | 4 | 0 | 4 | 88 | 0 |
+| sdfxtp_2 | pins | 0 | 56 | 0 | 0 | 7 |
+| sdfxtp_2 | leakage | 0 | 1 | 0 | 0 | 0 |
+| sdfxtp_2 | energy | 59 | 0 | 441 | 579 | 198 |
+| sdfxtp_2 | all | 87 | 61 | 904 | 1500 | 507 |
 
 Side states of CLK to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
 | Side state | Delays |
 |---|---|
-| rise !D&SCD&SCE, fall !D&!SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1644.2/1033.0 |
-| rise D&!SCD&!SCE, fall !D&!SCD&SCE | 295.0/315.1, 370.7/376.0, 279.2/299.4, 1422.7/819.2, 500.9/512.6, 1644.2/1033.0 |
-| rise D&SCD&!SCE, fall !D&SCD&!SCE | 295.0/315.1, 370.7/375.9, 279.2/299.4, 1422.7/819.3, 500.9/512.5, 1644.2/1033.0 |
-| rise D&SCD&SCE, fall D&!SCD&SCE | 295.1/315.1, 370.8/375.9, 279.3/299.3, 1422.8/819.2, 500.9/512.6, 1644.2/1033.0 |
+| rise !D&SCD&SCE, fall !D&!SCD&!SCE | 293.0/313.4, 370.7/375.9, 277.2/297.7, 2220.2/1166.6, 498.9/510.8, 2441.7/1380.9 |
+| rise D&!SCD&!SCE, fall !D&!SCD&SCE | 293.0/313.4, 370.7/376.0, 277.2/297.6, 2220.2/1166.6, 498.9/510.8, 2441.7/1381.0 |
+| rise D&SCD&!SCE, fall !D&SCD&!SCE | 293.0/313.4, 370.7/375.9, 277.2/297.7, 2220.2/1166.6, 498.9/510.8, 2441.7/1380.9 |
+| rise D&SCD&SCE, fall D&!SCD&SCE | 293.1/313.3, 370.8/375.9, 277.3/297.6, 2220.3/1166.5, 498.9/510.8, 2441.7/1381.0 |
 
 Run on the grid: rise D&SCD&SCE, fall !D&!SCD&SCE.
 
@@ -196,7 +196,7 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.979, 2.858, 8.339, 24.331, 70.993 | 18 | cell_fall at 1075.4 ps, 8.339 fF: 504.2 against 512.5 ps, 6.4 ps allowed |
+| 1 | 1075.4 | 0.341, 0.979, 2.858, 8.339, 24.331, 70.993 | 22 | cell_fall at 1075.4 ps, 8.339 fF: 504.2 against 512.5 ps, 6.4 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -244,13 +244,13 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
 | CLK (outputs held) | 53.1 | none | 19.029 | 23.098 |
-| D (outputs held) | 53.1 | none | 3.359 | 8.025 |
-| CLK to Q (whole event) | 53.1 | 0.500 | 43.309 | 46.401 |
-| SCD (outputs held) | 53.1 | none | 3.354 | 11.004 |
+| D (outputs held) | 53.1 | none | 3.360 | 8.026 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 43.306 | 46.402 |
+| SCD (outputs held) | 53.1 | none | 3.354 | 11.005 |
 | SCE (outputs held) | 53.1 | none | 6.125 | 18.063 |
 
 signoff: 25 of 25 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 2.95% over 384 entries (from signoff's reference comparison).
+Against the kit's tables, the median delay and slew error is 2.96% over 384 entries (from signoff's reference comparison).
 The largest delay or slew error is 0.83%, against another side state than the one nearest the table (sky130_fd_sc_hd__sdfxtp_2/tt_025C_1v80/slew/CLK-Q/fall, table 24.9 ps, ngspice 25.2 ps). signoff's ngspice range over the side states is 25.0 to 25.2 ps there, and the table lies outside it.
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.35% (sky130_fd_sc_hd__sdfxtp_2/tt_025C_1v80/slew/CLK-Q/fall, table 24.9 ps, ngspice 25.0 ps).
 
@@ -266,31 +266,31 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## edfxtp_1
 
-Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 249 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 436 s on 4 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| CLK to Q rising_edge | 13 x 12 | 579 | 29 | 638 | 0.007 (rise_transition at 1500.0 ps, 0.500 fF: 32.50 against 32.49 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| CLK to Q rising_edge | 13 x 15 | 13 x 12 | 729 | 36 | 1029 | 0.007 (rise_transition at 1500.0 ps, 0.182 fF: 29.12 against 29.11 ps) |
 
-Arcs in all: 579 transients, 638 s of ngspice CPU.
+Arcs in all: 729 transients, 1029 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| edfxtp_1 | grid | 3 | 0 | 49 | 75 | 50 |
-| edfxtp_1 | refinement probes | 22 | 0 | 526 | 498 | 101 |
-| edfxtp_1 | quarter-step check | 4 | 0 | 4 | 65 | 0 |
-| edfxtp_1 | pins | 22 | 0 | 22 | 35 | 11 |
-| edfxtp_1 | leakage | 1 | 0 | 16 | 4 | 5 |
-| edfxtp_1 | energy | 25 | 0 | 203 | 201 | 81 |
-| edfxtp_1 | all | 77 | 0 | 820 | 878 | 248 |
+| edfxtp_1 | grid | 4 | 0 | 63 | 139 | 95 |
+| edfxtp_1 | refinement probes | 28 | 0 | 662 | 784 | 251 |
+| edfxtp_1 | quarter-step check | 4 | 0 | 4 | 106 | 0 |
+| edfxtp_1 | pins | 0 | 22 | 0 | 0 | 2 |
+| edfxtp_1 | leakage | 0 | 1 | 0 | 0 | 0 |
+| edfxtp_1 | energy | 25 | 0 | 203 | 222 | 88 |
+| edfxtp_1 | all | 61 | 23 | 932 | 1250 | 435 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.911, 2.410, 6.375, 16.863, 44.602 | 36 | fall_transition at 282.3 ps, 16.863 fF: 145.7 against 148.8 ps, 1.9 ps allowed |
+| 1 | 16.5, 38.1, 87.8, 202.4, 466.5, 1075.4 | 0.341, 0.911, 2.410, 6.375, 16.863, 44.602 | 40 | fall_transition at 282.3 ps, 16.863 fF: 145.7 against 148.8 ps, 1.9 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -320,10 +320,10 @@ Points added to the grid of CLK to Q, where linear interpolation missed a quarte
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| CLK (outputs held) | 53.1 | none | 21.651 | 26.623 |
-| D (outputs held) | 53.1 | none | 4.928 | 10.315 |
-| DE (outputs held) | 53.1 | none | 7.334 | 18.833 |
-| CLK to Q (whole event) | 53.1 | 0.500 | 46.975 | 47.246 |
+| CLK (outputs held) | 53.1 | none | 21.646 | 26.623 |
+| D (outputs held) | 53.1 | none | 4.928 | 10.316 |
+| DE (outputs held) | 53.1 | none | 7.334 | 18.835 |
+| CLK to Q (whole event) | 53.1 | 0.500 | 46.976 | 47.243 |
 
 signoff: 23 of 23 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 7.06% over 624 entries (from signoff's reference comparison).
@@ -341,38 +341,38 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dlxtp_1
 
-Gate area (sum of W times L): 1.4820 um^2. Wall time of the run: 161 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.4820 um^2. Wall time of the run: 239 s on 8 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| D to Q combinational | 8 x 11 | 319 | 19 | 146 | 0.007 (fall_transition at 10.0 ps, 0.500 fF: 17.50 against 17.48 ps) |
-| GATE to Q rising_edge | 8 x 12 | 349 | 20 | 246 | 0.006 (rise_transition at 10.0 ps, 0.500 fF: 25.71 against 25.70 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| D to Q combinational | 8 x 14 | 8 x 11 | 409 | 23 | 259 | 0.004 (fall_transition at 10.0 ps, 0.182 fF: 15.92 against 15.91 ps) |
+| GATE to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 447 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.25 against 16.24 ps) |
 
-Arcs in all: 668 transients, 392 s of ngspice CPU.
+Arcs in all: 848 transients, 705 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dlxtp_1 | grid | 6 | 0 | 98 | 70 | 45 |
-| dlxtp_1 | refinement probes | 25 | 0 | 562 | 278 | 67 |
-| dlxtp_1 | quarter-step check | 8 | 0 | 8 | 45 | 0 |
-| dlxtp_1 | pins | 4 | 0 | 4 | 3 | 2 |
+| dlxtp_1 | grid | 8 | 0 | 126 | 138 | 70 |
+| dlxtp_1 | refinement probes | 31 | 0 | 714 | 483 | 104 |
+| dlxtp_1 | quarter-step check | 8 | 0 | 8 | 85 | 0 |
+| dlxtp_1 | pins | 4 | 0 | 4 | 4 | 3 |
 | dlxtp_1 | leakage | 1 | 0 | 6 | 1 | 1 |
-| dlxtp_1 | energy | 10 | 0 | 126 | 74 | 45 |
-| dlxtp_1 | all | 54 | 0 | 804 | 470 | 160 |
+| dlxtp_1 | energy | 10 | 0 | 126 | 91 | 58 |
+| dlxtp_1 | all | 62 | 0 | 984 | 802 | 238 |
 
 Points added to the grid of D to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.904, 2.365, 6.186, 16.182 | 6 | cell_fall at 1075.4 ps, 6.186 fF: 536.0 against 543.2 ps, 6.8 ps allowed |
+| 1 | 1075.4 | 0.341, 0.904, 2.365, 6.186, 16.182 | 8 | cell_fall at 1075.4 ps, 6.186 fF: 536.0 against 543.2 ps, 6.8 ps allowed |
 
 Points added to the grid of GATE to Q, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 1075.4 | 0.904, 2.365, 6.186, 16.182, 42.332 | 16 | cell_fall at 1075.4 ps, 6.186 fF: 425.8 against 432.9 ps, 5.4 ps allowed |
+| 1 | 1075.4 | 0.341, 0.904, 2.365, 6.186, 16.182, 42.332 | 20 | cell_fall at 1075.4 ps, 6.186 fF: 425.8 against 432.9 ps, 5.4 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -391,10 +391,10 @@ Points added to the grid of GATE to Q, where linear interpolation missed a quart
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| D (outputs held) | 53.1 | none | 2.013 | 7.976 |
-| GATE (outputs held) | 53.1 | none | 10.421 | 17.339 |
-| D to Q (whole event) | 53.1 | 0.500 | 22.822 | 28.880 |
-| GATE to Q (whole event) | 53.1 | 0.500 | 29.576 | 31.149 |
+| D (outputs held) | 53.1 | none | 2.014 | 7.975 |
+| GATE (outputs held) | 53.1 | none | 10.421 | 17.338 |
+| D to Q (whole event) | 53.1 | 0.500 | 22.820 | 28.878 |
+| GATE to Q (whole event) | 53.1 | 0.500 | 29.576 | 31.148 |
 
 signoff: 28 of 28 items of this cell passed.
 Against the kit's tables, the median delay and slew error is 5.93% over 736 entries (from signoff's reference comparison).
@@ -410,31 +410,31 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dlclkp_2
 
-Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 87 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 108 s on 8 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| CLK to GCLK combinational | 10 x 13 | 480 | 26 | 223 | 0.005 (rise_transition at 10.0 ps, 0.500 fF: 26.39 against 26.38 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| CLK to GCLK combinational | 10 x 16 | 10 x 13 | 594 | 32 | 310 | 0.005 (fall_transition at 1500.0 ps, 0.182 fF: 52.81 against 52.79 ps) |
 
-Arcs in all: 480 transients, 223 s of ngspice CPU.
+Arcs in all: 594 transients, 310 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dlclkp_2 | grid | 4 | 0 | 50 | 31 | 22 |
-| dlclkp_2 | refinement probes | 18 | 0 | 426 | 167 | 36 |
-| dlclkp_2 | quarter-step check | 4 | 0 | 4 | 25 | 0 |
-| dlclkp_2 | pins | 3 | 0 | 3 | 3 | 2 |
+| dlclkp_2 | grid | 5 | 0 | 64 | 46 | 30 |
+| dlclkp_2 | refinement probes | 23 | 0 | 526 | 233 | 43 |
+| dlclkp_2 | quarter-step check | 4 | 0 | 4 | 32 | 0 |
+| dlclkp_2 | pins | 3 | 0 | 3 | 4 | 3 |
 | dlclkp_2 | leakage | 1 | 0 | 6 | 1 | 1 |
-| dlclkp_2 | energy | 6 | 0 | 70 | 36 | 25 |
-| dlclkp_2 | all | 36 | 0 | 559 | 263 | 86 |
+| dlclkp_2 | energy | 6 | 0 | 70 | 44 | 28 |
+| dlclkp_2 | all | 42 | 0 | 673 | 359 | 107 |
 
 Points added to the grid of CLK to GCLK, where linear interpolation missed a quarter of the bound:
 
 | Round | Slews added ps | Loads added fF | Probes missed | Worst miss |
 |---|---|---|---|---|
-| 1 | 202.4, 466.5, 1075.4 | 0.974, 2.823, 8.178, 23.695, 68.651, 198.898 | 53 | cell_rise at 1075.4 ps, 2.823 fF: 282.8 against 291.3 ps, 3.6 ps allowed |
+| 1 | 202.4, 466.5, 1075.4 | 0.341, 0.974, 2.823, 8.178, 23.695, 68.651, 198.898 | 67 | cell_rise at 1075.4 ps, 2.823 fF: 282.8 against 291.3 ps, 3.6 ps allowed |
 
 | Pin | Rise fF | Fall fF | States |
 |---|---|---|---|
@@ -453,12 +453,12 @@ Points added to the grid of CLK to GCLK, where linear interpolation missed a qua
 
 | Internal energy | Slew ps | Load fF | Rise fJ | Fall fJ |
 |---|---|---|---|---|
-| CLK (outputs held) | 53.1 | none | 5.478 | 20.749 |
+| CLK (outputs held) | 53.1 | none | 5.479 | 20.749 |
 | GATE (outputs held) | 53.1 | none | -3.024 | 3.035 |
 | CLK to GCLK (whole event) | 53.1 | 0.500 | 22.590 | 35.003 |
 
 signoff: 20 of 20 items of this cell passed.
-Against the kit's tables, the median delay and slew error is 1.88% over 520 entries (from signoff's reference comparison).
+Against the kit's tables, the median delay and slew error is 1.87% over 520 entries (from signoff's reference comparison).
 The largest delay or slew error is 0.76%, against another side state than the one nearest the table (sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/delay/CLK-GCLK/fall, table 488.5 ps, ngspice 492.2 ps). signoff's ngspice range over the side states is 488.9 to 492.2 ps there, and the table lies outside it.
 As signoff judges it, a delay against the slowest side state and a slew against the range of the side states, the largest is 0.76% (sky130_fd_sc_hd__dlclkp_2/tt_025C_1v80/delay/CLK-GCLK/fall, table 488.5 ps, ngspice 492.2 ps).
 
@@ -471,25 +471,25 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## inv_2
 
-Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 48 s on 6 workers (cached jobs are not run again).
+Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 57 s on 8 workers (cached jobs are not run again).
 
-| Arc | Grid | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
-|---|---|---|---|---|---|
-| A to Y combinational | 24 x 26 | 2403 | 107 | 157 | 0.058 (fall_transition at 1500.0 ps, 331.431 fF: 851.37 against 848.90 ps) |
+| Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
+|---|---|---|---|---|---|---|
+| A to Y combinational | 24 x 26 | 24 x 26 | 2403 | 107 | 213 | 0.058 (fall_transition at 1500.0 ps, 331.431 fF: 851.37 against 848.90 ps) |
 
-Arcs in all: 2403 transients, 157 s of ngspice CPU.
+Arcs in all: 2403 transients, 213 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| inv_2 | grid | 4 | 0 | 51 | 6 | 7 |
-| inv_2 | refinement probes | 99 | 0 | 2348 | 144 | 35 |
+| inv_2 | grid | 4 | 0 | 51 | 8 | 7 |
+| inv_2 | refinement probes | 99 | 0 | 2348 | 197 | 41 |
 | inv_2 | quarter-step check | 4 | 0 | 4 | 7 | 0 |
-| inv_2 | pins | 1 | 0 | 1 | 0 | 0 |
+| inv_2 | pins | 1 | 0 | 1 | 0 | 1 |
 | inv_2 | leakage | 1 | 0 | 2 | 0 | 0 |
-| inv_2 | energy | 3 | 0 | 49 | 5 | 4 |
-| inv_2 | all | 112 | 0 | 2455 | 163 | 47 |
+| inv_2 | energy | 3 | 0 | 49 | 8 | 6 |
+| inv_2 | all | 112 | 0 | 2455 | 221 | 55 |
 
 Points added to the grid of A to Y, where linear interpolation missed a quarter of the bound:
 
@@ -523,4 +523,4 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 - pass leakage/A: Liberty gives 5.42 pW; all sources in ngspice give 5.42 pW at the configured gmin and 5.42 pW at 1e-15
 - pass energy/Y: rise_power plus fall_power from A, when 1, is 9.128 fJ at slew 10 ps, load 0.5 fF; in ngspice the supplies give 9.102 fJ beyond leakage and the load's CV2
 
-signoff reference, tt_025C_1v80/extracted: pass, 4.6403 % (at most 10), the median of 6568 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 7.06%.
+signoff reference, tt_025C_1v80/extracted: pass, 4.6496 % (at most 10), the median of 6568 entries; sky130_fd_sc_hd__edfxtp_1 is furthest, at 7.06%.

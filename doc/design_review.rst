@@ -60,7 +60,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
    * - R10
      - A committed sweep dataset is bulk simulation output.
      - medium
-     - No sweep data and no cache is committed; they stay under ``build/``. The only measured values committed are the stored results of the three kept cells (E1), about 190 kB of figures and no waveform, which CI refuses once they are out of date.
+     - No sweep data and no cache is committed; they stay under ``build/``. The only measured values committed are the stored results of the three kept cells (E1), about 205 kB of figures and no waveform, which CI refuses once they are out of date.
      - ``.gitignore`` holds ``build/``; ``tests/test_stored.py``
    * - R11
      - A new sizing has no direct run, so its Liberty could not be signed off.

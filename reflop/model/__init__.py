@@ -1,0 +1,1 @@
+"""Models that predict the labels of resized cells from the sweep."""

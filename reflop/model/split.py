@@ -1,0 +1,217 @@
+"""Held-out sets of a sweep: unseen sizings, an unseen topology and unseen functions."""
+
+import json
+import zlib
+from collections import Counter, namedtuple
+from pathlib import Path
+
+import numpy as np
+
+from reflop.characterise import sweep
+from reflop.errors import ReflopError
+from reflop.files import write_atomic
+from reflop.kit.paths import full_name
+from reflop.liberty.reader import read_cell
+
+SPLITS = ("sizing", "topology", "function")
+SEED = 7
+HOLD = 3
+FAMILY = "sky130_fd_sc_hd__sdfxtp_2"
+
+KINDS = ("ff", "latch", "statetable")
+SIDES = ("training", "held_out", "anchors", "training_cells", "held_out_cells")
+KEYS = ("corner", "sweep", "seed", "hold", "family", "left_out", "splits")
+FAILED = "failed in the sweep"
+
+Entry = namedtuple("Entry", "cell name index failed")
+
+
+class SplitError(ReflopError):
+    pass
+
+
+def _entries(entries, kinds):
+    """The entries as Entry, and the cells in sweep order, once each is shown fit to split."""
+    found = []
+    for item in entries:
+        try:
+            cell, name, index, failed = item
+        except (TypeError, ValueError):
+            raise SplitError(f"sweep entry {item!r} is not (cell, name, index, failed)") from None
+        found.append(Entry(cell, name, index, bool(failed)))
+
+    # a failed draw may repeat the name of one that ran, so only usable names must be unique
+    counts = Counter(entry.name for entry in found if not entry.failed)
+    twice = sorted(name for name, count in counts.items() if count > 1)
+    if twice:
+        raise SplitError(f"variants named more than once in the sweep: {', '.join(twice)}")
+
+    cells = list(dict.fromkeys(entry.cell for entry in found))
+    for cell in cells:
+        if kinds.get(cell) not in KINDS:
+            raise SplitError(f"{cell}: kind {kinds.get(cell)!r} is none of {', '.join(KINDS)}")
+        bases = [entry for entry in found if entry.cell == cell and entry.index == 0]
+        if len(bases) != 1:
+            raise SplitError(f"{cell}: the sweep holds {len(bases)} unmodified cells, where one is needed")
+        if bases[0].failed:
+            raise SplitError(f"{cell}: the unmodified cell failed in the sweep, and every prediction of "
+                             "the cell is anchored to it")
+    return found, cells
+
+
+def _held_sizings(cell, names, seed, hold):
+    """hold of a cell's sized variants, drawn from the seed and the cell alone."""
+    if len(names) < hold + 1:
+        raise SplitError(f"{cell}: {len(names)} usable variants, but the sizing split holds out {hold} "
+                         "and must train on at least one")
+
+    # crc32, as Python's own string hash changes from run to run
+    generator = np.random.default_rng(zlib.crc32(f"{seed}/{cell}".encode()))
+    return {names[k] for k in generator.choice(len(names), size=hold, replace=False)}
+
+
+def _sets(split, training, held_out, anchors, cell_of):
+    for side, names in (("training", training), ("held-out", held_out)):
+        if not names:
+            raise SplitError(f"{split}: the {side} set is empty")
+    return {"training": training, "held_out": held_out, "anchors": anchors,
+            "training_cells": list(dict.fromkeys(cell_of[name] for name in training)),
+            "held_out_cells": list(dict.fromkeys(cell_of[name] for name in held_out))}
+
+
+def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS):
+    """The splits asked for, from (cell, name, index, failed) entries and each cell's state group kind."""
+    if not which or len(set(which)) != len(which) or any(split not in SPLITS for split in which):
+        raise SplitError(f"splits {list(which)!r} are not distinct ones of {', '.join(SPLITS)}")
+    if not isinstance(hold, int) or isinstance(hold, bool) or hold < 1:
+        raise SplitError(f"held-out count {hold!r} is not a whole number of at least 1")
+    if not isinstance(seed, int) or isinstance(seed, bool):
+        raise SplitError(f"seed {seed!r} is not a whole number")
+    family = full_name(family)
+    found, cells = _entries(entries, kinds)
+
+    usable = sorted((entry for entry in found if not entry.failed),
+                    key=lambda entry: (cells.index(entry.cell), entry.index))
+    cell_of = {entry.name: entry.cell for entry in usable}
+    left_out = [{"name": entry.name, "reason": FAILED} for entry in found if entry.failed]
+
+    splits = {}
+    for split in which:
+        if split == "sizing":
+            held = set()
+            for cell in cells:
+                sized = [entry.name for entry in usable if entry.cell == cell and entry.index != 0]
+                held |= _held_sizings(cell, sized, seed, hold)
+            training = [entry.name for entry in usable if entry.name not in held]
+            held_out = [entry.name for entry in usable if entry.name in held]
+            anchors = []
+
+        elif split == "topology":
+            if family not in cells:
+                raise SplitError(f"topology: the family {family} is not in the sweep, so nothing is held out")
+            training = [entry.name for entry in usable if entry.cell != family]
+            held_out = [entry.name for entry in usable if entry.cell == family and entry.index != 0]
+            anchors = [entry.name for entry in usable if entry.cell == family and entry.index == 0]
+
+        else:
+            training = [entry.name for entry in usable if kinds[entry.cell] == "ff"]
+            held_out = [entry.name for entry in usable if kinds[entry.cell] != "ff" and entry.index != 0]
+            anchors = [entry.name for entry in usable if kinds[entry.cell] != "ff" and entry.index == 0]
+
+        splits[split] = _sets(split, training, held_out, anchors, cell_of)
+
+    return {"seed": seed, "hold": hold, "family": family, "left_out": left_out, "splits": splits}
+
+
+def check_disjoint(split):
+    """A line for each pair of sides that shares a name where the split must keep them apart."""
+    problems = []
+    for name, sets in split["splits"].items():
+        pairs = [("training", "held_out", "training and held-out variants"),
+                 ("held_out", "anchors", "held-out variants and anchors"),
+                 ("training", "anchors", "training variants and anchors")]
+        if name in ("topology", "function"):
+            pairs.append(("training_cells", "held_out_cells", "training and held-out cells"))
+        for one, other, what in pairs:
+            others = set(sets[other])
+            shared = [item for item in sets[one] if item in others]
+            if shared:
+                problems.append(f"{name}: {what} share {', '.join(shared)}")
+    return problems
+
+
+# stored splits
+
+def split_path(work, corner, label=None):
+    """build/split/CORNER.json, or CORNER.LABEL.json for the split of a labelled sweep."""
+    return Path(work) / "split" / (f"{corner}.{label}.json" if label else f"{corner}.json")
+
+
+def save(split, work, corner, label, sweep_info):
+    """Write the split with the sweep file it came from and that sweep's commit.
+
+    sweep_info is the sweep's settings as sweep.load returns them.
+    """
+    if "commit" not in sweep_info:
+        raise SplitError("the sweep's settings name no commit")
+    path = split_path(work, corner, label)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    source = {"file": str(sweep.sweep_path(work, corner, label)), "commit": sweep_info["commit"]}
+    write_atomic(path, json.dumps({"corner": corner, "sweep": source, **split}, indent=1))
+    return path
+
+
+def _is_names(value):
+    return isinstance(value, list) and all(isinstance(item, str) for item in value)
+
+
+def load(work, corner, label=None):
+    """The split as save wrote it, with the sweep it came from."""
+    path = split_path(work, corner, label)
+    if not path.exists():
+        raise SplitError(f"{path} is missing; run reflop split first")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise SplitError(f"{path}: not readable as JSON, perhaps truncated ({error})") from None
+    if not isinstance(data, dict):
+        raise SplitError(f"{path}: not a mapping")
+    missing = [key for key in KEYS if key not in data]
+    if missing:
+        raise SplitError(f"{path}: lacks {', '.join(missing)}")
+
+    if not isinstance(data["splits"], dict) or not data["splits"]:
+        raise SplitError(f"{path}: splits is not a mapping of splits")
+    for name, sets in data["splits"].items():
+        if name not in SPLITS:
+            raise SplitError(f"{path}: unknown split {name!r}")
+        if not isinstance(sets, dict):
+            raise SplitError(f"{path}: split {name} is not a mapping")
+        for side in SIDES:
+            if not _is_names(sets.get(side)):
+                raise SplitError(f"{path}: {side} of split {name} is not a list of names")
+    if not isinstance(data["left_out"], list) or not all(
+            isinstance(item, dict) and isinstance(item.get("name"), str) and isinstance(item.get("reason"), str)
+            for item in data["left_out"]):
+        raise SplitError(f"{path}: left_out is not a list of names with reasons")
+    return data
+
+
+# from a stored sweep
+
+def kind_of(cell, corner):
+    """ff, latch or statetable: the state group of the kit cell, which must have exactly one."""
+    kit = read_cell(corner, cell)
+    groups = [kind for kind in KINDS if getattr(kit, kind) is not None]
+    if len(groups) != 1:
+        raise SplitError(f"{full_name(cell)}: the kit cell has {len(groups)} of the state groups "
+                         f"{', '.join(KINDS)}, where a split needs one")
+    return groups[0]
+
+
+def from_sweep(work, corner, label=None, which=SPLITS, seed=SEED, hold=HOLD, family=FAMILY):
+    """The splits of the sweep stored under work."""
+    _, found = sweep.load(work, corner, label)
+    kinds = {cell: kind_of(cell, corner) for cell in dict.fromkeys(result.cell for result in found)}
+    entries = [(result.cell, result.name, result.index, result.status == "failed") for result in found]
+    return make_split(entries, kinds, seed, hold, full_name(family), which)

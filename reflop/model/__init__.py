@@ -1,0 +1,1 @@
+"""Splits, features, the warp and the models fitted on a sweep."""

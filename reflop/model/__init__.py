@@ -1,1 +1,1 @@
-"""Models that predict the labels of resized cells from the sweep."""
+"""Splits, features, the warp and the models fitted on a sweep."""

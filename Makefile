@@ -13,7 +13,9 @@ STORED := tests/cases/characterised/$(CORNER)
 CI_VARIANTS := 15
 TIMED := bash .ci/timed
 
-.PHONY: venv demo sweep full-check full-sweep variants mapping test test-built pending signoff check clean
+SPLITS := sizing topology function
+
+.PHONY: venv demo sweep model full-check full-sweep full-model variants mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -29,6 +31,12 @@ demo: venv
 sweep: venv
 	$(BIN)/reflop sweep --cells dfxtp_1 --variants $(CI_VARIANTS) --corner $(CORNER)
 
+# the unseen-points gate: the CI sample's held-out variants predicted from the model fitted here
+model: venv
+	$(BIN)/reflop split --splits sizing --corner $(CORNER)
+	$(BIN)/reflop fit --split sizing --corner $(CORNER)
+	$(BIN)/reflop evaluate --split sizing --corner $(CORNER) --gate
+
 # outside CI: every cell afresh, kept for CI, with the six cells' sweep and two variants by
 # the full method, each signed off
 full-check: venv
@@ -36,11 +44,18 @@ full-check: venv
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
 	@$(MAKE) --no-print-directory sweep test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
-	@$(MAKE) --no-print-directory variants full-sweep
+	@$(MAKE) --no-print-directory variants full-sweep full-model
 
 full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
 	$(BIN)/reflop sweep-report --corner $(CORNER) --label full --out reports/$(CORNER)/sweep.md
+
+full-model: venv
+	$(BIN)/reflop split --label full --corner $(CORNER)
+	for split in $(SPLITS); do \
+	  $(BIN)/reflop fit --split $$split --label full --corner $(CORNER) && \
+	  $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) --out reports/$(CORNER)/$$split.md \
+	  || exit 1; done
 
 variants: venv
 	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)
@@ -70,6 +85,7 @@ check:
 	@$(TIMED) pytest $(MAKE) --no-print-directory test
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
 	@$(TIMED) sweep $(MAKE) --no-print-directory sweep
+	@$(TIMED) model $(MAKE) --no-print-directory model
 	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff

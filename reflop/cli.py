@@ -161,6 +161,75 @@ def command_variant(arguments):
     return 0
 
 
+def command_split(arguments):
+    from reflop.characterise import sweep
+    from reflop.model import split
+
+    which = tuple(name.strip() for name in arguments.splits.split(",") if name.strip())
+    unknown = sorted(set(which) - set(split.SPLITS))
+    if unknown or not which:
+        raise ReflopError(f"unknown split {', '.join(unknown) or '(none)'}; the splits are {', '.join(split.SPLITS)}")
+    found = split.from_sweep(arguments.work, arguments.corner, arguments.label, which=which, seed=arguments.seed,
+                             family=arguments.family)
+    settings, _ = sweep.load(arguments.work, arguments.corner, arguments.label)
+    path = split.save(found, arguments.work, arguments.corner, arguments.label, settings)
+    for name, part in found["splits"].items():
+        print(f"{name}: {len(part['training'])} training variants of {len(part['training_cells'])} cells, "
+              f"{len(part['held_out'])} held out of {len(part['held_out_cells'])} cells"
+              + (f", unmodified {', '.join(paths.short_name(cell) for cell in part['anchors'])} characterised "
+                 "directly" if part["anchors"] else ""))
+    for item in found["left_out"]:
+        print(f"left out: {item['name']}: {item['reason']}")
+    print(f"split written to {path}")
+    return 0
+
+
+def command_fit(arguments):
+    from reflop.model import fit
+
+    fit.run(arguments.corner, arguments.split, arguments.work, arguments.label, arguments.seed)
+    return 0
+
+
+def command_evaluate(arguments):
+    from reflop.model import evaluate
+
+    command = " ".join(["reflop evaluate", f"--split {arguments.split}"]
+                       + ([f"--label {arguments.label}"] if arguments.label else [])
+                       + ([f"--corner {arguments.corner}"] if arguments.corner != "tt_025C_1v80" else []))
+    found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label)
+    path = evaluate.write(found, arguments.work, command, arguments.out)
+    for name, value in found.mapes().items():
+        print(f"MAPE {name}: {value:.2f}%")
+    for kind in evaluate.KINDS:
+        worst = evaluate.worst_of(found.outcomes, kind)
+        if worst is not None:
+            print(f"worst {evaluate.KIND_TEXT[kind]}: {worst[0]:.3f} of the bound ({worst[1]}, {worst[2]})")
+    passed = sum(outcome.passed for outcome in found.outcomes)
+    print(f"{passed} of {len(found.outcomes)} held-out variants within every bound; report {path}")
+    for item in found.left_out:
+        print(f"left out: {item['name']}: {item['reason']}")
+    if not arguments.pending.exists():
+        raise ReflopError(f"{arguments.pending} is missing, so no miss can be told listed or not")
+    pending = arguments.pending.read_text()
+    misses = evaluate.unlisted_misses(found.outcomes, pending, gate=arguments.gate)
+    for outcome in found.outcomes:
+        if not outcome.passed:
+            worst = outcome.worst
+            if arguments.gate and evaluate.gate_misses(outcome):
+                state = "a table or delay label, which the unseen-points gate never lets stand in signoff/pending"
+            else:
+                state = "listed in signoff/pending" if outcome not in misses else "NOT LISTED in signoff/pending"
+            print(f"MISS {outcome.name}: {worst.share:.3f} of the bound, {worst.kind} {worst.item} "
+                  f"{worst.where} ({state})")
+    if arguments.pending_rows:
+        print("\n".join(evaluate.pending_rows(found)))
+    if misses:
+        print(f"reflop: {len(misses)} held-out variants fail the evaluation", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_sweep_report(arguments):
     from reflop.characterise import sweep, sweep_report
 
@@ -287,6 +356,36 @@ def parser():
     judged.add_argument("--no-variants-signoff", action="store_true",
                         help="leave the variants by the full method out, and say so")
     sub.set_defaults(run=command_sweep_report)
+
+    sub = commands.add_parser("split", help="write the three held-out sets of the stored sweep")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep stored under this label")
+    sub.add_argument("--splits", default="sizing,topology,function", help="comma-separated")
+    sub.add_argument("--seed", type=int, default=7)
+    sub.add_argument("--family", default="sdfxtp_2", help="the cell kept out of the topology split's training")
+    sub.set_defaults(run=command_split)
+
+    sub = commands.add_parser("fit", help="fit the regressors of a split on its training variants and store them")
+    sub.add_argument("--split", required=True, choices=("sizing", "topology", "function"))
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep stored under this label")
+    sub.add_argument("--seed", type=int, default=0)
+    sub.set_defaults(run=command_fit)
+
+    sub = commands.add_parser("evaluate", help="predict a split's held-out variants from its stored model and "
+                                               "compare them with their direct runs")
+    sub.add_argument("--split", required=True, choices=("sizing", "topology", "function"))
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep stored under this label")
+    sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT.md when left out")
+    sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    sub.add_argument("--gate", action="store_true",
+                     help="the unseen-points gate: a table or delay label that misses fails even when listed")
+    sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
+    sub.set_defaults(run=command_evaluate)
 
     sub = commands.add_parser("variant", help="build one sizing variant of a cell, characterise it by the full "
                                               "method and write its Liberty")

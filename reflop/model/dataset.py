@@ -1,0 +1,333 @@
+"""Target rows of a sweep, each a ratio or warp of its own unmodified cell, kept by role."""
+
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from reflop.errors import ReflopError
+from reflop.characterise import labels, results, states
+from reflop.characterise.sweep import arc_key
+from reflop.kit import paths
+from reflop.liberty.reader import read_cell
+from reflop.model import features, roles, warp
+from reflop.netlist import stages
+from reflop.netlist.spice import read_subckt
+
+# bounds of the other figures, the specification's: (share, floor)
+BOUNDS = {
+    "capacitance": (0.05, 0.05e-15),
+    "leakage": (0.05, 20e-12),
+    "energy": (0.05, 2e-15),
+    "delay": (0.05, 2e-12),
+}
+LABEL_BOUNDS = {"delay_rise": "delay", "delay_fall": "delay", "leakage": "leakage", "energy": "energy"}
+PREDICTED_LABELS = tuple(LABEL_BOUNDS)
+
+
+class DatasetError(ReflopError):
+    pass
+
+
+def bound_of(kind, value):
+    share, floor = BOUNDS[kind]
+    return np.maximum(share * np.abs(np.asarray(value, dtype=float)), floor)
+
+
+@dataclass
+class Anchor:
+    """An unmodified cell: its full characterisation, its sweep run and its netlist graph."""
+    cell: str
+    kit: object
+    result: object                  # results.Characterisation
+    run: object                     # the sweep's VariantResult of index 0
+    subckt: object
+    stage_of: dict
+    pin_roles: dict
+    tables: dict = field(default_factory=dict)      # (arc key, table name) -> warp.Table
+    energy: dict = field(default_factory=dict)      # (pin, related pin, when) -> EnergyTable
+    leakage: dict = field(default_factory=dict)     # when -> watts
+    capacitance: dict = field(default_factory=dict)  # pin -> PinCap
+
+
+def anchor_of(cell, corner, work, run):
+    """The unmodified cell as the model sees it; its characterisation must be checked."""
+    result = results.load(cell, corner, work)
+    if not result.checked:
+        raise DatasetError(f"{paths.short_name(cell)}: its characterisation in {results.path_of(cell, corner, work)} "
+                           "was not refined to its share of the bound")
+    kit = read_cell(corner, cell)
+    subckt = read_subckt(Path(result.netlist), paths.full_name(cell))
+    outputs = [pin for pin, item in kit.pins.items() if item.direction == "output"]
+    stage_of = stages.stage_map(subckt, states.clock_pin(kit), outputs)
+    found = Anchor(paths.full_name(cell), kit, result, run, subckt, stage_of, roles.pin_roles(kit))
+    for table in result.timing:
+        for name, values in table.values.items():
+            found.tables[(arc_key(table), name)] = warp.Table.of(table.index_1, table.index_2, values)
+    found.energy = {(item.pin, item.related_pin, item.when): item for item in result.energy}
+    found.leakage = {item.when: item.power for item in result.leakage}
+    found.capacitance = {item.pin: item for item in result.capacitance}
+    return found
+
+
+def anchors(variants, corner, work):
+    """Each swept cell's Anchor, from the sweep's unmodified run and the cell's stored characterisation."""
+    found = {}
+    for variant in variants:
+        if variant.index == 0:
+            if variant.status == "failed":
+                raise DatasetError(f"{variant.name}: the unmodified cell failed in the sweep ({variant.reason})")
+            found[variant.cell] = anchor_of(variant.cell, corner, work, variant)
+    missing = sorted({variant.cell for variant in variants} - set(found))
+    if missing:
+        raise DatasetError(f"the sweep holds no unmodified run of {', '.join(missing)}")
+    return found
+
+
+# energy tables, read as the timing tool reads them
+
+def energy_at(table, edge, slew, load):
+    """A stored energy table's edge at (slew, load), linear in both axes; load is ignored by a pin's own table."""
+    values = np.asarray(getattr(table, edge), dtype=float)
+    slews = np.asarray(table.index_1, dtype=float)
+    if table.index_2:
+        return warp.Table.of(slews, table.index_2, values).at(slew, load)
+    column = values.reshape(len(slews), -1)[:, 0]
+    flat = warp.Table.of(slews, [0.0, 1.0], np.stack([column, column], axis=1))
+    return flat.at(slew, np.zeros_like(np.asarray(slew, dtype=float)))
+
+
+def energy_points(table, edge):
+    """(slews, loads, values) of a variant's energy table, flat."""
+    values = np.asarray(getattr(table, edge), dtype=float)
+    if table.index_2:
+        return warp.points(table.index_1, table.index_2, values)
+    column = values.reshape(len(table.index_1), -1)[:, 0]
+    return np.asarray(table.index_1, dtype=float), np.zeros(len(column)), column
+
+
+# target rows
+
+@dataclass
+class Row:
+    variant: str
+    cell: str
+    group: tuple                    # (kind, role, ...) shared by rows that one regressor learns
+    item: str                       # what the row speaks for, by its own names
+    descriptors: dict
+    target: list                    # the regression's values
+    check: dict                     # what scoring a prediction needs
+
+
+def variant_features(variant, anchor):
+    if variant.index == 0:
+        subckt = anchor.subckt
+    else:
+        subckt = read_subckt(Path(variant.netlist), variant.name)
+    found = features.features(subckt, anchor.subckt, anchor.stage_of, anchor.kit, variant.substitutions)
+    return subckt, found
+
+
+def _pin_descriptors(subckt, anchor, pin):
+    return features.pin_descriptors(subckt, anchor.subckt, pin) if pin else {}
+
+
+# a transition shares the load scale of its edge's delay: alone, its g and k trade along a valley
+SHARED_SCALE = {"rise_transition": "cell_rise", "fall_transition": "cell_fall"}
+
+
+def warp_rows(variant, anchor, subckt):
+    """A row for every table of every arc; the fitted warp is the target, fitted on the grid alone."""
+    rows = []
+    for sample in variant.arcs:
+        key = arc_key(sample)
+        role = roles.arc_role(anchor.pin_roles, sample.related_pin)
+        names = sorted(sample.values, key=lambda name: name in SHARED_SCALE)
+        scales = {}
+        for name in names:
+            base = anchor.tables.get((key, name))
+            if base is None:
+                raise DatasetError(f"{variant.name}: the unmodified cell has no {name} table of {key}")
+            grid = warp.points(sample.index_1, sample.index_2, sample.values[name])
+            found = warp.fit(base, *grid, scale=scales.get(SHARED_SCALE.get(name)))
+            scales[name] = found.scale
+            check = {"base": base, "grid": grid,
+                     "centres": warp.points(sample.centre_1, sample.centre_2, sample.centres[name]),
+                     "reference": (np.array([sample.reference_point[0]]), np.array([sample.reference_point[1]]),
+                                   np.array([sample.reference[name]]))}
+            rows.append(Row(variant.name, variant.cell, ("warp", role, name), f"{key} {name}",
+                            _pin_descriptors(subckt, anchor, sample.related_pin), found.vector(), check))
+    return rows
+
+
+def capacitance_rows(variant, anchor, subckt):
+    rows = []
+    for item in variant.capacitance:
+        base = anchor.capacitance.get(item.pin)
+        if base is None:
+            raise DatasetError(f"{variant.name}: the unmodified cell has no capacitance of {item.pin}")
+        role = anchor.pin_roles[item.pin]
+        for edge in ("rise", "fall"):
+            value, reference = getattr(item, edge), getattr(base, edge)
+            if not (value > 0 and reference > 0):
+                raise DatasetError(f"{variant.name}: {item.pin} {edge} capacitance {value:.4g} against "
+                                   f"{reference:.4g} is not positive")
+            rows.append(Row(variant.name, variant.cell, ("capacitance", role, edge), f"{item.pin} {edge}",
+                            _pin_descriptors(subckt, anchor, item.pin), [math.log(value / reference)],
+                            {"base": reference, "value": value}))
+    return rows
+
+
+def leakage_rows(variant, anchor):
+    rows = []
+    for item in variant.leakage:
+        reference = anchor.leakage.get(item.when)
+        if reference is None:
+            raise DatasetError(f"{variant.name}: the unmodified cell has no leakage state {item.when}")
+        if not (item.power > 0 and reference > 0):
+            raise DatasetError(f"{variant.name}: leakage of {item.when} {item.power:.4g} against "
+                               f"{reference:.4g} W is not positive")
+        group = ("leakage", roles.state_class(anchor.kit, item.levels, item.stored))
+        rows.append(Row(variant.name, variant.cell, group, item.when, {}, [math.log(item.power / reference)],
+                        {"base": reference, "value": item.power}))
+    return rows
+
+
+def energy_role(anchor, table):
+    if table.related_pin:
+        return roles.arc_role(anchor.pin_roles, table.related_pin)
+    return f"{anchor.pin_roles[table.pin]}_pin"
+
+
+# an arc's energy gains a term in load and one in slew times load, in fJ per pF and fJ per ns pF
+ENERGY_UNITS = (1.0, 1e-15 / 1e-12, 1e-15 / (1e-9 * 1e-12))
+
+
+def energy_terms(base, edge, slew, load):
+    """Columns of the energy warp at the points: the base, then load and slew times load for an arc."""
+    columns = [energy_at(base, edge, slew, load)]
+    if base.index_2:
+        columns += [ENERGY_UNITS[1] * load, ENERGY_UNITS[2] * slew * load]
+    return np.column_stack(columns)
+
+
+def energy_fit(base, edge, slew, load, value):
+    """E = r E0(s, C) + q1 C + q2 s C by least squares in shares of the bound; a pin's own table has r alone."""
+    columns = energy_terms(base, edge, slew, load)
+    weight = bound_of("energy", value)
+    if not np.any(columns[:, 0]):
+        raise DatasetError("the unmodified cell's energy is zero at every point")
+    solution, *_ = np.linalg.lstsq(columns / weight[:, None], value / weight, rcond=None)
+    return [float(item) for item in solution]
+
+
+def energy_rows(variant, anchor, subckt):
+    """A row for each edge of each energy table; the target is its energy warp over the variant's points."""
+    rows = []
+    for table in variant.energy:
+        base = anchor.energy.get((table.pin, table.related_pin, table.when))
+        if base is None:
+            raise DatasetError(f"{variant.name}: the unmodified cell has no energy table of "
+                               f"{table.related_pin}->{table.pin} {table.when}")
+        role = energy_role(anchor, table)
+        for edge in ("rise", "fall"):
+            if getattr(table, edge) is None:
+                # a clear arc moves Q one way only
+                if getattr(base, edge) is not None:
+                    raise DatasetError(f"{variant.name}: no {edge} energy of {table.related_pin}->{table.pin}, "
+                                       "which the unmodified cell has")
+                continue
+            slew, load, value = energy_points(table, edge)
+            try:
+                target = energy_fit(base, edge, slew, load, value)
+            except DatasetError as error:
+                raise DatasetError(f"{variant.name}: {edge} energy of {table.related_pin}->{table.pin}: {error}") \
+                    from None
+            item = f"{table.related_pin}->{table.pin}" if table.related_pin else table.pin
+            rows.append(Row(variant.name, variant.cell, ("energy", role, edge), " ".join(part for part in (item, table.when, edge) if part),
+                            _pin_descriptors(subckt, anchor, table.related_pin or table.pin), target,
+                            {"base": base, "edge": edge, "points": (slew, load, value)}))
+    return rows
+
+
+def label_rows(variant, anchor):
+    rows = []
+    for name in PREDICTED_LABELS:
+        value, reference = variant.labels[name], anchor.run.labels[name]
+        if not (value > 0 and reference > 0):
+            raise DatasetError(f"{variant.name}: label {name} {value:.4g} against {reference:.4g} is not positive")
+        rows.append(Row(variant.name, variant.cell, ("label", name), name, {}, [math.log(value / reference)],
+                        {"base": reference, "value": value}))
+    return rows
+
+
+def rows_of(variant, anchor):
+    """(features, rows) of one characterised variant."""
+    if variant.status == "failed":
+        raise DatasetError(f"{variant.name}: failed in the sweep ({variant.reason})")
+    subckt, found = variant_features(variant, anchor)
+    rows = (warp_rows(variant, anchor, subckt) + capacitance_rows(variant, anchor, subckt)
+            + leakage_rows(variant, anchor) + energy_rows(variant, anchor, subckt) + label_rows(variant, anchor))
+    return found, rows
+
+
+def gate_area(variant, anchor):
+    subckt = anchor.subckt if variant.index == 0 else read_subckt(Path(variant.netlist), variant.name)
+    return labels.gate_area(subckt)
+
+
+# scoring a prediction, in shares of the bound
+
+def warp_shares(row, vector, parts=("grid",)):
+    """(worst share, where) of a warp over the row's points of the parts named."""
+    found = warp.Warp.from_vector(vector)
+    worst, where = 0.0, ""
+    for part in parts:
+        slew, load, value = row.check[part]
+        try:
+            share = warp.shares(found, row.check["base"], slew, load, value)
+        except warp.WarpError as error:
+            return math.inf, f"{part}: {error}"
+        k = int(np.argmax(share))
+        if share[k] > worst:
+            worst = float(share[k])
+            where = f"{part} {slew[k] * 1e9:.4g} ns {load[k] * 1e12:.4g} pF"
+    return worst, where
+
+
+def ratio_share(row, vector, kind, log=True):
+    predicted = row.check["base"] * (math.exp(vector[0]) if log else vector[0])
+    value = row.check["value"]
+    return float(abs(predicted - value) / bound_of(kind, value)), ""
+
+
+def energy_share(row, vector):
+    slew, load, value = row.check["points"]
+    predicted = energy_terms(row.check["base"], row.check["edge"], slew, load) @ np.asarray(vector, dtype=float)
+    share = np.abs(predicted - value) / bound_of("energy", value)
+    k = int(np.argmax(share))
+    return float(share[k]), f"{slew[k] * 1e9:.4g} ns {load[k] * 1e12:.4g} pF"
+
+
+def share_of(row, vector, everywhere=False):
+    """The worst share of the bound that a predicted target leaves on the row's own direct points.
+
+    A fit scores warps on the grid alone; everywhere adds the cell centres and the reference point.
+    """
+    kind = row.group[0]
+    if kind == "warp":
+        return warp_shares(row, vector, ("grid", "centres", "reference") if everywhere else ("grid",))
+    if kind == "energy":
+        return energy_share(row, vector)
+    if kind == "label":
+        return ratio_share(row, vector, LABEL_BOUNDS[row.group[1]])
+    return ratio_share(row, vector, kind)
+
+
+def predicted_value(row, vector):
+    """A ratio target's predicted figure, for reports."""
+    kind = row.group[0]
+    if kind in ("capacitance", "leakage", "label"):
+        return row.check["base"] * math.exp(vector[0])
+    return None

@@ -1,0 +1,321 @@
+"""Regressors for every target group of a split's training variants, chosen by cross-validation."""
+
+import math
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import joblib
+import numpy as np
+import sklearn
+from sklearn.base import clone
+from sklearn.ensemble import GradientBoostingRegressor
+from sklearn.exceptions import ConvergenceWarning
+from sklearn.gaussian_process import GaussianProcessRegressor
+from sklearn.gaussian_process.kernels import RBF, ConstantKernel, WhiteKernel
+from sklearn.linear_model import RidgeCV
+from sklearn.model_selection import GroupKFold
+from sklearn.pipeline import make_pipeline
+from sklearn.preprocessing import StandardScaler
+
+from reflop.errors import ReflopError
+from reflop.model import dataset, features, warp
+
+SEED = 0
+FOLDS = 5
+# a group needs this many training variants for its cross-validation
+LEAST_VARIANTS = 3
+FAMILIES = ("ridge", "gaussian_process", "gradient_boosting")
+# a held-back row whose predicted k reads the base off its index counts as this many bounds
+CV_CAP = 10.0
+
+
+class FitError(ReflopError):
+    pass
+
+
+def estimator(family, seed=SEED):
+    if family == "ridge":
+        return RidgeCV(alphas=np.logspace(-4, 3, 15))
+    if family == "gaussian_process":
+        kernel = ConstantKernel(1.0, (1e-3, 1e3)) * RBF(3.0, (1e-1, 1e3)) + WhiteKernel(1e-3, (1e-8, 1.0))
+        return GaussianProcessRegressor(kernel, normalize_y=True, random_state=seed)
+    if family == "gradient_boosting":
+        return GradientBoostingRegressor(n_estimators=150, max_depth=2, learning_rate=0.05, random_state=seed)
+    raise FitError(f"unknown regressor family {family!r}; the families are {', '.join(FAMILIES)}")
+
+
+@dataclass
+class GroupModel:
+    """One target group: a regressor for each target column, of the family cross-validation chose."""
+    group: tuple
+    family: str
+    columns: list                   # descriptor names after the variant features
+    scores: dict                    # family -> mean worst share of the bound over the held-back rows
+    regressors: list = field(default_factory=list)
+    rows: int = 0
+    variants: list = field(default_factory=list)
+
+    def predict(self, matrix):
+        return np.column_stack([regressor.predict(matrix) for regressor in self.regressors])
+
+
+# features entered as log(1 + W / W0); the regressors also see W / W0 and its inverse, because a
+# stage's delay goes with the width it drives over its own
+RELATIVE = ("width_", "drive_", "pin_", "gate_")
+EXPAND = True
+
+
+def expanded(names, values):
+    if not EXPAND:
+        return list(values)
+    extra = []
+    for name, value in zip(names, values):
+        if name.startswith(RELATIVE):
+            ratio = math.expm1(value)
+            extra += [ratio, 1.0 / ratio if ratio > 0 else 0.0]
+    return list(values) + extra
+
+
+def matrix_of(rows, variant_features, columns):
+    """Rows of (variant features, descriptors); every row of a group carries the same descriptors."""
+    found = []
+    for row in rows:
+        if sorted(row.descriptors) != sorted(columns):
+            raise FitError(f"{row.variant} {row.item}: descriptors {sorted(row.descriptors)} where the group "
+                           f"has {sorted(columns)}")
+        mine = variant_features[row.variant]
+        found.append(expanded(list(mine) + columns,
+                              list(mine.values()) + [row.descriptors[name] for name in columns]))
+    matrix = np.asarray(found, dtype=float)
+    if not np.all(np.isfinite(matrix)):
+        raise FitError(f"a feature of group {rows[0].group} is not finite")
+    return matrix
+
+
+def _fit_columns(family, matrix, targets, seed):
+    fitted = []
+    with warnings.catch_warnings():
+        warnings.simplefilter("ignore", ConvergenceWarning)
+        for column in targets.T:
+            regressor = make_pipeline(StandardScaler(), estimator(family, seed))
+            regressor.fit(matrix, column)
+            fitted.append(regressor)
+    return fitted
+
+
+def cross_validate(rows, matrix, targets, seed=SEED):
+    """family -> mean over the rows of the worst share of the bound, each row predicted by a fold
+    that never saw its variant."""
+    names = [row.variant for row in rows]
+    variants = sorted(set(names))
+    folds = GroupKFold(n_splits=min(FOLDS, len(variants)))
+    scores = {}
+    for family in FAMILIES:
+        shares = np.zeros(len(rows))
+        for train, test in folds.split(matrix, targets, groups=names):
+            fitted = _fit_columns(family, matrix[train], targets[train], seed)
+            predicted = np.column_stack([regressor.predict(matrix[test]) for regressor in fitted])
+            for k, vector in zip(test, predicted):
+                shares[k] = min(dataset.share_of(rows[k], vector)[0], CV_CAP)
+        scores[family] = float(np.mean(shares))
+    return scores
+
+
+def fit_group(rows, variant_features, seed=SEED):
+    group = rows[0].group
+    variants = sorted({row.variant for row in rows})
+    if len(variants) < LEAST_VARIANTS:
+        raise FitError(f"group {' '.join(group)} has {len(variants)} training variants; "
+                       f"cross-validation needs {LEAST_VARIANTS}")
+    columns = sorted(rows[0].descriptors)
+    matrix = matrix_of(rows, variant_features, columns)
+    targets = np.asarray([row.target for row in rows], dtype=float)
+    scores = cross_validate(rows, matrix, targets, seed)
+    family = min(FAMILIES, key=lambda name: (scores[name], FAMILIES.index(name)))
+    return GroupModel(group, family, columns, scores, _fit_columns(family, matrix, targets, seed),
+                      len(rows), variants)
+
+
+@dataclass
+class Model:
+    corner: str
+    split: str
+    label: str
+    commit: str
+    sklearn: str
+    seed: int
+    sweep: str                      # the sweep file and the commit that made it
+    sweep_commit: str
+    feature_names: list
+    training: list                  # variant names
+    anchors: dict                   # cell -> the commit and sources digest of its characterisation
+    groups: dict                    # group text -> GroupModel
+    scales: dict                    # (role, table) text -> [least, greatest] k fitted over the sweep
+    warp_residuals: list            # every variant of the sweep: name, worst share, where
+
+
+def group_text(group):
+    return " ".join(group)
+
+
+def train(split_name, training_rows, variant_features, seed=SEED, log=print):
+    """GroupModels for every group of the training rows."""
+    grouped = {}
+    for row in training_rows:
+        grouped.setdefault(group_text(row.group), []).append(row)
+    models = {}
+    for text in sorted(grouped):
+        models[text] = fit_group(grouped[text], variant_features, seed)
+        found = models[text]
+        shown = ", ".join(f"{name} {score:.3f}" for name, score in found.scores.items())
+        log(f"  {text}: {found.rows} rows of {len(found.variants)} variants, {found.family} ({shown})")
+    return models
+
+
+def predict_rows(model, rows, variant_features):
+    """A predicted target for each row, or None with the reason where no training cell had its role."""
+    found = []
+    for row in rows:
+        group = model.groups.get(group_text(row.group))
+        if group is None:
+            found.append((None, f"no training cell has the role {group_text(row.group)}"))
+            continue
+        matrix = matrix_of([row], variant_features, group.columns)
+        found.append((group.predict(matrix)[0], ""))
+    return found
+
+
+def model_path(work, corner, split, label=None):
+    return Path(work) / "models" / corner / (f"{split}.{label}.joblib" if label else f"{split}.joblib")
+
+
+def save(model, path):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    temporary = path.with_suffix(".partial")
+    joblib.dump(model, temporary)
+    temporary.replace(path)
+    return path
+
+
+def load(path, corner, split):
+    path = Path(path)
+    if not path.exists():
+        raise FitError(f"{path} is missing; run reflop fit --split {split} first")
+    try:
+        model = joblib.load(path)
+    except Exception as error:
+        raise FitError(f"{path}: not readable as a stored model ({type(error).__name__}: {error})") from None
+    if not isinstance(model, Model):
+        raise FitError(f"{path}: holds no reflop model")
+    if model.corner != corner:
+        raise FitError(f"{path}: the model is of corner {model.corner}, not {corner}")
+    if model.split != split:
+        raise FitError(f"{path}: the model is of split {model.split}, not {split}")
+    if model.sklearn != sklearn.__version__:
+        raise FitError(f"{path}: stored by scikit-learn {model.sklearn}, read by {sklearn.__version__}; fit again")
+    if model.feature_names != list(features.FEATURE_NAMES):
+        raise FitError(f"{path}: its feature names differ from the feature builder's; fit again")
+    return model
+
+
+def scale_spread(rows):
+    """(role, table) text -> [least, greatest] k over the rows' fitted warps."""
+    spread = {}
+    for row in rows:
+        if row.group[0] != "warp":
+            continue
+        k = math.exp(row.target[1])
+        key = group_text(row.group[1:])
+        least, greatest = spread.get(key, (k, k))
+        spread[key] = [min(least, k), max(greatest, k)]
+    return spread
+
+
+def warp_residual(rows):
+    """(worst share over every table and point of the variant, where), for the fitted warp alone."""
+    worst, where = 0.0, ""
+    for row in rows:
+        if row.group[0] != "warp":
+            continue
+        share, point = dataset.share_of(row, row.target, everywhere=True)
+        if share > worst:
+            worst, where = share, f"{row.item} at {point}"
+    return worst, where
+
+
+WARP_SHARE = warp.WARP_SHARE
+
+
+# the whole fit of a split
+
+def sweep_rows(variants, anchors, log=print):
+    """(variant features, rows) of every characterised variant of the sweep."""
+    variant_features, rows = {}, {}
+    for variant in variants:
+        if variant.status == "failed":
+            continue
+        found, mine = dataset.rows_of(variant, anchors[variant.cell])
+        variant_features[variant.name] = found
+        rows[variant.name] = mine
+    return variant_features, rows
+
+
+def warp_report(variants, rows, log=print):
+    """Every variant's warp residual, printed; those past WARP_SHARE of the bound are listed by name."""
+    residuals = []
+    for variant in variants:
+        if variant.name not in rows:
+            continue
+        share, where = warp_residual(rows[variant.name])
+        residuals.append({"name": variant.name, "share": share, "where": where})
+    log(f"warp residual, worst share of the bound over each variant's grid, centres and reference "
+        f"({len(residuals)} variants):")
+    for item in residuals:
+        mark = "  past the warp's share" if item["share"] > WARP_SHARE else ""
+        log(f"  {item['name']}: {item['share']:.3f} ({item['where']}){mark}")
+    misses = [item for item in residuals if item["share"] > WARP_SHARE]
+    if misses:
+        log(f"{len(misses)} variants whose warp alone is past {WARP_SHARE} of the bound: "
+            + ", ".join(f"{item['name']} {item['share']:.2f}" for item in misses))
+    return residuals
+
+
+def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print):
+    """Fit the split's training variants of the sweep and store the model; returns it with its path."""
+    from reflop import commit
+    from reflop.characterise import sweep
+    from reflop.model import split as splits
+
+    work = Path(work)
+    settings, variants = sweep.load(work, corner, label)
+    chosen = splits.load(work, corner, label)
+    if split_name not in chosen["splits"]:
+        raise FitError(f"{splits.split_path(work, corner, label)} holds no {split_name} split "
+                       f"(it holds {', '.join(chosen['splits'])})")
+    part = chosen["splits"][split_name]
+    by_name = {variant.name: variant for variant in variants}
+    unknown = sorted(set(part["training"]) - set(by_name))
+    if unknown:
+        raise FitError(f"the {split_name} split trains on variants the sweep does not hold: {', '.join(unknown)}")
+    failed = sorted(name for name in part["training"] if by_name[name].status == "failed")
+    if failed:
+        raise FitError(f"the {split_name} split trains on variants that failed in the sweep: {', '.join(failed)}")
+
+    anchors = dataset.anchors(variants, corner, work)
+    log(f"features and warps of {sum(1 for variant in variants if variant.status != 'failed')} variants")
+    variant_features, rows = sweep_rows(variants, anchors, log)
+    residuals = warp_report(variants, rows, log)
+
+    training = [row for name in part["training"] for row in rows[name]]
+    log(f"{split_name}: {len(part['training'])} training variants, {len(training)} target rows")
+    groups = train(split_name, training, variant_features, seed, log)
+    model = Model(corner, split_name, label or "", commit(), sklearn.__version__, seed,
+                  str(sweep.sweep_path(work, corner, label)), settings.get("commit", ""),
+                  list(features.FEATURE_NAMES), list(part["training"]),
+                  {cell: {"commit": anchor.result.commit, "sources": anchor.result.sources}
+                   for cell, anchor in anchors.items()},
+                  groups, scale_spread(training), residuals)
+    path = save(model, model_path(work, corner, split_name, label))
+    log(f"model stored at {path}")
+    return model, path

@@ -1,0 +1,183 @@
+import math
+from pathlib import Path
+
+import joblib
+import numpy as np
+import pytest
+
+from reflop.characterise.power import EnergyTable
+from reflop.model import dataset, features, fit, warp
+
+CORNER = "tt_025C_1v80"
+
+
+# energy of an arc: r E0(s, C) + q1 C + q2 s C
+
+SLEWS = [10e-12, 100e-12, 1.5e-9]
+LOADS = [0.5e-15, 5e-15, 160e-15]
+BASE_RISE = [[30e-15, 31e-15, 33e-15], [31e-15, 32e-15, 35e-15], [29e-15, 30e-15, 28e-15]]
+
+
+def _arc_table(rise, slews=SLEWS, loads=LOADS):
+    return EnergyTable("Q", "CLK", "", list(slews), list(loads), rise, rise)
+
+
+def test_energy_fit_by_hand():
+    base = _arc_table(BASE_RISE)
+    slew, load, _ = warp.points(SLEWS, LOADS, np.zeros((3, 3)))
+    r, q1, q2 = 1.3, 10.0, 4.0
+    units = dataset.ENERGY_UNITS
+    value = r * np.asarray(BASE_RISE).ravel() + q1 * units[1] * load + q2 * units[2] * slew * load
+    found = dataset.energy_fit(base, "rise", slew, load, value)
+    assert found == pytest.approx([r, q1, q2], rel=1e-6)
+    # 1.5 ns and 160 fF by hand: 1.3 * 28 fJ + 10 fJ/pF * 0.16 pF + 4 fJ/(ns pF) * 1.5 ns * 0.16 pF
+    assert value[-1] == pytest.approx((1.3 * 28 + 1.6 + 0.96) * 1e-15)
+
+
+def test_energy_of_a_pin_table_is_a_ratio_alone():
+    base = EnergyTable("CLK", "", "", [10e-12, 1.5e-9], [], [[20e-15], [22e-15]], [[30e-15], [31e-15]])
+    slew = np.array([10e-12, 0.755e-9, 1.5e-9])
+    # the middle slew reads halfway between the table's two points
+    assert dataset.energy_at(base, "fall", slew, np.zeros(3)) == pytest.approx([30e-15, 30.5e-15, 31e-15])
+    value = 1.25 * dataset.energy_at(base, "rise", slew, np.zeros(3))
+    assert dataset.energy_fit(base, "rise", slew, np.zeros(3), value) == pytest.approx([1.25])
+
+
+def test_energy_of_a_base_that_is_zero_fails():
+    base = EnergyTable("CLK", "", "", [10e-12, 1.5e-9], [], [[0.0], [0.0]], [[0.0], [0.0]])
+    with pytest.raises(dataset.DatasetError, match="zero"):
+        dataset.energy_fit(base, "rise", np.array([10e-12]), np.zeros(1), np.array([1e-15]))
+
+
+def _row(kind, value, base, group=None):
+    return dataset.Row("v", "c", group or (kind, "clock", "rise"), "CLK rise", {}, [0.0], {"base": base, "value": value})
+
+
+@pytest.mark.parametrize("kind, base", [("capacitance", 2e-15), ("leakage", 1000e-12)])
+def test_a_ratio_just_past_its_bound(kind, base):
+    # the bound is 5% of the direct value, which lies below the prediction here
+    def direct(share):
+        return base / (1 + 0.05 * share)
+    assert dataset.share_of(_row(kind, direct(0.99), base), [0.0])[0] == pytest.approx(0.99)
+    assert dataset.share_of(_row(kind, direct(1.02), base), [0.0])[0] == pytest.approx(1.02)
+
+
+def test_leakage_under_the_floor_is_held_to_20_pw():
+    row = _row("leakage", 30e-12, 10e-12)
+    assert dataset.share_of(row, [0.0])[0] == pytest.approx(20e-12 / 20e-12)
+
+
+def test_label_bounds_follow_their_kind():
+    delay = dataset.Row("v", "c", ("label", "delay_rise"), "delay_rise", {}, [0.0],
+                        {"base": 100e-12, "value": 110e-12})
+    energy = dataset.Row("v", "c", ("label", "energy"), "energy", {}, [0.0], {"base": 20e-15, "value": 21e-15})
+    assert dataset.share_of(delay, [0.0])[0] == pytest.approx(10e-12 / 5.5e-12)
+    assert dataset.share_of(energy, [0.0])[0] == pytest.approx(1e-15 / 2e-15)
+
+
+# the regressors
+
+def _synthetic(count=12, seed=3):
+    generator = np.random.default_rng(seed)
+    variant_features, rows = {}, []
+    for k in range(count):
+        name = f"variant{k}"
+        values = generator.uniform(0.4, 1.2, len(features.FEATURE_NAMES))
+        variant_features[name] = dict(zip(features.FEATURE_NAMES, values))
+        target = [0.3 * values[0] - 0.2 * values[5]]
+        rows.append(dataset.Row(name, "cell", ("label", "delay_rise"), "delay_rise", {}, target,
+                                {"base": 100e-12, "value": 100e-12 * math.exp(target[0])}))
+    return variant_features, rows
+
+
+def test_two_fits_with_one_seed_are_equal():
+    variant_features, rows = _synthetic()
+    first = fit.train("sizing", rows, variant_features, seed=0, log=lambda *_: None)
+    second = fit.train("sizing", rows, variant_features, seed=0, log=lambda *_: None)
+    matrix = fit.matrix_of(rows, variant_features, [])
+    for text in first:
+        assert first[text].family == second[text].family
+        assert first[text].scores == second[text].scores
+        assert np.array_equal(first[text].predict(matrix), second[text].predict(matrix))
+
+
+def test_a_linear_target_is_fitted_within_its_bound():
+    variant_features, rows = _synthetic(count=60)
+    models = fit.train("sizing", rows[:56], variant_features, log=lambda *_: None)
+    for row, (vector, _) in zip(rows[56:], fit.predict_rows(_model(models), rows[56:], variant_features)):
+        assert dataset.share_of(row, vector)[0] < 1.0
+
+
+def test_a_group_of_too_few_variants_fails():
+    variant_features, rows = _synthetic(count=2)
+    with pytest.raises(fit.FitError, match="training variants"):
+        fit.train("sizing", rows, variant_features, log=lambda *_: None)
+
+
+def test_a_feature_not_finite_fails():
+    variant_features, rows = _synthetic()
+    variant_features["variant3"][features.FEATURE_NAMES[0]] = float("inf")
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.matrix_of(rows, variant_features, [])
+
+
+def _model(groups, corner=CORNER, split="sizing"):
+    import sklearn
+
+    return fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "build/sweep/x.json", "abc1234",
+                     list(features.FEATURE_NAMES), [], {}, groups, {}, [])
+
+
+def test_a_role_no_training_cell_has_is_not_guessed():
+    variant_features, rows = _synthetic()
+    models = fit.train("sizing", rows, variant_features, log=lambda *_: None)
+    untrained = dataset.Row("variant0", "cell", ("warp", "data_to_output", "cell_rise"), "D->Q cell_rise", {},
+                            [0.0] * 4, {})
+    (vector, reason), = fit.predict_rows(_model(models), [untrained], variant_features)
+    assert vector is None
+    assert "warp data_to_output cell_rise" in reason
+
+
+# the stored model
+
+def test_a_missing_model_fails(tmp_path):
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.load(tmp_path / "sizing.joblib", CORNER, "sizing")
+
+
+def test_a_garbled_model_fails(tmp_path):
+    path = tmp_path / "sizing.joblib"
+    path.write_bytes(b"not a pickle at all")
+    with pytest.raises(fit.FitError, match="not readable"):
+        fit.load(path, CORNER, "sizing")
+
+
+def test_a_model_of_another_corner_or_split_fails(tmp_path):
+    path = fit.save(_model({}, corner="ss_100C_1v60"), tmp_path / "sizing.joblib")
+    with pytest.raises(fit.FitError, match="corner ss_100C_1v60"):
+        fit.load(path, CORNER, "sizing")
+    path = fit.save(_model({}, split="topology"), tmp_path / "other.joblib")
+    with pytest.raises(fit.FitError, match="split topology"):
+        fit.load(path, CORNER, "sizing")
+
+
+def test_a_file_of_something_else_fails(tmp_path):
+    path = tmp_path / "sizing.joblib"
+    joblib.dump({"corner": CORNER}, path)
+    with pytest.raises(fit.FitError, match="no reflop model"):
+        fit.load(path, CORNER, "sizing")
+
+
+def test_model_paths():
+    assert fit.model_path(Path("build"), CORNER, "sizing") == Path("build/models/tt_025C_1v80/sizing.joblib")
+    assert fit.model_path(Path("build"), CORNER, "topology", "full") == \
+        Path("build/models/tt_025C_1v80/topology.full.joblib")
+
+
+def test_scale_spread_takes_least_and_greatest_in_either_order():
+    def warp_row(k):
+        return dataset.Row("v", "c", ("warp", "clock_to_output", "cell_rise"), "x", {},
+                           [0.0, math.log(k), 0.0, 0.0], {})
+    for order in ([0.8, 1.7, 1.2], [1.7, 1.2, 0.8]):
+        spread = fit.scale_spread([warp_row(k) for k in order])
+        assert spread["clock_to_output cell_rise"] == pytest.approx([0.8, 1.7])

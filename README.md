@@ -1,6 +1,6 @@
 # reflop
 
-reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. `reflop sweep` draws sizing variants of the six sequential cells and characterises them on a training grid with their five labels. The rest of the flow (models, prediction) is listed in `signoff/pending`.
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. `reflop sweep` draws sizing variants of the six sequential cells and characterises them on a training grid with their five labels. `reflop split`, `reflop fit` and `reflop evaluate` fit scikit-learn regressors on graph features of the variant netlists and check them on held-out variants. Prediction of a new variant's Liberty and the rest of the flow are listed in `signoff/pending`.
 
 ## Running it
 
@@ -8,9 +8,10 @@ On a fresh machine, from the repository root:
 
     make demo        # characterises the CI sample afresh and writes the Liberty of all seven cells
     make sweep       # the CI sample's sweep: dfxtp_1 and 15 variants
+    make model       # split, fit and evaluate the sizing split of that sweep (the unseen-points gate)
     make mapping     # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
-    make check       # the test command: virtual environment, pytest, the flow, the sweep, the tests that read their results, mapping, signoff
-    make full-check  # outside CI: every cell afresh, kept for CI, the six cells' sweep and two variants by the full method
+    make check       # the test command: virtual environment, pytest, the flow, the sweep, the model, the tests that read their results, mapping, signoff
+    make full-check  # outside CI: every cell afresh, kept for CI, the six cells' sweep and its three splits, and two variants by the full method
 
 `signoff run signoff/characterised.toml` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
@@ -153,6 +154,35 @@ The unmodified cell is characterised by the full method on the kit's load index 
 
 Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. In CI's sweep of dfxtp_1 and 15 variants (`.ci/run` on a clean clone of fae2958 on two cores) a variant took 127 s of ngspice CPU on average: grid and centres 40 s, the quarter-step check 44 s, pins 7 s, leakage 1 s and energy 35 s. The whole sweep took 1087 s of the run's 2804 s. `reports/tt_025C_1v80/sweep.md` reports the six cells' sweep of `make full-sweep` (12 variants a cell), with its one failed variant and the reason.
 
+## Models
+
+    .venv/bin/reflop split --label full
+    .venv/bin/reflop fit --split sizing --label full
+    .venv/bin/reflop evaluate --split sizing --label full
+
+`reflop split` writes the three held-out sets of a stored sweep to `build/split/CORNER[.LABEL].json`, in the manner of the CellBench paper (its unseen sizings, topologies and functions). The sizing split holds out three variants of every cell, drawn with seed 7. The topology split holds out every variant of sdfxtp_2 (`--family`), and the function split every variant of the latch and the clock gate, training on the flops. The unmodified cell of a held-out family is characterised directly, because every prediction is anchored to it, and it is counted on neither side. A variant that failed in the sweep is left out and named. `--splits sizing` writes one split, which is what CI does, since its sweep holds dfxtp_1 alone and the other two would have nothing to hold out. A split with an empty side fails.
+
+**Features.** `reflop/model/features.py` turns a variant netlist into 76 features read from its graph against the unmodified cell: device counts by stage and polarity, width by stage and polarity, by the role of the gate net (clock, complement clock, storage, output, data, internal) and on each input pin's net by pin role, the stack depth of each stage's pull-up and pull-down, each stage's drive ratio (its width over the width driving its gates), and the count of special devices written as nfet_01v8. A width enters as log(1 + W / W0) against the unmodified cell's width in the same place, so a stage the cell lacks gives 0 and a presence flag. The unmodified cell's own widths are kept as features too, so that cells can be told apart. No feature holds the cell name or the scales asked for.
+
+**Targets.** Every target is relative to the unmodified cell and kept by role, not by pin name (`reflop/model/roles.py`). Pins are clock, data, select or asynchronous, and a pin is a select when the next state is binate in it (SCE, DE) or when it sets the clock gate's stored value. Arcs are clock, data or asynchronous to output, and leakage states are classed by stored value, clock level and asserted asynchronous pin. The targets are:
+
+| Target | Form | Bound |
+|---|---|---|
+| each table of each arc | warp of the base's refined table, T(s, C) = g T0(s, C / k) + o0 + o1 s | 5% or 2 ps |
+| rise and fall capacitance of each pin | log of the ratio to the base | 5% or 0.05 fF |
+| leakage of each state | log of the ratio to the base | 5% or 20 pW |
+| energy of each pin and arc, rise and fall | E = r E0(s, C) for a pin, plus q1 C + q2 s C for an arc | 5% or 2 fJ |
+| delay_rise, delay_fall, leakage and energy labels | log of the ratio to the base | as their figure |
+| gate area | computed from the netlist | |
+
+The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left. The arc's energy gains the load and slew-load terms because one ratio left up to 2.5 times the bound at the slow, heavily loaded corner of dfxtp_1's CLK to Q energy.
+
+**Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row scored by its worst share of the bound, and the least mean wins. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
+
+**Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed by name in `signoff/pending`. With `--gate`, which `make check` uses, a table or delay label that misses fails even when listed: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
+
+The committed reports of the full sweep's three splits are `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`.
+
 ## Mapping a design
 
 `reflop map` (in `make check` after the flow) maps six small designs in Yosys, one for each kind of written cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
@@ -213,6 +243,7 @@ Without setup arcs no path ends at a D pin, so each worst path runs from the clo
 | `reflop/netlist/` | the SPICE subcircuit reader and writer, the netlist graph (storage loops, clock nets), the stage map, and variants with their legalisation and draw |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`, `cycle.sp`) |
 | `reflop/power/` | the check of internal energy over whole clock cycles, in ngspice and in OpenSTA's `report_power` |
+| `reflop/model/` | splits, features and roles, the warp, the fit and the evaluation |
 | `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and their kept copies, the report, and the sweep with its arc samples, labels and report |
 | `signoff/` | the signoff configuration, its locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, among them the stage tables and the kept results of three cells |

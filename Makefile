@@ -42,7 +42,7 @@ model: venv
 full-check: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
-	@$(MAKE) --no-print-directory sweep test-built mapping signoff
+	@$(MAKE) --no-print-directory sweep model test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
 	@$(MAKE) --no-print-directory variants full-sweep full-model
 
@@ -50,12 +50,13 @@ full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
 	$(BIN)/reflop sweep-report --corner $(CORNER) --label full --out reports/$(CORNER)/sweep.md
 
+# every split is evaluated, and the run fails after the last if one failed
 full-model: venv
 	$(BIN)/reflop split --label full --corner $(CORNER)
-	for split in $(SPLITS); do \
-	  $(BIN)/reflop fit --split $$split --label full --corner $(CORNER) && \
+	status=0; for split in $(SPLITS); do \
+	  $(BIN)/reflop fit --split $$split --label full --corner $(CORNER) || exit 1; \
 	  $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) --out reports/$(CORNER)/$$split.md \
-	  || exit 1; done
+	    --pending-rows || status=1; done; exit $$status
 
 variants: venv
 	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)

@@ -385,3 +385,19 @@ def test_arc_whose_pin_has_two_tables_fails():
     tables = [pin_table("CLK"), dataclasses.replace(pin_table("CLK"), when="D"), arc_table("Q", "CLK")]
     with pytest.raises(energy.EnergyError, match="two energy tables of pin CLK"):
         energy.arcs_less_own_energy(kit("dfxtp_1"), tables)
+
+
+def test_an_arcs_energy_step_is_held_to_its_limit():
+    from types import SimpleNamespace
+
+    tables = SimpleNamespace(index_1=[10e-12, 1.5e-9], index_2=[0.5e-15, 162e-15],
+                             values={"rise_transition": [[20e-12, 1.2e-9], [60e-12, 1.3e-9]],
+                                     "fall_transition": [[15e-12, 0.9e-9], [50e-12, 1.0e-9]]})
+    step_of = energy.transition_step(tables)
+    # the slew's tenth, under the limit
+    assert step_of(10e-12, 0.5e-15) == pytest.approx(1e-12)
+    # a tenth of the 1.0 ns fall would be 100 ps
+    assert step_of(1.5e-9, 162e-15) == energy.ARC_STEP_LIMIT == 25e-12
+    # the fall transition at 1.5 ns is 240 ps at 32.8 fF, and past 250 ps a little above it
+    assert step_of(1.5e-9, 32.8e-15) == pytest.approx(24e-12, rel=1e-3)
+    assert step_of(1.5e-9, 35e-15) == energy.ARC_STEP_LIMIT

@@ -14,6 +14,10 @@ MARGIN = 0.1e-9
 # the arcs' own settling ends near the CLK to Q delay at light load, too soon for the charge to be in
 ARC_SETTLE = 1e-9
 POINTS_PER_JOB = 24
+# An arc's step follows its slowest pin edge, but its internal nodes switch fast whatever the load.
+# At 1.5 ns and 162 fF on a dfxtp_1 variant the step of about 100 ps put CLK to Q energy 2.9 fJ high
+# on the rise and 3.2 fJ low on the fall; 25 ps came within 0.08 fJ of 12.5 ps.
+ARC_STEP_LIMIT = 25e-12
 
 
 class EnergyError(ReflopError):
@@ -183,11 +187,12 @@ def arc_deck(bench, plan, arc, points):
 
 
 def transition_step(tables):
-    """Step of a point from the arc's own measured transitions: the arcs' step rule on the pin edges alone."""
+    """Step of a point from the arc's own measured transitions, the arcs' step rule on the pin edges,
+    held to ARC_STEP_LIMIT."""
     def step_of(slew, load):
         transitions = [refinement.interpolate(tables.index_1, tables.index_2, tables.values[name], slew, load)
                        for name in ("rise_transition", "fall_transition") if name in tables.values]
-        return min([slew] + transitions) / 10
+        return min(min([slew] + transitions) / 10, ARC_STEP_LIMIT)
     return step_of
 
 

@@ -216,8 +216,8 @@ def command_evaluate(arguments):
     for outcome in found.outcomes:
         if not outcome.passed:
             worst = outcome.worst
-            if arguments.gate and evaluate.gate_misses(outcome):
-                state = "a table or delay label, which the unseen-points gate never lets stand in signoff/pending"
+            if arguments.gate:
+                state = "the unseen-points gate, which no row of signoff/pending can lift"
             else:
                 state = "listed in signoff/pending" if outcome not in misses else "NOT LISTED in signoff/pending"
             print(f"MISS {outcome.name}: {worst.share:.3f} of the bound, {worst.kind} {worst.item} "
@@ -383,7 +383,7 @@ def parser():
     sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT.md when left out")
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     sub.add_argument("--gate", action="store_true",
-                     help="the unseen-points gate: a table or delay label that misses fails even when listed")
+                     help="the unseen-points gate: any miss fails, listed or not")
     sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
     sub.set_defaults(run=command_evaluate)
 

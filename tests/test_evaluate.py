@@ -56,12 +56,12 @@ def test_a_listed_miss_passes_and_an_unlisted_one_fails():
     assert evaluate.unlisted_misses([listed, unlisted], PENDING) == [unlisted]
 
 
-def test_the_gate_never_lets_a_table_or_delay_label_be_listed():
+def test_the_gate_never_lets_a_miss_be_listed():
     table = _outcome("cell__listed", [("warp", 1.2)])
-    label = _outcome("cell__listed", [("label", 1.2)])
     energy = _outcome("cell__listed", [("energy", 1.2), ("warp", 0.5)])
-    assert evaluate.unlisted_misses([table, label, energy], PENDING) == []
-    assert evaluate.unlisted_misses([table, label, energy], PENDING, gate=True) == [table, label]
+    within = _outcome("cell__listed", [("energy", 0.9)])
+    assert evaluate.unlisted_misses([table, energy, within], PENDING) == []
+    assert evaluate.unlisted_misses([table, energy, within], PENDING, gate=True) == [table, energy]
 
 
 def test_pending_rows_name_the_variant_and_its_figure():

@@ -11,7 +11,7 @@ from reflop.model import dataset, features, fit, warp
 CORNER = "tt_025C_1v80"
 
 
-# energy of an arc: r E0(s, C) + q1 C + q2 s C
+# energy: r E0(s, C)
 
 SLEWS = [10e-12, 100e-12, 1.5e-9]
 LOADS = [0.5e-15, 5e-15, 160e-15]
@@ -22,16 +22,23 @@ def _arc_table(rise, slews=SLEWS, loads=LOADS):
     return EnergyTable("Q", "CLK", "", list(slews), list(loads), rise, rise)
 
 
-def test_energy_fit_by_hand():
+def test_energy_ratio_of_an_arc_by_hand():
     base = _arc_table(BASE_RISE)
     slew, load, _ = warp.points(SLEWS, LOADS, np.zeros((3, 3)))
-    r, q1, q2 = 1.3, 10.0, 4.0
-    units = dataset.ENERGY_UNITS
-    value = r * np.asarray(BASE_RISE).ravel() + q1 * units[1] * load + q2 * units[2] * slew * load
-    found = dataset.energy_fit(base, "rise", slew, load, value)
-    assert found == pytest.approx([r, q1, q2], rel=1e-6)
-    # 1.5 ns and 160 fF by hand: 1.3 * 28 fJ + 10 fJ/pF * 0.16 pF + 4 fJ/(ns pF) * 1.5 ns * 0.16 pF
-    assert value[-1] == pytest.approx((1.3 * 28 + 1.6 + 0.96) * 1e-15)
+    value = 1.3 * np.asarray(BASE_RISE).ravel()
+    value[-1] += 0.5e-15
+    found, = dataset.energy_fit(base, "rise", slew, load, value)
+    # least squares in shares of the bound: sum(E0 E / b^2) / sum(E0^2 / b^2)
+    weight = np.maximum(0.05 * value, 2e-15)
+    by_hand = np.sum(np.asarray(BASE_RISE).ravel() * value / weight ** 2) / np.sum(
+        (np.asarray(BASE_RISE).ravel() / weight) ** 2)
+    assert found == pytest.approx(by_hand, rel=1e-9)
+    assert 1.3 < found < 1.31
+    row = dataset.Row("v", "c", ("energy", "clock_to_output", "rise"), "CLK->Q rise", {}, [found],
+                      {"base": base, "edge": "rise", "points": (slew, load, value)})
+    share, where = dataset.energy_share(row, [found])
+    assert where == "1.5 ns 0.16 pF"
+    assert share == pytest.approx(abs(found * 28e-15 - value[-1]) / max(0.05 * value[-1], 2e-15))
 
 
 def test_energy_of_a_pin_table_is_a_ratio_alone():
@@ -181,3 +188,17 @@ def test_scale_spread_takes_least_and_greatest_in_either_order():
     for order in ([0.8, 1.7, 1.2], [1.7, 1.2, 0.8]):
         spread = fit.scale_spread([warp_row(k) for k in order])
         assert spread["clock_to_output cell_rise"] == pytest.approx([0.8, 1.7])
+
+
+def test_the_family_of_the_least_worst_row_is_chosen_in_either_order():
+    # one family good on most rows and far off on one, against one even throughout
+    uneven, even = (1.5, 0.39), (0.6, 0.6)
+    assert fit.choice({"ridge": uneven, "gaussian_process": even, "gradient_boosting": (2.0, 1.0)}) == \
+        "gaussian_process"
+    assert fit.choice({"ridge": even, "gaussian_process": uneven, "gradient_boosting": (2.0, 1.0)}) == "ridge"
+    # a row read off the base's index rules its family out
+    assert fit.choice({"ridge": (math.inf, 0.1), "gaussian_process": (3.0, 2.0),
+                       "gradient_boosting": (4.0, 1.0)}) == "gaussian_process"
+    # equal worst rows: the mean decides
+    assert fit.choice({"ridge": (0.8, 0.5), "gaussian_process": (0.8, 0.3),
+                       "gradient_boosting": (0.9, 0.1)}) == "gaussian_process"

@@ -152,7 +152,9 @@ def warp_rows(variant, anchor, subckt):
             grid = warp.points(sample.index_1, sample.index_2, sample.values[name])
             found = warp.fit(base, *grid, scale=scales.get(SHARED_SCALE.get(name)))
             scales[name] = found.scale
+            low, high = warp.scale_range(base, grid[1])
             check = {"base": base, "grid": grid,
+                     "on_bound": not low * (1 + 1e-6) < found.scale < high * (1 - 1e-6),
                      "centres": warp.points(sample.centre_1, sample.centre_2, sample.centres[name]),
                      "reference": (np.array([sample.reference_point[0]]), np.array([sample.reference_point[1]]),
                                    np.array([sample.reference[name]]))}
@@ -200,20 +202,13 @@ def energy_role(anchor, table):
     return f"{anchor.pin_roles[table.pin]}_pin"
 
 
-# an arc's energy gains a term in load and one in slew times load, in fJ per pF and fJ per ns pF
-ENERGY_UNITS = (1.0, 1e-15 / 1e-12, 1e-15 / (1e-9 * 1e-12))
-
-
 def energy_terms(base, edge, slew, load):
-    """Columns of the energy warp at the points: the base, then load and slew times load for an arc."""
-    columns = [energy_at(base, edge, slew, load)]
-    if base.index_2:
-        columns += [ENERGY_UNITS[1] * load, ENERGY_UNITS[2] * slew * load]
-    return np.column_stack(columns)
+    """The one column of the energy ratio: the base's energy at the points."""
+    return energy_at(base, edge, slew, load)[:, None]
 
 
 def energy_fit(base, edge, slew, load, value):
-    """E = r E0(s, C) + q1 C + q2 s C by least squares in shares of the bound; a pin's own table has r alone."""
+    """E = r E0(s, C), r by least squares in shares of the bound."""
     columns = energy_terms(base, edge, slew, load)
     weight = bound_of("energy", value)
     if not np.any(columns[:, 0]):
@@ -223,7 +218,7 @@ def energy_fit(base, edge, slew, load, value):
 
 
 def energy_rows(variant, anchor, subckt):
-    """A row for each edge of each energy table; the target is its energy warp over the variant's points."""
+    """A row for each edge of each energy table; the target is its ratio to the base over the variant's points."""
     rows = []
     for table in variant.energy:
         base = anchor.energy.get((table.pin, table.related_pin, table.when))

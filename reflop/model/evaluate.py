@@ -89,29 +89,11 @@ def listed(pending_text):
     return keys
 
 
-# the unseen-points gate: a held-out variant's tables and delay labels may never be listed away
-GATED = ("warp",)
-GATED_LABELS = ("delay_rise", "delay_fall")
-
-
-def gate_misses(outcome):
-    """The figures of an outcome that the unseen-points gate holds to the bound."""
-    return [figure for figure in outcome.figures if figure.share > 1.0
-            and (figure.kind in GATED or (figure.kind == "label" and figure.item in GATED_LABELS))]
-
-
 def unlisted_misses(outcomes, pending_text, gate=False):
-    """Outcomes that fail: a miss not listed by name in signoff/pending, and with gate any table miss."""
+    """Outcomes that fail: every miss under the unseen-points gate, else a miss not listed by name."""
     keys = listed(pending_text)
-    found = []
-    for outcome in outcomes:
-        if outcome.passed:
-            continue
-        if gate and gate_misses(outcome):
-            found.append(outcome)
-        elif not any(outcome.name in key for key in keys):
-            found.append(outcome)
-    return found
+    return [outcome for outcome in outcomes if not outcome.passed
+            and (gate or not any(outcome.name in key for key in keys))]
 
 
 def pending_rows(evaluation):
@@ -292,12 +274,13 @@ def report(evaluation, command, plots):
                  f" None is past the warp's share of {fit.WARP_SHARE}."), ""]
 
     lines += ["## Regressors", "",
-              "Each group's family was chosen by cross-validation over its training variants, scored as the "
-              "mean worst share of the bound of the rows held back.", "",
+              "Each group's family was chosen by five-fold cross-validation over its training variants, each "
+              "held-back row scored by its worst share of the bound. The least worst row wins and the mean "
+              "breaks ties. Each cell gives worst / mean.", "",
               "| Group | Rows | Variants | Ridge | Gaussian process | Gradient boosting | Chosen |",
               "|---|---|---|---|---|---|---|"]
     for text, group in model.groups.items():
-        scores = " | ".join(f"{group.scores[name]:.3f}" for name in fit.FAMILIES)
+        scores = " | ".join(f"{_share(group.scores[name][0])} / {_share(group.scores[name][1])}" for name in fit.FAMILIES)
         lines.append(f"| {text} | {group.rows} | {len(group.variants)} | {scores} | {group.family} |")
     return "\n".join(lines) + "\n"
 

@@ -26,8 +26,6 @@ FOLDS = 5
 # a group needs this many training variants for its cross-validation
 LEAST_VARIANTS = 3
 FAMILIES = ("ridge", "gaussian_process", "gradient_boosting")
-# a held-back row whose predicted k reads the base off its index counts as this many bounds
-CV_CAP = 10.0
 
 
 class FitError(ReflopError):
@@ -51,7 +49,7 @@ class GroupModel:
     group: tuple
     family: str
     columns: list                   # descriptor names after the variant features
-    scores: dict                    # family -> mean worst share of the bound over the held-back rows
+    scores: dict                    # family -> (worst, mean) share of the bound over the held-back rows
     regressors: list = field(default_factory=list)
     rows: int = 0
     variants: list = field(default_factory=list)
@@ -105,8 +103,8 @@ def _fit_columns(family, matrix, targets, seed):
 
 
 def cross_validate(rows, matrix, targets, seed=SEED):
-    """family -> mean over the rows of the worst share of the bound, each row predicted by a fold
-    that never saw its variant."""
+    """family -> (worst, mean) over the rows of each row's worst share of the bound, each row predicted
+    by a fold that never saw its variant. A row read off the base's index is infinite."""
     names = [row.variant for row in rows]
     variants = sorted(set(names))
     folds = GroupKFold(n_splits=min(FOLDS, len(variants)))
@@ -117,9 +115,15 @@ def cross_validate(rows, matrix, targets, seed=SEED):
             fitted = _fit_columns(family, matrix[train], targets[train], seed)
             predicted = np.column_stack([regressor.predict(matrix[test]) for regressor in fitted])
             for k, vector in zip(test, predicted):
-                shares[k] = min(dataset.share_of(rows[k], vector)[0], CV_CAP)
-        scores[family] = float(np.mean(shares))
+                shares[k] = dataset.share_of(rows[k], vector)[0]
+        finite = shares[np.isfinite(shares)]
+        scores[family] = (float(np.max(shares)), float(np.mean(finite)) if finite.size else math.inf)
     return scores
+
+
+def choice(scores):
+    """The family of the least worst share, then of the least mean; the gate is on the worst."""
+    return min(FAMILIES, key=lambda name: (scores[name][0], scores[name][1], FAMILIES.index(name)))
 
 
 def fit_group(rows, variant_features, seed=SEED):
@@ -132,7 +136,7 @@ def fit_group(rows, variant_features, seed=SEED):
     matrix = matrix_of(rows, variant_features, columns)
     targets = np.asarray([row.target for row in rows], dtype=float)
     scores = cross_validate(rows, matrix, targets, seed)
-    family = min(FAMILIES, key=lambda name: (scores[name], FAMILIES.index(name)))
+    family = choice(scores)
     return GroupModel(group, family, columns, scores, _fit_columns(family, matrix, targets, seed),
                       len(rows), variants)
 
@@ -168,7 +172,7 @@ def train(split_name, training_rows, variant_features, seed=SEED, log=print):
     for text in sorted(grouped):
         models[text] = fit_group(grouped[text], variant_features, seed)
         found = models[text]
-        shown = ", ".join(f"{name} {score:.3f}" for name, score in found.scores.items())
+        shown = ", ".join(f"{name} {worst:.3f} worst, {mean:.3f} mean" for name, (worst, mean) in found.scores.items())
         log(f"  {text}: {found.rows} rows of {len(found.variants)} variants, {found.family} ({shown})")
     return models
 
@@ -274,6 +278,11 @@ def warp_report(variants, rows, log=print):
     for item in residuals:
         mark = "  past the warp's share" if item["share"] > WARP_SHARE else ""
         log(f"  {item['name']}: {item['share']:.3f} ({item['where']}){mark}")
+    bounded = [(name, row.item) for name, mine in rows.items() for row in mine
+               if row.group[0] == "warp" and row.check.get("on_bound")]
+    if bounded:
+        log(f"{len(bounded)} tables whose k ends where C / k meets an end of the base's load index: "
+            + ", ".join(f"{name} {item}" for name, item in bounded))
     misses = [item for item in residuals if item["share"] > WARP_SHARE]
     if misses:
         log(f"{len(misses)} variants whose warp alone is past {WARP_SHARE} of the bound: "

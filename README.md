@@ -83,7 +83,7 @@ Input capacitance is the charge drawn from an ideal ramp (at the 0.0531329 ns in
 
 Leakage is measured in every state of the inputs and the stored value that the cell can hold, as the kit lists them: 8 on dfxtp_1, 12 on dfrtp_4 (with the reset asserted only Q = 0), 32 on sdfxtp_2, 16 on edfxtp_1, 6 on dlxtp_1 (with GATE high Q follows D), 6 on dlclkp_2 (with CLK low M0 follows GATE) and 2 on inv_2. One transient stores the state through the cell's own pins, a clock pulse first and then the final input levels, and holds it for 1 ms. Leakage power is the supply voltage times the mean current drawn from the power and n-well supplies between 0.5 and 1 ms. A window a few ns after the last edge does not work, because floating stack nodes charge through pA of leakage for hundreds of microseconds. The deck integrates with Gear, because trapezoidal ringing leaves tens of pA in a mean supply current. The job fails when the two halves of the window differ by more than 1%, when the supply and ground currents differ by more than 2%, when an output is more than 1% of the supply off the level that the state gives it, or when a storage loop is unresolved. A storage loop is a pair of internal nets that drive each other, found on the netlist graph. The loop nearest the output must also follow the stored value from state to state.
 
-Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's toggle runs at a tenth of the slower of the cell's fastest output transition and a tenth of the pin's own slew, because a slow input ramp switches nothing inside the cell fast. At 1.5 ns a run at a quarter of that step agrees within a tenth of the bound (`tests/test_energy.py`). An input pin's energy is measured as its toggle in every state that leaves the outputs still, with clear and preset released. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is measured as the whole event of the edge that switches the output, clock edge included.
+Internal energy is the energy drawn from the supplies over a window, less the leakage over the window and, when the output rises, the load's C V^2. It is measured on the grids of the kit cell's `internal_power` tables. An input pin's toggle runs at a tenth of the slower of the cell's fastest output transition and a tenth of the pin's own slew, because a slow input ramp switches nothing inside the cell fast. At 1.5 ns a run at a quarter of that step agrees within a tenth of the bound (`tests/test_energy.py`). An input pin's energy is measured as its toggle in every state that leaves the outputs still, with clear and preset released. On dfxtp_1 this makes the CLK rise and fall with Q held. The reset pin's own toggle is taken with Q cleared. In reset, dfrtp_4's clock drives its master against the cleared slave and draws about twice the energy of a normal edge (36.6 against 17.5 fJ at 10 ps, `energy.pin_energy` per state before 6dae230), so a mean that took those states in would describe no clock in use. An arc's energy is measured as the whole event of the edge that switches the output, clock edge included. Its step follows the arc's own step rule but is held to 25 ps. At 1.5 ns and 162 fF the output takes about a nanosecond while the storage nodes switch in tens of picoseconds, and the rule's step of about 100 ps put a dfxtp_1 variant's CLK to Q energy 2.9 fJ high on the rise and 3.2 fJ low on the fall. At 25 ps it came within 0.08 fJ of a run at 12.5 ps (one-point runs of `energy.measure_energy` on dfxtp_1__c225_m139_s105_o075 at 3c711a8, steps of 1, 1/2, 1/4 and 1/8 of the rule's).
 
 The Liberty holds these events in the form that OpenSTA adds up. OpenSTA charges an input pin's own table on every move of the pin and an arc's table on every move of its output, so an arc that held the whole event would count the related pin's own share twice. An arc is therefore written less its related pin's own table at the same slew, on the edge of the pin that moves the output. Both edges of a flop's CLK to Q lose the CLK rise, and dlxtp_1's GATE to Q loses the GATE rise. dlxtp_1's D to Q and dlclkp_2's CLK to GCLK are positive unate, so the output's rise loses the pin's rise and its fall the pin's fall. dfrtp_4's clear arc loses the RESET_B fall. inv_2's A has no table of its own, and its arc keeps the whole event.
 
@@ -171,15 +171,15 @@ Variants run one to a worker process, as many as there are cores, and each runs 
 | each table of each arc | warp of the base's refined table, T(s, C) = g T0(s, C / k) + o0 + o1 s | 5% or 2 ps |
 | rise and fall capacitance of each pin | log of the ratio to the base | 5% or 0.05 fF |
 | leakage of each state | log of the ratio to the base | 5% or 20 pW |
-| energy of each pin and arc, rise and fall | E = r E0(s, C) for a pin, plus q1 C + q2 s C for an arc | 5% or 2 fJ |
+| energy of each pin and arc, rise and fall | ratio r to the base's table, E = r E0(s, C), by least squares over the variant's points | 5% or 2 fJ |
 | delay_rise, delay_fall, leakage and energy labels | log of the ratio to the base | as their figure |
 | gate area | computed from the netlist | |
 
-The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left. The arc's energy gains the load and slew-load terms because one ratio left up to 2.5 times the bound at the slow, heavily loaded corner of dfxtp_1's CLK to Q energy.
+The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left.
 
-**Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row scored by its worst share of the bound, and the least mean wins. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
+**Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row by its worst share of the bound. The family whose worst row is least wins and the mean breaks ties, because the gate is on the worst. A family that reads any row off the base's index is ruled out. Tables whose k ends where C / k meets an end of the base's load index are named. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
 
-**Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed by name in `signoff/pending`. With `--gate`, which `make check` uses, a table or delay label that misses fails even when listed: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
+**Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed by name in `signoff/pending`. With `--gate`, which `make check` uses, every miss fails whether listed or not: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
 
 The committed reports of the full sweep's three splits are `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`.
 

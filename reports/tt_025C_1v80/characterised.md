@@ -1,28 +1,28 @@
 # Characterised cells at tt_025C_1v80
 
-Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit 611257a, 84beb0e, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
+Written by `reflop report` from the results of `reflop characterise --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2,inv_2 --corner tt_025C_1v80` at commit b6baa7c, and from `signoff run` (PASS, read from build/signoff/characterised/report.json).
 
 ## dfxtp_1
 
-Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 201 s on 8 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.8675 um^2. Wall time of the run: 26 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
-| CLK to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 599 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.64 against 16.63 ps) |
+| CLK to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 663 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.64 against 16.63 ps) |
 
-Arcs in all: 439 transients, 599 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
+Arcs in all: 439 transients, 663 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | grid | 4 | 0 | 63 | 115 | 61 |
-| dfxtp_1 | refinement probes | 16 | 0 | 372 | 409 | 83 |
-| dfxtp_1 | quarter-step check | 4 | 0 | 4 | 74 | 0 |
-| dfxtp_1 | pins | 6 | 0 | 6 | 7 | 4 |
-| dfxtp_1 | leakage | 1 | 0 | 8 | 1 | 2 |
-| dfxtp_1 | energy | 9 | 0 | 91 | 95 | 50 |
-| dfxtp_1 | all | 40 | 0 | 544 | 703 | 199 |
+| dfxtp_1 | grid | 0 | 4 | 0 | 0 | 1 |
+| dfxtp_1 | refinement probes | 0 | 16 | 0 | 0 | 2 |
+| dfxtp_1 | quarter-step check | 0 | 4 | 0 | 0 | 0 |
+| dfxtp_1 | pins | 0 | 6 | 0 | 0 | 1 |
+| dfxtp_1 | leakage | 0 | 1 | 0 | 0 | 0 |
+| dfxtp_1 | energy | 2 | 7 | 25 | 21 | 22 |
+| dfxtp_1 | all | 2 | 38 | 25 | 21 | 25 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
@@ -68,7 +68,7 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dfrtp_4
 
-Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 806 s on 4 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7540 um^2. Wall time of the run: 46 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
@@ -81,14 +81,14 @@ Every deck of the cell by kind, CPU seconds of the ngspice processes and the wal
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dfrtp_4 | side-state screens | 4 | 4 | 24 | 77 | 21 |
-| dfrtp_4 | grid | 9 | 0 | 129 | 183 | 138 |
-| dfrtp_4 | refinement probes | 103 | 0 | 2412 | 1853 | 535 |
-| dfrtp_4 | quarter-step check | 8 | 0 | 8 | 171 | 0 |
-| dfrtp_4 | pins | 0 | 14 | 0 | 0 | 2 |
+| dfrtp_4 | side-state screens | 0 | 8 | 0 | 0 | 1 |
+| dfrtp_4 | grid | 0 | 9 | 0 | 0 | 2 |
+| dfrtp_4 | refinement probes | 0 | 103 | 0 | 0 | 11 |
+| dfrtp_4 | quarter-step check | 0 | 8 | 0 | 0 | 0 |
+| dfrtp_4 | pins | 0 | 14 | 0 | 0 | 1 |
 | dfrtp_4 | leakage | 0 | 1 | 0 | 0 | 0 |
-| dfrtp_4 | energy | 16 | 0 | 168 | 191 | 108 |
-| dfrtp_4 | all | 140 | 19 | 2741 | 2474 | 805 |
+| dfrtp_4 | energy | 4 | 12 | 50 | 31 | 31 |
+| dfrtp_4 | all | 4 | 155 | 50 | 31 | 45 |
 
 Side states of RESET_B to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
@@ -160,7 +160,7 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## sdfxtp_2
 
-Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 508 s on 4 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.7840 um^2. Wall time of the run: 40 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
@@ -172,14 +172,14 @@ Every deck of the cell by kind, CPU seconds of the ngspice processes and the wal
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| sdfxtp_2 | side-state screens | 4 | 4 | 24 | 103 | 32 |
-| sdfxtp_2 | grid | 4 | 0 | 63 | 144 | 80 |
-| sdfxtp_2 | refinement probes | 16 | 0 | 372 | 587 | 190 |
-| sdfxtp_2 | quarter-step check | 4 | 0 | 4 | 88 | 0 |
-| sdfxtp_2 | pins | 0 | 56 | 0 | 0 | 7 |
+| sdfxtp_2 | side-state screens | 0 | 8 | 0 | 0 | 1 |
+| sdfxtp_2 | grid | 0 | 4 | 0 | 0 | 1 |
+| sdfxtp_2 | refinement probes | 0 | 16 | 0 | 0 | 1 |
+| sdfxtp_2 | quarter-step check | 0 | 4 | 0 | 0 | 0 |
+| sdfxtp_2 | pins | 0 | 56 | 0 | 0 | 5 |
 | sdfxtp_2 | leakage | 0 | 1 | 0 | 0 | 0 |
-| sdfxtp_2 | energy | 59 | 0 | 441 | 579 | 198 |
-| sdfxtp_2 | all | 87 | 61 | 904 | 1500 | 507 |
+| sdfxtp_2 | energy | 2 | 57 | 25 | 27 | 32 |
+| sdfxtp_2 | all | 2 | 146 | 25 | 27 | 40 |
 
 Side states of CLK to Q, screened at two grid points and at the four corners (delays in ps, rise/fall):
 
@@ -266,7 +266,7 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## edfxtp_1
 
-Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 436 s on 4 workers (cached jobs are not run again).
+Gate area (sum of W times L): 2.5740 um^2. Wall time of the run: 30 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
@@ -278,13 +278,13 @@ Every deck of the cell by kind, CPU seconds of the ngspice processes and the wal
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| edfxtp_1 | grid | 4 | 0 | 63 | 139 | 95 |
-| edfxtp_1 | refinement probes | 28 | 0 | 662 | 784 | 251 |
-| edfxtp_1 | quarter-step check | 4 | 0 | 4 | 106 | 0 |
+| edfxtp_1 | grid | 0 | 4 | 0 | 0 | 1 |
+| edfxtp_1 | refinement probes | 0 | 28 | 0 | 0 | 3 |
+| edfxtp_1 | quarter-step check | 0 | 4 | 0 | 0 | 0 |
 | edfxtp_1 | pins | 0 | 22 | 0 | 0 | 2 |
 | edfxtp_1 | leakage | 0 | 1 | 0 | 0 | 0 |
-| edfxtp_1 | energy | 25 | 0 | 203 | 222 | 88 |
-| edfxtp_1 | all | 61 | 23 | 932 | 1250 | 435 |
+| edfxtp_1 | energy | 2 | 23 | 25 | 21 | 23 |
+| edfxtp_1 | all | 2 | 82 | 25 | 21 | 30 |
 
 Points added to the grid of CLK to Q, where linear interpolation missed a quarter of the bound:
 
@@ -341,26 +341,26 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dlxtp_1
 
-Gate area (sum of W times L): 1.4820 um^2. Wall time of the run: 239 s on 8 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.4820 um^2. Wall time of the run: 32 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
-| D to Q combinational | 8 x 14 | 8 x 11 | 409 | 23 | 259 | 0.004 (fall_transition at 10.0 ps, 0.182 fF: 15.92 against 15.91 ps) |
-| GATE to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 447 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.25 against 16.24 ps) |
+| D to Q combinational | 8 x 14 | 8 x 11 | 409 | 23 | 271 | 0.004 (fall_transition at 10.0 ps, 0.182 fF: 15.92 against 15.91 ps) |
+| GATE to Q rising_edge | 8 x 15 | 8 x 12 | 439 | 24 | 422 | 0.005 (fall_transition at 10.0 ps, 0.182 fF: 16.25 against 16.24 ps) |
 
-Arcs in all: 848 transients, 705 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
+Arcs in all: 848 transients, 694 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dlxtp_1 | grid | 8 | 0 | 126 | 138 | 70 |
-| dlxtp_1 | refinement probes | 31 | 0 | 714 | 483 | 104 |
-| dlxtp_1 | quarter-step check | 8 | 0 | 8 | 85 | 0 |
-| dlxtp_1 | pins | 4 | 0 | 4 | 4 | 3 |
-| dlxtp_1 | leakage | 1 | 0 | 6 | 1 | 1 |
-| dlxtp_1 | energy | 10 | 0 | 126 | 91 | 58 |
-| dlxtp_1 | all | 62 | 0 | 984 | 802 | 238 |
+| dlxtp_1 | grid | 0 | 8 | 0 | 0 | 1 |
+| dlxtp_1 | refinement probes | 0 | 31 | 0 | 0 | 3 |
+| dlxtp_1 | quarter-step check | 0 | 8 | 0 | 0 | 0 |
+| dlxtp_1 | pins | 0 | 4 | 0 | 0 | 0 |
+| dlxtp_1 | leakage | 0 | 1 | 0 | 0 | 0 |
+| dlxtp_1 | energy | 4 | 6 | 50 | 27 | 27 |
+| dlxtp_1 | all | 4 | 58 | 50 | 27 | 32 |
 
 Points added to the grid of D to Q, where linear interpolation missed a quarter of the bound:
 
@@ -410,7 +410,7 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## dlclkp_2
 
-Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 108 s on 8 workers (cached jobs are not run again).
+Gate area (sum of W times L): 1.9110 um^2. Wall time of the run: 13 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
@@ -422,13 +422,13 @@ Every deck of the cell by kind, CPU seconds of the ngspice processes and the wal
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| dlclkp_2 | grid | 5 | 0 | 64 | 46 | 30 |
-| dlclkp_2 | refinement probes | 23 | 0 | 526 | 233 | 43 |
-| dlclkp_2 | quarter-step check | 4 | 0 | 4 | 32 | 0 |
-| dlclkp_2 | pins | 3 | 0 | 3 | 4 | 3 |
-| dlclkp_2 | leakage | 1 | 0 | 6 | 1 | 1 |
-| dlclkp_2 | energy | 6 | 0 | 70 | 44 | 28 |
-| dlclkp_2 | all | 42 | 0 | 673 | 359 | 107 |
+| dlclkp_2 | grid | 0 | 5 | 0 | 0 | 1 |
+| dlclkp_2 | refinement probes | 0 | 23 | 0 | 0 | 2 |
+| dlclkp_2 | quarter-step check | 0 | 4 | 0 | 0 | 0 |
+| dlclkp_2 | pins | 0 | 3 | 0 | 0 | 0 |
+| dlclkp_2 | leakage | 0 | 1 | 0 | 0 | 0 |
+| dlclkp_2 | energy | 2 | 4 | 25 | 9 | 9 |
+| dlclkp_2 | all | 2 | 40 | 25 | 9 | 13 |
 
 Points added to the grid of CLK to GCLK, where linear interpolation missed a quarter of the bound:
 
@@ -471,25 +471,25 @@ As signoff judges it, a delay against the slowest side state and a slew against 
 
 ## inv_2
 
-Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 57 s on 8 workers (cached jobs are not run again).
+Gate area (sum of W times L): 0.4950 um^2. Wall time of the run: 13 s on 8 workers (cached jobs are not run again).
 
 | Arc | Grid | Written | Transients | Jobs | ngspice CPU s | Quarter step, worst share of the bound |
 |---|---|---|---|---|---|---|
-| A to Y combinational | 24 x 26 | 24 x 26 | 2403 | 107 | 213 | 0.058 (fall_transition at 1500.0 ps, 331.431 fF: 851.37 against 848.90 ps) |
+| A to Y combinational | 24 x 26 | 24 x 26 | 2403 | 107 | 157 | 0.058 (fall_transition at 1500.0 ps, 331.431 fF: 851.37 against 848.90 ps) |
 
-Arcs in all: 2403 transients, 213 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
+Arcs in all: 2403 transients, 157 s of ngspice CPU. The Liberty holds the loads within the kit's range (Written); a cell with storage is also run below and above it for the predictions of its sweep.
 
 Every deck of the cell by kind, CPU seconds of the ngspice processes and the wall time spent on each kind:
 
 | Cell | Deck kind | Jobs run | Jobs cached | Transients | ngspice CPU s | Wall s |
 |---|---|---|---|---|---|---|
-| inv_2 | grid | 4 | 0 | 51 | 8 | 7 |
-| inv_2 | refinement probes | 99 | 0 | 2348 | 197 | 41 |
-| inv_2 | quarter-step check | 4 | 0 | 4 | 7 | 0 |
-| inv_2 | pins | 1 | 0 | 1 | 0 | 1 |
-| inv_2 | leakage | 1 | 0 | 2 | 0 | 0 |
-| inv_2 | energy | 3 | 0 | 49 | 8 | 6 |
-| inv_2 | all | 112 | 0 | 2455 | 221 | 55 |
+| inv_2 | grid | 0 | 4 | 0 | 0 | 1 |
+| inv_2 | refinement probes | 0 | 99 | 0 | 0 | 9 |
+| inv_2 | quarter-step check | 0 | 4 | 0 | 0 | 0 |
+| inv_2 | pins | 0 | 1 | 0 | 0 | 0 |
+| inv_2 | leakage | 0 | 1 | 0 | 0 | 0 |
+| inv_2 | energy | 2 | 1 | 25 | 2 | 2 |
+| inv_2 | all | 2 | 110 | 25 | 2 | 12 |
 
 Points added to the grid of A to Y, where linear interpolation missed a quarter of the bound:
 

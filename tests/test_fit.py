@@ -202,3 +202,11 @@ def test_the_family_of_the_least_worst_row_is_chosen_in_either_order():
     # equal worst rows: the mean decides
     assert fit.choice({"ridge": (0.8, 0.5), "gaussian_process": (0.8, 0.3),
                        "gradient_boosting": (0.9, 0.1)}) == "gaussian_process"
+
+
+def test_a_model_of_other_targets_is_refused():
+    variant_features, rows = _synthetic()
+    models = fit.train("sizing", rows, variant_features, log=lambda *_: None)
+    wider = dataset.Row("variant0", "cell", ("label", "delay_rise"), "delay_rise", {}, [0.0, 0.0], {})
+    with pytest.raises(fit.FitError, match="fit again"):
+        fit.predict_rows(_model(models), [wider], variant_features)

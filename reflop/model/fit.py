@@ -185,6 +185,9 @@ def predict_rows(model, rows, variant_features):
         if group is None:
             found.append((None, f"no training cell has the role {group_text(row.group)}"))
             continue
+        if len(group.regressors) != len(row.target):
+            raise FitError(f"the stored model predicts {len(group.regressors)} values for {group_text(row.group)}, "
+                           f"where today's code has {len(row.target)}; fit again")
         matrix = matrix_of([row], variant_features, group.columns)
         found.append((group.predict(matrix)[0], ""))
     return found

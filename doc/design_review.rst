@@ -16,12 +16,12 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - A closed form in slew and load cannot hold a table. Fitted to the kit's dfxtp_1 CLK to Q rise, it leaves 1.55 times the bound, so no predicted table would be written.
      - high
      - Each predicted table is a warp of the unmodified cell's own table, ``T = g T0(s, C / k) + o(s)``.
-     - ``reflop:fit`` and ``reflop:evaluate`` in ``signoff/pending``
+     - ``tests/test_warp.py`` (known g, k, o0 and o1 given back from a base whose corners all differ, read off the grid in both axes and in the last interval, a C / k off the index refused); the warp residual that ``reflop fit`` prints for every variant of a sweep (at most 0.32 of the bound on the CI sweep, 13 of the full sweep's 77 variants past 0.75, all in the ``reports/tt_025C_1v80/`` split reports)
    * - R2
      - Interpolation had no share of the bound. Between slews 0.651 and 1.5 ns at 0.5 fF, linear interpolation of dfxtp_1's CLK to Q rise is 5.3 ps off, so a point between grid points could miss by 1.36 times the bound.
      - high
      - The characteriser adds a midpoint wherever interpolation at an axis midpoint or a cell centre is off by more than a quarter of the bound. Model error gets the other 0.75.
-     - ``tests/test_refinement.py`` (a bump just under and just over the quarter at a slew midpoint, and a bend in load, on a 2 x 2 table whose corners all differ); signoff's between-point items on dfxtp_1. The model share is ``reflop:fit``.
+     - ``tests/test_refinement.py`` (a bump just under and just over the quarter at a slew midpoint, and a bend in load, on a 2 x 2 table whose corners all differ); signoff's between-point items on dfxtp_1. The model's share is held by ``reflop evaluate`` on every held-out variant's grid, centres and reference point.
    * - R3
      - The stage rules assumed the drain comes first. The kit lists source and drain either way (dfxtp_1 X11 ``VPWR a_1059_315# Q``), so the output stage came out empty.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - The split test required disjoint cell lists in the sizing split, which has every cell on both sides by design.
      - medium
      - Variant lists are disjoint in all three splits, cell lists in topology and function only.
-     - ``reflop:split:*`` and ``reflop:fault:leak_topology_cell``
+     - ``tests/test_split.py`` on the six cells' split recomputed from the code and on the split that ``make check`` writes; the ``leak_topology_cell`` fault of ``signoff/characterised.toml``, which that test catches
    * - R9
      - The time step and the CI budget. A 10 ps step put dfxtp_1's Q transition 2.4 ps off at 0.5 fF, and the plan's CI came to 59 of 60 minutes.
      - high
@@ -83,7 +83,7 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - Predicted pin capacitance had no bound. A CLK pin of about 1.8 fF beside an inv_2 input of about 4.5 fF can be predicted 35% low and still keep the ring period within 10%, and held-out variants that never go through the ring have no check at all.
      - high
      - ``evaluate`` compares each held-out variant's predicted rise and fall pin capacitances with its own ``pin_cap.sp`` results, at the label bound of 5%, and a variant that misses stays out of the library.
-     - ``reflop:evaluate`` in ``signoff/pending``
+     - ``reflop evaluate`` in ``make check`` (CI sample within 0.08 of the bound); ``tests/test_fit.py`` (a capacitance ratio at 0.99 and 1.02 of the bound)
    * - S2
      - No step mapped a design with Yosys. A ``next_state`` that OpenSTA accepts and Yosys misreads would ship, and a one-cell library cannot map even a divide-by-two, which needs an inverter.
      - medium
@@ -93,7 +93,7 @@ A second reading of the plan found three more cases. Each held for the plan as w
      - The model predicted one clock energy with Q held and one mean leakage, while the Liberty needs power per arc and leakage per state. With output=2.5 on dfxtp_1 the Q arc gains roughly 10 fJ a cycle that the held-Q ratio never sees.
      - medium
      - Internal energy per arc and edge, and leakage per state, are separate targets of the model, compared with the direct runs in ``evaluate`` at the energy and leakage bounds.
-     - ``reflop:fit`` and ``reflop:evaluate``
+     - ``reflop evaluate`` in ``make check`` (CI sample: energy within 0.39 and leakage within 0.12 of the bound); ``tests/test_fit.py`` (an energy ratio and its worst point by hand)
 
 Building the leakage and energy decks turned up three more cases.
 
@@ -268,7 +268,7 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
      - Two swept cells left about four variants a cell in CI, too few rows for a regressor.
      - high
      - CI sweeps dfxtp_1 alone, 15 variants besides the unmodified cell, and the CI sample of cells is cut (E1) so that they fit.
-     - ``.ci/run`` on a clean clone of fae2958 under ``taskset -c 0,1``: green in 2804 s, the sweep 1087 s of it (``reflop:ci_budget:two_cores`` holds the parts); the held-out gate is ``reflop:evaluate``
+     - ``.ci/run`` on a clean clone of fae2958 under ``taskset -c 0,1``: green in 2804 s, the sweep 1087 s of it (``reflop:ci_budget:two_cores`` holds the parts); the held-out gate is ``reflop evaluate --gate`` in ``make model`` (row T5 of the model below)
    * - D1
      - Dropping the input-slew term of the step rule saved 19% of dfxtp_1's CLK to Q ngspice CPU (360 against 293 s) and 28% of dfrtp_4's (513 against 371 s), with every value of dfxtp_1's tables within 0.046 of the bound of the old rule's (one-off runs of ``arcs.characterise_arc`` on the code of 4f44d3d; dfrtp_4's values were not compared). On the first slew row the step then grows with the load until the internal-edge term takes over, at a load inside the grid, where the quarter-step check at the corners does not look.
      - high
@@ -287,18 +287,18 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
    * - D4
      - A variant's energies (3 x 3 points per arc: the kit power index's first and last and the reference) hold no point between them, so energy between points is never compared for a variant.
      - low
-     - None here. Energy at points no fit saw is compared by ``evaluate``.
-     - ``reflop:evaluate``
+     - None here. ``evaluate`` compares a held-out variant's 9 energy points, which no fit saw, and the reference load lies between points of the base's power index.
+     - ``reflop evaluate``; an energy point inside the last interval of either axis is not run (M3)
    * - D5
      - The delay labels did not say which arcs they speak for, and a clear arc that shares the CLK to Q warp could miss twice the bound unseen.
      - high
      - delay_rise and delay_fall are the worst of the clock and data arcs (rising_edge, falling_edge, combinational), so a latch's D to Q counts and dfrtp_4's clear arc does not. Every arc's own points are stored with each variant as targets of their own.
-     - ``tests/test_sweep.py`` (the worst in either order, a clear arc left out, a missing edge fails); a prediction per arc is ``reflop:fit``
+     - ``tests/test_sweep.py`` (the worst in either order, a clear arc left out, a missing edge fails); the clear arc is a target of its own role, ``async_to_output``, in ``reflop fit``, and its misses stand in the full sweep's reports
    * - D6
      - A special_nfet_01v8 widened to 0.42 um becomes an nfet_01v8, which drives about 6% less at the bin edge (196.8 against 184.9 uA at 1.8 V, tt), so the labels jump where no width feature explains it.
      - medium
      - The specification asks for the substitution, and ngspice finds no special model at 0.42 um. Each variant records the devices substituted, for the features to count by stage.
-     - ``tests/test_variants.py`` (0.42 um finds no special model in ngspice, a special device past its bins is substituted and recorded); the count as a feature is ``reflop:fit``
+     - ``tests/test_variants.py`` (0.42 um finds no special model in ngspice, a special device past its bins is substituted and recorded); ``tests/test_features.py`` (master 1.5 on dfxtp_1 counts two substitutions in the master)
    * - D7
      - A result left half written, or a changed ``.spiceinit``, could be read from the cache as finished.
      - medium
@@ -317,8 +317,8 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
    * - E2
      - The CI sweep holds one cell, so the topology split would have nothing to hold out and the leak fault nothing to leak.
      - medium
-     - None here. The split runs on every cell's netlist, with no ngspice, and fails on an empty held-out set.
-     - ``reflop:split:topology`` and ``reflop:fault:leak_topology_cell``
+     - ``reflop split`` fails on an empty held-out set, so CI writes the sizing split alone. The disjoint check and the leak fault run on the six cells' split recomputed from the code, on names built as the sweep builds them.
+     - ``tests/test_split.py``; the ``leak_topology_cell`` fault
    * - E3
      - A variant written on the base's index times k would end short of the kit's last load at k = 1.4, or run past max_capacitance at k near 1.
      - medium
@@ -327,10 +327,73 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
    * - E4
      - Centres fixed before k is fitted can fall on a written load (at k = 1.76 on a kit index of ratio 3.2) and miss the last interval of a written index.
      - medium
-     - None here. The 25 points are run before any fit; points chosen on the written index are ``evaluate``'s.
-     - ``reflop:evaluate``
+     - None here. The 25 points are run before any fit. Points on the index that a prediction writes need direct runs of their own, which signoff makes on a predicted library.
+     - ``reflop:predicted``
    * - E5
      - slave=0.8 on dfrtp_4 would take 0.42 um devices to 0.336 um, below every bin.
      - low
      - None needed. A width below its bin floor is raised to it, so the stage is built at 1.00 and named so, with a warning.
      - ``tests/test_sweep.py`` (slave=0.8 on dfrtp_4); ``tests/test_variants.py`` (legalisation just under each floor)
+
+The model of a sweep takes in rows T2 and T5 of the third review. Its changed plan (the warp fitted by k alone with g and the offsets solved for each k, a transition sharing its edge's k, a weak pull of g towards 1, an energy form with two load terms, the family chosen by cross-validation, and a CI gate that let an energy miss be listed) was given to a reviewer who had no part in it, with the requirements only. Their findings are M1 to M8, and the plan was changed as the rows say.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T2
+     - Targets kept by pin name have no training rows for sdfxtp_2's SCD and SCE, dlxtp_1's D to Q or dlclkp_2's GCLK, so evaluation would stop or drop them.
+     - high
+     - Targets are kept by role (clock, data, select, asynchronous pin; clock, data or asynchronous arc to output; leakage class by stored value, clock level and asserted reset), with the row's own pin descriptors. A role no training cell has is a miss by name, never a guess.
+     - ``tests/test_roles.py`` (the roles of every pin and arc of the six cells by hand); ``tests/test_fit.py`` (an untrained role is not predicted and is named); ``reports/tt_025C_1v80/function.md`` (dlxtp_1's D to Q is not predicted)
+   * - T5
+     - With misses allowed as listed rows, the unseen-points gate could pass with no held-out variant within its bounds.
+     - high
+     - ``make check`` runs ``reflop split``, ``fit`` and ``evaluate --gate`` on the sizing split of its dfxtp_1 sweep, and every miss of any figure fails CI, listed or not (M1).
+     - ``make model`` in ``make check``: 3 of 3 held-out variants within every bound, worst table 0.66 of the bound (run of ``make full-check`` at b6baa7c); ``tests/test_evaluate.py`` (the gate never lets a miss be listed)
+   * - M1
+     - The changed gate let two of the CI sample's three held-out variants pass while their CLK to Q energy missed by 1.02 and 1.39 of the bound, as listed rows, though energy at held-out points is an accuracy figure of the specification.
+     - high
+     - ``--gate`` fails on every miss, listed or not, and the energy fault was fixed at its source (M2).
+     - ``tests/test_evaluate.py``; ``make model``
+   * - M2
+     - An arc's energy at 1.5 ns and 162 fF was measured with a step of about 100 ps, a tenth of the output transition. One variant rerun at a quarter of the step moved by 2.9 fJ on the rise and 3.2 fJ on the fall, so the direct runs were about 1.5 bounds off, in the base and in the variants.
+     - high
+     - An arc's energy step is held to 25 ps. On that variant the steps of 1, 1/2, 1/4 and 1/8 of the rule's gave 44.74, 41.00, 41.89 and 41.96 fJ on the rise and 42.28, 45.84, 45.50 and 45.58 fJ on the fall, so 25 ps is within 0.08 fJ of 12.5 ps. Every cell's and every variant's energy was measured again (``make full-check`` at b6baa7c).
+     - ``tests/test_energy.py`` (the limit, a step just under it and one just past it); the kept results of b6baa7c. A standing convergence test at the corner is not written.
+   * - M3
+     - The slew-times-load energy term was fitted by the one corner point where s C is 28 times its next value, so it learnt the step error of M2 and carried it into every written energy.
+     - medium
+     - Dropped. With M2 fixed, one ratio per table, as the plan had it, leaves at most 0.38 of the bound on every variant of the CI sweep, and the CI sample's held-out energies are within 0.39.
+     - ``tests/test_fit.py`` (a ratio and its worst point by hand); ``make model``. A variant's energy is run at no point inside the last interval of either axis (D4).
+   * - M4
+     - A weak variant pins its fitted k at the end of the range that keeps C / k on the base's index, and a regressor then predicts past it, off the index.
+     - medium
+     - ``evaluate`` counts a prediction read off the index as a miss with its reason, and ``fit`` names every table whose k ends on that range (12 in the full sweep, on dfrtp_4 and edfxtp_1). ``predict`` refuses such a variant. Widening the base's index needs a new characterisation.
+     - ``tests/test_warp.py`` (a given k off the index refused); ``reflop:warp:k_on_bound``; ``reflop:predict``
+   * - M5
+     - The family chosen by the mean share can have one row far past the bound, where the gate is on the worst row.
+     - medium
+     - The family of the least worst row wins, the mean breaks ties, and a family that reads a row off the base's index is ruled out.
+     - ``tests/test_fit.py`` (the choice in either order, an off-index family ruled out, the tie)
+   * - M6
+     - The function split's data to output role has no training rows, and a disjointness check by variant would pass a held-out cell's unmodified run leaking into training.
+     - medium
+     - A held-out family's unmodified cell is an anchor, read as the base of its warps and never a training row, and the cell lists are checked as well as the variant lists. A role with no training rows is a miss by name, and a group with fewer than three training variants fails the fit.
+     - ``tests/test_split.py``; ``tests/test_fit.py``; ``reports/tt_025C_1v80/function.md``
+   * - M7
+     - A table written on the base's index times k reaches loads the variant was neither fitted nor checked on.
+     - medium
+     - None here. Writing the predicted table on the base points that just span the kit's loads is ``predict``'s (E3), and signoff's direct runs on a predicted library check its last interval.
+     - ``reflop:predict``; ``reflop:predicted``
+   * - M8
+     - The inverse width ratio of a stage the cell lacks would be 1 / 0.
+     - low
+     - The inverse is taken only where the ratio is positive and is 0 otherwise.
+     - ``tests/test_fit.py`` (a missing slave gives finite features)
+

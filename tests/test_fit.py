@@ -210,3 +210,10 @@ def test_a_model_of_other_targets_is_refused():
     wider = dataset.Row("variant0", "cell", ("label", "delay_rise"), "delay_rise", {}, [0.0, 0.0], {})
     with pytest.raises(fit.FitError, match="fit again"):
         fit.predict_rows(_model(models), [wider], variant_features)
+
+
+def test_a_stage_the_cell_lacks_gives_no_infinite_ratio():
+    # log(1 + W / W0) is 0 where the cell lacks the stage, so W / W0 is 0 and its inverse is left 0
+    found = fit.expanded(["width_slave_n", "base_width_slave_n", "width_master_n"], [0.0, 0.0, math.log(3.0)])
+    assert found == pytest.approx([0.0, 0.0, math.log(3.0), 0.0, 0.0, 2.0, 0.5])
+    assert all(math.isfinite(value) for value in found)

@@ -175,13 +175,21 @@ Variants run one to a worker process, as many as there are cores, and each runs 
 | delay_rise, delay_fall, leakage and energy labels | log of the ratio to the base | as their figure |
 | gate area | computed from the netlist | |
 
-The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left.
+The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k, fitted with a free k on the code of 6f56104), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left.
 
 **Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row by its worst share of the bound. The family whose worst row is least wins and the mean breaks ties, because the gate is on the worst. A family that reads any row off the base's index is ruled out. Tables whose k ends where C / k meets an end of the base's load index are named. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
 
 **Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed by name in `signoff/pending`. With `--gate`, which `make check` uses, every miss fails whether listed or not: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
 
-The committed reports of the full sweep's three splits are `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`.
+The CI sample's three held-out variants are within every bound, the worst a rise transition at 0.66 of the bound (`make full-check` at b6baa7c). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md` (`make full-model` at 3595157):
+
+| Split | Held-out variants within every bound | MAPE delay_rise, delay_fall, leakage, energy (%) | Worst table (share of the bound) |
+|---|---|---|---|
+| sizing | 2 of 18 | 3.32, 3.15, 1.66, 0.16 | 5.65 (dfrtp_4's clear arc) |
+| topology | 0 of 11 | 6.00, 7.35, 1.03, 2.50 | 3.29 |
+| function | 0 of 24 | 23.67, 15.79, 4.58, 7.81 | not predicted (dlxtp_1's D to Q has no trained role) |
+
+Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and every variant that misses stands in `signoff/pending` by name with its figure.
 
 ## Mapping a design
 

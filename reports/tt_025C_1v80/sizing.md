@@ -1,0 +1,102 @@
+# Evaluation of the sizing split at tt_025C_1v80
+
+Written by `reflop evaluate --split sizing --label full` at commit 3595157. The model was fitted at commit 3595157 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at b6baa7c), from 59 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
+
+2 of 18 held-out variants are within every bound.
+
+## Labels
+
+| Label | MAPE (%) | Worst (%) |
+|---|---|---|
+| delay_rise | 3.32 | 9.47 |
+| delay_fall | 3.15 | 9.07 |
+| leakage | 1.66 | 4.77 |
+| energy | 0.16 | 0.46 |
+| gate_area (computed from the netlist) | 0.00 | 0.00 |
+
+Histograms of each label's errors: `build/reports/tt_025C_1v80/sizing.full/delay_rise.png`, `build/reports/tt_025C_1v80/sizing.full/delay_fall.png`, `build/reports/tt_025C_1v80/sizing.full/leakage.png`, `build/reports/tt_025C_1v80/sizing.full/energy.png`, `build/reports/tt_025C_1v80/sizing.full/gate_area.png`
+
+## Worst share of the bound by kind
+
+| Kind | Worst share | Variant | Item |
+|---|---|---|---|
+| tables (5% or 2 ps) | 5.653 | sky130_fd_sc_hd__dfrtp_4__c145_m243_s207_o204 | RESET_B->Q clear fall_transition |
+| pin capacitance (5% or 0.05 fF) | 0.653 | sky130_fd_sc_hd__sdfxtp_2__c128_m242_s114_o068 | SCD rise |
+| leakage per state (5% or 20 pW) | 0.144 | sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115 | !CLK&D&!RESET_B&!Q |
+| energy per pin and arc (5% or 2 fJ) | 1.236 | sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115 | RESET_B->Q fall |
+| labels (5% or 2 ps, 20 pW, 2 fJ) | 1.894 | sky130_fd_sc_hd__edfxtp_1__c201_m150_s106_o128 | delay_rise |
+
+## Held-out variants
+
+| Variant | Worst share | Kind | Item | Point | Within |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hd__dfxtp_1__c160_m101_s110_o103 | 1.138 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c180_m110_s101_o130 | 1.710 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c110_m199_s130_o088 | 0.945 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115 | 5.225 | warp | RESET_B->Q clear fall_transition | grid 1.5 ns 0.5512 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c231_m200_s137_o082 | 2.342 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.5512 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c145_m243_s207_o204 | 5.653 | warp | RESET_B->Q clear fall_transition | grid 1.5 ns 0.5512 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c128_m242_s114_o068 | 1.623 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c156_m186_s195_o234 | 1.761 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c144_m102_s219_o154 | 1.217 | label | delay_rise |  | no |
+| sky130_fd_sc_hd__edfxtp_1__c201_m150_s106_o128 | 1.894 | label | delay_rise |  | no |
+| sky130_fd_sc_hd__edfxtp_1__c123_m129_s161_o220 | 1.437 | label | delay_fall |  | no |
+| sky130_fd_sc_hd__edfxtp_1__c109_m105_s125_o118 | 1.282 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlxtp_1__c167_m164_o128 | 0.436 | warp | GATE->Q rising_edge cell_rise | centres 0.1677 ns 0.001961 pF | yes |
+| sky130_fd_sc_hd__dlxtp_1__c141_m218_o162 | 1.496 | warp | GATE->Q rising_edge rise_transition | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlxtp_1__c177_m113_o068 | 2.534 | warp | GATE->Q rising_edge rise_transition | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c175_m202_o185 | 1.373 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c149_m183_o102 | 1.762 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c185_m111_o234 | 4.193 | warp | CLK->GCLK combinational fall_transition | centres 0.03157 ns 0.01971 pF | no |
+
+## Warp residual
+
+The warp alone, fitted on each variant's grid, left at most 3.597 of the bound over the 77 variants of the sweep (sky130_fd_sc_hd__dfrtp_4__c196_m138_s246_o154, RESET_B->Q clear fall_transition at centres 0.8912 ns 0.002833 pF). 13 variants are past the warp's share of 0.75: sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115 (0.83), sky130_fd_sc_hd__dfrtp_4__c231_m200_s137_o082 (0.82), sky130_fd_sc_hd__dfrtp_4__c163_m125_s157_o160 (1.06), sky130_fd_sc_hd__dfrtp_4__c145_m243_s207_o204 (1.26), sky130_fd_sc_hd__dfrtp_4__c128_m219_s111_o189 (1.45), sky130_fd_sc_hd__dfrtp_4__c196_m138_s246_o154 (3.60), sky130_fd_sc_hd__dfrtp_4__c113_m158_s228_o072 (2.49), sky130_fd_sc_hd__dfrtp_4__c152_m113_s125_o238 (2.12), sky130_fd_sc_hd__dfrtp_4__c233_m183_s188_o080 (1.75), sky130_fd_sc_hd__dfrtp_4__c122_m194_s163_o105 (0.91), sky130_fd_sc_hd__edfxtp_1__c243_m169_s218_o069 (1.04), sky130_fd_sc_hd__edfxtp_1__c196_m112_s243_o195 (0.92), sky130_fd_sc_hd__edfxtp_1__c222_m213_s211_o159 (0.88).
+
+## Regressors
+
+Each group's family was chosen by five-fold cross-validation over its training variants, each held-back row scored by its worst share of the bound. The least worst row wins and the mean breaks ties. Each cell gives worst / mean.
+
+| Group | Rows | Variants | Ridge | Gaussian process | Gradient boosting | Chosen |
+|---|---|---|---|---|---|---|
+| capacitance async fall | 10 | 10 | 0.516 / 0.203 | 0.324 / 0.107 | 1.949 / 0.821 | gaussian_process |
+| capacitance async rise | 10 | 10 | 0.436 / 0.191 | 0.315 / 0.105 | 2.034 / 1.044 | gaussian_process |
+| capacitance clock fall | 59 | 59 | 0.329 / 0.058 | 0.163 / 0.048 | 1.291 / 0.321 | gaussian_process |
+| capacitance clock rise | 59 | 59 | 0.323 / 0.057 | 0.157 / 0.047 | 1.296 / 0.337 | gaussian_process |
+| capacitance data fall | 58 | 49 | 0.916 / 0.165 | 6.921 / 3.313 | 1.564 / 0.392 | ridge |
+| capacitance data rise | 58 | 49 | 0.913 / 0.166 | 6.920 / 3.314 | 1.771 / 0.398 | ridge |
+| capacitance select fall | 29 | 29 | 0.804 / 0.212 | 0.612 / 0.114 | 1.871 / 0.678 | gaussian_process |
+| capacitance select rise | 29 | 29 | 0.820 / 0.212 | 0.609 / 0.113 | 1.744 / 0.732 | gaussian_process |
+| energy async_pin fall | 10 | 10 | 0.109 / 0.051 | 0.096 / 0.025 | 0.357 / 0.158 | gaussian_process |
+| energy async_pin rise | 10 | 10 | 0.130 / 0.057 | 0.093 / 0.031 | 0.337 / 0.139 | gaussian_process |
+| energy async_to_output fall | 10 | 10 | 1.927 / 1.020 | 6.723 / 2.981 | 4.530 / 2.101 | ridge |
+| energy clock_pin fall | 59 | 59 | 0.860 / 0.273 | 0.475 / 0.179 | 1.556 / 0.549 | gaussian_process |
+| energy clock_pin rise | 59 | 59 | 0.496 / 0.171 | 0.413 / 0.140 | 2.217 / 0.477 | gaussian_process |
+| energy clock_to_output fall | 59 | 59 | 2.571 / 0.600 | 1.774 / 0.452 | 3.032 / 1.210 | gaussian_process |
+| energy clock_to_output rise | 59 | 59 | 2.582 / 0.552 | 0.996 / 0.365 | 3.328 / 1.043 | gaussian_process |
+| energy data_pin fall | 58 | 49 | 0.566 / 0.155 | 0.598 / 0.156 | 0.828 / 0.204 | ridge |
+| energy data_pin rise | 58 | 49 | 0.214 / 0.074 | 2.031 / 0.612 | 0.607 / 0.146 | ridge |
+| energy data_to_output fall | 10 | 10 | 0.628 / 0.357 | 0.662 / 0.365 | 2.935 / 1.607 | ridge |
+| energy data_to_output rise | 10 | 10 | 0.636 / 0.341 | 0.683 / 0.348 | 2.660 / 1.394 | ridge |
+| energy select_pin fall | 29 | 29 | 0.480 / 0.165 | 0.387 / 0.129 | 1.343 / 0.356 | gaussian_process |
+| energy select_pin rise | 29 | 29 | 0.411 / 0.112 | 0.332 / 0.091 | 0.567 / 0.164 | gaussian_process |
+| label delay_fall | 59 | 59 | 4.245 / 0.838 | 2.271 / 0.597 | 3.469 / 0.956 | gaussian_process |
+| label delay_rise | 59 | 59 | 3.520 / 0.851 | 2.470 / 0.665 | 5.315 / 1.047 | gaussian_process |
+| label energy | 59 | 59 | 0.507 / 0.096 | 0.224 / 0.034 | 1.338 / 0.344 | gaussian_process |
+| label leakage | 59 | 59 | 0.042 / 0.013 | 0.085 / 0.014 | 0.116 / 0.012 | ridge |
+| leakage q0_clk0_async0 | 182 | 59 | 0.135 / 0.037 | 0.111 / 0.033 | 0.113 / 0.029 | gaussian_process |
+| leakage q0_clk0_async1 | 20 | 10 | 0.141 / 0.048 | 0.180 / 0.049 | 0.136 / 0.044 | gradient_boosting |
+| leakage q0_clk1_async0 | 182 | 59 | 0.121 / 0.033 | 0.115 / 0.034 | 0.109 / 0.031 | gradient_boosting |
+| leakage q0_clk1_async1 | 20 | 10 | 0.172 / 0.061 | 0.172 / 0.063 | 0.100 / 0.054 | gradient_boosting |
+| leakage q1_clk0_async0 | 182 | 59 | 0.140 / 0.024 | 0.146 / 0.023 | 0.192 / 0.022 | ridge |
+| leakage q1_clk1_async0 | 182 | 59 | 0.133 / 0.030 | 0.130 / 0.030 | 0.181 / 0.032 | gaussian_process |
+| warp async_to_output cell_fall | 10 | 10 | not predicted / 4.482 | not predicted / 5.247 | 9.515 / 4.090 | gradient_boosting |
+| warp async_to_output fall_transition | 10 | 10 | not predicted / 6.409 | not predicted / 6.048 | 6.376 / 4.384 | gradient_boosting |
+| warp clock_to_output cell_fall | 59 | 59 | not predicted / 1.411 | not predicted / 1.023 | 4.572 / 1.443 | gradient_boosting |
+| warp clock_to_output cell_rise | 59 | 59 | 3.936 / 1.218 | not predicted / 0.933 | 4.239 / 1.432 | ridge |
+| warp clock_to_output fall_transition | 59 | 59 | not predicted / 1.539 | not predicted / 1.215 | 5.290 / 1.364 | gradient_boosting |
+| warp clock_to_output rise_transition | 59 | 59 | 4.831 / 0.808 | not predicted / 0.642 | 5.461 / 1.152 | ridge |
+| warp data_to_output cell_fall | 10 | 10 | 1.039 / 0.549 | 0.728 / 0.346 | 3.849 / 1.985 | gaussian_process |
+| warp data_to_output cell_rise | 10 | 10 | 0.790 / 0.354 | 0.448 / 0.197 | 4.001 / 2.213 | gaussian_process |
+| warp data_to_output fall_transition | 10 | 10 | 1.759 / 0.609 | 1.158 / 0.425 | 6.791 / 3.417 | gaussian_process |
+| warp data_to_output rise_transition | 10 | 10 | 0.773 / 0.338 | 0.789 / 0.368 | 6.366 / 3.089 | ridge |

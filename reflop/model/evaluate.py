@@ -11,7 +11,7 @@ from reflop import commit
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.characterise import sweep
-from reflop.model import dataset, fit, split as splits
+from reflop.model import dataset, fit, split as splits, warp
 
 LABELS = (*dataset.PREDICTED_LABELS, "gate_area")
 KINDS = ("warp", "capacitance", "leakage", "energy", "label")
@@ -263,15 +263,15 @@ def report(evaluation, command, plots):
     lines += [""]
 
     residuals = model.warp_residuals
-    past = [item for item in residuals if item["share"] > fit.WARP_SHARE]
+    past = [item for item in residuals if item["share"] > warp.WARP_SHARE]
     worst = max(residuals, key=lambda item: item["share"]) if residuals else None
     lines += ["## Warp residual", "",
               f"The warp alone, fitted on each variant's grid, left at most {_share(worst and worst['share'])} "
               f"of the bound over the {len(residuals)} variants of the sweep"
               + (f" ({worst['name']}, {worst['where']})." if worst else ".")
-              + (f" {len(past)} variants are past the warp's share of {fit.WARP_SHARE}: "
+              + (f" {len(past)} variants are past the warp's share of {warp.WARP_SHARE}: "
                  + ", ".join(f"{item['name']} ({item['share']:.2f})" for item in past) + "." if past else
-                 f" None is past the warp's share of {fit.WARP_SHARE}."), ""]
+                 f" None is past the warp's share of {warp.WARP_SHARE}."), ""]
 
     lines += ["## Regressors", "",
               "Each group's family was chosen by five-fold cross-validation over its training variants, each "

@@ -8,7 +8,6 @@ from pathlib import Path
 import joblib
 import numpy as np
 import sklearn
-from sklearn.base import clone
 from sklearn.ensemble import GradientBoostingRegressor
 from sklearn.exceptions import ConvergenceWarning
 from sklearn.gaussian_process import GaussianProcessRegressor
@@ -18,8 +17,10 @@ from sklearn.model_selection import GroupKFold
 from sklearn.pipeline import make_pipeline
 from sklearn.preprocessing import StandardScaler
 
+from reflop import commit
+from reflop.characterise import sweep
 from reflop.errors import ReflopError
-from reflop.model import dataset, features, warp
+from reflop.model import dataset, features, split as splits, warp
 
 SEED = 0
 FOLDS = 5
@@ -251,12 +252,9 @@ def warp_residual(rows):
     return worst, where
 
 
-WARP_SHARE = warp.WARP_SHARE
-
-
 # the whole fit of a split
 
-def sweep_rows(variants, anchors, log=print):
+def sweep_rows(variants, anchors):
     """(variant features, rows) of every characterised variant of the sweep."""
     variant_features, rows = {}, {}
     for variant in variants:
@@ -269,7 +267,7 @@ def sweep_rows(variants, anchors, log=print):
 
 
 def warp_report(variants, rows, log=print):
-    """Every variant's warp residual, printed; those past WARP_SHARE of the bound are listed by name."""
+    """Every variant's warp residual, printed; those past the warp's share of the bound are listed by name."""
     residuals = []
     for variant in variants:
         if variant.name not in rows:
@@ -279,26 +277,22 @@ def warp_report(variants, rows, log=print):
     log(f"warp residual, worst share of the bound over each variant's grid, centres and reference "
         f"({len(residuals)} variants):")
     for item in residuals:
-        mark = "  past the warp's share" if item["share"] > WARP_SHARE else ""
+        mark = "  past the warp's share" if item["share"] > warp.WARP_SHARE else ""
         log(f"  {item['name']}: {item['share']:.3f} ({item['where']}){mark}")
     bounded = [(name, row.item) for name, mine in rows.items() for row in mine
                if row.group[0] == "warp" and row.check.get("on_bound")]
     if bounded:
         log(f"{len(bounded)} tables whose k ends where C / k meets an end of the base's load index: "
             + ", ".join(f"{name} {item}" for name, item in bounded))
-    misses = [item for item in residuals if item["share"] > WARP_SHARE]
+    misses = [item for item in residuals if item["share"] > warp.WARP_SHARE]
     if misses:
-        log(f"{len(misses)} variants whose warp alone is past {WARP_SHARE} of the bound: "
+        log(f"{len(misses)} variants whose warp alone is past {warp.WARP_SHARE} of the bound: "
             + ", ".join(f"{item['name']} {item['share']:.2f}" for item in misses))
     return residuals
 
 
 def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print):
     """Fit the split's training variants of the sweep and store the model; returns it with its path."""
-    from reflop import commit
-    from reflop.characterise import sweep
-    from reflop.model import split as splits
-
     work = Path(work)
     settings, variants = sweep.load(work, corner, label)
     chosen = splits.load(work, corner, label)
@@ -316,7 +310,7 @@ def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print
 
     anchors = dataset.anchors(variants, corner, work)
     log(f"features and warps of {sum(1 for variant in variants if variant.status != 'failed')} variants")
-    variant_features, rows = sweep_rows(variants, anchors, log)
+    variant_features, rows = sweep_rows(variants, anchors)
     residuals = warp_report(variants, rows, log)
 
     training = [row for name in part["training"] for row in rows[name]]

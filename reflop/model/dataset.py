@@ -20,7 +20,7 @@ BOUNDS = {
     "capacitance": (0.05, 0.05e-15),
     "leakage": (0.05, 20e-12),
     "energy": (0.05, 2e-15),
-    "delay": (0.05, 2e-12),
+    "delay": (warp.BOUND_SHARE, warp.BOUND_FLOOR),
 }
 LABEL_BOUNDS = {"delay_rise": "delay", "delay_fall": "delay", "leakage": "leakage", "energy": "energy"}
 PREDICTED_LABELS = tuple(LABEL_BOUNDS)
@@ -202,19 +202,12 @@ def energy_role(anchor, table):
     return f"{anchor.pin_roles[table.pin]}_pin"
 
 
-def energy_terms(base, edge, slew, load):
-    """The one column of the energy ratio: the base's energy at the points."""
-    return energy_at(base, edge, slew, load)[:, None]
-
-
 def energy_fit(base, edge, slew, load, value):
-    """E = r E0(s, C), r by least squares in shares of the bound."""
-    columns = energy_terms(base, edge, slew, load)
-    weight = bound_of("energy", value)
-    if not np.any(columns[:, 0]):
+    """[r] of E = r E0(s, C), by least squares in shares of the bound."""
+    reference = energy_at(base, edge, slew, load) / bound_of("energy", value)
+    if not np.any(reference):
         raise DatasetError("the unmodified cell's energy is zero at every point")
-    solution, *_ = np.linalg.lstsq(columns / weight[:, None], value / weight, rcond=None)
-    return [float(item) for item in solution]
+    return [float(np.dot(reference, value / bound_of("energy", value)) / np.dot(reference, reference))]
 
 
 def energy_rows(variant, anchor, subckt):
@@ -299,7 +292,7 @@ def ratio_share(row, vector, kind, log=True):
 
 def energy_share(row, vector):
     slew, load, value = row.check["points"]
-    predicted = energy_terms(row.check["base"], row.check["edge"], slew, load) @ np.asarray(vector, dtype=float)
+    predicted = vector[0] * energy_at(row.check["base"], row.check["edge"], slew, load)
     share = np.abs(predicted - value) / bound_of("energy", value)
     k = int(np.argmax(share))
     return float(share[k]), f"{slew[k] * 1e9:.4g} ns {load[k] * 1e12:.4g} pF"

@@ -8,6 +8,7 @@ from reflop.errors import ReflopError
 from reflop.model.roles import PIN_ROLES, pin_roles
 from reflop.netlist.graph import SUPPLIES, gate_nets, inverter_graph, polarity, storage_loops
 from reflop.netlist.stages import STAGES
+from reflop.netlist import variants
 from reflop.netlist.variants import NFET, SPECIAL
 
 POLARITIES = ("n", "p")
@@ -174,15 +175,11 @@ def _pins(kit_cell, subckt):
     return inputs, outputs
 
 
-def _stages(stage_of, base):
-    unknown = sorted(set(stage_of) - set(base))
-    unmapped = sorted(set(base) - set(stage_of))
-    if unknown or unmapped:
-        raise FeatureError(f"stage map does not match the netlist"
-                           f" (not in the netlist: {unknown}, in no stage: {unmapped})")
-    strange = sorted({str(stage) for stage in stage_of.values() if stage not in STAGES})
-    if strange:
-        raise FeatureError(f"unknown stages {strange} (expected {', '.join(STAGES)})")
+def _stages(stage_of, base_subckt):
+    try:
+        variants.staged(base_subckt, stage_of)
+    except variants.VariantError as error:
+        raise FeatureError(str(error)) from None
 
 
 def _substituted(substitutions, stage_of, devices, base):
@@ -205,7 +202,7 @@ def features(subckt, base_subckt, stage_of, kit_cell, substitutions=()):
         raise FeatureError(f"{kit_cell.name} has no ff, latch or statetable, so it has no stages and no"
                            f" features (a cell with no storage is never swept)")
     devices, base = _matched(subckt, base_subckt)
-    _stages(stage_of, base)
+    _stages(stage_of, base_subckt)
     inputs, outputs = _pins(kit_cell, base_subckt)
     roles = pin_roles(kit_cell)
     clock = next(name for name, role in roles.items() if role == "clock")

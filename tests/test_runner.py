@@ -290,3 +290,125 @@ def test_resource_messages_and_deck_errors_apart():
     assert runner._resource_error(f"Note: x\n{OUT_OF_MEMORY}\n") == OUT_OF_MEMORY
     assert runner._resource_error("Error: LU Decomposition Failed - NO MEMORY\n")
     assert runner._resource_error("Error: no such vector slew\n") == ""
+
+
+# a transient whose time step collapses
+
+TRANSIENT = """* tiny transient
+v1 a 0 pulse(0 1 1n 100p 100p 1n 3n)
+r1 a b 1k
+c1 b 0 100f
+.control
+tran 1.0000e-11 3.000000e-09 0 2.0000e-11
+meas tran peak max v(b)
+echo "@reflop peak $&peak"
+.endc
+.end
+"""
+
+TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 1.4e-09, timestep = 1.25e-22: trouble with node vd#branch"
+
+
+def collapsing(tmp_path, monkeypatch, failures):
+    """An ngspice on PATH that keeps each deck it is given and stops on its first FAILURES runs as a
+    transient does when its step collapses."""
+    runner.ngspice_version()
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    count = tmp_path / "count"
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\necho >> "{count}"\nrun=$(wc -l < "{count}")\n'
+                      f'cp deck.sp "{tmp_path}/deck$run.sp"\n'
+                      f'if [ "$run" -le {failures} ]; then\n'
+                      f'    echo "{TIMESTEP}"\n    exit 1\nfi\n'
+                      f'exec {shutil.which("ngspice")} "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def transient_of(deck):
+    (line,) = [line for line in deck.splitlines() if line.startswith("tran ")]
+    return [float(value) for value in line.split()[1:]]
+
+
+def test_a_collapsing_step_runs_again_at_half_the_step(tmp_path, monkeypatch):
+    collapsing(tmp_path, monkeypatch, 1)
+    runner.TALLY = runner.Tally()
+    job = runner.Job("rc", TRANSIENT, ["peak"], points="(1e-10 s, 1e-13 F)")
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert result.ok and result.fallback == "half step" and result.retries == 1
+    assert result.values["peak"] == pytest.approx(1.0, abs=0.01)
+    assert transient_of((tmp_path / "deck2.sp").read_text()) == [5e-12, 3e-9, 0, 1e-11]
+    assert ".option method=gear" not in (tmp_path / "deck2.sp").read_text()
+    assert runner.TALLY.fallbacks == [{"job": "rc", "points": "(1e-10 s, 1e-13 F)", "fallback": "half step",
+                                       "ok": True}]
+    assert runner.TALLY.stored()["fallbacks"] == runner.TALLY.fallbacks
+
+    # the cache keeps the fallback, so a second run names it as well
+    runner.TALLY = runner.Tally()
+    again, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert again.cached and again.fallback == "half step" and runner.TALLY.fallbacks[0]["fallback"] == "half step"
+
+
+def test_then_with_gear_at_half_the_step(tmp_path, monkeypatch):
+    collapsing(tmp_path, monkeypatch, 2)
+    result, = runner.run_jobs([runner.Job("rc", TRANSIENT, ["peak"])], tmp_path, kind="grid")
+    assert result.ok and result.fallback == "gear" and result.retries == 2
+    third = (tmp_path / "deck3.sp").read_text()
+    assert third.splitlines()[1] == ".option method=gear"
+    assert transient_of(third) == [5e-12, 3e-9, 0, 1e-11]
+
+
+def test_a_step_that_collapses_after_both_fallbacks_fails(tmp_path, monkeypatch):
+    collapsing(tmp_path, monkeypatch, 3)
+    runner.TALLY = runner.Tally()
+    job = runner.Job("rc", TRANSIENT, ["peak"])
+    result, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert not result.ok and "Timestep too small" in result.reason and "gear fallback" in result.reason
+    assert result.retries == 2 and not (tmp_path / "deck4.sp").exists()
+    with pytest.raises(runner.JobError, match="Timestep too small"):
+        result.require()
+    assert runner.TALLY.fallbacks[0]["ok"] is False
+
+    # stored as failed, and read back as failed with its fallback
+    cached, = runner.run_jobs([job], tmp_path, kind="grid")
+    assert cached.cached and not cached.ok and cached.fallback == "gear"
+
+
+def test_other_ngspice_errors_keep_the_gmin_steps(tmp_path, monkeypatch):
+    stand_in_error = "Error: singular matrix: check node b"
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    count = tmp_path / "count"
+    runner.ngspice_version()
+    script = folder / "ngspice"
+    script.write_text(f'#!/bin/sh\necho >> "{count}"\ncp deck.sp "{tmp_path}/deck$(wc -l < "{count}").sp"\n'
+                      f'if [ $(wc -l < "{count}") -le 1 ]; then echo "{stand_in_error}"; exit 1; fi\n'
+                      f'exec {shutil.which("ngspice")} "$@"\n')
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    result, = runner.run_jobs([runner.Job("rc", TRANSIENT, ["peak"])], tmp_path, kind="grid")
+    assert result.ok and result.fallback == "" and result.retries == 1
+    second = (tmp_path / "deck2.sp").read_text()
+    assert ".option gminsteps=50" in second and transient_of(second) == [1e-11, 3e-9, 0, 2e-11]
+
+
+def test_a_fallback_deck_halves_every_transient_and_refuses_an_odd_one():
+    deck = TRANSIENT.replace("tran 1.0000e-11", "reset\ntran 1.0000e-11", 1) + "tran 4e-12 1e-9 0 8e-12\n"
+    halved = runner.fallback_deck(deck, "half step")
+    steps = [[float(value) for value in line.split()[1:]] for line in halved.splitlines() if line.startswith("tran ")]
+    assert steps == [[5e-12, 3e-9, 0, 1e-11], [2e-12, 1e-9, 0, 4e-12]]
+    with pytest.raises(ValueError, match="not understood"):
+        runner.fallback_deck(TRANSIENT.replace("0 2.0000e-11", "0"), "half step")
+    with pytest.raises(ValueError, match="unknown fallback"):
+        runner.fallback_deck(TRANSIENT, "trap")
+
+
+def test_a_cache_entry_with_an_unknown_fallback_is_run_again(tmp_path):
+    job = runner.Job("rc", TRANSIENT, ["peak"])
+    runner.run_jobs([job], tmp_path, kind="grid")
+    path = runner.Cache(tmp_path / "cache").path(job.key())
+    entry = json.loads(path.read_text())
+    entry["fallback"] = "euler"
+    path.write_text(json.dumps(entry))
+    assert runner.Cache(tmp_path / "cache").get(job.key()) is None and not path.exists()

@@ -196,22 +196,27 @@ def _where(bench, arc, plan, slew, load):
     return f"{bench.cell.name} {arc.related_pin}->{arc.pin} ({plan.side_state}) at slew {slew:g}, load {load:g}"
 
 
+def _points(plan, chunk):
+    return f"{plan.side_state} at " + ", ".join(f"({slew:g} s, {load:g} F)" for slew, load, _ in chunk)
+
+
 def _run_points(bench, plans, arc, runs, work, stats, kind, progress=None, single=()):
     """Run (plan index, slew, load, step) points; returns ngspice's figures of each, levels checked.
 
     The runs of single go first, one a job, so that long fine runs spread over the pool.
     """
     jobs = []
+    name = f"{bench.cell.name} {arc.related_pin}->{arc.pin}"
     for k, slew, load, step in single:
         deck, expect = arc_deck(bench, plans[k], arc, [(slew, load, step)])
-        jobs.append((k, [(slew, load, step)], runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}",
-                                                         deck, expect, kind="step_check")))
+        jobs.append((k, [(slew, load, step)], runner.Job(name, deck, expect, kind="step_check",
+                                                         points=_points(plans[k], [(slew, load, step)]))))
     for k, plan in enumerate(plans):
         mine = [run for run in runs if run[0] == k]
         for start in range(0, len(mine), POINTS_PER_JOB):
             chunk = [(slew, load, step) for _, slew, load, step in mine[start:start + POINTS_PER_JOB]]
             deck, expect = arc_deck(bench, plan, arc, chunk)
-            jobs.append((k, chunk, runner.Job(f"{bench.cell.name} {arc.related_pin}->{arc.pin}", deck, expect)))
+            jobs.append((k, chunk, runner.Job(name, deck, expect, points=_points(plan, chunk))))
     results = runner.run_jobs([job for _, _, job in jobs], work, kind=kind, progress=progress)
     measured = {}
     slopes = tuple(f"slope{n}{window}" for n in range(len(bench.gate_nets)) for window in "ab")

@@ -128,9 +128,13 @@ def characterise(cell, corner, work=Path("build"), refine=True, progress=True, l
         cell=name, corner=corner, netlist=str(netlist), area=gate_area(netlist, name),
         timing=timing, capacitance=capacitances, refined=refine,
         seconds=time.monotonic() - started, workers=runner.workers(), commit=commit(),
-        leakage=states, energy=tables, ngspice=runner.TALLY.stored(), sources=stored.sources_digest())
+        leakage=states, energy=tables, ngspice=runner.TALLY.stored(), sources=stored.sources_digest(),
+        inputs=stored.inputs_digest(corner, work))
     whole = runner.TALLY.total()
     log(f"{label}: {whole.transients} transients in {whole.jobs} ngspice jobs, {whole.cpu_seconds:.0f} s of "
         f"ngspice CPU in {whole.wall_seconds:.0f} s of wall time ({whole.cached} jobs cached)")
+    for item in runner.TALLY.fallbacks:
+        log(f"{label}: {item['job']} stopped on a collapsing time step and ran with the {item['fallback']} "
+            f"fallback: {item['points'] or 'every point of its deck'}")
     results.save(result, work)
     return result

@@ -34,6 +34,7 @@ class Characterisation:
     energy: list                    # EnergyTable, one for each internal_power group
     ngspice: dict = dataclasses.field(default_factory=dict)   # runner.Tally.stored(): totals and each deck kind
     sources: str = ""               # stored.sources_digest() of the code that made it
+    inputs: dict = dataclasses.field(default_factory=dict)    # stored.inputs_digest(): device models, kit Liberty
 
     @property
     def checked(self):

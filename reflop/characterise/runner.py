@@ -23,6 +23,8 @@ from reflop.files import write_atomic
 
 RESULT_TAG = "@reflop"
 GMIN_STEPS = (None, 50, 200)    # first run, then two retries
+# a transient that stops on "timestep too small" is run again at half its step, then with gear as well
+FALLBACKS = ("half step", "gear")
 LOST_RERUNS = 2
 INCLUDE = re.compile(r'^[ \t]*\.include[ \t]+"?([^\s"]+)', re.IGNORECASE | re.MULTILINE)
 LIBRARY = re.compile(r'^[ \t]*\.lib[ \t]+"?([^\s"]+)"?[ \t]+\w', re.IGNORECASE | re.MULTILINE)
@@ -78,6 +80,7 @@ class Job:
     deck: str
     expect: list = field(default_factory=list)
     kind: str = ""          # deck kind of the tally where it is not that of its run_jobs call
+    points: str = ""        # the points the deck runs, named where a fallback is recorded
 
     def key(self):
         return job_key(self.deck)
@@ -96,6 +99,7 @@ class Result:
     wall_seconds: float = 0.0
     cpu_seconds: float = 0.0        # user plus system time of the ngspice processes
     cacheable: bool = True
+    fallback: str = ""              # the one of FALLBACKS that every point of the deck was run with
 
     def require(self):
         if not self.ok:
@@ -130,6 +134,13 @@ def _included_files(path, seen):
     text = path.read_text(errors="replace")
     for name in included_names(text):
         _included_files(path.parent / name, seen)
+
+
+def included_files(path):
+    """The file and every file it includes, in the order ngspice reads them."""
+    seen = {}
+    _included_files(path, seen)
+    return list(seen)
 
 
 def _file_digest(path):
@@ -181,6 +192,35 @@ def _with_gmin_steps(deck, steps):
         return deck
     lines = deck.splitlines(keepends=True)
     return lines[0] + f".option gminsteps={steps}\n" + "".join(lines[1:])
+
+
+def _timestep_too_small(error):
+    return isinstance(error, NgspiceError) and "timestep too small" in str(error).lower()
+
+
+def _half_step(deck):
+    """The deck with the step and the largest step of every transient halved."""
+    lines = []
+    for line in deck.splitlines(keepends=True):
+        fields = line.split()
+        if fields and fields[0] == "tran":
+            if len(fields) != 5:
+                raise ValueError(f"transient line not understood for a smaller step: {line.strip()!r}")
+            step, stop, start, largest = (float(value) for value in fields[1:])
+            line = f"tran {step / 2:.4e} {stop:.6e} {start:g} {largest / 2:.4e}\n"
+        lines.append(line)
+    return "".join(lines)
+
+
+def fallback_deck(deck, fallback):
+    """The deck of a fallback: half the step, then gear integration at half the step."""
+    if fallback not in FALLBACKS:
+        raise ValueError(f"unknown fallback {fallback!r}")
+    halved = _half_step(deck)
+    if fallback == "half step":
+        return halved
+    lines = halved.splitlines(keepends=True)
+    return lines[0] + ".option method=gear\n" + "".join(lines[1:])
 
 
 def _resource_error(log):
@@ -273,6 +313,8 @@ def execute(job, work):
     folder = work / "runs" / f"worker{os.getpid()}"
     kept = work / "failed" / key
     decks = [_with_gmin_steps(job.deck, steps) for steps in GMIN_STEPS]
+    fallbacks = list(FALLBACKS)
+    fallback = ""
     lost = 0
     cpu_seconds = 0.0
     for attempt in itertools.count():
@@ -284,19 +326,26 @@ def execute(job, work):
             if isinstance(error, LostRunError) and lost < LOST_RERUNS:
                 lost += 1
                 continue
+            # gmin stepping does not cure a step that collapses, so such a run takes the fallbacks instead
+            if _timestep_too_small(error) and fallbacks:
+                fallback = fallbacks.pop(0)
+                decks = [fallback_deck(job.deck, fallback)]
+                continue
             if isinstance(error, NgspiceError) and len(decks) > 1:
                 decks.pop(0)
                 continue
             _keep_failed(folder, kept)
             log_path = kept / "deck.log"
             log = log_path.read_text() if log_path.exists() else ""
-            return Result(job.name, key, False, {}, str(error), _tail(log), attempt, False,
-                          time.monotonic() - start, cpu_seconds, cacheable=isinstance(error, DeckFailure))
+            reason = str(error) + (f" (after the {fallback} fallback)" if fallback else "")
+            return Result(job.name, key, False, {}, reason, _tail(log), attempt, False,
+                          time.monotonic() - start, cpu_seconds, cacheable=isinstance(error, DeckFailure),
+                          fallback=fallback)
 
         shutil.rmtree(folder, ignore_errors=True)
         shutil.rmtree(kept, ignore_errors=True)
         return Result(job.name, key, True, values, "", _tail(log), attempt, False,
-                      time.monotonic() - start, cpu_seconds)
+                      time.monotonic() - start, cpu_seconds, fallback=fallback)
 
 
 class Cache:
@@ -317,9 +366,13 @@ class Cache:
             values = {name: float(value) for name, value in entry["values"].items()}
             if entry["ok"] and not all(math.isfinite(value) for value in values.values()):
                 raise ValueError("non-finite value")
+            # entries written before the fallbacks existed carry none
+            fallback = entry.get("fallback", "")
+            if fallback not in ("", *FALLBACKS):
+                raise ValueError(f"unknown fallback {fallback!r}")
             return Result(entry["name"], key, bool(entry["ok"]), values, entry["reason"],
                           entry["log_tail"], int(entry["retries"]), True, float(entry["wall_seconds"]),
-                          float(entry["cpu_seconds"]))
+                          float(entry["cpu_seconds"]), fallback=fallback)
         except (ValueError, KeyError, TypeError, AttributeError):
             # a garbled entry is dropped and the job runs again
             path.unlink()
@@ -332,6 +385,7 @@ class Cache:
             "name": result.name, "ok": result.ok, "values": result.values,
             "reason": result.reason, "log_tail": result.log_tail,
             "retries": result.retries, "wall_seconds": result.wall_seconds, "cpu_seconds": result.cpu_seconds,
+            "fallback": result.fallback,
         }
         write_atomic(path, json.dumps(entry))
 
@@ -372,6 +426,7 @@ class Tally:
 
     def __init__(self):
         self.kinds = {}
+        self.fallbacks = []
 
     def of(self, kind):
         if kind not in KINDS:
@@ -380,6 +435,9 @@ class Tally:
 
     def add(self, kind, job, result):
         work = self.of(job.kind or kind)
+        if result.fallback:
+            self.fallbacks.append({"job": job.name, "points": job.points, "fallback": result.fallback,
+                                   "ok": result.ok})
         if result.cached:
             work.cached += 1
             return
@@ -394,9 +452,10 @@ class Tally:
         return whole
 
     def stored(self):
-        """The tally as stored with a characterisation: totals, and each kind in KINDS order."""
+        """The tally as stored with a characterisation: totals, each kind in KINDS order, and every job
+        that needed a fallback."""
         kinds = {kind: dataclasses.asdict(self.kinds[kind]) for kind in KINDS if kind in self.kinds}
-        return dict(dataclasses.asdict(self.total()), kinds=kinds)
+        return dict(dataclasses.asdict(self.total()), kinds=kinds, fallbacks=list(self.fallbacks))
 
 
 TALLY = Tally()

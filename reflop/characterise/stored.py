@@ -14,16 +14,19 @@ from pathlib import Path
 
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
-from reflop.kit import paths
+from reflop.kit import models, paths
 from reflop.characterise import results, runner
 
 PACKAGE = Path(__file__).resolve().parent.parent
-# every source that decides a kit cell's stored results; the Liberty writer, reports and the sweep do not
-SOURCES = ("characterise/arcs.py", "characterise/bench.py", "characterise/cell.py", "characterise/energy.py",
-           "characterise/leakage.py", "characterise/pincap.py", "characterise/power.py",
+# every module that characterise/cell.py imports, and the decks; the Liberty writer, reports and the
+# sweep do not decide a kit cell's stored results (tests/test_stored.py checks the list against the imports)
+SOURCES = ("__init__.py", "errors.py", "files.py",
+           "characterise/__init__.py", "characterise/arcs.py", "characterise/bench.py", "characterise/cell.py",
+           "characterise/energy.py", "characterise/leakage.py", "characterise/pincap.py", "characterise/power.py",
            "characterise/refinement.py", "characterise/results.py", "characterise/runner.py",
-           "characterise/states.py", "characterise/stimulus.py", "decks/*.sp", "kit/*.py", "kit/*.tcl",
-           "netlist/*.py", "liberty/boolean.py", "liberty/reader.py")
+           "characterise/states.py", "characterise/stimulus.py", "characterise/stored.py",
+           "decks/*.py", "decks/*.sp", "kit/*.py", "kit/*.tcl", "netlist/*.py",
+           "liberty/__init__.py", "liberty/boolean.py", "liberty/reader.py")
 PROVENANCE = "provenance.json"
 
 
@@ -48,6 +51,35 @@ def file_digest(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
+def models_digest(corner, work):
+    """SHA-256 over the device-model files that the decks of the corner include, in the order read.
+
+    Files are named relative to the kit's root, so that a kit installed elsewhere gives the same digest.
+    """
+    section = paths.corner_conditions(corner)[0]
+    section_file = models.write_section(section, Path(work) / "spice")
+    included = runner.included_files(section_file)[1:]
+    if not included:
+        raise StoredError(f"{section_file} includes no device-model file")
+    digest = hashlib.sha256(section.encode())
+    root = paths.pdk_root().resolve()
+    for path in included:
+        name = path.relative_to(root) if path.is_relative_to(root) else path
+        digest.update(b"\0" + str(name).encode() + b"\0")
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def inputs_digest(corner, work):
+    """The digests of what the kit gives a characterisation besides the netlist: the device models
+    that the decks include and the corner's Liberty (thresholds, slew derate, index and arcs)."""
+    return {"models": models_digest(corner, work),
+            "liberty": file_digest(paths.require(paths.liberty_path(corner), "kit Liberty"))}
+
+
+INPUTS = {"models": "the device models that the decks include", "liberty": "the kit Liberty of the corner"}
+
+
 def provenance(cells, corner, work):
     """What made the stored results of cells: sources, ngspice, each cell's netlist.
 
@@ -56,14 +88,19 @@ def provenance(cells, corner, work):
     """
     netlists, made = {}, {}
     today = sources_digest()
+    inputs = inputs_digest(corner, work)
     for cell in cells:
         result = results.load(cell, corner, work)
         if result.sources != today:
             raise StoredError(f"{result.cell}: characterised by other code than today's (commit {result.commit}); "
                               "characterise it again before it is kept")
+        for key, what in INPUTS.items():
+            if result.inputs.get(key) != inputs[key]:
+                raise StoredError(f"{result.cell}: {what} changed since it was characterised "
+                                  f"(commit {result.commit}); characterise it again before it is kept")
         netlists[paths.full_name(cell)] = file_digest(result.netlist)
         made[paths.full_name(cell)] = result.commit
-    return {"corner": corner, "commit": made, "sources": today, "ngspice": runner.ngspice_version(),
+    return {"corner": corner, "commit": made, "sources": today, **inputs, "ngspice": runner.ngspice_version(),
             "netlists": netlists}
 
 
@@ -98,6 +135,11 @@ def restore(cells, corner, work, folder, netlist_of):
     if made.get("sources") != sources_digest():
         raise StoredError(f"{folder}: the characteriser changed since these results were made "
                           f"({made.get('commit')}); {rerun}")
+    inputs = inputs_digest(corner, work)
+    for key, what in INPUTS.items():
+        if made.get(key) != inputs[key]:
+            raise StoredError(f"{folder}: {what} changed since these results were made ({made.get('commit')}); "
+                              f"{rerun}")
     if made.get("ngspice") != runner.ngspice_version():
         raise StoredError(f"{folder}: made with {made.get('ngspice')}, not {runner.ngspice_version()}; {rerun}")
     restored = []

@@ -1,17 +1,23 @@
+import dataclasses
 import json
 import math
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from reflop.characterise import results, sweep
+from reflop import cli
+from reflop.characterise import labels, results, sweep
 from reflop.characterise.sweep import arc_key
 from reflop.model import dataset, evaluate, fit, split as splits
 
 CORNER = "tt_025C_1v80"
 BUILD = Path(__file__).resolve().parent.parent / "build"
+PREFIX = "sky130_fd_sc_hd__"
+CELL = PREFIX + "dfxtp_1"
+FAMILY = PREFIX + "sdfxtp_2"
 
 
 def _outcome(name, shares, labels=None):
@@ -53,15 +59,29 @@ PENDING = "reflop:sizing:cell__listed  misses its energy\nreflop:ring  not built
 def test_a_listed_miss_passes_and_an_unlisted_one_fails():
     listed = _outcome("cell__listed", [("energy", 1.4)])
     unlisted = _outcome("cell__other", [("energy", 1.4)])
-    assert evaluate.unlisted_misses([listed, unlisted], PENDING) == [unlisted]
+    assert evaluate.unlisted_misses([listed, unlisted], PENDING, "sizing") == [unlisted]
 
 
 def test_the_gate_never_lets_a_miss_be_listed():
     table = _outcome("cell__listed", [("warp", 1.2)])
     energy = _outcome("cell__listed", [("energy", 1.2), ("warp", 0.5)])
     within = _outcome("cell__listed", [("energy", 0.9)])
-    assert evaluate.unlisted_misses([table, energy, within], PENDING) == []
-    assert evaluate.unlisted_misses([table, energy, within], PENDING, gate=True) == [table, energy]
+    assert evaluate.unlisted_misses([table, energy, within], PENDING, "sizing") == []
+    assert evaluate.unlisted_misses([table, energy, within], PENDING, "sizing", gate=True) == [table, energy]
+
+
+def test_a_miss_is_lifted_only_by_its_own_key():
+    miss = _outcome("cell__x", [("warp", 1.3)])
+    others = ("reflop:topology:cell__x  misses its prediction\n"
+              "reflop:warp:cell__x  the warp alone leaves 0.83\n"
+              "reflop:sizing:cell__x_2  another variant whose name begins with it\n"
+              "reflop:fresh:cell__x  a score of another sweep\n"
+              "# reflop:sizing:cell__x  a comment is no row\n")
+    assert evaluate.unlisted_misses([miss], others, "sizing") == [miss]
+    assert evaluate.unlisted_misses([miss], others + "reflop:sizing:cell__x  misses\n", "sizing") == []
+    assert evaluate.unlisted_misses([miss], others, "topology") == []
+    assert evaluate.unlisted_misses([miss], others, "fresh") == []
+    assert evaluate.unlisted_misses([miss], others, "function") == [miss]
 
 
 def test_pending_rows_name_the_variant_and_its_figure():
@@ -73,60 +93,219 @@ def test_pending_rows_name_the_variant_and_its_figure():
     assert "1.23 of the bound" in rows[0] and "--label full" in rows[0]
 
 
-def _split(tmp_path, training, held_out):
-    data = {"corner": CORNER, "sweep": {"file": "x", "commit": "abc"}, "seed": 7, "hold": 3,
-            "family": "sky130_fd_sc_hd__sdfxtp_2", "left_out": [],
-            "splits": {"sizing": {"training": training, "held_out": held_out, "anchors": [],
-                                  "training_cells": ["c"], "held_out_cells": ["c"] if held_out else []}}}
-    path = splits.split_path(tmp_path, CORNER)
+def _name(cell, index, first=100):
+    return cell if index == 0 else f"{cell}__c{first + index}_m100_s100_o100"
+
+
+def _cell(name):
+    return PREFIX + name[len(PREFIX):].split("__")[0]
+
+
+def _sweep(work, cells=(CELL,), count=3, label=None, first=100, failed=()):
+    """A stored sweep of each cell's unmodified run and count variants, named from first on."""
+    variants = []
+    for cell in cells:
+        for index in range(count + 1):
+            name = _name(cell, index, first)
+            broken = name in failed
+            result = sweep.VariantResult(name, cell, CORNER, index, "", "", {}, {}, [],
+                                         "failed" if broken else "characterised", "a deck failed" if broken else "",
+                                         labels={} if broken else {item: 1.0 for item in labels.NAMES})
+            variants.append(dataclasses.asdict(result))
+    path = sweep.sweep_path(work, CORNER, label)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(data))
+    path.write_text(json.dumps({"corner": CORNER, "seed": 7, "count": count, "commit": "abc", "cells": {},
+                                "variants": variants}))
+    return [variant["name"] for variant in variants]
 
 
-def _stored_model(tmp_path, training, corner=CORNER):
+def _split(tmp_path, training, held_out, name="sizing", anchors=(), cells=(CELL,)):
+    _sweep(tmp_path, cells)
+    sets = {"training": training, "held_out": held_out, "anchors": list(anchors),
+            "training_cells": list(dict.fromkeys(map(_cell, training))),
+            "held_out_cells": list(dict.fromkeys(map(_cell, held_out)))}
+    made = {"seed": 7, "hold": 3, "family": FAMILY, "left_out": [], "splits": {name: sets}}
+    splits.save(made, tmp_path, CORNER, None, {"commit": "abc"})
+
+
+def _stored_model(tmp_path, training, corner=CORNER, split="sizing", anchors=None):
     import sklearn
 
     from reflop.model import features
 
-    model = fit.Model(corner, "sizing", "", "abc1234", sklearn.__version__, 0, "x", "abc", list(features.FEATURE_NAMES),
-                      training, {}, {}, {}, [])
-    fit.save(model, fit.model_path(tmp_path, CORNER, "sizing"))
+    model = fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "x", "abc", list(features.FEATURE_NAMES),
+                      training, anchors or {}, {}, {}, [])
+    fit.save(model, fit.model_path(tmp_path, CORNER, split))
 
 
 def test_an_empty_held_out_set_fails(tmp_path):
-    _split(tmp_path, ["a", "b"], [])
-    _stored_model(tmp_path, ["a", "b"])
+    _split(tmp_path, [CELL, _name(CELL, 1)], [])
+    _stored_model(tmp_path, [CELL, _name(CELL, 1)])
     with pytest.raises(evaluate.EvaluateError, match="holds out no variant"):
         evaluate.run(CORNER, "sizing", tmp_path)
 
 
 def test_a_model_trained_on_a_held_out_variant_fails(tmp_path):
-    _split(tmp_path, ["a", "b"], ["c"])
-    _stored_model(tmp_path, ["a", "b", "c"])
-    with pytest.raises(evaluate.EvaluateError, match="trained on held-out variants: c"):
+    _split(tmp_path, [CELL, _name(CELL, 1)], [_name(CELL, 2)])
+    _stored_model(tmp_path, [CELL, _name(CELL, 1), _name(CELL, 2)])
+    with pytest.raises(evaluate.EvaluateError, match=f"trained on held-out variants: {_name(CELL, 2)}"):
         evaluate.run(CORNER, "sizing", tmp_path)
 
 
 def test_a_missing_model_fails(tmp_path):
-    _split(tmp_path, ["a", "b"], ["c"])
+    _split(tmp_path, [CELL, _name(CELL, 1)], [_name(CELL, 2)])
     with pytest.raises(fit.FitError, match="missing"):
         evaluate.run(CORNER, "sizing", tmp_path)
 
 
 def test_a_model_of_another_corner_fails(tmp_path):
-    _split(tmp_path, ["a", "b"], ["c"])
-    _stored_model(tmp_path, ["a", "b"], corner="ff_n40C_1v95")
+    _split(tmp_path, [CELL, _name(CELL, 1)], [_name(CELL, 2)])
+    _stored_model(tmp_path, [CELL, _name(CELL, 1)], corner="ff_n40C_1v95")
     with pytest.raises(fit.FitError, match="corner ff_n40C_1v95"):
         evaluate.run(CORNER, "sizing", tmp_path)
 
 
+def test_a_leaked_anchor_fails_although_the_names_stay_apart(tmp_path):
+    training = [CELL, _name(CELL, 1), FAMILY]
+    _split(tmp_path, training, [_name(FAMILY, 1), _name(FAMILY, 2)], name="topology", cells=(CELL, FAMILY))
+    _stored_model(tmp_path, training, split="topology")
+    with pytest.raises(splits.SplitError, match=f"topology: training and held-out cells share {FAMILY}"):
+        evaluate.run(CORNER, "topology", tmp_path)
+
+
 def test_a_garbled_split_file_fails(tmp_path):
-    _stored_model(tmp_path, ["a"])
+    _stored_model(tmp_path, [CELL])
     path = splits.split_path(tmp_path, CORNER)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text('{"corner": "tt_025C_1v80", "splits": ')
     with pytest.raises(splits.SplitError, match="not readable"):
         evaluate.run(CORNER, "sizing", tmp_path)
+
+
+# scoring another sweep
+
+FRESH = "fresh"
+TRAINING = [CELL, _name(CELL, 1), _name(CELL, 2)]
+
+
+def _fresh(tmp_path, monkeypatch, shares, sources="digest", failed=()):
+    """A stored sizing model and a sweep drawn apart from it, each of its variants scored at its share."""
+    _stored_model(tmp_path, TRAINING, anchors={CELL: {"commit": "abc", "sources": "digest"}})
+    names = _sweep(tmp_path, count=len(shares), label=FRESH, first=150, failed=failed)
+    monkeypatch.setattr(dataset, "anchors", lambda variants, corner, work: {
+        variant.cell: SimpleNamespace(result=SimpleNamespace(sources=sources)) for variant in variants})
+    scored = []
+
+    def predicted(model, variant, anchor):
+        scored.append(variant.name)
+        outcome = _outcome(variant.name, [("warp", shares[variant.index - 1])],
+                           {item: (1.02, 1.0) for item in evaluate.LABELS})
+        outcome.cell = variant.cell
+        return outcome
+
+    monkeypatch.setattr(evaluate, "evaluate_variant", predicted)
+    monkeypatch.setattr(fit, "train", lambda *arguments, **keywords: pytest.fail("the stored model was refitted"))
+    return names[1:], scored
+
+
+def _evaluate(tmp_path, pending, *extra):
+    (tmp_path / "pending").write_text(pending)
+    return cli.main(["evaluate", "--split", "sizing", "--work", str(tmp_path), "--pending", str(tmp_path / "pending"),
+                     *extra])
+
+
+def test_a_fresh_sweep_is_scored_apart_from_the_splits_own_evaluation(tmp_path, monkeypatch, capsys):
+    (within, miss, broken), scored = _fresh(tmp_path, monkeypatch, [0.5, 1.3, 0.2], failed=[_name(CELL, 3, 150)])
+    own_report = tmp_path / "reports" / CORNER / "sizing.md"
+    own_summary = evaluate.evaluation_path(tmp_path, CORNER, "sizing")
+    for path in (own_report, own_summary):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("the held-out evaluation")
+
+    assert _evaluate(tmp_path, "reflop:sizing:" + miss + "  a row of the split\n", "--sweep", FRESH,
+                     "--pending-rows") == 1
+    out = capsys.readouterr()
+    assert scored == [within, miss]
+    assert f"1 of 2 variants of the sweep {FRESH} within every bound" in out.out
+    assert f"reflop:{FRESH}:{miss} NOT LISTED in signoff/pending" in out.out
+    assert f"reflop:{FRESH}:{miss} misses its prediction: 1.30 of the bound, warp item0 " \
+           f"(reflop evaluate --split sizing --sweep {FRESH} at " in out.out
+    assert f"left out: {broken}: failed in the sweep (a deck failed)" in out.out
+    assert "1 variants of the sweep fresh fail the evaluation" in out.err
+
+    assert own_report.read_text() == own_summary.read_text() == "the held-out evaluation"
+    report = (tmp_path / "reports" / CORNER / "scores" / FRESH / "sizing.md").read_text()
+    assert report.startswith(f"# Score of the sweep {FRESH} on the sizing model at {CORNER}\n")
+    assert "This is a score of another sweep, never a gate" in report
+    assert f"`reflop evaluate --split sizing --sweep {FRESH}`" in report and "## Variants of the sweep fresh" in report
+    summary = json.loads(evaluate.evaluation_path(tmp_path, CORNER, "sizing", scored_sweep=FRESH).read_text())
+    assert (summary["scored_sweep"], summary["scored"], summary["passed"]) == (FRESH, 2, 1)
+    assert summary["worst"]["warp"] == {"share": 1.3, "variant": miss, "item": "item0"}
+    assert summary["model_commit"] == "abc1234"
+
+    assert _evaluate(tmp_path, f"reflop:{FRESH}:{miss}  listed\n", "--sweep", FRESH) == 0
+    assert f"reflop:{FRESH}:{miss} listed in signoff/pending" in capsys.readouterr().out
+
+
+def test_the_worst_of_a_fresh_sweep_is_found_in_either_order(tmp_path, monkeypatch):
+    for shares, worst in (([0.4, 0.9], 2), ([0.9, 0.4], 1)):
+        names, _ = _fresh(tmp_path, monkeypatch, shares)
+        found = evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path, log=lambda text: None)
+        assert evaluate.worst_of(found.outcomes, "warp")[:2] == (0.9, names[worst - 1])
+        assert found.scope == FRESH and all(outcome.passed for outcome in found.outcomes)
+
+
+def test_gate_and_sweep_together_are_refused(tmp_path, capsys):
+    assert _evaluate(tmp_path, "", "--sweep", FRESH, "--gate") == 1
+    assert "a score of another sweep (--sweep) is never a gate" in capsys.readouterr().err
+
+
+def test_a_fresh_sweep_sharing_a_training_variant_is_refused(tmp_path, monkeypatch):
+    _fresh(tmp_path, monkeypatch, [0.5])
+    _sweep(tmp_path, count=3, label=FRESH, first=100)
+    with pytest.raises(evaluate.EvaluateError, match=f"the sweep {FRESH} shares variants with the training list "
+                                                     f"of the stored sizing model: {_name(CELL, 1)}, {_name(CELL, 2)}$"):
+        evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path)
+
+
+@pytest.mark.parametrize("model_anchors, message", [
+    ({CELL: {"commit": "abc", "sources": "digest"}}, "is not the one the stored sizing model was fitted against"),
+    ({}, "was fitted with no unmodified run of it"),
+])
+def test_a_fresh_sweep_on_another_base_is_refused(tmp_path, monkeypatch, model_anchors, message):
+    _fresh(tmp_path, monkeypatch, [0.5], sources="another digest")
+    _stored_model(tmp_path, TRAINING, anchors=model_anchors)
+    with pytest.raises(evaluate.EvaluateError, match=f"{CELL}: .*{message}"):
+        evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path)
+
+
+def test_a_fresh_sweep_of_unmodified_cells_alone_is_refused(tmp_path, monkeypatch):
+    _fresh(tmp_path, monkeypatch, [])
+    with pytest.raises(evaluate.EvaluateError, match="holds no variant besides the unmodified cells"):
+        evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path)
+
+
+def test_a_fresh_sweep_with_no_direct_run_is_refused(tmp_path, monkeypatch):
+    _fresh(tmp_path, monkeypatch, [0.5], failed=[_name(CELL, 1, 150)])
+    with pytest.raises(evaluate.EvaluateError, match=f"no variant of the sweep {FRESH} has a direct run"):
+        evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path, log=lambda text: None)
+
+
+def test_a_missing_fresh_sweep_is_refused(tmp_path):
+    _stored_model(tmp_path, TRAINING)
+    with pytest.raises(sweep.SweepError, match="run reflop sweep first"):
+        evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path)
+
+
+@pytest.mark.parametrize("label, message", [
+    ("topology", "would list its misses under the reflop:topology: rows"),
+    ("warp", "would list its misses under the reflop:warp: rows"),
+    ("two words", "'two words' is not one word"),
+    ("", "'' is not one word"),
+])
+def test_a_sweep_label_that_cannot_key_its_misses_is_refused(tmp_path, label, message):
+    with pytest.raises(evaluate.EvaluateError, match=message):
+        evaluate.score_sweep(CORNER, "sizing", label, tmp_path)
 
 
 # on the flow's own sweep, split and model

@@ -1,5 +1,6 @@
 import math
 from pathlib import Path
+from types import SimpleNamespace
 
 import joblib
 import numpy as np
@@ -115,6 +116,33 @@ def test_a_linear_target_is_fitted_within_its_bound():
         assert dataset.share_of(row, vector)[0] < 1.0
 
 
+# the worst over the cross-validation folds
+
+def _scored(figures):
+    """One row per variant whose share is given, whatever the fold predicts for it."""
+    variant_features, rows = _synthetic(count=len(figures))
+    for row, figure in zip(rows, figures):
+        row.check = {"share": figure}
+    return variant_features, rows
+
+
+@pytest.mark.parametrize("figures, worst, mean", [
+    ([1.3, 0.2, 0.4, 0.5, 0.3, 0.1], 1.3, 2.8 / 6),
+    ([0.1, 0.3, 0.5, 0.4, 0.2, 1.3], 1.3, 2.8 / 6),
+    ([math.inf, 0.2, 0.4, 0.5, 0.3, 0.1], math.inf, 1.5 / 5),
+    ([0.1, 0.3, 0.5, 0.4, 0.2, math.inf], math.inf, 1.5 / 5),
+])
+def test_cross_validation_takes_the_worst_row_in_either_order(figures, worst, mean, monkeypatch):
+    monkeypatch.setattr(dataset, "share_of", lambda row, vector, everywhere=False: (row.check["share"], ""))
+    variant_features, rows = _scored(figures)
+    matrix = fit.matrix_of(rows, variant_features, [])
+    targets = np.asarray([row.target for row in rows])
+    scores = fit.cross_validate(rows, matrix, targets)
+    assert sorted(scores) == sorted(fit.FAMILIES)
+    for family in fit.FAMILIES:
+        assert scores[family] == (worst, pytest.approx(mean))
+
+
 def test_a_group_of_too_few_variants_fails():
     variant_features, rows = _synthetic(count=2)
     with pytest.raises(fit.FitError, match="training variants"):
@@ -188,6 +216,69 @@ def test_scale_spread_takes_least_and_greatest_in_either_order():
     for order in ([0.8, 1.7, 1.2], [1.7, 1.2, 0.8]):
         spread = fit.scale_spread([warp_row(k) for k in order])
         assert spread["clock_to_output cell_rise"] == pytest.approx([0.8, 1.7])
+
+
+# the warp alone, over every table of a variant: a flat 20 ps base under the identity warp,
+# so a point d ps above the base leaves d / 2 of the bound
+
+FLAT = 20e-12
+FLAT_SLEWS = [10e-12, 100e-12]
+FLAT_LOADS = [1e-15, 10e-15]
+FLAT_BASE = warp.Table.of(FLAT_SLEWS, FLAT_LOADS, [[FLAT, FLAT], [FLAT, FLAT]])
+
+
+def _warp_row(table, grid, centre=0.0):
+    slew, load, _ = warp.points(FLAT_SLEWS, FLAT_LOADS, np.zeros((2, 2)))
+    return dataset.Row("v", "c", ("warp", "clock_to_output", table), f"CLK->Q {table}", {},
+                       warp.IDENTITY.vector(),
+                       {"base": FLAT_BASE, "grid": (slew, load, FLAT + np.asarray(grid) * 1e-12),
+                        "centres": (np.array([55e-12]), np.array([5.5e-15]), np.array([FLAT + centre * 1e-12])),
+                        "reference": (np.array([20e-12]), np.array([2e-15]), np.array([FLAT]))})
+
+
+# a label 100% off, which the warp residual must pass over
+FAR_LABEL = dataset.Row("v", "c", ("label", "delay_rise"), "delay_rise", {}, [0.0],
+                        {"base": 100e-12, "value": 200e-12})
+
+
+@pytest.mark.parametrize("rise_grid, fall_centre, share, where", [
+    ([0.2, 1.4, 0.4, 0.6], 1.8, 0.9, "CLK->Q cell_fall at centres 0.055 ns 0.0055 pF"),
+    ([0.2, 1.8, 0.4, 0.6], 1.4, 0.9, "CLK->Q cell_rise at grid 0.01 ns 0.01 pF"),
+])
+def test_warp_residual_takes_the_worst_table_in_either_order(rise_grid, fall_centre, share, where):
+    rise = _warp_row("cell_rise", rise_grid)
+    fall = _warp_row("cell_fall", [0.2, 0.4, 0.6, 0.8], centre=fall_centre)
+    for rows in ([FAR_LABEL, rise, fall], [fall, rise, FAR_LABEL]):
+        found = fit.warp_residual(rows)
+        assert found[0] == pytest.approx(share)
+        assert found[1] == where
+
+
+def test_warp_residual_of_a_point_off_the_base_is_infinite():
+    off = _warp_row("cell_fall", [0.2, 0.4, 0.6, 0.8])
+    off.check["reference"] = (np.array([20e-12]), np.array([20e-15]), np.array([FLAT]))
+    for rows in ([off, _warp_row("cell_rise", [1.8, 0, 0, 0])], [_warp_row("cell_rise", [1.8, 0, 0, 0]), off]):
+        share, where = fit.warp_residual(rows)
+        assert share == math.inf
+        assert where.startswith("CLK->Q cell_fall at reference: load")
+
+
+def test_warp_residual_without_warp_rows_fails():
+    with pytest.raises(fit.FitError, match="no table"):
+        fit.warp_residual([FAR_LABEL])
+
+
+def test_a_warp_residual_just_past_its_share_is_listed():
+    # 0.75 of the bound is 1.5 ps above the flat base
+    variants = [SimpleNamespace(name="within"), SimpleNamespace(name="past")]
+    rows = {"within": [_warp_row("cell_rise", [0.2, 1.48, 0.4, 0.6])],
+            "past": [_warp_row("cell_rise", [0.2, 1.52, 0.4, 0.6])]}
+    lines = []
+    residuals = fit.warp_report(variants, rows, lines.append)
+    assert [item["share"] for item in residuals] == pytest.approx([0.74, 0.76])
+    assert not lines[1].endswith("past the warp's share")
+    assert lines[2].endswith("past the warp's share")
+    assert lines[-1] == f"1 variants whose warp alone is past {warp.WARP_SHARE} of the bound: past 0.76"
 
 
 def test_the_family_of_the_least_worst_row_is_chosen_in_either_order():

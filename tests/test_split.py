@@ -221,7 +221,23 @@ def test_unknown_or_repeated_splits_are_refused(which):
 SETTINGS = {"corner": CORNER, "seed": 7, "count": VARIANTS, "commit": "84beb0e", "cells": {}}
 
 
+def stored_variant(cell, name, index, status):
+    found = {label: 1.0 for label in labels.NAMES} if status != "failed" else {}
+    return dataclasses.asdict(sweep.VariantResult(name, cell, CORNER, index, "", "", {}, {}, [], status,
+                                                  "" if found else "a deck failed", labels=found))
+
+
+def write_sweep(work, entries, label=None):
+    variants = [stored_variant(cell, name, index, "failed" if broken else "characterised")
+                for cell, name, index, broken in entries]
+    path = sweep.sweep_path(work, CORNER, label)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({**SETTINGS, "variants": variants}))
+    return path
+
+
 def test_save_then_load_gives_it_back(made, tmp_path):
+    write_sweep(tmp_path, entries_of())
     path = split.save(made, tmp_path, CORNER, None, SETTINGS)
     assert path == tmp_path / "split" / f"{CORNER}.json"
     stored = split.load(tmp_path, CORNER)
@@ -260,6 +276,8 @@ def test_a_split_file_without_a_key_is_refused(made, tmp_path, key):
     (lambda data: data["splits"].update(cells={}), "unknown split 'cells'"),
     (lambda data: data.update(splits=[]), "splits is not a mapping"),
     (lambda data: data.update(left_out=["x"]), "left_out is not"),
+    (lambda data: data.update(sweep="build/sweep/tt_025C_1v80.json"), "sweep is not a file with its commit"),
+    (lambda data: data["sweep"].pop("commit"), "sweep is not a file with its commit"),
 ])
 def test_a_split_file_with_bad_sets_is_refused(made, tmp_path, damage, message):
     path = split.save(made, tmp_path, CORNER, None, SETTINGS)
@@ -275,28 +293,121 @@ def test_save_without_the_sweeps_commit_is_refused(made, tmp_path):
         split.save(made, tmp_path, CORNER, None, {"seed": 7})
 
 
+# loading rebuilds the cell lists from the sweep
+
+FAMILY = PREFIX + "sdfxtp_2"
+
+
+def written(made, tmp_path, change):
+    write_sweep(tmp_path, entries_of())
+    path = split.save(made, tmp_path, CORNER, None, SETTINGS)
+    data = json.loads(path.read_text())
+    change(data["splits"])
+    path.write_text(json.dumps(data))
+
+
+def leak_anchor(splits):
+    topology = splits["topology"]
+    topology["training"].append(topology["anchors"].pop())
+
+
+def leak_variant(splits):
+    topology = splits["topology"]
+    topology["training"].append(topology["held_out"].pop(0))
+
+
+@pytest.mark.parametrize("leak", [leak_anchor, leak_variant])
+def test_a_leaked_topology_cell_is_refused_on_load(made, tmp_path, leak):
+    # the names stay apart, so only the cell lists rebuilt from the sweep show the leak
+    written(made, tmp_path, leak)
+    with pytest.raises(split.SplitError) as refused:
+        split.load(tmp_path, CORNER)
+    written_cells = made["splits"]["topology"]["training_cells"]
+    assert str(refused.value).splitlines()[1:] == [
+        f"  topology: training_cells are written as {', '.join(written_cells)}, "
+        f"but its variants are of {', '.join(written_cells + [FAMILY])}",
+        f"  topology: training and held-out cells share {FAMILY}"]
+
+
+def test_an_anchor_left_among_the_anchors_as_well_is_refused_by_name_and_cell(made, tmp_path):
+    written(made, tmp_path, lambda splits: splits["topology"]["training"].append(FAMILY))
+    with pytest.raises(split.SplitError) as refused:
+        split.load(tmp_path, CORNER)
+    assert f"topology: training variants and anchors share {FAMILY}" in str(refused.value)
+    assert f"topology: training and held-out cells share {FAMILY}" in str(refused.value)
+
+
+def test_a_name_the_sweep_lacks_is_refused_with_every_other_problem(made, tmp_path):
+    stray = variant_name(PREFIX + "dfxtp_1", VARIANTS + 1)
+
+    def change(splits):
+        splits["sizing"]["held_out"].append(stray)
+        leak_variant(splits)
+
+    written(made, tmp_path, change)
+    with pytest.raises(split.SplitError) as refused:
+        split.load(tmp_path, CORNER)
+    assert f"sizing: held_out names that the sweep does not hold: {stray}" in str(refused.value)
+    assert f"topology: training and held-out cells share {FAMILY}" in str(refused.value)
+
+
+def test_written_cells_unlike_the_variants_are_refused_and_a_true_split_comes_back_rebuilt(made, tmp_path):
+    latch = PREFIX + "dlxtp_1"
+    written(made, tmp_path, lambda splits: splits["function"]["held_out_cells"].remove(latch))
+    with pytest.raises(split.SplitError, match=f"function: held_out_cells are written as {PREFIX}dlclkp_2, "
+                                               f"but its variants are of {latch}, {PREFIX}dlclkp_2"):
+        split.load(tmp_path, CORNER)
+
+    # the written order does not matter, only the cells
+    written(made, tmp_path, lambda splits: splits["function"]["held_out_cells"].reverse())
+    assert split.load(tmp_path, CORNER)["splits"]["function"]["held_out_cells"] == [latch, PREFIX + "dlclkp_2"]
+
+
+def test_a_split_of_another_sweep_file_is_refused(made, tmp_path):
+    write_sweep(tmp_path, entries_of())
+    path = split.save(made, tmp_path, CORNER, None, SETTINGS)
+    data = json.loads(path.read_text())
+    data["sweep"]["file"] = str(sweep.sweep_path(tmp_path, CORNER, "full"))
+    path.write_text(json.dumps(data))
+    with pytest.raises(split.SplitError, match=f"made from the sweep .*{CORNER}.full.json, not from"):
+        split.load(tmp_path, CORNER)
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "run reflop sweep first"),
+    (lambda path: path.write_text(path.read_text()[:300]), "not readable as JSON"),
+])
+def test_a_split_whose_sweep_is_missing_or_garbled_is_refused(made, tmp_path, damage, message):
+    damage(write_sweep(tmp_path, entries_of()))
+    split.save(made, tmp_path, CORNER, None, SETTINGS)
+    with pytest.raises(split.SplitError, match=f"its sweep cannot be read .*{message}"):
+        split.load(tmp_path, CORNER)
+
+
+def test_fit_refuses_a_leaked_split_before_it_fits(made, tmp_path):
+    from reflop.model import fit
+
+    written(made, tmp_path, leak_anchor)
+    with pytest.raises(split.SplitError, match=f"topology: training and held-out cells share {FAMILY}"):
+        fit.run(CORNER, "topology", tmp_path, log=lambda text: None)
+
+
 # from a stored sweep
-
-def stored_variant(cell, name, index, status):
-    found = {label: 1.0 for label in labels.NAMES} if status != "failed" else {}
-    return dataclasses.asdict(sweep.VariantResult(name, cell, CORNER, index, "", "", {}, {}, [], status,
-                                                  "" if found else "a deck failed", labels=found))
-
 
 def test_from_sweep_reads_each_cells_kind_from_the_kit(tmp_path):
     cells = [PREFIX + "dfxtp_1", PREFIX + "sdfxtp_2", PREFIX + "dlclkp_2"]
     failed = variant_name(PREFIX + "sdfxtp_2", 2)
-    variants = [stored_variant(cell, name, index, "failed" if broken else "characterised")
-                for cell, name, index, broken in entries_of(cells=cells, count=5, failed=[failed])]
-    path = sweep.sweep_path(tmp_path, CORNER, "small")
-    path.parent.mkdir(parents=True)
-    path.write_text(json.dumps({**SETTINGS, "variants": variants}))
+    write_sweep(tmp_path, entries_of(cells=cells, count=5, failed=[failed]), "small")
 
     made = split.from_sweep(tmp_path, CORNER, "small", family="sdfxtp_2")
     assert made["left_out"] == [{"name": failed, "reason": "failed in the sweep"}]
     assert made["splits"]["function"]["anchors"] == [PREFIX + "dlclkp_2"]
     assert made["splits"]["topology"]["anchors"] == [PREFIX + "sdfxtp_2"]
     assert split.check_disjoint(made) == []
+
+    # what split writes, fit and evaluate read back whole
+    split.save(made, tmp_path, CORNER, "small", SETTINGS)
+    assert {key: value for key, value in split.load(tmp_path, CORNER, "small").items() if key in made} == made
 
 
 def test_a_cell_without_a_state_group_is_refused():

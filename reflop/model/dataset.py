@@ -267,14 +267,22 @@ def gate_area(variant, anchor):
 
 # scoring a prediction, in shares of the bound
 
+def _nan_is_worst(share):
+    # Count a NaN share as infinite. A NaN loses every comparison, so the pick would skip a garbled
+    # direct value, and a prediction that is NaN everywhere would score 0.
+    return np.where(np.isnan(share), math.inf, share)
+
+
 def warp_shares(row, vector, parts=("grid",)):
     """(worst share, where) of a warp over the row's points of the parts named."""
     found = warp.Warp.from_vector(vector)
     worst, where = 0.0, ""
     for part in parts:
         slew, load, value = row.check[part]
+        if not len(value):
+            return math.inf, f"{part}: no points"
         try:
-            share = warp.shares(found, row.check["base"], slew, load, value)
+            share = _nan_is_worst(warp.shares(found, row.check["base"], slew, load, value))
         except warp.WarpError as error:
             return math.inf, f"{part}: {error}"
         k = int(np.argmax(share))
@@ -292,8 +300,10 @@ def ratio_share(row, vector, kind, log=True):
 
 def energy_share(row, vector):
     slew, load, value = row.check["points"]
+    if not len(value):
+        return math.inf, "no points"
     predicted = vector[0] * energy_at(row.check["base"], row.check["edge"], slew, load)
-    share = np.abs(predicted - value) / bound_of("energy", value)
+    share = _nan_is_worst(np.abs(predicted - value) / bound_of("energy", value))
     k = int(np.argmax(share))
     return float(share[k]), f"{slew[k] * 1e9:.4g} ns {load[k] * 1e12:.4g} pF"
 

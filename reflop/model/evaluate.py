@@ -1,4 +1,4 @@
-"""A stored model against the direct runs of its split's held-out variants."""
+"""A stored model against the direct runs of its split's held-out variants, or of another sweep."""
 
 import json
 import math
@@ -15,6 +15,8 @@ from reflop.model import dataset, fit, split as splits, warp
 
 LABELS = (*dataset.PREDICTED_LABELS, "gate_area")
 KINDS = ("warp", "capacitance", "leakage", "energy", "label")
+# key families of signoff/pending that already name variants, which a scored sweep's label must not take
+RESERVED = (*splits.SPLITS, "warp", "sweep")
 KIND_TEXT = {"warp": "tables (5% or 2 ps)", "capacitance": "pin capacitance (5% or 0.05 fF)",
              "leakage": "leakage per state (5% or 20 pW)", "energy": "energy per pin and arc (5% or 2 fJ)",
              "label": "labels (5% or 2 ps, 20 pW, 2 fJ)"}
@@ -89,25 +91,32 @@ def listed(pending_text):
     return keys
 
 
-def unlisted_misses(outcomes, pending_text, gate=False):
-    """Outcomes that fail: every miss under the unseen-points gate, else a miss not listed by name."""
-    keys = listed(pending_text)
+def pending_key(scope, name):
+    """reflop:SPLIT:VARIANT, or reflop:LABEL:VARIANT for a variant of another sweep."""
+    return f"reflop:{scope}:{name}"
+
+
+def unlisted_misses(outcomes, pending_text, scope, gate=False):
+    """Outcomes that fail: every miss under the unseen-points gate, else a miss whose own key is not listed."""
+    keys = set(listed(pending_text))
     return [outcome for outcome in outcomes if not outcome.passed
-            and (gate or not any(outcome.name in key for key in keys))]
+            and (gate or pending_key(scope, outcome.name) not in keys)]
 
 
 def pending_rows(evaluation):
-    """A signoff/pending row for each held-out variant that misses, with its worst figure."""
+    """A signoff/pending row for each variant that misses, with its worst figure."""
     rows = []
     for outcome in evaluation.outcomes:
         if outcome.passed:
             continue
         worst = outcome.worst
         figure = "not predicted" if math.isinf(worst.share) else f"{worst.share:.2f} of the bound"
-        rows.append(f"reflop:{evaluation.split}:{outcome.name} misses its prediction: {figure}, {worst.kind} "
+        rows.append(f"{pending_key(evaluation.scope, outcome.name)} misses its prediction: {figure}, {worst.kind} "
                     f"{worst.item} {worst.where}".rstrip()
                     + f" (reflop evaluate --split {evaluation.split}"
-                    + (f" --label {evaluation.label}" if evaluation.label else "") + f" at {evaluation.commit})")
+                    + (f" --label {evaluation.label}" if evaluation.label else "")
+                    + (f" --sweep {evaluation.scored_sweep}" if evaluation.scored_sweep else "")
+                    + f" at {evaluation.commit})")
     return rows
 
 
@@ -119,7 +128,16 @@ class Evaluation:
     commit: str
     model: object
     outcomes: list
-    left_out: list                  # {"name", "reason"} of the split's held-out variants with no direct run
+    left_out: list                  # {"name", "reason"} of the variants scored that have no direct run
+    scored_sweep: str = ""          # label of another sweep scored; empty for the split's own held-out set
+
+    @property
+    def scope(self):
+        return self.scored_sweep or self.split
+
+    @property
+    def scored(self):
+        return f"variants of the sweep {self.scored_sweep}" if self.scored_sweep else "held-out variants"
 
     def mapes(self):
         return {name: mape([outcome.labels[name] for outcome in self.outcomes if name in outcome.labels])
@@ -155,20 +173,63 @@ def run(corner, split_name, work=Path("build"), label=None, log=print):
         if stored is not None and stored["sources"] != anchor.result.sources:
             raise EvaluateError(f"{cell}: its characterisation changed since the model was fitted; fit again")
 
+    outcomes, left_out = _score(model, [by_name[name] for name in held_out], anchors, log)
+    if not outcomes:
+        raise EvaluateError(f"no held-out variant of the {split_name} split has a direct run")
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out)
+
+
+def _score(model, variants, anchors, log):
+    """(outcomes, left out) of the variants, each predicted against its own cell's anchor."""
     outcomes, left_out = [], []
-    for name in held_out:
-        variant = by_name[name]
+    for variant in variants:
         if variant.status == "failed":
-            left_out.append({"name": name, "reason": f"failed in the sweep ({variant.reason})"})
+            left_out.append({"name": variant.name, "reason": f"failed in the sweep ({variant.reason})"})
             continue
         outcome = evaluate_variant(model, variant, anchors[variant.cell])
         outcomes.append(outcome)
         worst = outcome.worst
-        log(f"  {name}: worst {worst.share:.3f} of the bound, {worst.kind} {worst.item} {worst.where}"
+        log(f"  {variant.name}: worst {worst.share:.3f} of the bound, {worst.kind} {worst.item} {worst.where}"
             + ("" if outcome.passed else "  MISS"))
+    return outcomes, left_out
+
+
+def score_sweep(corner, split_name, scored_sweep, work=Path("build"), label=None, log=print):
+    """Every sized variant of another stored sweep against the split's stored model, never refitted."""
+    work = Path(work)
+    if not scored_sweep or scored_sweep.split() != [scored_sweep]:
+        raise EvaluateError(f"sweep label {scored_sweep!r} is not one word, so no row of signoff/pending can "
+                            "name its misses")
+    if scored_sweep in RESERVED:
+        raise EvaluateError(f"a sweep labelled {scored_sweep} would list its misses under the "
+                            f"reflop:{scored_sweep}: rows of signoff/pending; label it otherwise")
+    model = fit.load(fit.model_path(work, corner, split_name, label), corner, split_name)
+    _, variants = sweep.load(work, corner, scored_sweep)
+    sized = [variant for variant in variants if variant.index != 0]
+    if not sized:
+        raise EvaluateError(f"the sweep {scored_sweep} holds no variant besides the unmodified cells")
+    training = set(model.training)
+    met = [variant.name for variant in sized if variant.name in training]
+    if met:
+        raise EvaluateError(f"the sweep {scored_sweep} shares variants with the training list of the stored "
+                            f"{split_name} model: {', '.join(met)}")
+
+    # targets are relative to the base, so the base read now must be the one the model was fitted against
+    anchors = dataset.anchors(variants, corner, work)
+    for cell, anchor in anchors.items():
+        stored = model.anchors.get(cell)
+        if stored is None:
+            raise EvaluateError(f"{cell}: the stored {split_name} model was fitted with no unmodified run of it, "
+                                f"so the base of the sweep {scored_sweep} cannot be shown to be its own")
+        if stored["sources"] != anchor.result.sources:
+            raise EvaluateError(f"{cell}: the base of the sweep {scored_sweep} is not the one the stored "
+                                f"{split_name} model was fitted against (its characterisation changed since "
+                                "the fit); fit again")
+
+    outcomes, left_out = _score(model, sized, anchors, log)
     if not outcomes:
-        raise EvaluateError(f"no held-out variant of the {split_name} split has a direct run")
-    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out)
+        raise EvaluateError(f"no variant of the sweep {scored_sweep} has a direct run")
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, scored_sweep)
 
 
 # what evaluate writes
@@ -191,9 +252,10 @@ def histograms(evaluation, folder):
         axes.hist(errors, bins=max(5, min(20, len(errors))), color="#4878a8", edgecolor="black")
         axes.axvline(0.0, color="black", linewidth=0.8)
         axes.set_xlabel(f"{name}: predicted against direct (%)")
-        axes.set_ylabel("held-out variants")
-        axes.set_title(f"{evaluation.split} split, {len(errors)} variants, MAPE {np.mean(np.abs(errors)):.2f}%",
-                       fontsize=9)
+        axes.set_ylabel(evaluation.scored)
+        scope = (f"sweep {evaluation.scored_sweep} on the {evaluation.split} model" if evaluation.scored_sweep
+                 else f"{evaluation.split} split")
+        axes.set_title(f"{scope}, {len(errors)} variants, MAPE {np.mean(np.abs(errors)):.2f}%", fontsize=9)
         figure.tight_layout()
         path = folder / f"{name}.png"
         figure.savefig(path, dpi=100)
@@ -204,9 +266,11 @@ def histograms(evaluation, folder):
 
 def summary(evaluation):
     """The figures that predict and the closing notes quote: MAPE, worst shares, passes."""
+    count = "scored" if evaluation.scored_sweep else "held_out"
     found = {"corner": evaluation.corner, "split": evaluation.split, "label": evaluation.label,
-             "commit": evaluation.commit, "model_commit": evaluation.model.commit,
-             "held_out": len(evaluation.outcomes), "passed": sum(outcome.passed for outcome in evaluation.outcomes),
+             "scored_sweep": evaluation.scored_sweep, "commit": evaluation.commit,
+             "model_commit": evaluation.model.commit, count: len(evaluation.outcomes),
+             "passed": sum(outcome.passed for outcome in evaluation.outcomes),
              "mape": evaluation.mapes(), "worst": {}, "variants": [], "left_out": evaluation.left_out}
     for kind in KINDS:
         worst = worst_of(evaluation.outcomes, kind)
@@ -227,15 +291,25 @@ def _share(value):
 
 def report(evaluation, command, plots):
     model = evaluation.model
-    lines = [f"# Evaluation of the {evaluation.split} split at {evaluation.corner}", "",
-             f"Written by `{command}` at commit {evaluation.commit}. The model was fitted at commit "
-             f"{model.commit} with scikit-learn {model.sklearn} on the sweep in `{model.sweep}` (made at "
-             f"{model.sweep_commit}), from {len(model.training)} training variants. Every held-out variant "
-             "was predicted from the stored model and compared with its own direct runs: each table on its "
-             "4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, "
-             "leakage states and energy points, and its labels. A share is the error over the bound.", ""]
+    fitted = (f"The model was fitted at commit {model.commit} with scikit-learn {model.sklearn} on the sweep in "
+              f"`{model.sweep}` (made at {model.sweep_commit}), from {len(model.training)} training variants.")
+    compared = ("compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres "
+                "and the reference point, its pin capacitances, leakage states and energy points, and its labels. "
+                "A share is the error over the bound.")
+    if evaluation.scored_sweep:
+        lines = [f"# Score of the sweep {evaluation.scored_sweep} on the {evaluation.split} model at "
+                 f"{evaluation.corner}", "",
+                 f"This is a score of another sweep, never a gate, and it is not the evaluation of the "
+                 f"{evaluation.split} split's held-out set. Written by `{command}` at commit {evaluation.commit}. "
+                 f"{fitted} Every variant of the sweep {evaluation.scored_sweep} other than its unmodified cells, "
+                 f"none of which is on that training list, was predicted from the stored model and {compared} "
+                 f"A miss is listed in signoff/pending as `reflop:{evaluation.scored_sweep}:VARIANT`.", ""]
+    else:
+        lines = [f"# Evaluation of the {evaluation.split} split at {evaluation.corner}", "",
+                 f"Written by `{command}` at commit {evaluation.commit}. {fitted} Every held-out variant "
+                 f"was predicted from the stored model and {compared}", ""]
     passed = sum(outcome.passed for outcome in evaluation.outcomes)
-    lines += [f"{passed} of {len(evaluation.outcomes)} held-out variants are within every bound.", ""]
+    lines += [f"{passed} of {len(evaluation.outcomes)} {evaluation.scored} are within every bound.", ""]
 
     lines += ["## Labels", "", "| Label | MAPE (%) | Worst (%) |", "|---|---|---|"]
     for name, value in evaluation.mapes().items():
@@ -252,7 +326,8 @@ def report(evaluation, command, plots):
             lines.append(f"| {KIND_TEXT[kind]} | {_share(worst[0])} | {worst[1]} | {worst[2]} |")
     lines += [""]
 
-    lines += ["## Held-out variants", "", "| Variant | Worst share | Kind | Item | Point | Within |",
+    lines += [f"## {evaluation.scored[0].upper()}{evaluation.scored[1:]}", "",
+              "| Variant | Worst share | Kind | Item | Point | Within |",
               "|---|---|---|---|---|---|"]
     for outcome in evaluation.outcomes:
         worst = outcome.worst
@@ -267,7 +342,7 @@ def report(evaluation, command, plots):
     worst = max(residuals, key=lambda item: item["share"]) if residuals else None
     lines += ["## Warp residual", "",
               f"The warp alone, fitted on each variant's grid, left at most {_share(worst and worst['share'])} "
-              f"of the bound over the {len(residuals)} variants of the sweep"
+              f"of the bound over the {len(residuals)} variants of the model's own sweep"
               + (f" ({worst['name']}, {worst['where']})." if worst else ".")
               + (f" {len(past)} variants are past the warp's share of {warp.WARP_SHARE}: "
                  + ", ".join(f"{item['name']} ({item['share']:.2f})" for item in past) + "." if past else
@@ -285,18 +360,31 @@ def report(evaluation, command, plots):
     return "\n".join(lines) + "\n"
 
 
-def evaluation_path(work, corner, split, label=None):
-    return fit.model_path(work, corner, split, label).with_suffix(".evaluation.json")
+def evaluation_path(work, corner, split, label=None, scored_sweep=""):
+    """Beside the model, or for another sweep's score under scores/LABEL/ beside it."""
+    model = fit.model_path(work, corner, split, label)
+    if scored_sweep:
+        return model.parent / "scores" / scored_sweep / model.with_suffix(".evaluation.json").name
+    return model.with_suffix(".evaluation.json")
+
+
+def report_folder(work, evaluation):
+    # scores of other sweeps go to a folder of their own, so that one never overwrites a split's evaluation
+    folder = Path(work) / "reports" / evaluation.corner
+    return folder / "scores" / evaluation.scored_sweep if evaluation.scored_sweep else folder
 
 
 def write(evaluation, work, command, out=None):
     """The report, the histograms and the summary; returns the report's path."""
     work = Path(work)
     stem = f"{evaluation.split}.{evaluation.label}" if evaluation.label else evaluation.split
-    plots = histograms(evaluation, work / "reports" / evaluation.corner / stem)
-    path = Path(out) if out else work / "reports" / evaluation.corner / f"{stem}.md"
+    folder = report_folder(work, evaluation)
+    plots = histograms(evaluation, folder / stem)
+    path = Path(out) if out else folder / f"{stem}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, report(evaluation, command, plots))
-    write_atomic(evaluation_path(work, evaluation.corner, evaluation.split, evaluation.label or None),
-                 json.dumps(summary(evaluation), indent=1))
+    summary_path = evaluation_path(work, evaluation.corner, evaluation.split, evaluation.label or None,
+                                   evaluation.scored_sweep)
+    summary_path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(summary_path, json.dumps(summary(evaluation), indent=1))
     return path

@@ -62,12 +62,9 @@ class GroupModel:
 # features entered as log(1 + W / W0); the regressors also see W / W0 and its inverse, because a
 # stage's delay goes with the width it drives over its own
 RELATIVE = ("width_", "drive_", "pin_", "gate_")
-EXPAND = True
 
 
 def expanded(names, values):
-    if not EXPAND:
-        return list(values)
     extra = []
     for name, value in zip(names, values):
         if name.startswith(RELATIVE):
@@ -242,10 +239,11 @@ def scale_spread(rows):
 
 def warp_residual(rows):
     """(worst share over every table and point of the variant, where), for the fitted warp alone."""
+    warps = [row for row in rows if row.group[0] == "warp"]
+    if not warps:
+        raise FitError("no table to take a warp residual over")
     worst, where = 0.0, ""
-    for row in rows:
-        if row.group[0] != "warp":
-            continue
+    for row in warps:
         share, point = dataset.share_of(row, row.target, everywhere=True)
         if share > worst:
             worst, where = share, f"{row.item} at {point}"

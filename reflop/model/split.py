@@ -166,7 +166,7 @@ def _is_names(value):
 
 
 def load(work, corner, label=None):
-    """The split as save wrote it, with the sweep it came from."""
+    """The split as save wrote it, its cell lists rebuilt from its sweep and shown disjoint."""
     path = split_path(work, corner, label)
     if not path.exists():
         raise SplitError(f"{path} is missing; run reflop split first")
@@ -194,6 +194,43 @@ def load(work, corner, label=None):
             isinstance(item, dict) and isinstance(item.get("name"), str) and isinstance(item.get("reason"), str)
             for item in data["left_out"]):
         raise SplitError(f"{path}: left_out is not a list of names with reasons")
+    source = data["sweep"]
+    if not isinstance(source, dict) or not all(isinstance(source.get(key), str) for key in ("file", "commit")):
+        raise SplitError(f"{path}: sweep is not a file with its commit")
+    return _rebuilt(path, data, work, corner, label)
+
+
+def _rebuilt(path, data, work, corner, label):
+    """The split with each side's cells read off the sweep's records, refused with every problem named.
+
+    The written cell lists are replaced, because a leaked anchor or variant keeps the names apart
+    and shows only in the cells.
+    """
+    made_from = sweep.sweep_path(work, corner, label)
+    if Path(data["sweep"]["file"]).name != made_from.name:
+        raise SplitError(f"{path}: made from the sweep {data['sweep']['file']}, not from {made_from}")
+    try:
+        _, found = sweep.load(work, corner, label)
+    except sweep.SweepError as error:
+        raise SplitError(f"{path}: its sweep cannot be read ({error})") from None
+    cell_of = {result.name: result.cell for result in found}
+
+    problems = []
+    for name, sets in data["splits"].items():
+        for side in ("training", "held_out", "anchors"):
+            unknown = [item for item in sets[side] if item not in cell_of]
+            if unknown:
+                problems.append(f"{name}: {side} names that the sweep does not hold: {', '.join(unknown)}")
+        for side in ("training", "held_out"):
+            cells = list(dict.fromkeys(cell_of[item] for item in sets[side] if item in cell_of))
+            written = sets[f"{side}_cells"]
+            if set(cells) != set(written):
+                problems.append(f"{name}: {side}_cells are written as {', '.join(written) or 'none'}, "
+                                f"but its variants are of {', '.join(cells) or 'none'}")
+            sets[f"{side}_cells"] = cells
+    problems += check_disjoint(data)
+    if problems:
+        raise SplitError(f"{path} is refused:\n  " + "\n  ".join(problems))
     return data
 
 

@@ -15,7 +15,7 @@ TIMED := bash .ci/timed
 
 SPLITS := sizing topology function
 
-.PHONY: venv demo sweep model full-check full-sweep full-model variants mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep model full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -44,7 +44,7 @@ full-check: venv
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
 	@$(MAKE) --no-print-directory sweep model test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
-	@$(MAKE) --no-print-directory variants full-sweep full-model
+	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model
 
 full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
@@ -62,6 +62,11 @@ variants: venv
 	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)
 	$(BIN)/reflop variant --cell dfrtp_4 --scale clkbuf=1.4,slave=0.8 --corner $(CORNER)
 	signoff run signoff/variants.toml
+
+# outside CI: the kit's dfxtp_4, whose CLK to Q grid needs the fallback of a collapsing time step
+dfxtp_4: venv
+	$(BIN)/reflop characterise --cells dfxtp_4 --corner $(CORNER) --work build/dfxtp_4
+	signoff run signoff/dfxtp_4.toml
 
 mapping: venv
 	$(BIN)/reflop map --corner $(CORNER)

@@ -397,3 +397,45 @@ The model of a sweep takes in rows T2 and T5 of the third review. Its changed pl
      - The inverse is taken only where the ratio is positive and is 0 otherwise.
      - ``tests/test_fit.py`` (a missing slave gives finite features)
 
+
+A review of the model half and the kept results ran ``.ci/run`` on a clean clone, scored a fresh draw of variants against the stored model, and read the model code, the kept results and the pending list. Its findings were each checked against the code or a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The provenance of the kept results hashed the characteriser's Python and ``decks/*.sp`` but not ``decks/__init__.py``, which renders every deck, nor the device models the decks include, nor the kit Liberty that gives thresholds, slew derate and index. A change to any of them left dfrtp_4, sdfxtp_2 and edfxtp_1 written from old results.
+     - high
+     - ``stored.SOURCES`` covers every module that ``characterise/cell.py`` imports, directly or through others. A characterisation records the digests of the device-model files of its section and of the kit Liberty, ``reflop keep`` refuses results made under others, and ``make demo`` refuses kept results once any of them changes, naming which.
+     - ``tests/test_stored.py`` (the imports of ``characterise/cell.py`` in a fresh interpreter against ``SOURCES``, and a changed model file, model order, kit Liberty, deck renderer, provenance without the Liberty, and result made under other kit files, each refused); the kept results of c6621b6
+   * - P2
+     - A split whose training list held the kept-out family's unmodified run, or one of its variants moved off the held-out list, kept the variant names apart, so ``fit`` and ``evaluate`` reported the family as unseen.
+     - high
+     - ``split.load`` reads the sweep the split was made from, rebuilds each side's cells from the sweep's records and runs the disjointness check, refusing the split with every problem named.
+     - ``tests/test_split.py`` (a leaked anchor and a leaked variant refused on load, a name the sweep lacks, written cells unlike the variants, another sweep file, ``fit`` refusing a leaked split); ``tests/test_evaluate.py`` (``evaluate`` refusing a leaked anchor)
+   * - P3
+     - A miss counted as listed when its variant's name appeared inside any pending key, so a ``reflop:warp:`` or ``reflop:topology:`` row lifted a sizing miss.
+     - medium
+     - A miss is listed only under its own key, ``reflop:SPLIT:VARIANT``, or ``reflop:LABEL:VARIANT`` for a scored sweep.
+     - ``tests/test_evaluate.py`` (rows of another split, a warp row, a longer name and a comment do not lift the miss)
+   * - P4
+     - The worst picks of the held-out check had no test with the worst elsewhere than last, so deleting the comparison in ``dataset.warp_shares`` scored the reference point alone and every test passed. A NaN share lost every comparison, so a garbled direct value was skipped and a NaN prediction scored 0.
+     - medium
+     - A NaN share counts as infinite and a part with no points is infinite with its reason. ``fit.warp_residual`` of a variant with no table fails rather than giving 0.
+     - ``tests/test_dataset.py`` (the worst at the first and last grid point, a centre and the reference, below the base, just past the bound, NaN and empty parts); ``tests/test_fit.py`` (the worst fold row, the worst table of ``warp_residual`` and its place, each in both orders)
+   * - P5
+     - The CI gate's three held-out variants do not tell how the model holds on other sizings. A fresh draw of 8 dfxtp_1 variants (seed 20261221) has one miss, at an output scale below the least trained.
+     - medium
+     - ``reflop evaluate --split S --sweep LABEL`` scores another stored sweep against the stored model, refusing a shared training variant and a changed base, and is never a gate. Its misses are listed under ``reflop:LABEL:VARIANT``. The trained box and the draw's ends are the zero-shot model's work (``reflop:predict``).
+     - ``tests/test_evaluate.py`` (the score written apart from the split's evaluation, its refusals, the worst in either order); the fresh run listed as ``reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068``
+   * - P7
+     - The kit's dfxtp_4 stops with "Timestep too small" on the D source's branch at one point of its CLK to Q grid, so a kit cell could not be written.
+     - medium
+     - A deck that stops on a collapsing step runs again with every transient's step and largest step halved, then with gear integration at the halved step, instead of gmin stepping. The cache, the printed log and the stored results name the points of each such deck. A deck that still fails fails its cell.
+     - ``tests/test_runner.py`` (a stand-in ngspice that stops once, twice and three times, the decks it was given, the cached fallback, other errors keeping gmin stepping); ``make dfxtp_4``, signed off by ``signoff/dfxtp_4.toml``

@@ -14,20 +14,6 @@ def _cells(text):
     return [paths.full_name(name.strip()) for name in text.split(",") if name.strip()]
 
 
-def kit_load_range(kit_cell, header, tables):
-    """The arc's tables on the kit's own load range: a base's extended index is for prediction only."""
-    from reflop.characterise import arcs, cell as characterised
-
-    arc = next((arc for arc in kit_cell.arcs if arc.is_delay and arc.pin == tables.pin
-                and arc.related_pin == tables.related_pin and arc.timing_type == tables.timing_type
-                and (arc.when or "") == tables.when), None)
-    if arc is None:
-        raise ReflopError(f"{kit_cell.name}: the kit cell has no arc {tables.related_pin}->{tables.pin} "
-                          f"{tables.timing_type}")
-    _, loads = characterised.kit_index(header, arc, kit_cell.name)
-    return arcs.within_loads(tables, min(loads), max(loads))
-
-
 def write_characterised(cell, corner, work, variant=None):
     """Liberty of a characterised kit cell, or with variant (its name) of a variant of it."""
     import dataclasses
@@ -35,7 +21,7 @@ def write_characterised(cell, corner, work, variant=None):
     from reflop.characterise import energy, results
     from reflop.liberty.reader import read_cell, read_header
     from reflop.liberty.structure import require_match
-    from reflop.liberty.writer import write_library
+    from reflop.liberty.writer import kit_load_range, write_library
 
     name = variant or paths.full_name(cell)
     result = results.load(name, corner, work)
@@ -194,10 +180,18 @@ def command_fit(arguments):
 def command_evaluate(arguments):
     from reflop.model import evaluate
 
+    if arguments.sweep is not None and arguments.gate:
+        raise evaluate.EvaluateError("--gate is the unseen-points gate of the split's own held-out set, and a "
+                                     "score of another sweep (--sweep) is never a gate")
     command = " ".join(["reflop evaluate", f"--split {arguments.split}"]
                        + ([f"--label {arguments.label}"] if arguments.label else [])
+                       + ([f"--sweep {arguments.sweep}"] if arguments.sweep is not None else [])
                        + ([f"--corner {arguments.corner}"] if arguments.corner != "tt_025C_1v80" else []))
-    found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label)
+    if arguments.sweep is not None:
+        found = evaluate.score_sweep(arguments.corner, arguments.split, arguments.sweep, arguments.work,
+                                     arguments.label)
+    else:
+        found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label)
     path = evaluate.write(found, arguments.work, command, arguments.out)
     for name, value in found.mapes().items():
         print(f"MAPE {name}: {value:.2f}%")
@@ -206,26 +200,27 @@ def command_evaluate(arguments):
         if worst is not None:
             print(f"worst {evaluate.KIND_TEXT[kind]}: {worst[0]:.3f} of the bound ({worst[1]}, {worst[2]})")
     passed = sum(outcome.passed for outcome in found.outcomes)
-    print(f"{passed} of {len(found.outcomes)} held-out variants within every bound; report {path}")
+    print(f"{passed} of {len(found.outcomes)} {found.scored} within every bound; report {path}")
     for item in found.left_out:
         print(f"left out: {item['name']}: {item['reason']}")
     if not arguments.pending.exists():
         raise ReflopError(f"{arguments.pending} is missing, so no miss can be told listed or not")
     pending = arguments.pending.read_text()
-    misses = evaluate.unlisted_misses(found.outcomes, pending, gate=arguments.gate)
+    misses = evaluate.unlisted_misses(found.outcomes, pending, found.scope, gate=arguments.gate)
     for outcome in found.outcomes:
         if not outcome.passed:
             worst = outcome.worst
             if arguments.gate:
                 state = "the unseen-points gate, which no row of signoff/pending can lift"
             else:
-                state = "listed in signoff/pending" if outcome not in misses else "NOT LISTED in signoff/pending"
+                key = evaluate.pending_key(found.scope, outcome.name)
+                state = f"{key} {'NOT LISTED' if outcome in misses else 'listed'} in signoff/pending"
             print(f"MISS {outcome.name}: {worst.share:.3f} of the bound, {worst.kind} {worst.item} "
                   f"{worst.where} ({state})")
     if arguments.pending_rows:
         print("\n".join(evaluate.pending_rows(found)))
     if misses:
-        print(f"reflop: {len(misses)} held-out variants fail the evaluation", file=sys.stderr)
+        print(f"reflop: {len(misses)} {found.scored} fail the evaluation", file=sys.stderr)
         return 1
     return 0
 
@@ -380,7 +375,11 @@ def parser():
     sub.add_argument("--corner", default="tt_025C_1v80")
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.add_argument("--label", help="the sweep stored under this label")
-    sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT.md when left out")
+    sub.add_argument("--sweep", metavar="LABEL",
+                     help="score every sized variant of the sweep stored under LABEL instead, as a score and "
+                          "never a gate")
+    sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT.md when left out, "
+                                              "build/reports/CORNER/scores/LABEL/SPLIT.md with --sweep")
     sub.add_argument("--pending", type=Path, default=Path("signoff/pending"))
     sub.add_argument("--gate", action="store_true",
                      help="the unseen-points gate: any miss fails, listed or not")

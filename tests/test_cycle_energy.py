@@ -374,9 +374,10 @@ def test_whole_cycle_against_the_measured_edges(written):
 # 61.8 fF on dfxtp_1's power grid, where the load takes 200 fJ from the supply on each rise of Q
 HEAVY_LOAD_INDEX = 5
 DATA_AFTER_RISE_MISS = pytest.mark.xfail(
-    strict=True, reason="listed in signoff/pending as reflop:energy:data_after_clock_rise: a D that moves while "
-                        "CLK is high is charged as if the master were open, and the cycle in which Q rises "
-                        "draws 5.2 fJ more than the tables give")
+    strict=True, raises=AssertionError,
+    reason="listed in signoff/pending as reflop:energy:data_after_clock_rise: a D that moves while "
+           "CLK is high is charged as if the master were open, and the cycle in which Q rises "
+           "draws 5.2 fJ more than the tables give")
 
 
 @pytest.fixture(scope="module")
@@ -400,24 +401,47 @@ def cycle_sums(tables, load):
     return clock_edges + arc.rise[k][j] + data.fall[pin][0], clock_edges + arc.fall[k][j] + data.rise[pin][0]
 
 
-@pytest.mark.built
-@pytest.mark.parametrize("name", ["after_fall_heavy", pytest.param("after_rise_heavy", marks=DATA_AFTER_RISE_MISS)])
-def test_rise_and_fall_cycles_at_a_heavy_load_against_the_written_tables(written, heavy, name):
-    case, found = heavy[name]
-    tables = energy.library_tables(read_cell(CORNER, CELL), written.result.energy)
-    seen = found.levels["Q"]
-    rising = [value for k, value in enumerate(found.cycles) if seen[k] == 0]
-    falling = [value for k, value in enumerate(found.cycles) if seen[k] == 1]
-    assert len(rising) == len(falling) == power.CYCLES // 2
-    measured = (sum(rising) / len(rising), sum(falling) / len(falling))
-    expected = cycle_sums(tables, case.load)
+@pytest.fixture(scope="module")
+def heavy_cycles(written, heavy):
+    """Mean energy of the cycles in which Q rises and falls, in ngspice and from the written tables.
 
+    A wrong count of rises fails through pytest.fail, not an assert, so that the listed miss cannot hide it.
+    """
+    tables = energy.library_tables(read_cell(CORNER, CELL), written.result.energy)
+    cycles = {}
+    for name, (case, found) in heavy.items():
+        seen = found.levels["Q"]
+        rising = [value for k, value in enumerate(found.cycles) if seen[k] == 0]
+        falling = [value for k, value in enumerate(found.cycles) if seen[k] == 1]
+        if not len(rising) == len(falling) == power.CYCLES // 2:
+            pytest.fail(f"{name}: Q rose in {len(rising)} and fell in {len(falling)} cycles, "
+                        f"where it must do each in {power.CYCLES // 2}")
+        measured = (sum(rising) / len(rising), sum(falling) / len(falling))
+        cycles[name] = SimpleNamespace(load=case.load, measured=measured, expected=cycle_sums(tables, case.load))
+    return cycles
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("name", ["after_fall_heavy", "after_rise_heavy"])
+def test_heavy_load_is_charged_on_the_rise_of_q(heavy_cycles, name):
+    found = heavy_cycles[name]
     # the load's C V^2 taken off the fall of Q instead of its rise would be far off
-    charge = case.load * VDD ** 2
-    assert not power.within_bound(expected[0] + charge, measured[0])
-    assert not power.within_bound(expected[1] - charge, measured[1])
-    for spice, table in zip(measured, expected):
-        assert power.within_bound(table, spice), (table * 1e15, spice * 1e15)
+    charge = found.load * VDD ** 2
+    assert not power.within_bound(found.expected[0] + charge, found.measured[0])
+    assert not power.within_bound(found.expected[1] - charge, found.measured[1])
+
+
+HEAVY_CYCLES = [("after_fall_heavy", "rise"), ("after_fall_heavy", "fall"),
+                pytest.param("after_rise_heavy", "rise", marks=DATA_AFTER_RISE_MISS), ("after_rise_heavy", "fall")]
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("name, edge", HEAVY_CYCLES)
+def test_cycles_at_a_heavy_load_against_the_written_tables(heavy_cycles, name, edge):
+    found = heavy_cycles[name]
+    k = ("rise", "fall").index(edge)
+    table, spice = found.expected[k], found.measured[k]
+    assert power.within_bound(table, spice), (table * 1e15, spice * 1e15)
 
 
 def when_split(tables):

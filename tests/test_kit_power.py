@@ -7,21 +7,14 @@ import pytest
 import kit_values
 from benches import CORNER
 from reflop.characterise import results
-from reflop.liberty import boolean
+from test_leakage import KIT_RATIO, kit_ratios, within_kit_ratio
 
-KIT_RATIO = 1.35
 BUILD = Path(__file__).resolve().parent.parent / "build"
 
 CLOCKS = {"dfrtp_4": "CLK", "sdfxtp_2": "CLK", "edfxtp_1": "CLK", "dlxtp_1": "GATE", "dlclkp_2": "CLK"}
 # listed in signoff/pending as reflop:leakage_vs_kit:CELL, as dfxtp_1 and inv_2 are
 LEAKAGE_MISSES = {name: f"listed in signoff/pending as reflop:leakage_vs_kit:{name}"
                   for name in ("dfrtp_4", "sdfxtp_2", "edfxtp_1", "dlxtp_1", "dlclkp_2")}
-
-
-def same_condition(first, second):
-    names = sorted(set(boolean.names(first)) | set(boolean.names(second)))
-    return all(boolean.evaluate(first, levels) == boolean.evaluate(second, levels)
-               for levels in boolean.assignments(names))
 
 
 @pytest.fixture(scope="module", params=sorted(CLOCKS))
@@ -60,11 +53,8 @@ def test_clock_energy_against_the_kit(measured):
 @pytest.mark.built
 def test_leakage_against_the_kit(measured, request):
     name, result, states, _ = measured
+    ratios = kit_ratios(result.cell, states)
+    # mark the listed miss only once the states have matched, so that a failed match is never expected
     if name in LEAKAGE_MISSES:
-        request.applymarker(pytest.mark.xfail(strict=True, reason=LEAKAGE_MISSES[name]))
-    ratios = {}
-    for when, power in kit_values.leakage(result.cell):
-        match = [item for item in states if same_condition(when, item.when)]
-        assert len(match) == 1, when
-        ratios[match[0].when] = round(match[0].power / power, 3)
-    assert all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values()), ratios
+        request.applymarker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=LEAKAGE_MISSES[name]))
+    assert within_kit_ratio(ratios), ratios

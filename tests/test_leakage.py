@@ -16,7 +16,8 @@ VDD = 1.8
 
 # ngspice at gmin 1e-15 against the kit's own figures; listed in signoff/pending
 KIT_RATIO = 1.35
-KIT_MISS = pytest.mark.xfail(strict=True, reason="listed in signoff/pending as reflop:leakage_vs_kit")
+KIT_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                             reason="listed in signoff/pending as reflop:leakage_vs_kit")
 
 
 @pytest.fixture(scope="module")
@@ -232,28 +233,76 @@ def test_a_garbled_cache_entry_is_run_again(dfxtp, dfxtp_states):
     assert [item.power for item in again] == [item.power for item in dfxtp_states]
 
 
-def kit_ratios(bench, measured):
+def kit_ratios(cell, measured):
+    """Our leakage over the kit's, by the kit's states.
+
+    A state that matches none or several of ours fails through pytest.fail rather than an assert,
+    so that an xfail of the kit comparison, which expects only AssertionError, does not hide it.
+    """
     ratios = {}
-    for when, power in kit_values.leakage(bench.cell.name):
-        match = next(item for item in measured if same_condition(when, item.when))
-        ratios[match.when] = round(match.power / power, 3)
+    for when, power in kit_values.leakage(cell):
+        match = [item for item in measured if same_condition(when, item.when)]
+        if len(match) != 1:
+            pytest.fail(f"{cell}: the kit's leakage state {when} matches {len(match)} measured states "
+                        f"({', '.join(item.when for item in match) or 'none'}), where it must match one")
+        ratios[match[0].when] = round(match[0].power / power, 3)
     return ratios
 
 
-@pytest.mark.spice
-@KIT_MISS
-def test_dfxtp_1_leakage_against_the_kit(dfxtp, dfxtp_states):
-    bench, _ = dfxtp
-    ratios = kit_ratios(bench, dfxtp_states)
-    assert all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values()), ratios
+def within_kit_ratio(ratios):
+    return all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values())
 
 
-@pytest.mark.spice
-@KIT_MISS
-def test_inv_2_leakage_against_the_kit(inverter):
+def made_up_states(whens):
+    return [SimpleNamespace(when=when, power=10e-12) for when in whens]
+
+
+def test_kit_ratios_by_state():
+    # the kit gives inv_2 7.9423 pW when A and 0.5535 pW when !A
+    ratios = kit_ratios("inv_2", made_up_states(["!(A)", "A"]))
+    assert ratios == {"A": round(10 / 7.9423, 3), "!(A)": round(10 / 0.5535, 3)}
+
+
+@pytest.mark.parametrize("whens, count", [(["A"], 0), (["A", "!A", "!A"], 2)])
+def test_a_kit_state_not_measured_exactly_once_fails_clearly(whens, count):
+    with pytest.raises(pytest.fail.Exception, match=f"state !A matches {count} measured") as failure:
+        kit_ratios("inv_2", made_up_states(whens))
+    assert not isinstance(failure.value, AssertionError)
+
+
+def test_a_garbled_measured_state_fails():
+    with pytest.raises(boolean.ExpressionError, match="ends too early"):
+        kit_ratios("inv_2", made_up_states(["A&", "!A"]))
+
+
+def test_kit_ratio_limit_in_either_direction():
+    assert within_kit_ratio({"A": 1.35, "!A": 1 / 1.35})
+    for ratio in (1.351, 1 / 1.351):
+        assert not within_kit_ratio({"A": 1.0, "!A": ratio})
+        assert not within_kit_ratio({"A": ratio, "!A": 1.0})
+
+
+@pytest.fixture(scope="module")
+def dfxtp_ratios(dfxtp_states):
+    return kit_ratios("dfxtp_1", dfxtp_states)
+
+
+@pytest.fixture(scope="module")
+def inverter_ratios(inverter):
     bench, work = inverter
-    ratios = kit_ratios(bench, leakage.measure_leakage(bench, work))
-    assert all(1 / KIT_RATIO <= ratio <= KIT_RATIO for ratio in ratios.values()), ratios
+    return kit_ratios("inv_2", leakage.measure_leakage(bench, work))
+
+
+@pytest.mark.spice
+@KIT_MISS
+def test_dfxtp_1_leakage_against_the_kit(dfxtp_ratios):
+    assert within_kit_ratio(dfxtp_ratios), dfxtp_ratios
+
+
+@pytest.mark.spice
+@KIT_MISS
+def test_inv_2_leakage_against_the_kit(inverter_ratios):
+    assert within_kit_ratio(inverter_ratios), inverter_ratios
 
 
 @pytest.mark.parametrize("order", [LOOPS, LOOPS[::-1]])

@@ -1,13 +1,18 @@
+import dataclasses
 import hashlib
 import json
+import subprocess
+import sys
 
 import pytest
 
-from reflop.characterise import report, results
+from reflop.characterise import cell, report, results
 from reflop.characterise.arcs import ArcTables, QuarterStep
 from reflop.characterise.pincap import PinCap
 from reflop.characterise.power import EnergyTable, LeakageState
 from reflop.characterise.results import Characterisation
+from reflop.liberty.reader import read_cell, read_header
+from reflop.liberty.writer import WriterError, kit_load_range
 
 COMMAND = "reflop characterise --cells dfxtp_1"
 
@@ -89,25 +94,25 @@ def test_worst_arc_error_is_picked_in_either_order():
     small = arc("delay", 100.0, [101.0, 101.0])
     large = arc("slew", 50.0, [52.0, 52.0])
     for items in ([small, large], [large, small]):
-        assert report._worst_arc_error(items)[1] == "c/t/slew/CLK-Q/rise"
+        assert report.worst_arc_error(items)[1] == "c/t/slew/CLK-Q/rise"
 
 
 def test_worse_end_of_an_ngspice_range_is_used():
     for ngspice in ([90.0, 101.0], [101.0, 90.0]):
-        assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 90.0
+        assert report.worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 90.0
     for ngspice in ([99.0, 120.0], [120.0, 99.0]):
-        assert report._worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
+        assert report.worst_arc_error([arc("delay", 100.0, ngspice)])[3] == 120.0
 
 
 def test_largest_error_against_another_side_state_says_so():
     # dfrtp_4's clear-arc slew: the table holds the chosen side state's 96.0 ps, the other gives 86.9 ps
-    line = report.farthest_line(*report._worst_arc_error([arc("slew", 96.0, [86.9, 96.3])]))
+    line = report.farthest_line(*report.worst_arc_error([arc("slew", 96.0, [86.9, 96.3])]))
     assert "10.47%, against another side state" in line
     assert "86.9 to 96.3 ps there, and the table lies within it" in line
-    line = report.farthest_line(*report._worst_arc_error([arc("slew", 97.0, [96.3, 86.9])]))
+    line = report.farthest_line(*report.worst_arc_error([arc("slew", 97.0, [96.3, 86.9])]))
     assert "and the table lies outside it" in line
     # with one side state there is no other to speak of
-    line = report.farthest_line(*report._worst_arc_error([arc("delay", 100.0, [101.0, 101.0])]))
+    line = report.farthest_line(*report.worst_arc_error([arc("delay", 100.0, [101.0, 101.0])]))
     assert "side state" not in line and "0.99% (c/t/delay/CLK-Q/rise, table 100.0 ps, ngspice 101.0 ps)" in line
 
 
@@ -127,21 +132,21 @@ def test_judged_error_takes_the_slowest_delay_and_the_slew_range():
 
 def test_negative_delay_of_an_inverter_is_read():
     # at a slow input and a light load the output crosses half the supply before the input does
-    error, _, table, simulated, _, _ = report._worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
+    error, _, table, simulated, _, _ = report.worst_arc_error([arc("delay", -52.0, [-53.0, -52.5])])
     assert simulated == -53.0
     assert error == pytest.approx(100 / 53)
 
 
 def test_arc_item_with_a_text_in_the_ngspice_range_fails_naming_it():
     with pytest.raises(report.SignoffError, match="c/t/delay/CLK-Q/rise"):
-        report._worst_arc_error([arc("delay", 100.0, [101.0, "n/a"])])
+        report.worst_arc_error([arc("delay", 100.0, [101.0, "n/a"])])
 
 
 def test_arc_item_without_table_ps_fails_naming_it():
     _, item = arc("delay", 100.0, [101.0, 101.0])
     del item["table_ps"]
     with pytest.raises(report.SignoffError, match="c/t/delay/CLK-Q/rise"):
-        report._worst_arc_error([("arcs", item)])
+        report.worst_arc_error([("arcs", item)])
 
 
 def whole_report(tmp_path, library_bytes):
@@ -230,3 +235,32 @@ def test_stored_ngspice_work_that_is_missing_or_garbled_fails(tmp_path, ngspice,
     stored(tmp_path, ngspice)
     with pytest.raises(results.ResultsError, match=reason):
         report.markdown(["dfxtp_1"], "tt_025C_1v80", tmp_path, COMMAND)
+
+
+# imports and the written load range
+
+def test_report_is_written_without_loading_the_command(tmp_path):
+    stored(tmp_path)
+    script = ("import sys\n"
+              "from reflop.characterise import report, sweep_report\n"
+              "imported = 'reflop.cli' in sys.modules\n"
+              f"report.markdown(['dfxtp_1'], 'tt_025C_1v80', {str(tmp_path)!r}, 'x')\n"
+              "print(imported, 'reflop.cli' in sys.modules)\n")
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["False", "False"]
+
+
+def test_written_tables_keep_the_kit_load_range_of_their_arc():
+    kit, header = read_cell("tt_025C_1v80", "dfxtp_1"), read_header("tt_025C_1v80")
+    (delay_arc,) = [item for item in kit.arcs if item.is_delay]
+    _, loads = cell.kit_index(header, delay_arc, kit.name)
+    extended = cell.extended_loads(loads, 0.646)
+    tables = ArcTables(kit.name, "Q", "CLK", "rising_edge", "non_unate", "", [1e-11, 2e-11], extended,
+                       {"cell_rise": [[float(j) for j in range(len(extended))]] * 2})
+    assert kit_load_range(kit, header, tables).index_2 == loads
+    assert tables.index_2 == extended
+    with pytest.raises(WriterError, match="no arc D->Q rising_edge"):
+        kit_load_range(kit, header, dataclasses.replace(tables, related_pin="D"))
+    with pytest.raises(WriterError, match="no arc CLK->Q rising_edge"):
+        kit_load_range(kit, header, dataclasses.replace(tables, when="D"))

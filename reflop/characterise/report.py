@@ -78,7 +78,7 @@ def read_signoff(path):
     return report
 
 
-def _check_inputs(report, library):
+def check_inputs(report, library):
     """signoff must have judged the Liberty that is on disk now, else the report would pair them wrongly."""
     for name, digest in report["inputs"].items():
         if Path(name).resolve() == library.resolve():
@@ -88,7 +88,7 @@ def _check_inputs(report, library):
     raise SignoffError(f"signoff did not read {library}")
 
 
-def _signoff_items(report, cell):
+def signoff_items(report, cell):
     """Items of signoff's report.json that name the cell."""
     items = []
     for check in ("arcs", "liberty", "logic"):
@@ -98,7 +98,7 @@ def _signoff_items(report, cell):
     return items
 
 
-def _worst_arc_error(items):
+def worst_arc_error(items):
     """Largest delay or slew error, as percent, item name, table ps, ngspice ps and signoff's ngspice range."""
     worst, unread = None, []
     for check, item in items:
@@ -249,8 +249,8 @@ def markdown(cells, corner, work, command, signoff_report=None):
     report = read_signoff(signoff_report) if signoff_report is not None else None
     medians = (reference_medians(Path(signoff_report).parent / "models" / f"reference.{corner}.csv")
                if report is not None else {})
-    from reflop.cli import kit_load_range
     from reflop.liberty.reader import read_cell, read_header
+    from reflop.liberty.writer import kit_load_range
 
     header = read_header(corner)
     results = {name: stored.load(name, corner, work) for name in cells}
@@ -318,13 +318,13 @@ def markdown(cells, corner, work, command, signoff_report=None):
         # signoff of this cell
         if report is None or not result.checked:
             continue
-        _check_inputs(report, stored.library_path(work, corner, full))
-        items = _signoff_items(report, full)
+        check_inputs(report, stored.library_path(work, corner, full))
+        items = signoff_items(report, full)
         if not items:
             lines += ["signoff: no arcs, liberty or logic item of the signoff report names this cell, "
                       "so it was not signed off.", ""]
             continue
-        worst = _worst_arc_error(items)
+        worst = worst_arc_error(items)
         failed = [item for _, item in items if item["status"] != "pass"]
         lines.append(f"signoff: {len(items) - len(failed)} of {len(items)} items of this cell passed.")
         if full not in medians:

@@ -4,7 +4,7 @@ import statistics
 from pathlib import Path
 
 from reflop.kit import paths
-from reflop.characterise import labels, runner
+from reflop.characterise import labels, report, runner
 
 # label -> (heading, scale to the unit shown)
 SHOWN = {
@@ -36,8 +36,6 @@ def extra_side_states(sample):
 
 def variants_lines(path):
     """The variants characterised by the full method, as signoff judged them in its report.json at path."""
-    from reflop.characterise import report
-
     judged = report.read_signoff(path)
     libraries = sorted(name for name in judged["inputs"] if name.endswith(".lib"))
     lines = ["## Variants by the full method", "",
@@ -47,10 +45,10 @@ def variants_lines(path):
              "| Variant | Signoff items | Failed | Worst delay or slew error |", "|---|---|---|---|"]
     for library in libraries:
         cell = Path(library).stem
-        report._check_inputs(judged, Path(library))
-        items = report._signoff_items(judged, cell)
+        report.check_inputs(judged, Path(library))
+        items = report.signoff_items(judged, cell)
         failed = sum(1 for _, item in items if item["status"] != "pass")
-        worst = report._worst_arc_error(items)
+        worst = report.worst_arc_error(items)
         worst_text = f"{worst[0]:.2f}% ({worst[1]})" if worst else "none compared"
         lines.append(f"| {cell} | {len(items)} | {failed} | {worst_text} |")
     return lines + [""]

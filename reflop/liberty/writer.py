@@ -205,6 +205,20 @@ def _kit_order(kit_cell, tables):
                                                        table.when or ""), len(order)))
 
 
+def kit_load_range(kit_cell, header, tables):
+    """The arc's tables on the kit's own load range: a base's extended index is for prediction only."""
+    from reflop.characterise import arcs, cell as characterised
+
+    arc = next((arc for arc in kit_cell.arcs if arc.is_delay and arc.pin == tables.pin
+                and arc.related_pin == tables.related_pin and arc.timing_type == tables.timing_type
+                and (arc.when or "") == tables.when), None)
+    if arc is None:
+        raise WriterError(f"{kit_cell.name}: the kit cell has no arc {tables.related_pin}->{tables.pin} "
+                          f"{tables.timing_type}")
+    _, loads = characterised.kit_index(header, arc, kit_cell.name)
+    return arcs.within_loads(tables, min(loads), max(loads))
+
+
 def cell_text(kit_cell, result, header):
     """One cell group; values come from the characterisation, structure from the kit cell."""
     time_scale, cap_scale = header.time_scale, header.cap_scale

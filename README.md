@@ -15,7 +15,17 @@ On a fresh machine, from the repository root:
 
 `signoff run signoff/characterised.toml` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 
-CI characterises a fixed sample of four cells afresh (dfxtp_1, dlxtp_1, dlclkp_2, inv_2), the cells that its own later checks build on. dfrtp_4, sdfxtp_2 and edfxtp_1 take about three quarters of the seven cells' ngspice time, so `make full-check` characterises them and keeps their stored results in `tests/cases/characterised/tt_025C_1v80/` with `provenance.json`. That file holds the SHA-256 of every source that decides a stored result (`stored.SOURCES`), the ngspice version and each cell's extracted netlist. `make demo` writes their Liberty from those results only while all three match today's, and otherwise fails and asks for `make full-check`. CI then maps and signs off all seven libraries and runs every test that reads the flow's results. A change to the characteriser therefore needs `make full-check` and a commit of what it keeps.
+CI characterises a fixed sample of four cells afresh (dfxtp_1, dlxtp_1, dlclkp_2, inv_2), the cells that its own later checks build on. dfrtp_4, sdfxtp_2 and edfxtp_1 take about three quarters of the seven cells' ngspice time, so `make full-check` characterises them and keeps their stored results in `tests/cases/characterised/tt_025C_1v80/` with `provenance.json`. That file holds five digests (SHA-256):
+
+| Digest | Covers |
+|---|---|
+| `sources` | every module that `characterise/cell.py` imports, directly or through others, and the deck templates (`stored.SOURCES`; a test checks the list against the imports) |
+| `models` | the device-model files that the decks include for the corner's section, in the order ngspice reads them |
+| `liberty` | the kit Liberty of the corner, which gives the thresholds, the slew derate, the index and the arcs |
+| `ngspice` | the version that ran the decks |
+| `netlists` | each cell's extracted netlist |
+
+A characterisation records the first three when it runs, and `reflop keep` refuses results made under any other. `make demo` writes their Liberty from the kept results only while all five match today's, and otherwise fails, names the one that changed and asks for `make full-check`. The Liberty writer, the reports and the sweep are not among the sources, because they do not decide a stored result. CI then maps and signs off all seven libraries and runs every test that reads the flow's results. A change to the characteriser therefore needs `make full-check` and a commit of what it keeps.
 
 `make demo` leaves one Liberty file per cell in `build/lib/characterised/tt_025C_1v80/` (for example `sky130_fd_sc_hd__dfrtp_4.lib`) and the netlists that were simulated in `build/netlists/tt_025C_1v80/`. One cell can be run as
 
@@ -23,7 +33,9 @@ CI characterises a fixed sample of four cells afresh (dfxtp_1, dlxtp_1, dlclkp_2
 
 `reflop report --cells dfxtp_1,dfrtp_4 --out reports/tt_025C_1v80/characterised.md` writes a short report of the stored results and of the last `signoff run`: grid sizes, the points added to the grid and why, the worst share of the bound in each arc's quarter-step check, pin capacitances, the side states screened, the ngspice work of each deck kind and the kit median. It fails when signoff's `build/signoff/characterised/report.json` is missing, lacks a section it reads, or judged a Liberty other than the one now on disk. `--no-signoff` writes the report without it and says so.
 
-Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal, or one that ran short of memory, disk or another resource of the machine (ngspice's `can't allocate` and `out of memory` messages, or a launch that fails), says nothing about its deck. It is run again (twice at most) and never cached, and the run fails if it still does not finish. `make clean` removes `build/`.
+Results of every ngspice job are cached under `build/cache/` by a hash of the deck, the bytes of every file it includes and the ngspice version, so a second run only rereads them. A deck that fails (an ngspice error, a missing or non-finite measure) is cached as failed with its reason, and its deck and log are kept in `build/failed/KEY/`. An ngspice process killed by a signal, or one that ran short of memory, disk or another resource of the machine (ngspice's `can't allocate` and `out of memory` messages, or a launch that fails), says nothing about its deck. It is run again (twice at most) and never cached, and the run fails if it still does not finish.
+
+An ngspice error is run again with tighter gmin stepping (`gminsteps` 50, then 200), except a transient whose time step collapses ("Timestep too small"), which gmin does not cure. Such a deck is run once more with the step and the largest step of every transient halved, and if it stops again, with gear integration at the halved step as well. The cache keeps which fallback a job needed, the characterisation prints it, and the stored results list each such job with its points under `ngspice.fallbacks`. A deck that still fails fails its cell, and nothing is defaulted. The kit's dfxtp_4 is the case we know of. It stops on the D source's branch at one point of its CLK to Q grid. `make clean` removes `build/`.
 
 The flow prints, at the end of `make demo`, the ngspice work of each cell by deck kind (side-state screens, grid, refinement probes, quarter-step check, pins, leakage, energy), and the report gives the same table. The quarter-step runs share the pool of the grid's first pass, so their wall time is counted with the grid's. CPU seconds are the user and system time of each ngspice process, read from the operating system when the process is reaped, and they are the cost of a part. Wall seconds are the time spent on a kind, and they grow when jobs share cores.
 
@@ -162,6 +174,8 @@ Variants run one to a worker process, as many as there are cores, and each runs 
 
 `reflop split` writes the three held-out sets of a stored sweep to `build/split/CORNER[.LABEL].json`, in the manner of the CellBench paper (its unseen sizings, topologies and functions). The sizing split holds out three variants of every cell, drawn with seed 7. The topology split holds out every variant of sdfxtp_2 (`--family`), and the function split every variant of the latch and the clock gate, training on the flops. The unmodified cell of a held-out family is characterised directly, because every prediction is anchored to it, and it is counted on neither side. A variant that failed in the sweep is left out and named. `--splits sizing` writes one split, which is what CI does, since its sweep holds dfxtp_1 alone and the other two would have nothing to hold out. A split with an empty side fails.
 
+`reflop fit` and `reflop evaluate` never take the cell lists of a split file as written. Loading a split reads the stored sweep it was made from, finds the cell of every name in the sweep's records and rebuilds each side's cell list from them. The split is refused, with every problem named, when a name is not in the sweep, when a written cell list differs from the rebuilt one, or when any two of the training variants, held-out variants and anchors share a name. In the topology and function splits the training and held-out cells must be disjoint as well. That is what catches a leak that keeps the names apart, for example sdfxtp_2's unmodified run moved into the topology split's training list, or one of its variants moved off the held-out list.
+
 **Features.** `reflop/model/features.py` turns a variant netlist into 76 features read from its graph against the unmodified cell: device counts by stage and polarity, width by stage and polarity, by the role of the gate net (clock, complement clock, storage, output, data, internal) and on each input pin's net by pin role, the stack depth of each stage's pull-up and pull-down, each stage's drive ratio (its width over the width driving its gates), and the count of special devices written as nfet_01v8. A width enters as log(1 + W / W0) against the unmodified cell's width in the same place, so a stage the cell lacks gives 0 and a presence flag. The unmodified cell's own widths are kept as features too, so that cells can be told apart. No feature holds the cell name or the scales asked for.
 
 **Targets.** Every target is relative to the unmodified cell and kept by role, not by pin name (`reflop/model/roles.py`). Pins are clock, data, select or asynchronous, and a pin is a select when the next state is binate in it (SCE, DE) or when it sets the clock gate's stored value. Arcs are clock, data or asynchronous to output, and leakage states are classed by stored value, clock level and asserted asynchronous pin. The targets are:
@@ -179,7 +193,14 @@ The warp is fitted to each variant's 4 x 4 training grid in shares of the bound.
 
 **Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row by its worst share of the bound. The family whose worst row is least wins and the mean breaks ties, because the gate is on the worst. A family that reads any row off the base's index is ruled out. Tables whose k ends where C / k meets an end of the base's load index are named. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
 
-**Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed by name in `signoff/pending`. With `--gate`, which `make check` uses, every miss fails whether listed or not: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
+**Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed in `signoff/pending` under its own key, `reflop:SPLIT:VARIANT`. A row of another split or a `reflop:warp:` row naming the same variant does not count. With `--gate`, which `make check` uses, every miss fails whether listed or not: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
+
+**Scoring another sweep.** `--sweep LABEL` scores every variant of the sweep stored under LABEL, other than its unmodified cells, against the split's stored model in the same way. This is how a fresh draw is judged at a review, for example
+
+    .venv/bin/reflop sweep --cells dfxtp_1 --variants 8 --seed 20261221 --label fresh
+    .venv/bin/reflop evaluate --split sizing --sweep fresh
+
+The model is loaded and never refitted. The command refuses a sweep that shares a variant with the model's training list, and a cell whose characterisation differs from the one the model was fitted against, because every target is relative to that base. Such a score is never a gate, so `--gate` with `--sweep` is refused. A miss is listed under `reflop:LABEL:VARIANT` (`reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068`), and `--pending-rows` prints rows in that form. The report and histograms go to `build/reports/CORNER/scores/LABEL/` and the summary to `build/models/CORNER/scores/LABEL/`, so a score never overwrites the split's own evaluation. The label must be one word and must not be the name of a split, `warp` or `sweep`, whose rows already name variants.
 
 The CI sample's three held-out variants are within every bound, the worst a rise transition at 0.66 of the bound (`make full-check` at b6baa7c). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md` (`make full-model` at 3595157):
 

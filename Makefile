@@ -15,7 +15,7 @@ TIMED := bash .ci/timed
 
 SPLITS := sizing topology function
 
-.PHONY: venv demo sweep model full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep model predict full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -37,12 +37,18 @@ model: venv
 	$(BIN)/reflop fit --split sizing --corner $(CORNER)
 	$(BIN)/reflop evaluate --split sizing --corner $(CORNER) --gate
 
+# the held-out variants of the CI sample written from that model, with no simulation of them; signoff
+# judges them against their own netlists
+predict: venv
+	rm -rf build/lib/predicted/$(CORNER)
+	$(BIN)/reflop predict --held-out --split sizing --corner $(CORNER)
+
 # outside CI: every cell afresh, kept for CI, with the six cells' sweep and two variants by
 # the full method, each signed off
 full-check: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
-	@$(MAKE) --no-print-directory sweep model test-built mapping signoff
+	@$(MAKE) --no-print-directory sweep model predict test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
 	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model
 
@@ -82,8 +88,9 @@ pending:
 	@cat signoff/pending
 	@echo "=="
 
+# every configuration runs, and the target fails after the last if one failed
 signoff:
-	signoff run signoff/characterised.toml
+	status=0; for name in characterised predicted; do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 check:
 	@$(MAKE) --no-print-directory pending
@@ -92,6 +99,7 @@ check:
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
 	@$(TIMED) sweep $(MAKE) --no-print-directory sweep
 	@$(TIMED) model $(MAKE) --no-print-directory model
+	@$(TIMED) predict $(MAKE) --no-print-directory predict
 	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff

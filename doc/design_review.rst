@@ -66,7 +66,7 @@ The plan was reviewed before it was built, by working concrete cases through it.
      - A new sizing has no direct run, so its Liberty could not be signed off.
      - medium
      - ``predict`` writes an unsigned library naming its model and that model's held-out error; it joins the signed-off set only after ``signoff run`` on its own netlist.
-     - ``reflop:predict`` and ``reflop:predicted``
+     - ``signoff/predicted.toml`` in ``make check`` (the CI sample's three held-out variants, predicted and written with their own netlists); ``tests/test_predict.py`` (the header's model and held-out error, a model never evaluated refused)
 
 A second reading of the plan found three more cases. Each held for the plan as written, and each concerns a part not built yet, so its rule stands in the pending row until that part is built.
 
@@ -257,8 +257,8 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
    * - T1
      - Predicted tables on the base's own load index need T0 outside it for any k other than 1. With dfxtp_1's output floor at 0.646 the base must run from 0.0002 to 0.251 pF.
      - high
-     - Every kit cell with storage is characterised by the full method on the kit's loads and two more, the first over 2.5 times 1.1 and the last times 1.1 over the output stage's floor. The written Liberty keeps the kit's load range (D2). Writing a prediction on the base's index times k and refusing a k outside the spread belong to ``predict``.
-     - ``tests/test_sweep.py`` (the two loads by hand, the index times 0.646, 1 and 2.5 spans the kit's loads, a floor of 0 or 1.01 refused, the written tables keep the kit's range); the flow's dfxtp_1 on an 8 x 15 grid; ``reflop:predict``
+     - Every kit cell with storage is characterised by the full method on the kit's loads and two more, the first over 2.5 times 1.1 and the last times 1.1 over the output stage's floor. The written Liberty keeps the kit's load range (D2). ``predict`` writes each table on the base's load index times its own k, as a per-table ``index_2``, trimmed to the base points that just cover the kit's loads, and refuses a k outside the spread fitted in the sweep.
+     - ``tests/test_sweep.py`` (the two loads by hand, the index times 0.646, 1 and 2.5 spans the kit's loads, a floor of 0 or 1.01 refused, the written tables keep the kit's range); the flow's dfxtp_1 on an 8 x 15 grid; ``tests/test_predict.py`` (k of 1.85 and 0.7 on a base whose corners all differ, each written value against g T0 + o at its base point, a k that cannot cover refused, a k just past the spread refused, one written point of a rise and a fall table by hand from the stored warp and the base table); ``signoff/predicted.toml`` in ``make check``
    * - T4
      - A variant that ran only its base's side state could be optimistic where scaling reorders the side states (dfrtp_4's clear arc, sdfxtp_2's four CLK to Q side states).
      - medium
@@ -322,13 +322,13 @@ The sizing sweep takes in rows T1, T4 and T5 of the third review of the plan. It
    * - E3
      - A variant written on the base's index times k would end short of the kit's last load at k = 1.4, or run past max_capacitance at k near 1.
      - medium
-     - None here. Writing each variant on the run of base points times k that just spans the kit's loads is ``predict``'s.
-     - ``reflop:predict``
+     - ``predict`` writes each table on the run of base points times k that just spans the kit's loads, one point at or past each end, and its ``max_capacitance`` is the last written load.
+     - ``tests/test_predict.py`` (the written index just covers the kit's first and last load at k above and below 1)
    * - E4
      - Centres fixed before k is fitted can fall on a written load (at k = 1.76 on a kit index of ratio 3.2) and miss the last interval of a written index.
      - medium
      - None here. The 25 points are run before any fit. Points on the index that a prediction writes need direct runs of their own, which signoff makes on a predicted library.
-     - ``reflop:predicted``
+     - ``signoff/predicted.toml`` in ``make check`` (a grid point and a point between points of each table)
    * - E5
      - slave=0.8 on dfrtp_4 would take 0.42 um devices to 0.336 um, below every bin.
      - low
@@ -374,8 +374,8 @@ The model of a sweep takes in rows T2 and T5 of the third review. Its changed pl
    * - M4
      - A weak variant pins its fitted k at the end of the range that keeps C / k on the base's index, and a regressor then predicts past it, off the index.
      - medium
-     - ``evaluate`` counts a prediction read off the index as a miss with its reason, and ``fit`` names every table whose k ends on that range (12 in the full sweep, on dfrtp_4 and edfxtp_1). ``predict`` refuses such a variant. Widening the base's index needs a new characterisation.
-     - ``tests/test_warp.py`` (a given k off the index refused); ``reflop:warp:k_on_bound``; ``reflop:predict``
+     - ``evaluate`` counts a prediction read off the index as a miss with its reason, and ``fit`` names every table whose k ends on that range (12 in the full sweep, on dfrtp_4 and edfxtp_1). ``predict`` refuses a k outside the spread fitted in the sweep. Widening the base's index needs a new characterisation.
+     - ``tests/test_warp.py`` (a given k off the index refused); ``tests/test_predict.py`` (a k just past either end of the spread); ``reflop:warp:k_on_bound``
    * - M5
      - The family chosen by the mean share can have one row far past the bound, where the gate is on the worst row.
      - medium
@@ -389,8 +389,8 @@ The model of a sweep takes in rows T2 and T5 of the third review. Its changed pl
    * - M7
      - A table written on the base's index times k reaches loads the variant was neither fitted nor checked on.
      - medium
-     - None here. Writing the predicted table on the base points that just span the kit's loads is ``predict``'s (E3), and signoff's direct runs on a predicted library check its last interval.
-     - ``reflop:predict``; ``reflop:predicted``
+     - ``predict`` writes the table on the base points that just span the kit's loads (E3), and signoff's direct runs on a predicted library check it between points.
+     - ``signoff/predicted.toml`` in ``make check``
    * - M8
      - The inverse width ratio of a stage the cell lacks would be 1 / 0.
      - low
@@ -432,8 +432,8 @@ A review of the model half and the kept results ran ``.ci/run`` on a clean clone
    * - P5
      - The CI gate's three held-out variants do not tell how the model holds on other sizings. A fresh draw of 8 dfxtp_1 variants (seed 20261221) has one miss, at an output scale below the least trained.
      - medium
-     - ``reflop evaluate --split S --sweep LABEL`` scores another stored sweep against the stored model, refusing a shared training variant and a changed base, and is never a gate. Its misses are listed under ``reflop:LABEL:VARIANT``. The trained box and the draw's ends are the zero-shot model's work (``reflop:predict``).
-     - ``tests/test_evaluate.py`` (the score written apart from the split's evaluation, its refusals, the worst in either order); the fresh run listed as ``reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068``
+     - ``reflop evaluate --split S --sweep LABEL`` scores another stored sweep against the stored model, refusing a shared training variant and a changed base, and is never a gate. Its misses are listed under ``reflop:LABEL:VARIANT``. ``predict`` refuses a scale outside the box of the training variants. A draw that reaches each stage's ends is ``reflop:trained_box``.
+     - ``tests/test_evaluate.py`` (the score written apart from the split's evaluation, its refusals, the worst in either order); ``tests/test_predict.py`` (a scale just past each end of the box, the pooled box of a held-out family); the fresh run listed as ``reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068``
    * - P7
      - The kit's dfxtp_4 stops with "Timestep too small" on the D source's branch at one point of its CLK to Q grid, so a kit cell could not be written.
      - medium

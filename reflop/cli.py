@@ -147,6 +147,39 @@ def command_variant(arguments):
     return 0
 
 
+def command_predict(arguments):
+    from reflop.model import predict
+    from reflop.netlist import variants
+
+    if arguments.held_out == (arguments.cell is not None):
+        raise ReflopError("give either CELL with --scale, or --held-out")
+    if arguments.held_out:
+        if arguments.scale is not None:
+            raise ReflopError("--held-out takes the scales that the sweep drew, so --scale is not given with it")
+        asked = predict.held_out_scales(arguments.work, arguments.corner, arguments.split, arguments.label)
+        if not asked:
+            raise ReflopError(f"the {arguments.split} split holds out no variant with a direct run")
+    else:
+        if arguments.scale is None:
+            raise ReflopError("--scale is needed with a cell, e.g. --scale clkbuf=1.4,slave=0.8")
+        asked = [(paths.full_name(arguments.cell), variants.parse_scales(arguments.scale), None)]
+
+    for cell, scales, drawn in asked:
+        found = predict.predict(cell, scales, arguments.corner, arguments.work, arguments.split, arguments.label,
+                                log=lambda text: print(text, file=sys.stderr, flush=True))
+        if drawn is not None and found.name != drawn:
+            raise ReflopError(f"the scales drawn for {drawn} build {found.name}")
+        library, netlist = predict.write(found, arguments.work)
+        shown = ", ".join(f"{name} {value * 1e12:.2f} ps" if name.startswith("delay") else
+                          f"{name} {value * 1e12:.3f} pW" if name == "leakage" else
+                          f"{name} {value * 1e15:.3f} fJ" if name == "energy" else f"{name} {value:.4f} um^2"
+                          for name, value in found.labels.items())
+        print(f"{found.name}: predicted by the {arguments.split} model, {shown}", flush=True)
+        print(f"{found.name}: wrote {library} and {netlist}; not signed off until signoff run passes on them",
+              flush=True)
+    return 0
+
+
 def command_split(arguments):
     from reflop.characterise import sweep
     from reflop.model import split
@@ -385,6 +418,18 @@ def parser():
                      help="the unseen-points gate: any miss fails, listed or not")
     sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
     sub.set_defaults(run=command_evaluate)
+
+    sub = commands.add_parser("predict", help="write Liberty and a netlist for a sizing variant from a stored "
+                                              "model, with no simulation of the variant")
+    sub.add_argument("cell", nargs="?", help="short or full name of the kit cell")
+    sub.add_argument("--scale", help="scales by stage, e.g. clkbuf=1.4,slave=0.8")
+    sub.add_argument("--held-out", action="store_true",
+                     help="every held-out variant of the split, at the scales the sweep drew for it")
+    sub.add_argument("--split", default="sizing", choices=("sizing", "topology", "function"))
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
+    sub.set_defaults(run=command_predict)
 
     sub = commands.add_parser("variant", help="build one sizing variant of a cell, characterise it by the full "
                                               "method and write its Liberty")

@@ -134,7 +134,7 @@ def _stored_model(tmp_path, training, corner=CORNER, split="sizing", anchors=Non
     from reflop.model import features
 
     model = fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "x", "abc", list(features.FEATURE_NAMES),
-                      training, anchors or {}, {}, {}, [])
+                      training, anchors or {}, {}, {}, [], {})
     fit.save(model, fit.model_path(tmp_path, CORNER, split))
 
 

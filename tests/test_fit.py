@@ -156,11 +156,11 @@ def test_a_feature_not_finite_fails():
         fit.matrix_of(rows, variant_features, [])
 
 
-def _model(groups, corner=CORNER, split="sizing"):
+def _model(groups, corner=CORNER, split="sizing", box=None):
     import sklearn
 
     return fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "build/sweep/x.json", "abc1234",
-                     list(features.FEATURE_NAMES), [], {}, groups, {}, [])
+                     list(features.FEATURE_NAMES), [], {}, groups, {}, [], {} if box is None else box)
 
 
 def test_a_role_no_training_cell_has_is_not_guessed():
@@ -194,6 +194,25 @@ def test_a_model_of_another_corner_or_split_fails(tmp_path):
     path = fit.save(_model({}, split="topology"), tmp_path / "other.joblib")
     with pytest.raises(fit.FitError, match="split topology"):
         fit.load(path, CORNER, "sizing")
+
+
+def test_a_model_stored_without_its_trained_box_fails(tmp_path):
+    model = _model({})
+    model.box = None
+    path = fit.save(model, tmp_path / "sizing.joblib")
+    with pytest.raises(fit.FitError, match="box of scales"):
+        fit.load(path, CORNER, "sizing")
+
+
+def test_the_trained_box_spans_each_stage_in_either_order():
+    from types import SimpleNamespace
+
+    small = SimpleNamespace(cell="a", effective={"clkbuf": 0.7, "output": 2.1})
+    large = SimpleNamespace(cell="a", effective={"clkbuf": 2.3, "output": 0.69})
+    other = SimpleNamespace(cell="b", effective={"clkbuf": 1.0})
+    for order in ([small, large, other], [other, large, small]):
+        assert fit.trained_box(order) == {"a": {"clkbuf": [0.7, 2.3], "output": [0.69, 2.1]},
+                                          "b": {"clkbuf": [1.0, 1.0]}}
 
 
 def test_a_file_of_something_else_fails(tmp_path):

@@ -176,11 +176,15 @@ def _arc_tables(cell, table):
     return [name for name in TABLE_ORDER if name in names]
 
 
+def load_index(table, kind):
+    """A table's own load index where it has one (a predicted table is written on the base's index
+    times its own k), else its arc's."""
+    return getattr(table, "indexes", {}).get(kind, table.index_2)
+
+
 def _timing(cell, table, header, indent):
     pad = " " * indent
     index_1 = [slew / header.time_scale for slew in table.index_1]
-    index_2 = [load / header.cap_scale for load in table.index_2]
-    template = template_name(len(index_1), len(index_2))
     lines = [f"{pad}timing () {{", f'{pad}    related_pin : "{table.related_pin}";']
     if table.timing_sense:
         lines.append(f"{pad}    timing_sense : {table.timing_sense};")
@@ -188,6 +192,8 @@ def _timing(cell, table, header, indent):
     if table.when:
         lines.append(f'{pad}    when : "{table.when}";')
     for kind in _arc_tables(cell, table):
+        index_2 = [load / header.cap_scale for load in load_index(table, kind)]
+        template = template_name(len(index_1), len(index_2))
         values = table.values[kind]
         if len(values) != len(index_1) or any(len(row) != len(index_2) for row in values):
             raise WriterError(f"{cell}: {kind} of {table.related_pin} to {table.pin} "
@@ -270,7 +276,8 @@ def cell_text(kit_cell, result, header):
         for table in _kit_order(kit_cell, timing.get(name, [])):
             lines += _timing(kit_cell.name, table, header, 12)
         if pin.direction == "output" and timing.get(name):
-            loads = [load / cap_scale for table in timing[name] for load in table.index_2]
+            loads = [load / cap_scale for table in timing[name] for kind in table.values
+                     for load in load_index(table, kind)]
             lines.append(f"            max_capacitance : {_number(max(loads))};")
         lines.append("        }")
 
@@ -290,7 +297,8 @@ def header_text(header, library_name):
 
 def write_library(path, library_name, header, cells, note):
     """cells: list of (kit cell structure, characterisation result)."""
-    sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.timing}
+    sizes = {(len(table.index_1), len(load_index(table, kind))) for _, result in cells for table in result.timing
+             for kind in table.values}
     power_sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.energy}
     parts = [f"/* {line} */" for line in note.splitlines()]
     parts.append(header_text(header, library_name))

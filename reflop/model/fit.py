@@ -155,6 +155,7 @@ class Model:
     groups: dict                    # group text -> GroupModel
     scales: dict                    # (role, table) text -> [least, greatest] k fitted over the sweep
     warp_residuals: list            # every variant of the sweep: name, worst share, where
+    box: dict = None                # cell -> stage -> [least, greatest] effective scale of the training variants
 
 
 def group_text(group):
@@ -221,7 +222,20 @@ def load(path, corner, split):
         raise FitError(f"{path}: stored by scikit-learn {model.sklearn}, read by {sklearn.__version__}; fit again")
     if model.feature_names != list(features.FEATURE_NAMES):
         raise FitError(f"{path}: its feature names differ from the feature builder's; fit again")
+    if not isinstance(getattr(model, "box", None), dict):
+        raise FitError(f"{path}: stored without the box of scales it was trained on; fit again")
     return model
+
+
+def trained_box(variants):
+    """cell -> stage -> [least, greatest] effective scale over the variants, the unmodified cell's 1.0 included."""
+    box = {}
+    for variant in variants:
+        stages = box.setdefault(variant.cell, {})
+        for stage, scale in variant.effective.items():
+            least, greatest = stages.get(stage, (scale, scale))
+            stages[stage] = [min(least, scale), max(greatest, scale)]
+    return box
 
 
 def scale_spread(rows):
@@ -319,7 +333,7 @@ def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print
                   list(features.FEATURE_NAMES), list(part["training"]),
                   {cell: {"commit": anchor.result.commit, "sources": anchor.result.sources}
                    for cell, anchor in anchors.items()},
-                  groups, scale_spread(training), residuals)
+                  groups, scale_spread(training), residuals, trained_box(by_name[name] for name in part["training"]))
     path = save(model, model_path(work, corner, split_name, label))
     log(f"model stored at {path}")
     return model, path

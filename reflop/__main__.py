@@ -1,0 +1,7 @@
+"""python -m reflop, which runs the reflop of the working directory ahead of an installed one."""
+
+import sys
+
+from reflop.cli import main
+
+sys.exit(main())

@@ -1,0 +1,341 @@
+"""Liberty of a variant that was never simulated, from a stored model and its unmodified cell."""
+
+import dataclasses
+import json
+import math
+import warnings
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from reflop import __version__, commit
+from reflop.errors import ReflopError
+from reflop.files import write_atomic
+from reflop.kit import paths
+from reflop.characterise import energy, labels, results, states, sweep
+from reflop.characterise.cell import kit_index
+from reflop.characterise.sweep import arc_key
+from reflop.liberty.reader import read_cell, read_header
+from reflop.liberty.structure import require_match
+from reflop.liberty.writer import write_library
+from reflop.model import dataset, evaluate, features, fit, roles, split as splits, warp
+from reflop.netlist import stages, variants
+from reflop.netlist.spice import read_subckt
+
+# a scale this close to an end of the trained box counts as inside it
+BOX_SLACK = 1e-9
+
+
+class PredictError(ReflopError):
+    pass
+
+
+@dataclass
+class PredictedArc:
+    """An arc's predicted tables. Each table has its own load index, the base's times its own k."""
+    cell: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    timing_sense: str
+    when: str
+    index_1: list
+    index_2: list                   # the first table's, for code that reads one index an arc
+    values: dict                    # table name -> rows over index_1, columns over indexes[name]
+    indexes: dict = field(default_factory=dict)     # table name -> its own load index
+    warps: dict = field(default_factory=dict)       # table name -> the Warp it was written with
+
+
+def library_path(work, corner, name):
+    return Path(work) / "lib" / "predicted" / corner / f"{name}.lib"
+
+
+# what the model is asked
+
+def prediction_rows(anchor, subckt):
+    """A row for every target of the unmodified cell, carrying the variant's descriptors and no target."""
+    rows = []
+
+    def add(group, item, pin, width, check):
+        descriptors = features.pin_descriptors(subckt, anchor.subckt, pin) if pin else {}
+        rows.append(dataset.Row(subckt.name, anchor.cell, group, item, descriptors, [math.nan] * width, check))
+
+    for table in anchor.result.timing:
+        role = roles.arc_role(anchor.pin_roles, table.related_pin)
+        for name in table.values:
+            key = arc_key(table)
+            add(("warp", role, name), f"{key} {name}", table.related_pin, 4,
+                {"base": anchor.tables[(key, name)], "arc": table, "table": name})
+    for item in anchor.result.capacitance:
+        for edge in ("rise", "fall"):
+            add(("capacitance", anchor.pin_roles[item.pin], edge), f"{item.pin} {edge}", item.pin, 1,
+                {"base": item, "edge": edge})
+    for item in anchor.result.leakage:
+        add(("leakage", roles.state_class(anchor.kit, item.levels, item.stored)), item.when, "", 1, {"base": item})
+    for table in anchor.result.energy:
+        for edge in ("rise", "fall"):
+            if getattr(table, edge) is None:
+                continue
+            item = f"{table.related_pin}->{table.pin}" if table.related_pin else table.pin
+            add(("energy", dataset.energy_role(anchor, table), edge),
+                " ".join(part for part in (item, table.when, edge) if part), table.related_pin or table.pin, 1,
+                {"base": table, "edge": edge})
+    for name in dataset.PREDICTED_LABELS:
+        add(("label", name), name, "", 1, {"base": anchor.run.labels[name]})
+    return rows
+
+
+# refusals
+
+def check_box(model, cell, effective):
+    """Every stage's effective scale must lie in the box of the training variants of the cell, or of
+    every training variant where the cell has none (a held-out family)."""
+    box = model.box.get(cell)
+    if box is None:
+        box = {}
+        for stages in model.box.values():
+            for stage, (least, greatest) in stages.items():
+                low, high = box.get(stage, (least, greatest))
+                box[stage] = [min(low, least), max(high, greatest)]
+    for stage, scale in effective.items():
+        if stage not in box:
+            raise PredictError(f"{paths.short_name(cell)}: the model was trained on no variant with a {stage} stage")
+        least, greatest = box[stage]
+        if not least - BOX_SLACK <= scale <= greatest + BOX_SLACK:
+            raise PredictError(f"{paths.short_name(cell)}: {stage} at {scale:.4f} lies outside the box the model "
+                               f"was trained on, {least:.4f} to {greatest:.4f}")
+
+
+def check_spread(model, row, found):
+    text = fit.group_text(row.group[1:])
+    if text not in model.scales:
+        raise PredictError(f"{row.item}: no k of {text} was fitted in the sweep")
+    least, greatest = model.scales[text]
+    if not least * (1 - BOX_SLACK) <= found.scale <= greatest * (1 + BOX_SLACK):
+        raise PredictError(f"{row.item}: the predicted k of {found.scale:.4f} lies outside the spread fitted in "
+                           f"the sweep, {least:.4f} to {greatest:.4f}")
+
+
+# tables as they are written
+
+def written_loads(base_loads, scale, kit_loads):
+    """Indices into the base's load index whose loads times k just cover the kit's load range."""
+    loads = np.asarray(base_loads, dtype=float) * scale
+    low, high = min(kit_loads), max(kit_loads)
+    below = [i for i, load in enumerate(loads) if load <= low * (1 + 1e-9)]
+    above = [i for i, load in enumerate(loads) if load >= high * (1 - 1e-9)]
+    if not below or not above:
+        raise PredictError(f"the base's load index times k = {scale:.4f} spans {loads[0]:.4g} to {loads[-1]:.4g} F, "
+                           f"which does not cover the kit's {low:.4g} to {high:.4g} F")
+    return list(range(below[-1], above[0] + 1))
+
+
+def warped_table(found, base, kit_loads):
+    """(load index, rows) of a warp written at the base's own points: g T0(s, C_i) + o(s) at C = k C_i."""
+    keep = written_loads(base.index_2, found.scale, kit_loads)
+    rows = [[found.gain * base.values[i][j] + found.offset + found.slope * slew for j in keep]
+            for i, slew in enumerate(base.index_1)]
+    return [float(base.index_2[j] * found.scale) for j in keep], rows
+
+
+def predicted_arcs(rows, vectors, model, header, kit_cell):
+    arcs = {}
+    for row, vector in zip(rows, vectors):
+        if row.group[0] != "warp":
+            continue
+        found = warp.Warp.from_vector(vector)
+        check_spread(model, row, found)
+        table = row.check["arc"]
+        kit_arc = next((arc for arc in kit_cell.arcs if arc.is_delay and arc_key(arc) == arc_key(table)), None)
+        if kit_arc is None:
+            raise PredictError(f"{kit_cell.name}: the kit cell has no arc {arc_key(table)}")
+        _, kit_loads = kit_index(header, kit_arc, kit_cell.name)
+        base = row.check["base"]
+        try:
+            loads, values = warped_table(found, base, kit_loads)
+        except PredictError as error:
+            raise PredictError(f"{row.item}: {error}") from None
+        arc = arcs.get(arc_key(table))
+        if arc is None:
+            arc = arcs[arc_key(table)] = PredictedArc(kit_cell.name, table.pin, table.related_pin, table.timing_type,
+                                                      table.timing_sense, table.when, list(base.index_1), loads, {})
+        arc.values[row.check["table"]] = values
+        arc.indexes[row.check["table"]] = loads
+        arc.warps[row.check["table"]] = found
+    return list(arcs.values())
+
+
+def scaled_energy(rows, vectors):
+    """The base's energy events, each edge times its predicted ratio, the held states' with them."""
+    tables = {}
+    for row, vector in zip(rows, vectors):
+        if row.group[0] != "energy":
+            continue
+        base, edge = row.check["base"], row.check["edge"]
+        ratio = float(vector[0])
+        table = tables.setdefault(id(base), dataclasses.replace(base, states=[dict(item) for item in base.states]))
+        setattr(table, edge, [[value * ratio for value in line] for line in getattr(base, edge)])
+        for item in table.states:
+            item[edge] = [value * ratio for value in item[edge]]
+    return list(tables.values())
+
+
+# the whole prediction
+
+@dataclass
+class Prediction:
+    name: str
+    cell: str
+    corner: str
+    variant: object                 # variants.Variant
+    model: object
+    result: object                  # results.Characterisation as the Liberty writer reads it
+    labels: dict                    # label -> predicted value
+    held_out: dict                  # the model's own evaluation: worst share of each kind, variants within
+
+
+def model_evaluation(work, model, corner, split_name, label):
+    path = evaluate.evaluation_path(work, corner, split_name, label)
+    if not path.exists():
+        raise PredictError(f"{path} is missing: the model's error on its own held-out set is not known; "
+                           f"run reflop evaluate --split {split_name} first")
+    try:
+        summary = json.loads(path.read_text())
+        worst = {kind: float(summary["worst"][kind]["share"]) for kind in summary["worst"]}
+        found = {"commit": summary["model_commit"], "held_out": int(summary["held_out"]),
+                 "passed": int(summary["passed"]), "worst": worst}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise PredictError(f"{path}: not an evaluation summary ({type(error).__name__}: {error})") from None
+    if found["commit"] != model.commit:
+        raise PredictError(f"{path}: evaluates the model of commit {found['commit']}, not the stored one of "
+                           f"{model.commit}; run reflop evaluate --split {split_name} again")
+    return found
+
+
+def anchor_for(model, cell, corner, work, label):
+    """The unmodified cell the model was fitted against, with its sweep run."""
+    cell = paths.full_name(cell)
+    stored = model.anchors.get(cell)
+    if stored is None:
+        raise PredictError(f"the stored {model.split} model holds no unmodified {paths.short_name(cell)}, so no "
+                           f"variant of it can be predicted (its cells: "
+                           f"{', '.join(paths.short_name(name) for name in model.anchors) or 'none'})")
+    _, found = sweep.load(work, corner, label)
+    runs = [variant for variant in found if variant.cell == cell and variant.index == 0]
+    if len(runs) != 1:
+        raise PredictError(f"the sweep holds {len(runs)} unmodified runs of {paths.short_name(cell)}")
+    anchor = dataset.anchor_of(cell, corner, work, runs[0])
+    if anchor.result.sources != stored["sources"]:
+        raise PredictError(f"{paths.short_name(cell)}: its characterisation changed since the model was fitted; "
+                           "fit again")
+    return anchor
+
+
+def check_stages(cell, scales, corner, work):
+    """Refuse a scale of a stage the cell lacks before anything else is read."""
+    try:
+        result = results.load(cell, corner, work)
+    except results.ResultsError as error:
+        raise PredictError(f"{paths.short_name(cell)} is not characterised, so nothing of it can be predicted "
+                           f"({error})") from None
+    kit = read_cell(corner, cell)
+    outputs = [pin for pin, item in kit.pins.items() if item.direction == "output"]
+    subckt = read_subckt(Path(result.netlist), paths.full_name(cell))
+    present = set(stages.stage_map(subckt, states.clock_pin(kit), outputs).values())
+    lacking = [stage for stage in scales if stage not in present]
+    if lacking:
+        raise PredictError(f"{paths.short_name(cell)} has no {' or '.join(lacking)} stage (its stages: "
+                           f"{', '.join(stage for stage in stages.STAGES if stage in present)})")
+
+
+def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label=None, log=print):
+    """A Prediction of the variant of cell with the given stage scales, from the split's stored model."""
+    work = Path(work)
+    model = fit.load(fit.model_path(work, corner, split_name, label), corner, split_name)
+    check_stages(cell, scales, corner, work)
+    held_out = model_evaluation(work, model, corner, split_name, label)
+    anchor = anchor_for(model, cell, corner, work, label)
+    with warnings.catch_warnings(record=True) as caught:
+        warnings.simplefilter("always", variants.ScaleCancelled)
+        variant = variants.build(anchor.cell, anchor.subckt, anchor.stage_of, scales)
+    for warning in caught:
+        log(f"reflop: warning: {warning.message}")
+    check_box(model, anchor.cell, variant.effective)
+
+    found = features.features(variant.subckt, anchor.subckt, anchor.stage_of, anchor.kit, variant.substitutions)
+    rows = prediction_rows(anchor, variant.subckt)
+    vectors = []
+    for row, (vector, reason) in zip(rows, fit.predict_rows(model, rows, {variant.subckt.name: found})):
+        if vector is None:
+            raise PredictError(f"{variant.name}: {row.item} is not predicted, because {reason}")
+        if not np.all(np.isfinite(vector)):
+            raise PredictError(f"{variant.name}: the prediction of {row.item} is not finite")
+        vectors.append(vector)
+
+    header = read_header(corner)
+    kit_cell = dataclasses.replace(read_cell(corner, anchor.cell), name=variant.name)
+    timing = predicted_arcs(rows, vectors, model, header, kit_cell)
+    ratios = {row.item: math.exp(vector[0]) for row, vector in zip(rows, vectors)
+              if row.group[0] in ("capacitance", "leakage", "label")}
+    capacitance = []
+    for item in anchor.result.capacitance:
+        capacitance.append(dataclasses.replace(item, rise=item.rise * ratios[f"{item.pin} rise"],
+                                               fall=item.fall * ratios[f"{item.pin} fall"]))
+    leakage = []
+    for item in anchor.result.leakage:
+        ratio = ratios[item.when]
+        leakage.append(dataclasses.replace(item, power=item.power * ratio, supply=item.supply * ratio,
+                                           ground=item.ground * ratio))
+    result = results.Characterisation(
+        cell=variant.name, corner=corner, netlist="", area=labels.gate_area(variant.subckt), timing=timing,
+        capacitance=capacitance, refined=True, seconds=0.0, workers=0, commit=commit(), leakage=leakage,
+        energy=scaled_energy(rows, vectors))
+    predicted_labels = {name: anchor.run.labels[name] * ratios[name] for name in dataset.PREDICTED_LABELS}
+    predicted_labels["gate_area"] = result.area
+    return Prediction(variant.name, anchor.cell, corner, variant, model, result, predicted_labels, held_out)
+
+
+def note_of(prediction):
+    model, held_out = prediction.model, prediction.held_out
+    worst = ", ".join(f"{kind} {share:.3f}" for kind, share in held_out["worst"].items())
+    return (f"{prediction.name} at {prediction.corner}, a variant of {prediction.cell} with its widths scaled by stage.\n"
+            f"PREDICTED, not simulated: every table, capacitance, leakage and energy is the unmodified cell's own,\n"
+            f"characterised in ngspice, warped or scaled by the {model.split} model of reflop {__version__}\n"
+            f"(fitted at commit {model.commit} on {len(model.training)} training variants, written at commit "
+            f"{commit()}).\n"
+            f"That model's worst error on its own held-out set, as a share of the bound: {worst}; "
+            f"{held_out['passed']} of {held_out['held_out']} held-out variants within every bound.\n"
+            f"Area is the sum of W times L in um^2. Not signed off until signoff run has passed on this file "
+            f"and its netlist.")
+
+
+def write(prediction, work):
+    """VARIANT.lib and VARIANT.sp under lib/predicted/CORNER; the Liberty is read back against the kit cell."""
+    work = Path(work)
+    path = library_path(work, prediction.corner, prediction.name)
+    kit_cell = dataclasses.replace(read_cell(prediction.corner, prediction.cell), name=prediction.name)
+    result = dataclasses.replace(prediction.result,
+                                 energy=energy.library_tables(kit_cell, prediction.result.energy))
+    staging = path.with_name(f".{path.name}.partial")
+    try:
+        write_library(staging, f"reflop_{paths.short_name(prediction.name)}_{prediction.corner}",
+                      read_header(prediction.corner), [(kit_cell, result)], note_of(prediction))
+        require_match(read_cell(staging, prediction.name), kit_cell)
+    except Exception:
+        staging.unlink(missing_ok=True)
+        raise
+    netlist = variants.write(prediction.variant, path.parent)
+    staging.replace(path)
+    return path, netlist
+
+
+def held_out_scales(work, corner, split_name, label=None):
+    """(cell, scales asked for) of each held-out variant of the split, as the sweep drew them."""
+    chosen = splits.load(work, corner, label)
+    if split_name not in chosen["splits"]:
+        raise PredictError(f"{splits.split_path(work, corner, label)} holds no {split_name} split")
+    _, found = sweep.load(work, corner, label)
+    by_name = {variant.name: variant for variant in found}
+    return [(by_name[name].cell, dict(by_name[name].requested), name)
+            for name in chosen["splits"][split_name]["held_out"] if by_name[name].status != "failed"]

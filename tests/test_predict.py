@@ -1,0 +1,328 @@
+import json
+import math
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from reflop import cli
+from reflop.characterise import results, sweep
+from reflop.liberty import writer
+from reflop.liberty.reader import read_cell, read_header
+from reflop.model import dataset, fit, predict, warp
+from reflop.netlist import variants
+
+CORNER = "tt_025C_1v80"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+BUILD = Path(__file__).resolve().parent.parent / "build"
+
+
+# tables as they are written
+
+def base_table():
+    # every corner differs
+    slews = [0.01e-9, 0.5e-9, 1.5e-9]
+    loads = [0.2e-15, 0.5e-15, 5e-15, 60e-15, 160e-15, 280e-15]
+    values = [[(100 + 37 * i + 0.9 * j * j + 0.3 * i * j) * 1e-12 for j in range(len(loads))]
+              for i in range(len(slews))]
+    return warp.Table.of(slews, loads, values)
+
+
+KIT_LOADS = [0.5e-15, 160e-15]
+
+
+@pytest.mark.parametrize("scale", [1.85, 0.7])
+def test_a_written_table_sits_on_the_base_points_and_just_covers_the_kit_loads(scale):
+    base = base_table()
+    found = warp.Warp(1.07, scale, -12e-12, 4e-3)
+    loads, rows = predict.warped_table(found, base, KIT_LOADS)
+
+    # just covering: one point at or past each end of the kit's range, the next one inside it
+    assert loads[0] <= KIT_LOADS[0] < loads[1]
+    assert loads[-2] < KIT_LOADS[1] <= loads[-1]
+
+    first = list(base.index_2).index(loads[0] / scale)
+    for j, load in enumerate(loads):
+        assert load == pytest.approx(scale * base.index_2[first + j], rel=1e-12)
+        for i, slew in enumerate(base.index_1):
+            by_hand = 1.07 * base.values[i][first + j] - 12e-12 + 4e-3 * slew
+            assert rows[i][j] == pytest.approx(by_hand, rel=1e-12)
+            # the written value is the warp read back at its own point
+            assert rows[i][j] == pytest.approx(float(found.apply(base, slew, load)), rel=1e-9)
+
+
+def test_a_k_whose_index_cannot_cover_the_kit_loads_is_refused():
+    base = base_table()
+    # 0.2 fF times 3 is past the kit's first load, and 280 fF times 0.5 short of its last
+    for scale in (3.0, 0.5):
+        with pytest.raises(predict.PredictError, match="does not cover the kit's"):
+            predict.written_loads(base.index_2, scale, KIT_LOADS)
+    assert predict.written_loads(base.index_2, 2.5, KIT_LOADS) == [0, 1, 2, 3, 4]
+
+
+def predicted_arc(rise_loads, fall_loads):
+    slews = [0.01e-9, 1.5e-9]
+    values = {name: [[(200 + 50 * i + j + offset) * 1e-12 for j in range(len(loads))] for i in range(2)]
+              for offset, (name, loads) in enumerate((("cell_rise", rise_loads), ("rise_transition", rise_loads),
+                                                      ("cell_fall", fall_loads), ("fall_transition", fall_loads)))}
+    indexes = {"cell_rise": rise_loads, "rise_transition": rise_loads,
+               "cell_fall": fall_loads, "fall_transition": fall_loads}
+    return predict.PredictedArc(CELL, "Q", "CLK", "rising_edge", "non_unate", "", slews, rise_loads, values,
+                                indexes)
+
+
+def test_each_table_is_written_on_its_own_load_index(tmp_path):
+    from test_liberty_writer import made_up_result
+
+    result = made_up_result()
+    rise = [0.4e-15, 3e-15, 170e-15]
+    fall = [0.3e-15, 1e-15, 20e-15, 190e-15]
+    result.timing = [predicted_arc(rise, fall)]
+    path = writer.write_library(tmp_path / "out.lib", "reflop_test", read_header(CORNER),
+                                [(read_cell(CORNER, "dfxtp_1"), result)], "a note")
+    text = path.read_text()
+    assert "lu_table_template (reflop_delay_2x3)" in text and "lu_table_template (reflop_delay_2x4)" in text
+    cell = parse_liberty(text).get_groups("cell")[0]
+    pin = {group.args[0]: group for group in cell.get_groups("pin")}["Q"]
+    timing = pin.get_groups("timing")[0]
+    for name, loads in (("cell_rise", rise), ("rise_transition", rise), ("cell_fall", fall),
+                        ("fall_transition", fall)):
+        table = timing.get_groups(name)[0]
+        written = [float(x) for x in table["index_2"][0].value.split(",")]
+        assert written == pytest.approx([load * 1e12 for load in loads])
+        assert len(table.get_array("values")[0]) == len(loads)
+    # cell_fall is the third table (offset 2) and its own fourth load
+    assert timing.get_groups("cell_fall")[0].get_array("values")[1][3] == pytest.approx((200 + 50 + 3 + 2) * 1e-3)
+    assert pin["max_capacitance"] == pytest.approx(0.19)
+
+
+# refusals
+
+def boxed(box, scales=None):
+    return SimpleNamespace(box=box, scales=scales or {})
+
+
+@pytest.mark.parametrize("scale, inside", [(0.69, True), (0.6899, False), (2.41, True), (2.4101, False)])
+def test_a_scale_just_past_the_trained_box_is_refused(scale, inside):
+    model = boxed({CELL: {"clkbuf": [1.0, 2.35], "output": [0.69, 2.41]}})
+    effective = {"clkbuf": 1.2, "output": scale}
+    if inside:
+        predict.check_box(model, CELL, effective)
+        return
+    with pytest.raises(predict.PredictError, match=r"output at .* lies outside the box .* 0\.6900 to 2\.4100"):
+        predict.check_box(model, CELL, effective)
+
+
+def test_a_cell_with_no_training_variant_takes_the_box_of_every_cell_in_either_order():
+    one = {"clkbuf": [1.0, 1.8]}
+    other = {"clkbuf": [0.8, 1.2], "slave": [1.0, 2.0]}
+    for box in ({"a": one, "b": other}, {"b": other, "a": one}):
+        predict.check_box(boxed(box), "held_out_cell", {"clkbuf": 0.8})
+        predict.check_box(boxed(box), "held_out_cell", {"clkbuf": 1.8})
+        with pytest.raises(predict.PredictError, match="0.8000 to 1.8000"):
+            predict.check_box(boxed(box), "held_out_cell", {"clkbuf": 1.81})
+    with pytest.raises(predict.PredictError, match="no variant with a master stage"):
+        predict.check_box(boxed({"a": one}), "held_out_cell", {"master": 1.0})
+
+
+@pytest.mark.parametrize("scale, inside", [(0.9, True), (0.8999, False), (2.2, True), (2.2003, False)])
+def test_a_predicted_k_just_past_the_fitted_spread_is_refused(scale, inside):
+    model = boxed({}, {"clock_to_output cell_rise": [0.9, 2.2]})
+    row = SimpleNamespace(group=("warp", "clock_to_output", "cell_rise"), item="CLK->Q rising_edge cell_rise")
+    found = warp.Warp(1.0, scale, 0.0, 0.0)
+    if inside:
+        predict.check_spread(model, row, found)
+        return
+    with pytest.raises(predict.PredictError, match="outside the spread fitted in the sweep, 0.9000 to 2.2000"):
+        predict.check_spread(model, row, found)
+    other = SimpleNamespace(group=("warp", "data_to_output", "cell_rise"), item="D->Q cell_rise")
+    with pytest.raises(predict.PredictError, match="no k of data_to_output cell_rise"):
+        predict.check_spread(model, other, found)
+
+
+def test_a_missing_or_garbled_or_stale_evaluation_is_refused(tmp_path):
+    model = SimpleNamespace(commit="abc1234")
+    with pytest.raises(predict.PredictError, match="run reflop evaluate --split sizing first"):
+        predict.model_evaluation(tmp_path, model, CORNER, "sizing", None)
+    path = tmp_path / "models" / CORNER / "sizing.evaluation.json"
+    path.parent.mkdir(parents=True)
+    path.write_text('{"model_commit": "abc1234"')
+    with pytest.raises(predict.PredictError, match="not an evaluation summary"):
+        predict.model_evaluation(tmp_path, model, CORNER, "sizing", None)
+    summary = {"model_commit": "fff0000", "held_out": 3, "passed": 3, "worst": {"warp": {"share": 0.66}}}
+    path.write_text(json.dumps(summary))
+    with pytest.raises(predict.PredictError, match="model of commit fff0000"):
+        predict.model_evaluation(tmp_path, model, CORNER, "sizing", None)
+    path.write_text(json.dumps(dict(summary, model_commit="abc1234")))
+    assert predict.model_evaluation(tmp_path, model, CORNER, "sizing", None)["worst"] == {"warp": 0.66}
+
+
+@pytest.mark.parametrize("arguments, message", [
+    (["predict"], "either CELL with --scale, or --held-out"),
+    (["predict", "dfxtp_1", "--held-out"], "either CELL with --scale, or --held-out"),
+    (["predict", "dfxtp_1"], "--scale is needed"),
+    (["predict", "--held-out", "--scale", "clkbuf=1.2"], "--scale is not given with it"),
+    (["predict", "dfxtp_1", "--scale", "clkbuf=fast"], "not understood"),
+    (["predict", "dfxtp_1", "--scale", "clkbuf=1.2"], "missing; run reflop fit"),
+])
+def test_refused_commands_say_why(tmp_path, capsys, arguments, message):
+    assert cli.main(arguments + ["--work", str(tmp_path)]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()
+
+
+# on the model and results of make check
+
+@pytest.fixture
+def work(tmp_path):
+    """A work folder with the stored model, results, sweep and split of the flow, so that a test writes
+    nothing under build/. Netlist paths in the results stay relative to the repository."""
+    if not (BUILD / "models" / CORNER / "sizing.evaluation.json").exists():
+        pytest.fail("these tests read the model of make check, so make check runs them after make model")
+    folder = tmp_path / "work"
+    for name in ("models", "characterised", "sweep", "split"):
+        shutil.copytree(BUILD / name, folder / name)
+    return folder
+
+
+def written_files(folder):
+    return sorted(path.name for path in (folder / "lib").rglob("*") if path.is_file()) if (folder / "lib").exists() else []
+
+
+@pytest.mark.built
+@pytest.mark.parametrize("cell, scale, message", [
+    ("dlxtp_1", "slave=1.2", "dlxtp_1 has no slave stage"),
+    ("dlxtp_1", "master=1.2", "holds no unmodified dlxtp_1"),
+    ("dfxtp_1", "output=0.6", "output at 0.6182 lies outside the box the model was trained on"),
+])
+def test_each_refused_prediction_writes_nothing(work, capsys, cell, scale, message):
+    assert cli.main(["predict", cell, "--scale", scale, "--work", str(work)]) == 1
+    assert message in capsys.readouterr().err
+    assert written_files(work) == []
+
+
+@pytest.mark.built
+def test_a_model_of_another_corner_is_refused(work, capsys):
+    other = work / "models" / "ss_100C_1v60" / "sizing.joblib"
+    other.parent.mkdir(parents=True)
+    shutil.copyfile(work / "models" / CORNER / "sizing.joblib", other)
+    assert cli.main(["predict", "dfxtp_1", "--scale", "clkbuf=1.2", "--corner", "ss_100C_1v60",
+                     "--work", str(work)]) == 1
+    assert "the model is of corner tt_025C_1v80, not ss_100C_1v60" in capsys.readouterr().err
+    assert written_files(work) == []
+
+
+@pytest.mark.built
+def test_a_model_never_evaluated_is_refused(work, capsys):
+    (work / "models" / CORNER / "sizing.evaluation.json").unlink()
+    assert cli.main(["predict", "dfxtp_1", "--scale", "clkbuf=1.2", "--work", str(work)]) == 1
+    assert "run reflop evaluate --split sizing first" in capsys.readouterr().err
+    assert written_files(work) == []
+
+
+@pytest.fixture
+def held_out(work):
+    """The first held-out variant of the CI sample, predicted into the copy."""
+    cell, scales, name = predict.held_out_scales(work, CORNER, "sizing")[0]
+    found = predict.predict(cell, scales, CORNER, work, log=lambda text: None)
+    assert found.name == name
+    library, netlist = predict.write(found, work)
+    return found, library, netlist
+
+
+@pytest.mark.built
+def test_the_netlists_of_predict_and_of_the_sweep_are_equal_bytes(held_out):
+    found, _, netlist = held_out
+    assert netlist.read_bytes() == (BUILD / "sweep" / "netlists" / f"{found.name}.sp").read_bytes()
+
+
+@pytest.mark.built
+def test_the_rows_asked_for_are_the_rows_the_model_was_trained_on(work):
+    _, found = sweep.load(work, CORNER)
+    variant = next(item for item in found if item.index != 0 and item.status != "failed")
+    anchor = dataset.anchors([item for item in found if item.cell == variant.cell], CORNER, work)[variant.cell]
+    subckt, _ = dataset.variant_features(variant, anchor)
+    _, trained = dataset.rows_of(variant, anchor)
+    asked = predict.prediction_rows(anchor, subckt)
+    assert sorted((row.group, row.item) for row in asked) == sorted((row.group, row.item) for row in trained)
+    assert all(len(a.target) == len(b.target) for a, b in zip(sorted(asked, key=lambda row: row.item),
+                                                             sorted(trained, key=lambda row: row.item)))
+
+
+def written_table(library, name, table):
+    cell = parse_liberty(library.read_text()).get_groups("cell")[0]
+    pin = {group.args[0]: group for group in cell.get_groups("pin")}["Q"]
+    group = pin.get_groups("timing")[0].get_groups(table)[0]
+    index_2 = [float(x) * 1e-12 for x in group["index_2"][0].value.split(",")]
+    return index_2, [[value * 1e-9 for value in row] for row in group.get_array("values")]
+
+
+@pytest.mark.built
+def test_a_written_point_checked_by_hand_for_a_rise_and_a_fall(held_out):
+    found, library, _ = held_out
+    base = results.load(CELL, CORNER, BUILD).timing[0]
+    (arc,) = found.result.timing
+    # the fourth slew and the base's seventh load, which the written index holds for both edges
+    i, j = 3, 6
+    slew = base.index_1[i]
+    written = {}
+    for name in ("cell_rise", "cell_fall"):
+        fitted = arc.warps[name]
+        loads, values = written_table(library, name, name)
+        column = min(range(len(loads)), key=lambda k: abs(loads[k] - fitted.scale * base.index_2[j]))
+        assert loads[column] == pytest.approx(fitted.scale * base.index_2[j], rel=1e-6)
+        by_hand = fitted.gain * base.values[name][i][j] + fitted.offset + fitted.slope * slew
+        assert values[i][column] == pytest.approx(by_hand, rel=1e-6)
+        written[name] = (values[i][column], by_hand)
+    # a swapped edge or a factor of 2 is far outside that
+    rise, fall = written["cell_rise"][0], written["cell_fall"][0]
+    assert not math.isclose(rise, written["cell_fall"][1], rel_tol=1e-3)
+    assert not math.isclose(fall, written["cell_rise"][1], rel_tol=1e-3)
+    assert not math.isclose(rise, 2 * written["cell_rise"][1], rel_tol=0.4)
+
+
+UNMODIFIED_MISS = pytest.mark.xfail(strict=True, raises=AssertionError,
+                                    reason="listed in signoff/pending as reflop:predict:unmodified")
+
+
+@pytest.fixture
+def unmodified(work):
+    found = predict.predict(CELL, {}, CORNER, work, log=lambda text: None)
+    assert found.name == CELL
+    return found
+
+
+@pytest.mark.built
+def test_the_unmodified_cell_comes_back_within_the_warps_share_at_every_grid_point(unmodified):
+    base = results.load(CELL, CORNER, BUILD).timing[0]
+    (arc,) = unmodified.result.timing
+    for name, values in arc.values.items():
+        table = warp.Table.of(base.index_1, base.index_2, base.values[name])
+        slew, load = np.meshgrid(base.index_1, arc.indexes[name], indexing="ij")
+        direct = table.at(slew.ravel(), np.clip(load.ravel(), base.index_2[0], base.index_2[-1]))
+        share = np.abs(np.asarray(values).ravel() - direct) / warp.bound(direct)
+        inside = (load.ravel() >= base.index_2[0]) & (load.ravel() <= base.index_2[-1])
+        assert np.max(share[inside]) <= warp.WARP_SHARE, (name, float(np.max(share[inside])))
+
+
+def ratio_misses(unmodified):
+    base = results.load(CELL, CORNER, BUILD)
+    misses = {}
+    for ours, theirs in zip(unmodified.result.capacitance, base.capacitance):
+        for edge in ("rise", "fall"):
+            misses[f"{ours.pin} {edge}"] = getattr(ours, edge) / getattr(theirs, edge) - 1
+    for ours, theirs in zip(unmodified.result.energy, base.energy):
+        for edge in ("rise", "fall"):
+            if getattr(theirs, edge) is not None:
+                misses[f"energy {ours.related_pin}->{ours.pin} {edge}"] = \
+                    getattr(ours, edge)[0][0] / getattr(theirs, edge)[0][0] - 1
+    return misses
+
+
+@pytest.mark.built
+def test_the_unmodified_cells_capacitance_and_energy_come_back_within_a_thousandth(unmodified):
+    misses = ratio_misses(unmodified)
+    assert all(abs(value) <= 1e-3 for value in misses.values()), misses

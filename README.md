@@ -1,6 +1,6 @@
 # reflop
 
-reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. `reflop sweep` draws sizing variants of the six sequential cells and characterises them on a training grid with their five labels. `reflop split`, `reflop fit` and `reflop evaluate` fit scikit-learn regressors on graph features of the variant netlists and check them on held-out variants. Prediction of a new variant's Liberty and the rest of the flow are listed in `signoff/pending`.
+reflop characterises sky130_fd_sc_hd sequential cells in ngspice and writes Liberty for them. The aim is to predict Liberty for resized variants of the flops, latches and the clock gate without simulating each one. This release characterises seven unmodified cells at tt_025C_1v80 directly: the flops dfxtp_1, dfrtp_4 (asynchronous reset), sdfxtp_2 (scan) and edfxtp_1 (enable), the latch dlxtp_1, the clock gate dlclkp_2, and inv_2, which the ring check will need. Each gets delay and transition tables for every arc of the kit cell, pin capacitance, leakage in every state and internal energy. `reflop sweep` draws sizing variants of the six sequential cells and characterises them on a training grid with their five labels. `reflop split`, `reflop fit` and `reflop evaluate` fit scikit-learn regressors on graph features of the variant netlists and check them on held-out variants. `reflop predict` writes Liberty for a variant that was never simulated, and the CI sample's predicted variants are signed off. What is not built yet is listed in `signoff/pending`.
 
 ## Running it
 
@@ -9,8 +9,9 @@ On a fresh machine, from the repository root:
     make demo        # characterises the CI sample afresh and writes the Liberty of all seven cells
     make sweep       # the CI sample's sweep: dfxtp_1 and 15 variants
     make model       # split, fit and evaluate the sizing split of that sweep (the unseen-points gate)
+    make predict     # Liberty of that split's held-out variants, predicted from the model, for signoff
     make mapping     # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
-    make check       # the test command: virtual environment, pytest, the flow, the sweep, the model, the tests that read their results, mapping, signoff
+    make check       # the test command: virtual environment, pytest, the flow, the sweep, the model, the predicted variants, the tests that read their results, mapping, signoff of the characterised and the predicted libraries
     make full-check  # outside CI: every cell afresh, kept for CI, the six cells' sweep and its three splits, and two variants by the full method
 
 `signoff run signoff/characterised.toml` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
@@ -211,6 +212,30 @@ The CI sample's three held-out variants are within every bound, the worst a rise
 | function | 0 of 24 | 23.67, 15.79, 4.58, 7.81 | not predicted (dlxtp_1's D to Q has no trained role) |
 
 Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and every variant that misses stands in `signoff/pending` by name with its figure.
+
+## Predicting a variant
+
+`reflop predict` writes the Liberty and the netlist of a sizing variant that was never simulated:
+
+    .venv/bin/reflop predict dfxtp_1 --scale clkbuf=1.4,master=1.2
+
+It loads the stored model of a split (`--split`, sizing by default) and never refits it. The variant is built from the unmodified cell's extracted netlist as the sweep builds it, legalised and named by its effective scales, with a warning where legalisation cancels a scale asked for. Its features and every target of the unmodified cell are predicted, and the files go to `build/lib/predicted/CORNER/VARIANT.lib` and `VARIANT.sp`. `--held-out` predicts every held-out variant of the split at the scales the sweep drew for it, so its netlist is the sweep's, byte for byte.
+
+Each timing table is the unmodified cell's refined table warped by its predicted g, k, o0 and o1. It is written on the base's slew index and on the base's load index times its own k, as a per-table `index_2`, so every written value is g T0(s, C_i) + o0 + o1 s at a point the base simulated (third review, T1). The load index is trimmed to the base points that just cover the kit's load range, one point at or past each end. Pin capacitances and leakage states are the base's times their predicted ratios, and each energy table the base's times the ratio of its edge. The area is the variant's own gate area. The header says that the tables are predicted, by which model and commit, and gives that model's worst share of the bound on its own held-out set from the summary that `reflop evaluate` stored beside it. The library is read back and its structure compared with the kit cell's before it is kept.
+
+A prediction is refused, and nothing is written, for:
+
+| Input | Message names |
+|---|---|
+| a scale of a stage the cell lacks (`dlxtp_1 --scale slave=1.2`) | the cell's stages |
+| a cell the stored model has no unmodified run of | the model's cells |
+| no stored model, or a model of another corner or split | the model file and its corner or split |
+| a model that was never evaluated, or evaluated at another commit | the evaluation summary |
+| an effective scale outside the box of the cell's training variants (of every training variant for a held-out family) | the stage, its scale and the box |
+| a predicted k outside the spread fitted in the sweep, or a k whose index cannot cover the kit's loads | the table and the spread |
+| a target whose role no training cell has | the target and its role |
+
+A predicted library is not signed off until `signoff run` has passed on it and its own netlist. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall; `reflop evaluate --split sizing` on a patched copy at the commit of this change).
 
 ## Mapping a design
 

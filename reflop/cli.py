@@ -164,12 +164,21 @@ def command_predict(arguments):
             raise ReflopError("--scale is needed with a cell, e.g. --scale clkbuf=1.4,slave=0.8")
         asked = [(paths.full_name(arguments.cell), variants.parse_scales(arguments.scale), None)]
 
+    outcomes = []
     for cell, scales, drawn in asked:
-        found = predict.predict(cell, scales, arguments.corner, arguments.work, arguments.split, arguments.label,
-                                log=lambda text: print(text, file=sys.stderr, flush=True))
-        if drawn is not None and found.name != drawn:
-            raise ReflopError(f"the scales drawn for {drawn} build {found.name}")
-        library, netlist = predict.write(found, arguments.work)
+        try:
+            found = predict.predict(cell, scales, arguments.corner, arguments.work, arguments.split,
+                                    arguments.label, log=lambda text: print(text, file=sys.stderr, flush=True))
+            if drawn is not None and found.name != drawn:
+                raise predict.PredictError(f"the scales drawn for {drawn} build {found.name}")
+            library, netlist = predict.write(found, arguments.work)
+        except ReflopError as error:
+            # every held-out variant is tried, and the run fails after the last
+            if drawn is None:
+                raise
+            print(f"reflop: {drawn}: not predicted: {error}", file=sys.stderr, flush=True)
+            outcomes.append({"name": drawn, "refused": str(error)})
+            continue
         shown = ", ".join(f"{name} {value * 1e12:.2f} ps" if name.startswith("delay") else
                           f"{name} {value * 1e12:.3f} pW" if name == "leakage" else
                           f"{name} {value * 1e15:.3f} fJ" if name == "energy" else f"{name} {value:.4f} um^2"
@@ -177,6 +186,32 @@ def command_predict(arguments):
         print(f"{found.name}: predicted by the {arguments.split} model, {shown}", flush=True)
         print(f"{found.name}: wrote {library} and {netlist}; not signed off until signoff run passes on them",
               flush=True)
+        outcomes.append({"name": found.name, "library": str(library), "labels": found.labels})
+    if arguments.held_out:
+        predict.save_outcomes(outcomes, arguments.work, arguments.corner, arguments.split, arguments.label)
+    refused = [item["name"] for item in outcomes if "refused" in item]
+    if refused:
+        print(f"reflop: {len(refused)} of {len(outcomes)} held-out variants not predicted: {', '.join(refused)}",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+def command_predict_report(arguments):
+    from reflop.files import write_atomic
+    from reflop.model import predict
+
+    command = " ".join(["reflop predict-report", f"--split {arguments.split}"]
+                       + ([f"--label {arguments.label}"] if arguments.label else [])
+                       + [f"--signoff {arguments.signoff}"] + ([f"--out {arguments.out}"] if arguments.out else []))
+    text = predict.report(arguments.work, arguments.corner, arguments.split, arguments.label, arguments.signoff,
+                          command)
+    if arguments.out:
+        arguments.out.parent.mkdir(parents=True, exist_ok=True)
+        write_atomic(arguments.out, text)
+        print(f"wrote {arguments.out}")
+    else:
+        print(text, end="")
     return 0
 
 
@@ -430,6 +465,16 @@ def parser():
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
     sub.set_defaults(run=command_predict)
+
+    sub = commands.add_parser("predict-report", help="a short Markdown report of a split's predicted held-out "
+                                                     "variants, their evaluation and signoff's verdict")
+    sub.add_argument("--split", default="sizing", choices=("sizing", "topology", "function"))
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
+    sub.add_argument("--signoff", type=Path, required=True, help="signoff's report.json on the predicted variants")
+    sub.add_argument("--out", type=Path)
+    sub.set_defaults(run=command_predict_report)
 
     sub = commands.add_parser("variant", help="build one sizing variant of a cell, characterise it by the full "
                                               "method and write its Liberty")

@@ -326,3 +326,36 @@ def ratio_misses(unmodified):
 def test_the_unmodified_cells_capacitance_and_energy_come_back_within_a_thousandth(unmodified):
     misses = ratio_misses(unmodified)
     assert all(abs(value) <= 1e-3 for value in misses.values()), misses
+
+
+# the report of a split's predicted variants
+
+def test_a_report_without_its_inputs_fails(tmp_path):
+    with pytest.raises(predict.PredictError, match="no evaluation to report"):
+        predict.report(tmp_path, CORNER, "sizing", None, tmp_path / "report.json", "reflop predict-report")
+    summary = tmp_path / "models" / CORNER / "sizing.evaluation.json"
+    summary.parent.mkdir(parents=True)
+    summary.write_text(json.dumps({"variants": [], "model_commit": "abc", "commit": "abc"}))
+    with pytest.raises(predict.PredictError, match="run reflop predict --held-out --split sizing first"):
+        predict.report(tmp_path, CORNER, "sizing", None, tmp_path / "report.json", "reflop predict-report")
+    outcomes = predict.outcomes_path(tmp_path, CORNER, "sizing")
+    outcomes.parent.mkdir(parents=True)
+    outcomes.write_text('{"variants": [')
+    with pytest.raises(predict.PredictError, match="not what predict --held-out writes"):
+        predict.report(tmp_path, CORNER, "sizing", None, tmp_path / "report.json", "reflop predict-report")
+
+
+def test_held_out_predictions_go_on_past_a_refusal_and_fail_after_the_last(tmp_path, monkeypatch, capsys):
+    asked = [(CELL, {"clkbuf": 1.2}, "first"), (CELL, {"clkbuf": 1.3}, "second")]
+    monkeypatch.setattr(predict, "held_out_scales", lambda *arguments: asked)
+
+    def refuse(cell, scales, *arguments, **options):
+        raise predict.PredictError(f"clkbuf at {scales['clkbuf']} refused")
+
+    monkeypatch.setattr(predict, "predict", refuse)
+    assert cli.main(["predict", "--held-out", "--work", str(tmp_path)]) == 1
+    err = capsys.readouterr().err
+    assert "first: not predicted: clkbuf at 1.2 refused" in err and "second: not predicted" in err
+    assert "2 of 2 held-out variants not predicted" in err
+    saved = json.loads(predict.outcomes_path(tmp_path, CORNER, "sizing").read_text())
+    assert [item["refused"] for item in saved["variants"]] == ["clkbuf at 1.2 refused", "clkbuf at 1.3 refused"]

@@ -47,8 +47,11 @@ class PredictedArc:
     warps: dict = field(default_factory=dict)       # table name -> the Warp it was written with
 
 
-def library_path(work, corner, name):
-    return Path(work) / "lib" / "predicted" / corner / f"{name}.lib"
+def library_path(work, corner, name, label=None):
+    """lib/predicted/CORNER/VARIANT.lib, or for the model of a labelled sweep lib/predicted/CORNER/LABEL/,
+    apart from the CI sample's."""
+    folder = Path(work) / "lib" / "predicted" / corner
+    return (folder / label if label else folder) / f"{name}.lib"
 
 
 # what the model is asked
@@ -313,7 +316,7 @@ def note_of(prediction):
 def write(prediction, work):
     """VARIANT.lib and VARIANT.sp under lib/predicted/CORNER; the Liberty is read back against the kit cell."""
     work = Path(work)
-    path = library_path(work, prediction.corner, prediction.name)
+    path = library_path(work, prediction.corner, prediction.name, prediction.model.label or None)
     kit_cell = dataclasses.replace(read_cell(prediction.corner, prediction.cell), name=prediction.name)
     result = dataclasses.replace(prediction.result,
                                  energy=energy.library_tables(kit_cell, prediction.result.energy))
@@ -339,3 +342,77 @@ def held_out_scales(work, corner, split_name, label=None):
     by_name = {variant.name: variant for variant in found}
     return [(by_name[name].cell, dict(by_name[name].requested), name)
             for name in chosen["splits"][split_name]["held_out"] if by_name[name].status != "failed"]
+
+
+def outcomes_path(work, corner, split_name, label=None):
+    return library_path(work, corner, "x", label).parent / f"{split_name}.held_out.json"
+
+
+def save_outcomes(outcomes, work, corner, split_name, label=None):
+    """What predict --held-out wrote or refused for each held-out variant, for the report."""
+    path = outcomes_path(work, corner, split_name, label)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(path, json.dumps({"corner": corner, "split": split_name, "label": label or "", "commit": commit(),
+                                   "variants": outcomes}, indent=1))
+    return path
+
+
+# report of a split's predicted held-out variants
+
+def load_outcomes(work, corner, split_name, label=None):
+    path = outcomes_path(work, corner, split_name, label)
+    if not path.exists():
+        raise PredictError(f"{path} is missing; run reflop predict --held-out --split {split_name} first")
+    try:
+        found = json.loads(path.read_text())
+        return {item["name"]: item for item in found["variants"]}, found["commit"]
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise PredictError(f"{path}: not what predict --held-out writes ({type(error).__name__}: {error})") from None
+
+
+def report(work, corner, split_name, label, signoff_path, command):
+    """Markdown: each held-out variant's evaluation, whether it was written, and signoff's verdict on it."""
+    from reflop.characterise import report as judged_report
+
+    work = Path(work)
+    summary_path = evaluate.evaluation_path(work, corner, split_name, label)
+    try:
+        summary = json.loads(summary_path.read_text())
+        evaluated = summary["variants"]
+    except (OSError, json.JSONDecodeError, KeyError) as error:
+        raise PredictError(f"{summary_path}: no evaluation to report ({type(error).__name__}: {error})") from None
+    outcomes, predicted_at = load_outcomes(work, corner, split_name, label)
+    judged = judged_report.read_signoff(signoff_path)
+    lines = [f"# Predicted held-out variants of the {split_name} split at {corner}", "",
+             f"Written by `{command}` at commit {commit()}. The {split_name} model of "
+             + (f"the sweep labelled {summary['label']}" if summary.get("label") else "the CI sample's sweep")
+             + f" was fitted at commit {summary['model_commit']} and "
+             f"evaluated at {summary['commit']}. `reflop predict --held-out` wrote every held-out variant it could "
+             f"at {predicted_at}, and signoff (`{judged.get('name')}`, verdict in its report: "
+             f"{judged.get('verdict')}) judged those within every bound of the evaluation, on their own netlists.",
+             "", "| Variant | Evaluation, worst share | Within every bound | Written | Signoff items passed | "
+             "Signoff's worst delay or slew error |", "|---|---|---|---|---|---|"]
+    signed = 0
+    for item in evaluated:
+        name = item["name"]
+        outcome = outcomes.get(name)
+        share = "not predicted" if item["share"] is None or not math.isfinite(item["share"]) \
+            else f"{item['share']:.3f} ({item['kind']} {item['item']})"
+        written = "no variant written" if outcome is None else \
+            f"refused: {outcome['refused']}" if "refused" in outcome else "yes"
+        items = judged_report.signoff_items(judged, name)
+        if items:
+            judged_report.check_inputs(judged, Path(outcome["library"]))
+            failed = sum(1 for _, entry in items if entry["status"] != "pass")
+            worst = judged_report.worst_arc_error(items)
+            passed = f"{len(items) - failed} of {len(items)}"
+            error = f"{worst[0]:.2f}% ({worst[1].split('/', 2)[-1]})" if worst else "none compared"
+            signed += failed == 0
+        else:
+            passed, error = "not judged", ""
+        lines.append(f"| {paths.short_name(name)} | {share} | {'yes' if item['passed'] else 'no'} | {written} | "
+                     f"{passed} | {error} |")
+    within = sum(1 for item in evaluated if item["passed"])
+    lines += ["", f"{within} of {len(evaluated)} held-out variants are within every bound, and signoff passed every "
+              f"item of {signed} of them.", ""]
+    return "\n".join(lines)

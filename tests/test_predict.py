@@ -71,7 +71,7 @@ def predicted_arc(rise_loads, fall_loads):
     indexes = {"cell_rise": rise_loads, "rise_transition": rise_loads,
                "cell_fall": fall_loads, "fall_transition": fall_loads}
     return predict.PredictedArc(CELL, "Q", "CLK", "rising_edge", "non_unate", "", slews, rise_loads, values,
-                                indexes)
+                                indexes=indexes)
 
 
 def test_each_table_is_written_on_its_own_load_index(tmp_path):

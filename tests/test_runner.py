@@ -236,16 +236,18 @@ def test_unknown_deck_kind_is_refused(tmp_path):
 OUT_OF_MEMORY = "Error: malloc: can't allocate 8589934592 bytes."
 
 
-def stand_in(tmp_path, monkeypatch, failures):
-    """An ngspice on PATH that prints ngspice's out-of-memory message and exits 1 on its first FAILURES runs."""
+def stand_in(tmp_path, monkeypatch, failures, message=OUT_OF_MEMORY, stream=" >&2"):
+    """An ngspice on PATH that prints message and exits 1 on its first FAILURES runs, and keeps the deck
+    of run N as deckN.sp."""
     runner.ngspice_version()
     folder = tmp_path / "bin"
     folder.mkdir()
     count = tmp_path / "count"
     script = folder / "ngspice"
-    script.write_text(f'#!/bin/sh\necho >> "{count}"\n'
-                      f'if [ $(wc -l < "{count}") -le {failures} ]; then\n'
-                      f'    echo "{OUT_OF_MEMORY}" >&2\n    exit 1\nfi\n'
+    script.write_text(f'#!/bin/sh\necho >> "{count}"\nrun=$(wc -l < "{count}")\n'
+                      f'cp deck.sp "{tmp_path}/deck$run.sp"\n'
+                      f'if [ "$run" -le {failures} ]; then\n'
+                      f'    echo "{message}"{stream}\n    exit 1\nfi\n'
                       f'exec {shutil.which("ngspice")} "$@"\n')
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
@@ -310,20 +312,8 @@ TIMESTEP = "doAnalyses: TRAN:  Timestep too small; time = 1.4e-09, timestep = 1.
 
 
 def collapsing(tmp_path, monkeypatch, failures):
-    """An ngspice on PATH that keeps each deck it is given and stops on its first FAILURES runs as a
-    transient does when its step collapses."""
-    runner.ngspice_version()
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    count = tmp_path / "count"
-    script = folder / "ngspice"
-    script.write_text(f'#!/bin/sh\necho >> "{count}"\nrun=$(wc -l < "{count}")\n'
-                      f'cp deck.sp "{tmp_path}/deck$run.sp"\n'
-                      f'if [ "$run" -le {failures} ]; then\n'
-                      f'    echo "{TIMESTEP}"\n    exit 1\nfi\n'
-                      f'exec {shutil.which("ngspice")} "$@"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    """An ngspice that stops on its first FAILURES runs as a transient does when its step collapses."""
+    stand_in(tmp_path, monkeypatch, failures, message=TIMESTEP, stream="")
 
 
 def transient_of(deck):
@@ -376,17 +366,7 @@ def test_a_step_that_collapses_after_both_fallbacks_fails(tmp_path, monkeypatch)
 
 
 def test_other_ngspice_errors_keep_the_gmin_steps(tmp_path, monkeypatch):
-    stand_in_error = "Error: singular matrix: check node b"
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    count = tmp_path / "count"
-    runner.ngspice_version()
-    script = folder / "ngspice"
-    script.write_text(f'#!/bin/sh\necho >> "{count}"\ncp deck.sp "{tmp_path}/deck$(wc -l < "{count}").sp"\n'
-                      f'if [ $(wc -l < "{count}") -le 1 ]; then echo "{stand_in_error}"; exit 1; fi\n'
-                      f'exec {shutil.which("ngspice")} "$@"\n')
-    script.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+    stand_in(tmp_path, monkeypatch, 1, message="Error: singular matrix: check node b", stream="")
     result, = runner.run_jobs([runner.Job("rc", TRANSIENT, ["peak"])], tmp_path, kind="grid")
     assert result.ok and result.fallback == "" and result.retries == 1
     second = (tmp_path / "deck2.sp").read_text()

@@ -14,6 +14,7 @@ from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.kit import paths
 from reflop.characterise import energy, labels, results, states, sweep
+from reflop.characterise.arcs import ArcTables
 from reflop.characterise.cell import kit_index
 from reflop.characterise.sweep import arc_key
 from reflop.liberty.reader import read_cell, read_header
@@ -32,17 +33,9 @@ class PredictError(ReflopError):
 
 
 @dataclass
-class PredictedArc:
-    """An arc's predicted tables. Each table has its own load index, the base's times its own k."""
-    cell: str
-    pin: str
-    related_pin: str
-    timing_type: str
-    timing_sense: str
-    when: str
-    index_1: list
-    index_2: list                   # the first table's, for code that reads one index an arc
-    values: dict                    # table name -> rows over index_1, columns over indexes[name]
+class PredictedArc(ArcTables):
+    """An arc's predicted tables. Each table has its own load index, the base's times its own k, and
+    index_2 holds the first table's for code that reads one index an arc."""
     indexes: dict = field(default_factory=dict)     # table name -> its own load index
     warps: dict = field(default_factory=dict)       # table name -> the Warp it was written with
 
@@ -162,7 +155,8 @@ def predicted_arcs(rows, vectors, model, header, kit_cell):
         arc = arcs.get(arc_key(table))
         if arc is None:
             arc = arcs[arc_key(table)] = PredictedArc(kit_cell.name, table.pin, table.related_pin, table.timing_type,
-                                                      table.timing_sense, table.when, list(base.index_1), loads, {})
+                                                      table.timing_sense, table.when, list(base.index_1), loads, {},
+                                                      side_states=table.side_states)
         arc.values[row.check["table"]] = values
         arc.indexes[row.check["table"]] = loads
         arc.warps[row.check["table"]] = found

@@ -36,6 +36,7 @@ model: venv
 	$(BIN)/reflop split --splits sizing --corner $(CORNER)
 	$(BIN)/reflop fit --split sizing --corner $(CORNER)
 	$(BIN)/reflop evaluate --split sizing --corner $(CORNER) --gate
+	$(BIN)/reflop regret --split sizing --budget 1,5% --corner $(CORNER)
 
 # the held-out variants of the CI sample written from that model, with no simulation of them; signoff
 # judges them against their own netlists

@@ -293,6 +293,25 @@ def command_evaluate(arguments):
     return 0
 
 
+def command_regret(arguments):
+    from reflop.files import write_atomic
+    from reflop.model import evaluate, regret
+
+    budgets = regret.parse_budgets(arguments.budget)
+    command = " ".join(["reflop regret", f"--split {arguments.split}", f"--budget {arguments.budget}"]
+                       + ([f"--label {arguments.label}"] if arguments.label else [])
+                       + ([f"--corner {arguments.corner}"] if arguments.corner != "tt_025C_1v80" else []))
+    found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label,
+                         log=lambda text: print(text, file=sys.stderr, flush=True))
+    text = regret.report(regret.select(found.outcomes, budgets), found, command)
+    path = arguments.out or regret.report_path(arguments.work, arguments.corner, arguments.split, arguments.label)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_atomic(path, text)
+    print(text, end="")
+    print(f"report {path}", file=sys.stderr)
+    return 0
+
+
 def command_sweep_report(arguments):
     from reflop.characterise import sweep, sweep_report
 
@@ -453,6 +472,17 @@ def parser():
                      help="the unseen-points gate: any miss fails, listed or not")
     sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
     sub.set_defaults(run=command_evaluate)
+
+    sub = commands.add_parser("regret", help="within-function selection regret of a split's stored model on its "
+                                             "held-out variants, against a random pick of the same budget")
+    sub.add_argument("--split", required=True, choices=("sizing", "topology", "function"))
+    sub.add_argument("--budget", required=True, help="comma-separated counts of variants or shares of each "
+                                                     "cell's pool, e.g. 1,5%%")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
+    sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT[.LABEL].regret.md when left out")
+    sub.set_defaults(run=command_regret)
 
     sub = commands.add_parser("predict", help="write Liberty and a netlist for a sizing variant from a stored "
                                               "model, with no simulation of the variant")

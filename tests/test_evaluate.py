@@ -11,7 +11,7 @@ import pytest
 from reflop import cli
 from reflop.characterise import labels, results, sweep
 from reflop.characterise.sweep import arc_key
-from reflop.model import dataset, evaluate, fit, split as splits
+from reflop.model import dataset, distance, evaluate, fit, split as splits
 
 CORNER = "tt_025C_1v80"
 BUILD = Path(__file__).resolve().parent.parent / "build"
@@ -205,7 +205,18 @@ def _fresh(tmp_path, monkeypatch, shares, sources="digest", failed=()):
 
     monkeypatch.setattr(evaluate, "evaluate_variant", predicted)
     monkeypatch.setattr(fit, "train", lambda *arguments, **keywords: pytest.fail("the stored model was refitted"))
+    _no_netlists(monkeypatch)
     return names[1:], scored
+
+
+def _no_netlists(monkeypatch, measured=None):
+    """The fake sweeps have no netlists, so every variant is put at a distance of its own index."""
+    def nearest(work, corner, label, training, scored):
+        if measured is not None:
+            measured.append((label, list(training), [variant.name for variant in scored]))
+        return {variant.name: distance.Nearest(0.1 * variant.index, CELL) for variant in scored}
+
+    monkeypatch.setattr(evaluate, "training_distances", nearest)
 
 
 def _evaluate(tmp_path, pending, *extra):
@@ -291,6 +302,15 @@ def test_a_fresh_sweep_with_no_direct_run_is_refused(tmp_path, monkeypatch):
         evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path, log=lambda text: None)
 
 
+def test_a_fresh_sweep_is_measured_against_the_models_training_topologies(tmp_path, monkeypatch):
+    names, _ = _fresh(tmp_path, monkeypatch, [0.5, 0.7])
+    measured = []
+    _no_netlists(monkeypatch, measured)
+    found = evaluate.score_sweep(CORNER, "sizing", FRESH, tmp_path, log=lambda text: None)
+    assert measured == [(None, TRAINING, names)]
+    assert found.distances[names[1]] == (pytest.approx(0.2), CELL)
+
+
 def test_a_missing_fresh_sweep_is_refused(tmp_path):
     _stored_model(tmp_path, TRAINING)
     with pytest.raises(sweep.SweepError, match="run reflop sweep first"):
@@ -306,6 +326,139 @@ def test_a_missing_fresh_sweep_is_refused(tmp_path):
 def test_a_sweep_label_that_cannot_key_its_misses_is_refused(tmp_path, label, message):
     with pytest.raises(evaluate.EvaluateError, match=message):
         evaluate.score_sweep(CORNER, "sizing", label, tmp_path)
+
+
+# structural distance, its plots and the regret table
+
+PNG = b"\x89PNG\r\n\x1a\n"
+OTHER = PREFIX + "dlclkp_2"
+
+
+def _labelled(name, error, cell=CELL):
+    """An outcome whose every label is predicted error % over a direct value that grows with its index."""
+    index = int(name.split("__c")[1][:3]) - 100 if "__c" in name else 0
+    direct = 1.0 + 0.1 * index
+    found = _outcome(name, [("warp", 0.5)], {item: (direct * (1 + error / 100), direct) for item in evaluate.LABELS})
+    found.cell = cell
+    return found
+
+
+def _scored(outcomes, distances):
+    return evaluate.Evaluation(CORNER, "topology", "", "abc1234", None, outcomes, [],
+                               distances={name: distance.Nearest(value, CELL) for name, value in distances.items()})
+
+
+def test_the_distance_plots_are_png_files(tmp_path):
+    outcomes = [_labelled(_name(FAMILY, k), 2.0 * k, FAMILY) for k in (1, 2, 3)]
+    found = _scored(outcomes, {outcome.name: 0.05 * k for k, outcome in enumerate(outcomes, start=1)})
+    written = evaluate.distance_plots(found, tmp_path / "plots")
+    assert [path.name for path in written] == [f"{name}_distance.png" for name in evaluate.LABELS]
+    for path in written:
+        data = path.read_bytes()
+        assert len(data) > len(PNG) and data.startswith(PNG)
+
+
+def test_no_variant_gives_no_plot(tmp_path):
+    with pytest.raises(evaluate.EvaluateError, match="the topology split has no variant to plot against its distance"):
+        evaluate.distance_plots(_scored([], {}), tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()
+
+
+def test_a_variant_with_no_distance_gives_no_plot(tmp_path):
+    outcomes = [_labelled(_name(FAMILY, 1), 1.0, FAMILY), _labelled(_name(FAMILY, 2), 1.0, FAMILY)]
+    with pytest.raises(evaluate.EvaluateError, match=f"no structural distance for {_name(FAMILY, 2)}$"):
+        evaluate.distance_plots(_scored(outcomes, {_name(FAMILY, 1): 0.1}), tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()
+
+
+def test_a_label_no_variant_has_gives_no_plot(tmp_path):
+    outcome = _labelled(_name(FAMILY, 1), 1.0, FAMILY)
+    del outcome.labels["energy"]
+    with pytest.raises(evaluate.EvaluateError, match="no variant of the topology split has the label energy"):
+        evaluate.distance_plots(_scored([outcome], {outcome.name: 0.1}), tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()
+
+
+def _held_out(tmp_path, monkeypatch, errors, measured=None):
+    """The sizing split of CELL, two variants training and the rest held out, each off by its error in %."""
+    training = [CELL, _name(CELL, 1)]
+    held_out = [_name(CELL, 2 + k) for k in range(len(errors))]
+    _split(tmp_path, training, held_out)
+    _sweep(tmp_path, count=1 + len(errors))
+    _stored_model(tmp_path, training)
+    monkeypatch.setattr(dataset, "anchors", lambda variants, corner, work: {
+        variant.cell: SimpleNamespace(result=SimpleNamespace(sources="digest")) for variant in variants})
+    monkeypatch.setattr(evaluate, "evaluate_variant",
+                        lambda model, variant, anchor: _labelled(variant.name, errors[variant.index - 2]))
+    _no_netlists(monkeypatch, measured)
+    return training, held_out
+
+
+def test_the_evaluation_reports_distance_and_regret(tmp_path, monkeypatch, capsys):
+    measured = []
+    training, held_out = _held_out(tmp_path, monkeypatch, [3.0, -10.0, 0.5], measured)
+    assert _evaluate(tmp_path, "") == 0
+    assert measured == [(None, training, held_out)]
+
+    folder = tmp_path / "reports" / CORNER / "sizing"
+    for name in evaluate.LABELS:
+        for path in (folder / f"{name}.png", folder / f"{name}_distance.png"):
+            assert path.read_bytes().startswith(PNG)
+    report = (tmp_path / "reports" / CORNER / "sizing.md").read_text()
+    assert "## Structural distance" in report and "## Selection regret" in report
+    for k, name in enumerate(held_out, start=2):
+        assert f"| {name} | {0.1 * k:.4f} | {CELL} |" in report
+    assert f"`{folder / 'delay_rise_distance.png'}`" in report
+
+    # direct values of 1.2, 1.3 and 1.4 predicted as 1.236, 1.17 and 1.407, so the pick is 1.3 over 1.2
+    assert "| delay_rise | 1 | 1 | 8.33 |" in report
+    assert "the budgets 1 and 5% both take 1 variant" in report
+    summary = json.loads(evaluate.evaluation_path(tmp_path, CORNER, "sizing").read_text())
+    assert summary["distances"][held_out[0]] == {"distance": pytest.approx(0.2), "nearest": CELL}
+    first = next(row for row in summary["regret"] if (row["label"], row["budget"]) == ("energy", "1"))
+    assert first["model"] == pytest.approx(100 / 12) and first["pools"] == 1
+
+
+def test_an_empty_held_out_set_writes_no_plot(tmp_path, capsys):
+    _split(tmp_path, [CELL, _name(CELL, 1)], [])
+    _stored_model(tmp_path, [CELL, _name(CELL, 1)])
+    assert _evaluate(tmp_path, "") == 1
+    assert "holds out no variant" in capsys.readouterr().err
+    assert not list(tmp_path.glob("reports/**/*.png"))
+
+
+def _bases(tmp_path, monkeypatch, training, cells=(CELL, FAMILY)):
+    _split(tmp_path, training, [_name(FAMILY, 1)], name="topology", cells=cells)
+    taken = []
+    monkeypatch.setattr(distance, "training_distances",
+                        lambda scored, bases, corner: taken.append([base.name for base in bases]) or {})
+    return taken
+
+
+def test_the_training_topologies_are_the_unmodified_runs_of_the_training_cells(tmp_path, monkeypatch):
+    taken = _bases(tmp_path, monkeypatch, [CELL, _name(CELL, 1)])
+    _, variants = sweep.load(tmp_path, CORNER)
+    scored = [variant for variant in variants if variant.name == _name(FAMILY, 1)]
+    evaluate.training_distances(tmp_path, CORNER, None, [_name(CELL, 2), _name(CELL, 1)], scored)
+    assert taken == [[CELL]]
+
+
+def test_training_variants_the_sweep_does_not_hold_fail(tmp_path, monkeypatch):
+    _bases(tmp_path, monkeypatch, [CELL, _name(CELL, 1)])
+    with pytest.raises(evaluate.EvaluateError, match="no training variant of the model is in"):
+        evaluate.training_distances(tmp_path, CORNER, None, ["elsewhere"], [])
+    with pytest.raises(sweep.SweepError, match="missing"):
+        evaluate.training_distances(tmp_path, CORNER, "other", [CELL], [])
+
+
+def test_a_training_cell_with_no_unmodified_run_fails(tmp_path, monkeypatch):
+    _bases(tmp_path, monkeypatch, [CELL, _name(CELL, 1)])
+    path = sweep.sweep_path(tmp_path, CORNER)
+    data = json.loads(path.read_text())
+    data["variants"] = [item for item in data["variants"] if item["name"] != CELL]
+    path.write_text(json.dumps(data))
+    with pytest.raises(evaluate.EvaluateError, match=f"no unmodified run of the training cells {CELL}$"):
+        evaluate.training_distances(tmp_path, CORNER, None, [_name(CELL, 1)], [])
 
 
 # on the flow's own sweep, split and model

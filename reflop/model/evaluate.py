@@ -11,7 +11,7 @@ from reflop import commit
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.characterise import sweep
-from reflop.model import dataset, fit, split as splits, warp
+from reflop.model import dataset, distance, fit, regret, split as splits, warp
 
 LABELS = (*dataset.PREDICTED_LABELS, "gate_area")
 KINDS = ("warp", "capacitance", "leakage", "energy", "label")
@@ -130,6 +130,7 @@ class Evaluation:
     outcomes: list
     left_out: list                  # {"name", "reason"} of the variants scored that have no direct run
     scored_sweep: str = ""          # label of another sweep scored; empty for the split's own held-out set
+    distances: dict = field(default_factory=dict)   # variant -> distance.Nearest among the training topologies
 
     @property
     def scope(self):
@@ -176,7 +177,8 @@ def run(corner, split_name, work=Path("build"), label=None, log=print):
     outcomes, left_out = _score(model, [by_name[name] for name in held_out], anchors, log)
     if not outcomes:
         raise EvaluateError(f"no held-out variant of the {split_name} split has a direct run")
-    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out)
+    nearest = training_distances(work, corner, label, model.training, [by_name[item.name] for item in outcomes])
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, distances=nearest)
 
 
 def _score(model, variants, anchors, log):
@@ -229,7 +231,23 @@ def score_sweep(corner, split_name, scored_sweep, work=Path("build"), label=None
     outcomes, left_out = _score(model, sized, anchors, log)
     if not outcomes:
         raise EvaluateError(f"no variant of the sweep {scored_sweep} has a direct run")
-    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, scored_sweep)
+    by_name = {variant.name: variant for variant in sized}
+    nearest = training_distances(work, corner, label, model.training, [by_name[item.name] for item in outcomes])
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, scored_sweep, nearest)
+
+
+def training_distances(work, corner, label, training, scored):
+    """distance.Nearest of each scored variant among the unmodified cells of the model's training variants."""
+    _, own = sweep.load(work, corner, label)
+    training = set(training)
+    cells = list(dict.fromkeys(variant.cell for variant in own if variant.name in training))
+    if not cells:
+        raise EvaluateError(f"no training variant of the model is in {sweep.sweep_path(work, corner, label)}")
+    bases = {variant.cell: variant for variant in own if variant.index == 0 and variant.cell in cells}
+    missing = [cell for cell in cells if cell not in bases]
+    if missing:
+        raise EvaluateError(f"the sweep holds no unmodified run of the training cells {', '.join(missing)}")
+    return distance.training_distances(scored, [bases[cell] for cell in cells], corner)
 
 
 # what evaluate writes
@@ -264,6 +282,56 @@ def histograms(evaluation, folder):
     return written
 
 
+def _scope(evaluation):
+    return (f"sweep {evaluation.scored_sweep} on the {evaluation.split} model" if evaluation.scored_sweep
+            else f"{evaluation.split} split")
+
+
+def distance_plots(evaluation, folder):
+    """A PNG of each label's error against the structural distance of each variant."""
+    if not evaluation.outcomes:
+        raise EvaluateError(f"the {_scope(evaluation)} has no variant to plot against its distance")
+    unmeasured = [outcome.name for outcome in evaluation.outcomes if outcome.name not in evaluation.distances]
+    if unmeasured:
+        raise EvaluateError(f"no structural distance for {', '.join(unmeasured)}")
+
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    folder = Path(folder)
+    points = {}
+    for name in LABELS:
+        points[name] = [(evaluation.distances[outcome.name].distance,
+                         abs(predicted - direct) / abs(direct) * 100)
+                        for outcome in evaluation.outcomes if name in outcome.labels
+                        for predicted, direct in [outcome.labels[name]]]
+        if not points[name]:
+            raise EvaluateError(f"no variant of the {_scope(evaluation)} has the label {name} to plot")
+
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, found in points.items():
+        distances, errors = zip(*found)
+        figure, axes = pyplot.subplots(figsize=(5, 3.2))
+        axes.scatter(distances, errors, s=22, color="#4878a8", edgecolor="black", linewidth=0.5, zorder=3)
+
+        # every distance of the sizing split is 0, so the axis is kept wide enough to show the column
+        axes.set_xlim(-0.01, max(0.05, 1.15 * max(distances)))
+        top = max(1.0, 1.15 * max(errors))
+        axes.set_ylim(-0.03 * top, top)
+        axes.grid(True, linewidth=0.4, alpha=0.5)
+        axes.set_xlabel("distance to the nearest training topology (cosine, WL subtrees)", fontsize=8)
+        axes.set_ylabel(f"{name} |error| (%)")
+        axes.set_title(f"{_scope(evaluation)}, {len(errors)} variants, MAPE {np.mean(errors):.2f}%", fontsize=9)
+        figure.tight_layout()
+        path = folder / f"{name}_distance.png"
+        figure.savefig(path, dpi=100)
+        pyplot.close(figure)
+        written.append(path)
+    return written
+
+
 def summary(evaluation):
     """The figures that predict and the closing notes quote: MAPE, worst shares, passes."""
     count = "scored" if evaluation.scored_sweep else "held_out"
@@ -282,14 +350,22 @@ def summary(evaluation):
                                   "kind": worst.kind, "item": worst.item, "where": worst.where})
     residuals = [item["share"] for item in evaluation.model.warp_residuals]
     found["warp_residual"] = max(residuals) if residuals else None
+    found["distances"] = {name: {"distance": item.distance, "nearest": item.topology}
+                          for name, item in evaluation.distances.items()}
+    found["regret"] = [dict(zip(("label", "budget", "pools", "model", "random", "model_near", "random_near"), row))
+                       for row in _regret(evaluation).rows()]
     return found
+
+
+def _regret(evaluation):
+    return regret.select(evaluation.outcomes, regret.parse_budgets(regret.EVALUATE_BUDGETS))
 
 
 def _share(value):
     return "none" if value is None else ("not predicted" if math.isinf(value) else f"{value:.3f}")
 
 
-def report(evaluation, command, plots):
+def report(evaluation, command, plots, against=()):
     model = evaluation.model
     fitted = (f"The model was fitted at commit {model.commit} with scikit-learn {model.sklearn} on the sweep in "
               f"`{model.sweep}` (made at {model.sweep_commit}), from {len(model.training)} training variants.")
@@ -337,6 +413,24 @@ def report(evaluation, command, plots):
         lines.append(f"| {item['name']} | | | | {item['reason']} | no |")
     lines += [""]
 
+    lines += ["## Structural distance", "",
+              "Each variant's netlist is read as a graph of devices and nets, devices labelled by polarity and nets "
+              "by supply, pin direction or internal, never by name or width. Its Weisfeiler-Lehman subtree "
+              f"features ({distance.ITERATIONS} iterations) are counted into a bag, and the distance is the cosine "
+              "distance to the bag of the nearest training topology, the unmodified cells of the model's "
+              "training variants. A sizing leaves it at 0.", "",
+              "| Variant | Distance | Nearest training topology |", "|---|---|---|"]
+    for outcome in evaluation.outcomes:
+        item = evaluation.distances.get(outcome.name)
+        lines.append(f"| {outcome.name} | {item.distance:.4f} | {item.topology} |" if item else
+                     f"| {outcome.name} | not measured | |")
+    lines += [""]
+    if against:
+        lines += ["Each label's error against the distance: " + ", ".join(f"`{path}`" for path in against), ""]
+
+    lines += ["## Selection regret", "", regret.METHOD, "", *regret.table_lines(_regret(evaluation)), "",
+              regret.PAPER, ""]
+
     residuals = model.warp_residuals
     past = [item for item in residuals if item["share"] > warp.WARP_SHARE]
     worst = max(residuals, key=lambda item: item["share"]) if residuals else None
@@ -380,9 +474,10 @@ def write(evaluation, work, command, out=None):
     stem = f"{evaluation.split}.{evaluation.label}" if evaluation.label else evaluation.split
     folder = report_folder(work, evaluation)
     plots = histograms(evaluation, folder / stem)
+    against = distance_plots(evaluation, folder / stem)
     path = Path(out) if out else folder / f"{stem}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    write_atomic(path, report(evaluation, command, plots))
+    write_atomic(path, report(evaluation, command, plots, against))
     summary_path = evaluation_path(work, evaluation.corner, evaluation.split, evaluation.label or None,
                                    evaluation.scored_sweep)
     summary_path.parent.mkdir(parents=True, exist_ok=True)

@@ -213,6 +213,14 @@ The CI sample's three held-out variants are within every bound, the worst a rise
 
 Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and every variant that misses stands in `signoff/pending` by name with its figure.
 
+**Structural distance.** The evaluation also gives every variant it scores a structural distance to the nearest training topology, as the CellBench paper does. We read the netlist as a graph of devices and nets, with each device joined to its nets by the terminals it meets them on. Devices are labelled by polarity alone, because a widened special nfet is written as nfet_01v8, and nets by role (power, ground, input pin, output pin or internal), never by name or width. The Weisfeiler-Lehman subtree hashes of networkx (three iterations, with the initial labels) are counted into a bag for each netlist, and the distance is the cosine distance between two bags. The training topologies are the unmodified cells of the model's training variants. A sizing leaves the graph as it was, so every distance of the sizing split is 0, and neither the order nor the names of the devices change it. On the extracted netlists, sdfxtp_2 lies 0.094 from its nearest training topology in the topology split (edfxtp_1), and in the function split the latch and the clock gate lie 0.144 and 0.148 from theirs. The report lists each variant's distance and nearest topology, and a plot of each label's absolute error against the distance goes beside the histograms as `LABEL_distance.png`. A split with no variant to plot fails.
+
+**Regret.** `reflop regret` measures how well the model would choose among the variants of one cell, in the manner of the CellBench paper's within-function selection (response to reviewer VCKT, Table 3):
+
+    .venv/bin/reflop regret --split sizing --budget 1,5%
+
+It reads the split's stored model and held-out variants exactly as `evaluate` does, with no refit and no simulation. Each cell's held-out variants form one pool, and the best value of every label (delays, leakage, energy and gate area) is the least. For each label and budget k we take the k variants of least predicted value and choose the one of least direct value among them. Its regret is the gap to the pool's best direct value, in percent of that best. The random reference uses the same k and is the exact expectation over every subset of k variants, not a draw: with the direct values sorted v1 <= ... <= vn, the least of a subset is vi with probability C(n - i, k - 1) / C(n, k). A pick within 1% of the pool's best is near-optimal. A budget is a count (1) or a share of the pool (5%), rounded up to at least one variant, and a budget of 0, one larger than a pool or text that is neither fails. Equal predictions are ranked by variant name, so the pick never changes from run to run, and two variants that tie for the best both give a regret of 0. The table gives, for each label and budget, the model's mean regret over cells, the random reference's and both near-optimal rates, and it names every pool in which two budgets take the same count. With 12 variants a cell, 5% takes one variant and its rows equal those of a budget of 1. The table is printed and written to `build/reports/CORNER/SPLIT[.LABEL].regret.md` (`--out` to put it elsewhere), and the evaluation report carries it for budgets 1 and 5%. Regret is reported and never gated.
+
 ## Predicting a variant
 
 `reflop predict` writes the Liberty and the netlist of a sizing variant that was never simulated:

@@ -15,7 +15,7 @@ TIMED := bash .ci/timed
 
 SPLITS := sizing topology function
 
-.PHONY: venv demo sweep model predict full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep model predict ring full-predicted full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -44,14 +44,33 @@ predict: venv
 	rm -rf build/lib/predicted/$(CORNER)
 	$(BIN)/reflop predict --held-out --split sizing --corner $(CORNER)
 
+# the timed-paths gate: a ring of 11 inverters loaded by the cell's clock pin and a chain of 4 through its
+# written arcs, ngspice against OpenSTA, on three characterised cells and one predicted variant; every run
+# goes, and the target fails after the last if one failed
+RING_LIBS := $(foreach cell,dfxtp_1 dlxtp_1 dlclkp_2,build/lib/characterised/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) \
+	build/lib/predicted/$(CORNER)/sky130_fd_sc_hd__dfxtp_1__c121_m166_s124_o099.lib
+ring: venv
+	status=0; for lib in $(RING_LIBS); do \
+	  $(BIN)/reflop ring --variant $$lib --stages 11 --corner $(CORNER) || status=1; \
+	  $(BIN)/reflop ring --variant $$lib --stages 4 --chain --corner $(CORNER) || status=1; done; exit $$status
+
+# outside CI: the full sweep's sizing split predicted from its model, the variants within every bound signed
+# off by name in signoff/predicted_full.toml, and the report; a refused variant is recorded and reported
+full-predicted: venv
+	rm -rf build/lib/predicted/$(CORNER)/full
+	-$(BIN)/reflop predict --held-out --split sizing --label full --corner $(CORNER)
+	-signoff run signoff/predicted_full.toml
+	$(BIN)/reflop predict-report --split sizing --label full --corner $(CORNER) \
+	  --signoff build/signoff/predicted_full/report.json --out reports/$(CORNER)/predicted.md
+
 # outside CI: every cell afresh, kept for CI, with the six cells' sweep and two variants by
 # the full method, each signed off
 full-check: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
-	@$(MAKE) --no-print-directory sweep model predict test-built mapping signoff
+	@$(MAKE) --no-print-directory sweep model predict ring test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
-	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model
+	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model full-predicted
 
 full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
@@ -101,6 +120,7 @@ check:
 	@$(TIMED) sweep $(MAKE) --no-print-directory sweep
 	@$(TIMED) model $(MAKE) --no-print-directory model
 	@$(TIMED) predict $(MAKE) --no-print-directory predict
+	@$(TIMED) ring $(MAKE) --no-print-directory ring
 	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping
 	@$(TIMED) signoff $(MAKE) --no-print-directory signoff

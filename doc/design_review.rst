@@ -439,3 +439,30 @@ A review of the model half and the kept results ran ``.ci/run`` on a clean clone
      - medium
      - A deck that stops on a collapsing step runs again with every transient's step and largest step halved, then with gear integration at the halved step, instead of gmin stepping. The cache, the printed log and the stored results name the points of each such deck. A deck that still fails fails its cell.
      - ``tests/test_runner.py`` (a stand-in ngspice that stops once, twice and three times, the decks it was given, the cached fallback, other errors keeping gmin stepping); ``make dfxtp_4``, signed off by ``signoff/dfxtp_4.toml``
+
+Prediction, its analysis and the timed paths take in row T3 of the third review, row Q3 of the fourth and the third review's smaller point on the regret pools.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T3
+     - The ring sees a variant only as CLK pin capacitance, so a predicted dfxtp_1 whose CLK to Q tables are off by a factor of 2 passes it, and the timed-paths gate covers no written arc.
+     - high
+     - Beside the ring, ``reflop ring --chain`` times a ripple divider of a flop, a chain of open latches and a chain of clock gates, in ngspice and in OpenSTA from the written Liberty, within 10%. Both gate CI.
+     - ``make ring`` in ``make check`` (ring of 11 and chain of 4 on the characterised dfxtp_1, dlxtp_1 and dlclkp_2 and the predicted c121_m166_s124_o099); ``tests/test_ring.py`` (a copy of the written dfxtp_1 with CLK to Q doubled passes the ring and fails the divider, +2.31% against +97.8% and +98.0% at 11 and 4 stages)
+   * - Q3
+     - OpenSTA cannot time a chain of open latches as one path.
+     - high
+     - OpenSTA's figure for the latch chain is the sum of each stage's D to Q delay from ``report_dcalc`` at the slew and load it finds there. With OpenSTA 3.1.0 a tied ``1'b1`` GATE gave a path with no delay after the first stage, a free GATE port no path, and ``set_case_analysis 1`` a path equal to the sum. OpenSTA carries no slew through a latch's D to Q arc, so the next D sees the GATE to Q arc's slew.
+     - ``tests/test_ring.py`` (both stages of a stand-in latch chain by hand); the latch chain in ``make ring``
+   * - Regret pools
+     - Pools of 12 variants a cell make a 5% budget round to one, so the two budgets of the report give the same figure.
+     - low
+     - The regret report says where two budgets take the same count in a pool. Pools of 40 variants a cell come from a regret sweep with another seed, outside CI.
+     - ``tests/test_regret.py`` (a budget rounded up, the note where two budgets coincide); ``reflop:regret``

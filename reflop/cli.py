@@ -392,6 +392,25 @@ def command_map(arguments):
     return 0
 
 
+def command_ring(arguments):
+    from reflop.ring import check
+
+    variant = check.variant_inputs(arguments.variant, arguments.corner, arguments.work, arguments.netlist)
+    if arguments.chain:
+        figures = check.check_chain(variant, arguments.stages, arguments.work)
+        lines = check.chain_lines(figures)
+    else:
+        figures = check.check_ring(variant, arguments.stages, arguments.work)
+        lines = check.ring_lines(figures)
+    print("\n".join(lines), flush=True)
+    print(f"figures written to {figures['json']}", flush=True)
+    if not figures["passed"]:
+        print(f"reflop: the {figures['check']} of {figures['cell']} misses the timed-paths bound of "
+              f"{figures['bound'] * 100:g}%", file=sys.stderr)
+        return 1
+    return 0
+
+
 def command_extract(arguments):
     from reflop.kit.extract import extract
 
@@ -543,6 +562,18 @@ def parser():
     sub.add_argument("--corner", default="tt_025C_1v80")
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.set_defaults(run=command_map)
+
+    sub = commands.add_parser("ring", help="a ring of inv_2 loaded by the variant's clock pins, or with --chain a "
+                                           "chain through its written arcs, in ngspice and in OpenSTA")
+    sub.add_argument("--variant", type=Path, required=True, help="the written Liberty of one cell")
+    sub.add_argument("--netlist", type=Path, help="the variant's netlist; by default the one beside a predicted "
+                                                  "Liberty, or WORK/netlists/CORNER/CELL.sp")
+    sub.add_argument("--stages", type=int, required=True, help="odd, 3 or more, for the ring; 2 or more for a chain")
+    sub.add_argument("--chain", action="store_true", help="a ripple divider, a chain of open latches or of clock "
+                                                          "gates, by the cell's kind")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.set_defaults(run=command_ring)
 
     sub = commands.add_parser("extract", help="extract kit layouts with Magic")
     common(sub)

@@ -245,6 +245,73 @@ A prediction is refused, and nothing is written, for:
 
 A predicted library is not signed off until `signoff run` has passed on it and its own netlist. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
 
+## Ring and chain checks
+
+`reflop ring` times a written Liberty on the structures our probes will see, once in ngspice on the cell's own netlist and once in OpenSTA from the Liberty, and compares the two. The ring loads the variant's clock pin, and the chain runs through its written arcs:
+
+    .venv/bin/reflop ring --variant build/lib/predicted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1__c121_m166_s124_o099.lib --stages 11
+    .venv/bin/reflop ring --variant build/lib/characterised/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.lib --stages 4 --chain
+
+The cell is read from the Liberty, which must hold exactly one. The netlist is the one beside a predicted Liberty, or `build/netlists/CORNER/CELL.sp` for a characterised cell, and `--netlist` gives another. Both checks need our own characterised inv_2 (`build/lib/characterised/CORNER/sky130_fd_sc_hd__inv_2.lib` and its netlist). Each run prints its figures, writes them to `build/ring/CORNER/CELL.ring.json` or `CELL.chain.json`, and keeps its deck, logs and OpenSTA netlist in `build/ring/CORNER/CELL/ring/` or `.../chain/`. The waveform file is removed once it has been read.
+
+### The ring
+
+The ring has N stages of inv_2, N odd and 3 or more. Each stage output drives the next inverter and the clock pin of one instance of the variant (CLK, or GATE of the latch). The other inputs of every instance are tied so that its outputs hold while the clock toggles. The levels are found from the kit cell's functions, never listed per cell: D low on the flops and the latch, RESET_B high on dfrtp_4, SCE and SCD low on sdfxtp_2, DE low on edfxtp_1 and GATE low on dlclkp_2.
+
+ngspice runs the extracted inv_2 and the variant's netlist with the decks' model section, temperature, supply and gmin, on one thread. The inverters and the loads draw from supplies of their own (VPWR and VPB of each group). The stage outputs start from alternate levels set by `.ic`, so the last stage and stage 0 disagree and the ring starts at once. The period is the mean of 8 cycles of stage 0's output after 4 start-up cycles, both counts fixed. A ring that shows fewer rising edges than that within 1.5 times OpenSTA's period per cycle, or whose 8 periods spread by more than 1% of their mean, fails. The largest time step is 5 ps. On the dfxtp_1 ring of 11 stages it put the period 0.1% above a run at 0.5 ps.
+
+OpenSTA opens the ring at stage 0, whose input becomes the port `cut`. One more inv_2 on the last output keeps the load that stage 0 puts there. The slews at the cut start at 0.0531 ns and are set from the last stage's output slews (a rise at the cut falls at the output, because N is odd) until neither changes by 0.1 ps. A ring that has not settled in 20 iterations fails, and a settled one is timed at the last slews found. The period is the rising traversal plus the falling one, and it must agree with ngspice's within 10%, the timed-paths bound, or the command exits 1.
+
+The ring's supply power is printed beside the period, for the inverters and for the loads, as energy a cycle and stage. ngspice's figure is the charge each group drew over the 8 counted cycles times VDD. OpenSTA's is `report_power` (internal, switching and leakage) with a clock on `cut` at OpenSTA's own period, times that period. The switching power of a net is booked to the inverter that drives it, as the ring supply in ngspice charges it. Tied inputs are given no activity (`set_power_activity -density 0`), because with OpenSTA's default input activity dfxtp_1's loads came out 8.9% high. A difference past 5% or 2 fJ is printed as a MISS with both figures, and it does not fail the command.
+
+### The chains
+
+`--chain` builds N stages (2 or more) of the variant, after the cell's kind, and one stage more after the last one, so that every timed output carries the load of a next stage.
+
+| Cell | Chain | Each stage | Tied | Timed paths |
+|---|---|---|---|---|
+| a flop (dfxtp_1) | ripple divider, each Q clocking the next stage and D taken from its own Q through an inv_2 | CLK to Q | the inputs that make D the next state (RESET_B high, SCE low, DE high) | input rise to the last Q rise, and input rise to the last Q fall, every Q before rising |
+| the latch (dlxtp_1) | open latches, Q to the next D | D to Q | GATE high | input rise to last Q rise, input fall to last Q fall |
+| the clock gate (dlclkp_2) | GCLK to the next CLK | CLK to GCLK | GATE high | input rise to last GCLK rise, input fall to last GCLK fall |
+
+The input edge has the kit's third index slew (0.0531 ns). In ngspice the last stage of a divider toggles only when every stage before it rises, so each edge of the last output is one path through the whole chain. The deck runs 2 start-up cycles and then 2^N + 1 cycles, which hold a rise and a fall of the last output whatever state the flops start in. That is why a divider takes 8 stages at most. A latch or gate chain gets one rise and one fall. The input's period, or the time it holds each level, is 1.5 times OpenSTA's longer delay and 1 ns at least. A delay is read by walking back from the output edge. The last crossing of each stage's input before its output edge must be of the expected edge, and each stage must take under half the input's period, so a measured delay is always one path through every stage.
+
+In OpenSTA a divider declares a generated clock (divide by 2, master named) on each Q but the last, with the clocks propagated, so the path to the last output carries the whole ripple in its launching clock's latency. The report of each path must pass every stage's output with the edge in the table. The gate chain is a plain path from `start` to `finish` under a virtual clock. For the latch chain OpenSTA's figure is the sum over the stages of the D to Q delay that `report_dcalc` gives at the slew and load it finds there (fourth review, Q3). With OpenSTA 3.1.0 we saw three behaviours. With GATE tied by `1'b1` it reports a path whose stages after the first have no delay. With GATE on a port and no case analysis it finds no path. With `set_case_analysis 1` on that port, which is what we use, its path equals the sum. Note that OpenSTA carries no slew through a latch's D to Q arc. The slew at the next D is the one that the GATE to Q arc gives at the tied GATE's ideal edge (40.125 ps on dlxtp_1, where the D arc gives 40.102 ps). `test_latch_chain_from_report_dcalc_against_a_hand_calculation` checks both stages of a stand-in chain by hand. Each chain delay, rise and fall, must agree within 10%, or the command exits 1.
+
+The ring sees a variant only as its clock pin capacitance, so it passes a Liberty whose CLK to Q tables are wrong. A copy of the written dfxtp_1 with its CLK to Q `cell_rise` and `cell_fall` doubled passed the ring of 11 stages at +2.31% and failed the divider of 4 stages at +97.8% rise and +98.0% fall (third review, T3). `test_doubled_clock_to_output_fails_the_chain_and_passes_the_ring` repeats this at 3 and 2 stages on the flow's Liberty.
+
+### Figures
+
+On the Liberty under `build/` (the CI sample characterised at 2e1cebf, the predicted variant written at 0de4764), the checks gave the following. CPU seconds are those of the one ngspice process of each run.
+
+| Cell | Ring of 11, ngspice (ps) | OpenSTA (ps) | Error | ngspice CPU (s) |
+|---|---|---|---|---|
+| dfxtp_1 | 900.15 | 920.97 | +2.31% | 10.4 |
+| dfxtp_1__c121_m166_s124_o099 (predicted) | 925.28 | 947.67 | +2.42% | 13.4 |
+| dlxtp_1 | 899.01 | 915.97 | +1.89% | 8.0 |
+| dlclkp_2 | 1139.25 | 1135.67 | -0.31% | 12.5 |
+
+| Cell | Chain of 4 | Rise, ngspice / OpenSTA (ps) | Error | Fall, ngspice / OpenSTA (ps) | Error | ngspice CPU (s) |
+|---|---|---|---|---|---|---|
+| dfxtp_1 | divider | 1400.54 / 1385.79 | -1.05% | 1395.02 / 1381.28 | -0.98% | 10.2 |
+| dfxtp_1__c121_m166_s124_o099 (predicted) | divider | 1306.63 / 1285.35 | -1.63% | 1310.21 / 1292.03 | -1.39% | 8.1 |
+| dlxtp_1 | latches | 1339.71 / 1342.61 | +0.22% | 907.90 / 913.62 | +0.63% | 1.5 |
+| dlclkp_2 | gates | 574.43 / 572.36 | -0.36% | 582.70 / 585.42 | +0.47% | 1.0 |
+
+The ring's energies agreed within 0.2 fJ a cycle and stage for every cell (inverters 31.1 to 38.7 fJ, loads 26.3 to 48.2 fJ), well inside 5% or 2 fJ.
+
+A run is refused, with a message that names the cause, for:
+
+| Input | Message names |
+|---|---|
+| an even stage count, or fewer than 3 stages, for the ring | the count |
+| fewer than 2 stages for a chain, or more than 8 for a divider | the count |
+| a Liberty that is missing, garbled, of another corner, holding other than one cell, or of a cell that is not the kit's | the file or the cell |
+| a cell with no clock pin (no ff, latch or statetable) | the cell |
+| a missing netlist or characterised inv_2 | the path looked for |
+| a warning or error in OpenSTA's log, a figure that does not parse, a slew that does not settle | the log |
+| an ngspice error, a ring short of edges or spread past 1%, a chain edge that is not one path | the run folder, the cycles or the stage |
+
 ## Mapping a design
 
 `reflop map` (in `make check` after the flow) maps six small designs in Yosys, one for each kind of written cell, proves each equivalent to its RTL and times it in OpenSTA. The designs are listed in `reflop/mapping/designs.py`, and their RTL is in the same folder.
@@ -305,12 +372,13 @@ Without setup arcs no path ends at a D pin, so each worst path runs from the clo
 | `reflop/netlist/` | the SPICE subcircuit reader and writer, the netlist graph (storage loops, clock nets), the stage map, and variants with their legalisation and draw |
 | `reflop/decks/` | SPICE deck templates (`arcs.sp`, `pin_cap.sp`, `leakage.sp`, `energy.sp`, `cycle.sp`) |
 | `reflop/power/` | the check of internal energy over whole clock cycles, in ngspice and in OpenSTA's `report_power` |
-| `reflop/model/` | splits, features and roles, the warp, the fit and the evaluation |
+| `reflop/model/` | splits, features and roles, the warp, the fit, the evaluation, prediction, regret and the structural distance |
+| `reflop/ring/` | the ring and chain decks, their OpenSTA Tcl, and `reflop ring` |
 | `reflop/characterise/` | the bench, stored states, stimulus, the job runner and cache, arcs, pin capacitance, leakage, energy, grid refinement, the stored results and their kept copies, the report, and the sweep with its arc samples, labels and report |
-| `signoff/` | the signoff configuration, its locked limits and `pending` |
+| `signoff/` | the signoff configurations, their locked limits and `pending` |
 | `tests/` | pytest; `tests/cases/` holds inputs written here, among them the stage tables and the kept results of three cells |
 | `doc/` | the design review table |
-| `reports/` | short reports of runs, written by `reflop report` from the results under `build/` |
+| `reports/` | short reports of runs, written by `reflop report`, `sweep-report`, `evaluate` and `predict-report` from the results under `build/` |
 
 Errors of our own derive from `ReflopError` (`reflop/errors.py`), and the command line prints them as one line and exits 1. Any other exception is a bug and keeps its traceback.
 

@@ -203,12 +203,12 @@ The warp is fitted to each variant's 4 x 4 training grid in shares of the bound.
 
 The model is loaded and never refitted. The command refuses a sweep that shares a variant with the model's training list, and a cell whose characterisation differs from the one the model was fitted against, because every target is relative to that base. Such a score is never a gate, so `--gate` with `--sweep` is refused. A miss is listed under `reflop:LABEL:VARIANT` (`reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068`), and `--pending-rows` prints rows in that form. The report and histograms go to `build/reports/CORNER/scores/LABEL/` and the summary to `build/models/CORNER/scores/LABEL/`, so a score never overwrites the split's own evaluation. The label must be one word and must not be the name of a split, `warp` or `sweep`, whose rows already name variants.
 
-The CI sample's three held-out variants are within every bound, the worst a rise transition at 0.66 of the bound (`make full-check` at b6baa7c). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md` (`make full-model` at 3595157):
+The CI sample's three held-out variants are within every bound, the worst a rise transition at 0.66 of the bound (`make full-check` at b6baa7c). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`, each with the distance of every held-out variant and its regret table (`make full-model`, the sizing model fitted at 421c9c1 and the other two at da5dd79, on the sweep drawn again at 69908f9 by the command of `make full-sweep`):
 
 | Split | Held-out variants within every bound | MAPE delay_rise, delay_fall, leakage, energy (%) | Worst table (share of the bound) |
 |---|---|---|---|
-| sizing | 2 of 18 | 3.32, 3.15, 1.66, 0.16 | 5.65 (dfrtp_4's clear arc) |
-| topology | 0 of 11 | 6.00, 7.35, 1.03, 2.50 | 3.29 |
+| sizing | 2 of 18 | 3.32, 3.15, 1.66, 0.16 | 6.57 (dfrtp_4's clear arc) |
+| topology | 0 of 11 | 6.00, 7.35, 1.03, 2.50 | 3.39 |
 | function | 0 of 24 | 23.67, 15.79, 4.58, 7.81 | not predicted (dlxtp_1's D to Q has no trained role) |
 
 Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and every variant that misses stands in `signoff/pending` by name with its figure.
@@ -243,7 +243,7 @@ A prediction is refused, and nothing is written, for:
 | a predicted k outside the spread fitted in the sweep, or a k whose index cannot cover the kit's loads | the table and the spread |
 | a target whose role no training cell has | the target and its role |
 
-A predicted library is not signed off until `signoff run` has passed on it and its own netlist. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
+A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at da5dd79, 13 of the 18 held-out variants were written and 5 refused as outside the trained box, and both variants within every bound (dfxtp_1 c110_m199_s130_o088 and dlxtp_1 c167_m164_o128) passed signoff, the worst delay or slew error 3.26%. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
 
 ## Ring and chain checks
 

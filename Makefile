@@ -15,7 +15,7 @@ TIMED := bash .ci/timed
 
 SPLITS := sizing topology function
 
-.PHONY: venv demo sweep model predict ring full-predicted full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep model predict anchored ring full-predicted full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -36,6 +36,7 @@ model: venv
 	$(BIN)/reflop split --splits sizing --corner $(CORNER)
 	$(BIN)/reflop fit --split sizing --corner $(CORNER)
 	$(BIN)/reflop evaluate --split sizing --corner $(CORNER) --gate
+	$(BIN)/reflop evaluate --split sizing --corner $(CORNER) --gate --anchor 2
 	$(BIN)/reflop regret --split sizing --budget 1,5% --corner $(CORNER)
 
 # the held-out variants of the CI sample written from that model, with no simulation of them; signoff
@@ -43,6 +44,11 @@ model: venv
 predict: venv
 	rm -rf build/lib/predicted/$(CORNER)
 	$(BIN)/reflop predict --held-out --split sizing --corner $(CORNER)
+
+# the same variants pulled in by two direct points of each arc, run in ngspice on each variant
+anchored: venv
+	rm -rf build/lib/anchored/$(CORNER)
+	$(BIN)/reflop predict --held-out --split sizing --anchor 2 --corner $(CORNER)
 
 # the timed-paths gate: a ring of 11 inverters loaded by the cell's clock pin and a chain of 4 through its
 # written arcs, ngspice against OpenSTA, on three characterised cells and one predicted variant; every run
@@ -68,7 +74,7 @@ full-predicted: venv
 full-check: venv
 	$(BIN)/reflop characterise --cells $(CELLS) --corner $(CORNER)
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
-	@$(MAKE) --no-print-directory sweep model predict ring test-built mapping signoff
+	@$(MAKE) --no-print-directory sweep model predict anchored ring test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
 	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model full-predicted
 
@@ -82,7 +88,9 @@ full-model: venv
 	status=0; for split in $(SPLITS); do \
 	  $(BIN)/reflop fit --split $$split --label full --corner $(CORNER) || exit 1; \
 	  $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) --out reports/$(CORNER)/$$split.md \
-	    --pending-rows || status=1; done; exit $$status
+	    --pending-rows || status=1; \
+	  for count in 1 2 4; do $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) \
+	    --anchor $$count --pending-rows || status=1; done; done; exit $$status
 
 variants: venv
 	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)
@@ -110,7 +118,7 @@ pending:
 
 # every configuration runs, and the target fails after the last if one failed
 signoff:
-	status=0; for name in characterised predicted; do signoff run signoff/$$name.toml || status=1; done; exit $$status
+	status=0; for name in characterised predicted anchored; do signoff run signoff/$$name.toml || status=1; done; exit $$status
 
 check:
 	@$(MAKE) --no-print-directory pending
@@ -119,7 +127,7 @@ check:
 	@$(TIMED) flow $(MAKE) --no-print-directory demo
 	@$(TIMED) sweep $(MAKE) --no-print-directory sweep
 	@$(TIMED) model $(MAKE) --no-print-directory model
-	@$(TIMED) predict $(MAKE) --no-print-directory predict
+	@$(TIMED) predict $(MAKE) --no-print-directory predict anchored
 	@$(TIMED) ring $(MAKE) --no-print-directory ring
 	@$(TIMED) pytest-built $(MAKE) --no-print-directory test-built
 	@$(TIMED) mapping $(MAKE) --no-print-directory mapping

@@ -168,7 +168,8 @@ def command_predict(arguments):
     for cell, scales, drawn in asked:
         try:
             found = predict.predict(cell, scales, arguments.corner, arguments.work, arguments.split,
-                                    arguments.label, log=lambda text: print(text, file=sys.stderr, flush=True))
+                                    arguments.label, log=lambda text: print(text, file=sys.stderr, flush=True),
+                                    count=arguments.anchor)
             if drawn is not None and found.name != drawn:
                 raise predict.PredictError(f"the scales drawn for {drawn} build {found.name}")
             library, netlist = predict.write(found, arguments.work)
@@ -188,7 +189,8 @@ def command_predict(arguments):
               flush=True)
         outcomes.append({"name": found.name, "library": str(library), "labels": found.labels})
     if arguments.held_out:
-        predict.save_outcomes(outcomes, arguments.work, arguments.corner, arguments.split, arguments.label)
+        predict.save_outcomes(outcomes, arguments.work, arguments.corner, arguments.split, arguments.label,
+                              anchored=bool(arguments.anchor))
     refused = [item["name"] for item in outcomes if "refused" in item]
     if refused:
         print(f"reflop: {len(refused)} of {len(outcomes)} held-out variants not predicted: {', '.join(refused)}",
@@ -254,13 +256,18 @@ def command_evaluate(arguments):
     command = " ".join(["reflop evaluate", f"--split {arguments.split}"]
                        + ([f"--label {arguments.label}"] if arguments.label else [])
                        + ([f"--sweep {arguments.sweep}"] if arguments.sweep is not None else [])
+                       + ([f"--anchor {arguments.anchor}"] if arguments.anchor else [])
                        + ([f"--corner {arguments.corner}"] if arguments.corner != "tt_025C_1v80" else []))
     if arguments.sweep is not None:
         found = evaluate.score_sweep(arguments.corner, arguments.split, arguments.sweep, arguments.work,
-                                     arguments.label)
+                                     arguments.label, count=arguments.anchor)
     else:
-        found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label)
+        found = evaluate.run(arguments.corner, arguments.split, arguments.work, arguments.label,
+                             count=arguments.anchor)
     path = evaluate.write(found, arguments.work, command, arguments.out)
+    for mode, figures in sorted(found.modes.items()):
+        print(f"{evaluate.MODE_TEXT[mode]}: {figures['passed']} of {figures['scored']} within every bound, worst "
+              f"{figures['worst']:.3f} of the bound ({figures['variant']}, {figures['item']})")
     for name, value in found.mapes().items():
         print(f"MAPE {name}: {value:.2f}%")
     for kind in evaluate.KINDS:
@@ -490,6 +497,8 @@ def parser():
     sub.add_argument("--gate", action="store_true",
                      help="the unseen-points gate: any miss fails, listed or not")
     sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
+    sub.add_argument("--anchor", type=int, default=0, metavar="N",
+                     help="score the prediction pulled in by N direct points of each variant (0, 1, 2 or 4)")
     sub.set_defaults(run=command_evaluate)
 
     sub = commands.add_parser("regret", help="within-function selection regret of a split's stored model on its "
@@ -513,6 +522,9 @@ def parser():
     sub.add_argument("--corner", default="tt_025C_1v80")
     sub.add_argument("--work", type=Path, default=Path("build"))
     sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
+    sub.add_argument("--anchor", type=int, default=0, metavar="N",
+                     help="pull the prediction in with N direct points of each arc of the new variant, run in "
+                          "ngspice (0, 1, 2 or 4; 0 is zero-shot)")
     sub.set_defaults(run=command_predict)
 
     sub = commands.add_parser("predict-report", help="a short Markdown report of a split's predicted held-out "

@@ -196,8 +196,8 @@ def _fresh(tmp_path, monkeypatch, shares, sources="digest", failed=()):
         variant.cell: SimpleNamespace(result=SimpleNamespace(sources=sources)) for variant in variants})
     scored = []
 
-    def predicted(model, variant, anchor):
-        scored.append(variant.name)
+    def predicted(model, variant, anchor, count=0):
+        scored.append((variant.name, count))
         outcome = _outcome(variant.name, [("warp", shares[variant.index - 1])],
                            {item: (1.02, 1.0) for item in evaluate.LABELS})
         outcome.cell = variant.cell
@@ -236,7 +236,9 @@ def test_a_fresh_sweep_is_scored_apart_from_the_splits_own_evaluation(tmp_path, 
     assert _evaluate(tmp_path, "reflop:sizing:" + miss + "  a row of the split\n", "--sweep", FRESH,
                      "--pending-rows") == 1
     out = capsys.readouterr()
-    assert scored == [within, miss]
+    assert [name for name, count in scored if count == 0] == [within, miss]
+    # every anchored mode scores the same variants for the table of modes
+    assert sorted(scored) == sorted((name, count) for name in (within, miss) for count in (0, 1, 2, 4))
     assert f"1 of 2 variants of the sweep {FRESH} within every bound" in out.out
     assert f"reflop:{FRESH}:{miss} NOT LISTED in signoff/pending" in out.out
     assert f"reflop:{FRESH}:{miss} misses its prediction: 1.30 of the bound, warp item0 " \
@@ -389,7 +391,7 @@ def _held_out(tmp_path, monkeypatch, errors, measured=None):
     monkeypatch.setattr(dataset, "anchors", lambda variants, corner, work: {
         variant.cell: SimpleNamespace(result=SimpleNamespace(sources="digest")) for variant in variants})
     monkeypatch.setattr(evaluate, "evaluate_variant",
-                        lambda model, variant, anchor: _labelled(variant.name, errors[variant.index - 2]))
+                        lambda model, variant, anchor, count=0: _labelled(variant.name, errors[variant.index - 2]))
     _no_netlists(monkeypatch, measured)
     return training, held_out
 

@@ -11,7 +11,7 @@ from reflop import commit
 from reflop.errors import ReflopError
 from reflop.files import write_atomic
 from reflop.characterise import sweep
-from reflop.model import dataset, distance, fit, regret, split as splits, warp
+from reflop.model import anchor as anchoring, dataset, distance, fit, regret, split as splits, warp
 
 LABELS = (*dataset.PREDICTED_LABELS, "gate_area")
 KINDS = ("warp", "capacitance", "leakage", "energy", "label")
@@ -64,10 +64,13 @@ def worst_of(outcomes, kind):
     return max(found, key=lambda item: item[0]) if found else None
 
 
-def evaluate_variant(model, variant, anchor):
-    """An Outcome of one held-out variant: every target predicted from the stored model, never refitted."""
+def evaluate_variant(model, variant, anchor, count=0):
+    """An Outcome of one held-out variant: every target predicted from the stored model, never refitted,
+    and with count anchors pulled in by the variant's own direct points there."""
     found, rows = dataset.rows_of(variant, anchor)
     predicted = fit.predict_rows(model, rows, {variant.name: found})
+    predicted = anchoring.anchored_vectors(rows, predicted, count,
+                                         {sweep.arc_key(sample): sample.timing_type for sample in variant.arcs})
     outcome = Outcome(variant.name, variant.cell)
     for row, (vector, reason) in zip(rows, predicted):
         if vector is None:
@@ -116,6 +119,7 @@ def pending_rows(evaluation):
                     + f" (reflop evaluate --split {evaluation.split}"
                     + (f" --label {evaluation.label}" if evaluation.label else "")
                     + (f" --sweep {evaluation.scored_sweep}" if evaluation.scored_sweep else "")
+                    + (f" --anchor {evaluation.anchors}" if evaluation.anchors else "")
                     + f" at {evaluation.commit})")
     return rows
 
@@ -131,10 +135,13 @@ class Evaluation:
     left_out: list                  # {"name", "reason"} of the variants scored that have no direct run
     scored_sweep: str = ""          # label of another sweep scored; empty for the split's own held-out set
     distances: dict = field(default_factory=dict)   # variant -> distance.Nearest among the training topologies
+    anchors: int = 0                # direct points of each variant pulled in; 0 is zero-shot
+    modes: dict = field(default_factory=dict)       # count of anchors -> mode_figures
 
     @property
     def scope(self):
-        return self.scored_sweep or self.split
+        scope = self.scored_sweep or self.split
+        return f"{scope}:anchor{self.anchors}" if self.anchors else scope
 
     @property
     def scored(self):
@@ -145,8 +152,11 @@ class Evaluation:
                 for name in LABELS if any(name in outcome.labels for outcome in self.outcomes)}
 
 
-def run(corner, split_name, work=Path("build"), label=None, log=print):
+def run(corner, split_name, work=Path("build"), label=None, log=print, count=0):
+    """The split's held-out variants, predicted with count anchors of their own (0: zero-shot), and the
+    figures of every other count beside them."""
     work = Path(work)
+    anchoring.check_count(count)
     model = fit.load(fit.model_path(work, corner, split_name, label), corner, split_name)
     chosen = splits.load(work, corner, label)
     if split_name not in chosen["splits"]:
@@ -174,21 +184,23 @@ def run(corner, split_name, work=Path("build"), label=None, log=print):
         if stored is not None and stored["sources"] != anchor.result.sources:
             raise EvaluateError(f"{cell}: its characterisation changed since the model was fitted; fit again")
 
-    outcomes, left_out = _score(model, [by_name[name] for name in held_out], anchors, log)
+    scored = [by_name[name] for name in held_out]
+    outcomes, left_out = _score(model, scored, anchors, log, count)
     if not outcomes:
         raise EvaluateError(f"no held-out variant of the {split_name} split has a direct run")
     nearest = training_distances(work, corner, label, model.training, [by_name[item.name] for item in outcomes])
-    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, distances=nearest)
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, distances=nearest,
+                      anchors=count, modes=modes_of(model, scored, anchors, count, outcomes))
 
 
-def _score(model, variants, anchors, log):
+def _score(model, variants, anchors, log, count=0):
     """(outcomes, left out) of the variants, each predicted against its own cell's anchor."""
     outcomes, left_out = [], []
     for variant in variants:
         if variant.status == "failed":
             left_out.append({"name": variant.name, "reason": f"failed in the sweep ({variant.reason})"})
             continue
-        outcome = evaluate_variant(model, variant, anchors[variant.cell])
+        outcome = evaluate_variant(model, variant, anchors[variant.cell], count)
         outcomes.append(outcome)
         worst = outcome.worst
         log(f"  {variant.name}: worst {worst.share:.3f} of the bound, {worst.kind} {worst.item} {worst.where}"
@@ -196,9 +208,10 @@ def _score(model, variants, anchors, log):
     return outcomes, left_out
 
 
-def score_sweep(corner, split_name, scored_sweep, work=Path("build"), label=None, log=print):
+def score_sweep(corner, split_name, scored_sweep, work=Path("build"), label=None, log=print, count=0):
     """Every sized variant of another stored sweep against the split's stored model, never refitted."""
     work = Path(work)
+    anchoring.check_count(count)
     if not scored_sweep or scored_sweep.split() != [scored_sweep]:
         raise EvaluateError(f"sweep label {scored_sweep!r} is not one word, so no row of signoff/pending can "
                             "name its misses")
@@ -228,12 +241,35 @@ def score_sweep(corner, split_name, scored_sweep, work=Path("build"), label=None
                                 f"{split_name} model was fitted against (its characterisation changed since "
                                 "the fit); fit again")
 
-    outcomes, left_out = _score(model, sized, anchors, log)
+    outcomes, left_out = _score(model, sized, anchors, log, count)
     if not outcomes:
         raise EvaluateError(f"no variant of the sweep {scored_sweep} has a direct run")
     by_name = {variant.name: variant for variant in sized}
     nearest = training_distances(work, corner, label, model.training, [by_name[item.name] for item in outcomes])
-    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, scored_sweep, nearest)
+    return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, scored_sweep, nearest,
+                      anchors=count, modes=modes_of(model, sized, anchors, count, outcomes))
+
+
+def mode_figures(outcomes):
+    """Variants within every bound, the worst share with where it lies, and MAPE per label."""
+    worst = max(((outcome.worst.share, outcome.name, outcome.worst) for outcome in outcomes),
+                key=lambda item: item[0])
+    found = {"scored": len(outcomes), "passed": sum(outcome.passed for outcome in outcomes),
+             "worst": worst[0], "variant": worst[1], "item": f"{worst[2].kind} {worst[2].item} {worst[2].where}".strip(),
+             "mape": {}}
+    for name in LABELS:
+        pairs = [outcome.labels[name] for outcome in outcomes if name in outcome.labels]
+        if pairs:
+            found["mape"][name] = mape(pairs)
+    return found
+
+
+def modes_of(model, variants, anchors, count, outcomes):
+    """mode_figures of each count of anchors, the one already scored among them."""
+    usable = [variant for variant in variants if variant.status != "failed"]
+    return {mode: mode_figures(outcomes if mode == count else
+                               [evaluate_variant(model, variant, anchors[variant.cell], mode) for variant in usable])
+            for mode in anchoring.MODES}
 
 
 def training_distances(work, corner, label, training, scored):
@@ -262,8 +298,8 @@ def histograms(evaluation, folder):
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for name in LABELS:
-        errors = [(predicted - direct) / direct * 100 for outcome in evaluation.outcomes
-                  for predicted, direct in [outcome.labels[name]] if name in outcome.labels]
+        errors = [(predicted - direct) / direct * 100 for outcome in evaluation.outcomes if name in outcome.labels
+                  for predicted, direct in [outcome.labels[name]]]
         if not errors:
             raise EvaluateError(f"no held-out variant has the label {name} to plot")
         figure, axes = pyplot.subplots(figsize=(5, 3.2))
@@ -339,7 +375,8 @@ def summary(evaluation):
              "scored_sweep": evaluation.scored_sweep, "commit": evaluation.commit,
              "model_commit": evaluation.model.commit, count: len(evaluation.outcomes),
              "passed": sum(outcome.passed for outcome in evaluation.outcomes),
-             "mape": evaluation.mapes(), "worst": {}, "variants": [], "left_out": evaluation.left_out}
+             "mape": evaluation.mapes(), "worst": {}, "variants": [], "left_out": evaluation.left_out,
+             "anchors": evaluation.anchors, "modes": {str(mode): figures for mode, figures in evaluation.modes.items()}}
     for kind in KINDS:
         worst = worst_of(evaluation.outcomes, kind)
         if worst is not None:
@@ -361,6 +398,37 @@ def _regret(evaluation):
     return regret.select(evaluation.outcomes, regret.parse_budgets(regret.EVALUATE_BUDGETS))
 
 
+ANCHORED_TEXT = {
+    1: "each table's o0 solved again from the variant's own direct point at the least slew and load, "
+       "g, k and o1 kept from the model",
+    2: "each table's g and o0 solved again from the variant's own direct points at the least slew and the least "
+       "and greatest load, k and o1 kept from the model",
+    4: "each table's whole warp fitted on the variant's own direct points at the four corners of its training "
+       "grid, with no model",
+}
+MODE_TEXT = {0: "zero-shot", 1: "1 anchor", 2: "2 anchors", 4: "4 anchors"}
+
+
+def modes_lines(evaluation):
+    """The held-out figures of every count of anchors side by side."""
+    if not evaluation.modes:
+        return []
+    names = [name for name in LABELS if any(name in figures["mape"] for figures in evaluation.modes.values())]
+    lines = ["## Anchored modes", "",
+             "Every mode predicts the same variants. With anchors, each table is pulled in by the variant's own "
+             "direct points at those places of its training grid (the worst of the side states the sweep ran "
+             "there), the pin capacitances are the measured ones, each energy table is scaled by its measured "
+             "ratio at the reference point, and leakage stays the model's. No simulation is run for this table.", "",
+             "| Mode | Within every bound | Worst share | Where | " + " | ".join(f"MAPE {name} (%)" for name in names)
+             + " |", "|---|---|---|---|" + "---|" * len(names)]
+    for mode, figures in sorted(evaluation.modes.items()):
+        where = f"{figures['variant']}, {figures['item']}"
+        lines.append(f"| {MODE_TEXT[mode]} | {figures['passed']} of {figures['scored']} | {_share(figures['worst'])} "
+                     f"| {where} | " + " | ".join(f"{figures['mape'][name]:.2f}" if name in figures["mape"] else ""
+                                                 for name in names) + " |")
+    return lines + [""]
+
+
 def _share(value):
     return "none" if value is None else ("not predicted" if math.isinf(value) else f"{value:.3f}")
 
@@ -379,18 +447,22 @@ def report(evaluation, command, plots, against=()):
                  f"{evaluation.split} split's held-out set. Written by `{command}` at commit {evaluation.commit}. "
                  f"{fitted} Every variant of the sweep {evaluation.scored_sweep} other than its unmodified cells, "
                  f"none of which is on that training list, was predicted from the stored model and {compared} "
-                 f"A miss is listed in signoff/pending as `reflop:{evaluation.scored_sweep}:VARIANT`.", ""]
+                 f"A miss is listed in signoff/pending as `reflop:{evaluation.scope}:VARIANT`.", ""]
     else:
         lines = [f"# Evaluation of the {evaluation.split} split at {evaluation.corner}", "",
                  f"Written by `{command}` at commit {evaluation.commit}. {fitted} Every held-out variant "
                  f"was predicted from the stored model and {compared}", ""]
+    if evaluation.anchors:
+        lines += [f"This report scores the prediction with {evaluation.anchors} anchor"
+                  f"{'s' if evaluation.anchors > 1 else ''}: {ANCHORED_TEXT[evaluation.anchors]}", ""]
     passed = sum(outcome.passed for outcome in evaluation.outcomes)
     lines += [f"{passed} of {len(evaluation.outcomes)} {evaluation.scored} are within every bound.", ""]
+    lines += modes_lines(evaluation)
 
     lines += ["## Labels", "", "| Label | MAPE (%) | Worst (%) |", "|---|---|---|"]
     for name, value in evaluation.mapes().items():
         worst = max(abs(predicted - direct) / abs(direct) * 100 for outcome in evaluation.outcomes
-                    for predicted, direct in [outcome.labels[name]])
+                    if name in outcome.labels for predicted, direct in [outcome.labels[name]])
         note = " (computed from the netlist)" if name == "gate_area" else ""
         lines.append(f"| {name}{note} | {value:.2f} | {worst:.2f} |")
     lines += ["", "Histograms of each label's errors: " + ", ".join(f"`{path}`" for path in plots), ""]
@@ -454,12 +526,14 @@ def report(evaluation, command, plots, against=()):
     return "\n".join(lines) + "\n"
 
 
-def evaluation_path(work, corner, split, label=None, scored_sweep=""):
-    """Beside the model, or for another sweep's score under scores/LABEL/ beside it."""
+def evaluation_path(work, corner, split, label=None, scored_sweep="", count=0):
+    """Beside the model, or for another sweep's score under scores/LABEL/ beside it; an anchored mode's
+    as SPLIT.anchorN.evaluation.json."""
     model = fit.model_path(work, corner, split, label)
+    name = model.with_suffix(f".anchor{count}.evaluation.json" if count else ".evaluation.json").name
     if scored_sweep:
-        return model.parent / "scores" / scored_sweep / model.with_suffix(".evaluation.json").name
-    return model.with_suffix(".evaluation.json")
+        return model.parent / "scores" / scored_sweep / name
+    return model.parent / name
 
 
 def report_folder(work, evaluation):
@@ -472,6 +546,7 @@ def write(evaluation, work, command, out=None):
     """The report, the histograms and the summary; returns the report's path."""
     work = Path(work)
     stem = f"{evaluation.split}.{evaluation.label}" if evaluation.label else evaluation.split
+    stem += f".anchor{evaluation.anchors}" if evaluation.anchors else ""
     folder = report_folder(work, evaluation)
     plots = histograms(evaluation, folder / stem)
     against = distance_plots(evaluation, folder / stem)
@@ -479,7 +554,7 @@ def write(evaluation, work, command, out=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, report(evaluation, command, plots, against))
     summary_path = evaluation_path(work, evaluation.corner, evaluation.split, evaluation.label or None,
-                                   evaluation.scored_sweep)
+                                   evaluation.scored_sweep, evaluation.anchors)
     summary_path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(summary_path, json.dumps(summary(evaluation), indent=1))
     return path

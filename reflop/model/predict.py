@@ -20,7 +20,7 @@ from reflop.characterise.sweep import arc_key
 from reflop.liberty.reader import read_cell, read_header
 from reflop.liberty.structure import require_match
 from reflop.liberty.writer import write_library
-from reflop.model import dataset, evaluate, features, fit, roles, split as splits, warp
+from reflop.model import anchor as anchoring, dataset, evaluate, features, fit, roles, split as splits, warp
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
 
@@ -40,10 +40,10 @@ class PredictedArc(ArcTables):
     warps: dict = field(default_factory=dict)       # table name -> the Warp it was written with
 
 
-def library_path(work, corner, name, label=None):
+def library_path(work, corner, name, label=None, anchored=False):
     """lib/predicted/CORNER/VARIANT.lib, or for the model of a labelled sweep lib/predicted/CORNER/LABEL/,
-    apart from the CI sample's."""
-    folder = Path(work) / "lib" / "predicted" / corner
+    apart from the CI sample's; an anchored prediction under lib/anchored/ in the same way."""
+    folder = Path(work) / "lib" / ("anchored" if anchored else "predicted") / corner
     return (folder / label if label else folder) / f"{name}.lib"
 
 
@@ -135,13 +135,15 @@ def warped_table(found, base, kit_loads):
     return [float(base.index_2[j] * found.scale) for j in keep], rows
 
 
-def predicted_arcs(rows, vectors, model, header, kit_cell):
+def predicted_arcs(rows, vectors, model, header, kit_cell, spread=True):
+    """The arcs as written; spread False for warps fitted on four anchors, whose k no model gave."""
     arcs = {}
     for row, vector in zip(rows, vectors):
         if row.group[0] != "warp":
             continue
         found = warp.Warp.from_vector(vector)
-        check_spread(model, row, found)
+        if spread:
+            check_spread(model, row, found)
         table = row.check["arc"]
         kit_arc = next((arc for arc in kit_cell.arcs if arc.is_delay and arc_key(arc) == arc_key(table)), None)
         if kit_arc is None:
@@ -190,13 +192,16 @@ class Prediction:
     result: object                  # results.Characterisation as the Liberty writer reads it
     labels: dict                    # label -> predicted value
     held_out: dict                  # the model's own evaluation: worst share of each kind, variants within
+    anchors: int = 0                # direct points of each arc of the variant pulled in
+    measured: dict = None           # what the anchors measured, with their ngspice work
 
 
-def model_evaluation(work, model, corner, split_name, label):
-    path = evaluate.evaluation_path(work, corner, split_name, label)
+def model_evaluation(work, model, corner, split_name, label, count=0):
+    path = evaluate.evaluation_path(work, corner, split_name, label, count=count)
     if not path.exists():
+        mode = f" --anchor {count}" if count else ""
         raise PredictError(f"{path} is missing: the model's error on its own held-out set is not known; "
-                           f"run reflop evaluate --split {split_name} first")
+                           f"run reflop evaluate --split {split_name}{mode} first")
     try:
         summary = json.loads(path.read_text())
         worst = {kind: float(summary["worst"][kind]["share"]) for kind in summary["worst"]}
@@ -246,24 +251,33 @@ def check_stages(cell, scales, corner, work):
                            f"{', '.join(stage for stage in stages.STAGES if stage in present)})")
 
 
-def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label=None, log=print):
-    """A Prediction of the variant of cell with the given stage scales, from the split's stored model."""
+def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label=None, log=print, count=0):
+    """A Prediction of the variant of cell with the given stage scales, from the split's stored model, and
+    with count anchors pulled in by that many direct points of each arc of the new variant."""
     work = Path(work)
+    anchoring.check_count(count)
     model = fit.load(fit.model_path(work, corner, split_name, label), corner, split_name)
     check_stages(cell, scales, corner, work)
-    held_out = model_evaluation(work, model, corner, split_name, label)
+    held_out = model_evaluation(work, model, corner, split_name, label, count)
     anchor = anchor_for(model, cell, corner, work, label)
     with warnings.catch_warnings(record=True) as caught:
         warnings.simplefilter("always", variants.ScaleCancelled)
         variant = variants.build(anchor.cell, anchor.subckt, anchor.stage_of, scales)
     for warning in caught:
         log(f"reflop: warning: {warning.message}")
-    check_box(model, anchor.cell, variant.effective)
+    # four anchors fit every table without the model, which then gives the leakage alone
+    if count < 4:
+        check_box(model, anchor.cell, variant.effective)
 
     found = features.features(variant.subckt, anchor.subckt, anchor.stage_of, anchor.kit, variant.substitutions)
     rows = prediction_rows(anchor, variant.subckt)
+    predicted = fit.predict_rows(model, rows, {variant.subckt.name: found})
+    measured = None
+    if count:
+        measured = measure_anchors(anchor, variant, corner, work, count)
+        predicted = anchored(rows, predicted, count, measured)
     vectors = []
-    for row, (vector, reason) in zip(rows, fit.predict_rows(model, rows, {variant.subckt.name: found})):
+    for row, (vector, reason) in zip(rows, predicted):
         if vector is None:
             raise PredictError(f"{variant.name}: {row.item} is not predicted, because {reason}")
         if not np.all(np.isfinite(vector)):
@@ -272,7 +286,7 @@ def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label
 
     header = read_header(corner)
     kit_cell = dataclasses.replace(read_cell(corner, anchor.cell), name=variant.name)
-    timing = predicted_arcs(rows, vectors, model, header, kit_cell)
+    timing = predicted_arcs(rows, vectors, model, header, kit_cell, spread=count < 4)
     ratios = {row.item: math.exp(vector[0]) for row, vector in zip(rows, vectors)
               if row.group[0] in ("capacitance", "leakage", "label")}
     capacitance = []
@@ -290,18 +304,124 @@ def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label
         energy=scaled_energy(rows, vectors))
     predicted_labels = {name: anchor.run.labels[name] * ratios[name] for name in dataset.PREDICTED_LABELS}
     predicted_labels["gate_area"] = result.area
-    return Prediction(variant.name, anchor.cell, corner, variant, model, result, predicted_labels, held_out)
+    if count:
+        predicted_labels.update(anchored_labels(timing, measured, anchor.kit))
+    return Prediction(variant.name, anchor.cell, corner, variant, model, result, predicted_labels, held_out,
+                      count, measured)
+
+
+def measure_anchors(anchor, variant, corner, work, count):
+    """The anchors of the new variant, run in ngspice on its own netlist; a failed run fails by name."""
+    from reflop.characterise import runner
+    from reflop.characterise.bench import make_bench
+
+    netlist = variants.write(variant, Path(work) / "sweep" / "netlists")
+    bench = make_bench(anchor.cell, corner, netlist, work, name=variant.name)
+    runner.TALLY = runner.Tally()
+    try:
+        found = anchoring.measure(bench, anchor.result, count, work)
+    except ReflopError as error:
+        raise PredictError(f"{variant.name}: an anchor run failed, so nothing is written ({error})") from None
+    found["ngspice"] = runner.TALLY.stored()
+    return found
+
+
+def anchored_labels(timing, measured, kit):
+    """The delay labels from the anchored tables at the reference point, and the clock energy measured there."""
+    slew, load = labels.REFERENCE_SLEW_NS * 1e-9, labels.REFERENCE_LOAD_PF * 1e-12
+    found = {}
+    for label, name in (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall")):
+        values = []
+        for arc in timing:
+            if arc.timing_type in labels.DELAY_TYPES and name in arc.warps:
+                table = warp.Table.of(arc.index_1, arc.indexes[name], arc.values[name])
+                values.append(float(table.at(slew, load)))
+        if not values:
+            raise PredictError(f"no anchored {name} table of a clock or data arc for the {label} label")
+        found[label] = max(values)
+    clock = states.clock_pin(kit)
+    own = [table for table in measured["energy"] if table.pin == clock and not table.related_pin and not table.when]
+    if len(own) != 1:
+        raise PredictError(f"no measured energy of the clock pin {clock} for the energy label")
+    found["energy"] = (own[0].rise[0][0] + own[0].fall[0][0]) / 2
+    return found
+
+
+def anchored(rows, predicted, count, measured):
+    """The model's (vector, reason) of each row, pulled in by the measured anchors."""
+    found = []
+    scales = {}
+    references = {}
+    for row, (vector, reason) in zip(rows, predicted):
+        kind = row.group[0]
+        if kind == "warp":
+            table, name = row.check["arc"], row.check["table"]
+            key = arc_key(table)
+            at = measured["arcs"][key]
+            chosen = sorted(at)
+            slews, loads = [point[0] for point in chosen], [point[1] for point in chosen]
+            ordered = anchoring.points(sorted(set(slews)), sorted(set(loads)), count)
+            model = warp.Warp.from_vector(vector) if vector is not None else None
+            try:
+                solved = anchoring.solve(row.check["base"], model, [point[0] for point in ordered],
+                                         [point[1] for point in ordered], [at[point][name] for point in ordered],
+                                         count, scale=scales.get((key, dataset.SHARED_SCALE.get(name))) if count == 4
+                                         else None)
+            except (anchoring.AnchorError, warp.WarpError) as error:
+                found.append((None, f"the anchors give no warp ({error})"))
+                continue
+            scales[(key, name)] = solved.scale
+            references[(key, name)] = solved
+            found.append((solved.vector(), ""))
+        elif kind == "capacitance":
+            item, edge = row.check["base"], row.check["edge"]
+            found.append(([math.log(getattr(measured["capacitance"][item.pin], edge) / getattr(item, edge))], ""))
+        elif kind == "energy":
+            base, edge = row.check["base"], row.check["edge"]
+            table = next(item for item in measured["energy"] if (item.pin, item.related_pin, item.when)
+                         == (base.pin, base.related_pin, base.when))
+            slew = table.index_1[0]
+            load = table.index_2[0] if table.index_2 else 0.0
+            reference = float(dataset.energy_at(base, edge, np.array([slew]), np.array([load]))[0])
+            # a table the base draws no energy from at the reference point has no ratio there, and keeps the model's
+            found.append(([getattr(table, edge)[0][0] / reference], "") if reference > 0 else (vector, reason))
+        else:
+            found.append((vector, reason))
+    return found
+
+
+def anchor_lines(prediction):
+    """The header lines that name each anchor point with its measured values."""
+    if not prediction.anchors:
+        return ""
+    lines = [f"ANCHORED on {prediction.anchors} direct point{'s' if prediction.anchors > 1 else ''} of each arc of "
+             f"this variant in ngspice ({anchoring.SOLVED[prediction.anchors]} of each table solved from them), "
+             "its pins measured,",
+             "and each energy table scaled by its measured ratio at the reference point; leakage is the model's."]
+    for key, at in prediction.measured["arcs"].items():
+        for (slew, load), values in sorted(at.items()):
+            shown = ", ".join(f"{name} {values[name] * 1e12:.2f} ps" for name in sorted(values)
+                              if name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"))
+            lines.append(f"Anchor {key} at {slew * 1e9:.4g} ns, {load * 1e12:.4g} pF: {shown}.")
+    work = prediction.measured["ngspice"]
+    lines.append(f"The anchors, pins and energy points took {work['transients']} transients and "
+                 f"{work['cpu_seconds']:.0f} s of ngspice CPU.")
+    return "\n".join(lines) + "\n"
 
 
 def note_of(prediction):
     model, held_out = prediction.model, prediction.held_out
     worst = ", ".join(f"{kind} {share:.3f}" for kind, share in held_out["worst"].items())
+    mode = f" with {prediction.anchors} anchors" if prediction.anchors else ""
     return (f"{prediction.name} at {prediction.corner}, a variant of {prediction.cell} with its widths scaled by stage.\n"
-            f"PREDICTED, not simulated: every table, capacitance, leakage and energy is the unmodified cell's own,\n"
-            f"characterised in ngspice, warped or scaled by the {model.split} model of reflop {__version__}\n"
+            + anchor_lines(prediction)
+            + ("PREDICTED, not simulated: every table, capacitance, leakage and energy is the unmodified cell's own,\n"
+               if not prediction.anchors else
+               "PREDICTED, not characterised: every table and energy is the unmodified cell's own, pulled in by the anchors,\n")
+            + f"characterised in ngspice, warped or scaled by the {model.split} model of reflop {__version__}\n"
             f"(fitted at commit {model.commit} on {len(model.training)} training variants, written at commit "
             f"{commit()}).\n"
-            f"That model's worst error on its own held-out set, as a share of the bound: {worst}; "
+            f"That model's worst error on its own held-out set{mode}, as a share of the bound: {worst}; "
             f"{held_out['passed']} of {held_out['held_out']} held-out variants within every bound.\n"
             f"Area is the sum of W times L in um^2. Not signed off until signoff run has passed on this file "
             f"and its netlist.")
@@ -310,7 +430,8 @@ def note_of(prediction):
 def write(prediction, work):
     """VARIANT.lib and VARIANT.sp under lib/predicted/CORNER; the Liberty is read back against the kit cell."""
     work = Path(work)
-    path = library_path(work, prediction.corner, prediction.name, prediction.model.label or None)
+    path = library_path(work, prediction.corner, prediction.name, prediction.model.label or None,
+                        bool(prediction.anchors))
     kit_cell = dataclasses.replace(read_cell(prediction.corner, prediction.cell), name=prediction.name)
     result = dataclasses.replace(prediction.result,
                                  energy=energy.library_tables(kit_cell, prediction.result.energy))
@@ -338,13 +459,13 @@ def held_out_scales(work, corner, split_name, label=None):
             for name in chosen["splits"][split_name]["held_out"] if by_name[name].status != "failed"]
 
 
-def outcomes_path(work, corner, split_name, label=None):
-    return library_path(work, corner, "x", label).parent / f"{split_name}.held_out.json"
+def outcomes_path(work, corner, split_name, label=None, anchored=False):
+    return library_path(work, corner, "x", label, anchored).parent / f"{split_name}.held_out.json"
 
 
-def save_outcomes(outcomes, work, corner, split_name, label=None):
+def save_outcomes(outcomes, work, corner, split_name, label=None, anchored=False):
     """What predict --held-out wrote or refused for each held-out variant, for the report."""
-    path = outcomes_path(work, corner, split_name, label)
+    path = outcomes_path(work, corner, split_name, label, anchored)
     path.parent.mkdir(parents=True, exist_ok=True)
     write_atomic(path, json.dumps({"corner": corner, "split": split_name, "label": label or "", "commit": commit(),
                                    "variants": outcomes}, indent=1))

@@ -465,4 +465,61 @@ Prediction, its analysis and the timed paths take in row T3 of the third review,
      - Pools of 12 variants a cell make a 5% budget round to one, so the two budgets of the report give the same figure.
      - low
      - The regret report says where two budgets take the same count in a pool. Pools of 40 variants a cell come from a regret sweep with another seed, outside CI.
-     - ``tests/test_regret.py`` (a budget rounded up, the note where two budgets coincide); ``reflop:regret``
+     - ``tests/test_regret.py`` (a budget rounded up, the note where two budgets coincide); the regret sweep of 40 variants of dfxtp_1, dlxtp_1 and dlclkp_2 scored by the three models in ``reports/tt_025C_1v80/regret_pools.*.md``, where 5% takes two variants; the pools of the other three cells are ``reflop:regret``
+
+The anchored mode of ``predict`` and ``evaluate`` was given, as a changed plan, to a reviewer who had no part in it, with the requirements only. Their findings are A1 to A9.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - Two anchors share the least slew, so they see only the load slope g / k. A model k 17% off on a dfxtp_1 variant with a stronger output stage (worked with an assumed table) leaves g wrong by the same share, and the error grows with slew: 26.3 ps against a 22.6 ps bound at 1.51 ns, where one anchor was exact.
+     - high
+     - None in the form. Solving g and o0 is the plan's (fourth review, P6), and its measured figures favour it. The modes are measured side by side on every split, so a case of this kind shows as a two-anchor miss listed under its mode.
+     - the table of modes in ``reports/tt_025C_1v80/sizing.md``, ``topology.md`` and ``function.md``; ``reflop:SPLIT:anchor2:VARIANT`` rows
+   * - A2
+     - One energy ratio at the reference point is exact there, and a table whose shape in slew changes with sizing (a larger clock buffer's short-circuit energy) misses elsewhere.
+     - high
+     - ``evaluate`` scores an anchored energy table at every energy point of the held-out variant's sweep (the first, reference and last slew and load), not only at the reference point, so such a miss is counted.
+     - ``tests/test_anchor.py`` (the ratio at the reference point by hand); the energy rows of the table of modes
+   * - A3
+     - Anchors at the least slew screen side states only there, so an sdfxtp_2 side state 3% slower at 1.51 ns alone would never be run.
+     - medium
+     - Every side state is screened at the four corners of the training grid at every count, as a sweep variant screens them, and each anchor point takes the worst of those run.
+     - ``tests/test_anchor.py`` (a side state planted slower at one anchor point, taken at every count, screened at the corners)
+   * - A4
+     - A latch's D to Q arc has no trained role in the function split, and one or two anchors keep the model's k and o1.
+     - medium
+     - Refused by name below four anchors, in ``predict``; ``evaluate`` counts it as not predicted in those modes.
+     - ``tests/test_anchor.py`` (a role the model lacks is anchored only by four points)
+   * - A5
+     - Four anchors on a cell with no stored model have no leakage and no held-out error.
+     - medium
+     - Refused as any cell that the stored model holds no unmodified run of.
+     - ``tests/test_anchor.py`` (dlxtp_1 on the CI sample's model refused with two anchors)
+   * - A6
+     - The default mode is zero-shot, while CI gated only two anchors.
+     - medium
+     - None needed: CI gates both. ``make check`` runs ``evaluate --gate`` in both modes and signs off both ``signoff/predicted.toml`` and ``signoff/anchored.toml``.
+     - ``make model``, ``make predict`` and ``make anchored`` in ``make check``
+   * - A7
+     - ``predict`` took the worst of every side state at its anchors, ``evaluate`` the sweep's worst of those it ran, so the held-out error quoted in a header was not of the same mode.
+     - low
+     - With A3 both take the worst of the side states run after a screen at the corners.
+     - ``tests/test_anchor.py`` (an anchor's values on a held-out variant of the CI sample against the sweep's)
+   * - A8
+     - The cost was stated as N transients an arc, though screens, pins and energy points add to it.
+     - low
+     - The cost is reported as measured transients and CPU seconds of every deck the anchors run.
+     - the header of each anchored Liberty; the cost table in the README
+   * - A9
+     - The unseen-topology set holds 11 variants where 12 were drawn.
+     - low
+     - None needed: sdfxtp_2__c233_m183_s149_o141 failed in the sweep and is listed.
+     - ``reflop:sweep:sdfxtp_2__c233_m183_s149_o141``

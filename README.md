@@ -221,6 +221,16 @@ Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and ev
 
 It reads the split's stored model and held-out variants exactly as `evaluate` does, with no refit and no simulation. Each cell's held-out variants form one pool, and the best value of every label (delays, leakage, energy and gate area) is the least. For each label and budget k we take the k variants of least predicted value and choose the one of least direct value among them. Its regret is the gap to the pool's best direct value, in percent of that best. The random reference uses the same k and is the exact expectation over every subset of k variants, not a draw: with the direct values sorted v1 <= ... <= vn, the least of a subset is vi with probability C(n - i, k - 1) / C(n, k). A pick within 1% of the pool's best is near-optimal. A budget is a count (1) or a share of the pool (5%), rounded up to at least one variant, and a budget of 0, one larger than a pool or text that is neither fails. Equal predictions are ranked by variant name, so the pick never changes from run to run, and two variants that tie for the best both give a regret of 0. The table gives, for each label and budget, the model's mean regret over cells, the random reference's and both near-optimal rates, and it names every pool in which two budgets take the same count. With 12 variants a cell, 5% takes one variant and its rows equal those of a budget of 1. The table is printed and written to `build/reports/CORNER/SPLIT[.LABEL].regret.md` (`--out` to put it elsewhere), and the evaluation report carries it for budgets 1 and 5%. Regret is reported and never gated.
 
+Pools of 12 make the two budgets alike, so a regret sweep of 40 variants a cell with another seed is scored against each model of the full sweep (`reflop sweep --cells dfxtp_1,dlxtp_1,dlclkp_2 --variants 40 --seed 40 --label regret`, then `reflop evaluate --split S --label full --sweep regret`). There 5% takes two variants. Mean regret over the three pools and the five labels, at 25495d9 (`reports/tt_025C_1v80/regret_pools.sizing.md`, `.topology.md` and `.function.md`):
+
+| Model | Budget 1 | Budget 5% | Random, budget 1 | Random, 5% |
+|---|---|---|---|---|
+| sizing | 0.26% | 0.09% | 20.66% | 13.75% |
+| topology | 0.21% | 0.10% | 20.66% | 13.75% |
+| function | 3.70% | 1.73% | 20.66% | 13.75% |
+
+The CellBench paper's models reach 3.69 to 14.03% at a budget of one and 0.16 to 0.65% at 5% against its random 191.13% and 23.44%, on pools of several topologies. Ours hold one topology each, and the function model, which never saw a latch or a clock gate, still picks within 4% at a budget of one. The pools of dfrtp_4, sdfxtp_2 and edfxtp_1 are not drawn yet (`reflop:regret`).
+
 ## Predicting a variant
 
 `reflop predict` writes the Liberty and the netlist of a sizing variant that was never simulated:
@@ -244,6 +254,47 @@ A prediction is refused, and nothing is written, for:
 | a target whose role no training cell has | the target and its role |
 
 A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at da5dd79, 13 of the 18 held-out variants were written and 5 refused as outside the trained box, and both variants within every bound (dfxtp_1 c110_m199_s130_o088 and dlxtp_1 c167_m164_o128) passed signoff, the worst delay or slew error 3.26%. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
+
+## Anchored predictions
+
+Zero-shot, the model holds for dfxtp_1 alone. A few direct points of the new variant pull its prediction in at a small part of the cost of a sweep variant:
+
+    .venv/bin/reflop predict dfxtp_1 --scale clkbuf=1.4,master=1.2 --anchor 2
+
+`--anchor N` runs N points of each arc of the new variant on its own 4 x 4 training grid, through the sweep's decks, step rule and cache. One anchor is the least slew at the least load, two add the least slew at the greatest load, and four are the grid's corners. Every side state of the arc is screened at the four corners first, as a sweep variant screens them, and each anchor point takes the worst of the side states run. Each table is then solved again from its anchors:
+
+| Anchors | Solved from the anchors | Kept from the model |
+|---|---|---|
+| 1 | o0 | g, k, o1 |
+| 2 | g and o0 | k, o1 |
+| 4 | g, k, o0 and o1, fitted as the sweep fits its grid (a transition keeps its delay's k) | nothing |
+
+With any anchor the pins deck runs on the variant and its capacitances are written as measured, and each energy table is the base's scaled by the variant's own ratio at the reference point (0.0531 ns, 5 fF). Leakage stays the model's. The delay labels come from the anchored tables at the reference point and the energy label from the measured clock energy. The Liberty goes to `build/lib/anchored/CORNER/`, apart from the zero-shot one, and its header names every anchor point with its measured values, the ngspice work of the anchors, the model and the model's own held-out error in the same mode. A failed anchor run fails the prediction by name and nothing is written. A count other than 0, 1, 2 and 4, a cell the stored model has no unmodified run of, and a model never evaluated in that mode are refused. With one or two anchors a table whose role no training cell has is refused too, while four anchors fit it with no model.
+
+The full sweep's held-out variants within every bound, by mode (`reflop evaluate --label full`, zero-shot and `--anchor 1`, `2` and `4`, at 25495d9; the table of modes in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`):
+
+| Split | Zero-shot | 1 anchor | 2 anchors | 4 anchors |
+|---|---|---|---|---|
+| sizing | 2 of 18 | 10 | 13 | 15 |
+| topology | 0 of 11 | 6 | 10 | 10 |
+| function | 0 of 24 | 0 | 0 | 24 |
+
+In the function split one or two anchors keep the model's k and o1, and no training cell has dlxtp_1's D to Q, so only four anchors write it. Every miss stands in `signoff/pending` under its mode.
+
+The anchors cost far less than a sweep variant. Each figure below is the ngspice work of one variant (clkbuf=1.3, or clkbuf=1.4 and master=1.2 for dfxtp_1) predicted with an empty cache at 25495d9, with pins, leakage states and energy points included, against the mean of a sweep variant of the full sweep and the full method of the kept results (the three flops of c6621b6) or of CI's flow (the two-core run of a clean clone of bfbdc54):
+
+| Cell | 1 anchor | 2 anchors | 4 anchors | Sweep variant | Full method |
+|---|---|---|---|---|---|
+| dfxtp_1 | 22 transients, 12 s | 23, 16 s | 25, 20 s | 71, 83 s | 544, 404 s |
+| dfrtp_4 | 56, 54 s | 58, 61 s | 58, 59 s | 154, 246 s | 2771, 1933 s |
+| sdfxtp_2 | 162, 140 s | 163, 147 s | 165, 150 s | 311, 400 s | 996, 1064 s |
+| edfxtp_1 | 62, 34 s | 63, 41 s | 65, 44 s | 143, 185 s | 970, 861 s |
+| dlxtp_1 | 18, 6 s | 20, 11 s | 24, 15 s | 100, 90 s | 984, 474 s |
+| dlclkp_2 | 14, 5 s | 15, 6 s | 17, 8 s | 58, 50 s | 673, 184 s |
+
+Leakage states and side-state screens take most of an anchored run of the scan flop (32 states, and four side states screened at four corners), so its cost barely changes with the count.
+
+`reflop evaluate --split S --anchor N` scores a mode on the held-out variants from their own sweep points at the same places, with no new simulation, and every evaluation report carries a table of all four modes side by side. A miss of an anchored mode is listed as `reflop:SPLIT:anchorN:VARIANT`. `make check` evaluates the CI sample with two anchors as a gate, writes its three held-out variants with two anchors (`make anchored`) and signs them off with `signoff/anchored.toml`, which includes the locked `signoff/predicted.limits.toml`.
 
 ## Ring and chain checks
 

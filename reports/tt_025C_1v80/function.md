@@ -1,8 +1,19 @@
 # Evaluation of the function split at tt_025C_1v80
 
-Written by `reflop evaluate --split function --label full` at commit da5dd79. The model was fitted at commit da5dd79 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 51 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
+Written by `reflop evaluate --split function --label full` at commit 25495d9. The model was fitted at commit da5dd79 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 51 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
 
 0 of 24 held-out variants are within every bound.
+
+## Anchored modes
+
+Every mode predicts the same variants. With anchors, each table is pulled in by the variant's own direct points at those places of its training grid (the worst of the side states the sweep ran there), the pin capacitances are the measured ones, each energy table is scaled by its measured ratio at the reference point, and leakage stays the model's. No simulation is run for this table.
+
+| Mode | Within every bound | Worst share | Where | MAPE delay_rise (%) | MAPE delay_fall (%) | MAPE leakage (%) | MAPE energy (%) | MAPE gate_area (%) |
+|---|---|---|---|---|---|---|---|---|
+| zero-shot | 0 of 24 | not predicted | sky130_fd_sc_hd__dlxtp_1__c157_m181_o179, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 23.67 | 15.79 | 4.58 | 7.81 | 0.00 |
+| 1 anchor | 0 of 24 | not predicted | sky130_fd_sc_hd__dlxtp_1__c157_m181_o179, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 4.06 | 0.70 | 4.58 | 0.00 | 0.00 |
+| 2 anchors | 0 of 24 | not predicted | sky130_fd_sc_hd__dlxtp_1__c157_m181_o179, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 6.08 | 0.90 | 4.58 | 0.00 | 0.00 |
+| 4 anchors | 24 of 24 | 0.877 | sky130_fd_sc_hd__dlxtp_1__c236_m107_o232, energy GATE->Q rise 1.5 ns 0.1602 pF | 0.09 | 0.32 | 4.58 | 0.00 | 0.00 |
 
 ## Labels
 

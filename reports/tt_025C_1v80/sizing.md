@@ -1,8 +1,19 @@
 # Evaluation of the sizing split at tt_025C_1v80
 
-Written by `reflop evaluate --split sizing --label full` at commit da5dd79. The model was fitted at commit 421c9c1 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 59 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
+Written by `reflop evaluate --split sizing --label full` at commit 25495d9. The model was fitted at commit 421c9c1 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 59 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
 
 2 of 18 held-out variants are within every bound.
+
+## Anchored modes
+
+Every mode predicts the same variants. With anchors, each table is pulled in by the variant's own direct points at those places of its training grid (the worst of the side states the sweep ran there), the pin capacitances are the measured ones, each energy table is scaled by its measured ratio at the reference point, and leakage stays the model's. No simulation is run for this table.
+
+| Mode | Within every bound | Worst share | Where | MAPE delay_rise (%) | MAPE delay_fall (%) | MAPE leakage (%) | MAPE energy (%) | MAPE gate_area (%) |
+|---|---|---|---|---|---|---|---|---|
+| zero-shot | 2 of 18 | 6.572 | sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115, warp RESET_B->Q clear fall_transition grid 1.5 ns 0.5512 pF | 3.32 | 3.15 | 1.66 | 0.16 | 0.00 |
+| 1 anchor | 10 of 18 | 6.363 | sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115, warp RESET_B->Q clear fall_transition grid 1.5 ns 0.5512 pF | 0.31 | 0.43 | 1.66 | 0.00 | 0.00 |
+| 2 anchors | 13 of 18 | 3.759 | sky130_fd_sc_hd__dfrtp_4__c145_m243_s207_o204, warp RESET_B->Q clear cell_fall grid 1.5 ns 0.0005 pF | 0.38 | 0.58 | 1.66 | 0.00 | 0.00 |
+| 4 anchors | 15 of 18 | 3.908 | sky130_fd_sc_hd__dfrtp_4__c231_m200_s137_o082, warp RESET_B->Q clear fall_transition grid 0.01 ns 0.05335 pF | 0.30 | 0.39 | 1.66 | 0.00 | 0.00 |
 
 ## Labels
 

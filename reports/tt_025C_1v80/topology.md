@@ -1,8 +1,19 @@
 # Evaluation of the topology split at tt_025C_1v80
 
-Written by `reflop evaluate --split topology --label full` at commit da5dd79. The model was fitted at commit da5dd79 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 65 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
+Written by `reflop evaluate --split topology --label full` at commit 25495d9. The model was fitted at commit da5dd79 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 65 training variants. Every held-out variant was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound.
 
 0 of 11 held-out variants are within every bound.
+
+## Anchored modes
+
+Every mode predicts the same variants. With anchors, each table is pulled in by the variant's own direct points at those places of its training grid (the worst of the side states the sweep ran there), the pin capacitances are the measured ones, each energy table is scaled by its measured ratio at the reference point, and leakage stays the model's. No simulation is run for this table.
+
+| Mode | Within every bound | Worst share | Where | MAPE delay_rise (%) | MAPE delay_fall (%) | MAPE leakage (%) | MAPE energy (%) | MAPE gate_area (%) |
+|---|---|---|---|---|---|---|---|---|
+| zero-shot | 0 of 11 | 4.561 | sky130_fd_sc_hd__sdfxtp_2__c188_m200_s105_o210, label delay_fall | 6.00 | 7.35 | 1.03 | 2.50 | 0.00 |
+| 1 anchor | 6 of 11 | 1.919 | sky130_fd_sc_hd__sdfxtp_2__c112_m130_s235_o193, warp CLK->Q rising_edge fall_transition grid 1.5 ns 0.3085 pF | 0.31 | 0.38 | 1.03 | 0.00 | 0.00 |
+| 2 anchors | 10 of 11 | 1.324 | sky130_fd_sc_hd__sdfxtp_2__c188_m200_s105_o210, warp CLK->Q rising_edge fall_transition centres 0.8912 ns 0.02025 pF | 0.37 | 0.44 | 1.03 | 0.00 | 0.00 |
+| 4 anchors | 10 of 11 | 1.319 | sky130_fd_sc_hd__sdfxtp_2__c188_m200_s105_o210, warp CLK->Q rising_edge fall_transition centres 0.03157 ns 0.02025 pF | 0.30 | 0.49 | 1.03 | 0.00 | 0.00 |
 
 ## Labels
 

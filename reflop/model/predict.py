@@ -59,7 +59,8 @@ def prediction_rows(anchor, subckt):
 
     for table in anchor.result.timing:
         role = roles.arc_role(anchor.pin_roles, table.related_pin)
-        for name in table.values:
+        # a transition comes after its delay, whose k four anchors give it
+        for name in sorted(table.values, key=lambda name: name in dataset.SHARED_SCALE):
             key = arc_key(table)
             add(("warp", role, name), f"{key} {name}", table.related_pin, 4,
                 {"base": anchor.tables[(key, name)], "arc": table, "table": name})
@@ -351,7 +352,6 @@ def anchored(rows, predicted, count, measured):
     """The model's (vector, reason) of each row, pulled in by the measured anchors."""
     found = []
     scales = {}
-    references = {}
     for row, (vector, reason) in zip(rows, predicted):
         kind = row.group[0]
         if kind == "warp":
@@ -371,15 +371,16 @@ def anchored(rows, predicted, count, measured):
                 found.append((None, f"the anchors give no warp ({error})"))
                 continue
             scales[(key, name)] = solved.scale
-            references[(key, name)] = solved
             found.append((solved.vector(), ""))
         elif kind == "capacitance":
             item, edge = row.check["base"], row.check["edge"]
             found.append(([math.log(getattr(measured["capacitance"][item.pin], edge) / getattr(item, edge))], ""))
         elif kind == "energy":
             base, edge = row.check["base"], row.check["edge"]
-            table = next(item for item in measured["energy"] if (item.pin, item.related_pin, item.when)
-                         == (base.pin, base.related_pin, base.when))
+            table = next((item for item in measured["energy"] if (item.pin, item.related_pin, item.when)
+                          == (base.pin, base.related_pin, base.when)), None)
+            if table is None:
+                raise PredictError(f"the anchors measured no energy of {row.item}")
             slew = table.index_1[0]
             load = table.index_2[0] if table.index_2 else 0.0
             reference = float(dataset.energy_at(base, edge, np.array([slew]), np.array([load]))[0])

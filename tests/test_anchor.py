@@ -227,7 +227,8 @@ def test_a_failed_anchor_run_fails_by_name_and_writes_nothing(work, capsys, monk
 @pytest.mark.built
 def test_the_anchors_measure_what_the_sweep_measured_there(work):
     cell, scales, name = predict.held_out_scales(work, CORNER, "sizing")[0]
-    found = predict.predict(cell, scales, CORNER, work, log=lambda text: None, count=4)
+    # two anchors, the mode that make check evaluates
+    found = predict.predict(cell, scales, CORNER, work, log=lambda text: None, count=2)
     _, variants = sweep.load(BUILD, CORNER)
     (direct,) = [variant for variant in variants if variant.name == name]
     sample = direct.arcs[0]
@@ -237,7 +238,7 @@ def test_the_anchors_measure_what_the_sweep_measured_there(work):
             if table in sample.values:
                 expected = sample.values[table][i][j]
                 assert abs(value - expected) <= 0.1 * max(0.05 * abs(expected), 2e-12), (table, slew, load)
-    # the written table goes through each anchor, within the fit's residual with four
+    # the written table goes through each anchor, within interpolation's share of the bound between its points
     (arc,) = found.result.timing
     for name_ in ("cell_rise", "cell_fall"):
         table = warp.Table.of(arc.index_1, arc.indexes[name_], arc.values[name_])

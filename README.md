@@ -10,8 +10,10 @@ On a fresh machine, from the repository root:
     make sweep       # the CI sample's sweep: dfxtp_1 and 15 variants
     make model       # split, fit and evaluate the sizing split of that sweep (the unseen-points gate)
     make predict     # Liberty of that split's held-out variants, predicted from the model, for signoff
+    make anchored    # the same variants with two anchors of each arc run on them
+    make ring        # the ring and chain checks, ngspice against OpenSTA (the timed-paths gate)
     make mapping     # maps six small designs onto the written flops, latch, clock gate and inverter, times them in OpenSTA
-    make check       # the test command: virtual environment, pytest, the flow, the sweep, the model, the predicted variants, the tests that read their results, mapping, signoff of the characterised and the predicted libraries
+    make check       # the test command: virtual environment, pytest, the flow, the sweep, the model, the predicted and anchored variants, the ring and chains, the tests that read their results, mapping, signoff of the characterised, predicted and anchored libraries
     make full-check  # outside CI: every cell afresh, kept for CI, the six cells' sweep and its three splits, and two variants by the full method
 
 `signoff run signoff/characterised.toml` is the project's sign-off tool and a tool the project needs. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.

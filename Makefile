@@ -15,7 +15,7 @@ TIMED := bash .ci/timed
 
 SPLITS := sizing topology function
 
-.PHONY: venv demo sweep model predict anchored ring full-predicted full-check full-sweep full-model variants dfxtp_4 mapping test test-built pending signoff check clean
+.PHONY: venv demo sweep model predict anchored ring full-predicted full-check full-sweep regret-pools full-model variants dfxtp_4 mapping test test-built pending signoff check clean
 
 $(BIN)/reflop: pyproject.toml constraints.txt
 	$(PYTHON) -m venv $(VENV)
@@ -54,7 +54,7 @@ anchored: venv
 # written arcs, ngspice against OpenSTA, on three characterised cells and one predicted variant; every run
 # goes, and the target fails after the last if one failed
 RING_LIBS := $(foreach cell,dfxtp_1 dlxtp_1 dlclkp_2,build/lib/characterised/$(CORNER)/sky130_fd_sc_hd__$(cell).lib) \
-	build/lib/predicted/$(CORNER)/sky130_fd_sc_hd__dfxtp_1__c121_m166_s124_o099.lib
+	build/lib/predicted/$(CORNER)/sky130_fd_sc_hd__dfxtp_1__c189_m155_s147_o174.lib
 ring: venv
 	status=0; for lib in $(RING_LIBS); do \
 	  $(BIN)/reflop ring --variant $$lib --stages 11 --corner $(CORNER) || status=1; \
@@ -76,11 +76,15 @@ full-check: venv
 	$(BIN)/reflop keep --cells $(KEPT) --corner $(CORNER) --to $(STORED)
 	@$(MAKE) --no-print-directory sweep model predict anchored ring test-built mapping signoff
 	$(BIN)/reflop report --cells $(CELLS) --corner $(CORNER) --out reports/$(CORNER)/characterised.md
-	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep full-model full-predicted
+	@$(MAKE) --no-print-directory variants dfxtp_4 full-sweep regret-pools full-model full-predicted
 
 full-sweep: venv
 	$(BIN)/reflop sweep --cells $(SWEPT) --variants 12 --corner $(CORNER) --label full
 	$(BIN)/reflop sweep-report --corner $(CORNER) --label full --out reports/$(CORNER)/sweep.md
+
+# outside CI: pools of 40 variants a cell, drawn plainly with another seed, that no fit trains on
+regret-pools: venv
+	$(BIN)/reflop sweep --cells $(SWEPT) --variants 40 --seed 40 --draw plain --corner $(CORNER) --label regret
 
 # every split is evaluated, and the run fails after the last if one failed
 full-model: venv
@@ -90,7 +94,11 @@ full-model: venv
 	  $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) --out reports/$(CORNER)/$$split.md \
 	    --pending-rows || status=1; \
 	  for count in 1 2 4; do $(BIN)/reflop evaluate --split $$split --label full --corner $(CORNER) \
-	    --anchor $$count --pending-rows || status=1; done; done; exit $$status
+	    --anchor $$count --pending-rows || status=1; done; \
+	  $(BIN)/reflop evaluate --split $$split --label full --sweep regret --corner $(CORNER) \
+	    --out reports/$(CORNER)/regret_pools.$$split.md --score > /dev/null || status=1; done; \
+	$(BIN)/reflop learning --label full --pool regret --sizes 6,9,12 --corner $(CORNER) \
+	  --out reports/$(CORNER)/learning.md || status=1; exit $$status
 
 variants: venv
 	$(BIN)/reflop variant --cell dfxtp_1 --scale clkbuf=1.6,slave=1.5 --corner $(CORNER)

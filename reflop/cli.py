@@ -100,7 +100,7 @@ def command_sweep(arguments):
     started = time.monotonic()
     seed = variants.DEFAULT_SEED if arguments.seed is None else arguments.seed
     done = sweep.run(_cells(arguments.cells), arguments.corner, arguments.variants, seed, arguments.work,
-                     progress=not arguments.quiet, label=arguments.label)
+                     progress=not arguments.quiet, label=arguments.label, draw=arguments.draw)
     print(f"\nsweep of {len(done)} variants at {arguments.corner} in {time.monotonic() - started:.0f} s, "
           f"stored in {sweep.sweep_path(arguments.work, arguments.corner, arguments.label)}", flush=True)
     sweep.print_summary(done)
@@ -250,6 +250,8 @@ def command_fit(arguments):
 def command_evaluate(arguments):
     from reflop.model import evaluate
 
+    if arguments.score and arguments.sweep is None:
+        raise ReflopError("--score takes another sweep (--sweep); a split's own evaluation is never only a score")
     if arguments.sweep is not None and arguments.gate:
         raise evaluate.EvaluateError("--gate is the unseen-points gate of the split's own held-out set, and a "
                                      "score of another sweep (--sweep) is never a gate")
@@ -292,10 +294,18 @@ def command_evaluate(arguments):
                 state = f"{key} {'NOT LISTED' if outcome in misses else 'listed'} in signoff/pending"
             print(f"MISS {outcome.name}: {worst.share:.3f} of the bound, {worst.kind} {worst.item} "
                   f"{worst.where} ({state})")
+    unpredicted = evaluate.unlisted_left_out(found, pending, gate=arguments.gate)
+    for item in evaluate.unpredicted(found):
+        key = evaluate.pending_key(found.scope, item["name"])
+        print(f"NOT PREDICTED {item['name']}: {item['reason']} ({key} "
+              f"{'NOT LISTED' if item in unpredicted else 'listed'} in signoff/pending)")
     if arguments.pending_rows:
         print("\n".join(evaluate.pending_rows(found)))
-    if misses:
-        print(f"reflop: {len(misses)} {found.scored} fail the evaluation", file=sys.stderr)
+    if misses or unpredicted:
+        if arguments.score:
+            print(f"{len(misses) + len(unpredicted)} {found.scored} miss, reported as a score", file=sys.stderr)
+            return 0
+        print(f"reflop: {len(misses) + len(unpredicted)} {found.scored} fail the evaluation", file=sys.stderr)
         return 1
     return 0
 
@@ -319,13 +329,28 @@ def command_regret(arguments):
     return 0
 
 
+def command_learning(arguments):
+    from reflop.model import learning
+
+    sizes = learning.parse_sizes(arguments.sizes)
+    command = " ".join(["reflop learning", f"--label {arguments.label}", f"--pool {arguments.pool}",
+                        f"--sizes {arguments.sizes}"]
+                       + ([f"--corner {arguments.corner}"] if arguments.corner != "tt_025C_1v80" else []))
+    found = learning.run(arguments.corner, arguments.work, arguments.label, arguments.pool, sizes,
+                         log=lambda text: print(text, file=sys.stderr, flush=True))
+    path = learning.write(found, arguments.work, command, arguments.out)
+    print(f"report {path}", file=sys.stderr)
+    return 0
+
+
 def command_sweep_report(arguments):
     from reflop.characterise import sweep, sweep_report
 
     settings, found = sweep.load(arguments.work, arguments.corner, arguments.label)
     cells = ",".join(paths.short_name(cell) for cell in settings["cells"])
     command = (f"reflop sweep --cells {cells} --variants {settings['count']} --corner {arguments.corner}"
-               + (f" --label {arguments.label}" if arguments.label else ""))
+               + (f" --label {arguments.label}" if arguments.label else "")
+               + (" --draw plain" if settings["draw"] == "plain" else ""))
     from reflop.characterise import results
 
     bases = {cell: results.load(cell, arguments.corner, arguments.work).ngspice for cell in settings["cells"]}
@@ -449,6 +474,9 @@ def parser():
     sub.add_argument("--variants", type=int, default=12, help="variants drawn for each cell, besides the unmodified one")
     sub.add_argument("--seed", type=int, default=None, help="seed of the draw (default: fixed)")
     sub.add_argument("--label", help="store as build/sweep/CORNER.LABEL.json, apart from the CI sample's")
+    sub.add_argument("--draw", choices=("pinned", "plain"), default="pinned",
+                     help="pinned (default) moves each stage's outer strata to its floor and 2.5, for training; "
+                          "plain leaves the Latin hypercube as drawn, for pools that are only scored")
     sub.add_argument("--quiet", action="store_true", help="no progress bars")
     sub.set_defaults(run=command_sweep)
 
@@ -497,6 +525,8 @@ def parser():
     sub.add_argument("--gate", action="store_true",
                      help="the unseen-points gate: any miss fails, listed or not")
     sub.add_argument("--pending-rows", action="store_true", help="print a signoff/pending row for each miss")
+    sub.add_argument("--score", action="store_true",
+                     help="with --sweep: a score, so misses are reported and only a failure to score fails")
     sub.add_argument("--anchor", type=int, default=0, metavar="N",
                      help="score the prediction pulled in by N direct points of each variant (0, 1, 2 or 4)")
     sub.set_defaults(run=command_evaluate)
@@ -511,6 +541,16 @@ def parser():
     sub.add_argument("--label", help="the sweep, and so the model, stored under this label")
     sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/SPLIT[.LABEL].regret.md when left out")
     sub.set_defaults(run=command_regret)
+
+    sub = commands.add_parser("learning", help="the sizing model fitted on fewer variants a cell, each fit scored "
+                                               "on a pool of variants that no fit sees")
+    sub.add_argument("--label", default="full", help="the sweep whose variants train (default full)")
+    sub.add_argument("--pool", default="regret", help="the sweep scored (default regret)")
+    sub.add_argument("--sizes", default="6,9,12", help="training variants a cell, comma-separated")
+    sub.add_argument("--corner", default="tt_025C_1v80")
+    sub.add_argument("--work", type=Path, default=Path("build"))
+    sub.add_argument("--out", type=Path, help="the report; build/reports/CORNER/learning.md when left out")
+    sub.set_defaults(run=command_learning)
 
     sub = commands.add_parser("predict", help="write Liberty and a netlist for a sizing variant from a stored "
                                               "model, with no simulation of the variant")

@@ -83,9 +83,9 @@ def test_four_anchors_fit_the_whole_warp_without_a_model():
     found = anchor.solve(base_table(), None, slews, loads, values, 4)
     shares = warp.shares(found, base_table(), slews, loads, values)
     assert np.max(shares) < 0.05
-    # a transition keeps its delay's k
+    # a transition's k is pulled towards its delay's
     held = anchor.solve(base_table(), None, slews, loads, values, 4, scale=1.5)
-    assert held.scale == 1.5
+    assert held.scale == pytest.approx(1.5, rel=1e-3)
 
 
 def test_anchors_that_cannot_give_a_warp_are_refused():

@@ -133,3 +133,102 @@ def test_energy_without_points_scores_infinite():
     row = _energy_row([0.4, 0.6, 0.8])
     row.check["points"] = (np.array([]), np.array([]), np.array([]))
     assert dataset.energy_share(row, [1.0]) == (math.inf, "no points")
+
+
+# targets that carry across cells
+
+REFERENCE_SLEW, REFERENCE_LOAD = dataset.REFERENCE
+# a rise table reading 200 ps at the reference condition, and a fall table reading 150 ps there
+RISE_BASE = warp.Table.of([10e-12, 100e-12], [1e-15, 10e-15], [[180e-12, 200e-12], [180e-12, 200e-12]])
+FALL_BASE = warp.Table.of([10e-12, 100e-12], [1e-15, 10e-15], [[130e-12, 150e-12], [130e-12, 150e-12]])
+
+
+def _frame_row(base, name="cell_rise", output=1.2, timing_type="rising_edge", key="CLK->Q rising_edge"):
+    frame = dataset.warp_frame(base, {"clkbuf": 1.4, "output": output}, timing_type, key, name)
+    return dataset.Row("v", "c", ("warp", "clock_to_output", name), f"{key} {name}", {}, [], {"base": base},
+                       frame)
+
+
+def test_the_reference_value_is_read_off_the_base():
+    # 5 fF lies 4/9 of the way from 1 to 10 fF
+    assert _frame_row(RISE_BASE).frame["value"] == pytest.approx(180e-12 + 20e-12 * 4 / 9)
+
+
+def test_a_warp_target_by_hand_and_back():
+    row = _frame_row(RISE_BASE)
+    reference = 180 + 20 * 4 / 9
+    found = warp.Warp(1.1, 1.5, -20e-12, 0.1)
+    target = dataset.to_target(row, found.vector())
+    # log k over the output scale; o0 and o1 at the reference slew as shares of the reference value
+    assert target == pytest.approx([math.log(1.1), math.log(1.5 / 1.2), -20 / reference,
+                                    0.1 * REFERENCE_SLEW * 1e12 / reference, 0.0])
+    assert dataset.from_target(row, target) == pytest.approx(found.vector())
+
+
+def test_a_warp_target_is_taken_against_its_own_table():
+    # the fall table's reference value is not the rise table's, so a swapped edge moves the offset
+    found = warp.Warp(1.0, 1.2, 10e-12, 0.0).vector()
+    rise = dataset.to_target(_frame_row(RISE_BASE), found)
+    fall = dataset.to_target(_frame_row(FALL_BASE, "cell_fall"), found)
+    assert rise[2] == pytest.approx(10 / (180 + 20 * 4 / 9))
+    assert fall[2] == pytest.approx(10 / (130 + 20 * 4 / 9))
+    assert dataset.from_target(_frame_row(FALL_BASE, "cell_fall"), rise) != pytest.approx(found)
+
+
+def test_a_warp_frame_without_an_output_stage_or_value_fails():
+    with pytest.raises(dataset.DatasetError, match="output stage"):
+        dataset.warp_frame(RISE_BASE, {"clkbuf": 1.0}, "rising_edge", "CLK->Q rising_edge", "cell_rise")
+    zero = warp.Table.of([10e-12, 100e-12], [1e-15, 10e-15], [[0.0, 0.0], [0.0, 0.0]])
+    with pytest.raises(dataset.DatasetError, match="reference condition"):
+        dataset.warp_frame(zero, {"output": 1.0}, "rising_edge", "CLK->Q rising_edge", "cell_rise")
+
+
+def test_other_rows_are_their_own_targets():
+    row = dataset.Row("v", "c", ("leakage", "q0"), "!Q", {}, [0.2], {})
+    assert dataset.to_target(row, [0.2]) == [0.2]
+    assert dataset.from_target(row, [0.2]) == [0.2]
+
+
+# labels from the predicted figures
+
+def _label_rows():
+    """A clock arc and a clear arc under the identity warp, two leakage states and the clock's own energy."""
+    rows = [_frame_row(RISE_BASE), _frame_row(FALL_BASE, "cell_fall"),
+            _frame_row(warp.Table.of([10e-12, 100e-12], [1e-15, 10e-15], [[400e-12] * 2] * 2), "cell_fall",
+                       timing_type="clear", key="RESET_B->Q clear")]
+    vectors = [warp.IDENTITY.vector()] * 3
+    for power in (10e-12, 30e-12):
+        rows.append(dataset.Row("v", "c", ("leakage", "q0"), "s", {}, [], {}, {"power": power}))
+        vectors.append([math.log(1.5)])
+    clock = EnergyTable("CLK", "", "", [10e-12, REFERENCE_SLEW, 1.5e-9], [],
+                        [[20e-15], [24e-15], [30e-15]], [[10e-15], [12e-15], [14e-15]])
+    for edge, ratio in (("rise", 1.25), ("fall", 0.5)):
+        rows.append(dataset.Row("v", "c", ("energy", "clock_pin", edge), f"CLK {edge}", {}, [],
+                                {"base": clock, "edge": edge}, {"clock": True}))
+        vectors.append([ratio])
+    return rows, vectors
+
+
+def test_labels_from_direct_tables_equal_the_sweeps():
+    from types import SimpleNamespace
+
+    from reflop.characterise import labels
+
+    rows, vectors = _label_rows()
+    found = dataset.predicted_labels(rows, vectors)
+    # the sweep's own rules on the same figures: the clear arc is no delay label
+    samples = [SimpleNamespace(timing_type="rising_edge",
+                               reference={"cell_rise": rows[0].frame["value"], "cell_fall": rows[1].frame["value"]}),
+               SimpleNamespace(timing_type="clear", reference={"cell_fall": 400e-12})]
+    assert (found["delay_rise"], found["delay_fall"]) == pytest.approx(labels.delays(samples))
+    assert found["leakage"] == pytest.approx(1.5 * 20e-12)
+    assert found["energy"] == pytest.approx((1.25 * 24e-15 + 0.5 * 12e-15) / 2)
+
+
+def test_a_label_whose_figure_is_not_predicted_is_none():
+    rows, vectors = _label_rows()
+    vectors[0] = None
+    vectors[3] = None
+    found = dataset.predicted_labels(rows, vectors)
+    assert found["delay_rise"] is None and found["leakage"] is None
+    assert found["delay_fall"] == pytest.approx(rows[1].frame["value"])

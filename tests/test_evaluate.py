@@ -134,7 +134,7 @@ def _stored_model(tmp_path, training, corner=CORNER, split="sizing", anchors=Non
     from reflop.model import features
 
     model = fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "x", "abc", list(features.FEATURE_NAMES),
-                      training, anchors or {}, {}, {}, [], {})
+                      training, anchors or {}, {}, {}, [], {}, fit.TARGETS)
     fit.save(model, fit.model_path(tmp_path, CORNER, split))
 
 
@@ -496,13 +496,15 @@ def test_a_predicted_clock_to_q_delay_by_hand(table):
     (vector, _), = fit.predict_rows(model, [row], {variant.name: found})
     gain, scale = math.exp(vector[0]), math.exp(vector[1])
     offset, slope = vector[2] * 1e-12, vector[3] * 1e-12 / 1e-9
+    slew_scale = math.exp(vector[4])
 
     # the base table straight from the stored characterisation, read by hand at the reference point
     base = next(item for item in results.load(variant.cell, CORNER, BUILD).timing
                 if item.related_pin == "CLK" and item.pin == "Q")
     sample = next(item for item in variant.arcs if arc_key(item) == arc_key(base))
     slew, load = sample.reference_point
-    by_hand = gain * _bilinear(base.index_1, base.index_2, base.values[table], slew, load / scale) + offset + slope * slew
+    by_hand = (gain * _bilinear(base.index_1, base.index_2, base.values[table], slew / slew_scale, load / scale)
+               + offset + slope * slew)
     direct = sample.reference[table]
     share = abs(by_hand - direct) / max(0.05 * direct, 2e-12)
 
@@ -520,3 +522,20 @@ def test_the_stored_model_never_met_its_held_out_set():
     chosen = splits.load(BUILD, CORNER)["splits"]["sizing"]
     assert not set(model.training) & set(chosen["held_out"])
     assert sorted(model.training) == sorted(chosen["training"])
+
+
+def test_a_variant_outside_every_training_box_is_a_miss_until_listed():
+    from types import SimpleNamespace
+
+    dropped = {"name": "sky130_fd_sc_hd__dlxtp_1__c177_m113_o068", "split": "function",
+               "reason": "outside the training box: output at 0.6818, outside 0.6848 to 2.3848"}
+    failed = {"name": "sky130_fd_sc_hd__sdfxtp_2__c233_m183_s149_o141", "reason": "failed in the sweep"}
+    found = SimpleNamespace(left_out=[failed, dropped], scope="function", label="full", commit="abc1234")
+    assert evaluate.unpredicted(found) == [dropped]
+    assert evaluate.unlisted_left_out(found, "") == [dropped]
+    key = "reflop:function:sky130_fd_sc_hd__dlxtp_1__c177_m113_o068"
+    assert evaluate.unlisted_left_out(found, f"{key} not predicted\n") == []
+    # the gate takes no row
+    assert evaluate.unlisted_left_out(found, f"{key} not predicted\n", gate=True) == [dropped]
+    assert evaluate.pending_rows(SimpleNamespace(**vars(found), outcomes=[]))[0].startswith(
+        f"{key} not predicted: outside the training box: output at 0.6818")

@@ -85,7 +85,7 @@ def test_label_bounds_follow_their_kind():
 
 # the regressors
 
-def _synthetic(count=12, seed=3):
+def _synthetic(count=12, seed=3, cells=("cell",)):
     generator = np.random.default_rng(seed)
     variant_features, rows = {}, []
     for k in range(count):
@@ -93,8 +93,8 @@ def _synthetic(count=12, seed=3):
         values = generator.uniform(0.4, 1.2, len(features.FEATURE_NAMES))
         variant_features[name] = dict(zip(features.FEATURE_NAMES, values))
         target = [0.3 * values[0] - 0.2 * values[5]]
-        rows.append(dataset.Row(name, "cell", ("label", "delay_rise"), "delay_rise", {}, target,
-                                {"base": 100e-12, "value": 100e-12 * math.exp(target[0])}))
+        rows.append(dataset.Row(name, cells[k % len(cells)], ("capacitance", "clock", "rise"), "CLK rise", {},
+                                target, {"base": 2e-15, "value": 2e-15 * math.exp(target[0])}))
     return variant_features, rows
 
 
@@ -138,9 +138,9 @@ def test_cross_validation_takes_the_worst_row_in_either_order(figures, worst, me
     matrix = fit.matrix_of(rows, variant_features, [])
     targets = np.asarray([row.target for row in rows])
     scores = fit.cross_validate(rows, matrix, targets)
-    assert sorted(scores) == sorted(fit.FAMILIES)
+    assert sorted(scores) == sorted(f"{family} pooled" for family in fit.FAMILIES)
     for family in fit.FAMILIES:
-        assert scores[family] == (worst, pytest.approx(mean))
+        assert scores[f"{family} pooled"] == (worst, pytest.approx(mean))
 
 
 def test_a_group_of_too_few_variants_fails():
@@ -160,7 +160,7 @@ def _model(groups, corner=CORNER, split="sizing", box=None):
     import sklearn
 
     return fit.Model(corner, split, "", "abc1234", sklearn.__version__, 0, "build/sweep/x.json", "abc1234",
-                     list(features.FEATURE_NAMES), [], {}, groups, {}, [], {} if box is None else box)
+                     list(features.FEATURE_NAMES), [], {}, groups, {}, [], {} if box is None else box, fit.TARGETS)
 
 
 def test_a_role_no_training_cell_has_is_not_guessed():
@@ -303,23 +303,76 @@ def test_a_warp_residual_just_past_its_share_is_listed():
 def test_the_family_of_the_least_worst_row_is_chosen_in_either_order():
     # one family good on most rows and far off on one, against one even throughout
     uneven, even = (1.5, 0.39), (0.6, 0.6)
-    assert fit.choice({"ridge": uneven, "gaussian_process": even, "gradient_boosting": (2.0, 1.0)}) == \
-        "gaussian_process"
-    assert fit.choice({"ridge": even, "gaussian_process": uneven, "gradient_boosting": (2.0, 1.0)}) == "ridge"
+    assert fit.choice({"ridge pooled": uneven, "gaussian_process pooled": even,
+                       "gradient_boosting pooled": (2.0, 1.0)}) == "gaussian_process pooled"
+    assert fit.choice({"ridge pooled": even, "gaussian_process pooled": uneven,
+                       "gradient_boosting pooled": (2.0, 1.0)}) == "ridge pooled"
     # a row read off the base's index rules its family out
-    assert fit.choice({"ridge": (math.inf, 0.1), "gaussian_process": (3.0, 2.0),
-                       "gradient_boosting": (4.0, 1.0)}) == "gaussian_process"
+    assert fit.choice({"ridge pooled": (math.inf, 0.1), "gaussian_process pooled": (3.0, 2.0),
+                       "gradient_boosting pooled": (4.0, 1.0)}) == "gaussian_process pooled"
     # equal worst rows: the mean decides
-    assert fit.choice({"ridge": (0.8, 0.5), "gaussian_process": (0.8, 0.3),
-                       "gradient_boosting": (0.9, 0.1)}) == "gaussian_process"
+    assert fit.choice({"ridge pooled": (0.8, 0.5), "gaussian_process pooled": (0.8, 0.3),
+                       "gradient_boosting pooled": (0.9, 0.1)}) == "gaussian_process pooled"
+
+
+def test_the_form_of_the_least_worst_row_is_chosen_in_either_order():
+    pooled, own = (1.2, 0.3), (0.7, 0.5)
+    assert fit.choice({"ridge pooled": pooled, "ridge own": own, "ridge corrected": (0.9, 0.2)}) == "ridge own"
+    assert fit.choice({"ridge pooled": own, "ridge own": pooled, "ridge corrected": (0.9, 0.2)}) == "ridge pooled"
 
 
 def test_a_model_of_other_targets_is_refused():
     variant_features, rows = _synthetic()
     models = fit.train("sizing", rows, variant_features, log=lambda *_: None)
-    wider = dataset.Row("variant0", "cell", ("label", "delay_rise"), "delay_rise", {}, [0.0, 0.0], {})
+    wider = dataset.Row("variant0", "cell", ("capacitance", "clock", "rise"), "CLK rise", {}, [0.0, 0.0], {})
     with pytest.raises(fit.FitError, match="fit again"):
         fit.predict_rows(_model(models), [wider], variant_features)
+
+
+def test_a_model_fitted_on_the_old_targets_is_refused(tmp_path):
+    model = _model({})
+    model.targets = ""
+    path = fit.save(model, tmp_path / "sizing.joblib")
+    with pytest.raises(fit.FitError, match="other targets"):
+        fit.load(path, CORNER, "sizing")
+
+
+# per-cell terms
+
+def test_a_per_cell_term_follows_what_the_pooled_regression_misses():
+    # two cells that share a slope and differ by a constant: only a cell's own term sees the constant
+    variant_features, rows = _synthetic(count=40, cells=("one", "other"))
+    for row in rows:
+        if row.cell == "other":
+            row.target = [row.target[0] + 0.3]
+            row.check["value"] = 2e-15 * math.exp(row.target[0])
+    found = fit.fit_group(rows, variant_features, per_cell=True)
+    assert found.form in ("corrected", "own")
+    assert set(found.terms) == {"one", "other"}
+    pooled = fit.fit_group(rows, variant_features, per_cell=False)
+    assert pooled.form == "pooled" and not pooled.terms
+    assert found.scores[f"{found.family} {found.form}"][0] < pooled.scores[f"{pooled.family} pooled"][0]
+
+
+def test_a_per_cell_term_is_never_fitted_on_a_held_out_cell():
+    variant_features, rows = _synthetic(count=12, cells=("one", "held"))
+    with pytest.raises(fit.FitError, match="held-out cells held"):
+        fit.fit_group(rows, variant_features, per_cell=False, held_out_cells=("held",))
+    with pytest.raises(fit.FitError, match="held-out cells held"):
+        fit.train("topology", rows, variant_features, log=lambda *_: None, held_out_cells=("held",))
+
+
+def test_a_stored_model_with_a_planted_term_of_a_held_out_cell_is_refused():
+    variant_features, rows = _synthetic(count=12, cells=("one",))
+    group = fit.fit_group(rows, variant_features)
+    group.form, group.terms = "own", {"held": group.regressors}
+    model = _model({fit.group_text(group.group): group}, split="topology")
+    with pytest.raises(fit.FitError, match="held-out cells held"):
+        fit.check_terms(model, ["held"])
+    # a topology model has no per-cell term of any cell
+    group.terms = {"one": group.regressors}
+    with pytest.raises(fit.FitError, match="only the sizing split"):
+        fit.check_terms(model, ["held"])
 
 
 def test_a_stage_the_cell_lacks_gives_no_infinite_ratio():

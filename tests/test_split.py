@@ -433,3 +433,105 @@ def test_the_written_split_is_what_the_code_makes():
     assert {key: stored[key] for key in again} == again
     problems = split.check_disjoint(stored)
     assert problems == [], "\n".join(problems)
+
+
+# the trained box: variants that hold an end of a stage always train
+
+def scales_of(entries):
+    """Effective scales rising with the index, so the first and last variant of each cell hold the ends;
+    the unmodified cell sits at 1.0 in between."""
+    found = {}
+    for cell, name, index, _ in entries:
+        if index == 0:
+            found[name] = {"clkbuf": 1.0, "output": 1.0}
+        else:
+            found[name] = {"clkbuf": 0.6 + 0.15 * index, "output": 2.4 - 0.15 * index}
+    return found
+
+
+def test_end_variants_always_train_and_every_held_out_sizing_lies_inside():
+    entries = entries_of()
+    effective = scales_of(entries)
+    made = split.make_split(entries, KINDS, effective=effective)
+    sizing = made["splits"]["sizing"]
+    cell_of = {name: cell for cell, name, _, _ in entries}
+    for cell in KINDS:
+        ends = {variant_name(cell, 1), variant_name(cell, VARIANTS)}
+        assert ends <= set(sizing["training"])
+        assert len(sized(sizing["held_out"], cell)) == 3
+        for name in sized(sizing["held_out"], cell):
+            assert not split.outside(split.training_box(name, cell_of, sizing["training"], effective),
+                                     effective[name])
+
+
+def test_a_cell_with_too_few_variants_inside_its_box_is_refused():
+    entries = entries_of(count=4)
+    effective = scales_of(entries)
+    with pytest.raises(split.SplitError, match="hold no end"):
+        split.make_split(entries, KINDS, effective=effective, which=("sizing",))
+
+
+def test_ends_are_found_in_either_order():
+    entries = [("a", "a", 0, False), ("a", "a__low", 1, False), ("a", "a__mid", 2, False), ("a", "a__high", 3, False)]
+    usable = [split.Entry(*item) for item in entries]
+    low, high = {"clkbuf": 1.1, "output": 2.0}, {"clkbuf": 2.5, "output": 0.65}
+    for first, last in ((low, high), (high, low)):
+        effective = {"a": {"clkbuf": 1.0, "output": 1.0}, "a__low": first, "a__mid": {"clkbuf": 1.5, "output": 1.2},
+                     "a__high": last}
+        assert split.ends(usable, effective) == {"a", "a__low", "a__high"}
+
+
+@pytest.mark.parametrize("scale, refused", [(2.0999, False), (2.1001, True)])
+def test_a_held_out_variant_just_past_its_training_box_is_refused_on_load(tmp_path, scale, refused):
+    entries = entries_of(cells=(PREFIX + "dfxtp_1",), count=6)
+    effective = scales_of(entries)
+    made = split.make_split(entries, KINDS, effective=effective, which=("sizing",))
+    sizing = made["splits"]["sizing"]
+    box = split.box_of(sizing["training"], effective)
+    # move one held-out variant just inside or just past the greatest trained clkbuf
+    moved = sizing["held_out"][0]
+    box_high = box["clkbuf"][1]
+    effective[moved] = {"clkbuf": box_high * scale / 2.1, "output": 1.0}
+    write_scaled_sweep(tmp_path, entries, effective)
+    split.save(made, tmp_path, CORNER, None, SETTINGS)
+    if refused:
+        with pytest.raises(split.SplitError, match=f"held-out {moved} lies outside its training box"):
+            split.load(tmp_path, CORNER)
+    else:
+        split.load(tmp_path, CORNER)
+
+
+def test_a_split_that_holds_out_an_end_variant_is_refused_on_load(tmp_path):
+    entries = entries_of(cells=(PREFIX + "dfxtp_1",), count=6)
+    effective = scales_of(entries)
+    made = split.make_split(entries, KINDS, effective=effective, which=("sizing",))
+    sizing = made["splits"]["sizing"]
+    end = variant_name(PREFIX + "dfxtp_1", 6)
+    sizing["training"].remove(end)
+    sizing["held_out"].append(end)
+    write_scaled_sweep(tmp_path, entries, effective)
+    split.save(made, tmp_path, CORNER, None, SETTINGS)
+    with pytest.raises(split.SplitError, match=f"held-out {end} lies outside its training box"):
+        split.load(tmp_path, CORNER)
+
+
+def test_a_held_out_cell_outside_every_training_box_is_left_out_by_name():
+    entries = entries_of()
+    effective = scales_of(entries)
+    wide = variant_name(FAMILY, 5)
+    effective[wide] = {"clkbuf": 2.45, "output": 1.0}
+    made = split.make_split(entries, KINDS, effective=effective, which=("topology",))
+    assert wide not in made["splits"]["topology"]["held_out"]
+    assert {"name": wide, "split": "topology",
+            "reason": "outside the training box: clkbuf at 2.4500, outside 0.7500 to 2.4000"} in made["left_out"]
+
+
+def write_scaled_sweep(work, entries, effective):
+    variants = []
+    for cell, name, index, broken in entries:
+        item = stored_variant(cell, name, index, "failed" if broken else "characterised")
+        item["effective"] = effective.get(name, {})
+        variants.append(item)
+    path = sweep.sweep_path(work, CORNER)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({**SETTINGS, "variants": variants}))

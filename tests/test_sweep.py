@@ -370,3 +370,35 @@ def test_the_base_is_read_where_todays_code_made_it(monkeypatch, tmp_path):
         results.save(results.Characterisation(**dict(vars(base), **changes)), tmp_path)
         assert sweep.unmodified("dfxtp_1", "tt_025C_1v80", tmp_path, False, lambda *_: None) == "new"
     assert len(made) == 2
+
+
+# the pinned draw
+
+def test_the_pinned_draw_moves_each_stages_least_and_greatest_to_the_ends_in_either_order():
+    floors = {"clkbuf": 1.0, "output": 0.65}
+    drawn = [{"clkbuf": 1.2, "output": 2.3}, {"clkbuf": 2.2, "output": 0.8}, {"clkbuf": 1.6, "output": 1.4}]
+    for order in (drawn, drawn[::-1]):
+        found = sweep.pinned(order, floors)
+        by_middle = {round(item["clkbuf"], 6): item for item in found}
+        assert set(by_middle) == {1.0, 2.5, 1.6}
+        assert by_middle[1.0]["output"] == 2.5
+        assert by_middle[2.5]["output"] == 0.65
+        assert by_middle[1.6] == {"clkbuf": 1.6, "output": 1.4}
+    # the draws given are left as they were
+    assert drawn[0] == {"clkbuf": 1.2, "output": 2.3}
+
+
+def test_a_single_draw_is_not_pinned_and_an_unknown_draw_is_refused():
+    assert sweep.pinned([{"clkbuf": 1.3}], {"clkbuf": 1.0}) == [{"clkbuf": 1.3}]
+    with pytest.raises(sweep.SweepError, match="draw 'wide' is none of pinned, plain"):
+        sweep.drawn("dfxtp_1", {"clkbuf": 1.0}, 4, 7, "wide")
+
+
+def test_the_pinned_draw_keeps_the_plain_draws_inner_strata():
+    floors = {"clkbuf": 1.0, "master": 1.0, "slave": 1.0, "output": 0.6461538461538461}
+    plain = sweep.drawn("dfxtp_1", floors, 12, 7, "plain")
+    pinned = sweep.drawn("dfxtp_1", floors, 12, 7, "pinned")
+    for stage in floors:
+        values = sorted(item[stage] for item in pinned)
+        assert values[0] == floors[stage] and values[-1] == 2.5
+        assert values[1:-1] == sorted(item[stage] for item in plain)[1:-1]

@@ -31,6 +31,9 @@ from reflop.characterise.power import EnergyTable, LeakageState
 TRAINING = (0, 2, 4, 6)
 KIT_POINTS = 7
 
+# a training sweep pins each stage's outer strata to the ends; a pool drawn only to be scored does not
+DRAWS = ("pinned", "plain")
+
 
 class SweepError(ReflopError):
     pass
@@ -230,6 +233,10 @@ def load(work, corner, label=None):
         raise SweepError(f"{path}: no cells and variants")
     found = [variant_from(item, f"{path}, variant {k}") for k, item in enumerate(data["variants"])]
     settings = {key: value for key, value in data.items() if key != "variants"}
+    # sweeps stored before the pinned draw drew plainly
+    settings.setdefault("draw", "plain")
+    if settings["draw"] not in DRAWS:
+        raise SweepError(f"{path}: draw {settings['draw']!r} is none of {', '.join(DRAWS)}")
     return settings, found
 
 
@@ -252,7 +259,28 @@ def unmodified(cell, corner, work, progress, log):
     return characterise(cell, corner, work, progress=progress, log=log)
 
 
-def cell_tasks(cell, corner, work, count, seed, progress, log):
+def pinned(draws, floors):
+    """The Latin hypercube's draws with each stage's least scale moved to its floor and its greatest
+    to the scale ceiling, so that the trained box reaches both ends of every stage."""
+    found = [dict(scales) for scales in draws]
+    if len(found) < 2:
+        return found
+    for stage in floors:
+        least = min(range(len(found)), key=lambda k: found[k][stage])
+        greatest = max(range(len(found)), key=lambda k: found[k][stage])
+        found[least][stage] = float(floors[stage])
+        found[greatest][stage] = float(variants.SCALE_MAX)
+    return found
+
+
+def drawn(name, floors, count, seed, draw):
+    if draw not in DRAWS:
+        raise SweepError(f"draw {draw!r} is none of {', '.join(DRAWS)}")
+    found = variants.draw(name, floors, count, seed)
+    return pinned(found, floors) if draw == "pinned" else found
+
+
+def cell_tasks(cell, corner, work, count, seed, progress, log, draw="pinned"):
     """The unmodified cell characterised by the full method, and a Task for it and each variant drawn."""
     base = unmodified(cell, corner, work, progress, log)
     name = paths.full_name(cell)
@@ -266,7 +294,7 @@ def cell_tasks(cell, corner, work, count, seed, progress, log):
     tasks = [Task(name, corner, str(work), 0, name, base.netlist, {stage: 1.0 for stage in present},
                   {stage: 1.0 for stage in present}, [], chosen)]
     failed = []
-    for index, scales in enumerate(variants.draw(name, floors, count, seed), start=1):
+    for index, scales in enumerate(drawn(name, floors, count, seed, draw), start=1):
         variant = variants.build(name, subckt, stage_map, scales)
         if any(task.name == variant.name for task in tasks):
             failed.append((index, variant.name, "its effective scales are those of an earlier variant"))
@@ -280,14 +308,16 @@ def cell_tasks(cell, corner, work, count, seed, progress, log):
     return tasks, failed, settings
 
 
-def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print, label=None):
+def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print, label=None, draw="pinned"):
     """Characterise every cell's variants; returns the VariantResults, failed ones included."""
+    if draw not in DRAWS:
+        raise SweepError(f"draw {draw!r} is none of {', '.join(DRAWS)}")
     work = Path(work)
     started = commit()
     tasks, cell_settings, duplicates = [], {}, []
     for cell in cells:
         log(f"{paths.short_name(cell)}: the unmodified cell by the full method, then {count} variants")
-        found, failed, settings = cell_tasks(cell, corner, work, count, seed, progress, log)
+        found, failed, settings = cell_tasks(cell, corner, work, count, seed, progress, log, draw)
         tasks += found
         cell_settings[paths.full_name(cell)] = settings
         duplicates += [(paths.full_name(cell), index, name, reason) for index, name, reason in failed]
@@ -315,7 +345,7 @@ def run(cells, corner, count, seed, work=Path("build"), progress=True, log=print
                                   commit=started))
 
     path = sweep_path(work, corner, label)
-    write_atomic(path, json.dumps({"corner": corner, "seed": seed, "count": count, "commit": started,
+    write_atomic(path, json.dumps({"corner": corner, "seed": seed, "count": count, "draw": draw, "commit": started,
                                    "cells": cell_settings,
                                    "variants": [dataclasses.asdict(result) for result in done]}, indent=1))
     return done

@@ -1,5 +1,6 @@
 """A prediction pulled in by a few direct points of the new variant: its anchors."""
 
+import dataclasses
 import math
 
 import numpy as np
@@ -37,8 +38,8 @@ def solve(base, predicted, slews, loads, values, count, scale=None):
     """The warp of one table from its anchor points (slew, load, value), with predicted the model's warp.
 
     One point solves o0 again and two solve g and o0, keeping the model's other terms. Four points fit the
-    whole warp as the sweep fits it on the grid, with scale as the k of a transition's delay; no model is
-    needed then.
+    whole warp as the sweep fits it on the grid, with k pulled towards scale, a transition's delay's; no
+    model is needed then.
     """
     check_count(count)
     slews, loads, values = (np.asarray(item, dtype=float) for item in (slews, loads, values))
@@ -47,13 +48,15 @@ def solve(base, predicted, slews, loads, values, count, scale=None):
     if not np.all(np.isfinite(values)):
         raise AnchorError("an anchor point holds a value that is not finite")
     if count == 4:
-        return warp.fit(base, slews, loads, values, scale=scale)
+        # the least slew at the least load alone, as the other three anchors carry load or slew
+        slew_scale = warp.slew_scale_of(base, slews[:1], loads[:1], values[:1])
+        return warp.fit(base, slews, loads, values, near=scale, slew_scale=slew_scale)
     if predicted is None:
         raise AnchorError(f"{count} anchors keep the model's k and o1, and the model predicts none here")
-    reference = base.at(slews, loads / predicted.scale)
+    reference = base.reach(slews / predicted.slew_scale, loads / predicted.scale)
     if count == 1:
         offset = float(values[0] - predicted.gain * reference[0] - predicted.slope * slews[0])
-        return warp.Warp(predicted.gain, predicted.scale, offset, predicted.slope)
+        return dataclasses.replace(predicted, offset=offset)
     step = reference[1] - reference[0]
     if abs(step) <= 1e-6 * max(abs(reference[0]), abs(reference[1])):
         raise AnchorError("the base table is flat between the two anchor points, so they cannot give its gain")
@@ -61,7 +64,7 @@ def solve(base, predicted, slews, loads, values, count, scale=None):
     if not gain > 0:
         raise AnchorError(f"the anchors give a gain of {gain:.4g}; the variant does not follow the base table")
     offset = float(values[0] - gain * reference[0] - predicted.slope * slews[0])
-    return warp.Warp(gain, predicted.scale, offset, predicted.slope)
+    return dataclasses.replace(predicted, gain=gain, offset=offset)
 
 
 def _at(found, slew, load, what):

@@ -3,6 +3,7 @@
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -118,6 +119,7 @@ class Row:
     descriptors: dict
     target: list                    # the regression's values
     check: dict                     # what scoring a prediction needs
+    frame: dict = None              # what carries a warp's target across cells, and what a label is taken from
 
 
 def variant_features(variant, anchor):
@@ -133,8 +135,96 @@ def _pin_descriptors(subckt, anchor, pin):
     return features.pin_descriptors(subckt, anchor.subckt, pin) if pin else {}
 
 
-# a transition shares the load scale of its edge's delay: alone, its g and k trade along a valley
+# a transition's load scale is pulled towards its edge's delay's: alone, its g and k trade along a valley
 SHARED_SCALE = {"rise_transition": "cell_rise", "fall_transition": "cell_fall"}
+
+# the reference condition of the labels, seconds and farads
+REFERENCE = (labels.REFERENCE_SLEW_NS * 1e-9, labels.REFERENCE_LOAD_PF * 1e-12)
+
+
+# targets that carry across cells
+
+def warp_frame(base, effective, timing_type, key, name):
+    """What a warp's target is taken against: the variant's output stage scale and the unmodified
+    cell's own value of the table at the reference condition."""
+    if "output" not in effective:
+        raise DatasetError(f"{key} {name}: the variant has no output stage scale")
+    output = float(effective["output"])
+    if not output > 0:
+        raise DatasetError(f"{key} {name}: output stage scale {output} is not positive")
+    value = float(base.at(np.array([REFERENCE[0]]), np.array([REFERENCE[1]]))[0])
+    if not value > 0:
+        raise DatasetError(f"{key} {name}: the unmodified cell's value at the reference condition is {value:.4g} s")
+    return {"output": output, "value": value, "timing_type": timing_type, "key": key, "table": name}
+
+
+def to_target(row, vector):
+    """A warp's regression target: log g, log k over the output stage scale, and o0 and o1 s_ref as
+    shares of the unmodified cell's value at the reference condition. Other rows are their own."""
+    if row.group[0] != "warp":
+        return list(vector)
+    frame = row.frame
+    log_gain, log_scale, offset, slope, *rest = (float(item) for item in vector)
+    reference = frame["value"] / warp.PS
+    return [log_gain, log_scale - math.log(frame["output"]), offset / reference,
+            slope * REFERENCE[0] / warp.NS / reference, *rest]
+
+
+def from_target(row, target):
+    """The warp vector of a regression target, to_target's inverse."""
+    if row.group[0] != "warp":
+        return list(target)
+    frame = row.frame
+    log_gain, log_scale, offset, slope, *rest = (float(item) for item in target)
+    reference = frame["value"] / warp.PS
+    return [log_gain, log_scale + math.log(frame["output"]), offset * reference,
+            slope * reference * warp.NS / REFERENCE[0], *rest]
+
+
+# labels from the predicted figures, by the sweep's own rules
+
+def predicted_labels(rows, vectors):
+    """label -> its value from one variant's predicted tables, leakage states and clock energy, taken by
+    the functions the sweep takes its labels with; a label whose figures are not all predicted is None."""
+    samples, states_found, tables = {}, [], []
+    missing = set()
+    for row, vector in zip(rows, vectors):
+        kind = row.group[0]
+        if kind == "warp":
+            frame = row.frame
+            if vector is None:
+                if frame["timing_type"] in labels.DELAY_TYPES and frame["table"] in ("cell_rise", "cell_fall"):
+                    missing.add("delay_rise" if frame["table"] == "cell_rise" else "delay_fall")
+                continue
+            found = warp.Warp.from_vector(vector)
+            value = float(found.apply(row.check["base"], np.array([REFERENCE[0]]), np.array([REFERENCE[1]]))[0])
+            sample = samples.setdefault(frame["key"], SimpleNamespace(timing_type=frame["timing_type"], reference={}))
+            sample.reference[frame["table"]] = value
+        elif kind == "leakage":
+            if vector is None:
+                missing.add("leakage")
+                continue
+            states_found.append(SimpleNamespace(power=row.frame["power"] * math.exp(vector[0])))
+        elif kind == "energy" and row.frame["clock"]:
+            if vector is None:
+                missing.add("energy")
+                continue
+            base = row.check["base"]
+            value = float(vector[0] * energy_at(base, row.check["edge"], np.array([REFERENCE[0]]), np.zeros(1))[0])
+            tables.append((row.check["edge"], value))
+    found = {}
+    chosen = list(samples.values())
+    for label, name in (("delay_rise", "cell_rise"), ("delay_fall", "cell_fall")):
+        # the sweep's rule, labels.delays, one edge at a time
+        values = [sample.reference[name] for sample in chosen
+                  if sample.timing_type in labels.DELAY_TYPES and name in sample.reference]
+        found[label] = max(values) if values else None
+    found["leakage"] = labels.leakage(states_found) if states_found else None
+    edges = dict(tables)
+    found["energy"] = (edges["rise"] + edges["fall"]) / 2 if set(edges) == {"rise", "fall"} else None
+    for name in missing:
+        found[name] = None
+    return found
 
 
 def warp_rows(variant, anchor, subckt):
@@ -150,7 +240,8 @@ def warp_rows(variant, anchor, subckt):
             if base is None:
                 raise DatasetError(f"{variant.name}: the unmodified cell has no {name} table of {key}")
             grid = warp.points(sample.index_1, sample.index_2, sample.values[name])
-            found = warp.fit(base, *grid, scale=scales.get(SHARED_SCALE.get(name)))
+            found = warp.fit(base, *grid, near=scales.get(SHARED_SCALE.get(name)),
+                             slew_scale=warp.slew_scale_of(base, *grid))
             scales[name] = found.scale
             low, high = warp.scale_range(base, grid[1])
             check = {"base": base, "grid": grid,
@@ -159,7 +250,8 @@ def warp_rows(variant, anchor, subckt):
                      "reference": (np.array([sample.reference_point[0]]), np.array([sample.reference_point[1]]),
                                    np.array([sample.reference[name]]))}
             rows.append(Row(variant.name, variant.cell, ("warp", role, name), f"{key} {name}",
-                            _pin_descriptors(subckt, anchor, sample.related_pin), found.vector(), check))
+                            _pin_descriptors(subckt, anchor, sample.related_pin), found.vector(), check,
+                            warp_frame(base, variant.effective, sample.timing_type, key, name)))
     return rows
 
 
@@ -192,7 +284,7 @@ def leakage_rows(variant, anchor):
                                f"{reference:.4g} W is not positive")
         group = ("leakage", roles.state_class(anchor.kit, item.levels, item.stored))
         rows.append(Row(variant.name, variant.cell, group, item.when, {}, [math.log(item.power / reference)],
-                        {"base": reference, "value": item.power}))
+                        {"base": reference, "value": item.power}, {"power": reference}))
     return rows
 
 
@@ -200,6 +292,11 @@ def energy_role(anchor, table):
     if table.related_pin:
         return roles.arc_role(anchor.pin_roles, table.related_pin)
     return f"{anchor.pin_roles[table.pin]}_pin"
+
+
+def energy_frame(anchor, table):
+    """Whether the table is the clock pin's own, with the outputs held, which the energy label reads."""
+    return {"clock": table.pin == states.clock_pin(anchor.kit) and not table.related_pin and not table.when}
 
 
 def energy_fit(base, edge, slew, load, value):
@@ -235,7 +332,8 @@ def energy_rows(variant, anchor, subckt):
             item = f"{table.related_pin}->{table.pin}" if table.related_pin else table.pin
             rows.append(Row(variant.name, variant.cell, ("energy", role, edge), " ".join(part for part in (item, table.when, edge) if part),
                             _pin_descriptors(subckt, anchor, table.related_pin or table.pin), target,
-                            {"base": base, "edge": edge, "points": (slew, load, value)}))
+                            {"base": base, "edge": edge, "points": (slew, load, value)},
+                            energy_frame(anchor, table)))
     return rows
 
 

@@ -106,9 +106,22 @@ def unlisted_misses(outcomes, pending_text, scope, gate=False):
             and (gate or pending_key(scope, outcome.name) not in keys)]
 
 
+def unpredicted(evaluation):
+    """The split's variants left out of it because they lie outside every training box."""
+    return [item for item in evaluation.left_out if item.get("split")]
+
+
+def unlisted_left_out(evaluation, pending_text, gate=False):
+    keys = set(listed(pending_text))
+    return [item for item in unpredicted(evaluation)
+            if gate or pending_key(evaluation.scope, item["name"]) not in keys]
+
+
 def pending_rows(evaluation):
     """A signoff/pending row for each variant that misses, with its worst figure."""
-    rows = []
+    rows = [f"{pending_key(evaluation.scope, item['name'])} not predicted: {item['reason']} "
+            f"(reflop split{' --label ' + evaluation.label if evaluation.label else ''} at {evaluation.commit})"
+            for item in unpredicted(evaluation)]
     for outcome in evaluation.outcomes:
         if outcome.passed:
             continue
@@ -171,6 +184,8 @@ def run(corner, split_name, work=Path("build"), label=None, log=print, count=0):
     if stale:
         raise EvaluateError(f"the stored model of {split_name} was trained on variants the split does not train on "
                             f"({', '.join(stale)}); fit again")
+    if split_name != "sizing":
+        fit.check_terms(model, chosen["splits"][split_name]["held_out_cells"])
 
     settings, variants = sweep.load(work, corner, label)
     by_name = {variant.name: variant for variant in variants}
@@ -188,6 +203,8 @@ def run(corner, split_name, work=Path("build"), label=None, log=print, count=0):
     outcomes, left_out = _score(model, scored, anchors, log, count)
     if not outcomes:
         raise EvaluateError(f"no held-out variant of the {split_name} split has a direct run")
+    # a variant of an unseen cell outside every training box is not predicted, and counts as a miss
+    left_out += [item for item in chosen["left_out"] if item.get("split") == split_name]
     nearest = training_distances(work, corner, label, model.training, [by_name[item.name] for item in outcomes])
     return Evaluation(corner, split_name, label or "", commit(), model, outcomes, left_out, distances=nearest,
                       anchors=count, modes=modes_of(model, scored, anchors, count, outcomes))
@@ -456,7 +473,10 @@ def report(evaluation, command, plots, against=()):
         lines += [f"This report scores the prediction with {evaluation.anchors} anchor"
                   f"{'s' if evaluation.anchors > 1 else ''}: {ANCHORED_TEXT[evaluation.anchors]}", ""]
     passed = sum(outcome.passed for outcome in evaluation.outcomes)
-    lines += [f"{passed} of {len(evaluation.outcomes)} {evaluation.scored} are within every bound.", ""]
+    dropped = unpredicted(evaluation)
+    lines += [f"{passed} of {len(evaluation.outcomes)} {evaluation.scored} are within every bound."
+              + (f" Besides them, {len(dropped)} held out by the split lie outside every training box, are not "
+                 "predicted and count as misses." if dropped else ""), ""]
     lines += modes_lines(evaluation)
 
     lines += ["## Labels", "", "| Label | MAPE (%) | Worst (%) |", "|---|---|---|"]
@@ -515,14 +535,21 @@ def report(evaluation, command, plots, against=()):
                  f" None is past the warp's share of {warp.WARP_SHARE}."), ""]
 
     lines += ["## Regressors", "",
-              "Each group's family was chosen by five-fold cross-validation over its training variants, each "
-              "held-back row scored by its worst share of the bound. The least worst row wins and the mean "
-              "breaks ties. Each cell gives worst / mean.", "",
+              "Each group's family and form were chosen by five-fold cross-validation over its training variants, "
+              "each held-back row scored by its worst share of the bound. The least worst row wins and the mean "
+              "breaks ties. The pooled form is one regression over every training cell, the corrected form adds a "
+              "ridge fitted on each cell's own residuals, and the own form fits each cell alone. Only the sizing "
+              "split tries the last two. Each cell gives the worst / mean of the family in its best form.", "",
               "| Group | Rows | Variants | Ridge | Gaussian process | Gradient boosting | Chosen |",
               "|---|---|---|---|---|---|---|"]
     for text, group in model.groups.items():
-        scores = " | ".join(f"{_share(group.scores[name][0])} / {_share(group.scores[name][1])}" for name in fit.FAMILIES)
-        lines.append(f"| {text} | {group.rows} | {len(group.variants)} | {scores} | {group.family} |")
+        cells = []
+        for family in fit.FAMILIES:
+            tried = {name: score for name, score in group.scores.items() if name.split()[0] == family}
+            best = fit.choice(tried)
+            cells.append(f"{_share(tried[best][0])} / {_share(tried[best][1])} {best.split()[1]}")
+        lines.append(f"| {text} | {group.rows} | {len(group.variants)} | {' | '.join(cells)} | "
+                     f"{group.family} {group.form} |")
     return "\n".join(lines) + "\n"
 
 

@@ -16,6 +16,7 @@ from sklearn.linear_model import RidgeCV
 from sklearn.model_selection import GroupKFold
 from sklearn.pipeline import make_pipeline
 from sklearn.preprocessing import StandardScaler
+from threadpoolctl import threadpool_limits
 
 from reflop import commit
 from reflop.characterise import sweep
@@ -27,6 +28,8 @@ FOLDS = 5
 # a group needs this many training variants for its cross-validation
 LEAST_VARIANTS = 3
 FAMILIES = ("ridge", "gaussian_process", "gradient_boosting")
+# the targets a stored model was fitted on; a model of other targets is refused
+TARGETS = "warp k over the output stage scale, offsets in shares of the reference value, labels taken"
 
 
 class FitError(ReflopError):
@@ -44,19 +47,38 @@ def estimator(family, seed=SEED):
     raise FitError(f"unknown regressor family {family!r}; the families are {', '.join(FAMILIES)}")
 
 
+# how a group's cells enter: one pooled regression, the pooled one plus a correction fitted on each
+# cell's own training variants, or a regression of each cell's own
+FORMS = ("pooled", "corrected", "own")
+
+
 @dataclass
 class GroupModel:
-    """One target group: a regressor for each target column, of the family cross-validation chose."""
+    """One target group: a regressor for each target column, of the family and form cross-validation chose."""
     group: tuple
     family: str
     columns: list                   # descriptor names after the variant features
-    scores: dict                    # family -> (worst, mean) share of the bound over the held-back rows
+    scores: dict                    # "family form" -> (worst, mean) share of the bound over the held-back rows
     regressors: list = field(default_factory=list)
     rows: int = 0
     variants: list = field(default_factory=list)
+    form: str = "pooled"
+    terms: dict = field(default_factory=dict)       # cell -> regressors of its correction or its own
 
-    def predict(self, matrix):
-        return np.column_stack([regressor.predict(matrix) for regressor in self.regressors])
+    def predict(self, matrix, cells=None):
+        pooled = np.column_stack([regressor.predict(matrix) for regressor in self.regressors])
+        if self.form == "pooled" or not self.terms:
+            return pooled
+        if cells is None:
+            raise FitError(f"group {' '.join(self.group)} has per-cell terms, so each row needs its cell")
+        found = pooled.copy()
+        for k, cell in enumerate(cells):
+            term = self.terms.get(cell)
+            if term is None:
+                continue
+            own = np.column_stack([regressor.predict(matrix[k:k + 1]) for regressor in term])[0]
+            found[k] = pooled[k] + own if self.form == "corrected" else own
+        return found
 
 
 # features entered as log(1 + W / W0); the regressors also see W / W0 and its inverse, because a
@@ -100,43 +122,100 @@ def _fit_columns(family, matrix, targets, seed):
     return fitted
 
 
-def cross_validate(rows, matrix, targets, seed=SEED):
-    """family -> (worst, mean) over the rows of each row's worst share of the bound, each row predicted
-    by a fold that never saw its variant. A row read off the base's index is infinite."""
+def _predict_columns(fitted, matrix):
+    return np.column_stack([regressor.predict(matrix) for regressor in fitted])
+
+
+def _terms(form, family, matrix, targets, cells, pooled, seed):
+    """cell -> the regressors of its correction or its own, for each cell with enough training variants."""
+    terms = {}
+    if form == "pooled":
+        return terms
+    for cell, (mine, variants) in cells.items():
+        if len(variants) < LEAST_VARIANTS:
+            continue
+        if form == "corrected":
+            # a ridge correction of the pooled residual; with one cell it is the whole regression again
+            terms[cell] = _fit_columns("ridge", matrix[mine], targets[mine] - _predict_columns(pooled, matrix[mine]),
+                                       seed)
+        else:
+            terms[cell] = _fit_columns(family, matrix[mine], targets[mine], seed)
+    return terms
+
+
+def _cells_of(rows, indices):
+    """cell -> (row indices, variants) among the indices given."""
+    found = {}
+    for k in indices:
+        mine, variants = found.setdefault(rows[k].cell, ([], set()))
+        mine.append(k)
+        variants.add(rows[k].variant)
+    return {cell: (np.asarray(mine), variants) for cell, (mine, variants) in found.items()}
+
+
+def _with_terms(form, pooled_values, terms, matrix, cells):
+    found = pooled_values.copy()
+    for k, cell in enumerate(cells):
+        term = terms.get(cell)
+        if term is None:
+            continue
+        own = _predict_columns(term, matrix[k:k + 1])[0]
+        found[k] = pooled_values[k] + own if form == "corrected" else own
+    return found
+
+
+def cross_validate(rows, matrix, targets, seed=SEED, forms=("pooled",)):
+    """"family form" -> (worst, mean) over the rows of each row's worst share of the bound, each row
+    predicted by a fold that never saw its variant. A row read off the base's index is infinite."""
     names = [row.variant for row in rows]
     variants = sorted(set(names))
     folds = GroupKFold(n_splits=min(FOLDS, len(variants)))
     scores = {}
     for family in FAMILIES:
-        shares = np.zeros(len(rows))
+        shares = {form: np.zeros(len(rows)) for form in forms}
         for train, test in folds.split(matrix, targets, groups=names):
-            fitted = _fit_columns(family, matrix[train], targets[train], seed)
-            predicted = np.column_stack([regressor.predict(matrix[test]) for regressor in fitted])
-            for k, vector in zip(test, predicted):
-                shares[k] = dataset.share_of(rows[k], vector)[0]
-        finite = shares[np.isfinite(shares)]
-        scores[family] = (float(np.max(shares)), float(np.mean(finite)) if finite.size else math.inf)
+            pooled = _fit_columns(family, matrix[train], targets[train], seed)
+            pooled_values = _predict_columns(pooled, matrix[test])
+            cells = _cells_of([rows[k] for k in train], range(len(train)))
+            for form in forms:
+                terms = _terms(form, family, matrix[train], targets[train], cells, pooled, seed)
+                predicted = _with_terms(form, pooled_values, terms, matrix[test], [rows[k].cell for k in test])
+                for k, vector in zip(test, predicted):
+                    shares[form][k] = dataset.share_of(rows[k], dataset.from_target(rows[k], vector))[0]
+        for form in forms:
+            found = shares[form]
+            finite = found[np.isfinite(found)]
+            scores[f"{family} {form}"] = (float(np.max(found)), float(np.mean(finite)) if finite.size else math.inf)
     return scores
 
 
 def choice(scores):
-    """The family of the least worst share, then of the least mean; the gate is on the worst."""
-    return min(FAMILIES, key=lambda name: (scores[name][0], scores[name][1], FAMILIES.index(name)))
+    """The family and form of the least worst share, then of the least mean; the gate is on the worst."""
+    order = [f"{family} {form}" for family in FAMILIES for form in FORMS]
+    return min(scores, key=lambda name: (scores[name][0], scores[name][1], order.index(name)))
 
 
-def fit_group(rows, variant_features, seed=SEED):
+def fit_group(rows, variant_features, seed=SEED, per_cell=False, held_out_cells=()):
+    """A GroupModel of the rows; per-cell terms only where asked, and never of a held-out cell."""
     group = rows[0].group
+    planted = sorted({row.cell for row in rows} & set(held_out_cells))
+    if planted:
+        raise FitError(f"group {' '.join(group)} holds training rows of the held-out cells {', '.join(planted)}")
     variants = sorted({row.variant for row in rows})
     if len(variants) < LEAST_VARIANTS:
         raise FitError(f"group {' '.join(group)} has {len(variants)} training variants; "
                        f"cross-validation needs {LEAST_VARIANTS}")
     columns = sorted(rows[0].descriptors)
     matrix = matrix_of(rows, variant_features, columns)
-    targets = np.asarray([row.target for row in rows], dtype=float)
-    scores = cross_validate(rows, matrix, targets, seed)
-    family = choice(scores)
-    return GroupModel(group, family, columns, scores, _fit_columns(family, matrix, targets, seed),
-                      len(rows), variants)
+    targets = np.asarray([dataset.to_target(row, row.target) for row in rows], dtype=float)
+    # with one cell, each form is the pooled regression again
+    forms = FORMS if per_cell and len({row.cell for row in rows}) > 1 else ("pooled",)
+    scores = cross_validate(rows, matrix, targets, seed, forms)
+    family, form = choice(scores).split()
+    pooled = _fit_columns(family, matrix, targets, seed)
+    cells = _cells_of(rows, range(len(rows)))
+    terms = _terms(form, family, matrix, targets, cells, pooled, seed)
+    return GroupModel(group, family, columns, scores, pooled, len(rows), variants, form, terms)
 
 
 @dataclass
@@ -156,30 +235,55 @@ class Model:
     scales: dict                    # (role, table) text -> [least, greatest] k fitted over the sweep
     warp_residuals: list            # every variant of the sweep: name, worst share, where
     box: dict = None                # cell -> stage -> [least, greatest] effective scale of the training variants
+    targets: str = ""               # TARGETS of the code that fitted it
 
 
 def group_text(group):
     return " ".join(group)
 
 
-def train(split_name, training_rows, variant_features, seed=SEED, log=print):
-    """GroupModels for every group of the training rows."""
+def train(split_name, training_rows, variant_features, seed=SEED, log=print, held_out_cells=()):
+    """GroupModels for every group of the training rows but the labels, which are taken from the
+    predicted figures. Only the sizing split, which sees every cell, has per-cell terms."""
     grouped = {}
     for row in training_rows:
+        if row.group[0] == "label":
+            continue
         grouped.setdefault(group_text(row.group), []).append(row)
     models = {}
     for text in sorted(grouped):
-        models[text] = fit_group(grouped[text], variant_features, seed)
+        # one BLAS thread: the small fits of many threads spend their time waiting for each other
+        with threadpool_limits(limits=1):
+            models[text] = fit_group(grouped[text], variant_features, seed, per_cell=split_name == "sizing",
+                                     held_out_cells=held_out_cells)
         found = models[text]
-        shown = ", ".join(f"{name} {worst:.3f} worst, {mean:.3f} mean" for name, (worst, mean) in found.scores.items())
-        log(f"  {text}: {found.rows} rows of {len(found.variants)} variants, {found.family} ({shown})")
+        best = found.scores[f"{found.family} {found.form}"]
+        log(f"  {text}: {found.rows} rows of {len(found.variants)} variants, {found.family} {found.form} "
+            f"({best[0]:.3f} worst, {best[1]:.3f} mean of {len(found.scores)} tried)")
     return models
 
 
+def check_terms(model, held_out_cells):
+    """A stored model with a per-cell term of a cell it is asked to hold out is refused."""
+    planted = sorted({cell for group in model.groups.values() for cell in group.terms} & set(held_out_cells))
+    if planted:
+        raise FitError(f"the stored {model.split} model carries per-cell terms of the held-out cells "
+                       f"{', '.join(planted)}; fit again")
+    if model.split != "sizing" and any(group.terms for group in model.groups.values()):
+        raise FitError(f"the stored {model.split} model carries per-cell terms, which only the sizing split has")
+
+
 def predict_rows(model, rows, variant_features):
-    """A predicted target for each row, or None with the reason where no training cell had its role."""
+    """A predicted vector for each row, or None with the reason where no training cell had its role.
+
+    Warps come back as warp vectors, ratios as log ratios; a label row is taken from its variant's
+    other predicted rows.
+    """
     found = []
     for row in rows:
+        if row.group[0] == "label":
+            found.append(None)
+            continue
         group = model.groups.get(group_text(row.group))
         if group is None:
             found.append((None, f"no training cell has the role {group_text(row.group)}"))
@@ -188,7 +292,23 @@ def predict_rows(model, rows, variant_features):
             raise FitError(f"the stored model predicts {len(group.regressors)} values for {group_text(row.group)}, "
                            f"where today's code has {len(row.target)}; fit again")
         matrix = matrix_of([row], variant_features, group.columns)
-        found.append((group.predict(matrix)[0], ""))
+        found.append((dataset.from_target(row, group.predict(matrix, [row.cell])[0]), ""))
+
+    by_variant = {}
+    for k, row in enumerate(rows):
+        by_variant.setdefault(row.variant, []).append(k)
+    for name, indices in by_variant.items():
+        labelled = [k for k in indices if rows[k].group[0] == "label"]
+        if not labelled:
+            continue
+        taken = dataset.predicted_labels([rows[k] for k in indices],
+                                         [found[k][0] if found[k] is not None else None for k in indices])
+        for k in labelled:
+            value = taken.get(rows[k].group[1])
+            if value is None or not value > 0:
+                found[k] = (None, f"the {rows[k].group[1]} label has a figure that is not predicted")
+            else:
+                found[k] = ([math.log(value / rows[k].check["base"])], "")
     return found
 
 
@@ -224,6 +344,8 @@ def load(path, corner, split):
         raise FitError(f"{path}: its feature names differ from the feature builder's; fit again")
     if not isinstance(getattr(model, "box", None), dict):
         raise FitError(f"{path}: stored without the box of scales it was trained on; fit again")
+    if getattr(model, "targets", "") != TARGETS:
+        raise FitError(f"{path}: fitted on other targets than today's code takes ({getattr(model, 'targets', '') or 'absolute offsets and k'}); fit again")
     return model
 
 
@@ -303,6 +425,22 @@ def warp_report(variants, rows, log=print):
     return residuals
 
 
+def fit_model(corner, split_name, label, settings, variants, anchors, variant_features, rows, training_names,
+              held_out_cells=(), residuals=(), work=Path("build"), seed=SEED, log=print):
+    """A Model of the training variants named, from the rows of their sweep; nothing is stored."""
+    by_name = {variant.name: variant for variant in variants}
+    training = [row for name in training_names for row in rows[name]]
+    log(f"{split_name}: {len(training_names)} training variants, {len(training)} target rows")
+    groups = train(split_name, training, variant_features, seed, log, held_out_cells=held_out_cells)
+    return Model(corner, split_name, label or "", commit(), sklearn.__version__, seed,
+                 str(sweep.sweep_path(work, corner, label)), settings.get("commit", ""),
+                 list(features.FEATURE_NAMES), list(training_names),
+                 {cell: {"commit": anchor.result.commit, "sources": anchor.result.sources}
+                  for cell, anchor in anchors.items()},
+                 groups, scale_spread(training), list(residuals),
+                 trained_box(by_name[name] for name in training_names), TARGETS)
+
+
 def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print):
     """Fit the split's training variants of the sweep and store the model; returns it with its path."""
     work = Path(work)
@@ -324,16 +462,9 @@ def run(corner, split_name, work=Path("build"), label=None, seed=SEED, log=print
     log(f"features and warps of {sum(1 for variant in variants if variant.status != 'failed')} variants")
     variant_features, rows = sweep_rows(variants, anchors)
     residuals = warp_report(variants, rows, log)
-
-    training = [row for name in part["training"] for row in rows[name]]
-    log(f"{split_name}: {len(part['training'])} training variants, {len(training)} target rows")
-    groups = train(split_name, training, variant_features, seed, log)
-    model = Model(corner, split_name, label or "", commit(), sklearn.__version__, seed,
-                  str(sweep.sweep_path(work, corner, label)), settings.get("commit", ""),
-                  list(features.FEATURE_NAMES), list(part["training"]),
-                  {cell: {"commit": anchor.result.commit, "sources": anchor.result.sources}
-                   for cell, anchor in anchors.items()},
-                  groups, scale_spread(training), residuals, trained_box(by_name[name] for name in part["training"]))
+    model = fit_model(corner, split_name, label, settings, variants, anchors, variant_features, rows,
+                      part["training"], part["held_out_cells"] if split_name != "sizing" else (), residuals,
+                      work, seed, log)
     path = save(model, model_path(work, corner, split_name, label))
     log(f"model stored at {path}")
     return model, path

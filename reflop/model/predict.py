@@ -49,27 +49,31 @@ def library_path(work, corner, name, label=None, anchored=False):
 
 # what the model is asked
 
-def prediction_rows(anchor, subckt):
+def prediction_rows(anchor, subckt, effective):
     """A row for every target of the unmodified cell, carrying the variant's descriptors and no target."""
     rows = []
 
-    def add(group, item, pin, width, check):
+    def add(group, item, pin, width, check, frame=None):
         descriptors = features.pin_descriptors(subckt, anchor.subckt, pin) if pin else {}
-        rows.append(dataset.Row(subckt.name, anchor.cell, group, item, descriptors, [math.nan] * width, check))
+        rows.append(dataset.Row(subckt.name, anchor.cell, group, item, descriptors, [math.nan] * width, check,
+                                frame))
 
     for table in anchor.result.timing:
         role = roles.arc_role(anchor.pin_roles, table.related_pin)
         # a transition comes after its delay, whose k four anchors give it
         for name in sorted(table.values, key=lambda name: name in dataset.SHARED_SCALE):
             key = arc_key(table)
-            add(("warp", role, name), f"{key} {name}", table.related_pin, 4,
-                {"base": anchor.tables[(key, name)], "arc": table, "table": name})
+            base = anchor.tables[(key, name)]
+            add(("warp", role, name), f"{key} {name}", table.related_pin, len(warp.IDENTITY.vector()),
+                {"base": base, "arc": table, "table": name},
+                dataset.warp_frame(base, effective, table.timing_type, key, name))
     for item in anchor.result.capacitance:
         for edge in ("rise", "fall"):
             add(("capacitance", anchor.pin_roles[item.pin], edge), f"{item.pin} {edge}", item.pin, 1,
                 {"base": item, "edge": edge})
     for item in anchor.result.leakage:
-        add(("leakage", roles.state_class(anchor.kit, item.levels, item.stored)), item.when, "", 1, {"base": item})
+        add(("leakage", roles.state_class(anchor.kit, item.levels, item.stored)), item.when, "", 1, {"base": item},
+            {"power": item.power})
     for table in anchor.result.energy:
         for edge in ("rise", "fall"):
             if getattr(table, edge) is None:
@@ -77,7 +81,7 @@ def prediction_rows(anchor, subckt):
             item = f"{table.related_pin}->{table.pin}" if table.related_pin else table.pin
             add(("energy", dataset.energy_role(anchor, table), edge),
                 " ".join(part for part in (item, table.when, edge) if part), table.related_pin or table.pin, 1,
-                {"base": table, "edge": edge})
+                {"base": table, "edge": edge}, dataset.energy_frame(anchor, table))
     for name in dataset.PREDICTED_LABELS:
         add(("label", name), name, "", 1, {"base": anchor.run.labels[name]})
     return rows
@@ -129,10 +133,10 @@ def written_loads(base_loads, scale, kit_loads):
 
 
 def warped_table(found, base, kit_loads):
-    """(load index, rows) of a warp written at the base's own points: g T0(s, C_i) + o(s) at C = k C_i."""
+    """(load index, rows) of a warp written at the base's own points: g T0(s / m, C_i) + o(s) at C = k C_i."""
     keep = written_loads(base.index_2, found.scale, kit_loads)
-    rows = [[found.gain * base.values[i][j] + found.offset + found.slope * slew for j in keep]
-            for i, slew in enumerate(base.index_1)]
+    loads = np.asarray(base.index_2)[keep] * found.scale
+    rows = [[float(value) for value in found.apply(base, np.full(len(keep), slew), loads)] for slew in base.index_1]
     return [float(base.index_2[j] * found.scale) for j in keep], rows
 
 
@@ -271,7 +275,7 @@ def predict(cell, scales, corner, work=Path("build"), split_name="sizing", label
         check_box(model, anchor.cell, variant.effective)
 
     found = features.features(variant.subckt, anchor.subckt, anchor.stage_of, anchor.kit, variant.substitutions)
-    rows = prediction_rows(anchor, variant.subckt)
+    rows = prediction_rows(anchor, variant.subckt, variant.effective)
     predicted = fit.predict_rows(model, rows, {variant.subckt.name: found})
     measured = None
     if count:

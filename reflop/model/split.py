@@ -59,15 +59,61 @@ def _entries(entries, kinds):
     return found, cells
 
 
-def _held_sizings(cell, names, seed, hold):
-    """hold of a cell's sized variants, drawn from the seed and the cell alone."""
+def _held_sizings(cell, names, seed, hold, inside=None):
+    """hold of a cell's sized variants, drawn from the seed and the cell alone, among those inside
+    the box of the others where the names that hold an end are known."""
     if len(names) < hold + 1:
         raise SplitError(f"{cell}: {len(names)} usable variants, but the sizing split holds out {hold} "
                          "and must train on at least one")
+    if inside is not None:
+        names = [name for name in names if name in inside]
+        if len(names) < hold:
+            raise SplitError(f"{cell}: {len(names)} variants hold no end of a stage's scales, but the sizing "
+                             f"split holds out {hold}, each inside the box of the variants it trains on")
 
     # crc32, as Python's own string hash changes from run to run
     generator = np.random.default_rng(zlib.crc32(f"{seed}/{cell}".encode()))
     return {names[k] for k in generator.choice(len(names), size=hold, replace=False)}
+
+
+# the trained box
+
+def box_of(names, effective):
+    """stage -> [least, greatest] effective scale over the variants named."""
+    box = {}
+    for name in names:
+        for stage, scale in effective[name].items():
+            least, greatest = box.get(stage, (scale, scale))
+            box[stage] = [min(least, scale), max(greatest, scale)]
+    return box
+
+
+def outside(box, scales):
+    """A line for each stage of scales that lies outside the box, or that the box has not."""
+    found = []
+    for stage, scale in scales.items():
+        if stage not in box:
+            found.append(f"{stage} at {scale:.4f}, a stage of no training variant")
+        elif not box[stage][0] <= scale <= box[stage][1]:
+            found.append(f"{stage} at {scale:.4f}, outside {box[stage][0]:.4f} to {box[stage][1]:.4f}")
+    return found
+
+
+def training_box(name, cell_of, training, effective):
+    """The box that a held-out variant is predicted in: its own cell's training variants, or every
+    training variant where its cell has none."""
+    mine = [item for item in training if cell_of[item] == cell_of[name]]
+    return box_of(mine or training, effective)
+
+
+def ends(usable, effective):
+    """Names of the variants that hold a cell's least or greatest scale of some stage."""
+    found = set()
+    for cell in dict.fromkeys(entry.cell for entry in usable):
+        names = [entry.name for entry in usable if entry.cell == cell]
+        for stage, (least, greatest) in box_of(names, effective).items():
+            found |= {name for name in names if effective[name].get(stage) in (least, greatest)}
+    return found
 
 
 def _sets(split, training, held_out, anchors, cell_of):
@@ -79,8 +125,12 @@ def _sets(split, training, held_out, anchors, cell_of):
             "held_out_cells": list(dict.fromkeys(cell_of[name] for name in held_out))}
 
 
-def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS):
-    """The splits asked for, from (cell, name, index, failed) entries and each cell's state group kind."""
+def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS, effective=None):
+    """The splits asked for, from (cell, name, index, failed) entries and each cell's state group kind.
+
+    With each variant's effective scales, the variants that hold an end of a stage always train, and a
+    variant of an unseen cell outside the box of every training variant is left out by name.
+    """
     if not which or len(set(which)) != len(which) or any(split not in SPLITS for split in which):
         raise SplitError(f"splits {list(which)!r} are not distinct ones of {', '.join(SPLITS)}")
     if not isinstance(hold, int) or isinstance(hold, bool) or hold < 1:
@@ -94,6 +144,13 @@ def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS
                     key=lambda entry: (cells.index(entry.cell), entry.index))
     cell_of = {entry.name: entry.cell for entry in usable}
     left_out = [{"name": entry.name, "reason": FAILED} for entry in found if entry.failed]
+    if effective is not None:
+        missing = [entry.name for entry in usable if entry.name not in effective]
+        if missing:
+            raise SplitError(f"no effective scales for {', '.join(missing)}")
+        inside = {entry.name for entry in usable} - ends(usable, effective)
+    else:
+        inside = None
 
     splits = {}
     for split in which:
@@ -101,7 +158,7 @@ def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS
             held = set()
             for cell in cells:
                 sized = [entry.name for entry in usable if entry.cell == cell and entry.index != 0]
-                held |= _held_sizings(cell, sized, seed, hold)
+                held |= _held_sizings(cell, sized, seed, hold, inside)
             training = [entry.name for entry in usable if entry.name not in held]
             held_out = [entry.name for entry in usable if entry.name in held]
             anchors = []
@@ -118,6 +175,16 @@ def make_split(entries, kinds, seed=SEED, hold=HOLD, family=FAMILY, which=SPLITS
             held_out = [entry.name for entry in usable if kinds[entry.cell] != "ff" and entry.index != 0]
             anchors = [entry.name for entry in usable if kinds[entry.cell] != "ff" and entry.index == 0]
 
+        if effective is not None and split != "sizing":
+            kept = []
+            for name in held_out:
+                problems = outside(training_box(name, cell_of, training, effective), effective[name])
+                if problems:
+                    left_out.append({"name": name, "split": split,
+                                     "reason": "outside the training box: " + "; ".join(problems)})
+                else:
+                    kept.append(name)
+            held_out = kept
         splits[split] = _sets(split, training, held_out, anchors, cell_of)
 
     return {"seed": seed, "hold": hold, "family": family, "left_out": left_out, "splits": splits}
@@ -214,6 +281,7 @@ def _rebuilt(path, data, work, corner, label):
     except sweep.SweepError as error:
         raise SplitError(f"{path}: its sweep cannot be read ({error})") from None
     cell_of = {result.name: result.cell for result in found}
+    effective = {result.name: result.effective for result in found}
 
     problems = []
     for name, sets in data["splits"].items():
@@ -228,6 +296,12 @@ def _rebuilt(path, data, work, corner, label):
                 problems.append(f"{name}: {side}_cells are written as {', '.join(written) or 'none'}, "
                                 f"but its variants are of {', '.join(cells) or 'none'}")
             sets[f"{side}_cells"] = cells
+        training = [item for item in sets["training"] if item in cell_of]
+        for item in sets["held_out"]:
+            if item in cell_of and training:
+                wide = outside(training_box(item, cell_of, training, effective), effective[item])
+                if wide:
+                    problems.append(f"{name}: held-out {item} lies outside its training box ({'; '.join(wide)})")
     problems += check_disjoint(data)
     if problems:
         raise SplitError(f"{path} is refused:\n  " + "\n  ".join(problems))
@@ -251,4 +325,5 @@ def from_sweep(work, corner, label=None, which=SPLITS, seed=SEED, hold=HOLD, fam
     _, found = sweep.load(work, corner, label)
     kinds = {cell: kind_of(cell, corner) for cell in dict.fromkeys(result.cell for result in found)}
     entries = [(result.cell, result.name, result.index, result.status == "failed") for result in found]
-    return make_split(entries, kinds, seed, hold, full_name(family), which)
+    effective = {result.name: result.effective for result in found if result.status != "failed"}
+    return make_split(entries, kinds, seed, hold, full_name(family), which, effective)

@@ -1,0 +1,55 @@
+from types import SimpleNamespace
+
+import pytest
+
+from reflop.model import learning
+
+
+def _variant(cell, index, clkbuf, output, status="characterised"):
+    name = cell if index == 0 else f"{cell}__v{index}"
+    return SimpleNamespace(cell=cell, name=name, index=index, status=status,
+                           effective={"clkbuf": clkbuf, "output": output})
+
+
+def _sweep():
+    found = []
+    for cell in ("a", "b"):
+        found.append(_variant(cell, 0, 1.0, 1.0))
+        # v1 holds the clkbuf floor and the output top, v2 the clkbuf top and the output floor
+        found += [_variant(cell, 1, 1.0, 2.5), _variant(cell, 2, 2.5, 0.65)]
+        found += [_variant(cell, index, 1.0 + 0.1 * index, 1.0 + 0.1 * index) for index in range(3, 9)]
+    return found
+
+
+def test_every_size_keeps_the_end_variants_and_smaller_sets_lie_inside_larger_ones():
+    found = learning.subsets(_sweep(), [2, 4, 8])
+    for cell in ("a", "b"):
+        for size in (2, 4, 8):
+            names = found[size][cell]
+            assert names[0] == cell
+            assert {f"{cell}__v1", f"{cell}__v2"} <= set(names)
+            assert len(names) == size + 1
+        assert set(found[2][cell]) <= set(found[4][cell]) <= set(found[8][cell])
+
+
+def test_a_size_under_the_count_of_end_variants_takes_them_all():
+    found = learning.subsets(_sweep(), [1])
+    assert sorted(found[1]["a"]) == ["a", "a__v1", "a__v2"]
+
+
+def test_a_size_past_the_usable_variants_fails_and_failed_ones_do_not_count():
+    variants = _sweep()
+    variants[3].status = "failed"
+    learning.subsets(variants, [7])
+    with pytest.raises(learning.LearningError, match="a: 7 usable variants, fewer than 8"):
+        learning.subsets(variants, [8])
+
+
+@pytest.mark.parametrize("text", ["", "6,,9", "6,x", "0,6", "6,6", None])
+def test_garbled_sizes_fail(text):
+    with pytest.raises(learning.LearningError):
+        learning.parse_sizes(text)
+
+
+def test_sizes_are_read_in_order():
+    assert learning.parse_sizes("12,6,9") == [6, 9, 12]

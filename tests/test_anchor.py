@@ -241,7 +241,7 @@ def test_the_anchors_measure_what_the_sweep_measured_there(work):
     # the written table goes through each anchor, within interpolation's share of the bound between its points
     (arc,) = found.result.timing
     for name_ in ("cell_rise", "cell_fall"):
-        table = warp.Table.of(arc.index_1, arc.indexes[name_], arc.values[name_])
+        table = warp.Table.of(arc.slews[name_], arc.indexes[name_], arc.values[name_])
         for (slew, load), values in found.measured["arcs"][sweep.arc_key(sample)].items():
             assert float(table.at(slew, load)) == pytest.approx(values[name_], abs=0.25 * max(0.05 * values[name_], 2e-12))
 

@@ -38,7 +38,9 @@ KIT_LOADS = [0.5e-15, 160e-15]
 def test_a_written_table_sits_on_the_base_points_and_just_covers_the_kit_loads(scale):
     base = base_table()
     found = warp.Warp(1.07, scale, -12e-12, 4e-3)
-    loads, rows = predict.warped_table(found, base, KIT_LOADS)
+    slews, loads, rows = predict.warped_table(found, base, KIT_LOADS)
+    # with m = 1 the slews are the base's own
+    assert slews == pytest.approx(list(base.index_1))
 
     # just covering: one point at or past each end of the kit's range, the next one inside it
     assert loads[0] <= KIT_LOADS[0] < loads[1]
@@ -368,3 +370,44 @@ def test_held_out_predictions_go_on_past_a_refusal_and_fail_after_the_last(tmp_p
     assert "2 of 2 held-out variants not predicted" in err
     saved = json.loads(predict.outcomes_path(tmp_path, CORNER, "sizing").read_text())
     assert [item["refused"] for item in saved["variants"]] == ["clkbuf at 1.2 refused", "clkbuf at 1.3 refused"]
+
+
+# the slew index of a warp read at s / m
+
+def test_the_written_slews_add_m_times_the_base_slews_among_them():
+    base = [0.01e-9, 0.1e-9, 0.65e-9, 1.5e-9]
+    assert predict.written_slews(base, 1.0) == pytest.approx(base)
+    # 1.4 times 0.01, 0.1 and 0.65 ns fall inside; 2.1 ns does not
+    assert predict.written_slews(base, 1.4) == pytest.approx([0.01e-9, 0.014e-9, 0.1e-9, 0.14e-9, 0.65e-9,
+                                                              0.91e-9, 1.5e-9])
+    assert predict.written_slews(base, 0.5) == pytest.approx([0.01e-9, 0.05e-9, 0.1e-9, 0.325e-9, 0.65e-9,
+                                                              0.75e-9, 1.5e-9])
+
+
+def test_a_written_table_read_linearly_between_its_points_is_the_warp():
+    # a base with a bend at 0.65 ns and corners that all differ; with m = 1.4 the bend moves to 0.91 ns
+    base = warp.Table.of([0.01e-9, 0.1e-9, 0.65e-9, 1.5e-9], [1e-15, 10e-15, 100e-15],
+                         [[20e-12, 40e-12, 200e-12], [22e-12, 43e-12, 204e-12],
+                          [30e-12, 52e-12, 215e-12], [160e-12, 190e-12, 380e-12]])
+    found = warp.Warp(1.1, 1.3, 5e-12, 0.02, 1.4)
+    slews, loads, rows = predict.warped_table(found, base, [1.3e-15, 130e-15])
+    written = warp.Table.of(slews, loads, rows)
+    # inside the interval that holds m times the bend, and in the last interval, off the grid in both axes
+    for slew, load in ((0.8e-9, 20e-15), (0.95e-9, 70e-15), (1.3e-9, 100e-15)):
+        assert written.at(np.array([slew]), np.array([load]))[0] == \
+            pytest.approx(found.apply(base, np.array([slew]), np.array([load]))[0], rel=1e-9)
+    # the base's slews alone would cut across the moved bend by far more than the bound
+    plain = warp.Table.of(base.index_1, loads, [found.apply(base, np.full(len(loads), slew), np.asarray(loads))
+                                                for slew in base.index_1])
+    direct = found.apply(base, np.array([0.91e-9]), np.array([13e-15]))[0]
+    assert abs(plain.at(np.array([0.91e-9]), np.array([13e-15]))[0] - direct) > 0.05 * direct
+
+
+def test_each_table_is_written_on_its_own_slew_index(tmp_path):
+    from reflop.liberty import writer
+
+    arc = predicted_arc([1e-15, 2e-15], [1e-15, 2e-15])
+    arc.slews = {"cell_rise": [0.01e-9, 0.02e-9, 1.5e-9]}
+    arc.values["cell_rise"] = [[1e-10, 2e-10], [1.5e-10, 2.5e-10], [3e-10, 4e-10]]
+    assert writer.slew_index(arc, "cell_rise") == [0.01e-9, 0.02e-9, 1.5e-9]
+    assert writer.slew_index(arc, "cell_fall") == [0.01e-9, 1.5e-9]

@@ -182,9 +182,14 @@ def load_index(table, kind):
     return getattr(table, "indexes", {}).get(kind, table.index_2)
 
 
+def slew_index(table, kind):
+    """A table's own slew index where it has one (a predicted table adds m times the base's slews), else
+    its arc's."""
+    return getattr(table, "slews", {}).get(kind, table.index_1)
+
+
 def _timing(cell, table, header, indent):
     pad = " " * indent
-    index_1 = [slew / header.time_scale for slew in table.index_1]
     lines = [f"{pad}timing () {{", f'{pad}    related_pin : "{table.related_pin}";']
     if table.timing_sense:
         lines.append(f"{pad}    timing_sense : {table.timing_sense};")
@@ -192,6 +197,7 @@ def _timing(cell, table, header, indent):
     if table.when:
         lines.append(f'{pad}    when : "{table.when}";')
     for kind in _arc_tables(cell, table):
+        index_1 = [slew / header.time_scale for slew in slew_index(table, kind)]
         index_2 = [load / header.cap_scale for load in load_index(table, kind)]
         template = template_name(len(index_1), len(index_2))
         values = table.values[kind]
@@ -268,7 +274,8 @@ def cell_text(kit_cell, result, header):
             lines += [f"            capacitance : {_number((rise + fall) / 2)};",
                       f"            rise_capacitance : {_number(rise)};",
                       f"            fall_capacitance : {_number(fall)};"]
-            slews = [slew / time_scale for table in result.timing for slew in table.index_1]
+            slews = [slew / time_scale for table in result.timing for kind in table.values
+                     for slew in slew_index(table, kind)]
             if slews:
                 lines.append(f"            max_transition : {_number(max(slews))};")
         for table in energy.get(name, []):
@@ -297,8 +304,8 @@ def header_text(header, library_name):
 
 def write_library(path, library_name, header, cells, note):
     """cells: list of (kit cell structure, characterisation result)."""
-    sizes = {(len(table.index_1), len(load_index(table, kind))) for _, result in cells for table in result.timing
-             for kind in table.values}
+    sizes = {(len(slew_index(table, kind)), len(load_index(table, kind))) for _, result in cells
+             for table in result.timing for kind in table.values}
     power_sizes = {(len(table.index_1), len(table.index_2)) for _, result in cells for table in result.energy}
     parts = [f"/* {line} */" for line in note.splitlines()]
     parts.append(header_text(header, library_name))

@@ -37,6 +37,7 @@ class PredictedArc(ArcTables):
     """An arc's predicted tables. Each table has its own load index, the base's times its own k, and
     index_2 holds the first table's for code that reads one index an arc."""
     indexes: dict = field(default_factory=dict)     # table name -> its own load index
+    slews: dict = field(default_factory=dict)       # table name -> its own slew index
     warps: dict = field(default_factory=dict)       # table name -> the Warp it was written with
 
 
@@ -132,12 +133,28 @@ def written_loads(base_loads, scale, kit_loads):
     return list(range(below[-1], above[0] + 1))
 
 
+def written_slews(base_slews, slew_scale):
+    """The base's slews with m times each of them that falls among them, so that a tool reading the
+    table linearly between its points reads the warp itself: T0 is read at s / m, and its bends lie at
+    m times its own slews."""
+    slews = np.asarray(base_slews, dtype=float)
+    moved = slews * slew_scale
+    inside = moved[(moved > slews[0] * (1 + 1e-9)) & (moved < slews[-1] * (1 - 1e-9))]
+    found = []
+    for slew in sorted(np.concatenate([slews, inside])):
+        if not found or slew > found[-1] * (1 + 1e-6):
+            found.append(float(slew))
+    return found
+
+
 def warped_table(found, base, kit_loads):
-    """(load index, rows) of a warp written at the base's own points: g T0(s / m, C_i) + o(s) at C = k C_i."""
+    """(slew index, load index, rows) of a warp written at the base's own points, g T0(s_i, C_j) + o(m s_i)
+    at s = m s_i and C = k C_j, besides the base's own slews."""
     keep = written_loads(base.index_2, found.scale, kit_loads)
     loads = np.asarray(base.index_2)[keep] * found.scale
-    rows = [[float(value) for value in found.apply(base, np.full(len(keep), slew), loads)] for slew in base.index_1]
-    return [float(base.index_2[j] * found.scale) for j in keep], rows
+    slews = written_slews(base.index_1, found.slew_scale)
+    rows = [[float(value) for value in found.apply(base, np.full(len(keep), slew), loads)] for slew in slews]
+    return slews, [float(base.index_2[j] * found.scale) for j in keep], rows
 
 
 def predicted_arcs(rows, vectors, model, header, kit_cell, spread=True):
@@ -156,7 +173,7 @@ def predicted_arcs(rows, vectors, model, header, kit_cell, spread=True):
         _, kit_loads = kit_index(header, kit_arc, kit_cell.name)
         base = row.check["base"]
         try:
-            loads, values = warped_table(found, base, kit_loads)
+            slews, loads, values = warped_table(found, base, kit_loads)
         except PredictError as error:
             raise PredictError(f"{row.item}: {error}") from None
         arc = arcs.get(arc_key(table))
@@ -166,6 +183,7 @@ def predicted_arcs(rows, vectors, model, header, kit_cell, spread=True):
                                                       side_states=table.side_states)
         arc.values[row.check["table"]] = values
         arc.indexes[row.check["table"]] = loads
+        arc.slews[row.check["table"]] = slews
         arc.warps[row.check["table"]] = found
     return list(arcs.values())
 
@@ -339,7 +357,7 @@ def anchored_labels(timing, measured, kit):
         values = []
         for arc in timing:
             if arc.timing_type in labels.DELAY_TYPES and name in arc.warps:
-                table = warp.Table.of(arc.index_1, arc.indexes[name], arc.values[name])
+                table = warp.Table.of(arc.slews[name], arc.indexes[name], arc.values[name])
                 values.append(float(table.at(slew, load)))
         if not values:
             raise PredictError(f"no anchored {name} table of a clock or data arc for the {label} label")

@@ -523,3 +523,105 @@ The anchored mode of ``predict`` and ``evaluate`` was given, as a changed plan, 
      - low
      - None needed: sdfxtp_2__c233_m183_s149_o141 failed in the sweep and is listed.
      - ``reflop:sweep:sdfxtp_2__c233_m183_s149_o141``
+
+The zero-shot model across the six cells (targets relative to the cell, labels taken from the predicted figures, per-cell terms, the pinned draw and the trained box, the learning curve) was given as a changed plan to a reviewer who had no part in it, with the requirements only. The warp's new form went to a second reviewer in the same way. Their findings are Z1 to Z10 and W1 to W6, beside the rows of the changes themselves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Z0
+     - A regressor pooled over cells saw o0 and k as absolute figures of cells whose delays differ, about ten variants each, and held 2 of 18 held-out sizings of the full sweep.
+     - high
+     - A warp's targets are log g, log k less the log of the variant's output stage scale, o0 and o1 times the reference slew as shares of the unmodified cell's own value of that table at the reference condition, and log m. The labels are no longer regressed: they are taken from the predicted tables, leakage states and clock energy by the sweep's own rules, so a label always agrees with its Liberty. A model fitted on the old targets is refused.
+     - ``tests/test_dataset.py`` (each target by hand and back, a frame of the other edge's table moving the offset, labels from direct figures equal to the sweep's rules, a label whose figure is not predicted left unpredicted); ``tests/test_fit.py`` (a model of other targets refused)
+   * - Z1
+     - The users' example ``reflop predict dfrtp_4 --scale clkbuf=1.4,slave=0.8`` might be refused, as a slave of 0.8 lies under the trained box.
+     - medium
+     - None needed. Every slave device of dfrtp_4 sits at its bin minimum, so legalisation builds s100 and warns, and the box sees 1.0.
+     - ``tests/test_variants.py`` (a slave of 0.8 on a flop whose slave devices sit at their bin minimum builds s100 and warns); ``make variants`` (dfrtp_4 at clkbuf=1.4,slave=0.8 built as c140_m100_s100_o100)
+   * - Z2
+     - The warp's form was chosen on the full sweep's variants, held-out ones included, so the split figures were seen by that choice.
+     - high
+     - The form and its constants are frozen. The figures no choice saw are the regret pools (40 variants a cell, drawn plainly with seed 40; those of dfrtp_4, sdfxtp_2 and edfxtp_1 were drawn while the form was chosen and never read by it), scored in ``reports/tt_025C_1v80/regret_pools.*.md`` and by the learning curve. The split reports say so.
+     - ``reports/tt_025C_1v80/learning.md``; the regret pool reports
+   * - Z3
+     - The feature fault would do nothing if the model were fitted again with the patched builder, because a fixed swap of columns is learned.
+     - high
+     - None needed: the fault rebuilds only the predicted libraries, with the model that the clean run stored.
+     - ``[[fault]]`` of ``signoff/predicted.toml``, caught on every run of ``make check``
+   * - Z4
+     - With the end variants always training, the sizing split holds out only interior sizings, so its share says nothing of the corners.
+     - medium
+     - The learning curve scores pools drawn plainly, corners and all, and is the figure the README gives for unseen sizings. ``predict`` refuses a scale outside the box by stage.
+     - ``reports/tt_025C_1v80/learning.md``; ``tests/test_predict.py`` (a scale just past each end of the box)
+   * - Z5
+     - A written table would read the base off its load index where C / k leaves it.
+     - medium
+     - None needed: a predicted table is written at the base's own loads times k, so every written load maps onto a base point, and the index just covers the kit's range.
+     - ``tests/test_predict.py`` (a written table on the base's points times k, just covering the kit's loads)
+   * - Z6
+     - A variant of an unseen cell outside the box of every training variant would be dropped, and the split would look better.
+     - medium
+     - It is left out of the split by name with the stage, its scale and the box, and ``evaluate`` counts it as not predicted, a miss that fails unless listed under ``reflop:SPLIT:VARIANT``. The box is checked on the stages the variant has, so a latch's missing slave is no miss. An empty held-out set fails.
+     - ``tests/test_split.py`` (a held-out cell outside every box left out by name, a held-out variant just inside and just past its box on load, an end variant held out refused); ``tests/test_evaluate.py`` (a variant outside every box a miss until listed, and always under the gate)
+   * - Z7
+     - The corrected form fits its ridge on in-sample residuals, which a Gaussian process or boosting leaves near zero, and per-cell terms fitted once would leak into the cross-validation.
+     - low
+     - Every per-cell term is refitted inside each fold on that fold's training rows, so no held-back row is seen. The weak correction stays; cross-validation picks it only where it helps, and each report's regressor table shows the forms.
+     - ``tests/test_fit.py`` (two cells differing by a constant take a per-cell term that cross-validation prefers; a term of a held-out cell refused)
+   * - Z8
+     - The anchored modes score the anchors' own points, and the learning curve could plot a size the fit did not take.
+     - low
+     - None needed for the gate: an anchor is a grid point, the worst share is a maximum, and the centres and reference, where the labels are read, are never anchors. The learning curve plots each fit's actual mean count of training variants a cell and lists each cell's count.
+     - ``tests/test_learning.py`` (a size under the count of end variants takes them all)
+   * - Z9
+     - Predicted and direct labels come from one rule, so a fault in the rule cancels out of the error.
+     - low
+     - The rule is checked by hand: delays of a clock arc beside a larger clear arc, which is no label, the mean of two leakage states and the clock energy of two edges.
+     - ``tests/test_dataset.py`` (labels from direct figures)
+   * - Z10
+     - The topology split is not zero-shot, as sdfxtp_2's unmodified cell is characterised directly and gives the warp's base and the reference values.
+     - low
+     - None needed: the README says so, and the unmodified cell is an anchor of the split, never a training row.
+     - ``tests/test_split.py`` (an anchor on the training side refused)
+   * - Z11
+     - Each held-out variant of the CI sample lay in the box, but drawn plainly the box of a sizing split did not reach the ends, and the fresh draw's miss lay at output 0.68, under the least trained 0.69.
+     - high
+     - A training sweep moves each stage's least draw to its floor and its greatest to 2.5 (``reflop sweep``, ``--draw plain`` for pools). The variants holding an end always train, and loading a split refuses a held-out variant outside its training box.
+     - ``tests/test_sweep.py`` (both ends in either order, the inner strata kept); ``tests/test_split.py``; ``tests/test_learning.py``
+   * - W1
+     - A predicted table written at the base's slews alone is read linearly across the bend that m moves, so the tool's value between written slews is not the warp's.
+     - high
+     - Each table is written on the base's slews and m times each of them that falls among them, so linear reading between written points gives the warp itself.
+     - ``tests/test_predict.py`` (a written table read between its points equals the warp, inside the interval that holds the moved bend and in the last interval; the base's slews alone miss by more than the bound)
+   * - W2
+     - The constants of the form (the clip of m, the two loads it is read at, the pull on a transition's k, the reach past the last load) were chosen with held-out variants in view.
+     - high
+     - As Z2: frozen, and scored on the regret pools.
+     - the regret pool reports; ``reports/tt_025C_1v80/learning.md``
+   * - W3
+     - A timing tool extrapolates a written table past anything the fit checked.
+     - medium
+     - None needed past what the kit's own tables allow: the written loads cover the kit's range, ``max_capacitance`` is the last written load, and the grid's 1.5 ns slew is scored at s / m, where the base is read past its last slew.
+     - ``tests/test_warp.py`` (a read just past each reach refused)
+   * - W4
+     - m of a transition is taken from its own table, while the slow-input tail is set by the delay to the output stage.
+     - medium
+     - Measured on the full sweep at 3595157: m of a transition differs from its delay's by 7.5% at the median, and taking the delay's m for both raised the worst warp residual from 0.989 to 1.072 of the bound with two variants past 0.75 either way. Each table keeps its own m. No m reached its clip.
+     - the run described; the warp residual ``reflop fit`` prints
+   * - W5
+     - With four anchors, m is read at one anchor, which is then scored.
+     - low
+     - None needed for the gate, as for Z8.
+     - ``tests/test_anchor.py``
+   * - W6
+     - k cannot pass the base's first load, so a variant at output 2.5 learns the cap and not its drive.
+     - low
+     - The base's load index reaches the kit's first load over 2.75, so k up to 2.75 is read on measured points. The tables whose k ends on a limit are named by ``reflop fit`` and listed in ``reflop:warp:k_on_bound``.
+     - the warp report of ``reflop fit``

@@ -152,7 +152,7 @@ The sweep first characterises each unmodified cell by the full method (from the 
 | dlxtp_1 | 4 | 12 | | 2 |
 | dlclkp_2 | 4 | 10 | | 8 |
 
-**Variants.** A variant is the extracted netlist with each stage's widths scaled (`reflop/netlist/variants.py`). Widths are snapped to the 5 nm grid and raised to their model's smallest bin (0.42 um for nfet_01v8 and pfet_01v8_hvt, 0.36 um for special_nfet_01v8). special_nfet_01v8 has bins only up to 0.42 um, and ngspice finds no model at 0.42 um itself, so a special device widened to 0.42 um or more is written as nfet_01v8 of the same width and the variant records it. Drain and source areas scale with the device's width and perimeters follow 2 W plus the original's perimeter less 2 W0, and the wiring capacitors stay as extracted. The draw is a Latin hypercube over the stages the cell has, each scale log-uniform from the stage's floor to 2.5, and depends only on the seed, the cell and the count. A stage's floor is the largest ratio of bin minimum to width over its devices, and at least 0.5. On dfxtp_1 only the output stage can shrink (floor 0.646), as every other stage holds a device at its bin minimum. A variant is named after its effective scales (the stage's legal widths over the original ones), for example `sky130_fd_sc_hd__dfrtp_4__c140_m100_s100_o100`, and the unmodified cell keeps its kit name. A stage that the cell lacks is refused, and a requested scale that legalisation cancels is built as it comes out and warned of (slave=0.8 on dfrtp_4 builds s100). Variant netlists go to `build/sweep/netlists/`.
+**Variants.** A variant is the extracted netlist with each stage's widths scaled (`reflop/netlist/variants.py`). Widths are snapped to the 5 nm grid and raised to their model's smallest bin (0.42 um for nfet_01v8 and pfet_01v8_hvt, 0.36 um for special_nfet_01v8). special_nfet_01v8 has bins only up to 0.42 um, and ngspice finds no model at 0.42 um itself, so a special device widened to 0.42 um or more is written as nfet_01v8 of the same width and the variant records it. Drain and source areas scale with the device's width and perimeters follow 2 W plus the original's perimeter less 2 W0, and the wiring capacitors stay as extracted. The draw is a Latin hypercube over the stages the cell has, each scale log-uniform from the stage's floor to 2.5, and depends only on the seed, the cell and the count. A training sweep then moves each stage's least draw to the stage's floor and its greatest to 2.5, so that the box the model is trained on reaches both ends of every stage. A pool drawn only to be scored (the regret pools, a fresh draw) keeps the plain draw, with `--draw plain`. A stage's floor is the largest ratio of bin minimum to width over its devices, and at least 0.5. On dfxtp_1 only the output stage can shrink (floor 0.646), as every other stage holds a device at its bin minimum. A variant is named after its effective scales (the stage's legal widths over the original ones), for example `sky130_fd_sc_hd__dfrtp_4__c140_m100_s100_o100`, and the unmodified cell keeps its kit name. A stage that the cell lacks is refused, and a requested scale that legalisation cancels is built as it comes out and warned of (slave=0.8 on dfrtp_4 builds s100). Variant netlists go to `build/sweep/netlists/`.
 
 **What a variant runs.** Every delay arc runs on the training grid (the first, third, fifth and seventh of the kit's seven slews and loads), at the midpoints of its intervals in both axes (nine points, one in each cell of the grid, which no fit sees) and at the reference condition (0.0531329 ns, 0.005 pF). Every side state is screened at the grid's four corners. The unmodified cell's choice runs on the grid, together with any side state slower at a corner by more than a quarter of the bound, and each point takes the largest delay. The step rule, its reruns and the quarter-step check at the four corners are the full method's. Each input pin's capacitance is measured at the reference slew, leakage in every state, and the energies on the kit power index's first and last slew and load and at the reference (3 x 3 points per arc, three slews per pin).
 
@@ -175,7 +175,7 @@ Variants run one to a worker process, as many as there are cores, and each runs 
     .venv/bin/reflop fit --split sizing --label full
     .venv/bin/reflop evaluate --split sizing --label full
 
-`reflop split` writes the three held-out sets of a stored sweep to `build/split/CORNER[.LABEL].json`, in the manner of the CellBench paper (its unseen sizings, topologies and functions). The sizing split holds out three variants of every cell, drawn with seed 7. The topology split holds out every variant of sdfxtp_2 (`--family`), and the function split every variant of the latch and the clock gate, training on the flops. The unmodified cell of a held-out family is characterised directly, because every prediction is anchored to it, and it is counted on neither side. A variant that failed in the sweep is left out and named. `--splits sizing` writes one split, which is what CI does, since its sweep holds dfxtp_1 alone and the other two would have nothing to hold out. A split with an empty side fails.
+`reflop split` writes the three held-out sets of a stored sweep to `build/split/CORNER[.LABEL].json`, in the manner of the CellBench paper (its unseen sizings, topologies and functions). The sizing split holds out three variants of every cell, drawn with seed 7 among those that hold no stage's least or greatest scale of the cell, so every held-out sizing lies inside the box of its training variants and the end variants always train. A variant of a held-out family or function that lies outside the box of every training variant is left out of its split by name, with the stage and the box, and `evaluate` counts it as not predicted. Loading a split refuses one whose held-out variant lies outside its training box. The topology split holds out every variant of sdfxtp_2 (`--family`), and the function split every variant of the latch and the clock gate, training on the flops. The unmodified cell of a held-out family is characterised directly, because every prediction is anchored to it, and it is counted on neither side. A variant that failed in the sweep is left out and named. `--splits sizing` writes one split, which is what CI does, since its sweep holds dfxtp_1 alone and the other two would have nothing to hold out. A split with an empty side fails.
 
 `reflop fit` and `reflop evaluate` never take the cell lists of a split file as written. Loading a split reads the stored sweep it was made from, finds the cell of every name in the sweep's records and rebuilds each side's cell list from them. The split is refused, with every problem named, when a name is not in the sweep, when a written cell list differs from the rebuilt one, or when any two of the training variants, held-out variants and anchors share a name. In the topology and function splits the training and held-out cells must be disjoint as well. That is what catches a leak that keeps the names apart, for example sdfxtp_2's unmodified run moved into the topology split's training list, or one of its variants moved off the held-out list.
 
@@ -185,16 +185,16 @@ Variants run one to a worker process, as many as there are cores, and each runs 
 
 | Target | Form | Bound |
 |---|---|---|
-| each table of each arc | warp of the base's refined table, T(s, C) = g T0(s, C / k) + o0 + o1 s | 5% or 2 ps |
+| each table of each arc | warp of the base's refined table, T(s, C) = g T0(s / m, C / k) + o0 + o1 s, regressed as log g, log k less the log of the output stage's scale, o0 and o1 s_ref as shares of the base's own value at the reference condition, and log m | 5% or 2 ps |
 | rise and fall capacitance of each pin | log of the ratio to the base | 5% or 0.05 fF |
 | leakage of each state | log of the ratio to the base | 5% or 20 pW |
 | energy of each pin and arc, rise and fall | ratio r to the base's table, E = r E0(s, C), by least squares over the variant's points | 5% or 2 fJ |
-| delay_rise, delay_fall, leakage and energy labels | log of the ratio to the base | as their figure |
+| delay_rise, delay_fall, leakage and energy labels | taken from the predicted tables, leakage states and clock energy by the sweep's own rules, never regressed | as their figure |
 | gate area | computed from the netlist | |
 
-The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, over the range in which every C / k stays on the base's load index, because a search over all four stalls at the kinks of the interpolated table. A transition table takes the k of its edge's delay table. Fitted alone, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k, fitted with a free k on the code of 6f56104), which no regressor could follow. A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left.
+The warp is fitted to each variant's 4 x 4 training grid in shares of the bound. g, o0 and o1 enter linearly, so the fit solves them exactly for each k and searches k alone, because a search over all four stalls at the kinks of the interpolated table. k ranges over the values for which every C / k stays between the base's first load and one interval past its last. The slew scale m is measured, not searched: it is the mean ratio of the variant's value to the base's at the least slew and the two lightest loads, held to 0.5 to 2. With a slow input a flop's output follows the input ramp (dfrtp_4's RESET_B to Q fall transition does from about 0.63 ns in the base), and a variant with faster stages reaches that tail at a smaller slew, in proportion to its own fast-input, light-load time. The grid has no slew between 0.28 and 1.5 ns, so without m the warp missed the 0.89 ns centre by up to 3.6 times the bound. Reading the base at s / m may take it past either end of its slew index, where it is extended linearly. A transition table has its own k, pulled towards its delay table's by 3 shares of the bound for each e-fold. Tied to it, the transition missed at slow inputs, and free, its g and k trade along a valley of nearly equal misses (on the CI sweep g ran from 0.52 to 0.99 at equal slope g / k, fitted with a free k on the code of 6f56104). A weak pull of g towards 1 (0.1 in shares of the bound) picks one point in what valley is left. Other forms tried on the full sweep drawn at 69908f9 are in the design review (rows W1 to W6); this one took the worst warp residual over its 77 variants from 3.60 to 0.99 times the bound and those past 0.75 from 13 to 2.
 
-**Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row by its worst share of the bound. The family whose worst row is least wins and the mean breaks ties, because the gate is on the worst. A family that reads any row off the base's index is ruled out. Tables whose k ends where C / k meets an end of the base's load index are named. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
+**Fit.** `reflop fit --split S` first prints the warp residual of every variant of the sweep, the worst share of the bound over its grid, centres and reference, and names each variant past 0.75 (the warp's and the regression's share). It then fits one regressor a target column for each group of rows that share a kind, a role and a table or edge, from the variant features, the row's own pin descriptors (the gate width on its pin's net), and the ratio and inverse ratio of every relative width. Ridge, a Gaussian process and gradient boosting are scored by grouped cross-validation over the training variants alone (five folds, seed 0), each held-back row by its worst share of the bound. In the sizing split, where every cell is seen, each family is also tried in two forms with per-cell terms: the pooled regression plus a ridge fitted on each cell's own residuals, and a regression of each cell's own. Each term is fitted again inside every fold on that fold's rows. The topology and function splits use the pooled form alone, and the fit refuses a training row of a held-out cell. The family and form whose worst row is least win and the mean breaks ties, because the gate is on the worst. The fits run with one BLAS thread, as the many small fits otherwise spend their time waiting for each other. A family that reads any row off the base's index is ruled out. Tables whose k ends where C / k meets an end of the base's load index are named. The model goes to `build/models/CORNER/SPLIT[.LABEL].joblib` with its training variants, feature names, the scikit-learn version, the commit and the spread of k.
 
 **Evaluate.** `reflop evaluate --split S` predicts every held-out variant from the stored model, never refitting, and compares each table over the variant's 16 grid points, 9 cell centres and reference point, each pin capacitance, leakage state and energy point, and the labels with their bounds. It prints the MAPE of each label and the worst share of each kind, names every variant that misses with its worst figure, writes histograms of each label's errors to `build/reports/CORNER/SPLIT[.LABEL]/` and a report to `build/reports/CORNER/SPLIT[.LABEL].md` (`--out` to put it elsewhere), and stores a summary beside the model. It fails on an empty held-out set, a model of another corner or split, a model trained on a held-out variant, and a variant that misses and is not listed in `signoff/pending` under its own key, `reflop:SPLIT:VARIANT`. A row of another split or a `reflop:warp:` row naming the same variant does not count. With `--gate`, which `make check` uses, every miss fails whether listed or not: that is the unseen-points gate. A target whose role no training cell has is not guessed and is a miss by name. `--pending-rows` prints a row for each miss.
 

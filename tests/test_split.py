@@ -535,3 +535,9 @@ def write_scaled_sweep(work, entries, effective):
     path = sweep.sweep_path(work, CORNER)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({**SETTINGS, "variants": variants}))
+
+
+def test_a_scale_past_an_end_by_the_last_bit_lies_inside():
+    box = {"slave": [1.0, 2.5]}
+    assert not split.outside(box, {"slave": 2.5000000000000004})
+    assert split.outside(box, {"slave": 2.5001}) == ["slave at 2.5001, outside 1.0000 to 2.5000"]

@@ -24,8 +24,7 @@ from reflop.model import anchor as anchoring, dataset, evaluate, features, fit, 
 from reflop.netlist import stages, variants
 from reflop.netlist.spice import read_subckt
 
-# a scale this close to an end of the trained box counts as inside it
-BOX_SLACK = 1e-9
+BOX_SLACK = splits.BOX_SLACK
 
 
 class PredictError(ReflopError):

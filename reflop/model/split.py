@@ -17,6 +17,9 @@ SPLITS = ("sizing", "topology", "function")
 SEED = 7
 HOLD = 3
 FAMILY = "sky130_fd_sc_hd__sdfxtp_2"
+# a scale this close to an end of a box counts as inside it, as the sum of legal widths may miss 2.5 by
+# the last bit
+BOX_SLACK = 1e-9
 
 KINDS = ("ff", "latch", "statetable")
 SIDES = ("training", "held_out", "anchors", "training_cells", "held_out_cells")
@@ -94,7 +97,7 @@ def outside(box, scales):
     for stage, scale in scales.items():
         if stage not in box:
             found.append(f"{stage} at {scale:.4f}, a stage of no training variant")
-        elif not box[stage][0] <= scale <= box[stage][1]:
+        elif not box[stage][0] - BOX_SLACK <= scale <= box[stage][1] + BOX_SLACK:
             found.append(f"{stage} at {scale:.4f}, outside {box[stage][0]:.4f} to {box[stage][1]:.4f}")
     return found
 

@@ -37,12 +37,28 @@ def test_a_size_under_the_count_of_end_variants_takes_them_all():
     assert sorted(found[1]["a"]) == ["a", "a__v1", "a__v2"]
 
 
-def test_a_size_past_the_usable_variants_fails_and_failed_ones_do_not_count():
+def test_failed_variants_never_train_and_a_size_they_leave_short_takes_every_usable_one():
     variants = _sweep()
     variants[3].status = "failed"
-    learning.subsets(variants, [7])
-    with pytest.raises(learning.LearningError, match="a: 7 usable variants, fewer than 8"):
-        learning.subsets(variants, [8])
+    found = learning.subsets(variants, [7, 8])
+    assert "a__v3" not in found[8]["a"]
+    assert len(found[7]["a"]) == 8 and len(found[8]["a"]) == 8
+    assert len(found[8]["b"]) == 9
+
+
+def test_a_size_past_the_variants_drawn_fails():
+    learning.subsets(_sweep(), [8])
+    with pytest.raises(learning.LearningError, match="a: 8 variants drawn, fewer than 9"):
+        learning.subsets(_sweep(), [9])
+
+
+def test_the_report_names_a_cell_that_failed_variants_left_short():
+    found = {"commit": "abc", "sweep": "full", "sweep_commit": "abc", "pool": "regret",
+             "failed_training": {"a": ["a__v3"]}, "left_out": [],
+             "results": [{"size": 8, "training": {"a": 7, "b": 8}, "short": {"a": 7}, "outside_box": 0,
+                          "modes": {}}]}
+    text = learning.markdown(found, "reflop learning", "learning.png")
+    assert "At 8 variants a cell, a trains on 7, every usable variant it has, as a__v3 failed" in text
 
 
 @pytest.mark.parametrize("text", ["", "6,,9", "6,x", "0,6", "6,6", None])

@@ -62,7 +62,33 @@ def test_a_k_whose_index_cannot_cover_the_kit_loads_is_refused():
     for scale in (3.0, 0.5):
         with pytest.raises(predict.PredictError, match="does not cover the kit's"):
             predict.written_loads(base.index_2, scale, KIT_LOADS)
-    assert predict.written_loads(base.index_2, 2.5, KIT_LOADS) == [0, 1, 2, 3, 4]
+    assert predict.written_loads(base.index_2, 2.5, KIT_LOADS) == ([0, 1, 2, 3, 4], None)
+    # the warp's reach past the last load: 280 fF plus one interval of 120 fF
+    limit = warp.load_limit(base)
+    assert limit == pytest.approx(400e-15)
+    # 160 fF over 0.39 is 410 fF, past the reach, and 3.0 still misses the first load
+    for scale in (3.0, 0.39):
+        with pytest.raises(predict.PredictError, match="does not cover the kit's"):
+            predict.written_loads(base.index_2, scale, KIT_LOADS, limit)
+
+
+@pytest.mark.parametrize("scale", [0.5, 0.401])
+def test_a_k_that_leaves_the_kit_last_load_within_the_reach_writes_it_after_the_base_points(scale):
+    base = base_table()
+    found = warp.Warp(1.07, scale, -12e-12, 4e-3)
+    keep, past = predict.written_loads(base.index_2, scale, KIT_LOADS, warp.load_limit(base))
+    assert keep == [1, 2, 3, 4, 5] and past == KIT_LOADS[1]
+    slews, loads, rows = predict.warped_table(found, base, KIT_LOADS)
+    assert loads[-2] == pytest.approx(280e-15 * scale) and loads[-1] == KIT_LOADS[1]
+    for i, slew in enumerate(slews):
+        # the written point past the base's end is the warp: the base's last interval read on in a line
+        last, before = base.values[i][5], base.values[i][4]
+        read = last + (last - before) * (KIT_LOADS[1] / scale - 280e-15) / 120e-15
+        assert rows[i][-1] == pytest.approx(1.07 * read - 12e-12 + 4e-3 * slew, rel=1e-9)
+        # read linearly between the last two written loads, the table gives the warp there too
+        middle = (loads[-2] + loads[-1]) / 2
+        linear = (rows[i][-2] + rows[i][-1]) / 2
+        assert linear == pytest.approx(float(found.apply(base, slew, middle)), rel=1e-9)
 
 
 def predicted_arc(rise_loads, fall_loads):

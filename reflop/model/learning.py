@@ -38,8 +38,13 @@ def subsets(variants, sizes, seed=SEED):
 
     The variants that hold an end of a stage always train, so a size under their count takes them all.
     The others join in an order drawn from the seed and the cell alone, so every smaller set lies
-    inside every larger one.
+    inside every larger one. A size past the variants the cell drew fails; one that only the cell's
+    failed variants leave short takes every usable one, which the training counts show.
     """
+    drawn = {}
+    for variant in variants:
+        if variant.index != 0:
+            drawn[variant.cell] = drawn.get(variant.cell, 0) + 1
     usable = [variant for variant in variants if variant.status != "failed"]
     effective = {variant.name: variant.effective for variant in usable}
     entries = [splits.Entry(variant.cell, variant.name, variant.index, False) for variant in usable]
@@ -56,8 +61,8 @@ def subsets(variants, sizes, seed=SEED):
         generator = np.random.default_rng(zlib.crc32(f"{seed}/{cell}".encode()))
         order = [rest[k] for k in generator.permutation(len(rest))]
         for size in sizes:
-            if size > len(sized):
-                raise LearningError(f"{paths.short_name(cell)}: {len(sized)} usable variants, fewer than {size}")
+            if size > drawn.get(cell, 0):
+                raise LearningError(f"{paths.short_name(cell)}: {drawn.get(cell, 0)} variants drawn, fewer than {size}")
             found[size][cell] = bases + pinned + order[:max(0, size - len(pinned))]
     return found
 
@@ -112,8 +117,14 @@ def run(corner, work=Path("build"), label="full", pool="regret", sizes=SIZES, co
             modes[count] = figures
             log(f"  {evaluate.MODE_TEXT[count]}: {figures['passed']} of {figures['scored']} within every bound, "
                 f"worst {figures['worst']:.3f}")
-        results.append({"size": size, "training": actual, "outside_box": outside, "modes": modes})
+        short = {paths.short_name(cell): count for cell, count in actual.items() if count < size}
+        results.append({"size": size, "training": actual, "short": short, "outside_box": outside, "modes": modes})
+    failed_training = {}
+    for variant in variants:
+        if variant.status == "failed":
+            failed_training.setdefault(paths.short_name(variant.cell), []).append(variant.name)
     return {"corner": corner, "sweep": label, "sweep_commit": settings.get("commit", ""), "pool": pool,
+            "failed_training": failed_training,
             "commit": commit(), "seed": SEED, "sizes": list(sizes), "left_out": left_out, "results": results}
 
 
@@ -184,7 +195,11 @@ def markdown(found, command, picture):
             lines.append(f"| {item['size']} | {training} | {evaluate.MODE_TEXT[int(count)]} | "
                          f"{figures['passed']} of {figures['scored']} | {figures['worst']:.3f} | {mapes} | {worsts} |")
     lines += [""]
+    failed = found.get("failed_training", {})
     for item in found["results"]:
+        for cell, count in item.get("short", {}).items():
+            lines.append(f"At {item['size']} variants a cell, {cell} trains on {count}, every usable variant it has, "
+                         f"as {', '.join(failed.get(cell, [])) or 'the rest'} failed in the training sweep.")
         if item["outside_box"]:
             lines.append(f"At {item['size']} variants a cell, {item['outside_box']} pool variants lie outside the "
                          "fit's trained box by a stage, and are scored all the same.")

@@ -120,16 +120,26 @@ def check_spread(model, row, found):
 
 # tables as they are written
 
-def written_loads(base_loads, scale, kit_loads):
-    """Indices into the base's load index whose loads times k just cover the kit's load range."""
+def written_loads(base_loads, scale, kit_loads, limit=None):
+    """(indices into the base's load index whose loads times k just cover the kit's load range, and a load
+    written past them or None).
+
+    Where the base's last load times k falls short of the kit's last load, and the kit's last load over k
+    lies within limit, the greatest load at which the warp reads the base, the kit's last load is written
+    after them: the warp reads the base's last interval on past its end in a straight line, so a tool
+    reading the written table linearly there reads the warp itself, which is what reflop evaluate scores.
+    """
     loads = np.asarray(base_loads, dtype=float) * scale
     low, high = min(kit_loads), max(kit_loads)
     below = [i for i, load in enumerate(loads) if load <= low * (1 + 1e-9)]
     above = [i for i, load in enumerate(loads) if load >= high * (1 - 1e-9)]
-    if not below or not above:
-        raise PredictError(f"the base's load index times k = {scale:.4f} spans {loads[0]:.4g} to {loads[-1]:.4g} F, "
-                           f"which does not cover the kit's {low:.4g} to {high:.4g} F")
-    return list(range(below[-1], above[0] + 1))
+    if below and above:
+        return list(range(below[-1], above[0] + 1)), None
+    if below and limit is not None and high <= limit * scale * (1 + 1e-9):
+        return list(range(below[-1], len(loads))), float(high)
+    reach = f" or its reach of {limit * scale:.4g} F" if limit is not None else ""
+    raise PredictError(f"the base's load index times k = {scale:.4f} spans {loads[0]:.4g} to {loads[-1]:.4g} F"
+                       f"{reach}, which does not cover the kit's {low:.4g} to {high:.4g} F")
 
 
 def written_slews(base_slews, slew_scale):
@@ -149,11 +159,12 @@ def written_slews(base_slews, slew_scale):
 def warped_table(found, base, kit_loads):
     """(slew index, load index, rows) of a warp written at the base's own points, g T0(s_i, C_j) + o(m s_i)
     at s = m s_i and C = k C_j, besides the base's own slews."""
-    keep = written_loads(base.index_2, found.scale, kit_loads)
-    loads = np.asarray(base.index_2)[keep] * found.scale
+    keep, past = written_loads(base.index_2, found.scale, kit_loads, warp.load_limit(base))
+    loads = [float(base.index_2[j] * found.scale) for j in keep] + ([past] if past is not None else [])
     slews = written_slews(base.index_1, found.slew_scale)
-    rows = [[float(value) for value in found.apply(base, np.full(len(keep), slew), loads)] for slew in slews]
-    return slews, [float(base.index_2[j] * found.scale) for j in keep], rows
+    rows = [[float(value) for value in found.apply(base, np.full(len(loads), slew), np.asarray(loads))]
+            for slew in slews]
+    return slews, loads, rows
 
 
 def predicted_arcs(rows, vectors, model, header, kit_cell, spread=True):

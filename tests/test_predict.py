@@ -77,18 +77,26 @@ def test_a_k_that_leaves_the_kit_last_load_within_the_reach_writes_it_after_the_
     base = base_table()
     found = warp.Warp(1.07, scale, -12e-12, 4e-3)
     keep, past = predict.written_loads(base.index_2, scale, KIT_LOADS, warp.load_limit(base))
-    assert keep == [1, 2, 3, 4, 5] and past == KIT_LOADS[1]
+    # the base's last point (280 fF) gives way to the kit's last load
+    assert keep == [1, 2, 3, 4] and past == KIT_LOADS[1]
     slews, loads, rows = predict.warped_table(found, base, KIT_LOADS)
-    assert loads[-2] == pytest.approx(280e-15 * scale) and loads[-1] == KIT_LOADS[1]
+    assert loads[-2] == pytest.approx(160e-15 * scale) and loads[-1] == KIT_LOADS[1]
     for i, slew in enumerate(slews):
         # the written point past the base's end is the warp: the base's last interval read on in a line
         last, before = base.values[i][5], base.values[i][4]
         read = last + (last - before) * (KIT_LOADS[1] / scale - 280e-15) / 120e-15
         assert rows[i][-1] == pytest.approx(1.07 * read - 12e-12 + 4e-3 * slew, rel=1e-9)
-        # read linearly between the last two written loads, the table gives the warp there too
-        middle = (loads[-2] + loads[-1]) / 2
-        linear = (rows[i][-2] + rows[i][-1]) / 2
-        assert linear == pytest.approx(float(found.apply(base, slew, middle)), rel=1e-9)
+        # read linearly between the last two written loads, the table gives the warp there too, on
+        # both sides of the base's last load times k, which is no longer written
+        for at in (0.3, 0.5, 0.9):
+            load = loads[-2] + at * (loads[-1] - loads[-2])
+            linear = rows[i][-2] + at * (rows[i][-1] - rows[i][-2])
+            assert linear == pytest.approx(float(found.apply(base, slew, load)), rel=1e-9)
+    # off the grid in slew too, in the last interval of both axes
+    slew = (slews[-2] + slews[-1]) / 2
+    load = (loads[-2] + 3 * loads[-1]) / 4
+    read = (rows[-2][-2] + 3 * rows[-2][-1]) / 8 + (rows[-1][-2] + 3 * rows[-1][-1]) / 8
+    assert read == pytest.approx(float(found.apply(base, slew, load)), rel=1e-9)
 
 
 def predicted_arc(rise_loads, fall_loads):

@@ -126,8 +126,9 @@ def written_loads(base_loads, scale, kit_loads, limit=None):
 
     Where the base's last load times k falls short of the kit's last load, and the kit's last load over k
     lies within limit, the greatest load at which the warp reads the base, the kit's last load is written
-    after them: the warp reads the base's last interval on past its end in a straight line, so a tool
-    reading the written table linearly there reads the warp itself, which is what reflop evaluate scores.
+    in place of the base's last point. At every slew the warp is linear in load over the base's last
+    interval and on past its end, so the line from the last base point kept to the kit's last load is the
+    warp itself, which is what reflop evaluate scores there, and no interval is left too short to read.
     """
     loads = np.asarray(base_loads, dtype=float) * scale
     low, high = min(kit_loads), max(kit_loads)
@@ -135,8 +136,8 @@ def written_loads(base_loads, scale, kit_loads, limit=None):
     above = [i for i, load in enumerate(loads) if load >= high * (1 - 1e-9)]
     if below and above:
         return list(range(below[-1], above[0] + 1)), None
-    if below and limit is not None and high <= limit * scale * (1 + 1e-9):
-        return list(range(below[-1], len(loads))), float(high)
+    if below and below[-1] < len(loads) - 1 and limit is not None and high <= limit * scale * (1 + 1e-9):
+        return list(range(below[-1], len(loads) - 1)), float(high)
     reach = f" or its reach of {limit * scale:.4g} F" if limit is not None else ""
     raise PredictError(f"the base's load index times k = {scale:.4f} spans {loads[0]:.4g} to {loads[-1]:.4g} F"
                        f"{reach}, which does not cover the kit's {low:.4g} to {high:.4g} F")

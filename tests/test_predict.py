@@ -292,11 +292,13 @@ def test_the_rows_asked_for_are_the_rows_the_model_was_trained_on(work):
 
 
 def written_table(library, name, table):
+    """(slew index, load index, rows) of a written table, in seconds and farads."""
     cell = parse_liberty(library.read_text()).get_groups("cell")[0]
     pin = {group.args[0]: group for group in cell.get_groups("pin")}["Q"]
     group = pin.get_groups("timing")[0].get_groups(table)[0]
+    index_1 = [float(x) * 1e-9 for x in group["index_1"][0].value.split(",")]
     index_2 = [float(x) * 1e-12 for x in group["index_2"][0].value.split(",")]
-    return index_2, [[value * 1e-9 for value in row] for row in group.get_array("values")]
+    return index_1, index_2, [[value * 1e-9 for value in row] for row in group.get_array("values")]
 
 
 @pytest.mark.built
@@ -310,17 +312,20 @@ def test_a_written_point_checked_by_hand_for_a_rise_and_a_fall(held_out):
     written = {}
     for name in ("cell_rise", "cell_fall"):
         fitted = arc.warps[name]
-        loads, values = written_table(library, name, name)
+        slews, loads, values = written_table(library, name, name)
         column = min(range(len(loads)), key=lambda k: abs(loads[k] - fitted.scale * base.index_2[j]))
         assert loads[column] == pytest.approx(fitted.scale * base.index_2[j], rel=1e-6)
+        # the written slews hold the base's own and m times them, so the base's fourth is a row of its own
+        row = min(range(len(slews)), key=lambda k: abs(slews[k] - slew))
+        assert slews[row] == pytest.approx(slew, rel=1e-6)
         # the base read at slew / m, between its own slews
         read = slew / fitted.slew_scale
         k = max(0, min(int(np.searchsorted(base.index_1, read)) - 1, len(base.index_1) - 2))
         across = (read - base.index_1[k]) / (base.index_1[k + 1] - base.index_1[k])
         at = base.values[name][k][j] * (1 - across) + base.values[name][k + 1][j] * across
         by_hand = fitted.gain * at + fitted.offset + fitted.slope * slew
-        assert values[i][column] == pytest.approx(by_hand, rel=1e-6)
-        written[name] = (values[i][column], by_hand)
+        assert values[row][column] == pytest.approx(by_hand, rel=1e-6)
+        written[name] = (values[row][column], by_hand)
     # a swapped edge or a factor of 2 is far outside that
     rise, fall = written["cell_rise"][0], written["cell_fall"][0]
     assert not math.isclose(rise, written["cell_fall"][1], rel_tol=1e-3)
@@ -345,7 +350,7 @@ def test_the_unmodified_cell_comes_back_within_the_warps_share_at_every_grid_poi
     (arc,) = unmodified.result.timing
     for name, values in arc.values.items():
         table = warp.Table.of(base.index_1, base.index_2, base.values[name])
-        slew, load = np.meshgrid(base.index_1, arc.indexes[name], indexing="ij")
+        slew, load = np.meshgrid(arc.slews.get(name, base.index_1), arc.indexes[name], indexing="ij")
         direct = table.at(slew.ravel(), np.clip(load.ravel(), base.index_2[0], base.index_2[-1]))
         share = np.abs(np.asarray(values).ravel() - direct) / warp.bound(direct)
         inside = (load.ravel() >= base.index_2[0]) & (load.ravel() <= base.index_2[-1])

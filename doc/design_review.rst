@@ -455,7 +455,7 @@ Prediction, its analysis and the timed paths take in row T3 of the third review,
      - The ring sees a variant only as CLK pin capacitance, so a predicted dfxtp_1 whose CLK to Q tables are off by a factor of 2 passes it, and the timed-paths gate covers no written arc.
      - high
      - Beside the ring, ``reflop ring --chain`` times a ripple divider of a flop, a chain of open latches and a chain of clock gates, in ngspice and in OpenSTA from the written Liberty, within 10%. Both gate CI.
-     - ``make ring`` in ``make check`` (ring of 11 and chain of 4 on the characterised dfxtp_1, dlxtp_1 and dlclkp_2 and the predicted c121_m166_s124_o099); ``tests/test_ring.py`` (a copy of the written dfxtp_1 with CLK to Q doubled passes the ring and fails the divider, +2.31% against +97.8% and +98.0% at 11 and 4 stages)
+     - ``make ring`` in ``make check`` (ring of 11 and chain of 4 on the characterised dfxtp_1, dlxtp_1 and dlclkp_2 and the predicted c189_m155_s147_o174, a held-out variant of the sweep drawn pinned); ``tests/test_ring.py`` (a copy of the written dfxtp_1 with CLK to Q doubled passes the ring and fails the divider, +2.31% against +97.8% and +98.0% at 11 and 4 stages)
    * - Q3
      - OpenSTA cannot time a chain of open latches as one path.
      - high
@@ -465,7 +465,7 @@ Prediction, its analysis and the timed paths take in row T3 of the third review,
      - Pools of 12 variants a cell make a 5% budget round to one, so the two budgets of the report give the same figure.
      - low
      - The regret report says where two budgets take the same count in a pool. Pools of 40 variants a cell come from a regret sweep with another seed, outside CI.
-     - ``tests/test_regret.py`` (a budget rounded up, the note where two budgets coincide); the regret sweep of 40 variants of dfxtp_1, dlxtp_1 and dlclkp_2 scored by the three models in ``reports/tt_025C_1v80/regret_pools.*.md``, where 5% takes two variants; the pools of the other three cells are ``reflop:regret``
+     - ``tests/test_regret.py`` (a budget rounded up, the note where two budgets coincide); the regret sweep of 40 variants of each of the six cells (``make regret-pools`` at 7e8915a, 246 drawn plainly with seed 40, 2 failed), scored by the three models in ``reports/tt_025C_1v80/regret_pools.*.md``, where 5% takes two variants, and by the learning curve in ``reports/tt_025C_1v80/learning.md``
 
 The anchored mode of ``predict`` and ``evaluate`` was given, as a changed plan, to a reviewer who had no part in it, with the requirements only. Their findings are A1 to A9.
 
@@ -595,6 +595,11 @@ The zero-shot model across the six cells (targets relative to the cell, labels t
      - high
      - A training sweep moves each stage's least draw to its floor and its greatest to 2.5 (``reflop sweep``, ``--draw plain`` for pools). The variants holding an end always train, and loading a split refuses a held-out variant outside its training box.
      - ``tests/test_sweep.py`` (both ends in either order, the inner strata kept); ``tests/test_split.py``; ``tests/test_learning.py``
+   * - Z12
+     - ``reflop evaluate`` scores a warp up to one interval past the base's last load, while ``predict`` wrote only base points times k and refused a k whose index fell short of the kit's last load. So edfxtp_1 c134_m187_s173_o075 of the full sweep, found within every bound (0.972 of the bound), was refused by ``make full-predicted`` (k = 0.548 reaching 0.160 of the kit's 0.171 pF).
+     - medium
+     - Where the kit's last load over k lies within the warp's reach, it is written in place of the base's last point. At each slew the warp is a straight line in load over the base's last interval and past it, so the written table read linearly is the warp that was scored, and no short last interval is written. Past the reach the prediction is still refused. A review of the change with the requirements only found that the reach could write values past what evaluate had scored: the point written is the kit's last load, a point of every held-out variant's grid, and the variant refused before passed all 23 signoff items once written (6.17% worst, a slew between points).
+     - ``tests/test_predict.py`` (the written point by hand, linear reads at three places of the last interval and off the grid in slew, a k just inside and one just past the reach); ``make full-predicted`` at d4e3aee (reports/tt_025C_1v80/predicted.md)
    * - W1
      - A predicted table written at the base's slews alone is read linearly across the bend that m moves, so the tool's value between written slews is not the warp's.
      - high

@@ -69,3 +69,12 @@ def test_garbled_sizes_fail(text):
 
 def test_sizes_are_read_in_order():
     assert learning.parse_sizes("12,6,9") == [6, 9, 12]
+
+
+def test_a_pool_variant_not_predicted_is_reported_so_and_not_as_a_figure():
+    figures = {"passed": 1, "scored": 2, "worst": float("inf"), "mape": {}, "worst_by_label": {},
+               "variant": "a__v9", "item": "warp CLK->Q cell_rise grid: outside the base's reach"}
+    found = {"commit": "abc", "sweep": "full", "sweep_commit": "abc", "pool": "regret", "left_out": [],
+             "results": [{"size": 8, "training": {"a": 8}, "outside_box": 0, "modes": {0: figures}}]}
+    text = learning.markdown(found, "reflop learning", "learning.png")
+    assert "| 1 of 2 | not predicted |" in text and "inf" not in text

@@ -192,8 +192,9 @@ def markdown(found, command, picture):
             mapes = " | ".join(f"{figures['mape'][name]:.2f}" if name in figures["mape"] else "" for name in evaluate.LABELS)
             worsts = " | ".join(f"{figures['worst_by_label'][name]:.2f}" if name in figures["worst_by_label"] else ""
                                 for name in evaluate.LABELS)
+            worst = f"{figures['worst']:.3f}" if math.isfinite(figures["worst"]) else "not predicted"
             lines.append(f"| {item['size']} | {training} | {evaluate.MODE_TEXT[int(count)]} | "
-                         f"{figures['passed']} of {figures['scored']} | {figures['worst']:.3f} | {mapes} | {worsts} |")
+                         f"{figures['passed']} of {figures['scored']} | {worst} | {mapes} | {worsts} |")
     lines += [""]
     failed = found.get("failed_training", {})
     for item in found["results"]:

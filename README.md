@@ -167,7 +167,7 @@ The sweep first characterises each unmodified cell by the full method (from the 
 
 The unmodified cell is characterised by the full method on the kit's load index with one load added below it and one above (the kit's first over 2.5 times 1.1, and its last times 1.1 over the output stage's floor), so that the index times any load scale from the floor to 2.5 still spans the kit's loads. This is done for every kit cell with storage, and the written Liberty keeps only the loads within the kit's range, so signoff compares the kit's range with the kit. The sweep stores its settings and every variant in `build/sweep/CORNER.json` (each variant also in `build/sweep/CORNER/NAME.json` as it finishes), with the training grid, centres and reference of each arc, pin capacitances, leakage states, energies, the labels and the ngspice work by deck kind. Nothing of it is committed.
 
-Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. In CI's sweep of dfxtp_1 and 15 variants (`.ci/run` on a clean clone of fae2958 on two cores) a variant took 127 s of ngspice CPU on average: grid and centres 40 s, the quarter-step check 44 s, pins 7 s, leakage 1 s and energy 35 s. The whole sweep took 1087 s of the run's 2804 s. `reports/tt_025C_1v80/sweep.md` reports the six cells' sweep of `make full-sweep` (12 variants a cell), with its one failed variant and the reason.
+Variants run one to a worker process, as many as there are cores, and each runs its own ngspice jobs one after another. In CI's sweep of dfxtp_1 and 15 variants (`.ci/run` on a clean clone of fae2958 on two cores) a variant took 127 s of ngspice CPU on average: grid and centres 40 s, the quarter-step check 44 s, pins 7 s, leakage 1 s and energy 35 s. The whole sweep took 1087 s of the run's 2804 s. `reports/tt_025C_1v80/sweep.md` reports the six cells' sweep of `make full-sweep` (12 variants a cell, drawn pinned at 7e8915a), with its one failed variant and the reason. That sweep took 13040 s of ngspice CPU (dfxtp_1 1107, dfrtp_4 3211, sdfxtp_2 4501, edfxtp_1 2221, dlxtp_1 1367, dlclkp_2 633 s, the unmodified cells included) and 2538 s of wall time on eight cores, which it shared for most of that time with the regret sweep below.
 
 ## Models
 
@@ -205,15 +205,15 @@ The warp is fitted to each variant's 4 x 4 training grid in shares of the bound.
 
 The model is loaded and never refitted. The command refuses a sweep that shares a variant with the model's training list, and a cell whose characterisation differs from the one the model was fitted against, because every target is relative to that base. Such a score is never a gate, so `--gate` with `--sweep` is refused. A miss is listed under `reflop:LABEL:VARIANT` (`reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068`), and `--pending-rows` prints rows in that form. The report and histograms go to `build/reports/CORNER/scores/LABEL/` and the summary to `build/models/CORNER/scores/LABEL/`, so a score never overwrites the split's own evaluation. The label must be one word and must not be the name of a split, `warp` or `sweep`, whose rows already name variants.
 
-The CI sample's three held-out variants are within every bound, the worst a rise transition at 0.66 of the bound (`make full-check` at b6baa7c). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`, each with the distance of every held-out variant and its regret table (`make full-model`, the sizing model fitted at 421c9c1 and the other two at da5dd79, on the sweep drawn again at 69908f9 by the command of `make full-sweep`):
+The CI sample's three held-out variants (dfxtp_1 c189_m155_s147_o174, c111_m115_s165_o086 and c161_m149_s140_o155) are within every bound, the worst a CLK to Q cell_rise at 0.762 of the bound at 1.5 ns and 0.5 fF, and 0.546, 0.520 and 0.429 with 1, 2 and 4 anchors (`make sweep model` at ed27fdd, on the sweep drawn pinned). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`, each with the distance of every held-out variant and its regret table (`make full-model`, fitted at 7e8915a and evaluated at d4e3aee, on the sweep that `make full-sweep` drew pinned at 7e8915a). Beside them, the figures of the same splits before the targets were made relative to the cell and before the warp's slew scale, on the sweep drawn plainly at 69908f9 (the sizing model fitted at 421c9c1, the other two at da5dd79). The two draws hold different variants, as the pinned draw moved each stage's ends, so the columns compare methods and not the same variants:
 
-| Split | Held-out variants within every bound | MAPE delay_rise, delay_fall, leakage, energy (%) | Worst table (share of the bound) |
-|---|---|---|---|
-| sizing | 2 of 18 | 3.32, 3.15, 1.66, 0.16 | 6.57 (dfrtp_4's clear arc) |
-| topology | 0 of 11 | 6.00, 7.35, 1.03, 2.50 | 3.39 |
-| function | 0 of 24 | 23.67, 15.79, 4.58, 7.81 | not predicted (dlxtp_1's D to Q has no trained role) |
+| Split | Within every bound | MAPE delay_rise, delay_fall, leakage, energy (%) | Worst share of the bound | Before: within every bound | Before: MAPE (%) |
+|---|---|---|---|---|---|
+| sizing | 13 of 18 | 1.46, 1.28, 1.47, 0.55 | 6.30 (dfrtp_4 c128_m219_s111_o189, clear arc cell_fall at 0.053 ns and 0.5 fF) | 2 of 18 | 3.32, 3.15, 1.66, 0.16 |
+| topology | 0 of 11 | 6.51, 4.77, 3.65, 1.23 | 9.07 (sdfxtp_2 c128_m250_s114_o065, CLK to Q fall energy at 1.5 ns) | 0 of 11 | 6.00, 7.35, 1.03, 2.50 |
+| function | 0 of 24 | 23.92, 6.17, 2.62, 7.92 | not predicted (dlxtp_1's D to Q has no trained role) | 0 of 24 | 23.67, 15.79, 4.58, 7.81 |
 
-Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and every variant that misses stands in `signoff/pending` by name with its figure.
+Where every cell is seen, the model now holds most held-out sizings, and the label MAPE of both delays is under 1.5%, against the CellBench paper's best 7.1% and 8.8% on the worst rise and fall delay of its hardest set. What is left in the sizing split is dfrtp_4's clear arc on two variants and three transitions (dfrtp_4's CLK to Q rise, dlxtp_1's D to Q fall and dlclkp_2's CLK to GCLK rise). For an unseen topology, every variant misses on its CLK to Q fall energy at the slowest slew, 5.1 to 9.1 times the bound, while its delay labels stay within 2.8 of the bound. For an unseen function, no flop has the latch's D to Q, so no latch variant is predicted, and the clock gate's CLK to GCLK, a clock arc, is read off what the flops' CLK to Q does: its intrinsic delay at the least slew and load misses by 3.7 to 9.9 times the bound, and the delay_rise MAPE of 23.92% is over the clock gate's variants alone. Every variant that misses stands in `signoff/pending` by name with its figure.
 
 **Structural distance.** The evaluation also gives every variant it scores a structural distance to the nearest training topology, as the CellBench paper does. We read the netlist as a graph of devices and nets, with each device joined to its nets by the terminals it meets them on. Devices are labelled by polarity alone, because a widened special nfet is written as nfet_01v8, and nets by role (power, ground, input pin, output pin or internal), never by name or width. The Weisfeiler-Lehman subtree hashes of networkx (three iterations, with the initial labels) are counted into a bag for each netlist, and the distance is the cosine distance between two bags. The training topologies are the unmodified cells of the model's training variants. A sizing leaves the graph as it was, so every distance of the sizing split is 0, and neither the order nor the names of the devices change it. On the extracted netlists, sdfxtp_2 lies 0.094 from its nearest training topology in the topology split (edfxtp_1), and in the function split the latch and the clock gate lie 0.144 and 0.148 from theirs. The report lists each variant's distance and nearest topology, and a plot of each label's absolute error against the distance goes beside the histograms as `LABEL_distance.png`. A split with no variant to plot fails.
 
@@ -223,15 +223,29 @@ Pooled over six cells, the regressors do far worse than on dfxtp_1 alone, and ev
 
 It reads the split's stored model and held-out variants exactly as `evaluate` does, with no refit and no simulation. Each cell's held-out variants form one pool, and the best value of every label (delays, leakage, energy and gate area) is the least. For each label and budget k we take the k variants of least predicted value and choose the one of least direct value among them. Its regret is the gap to the pool's best direct value, in percent of that best. The random reference uses the same k and is the exact expectation over every subset of k variants, not a draw: with the direct values sorted v1 <= ... <= vn, the least of a subset is vi with probability C(n - i, k - 1) / C(n, k). A pick within 1% of the pool's best is near-optimal. A budget is a count (1) or a share of the pool (5%), rounded up to at least one variant, and a budget of 0, one larger than a pool or text that is neither fails. Equal predictions are ranked by variant name, so the pick never changes from run to run, and two variants that tie for the best both give a regret of 0. The table gives, for each label and budget, the model's mean regret over cells, the random reference's and both near-optimal rates, and it names every pool in which two budgets take the same count. With 12 variants a cell, 5% takes one variant and its rows equal those of a budget of 1. The table is printed and written to `build/reports/CORNER/SPLIT[.LABEL].regret.md` (`--out` to put it elsewhere), and the evaluation report carries it for budgets 1 and 5%. Regret is reported and never gated.
 
-Pools of 12 make the two budgets alike, so a regret sweep of 40 variants a cell with another seed is scored against each model of the full sweep (`reflop sweep --cells dfxtp_1,dlxtp_1,dlclkp_2 --variants 40 --seed 40 --label regret`, then `reflop evaluate --split S --label full --sweep regret`). There 5% takes two variants. Mean regret over the three pools and the five labels, at 25495d9 (`reports/tt_025C_1v80/regret_pools.sizing.md`, `.topology.md` and `.function.md`):
+Pools of 12 make the two budgets alike, so a regret sweep of 40 variants of each of the six cells, drawn plainly with another seed, is scored against each model of the full sweep (`make regret-pools`, which runs `reflop sweep --cells dfxtp_1,dfrtp_4,sdfxtp_2,edfxtp_1,dlxtp_1,dlclkp_2 --variants 40 --seed 40 --draw plain --label regret`, then `reflop evaluate --split S --label full --sweep regret --score`, both in `make full-model`). There 5% takes two variants in every pool. The sweep ran at 7e8915a: 246 variants with the unmodified cells, 2 of sdfxtp_2 failed on a leakage state that had not settled (listed in `signoff/pending`), 41065 s of ngspice CPU and 8281 s of wall time on eight cores, shared for its first 2538 s with the full sweep. Mean regret over the six pools and the five labels, with the share of picks within 1% of the pool's best, at fb6e38a (`reports/tt_025C_1v80/regret_pools.sizing.md`, `.topology.md` and `.function.md`):
 
-| Model | Budget 1 | Budget 5% | Random, budget 1 | Random, 5% |
-|---|---|---|---|---|
-| sizing | 0.26% | 0.09% | 20.66% | 13.75% |
-| topology | 0.21% | 0.10% | 20.66% | 13.75% |
-| function | 3.70% | 1.73% | 20.66% | 13.75% |
+| Model | Budget 1 | Budget 5% | Near-optimal at 1 and 5% | Random, budget 1 | Random, 5% | Random near-optimal |
+|---|---|---|---|---|---|---|
+| sizing | 0.86% | 0.69% | 80.0%, 80.0% | 20.73% | 13.79% | 4.9%, 9.5% |
+| topology | 1.05% | 0.47% | 70.0%, 76.7% | 20.73% | 13.79% | 4.9%, 9.5% |
+| function | 1.46% | 0.94% | 60.7%, 64.3% | 21.20% | 14.09% | 5.0%, 9.7% |
 
-The CellBench paper's models reach 3.69 to 14.03% at a budget of one and 0.16 to 0.65% at 5% against its random 191.13% and 23.44%, on pools of several topologies. Ours hold one topology each, and the function model, which never saw a latch or a clock gate, still picks within 4% at a budget of one. The pools of dfrtp_4, sdfxtp_2 and edfxtp_1 are not drawn yet (`reflop:regret`).
+The function model predicts no delay of the latch, whose D to Q no training cell has, so its delay rows hold five pools and its random reference differs. The CellBench paper's models reach 3.69 to 14.03% at a budget of one and 0.16 to 0.65% at 5% against its random 191.13% and 23.44%, on pools of several topologies. Ours hold one topology each. At a budget of one every model picks within 1.5% of the best on the mean, under the paper's best of 3.69%. At 5% the topology model's 0.47% lies in the paper's range, and the sizing model's 0.69% and the function model's 0.94% just above it. The same pools scored variant by variant are the figure for unseen sizings drawn over the whole box, ends included: 130 of the 238 are within every bound zero-shot by the sizing model, and 187, 199 and 181 with 1, 2 and 4 anchors.
+
+**Learning curve.** `reflop learning` fits the sizing model again on fewer variants of each cell of the full sweep and scores each fit on the regret pools, which no fit sees, zero-shot and with 1, 2 and 4 anchors:
+
+    .venv/bin/reflop learning --label full --pool regret --sizes 6,9,12
+
+The variants that hold an end of a stage always train, so a size under their count takes them all, and the report gives the count each cell took. The others join in an order drawn from a fixed seed and the cell, so each smaller set lies inside each larger one. A size past the variants a cell drew fails; one that only failed variants leave short trains on every usable one, and the report names them. The report goes to `build/reports/CORNER/learning.md` (`--out` to put it elsewhere) with a PNG of the share within every bound against the mean count of training variants a cell, and the figures to `build/models/CORNER/learning.json`. At fb6e38a (`reports/tt_025C_1v80/learning.md`):
+
+| Variants a cell (training variants in all) | Zero-shot | 1 anchor | 2 anchors | 4 anchors | Zero-shot MAPE delay_rise, delay_fall, leakage, energy (%) |
+|---|---|---|---|---|---|
+| 6 (39: the end variants take 7 of dfrtp_4, sdfxtp_2 and edfxtp_1) | 44 of 238 | 137 | 199 | 181 | 3.93, 2.98, 1.74, 0.91 |
+| 9 (54) | 134 of 238 | 189 | 197 | 181 | 3.01, 2.03, 1.51, 0.74 |
+| 12 (71: sdfxtp_2 has 11, as one failed) | 136 of 238 | 190 | 204 | 181 | 0.98, 2.71, 1.22, 0.71 |
+
+Zero-shot, the share within every bound triples from 6 to 9 variants a cell and barely moves from 9 to 12. With two anchors a new variant is within every bound 5 times in 6 from 6 variants a cell on. Four anchors fit every table from the anchors alone, so their count does not move with the model. Of the sizing split's model's 108 misses on the same pools, 54 have their worst in a transition table, 32 in dfrtp_4's clear arc and 17 in a delay table, and in every fit a few pool variants are not predicted because the predicted k of a fall transition reads the base past its reach (`reflop:warp:k_on_bound`). For the users: sweep 9 variants a cell or more for zero-shot use, and run two anchors on a variant before its Liberty is used.
 
 ## Predicting a variant
 
@@ -241,7 +255,7 @@ The CellBench paper's models reach 3.69 to 14.03% at a budget of one and 0.16 to
 
 It loads the stored model of a split (`--split`, sizing by default) and never refits it. The variant is built from the unmodified cell's extracted netlist as the sweep builds it, legalised and named by its effective scales, with a warning where legalisation cancels a scale asked for. Its features and every target of the unmodified cell are predicted, and the files go to `build/lib/predicted/CORNER/VARIANT.lib` and `VARIANT.sp`. `--held-out` predicts every held-out variant of the split at the scales the sweep drew for it, so its netlist is the sweep's, byte for byte.
 
-Each timing table is the unmodified cell's refined table warped by its predicted g, k, o0 and o1. It is written on the base's slew index and on the base's load index times its own k, as a per-table `index_2`, so every written value is g T0(s, C_i) + o0 + o1 s at a point the base simulated (third review, T1). The load index is trimmed to the base points that just cover the kit's load range, one point at or past each end. Pin capacitances and leakage states are the base's times their predicted ratios, and each energy table the base's times the ratio of its edge. The area is the variant's own gate area. The header says that the tables are predicted, by which model and commit, and gives that model's worst share of the bound on its own held-out set from the summary that `reflop evaluate` stored beside it. The library is read back and its structure compared with the kit cell's before it is kept.
+Each timing table is the unmodified cell's refined table warped by its predicted g, k, o0 and o1. It is written on the base's slew index and on the base's load index times its own k, as a per-table `index_2`, so every written value is g T0(s, C_i) + o0 + o1 s at a point the base simulated (third review, T1). The load index is trimmed to the base points that just cover the kit's load range, one point at or past each end. Where the base's last load times k falls short of the kit's last load, and the kit's last load over k lies within the warp's reach (one interval past the base's last load), the kit's last load is written in place of the base's last point. At each slew the warp is linear in load over the base's last interval and on past its end, so a tool reading the written table linearly there reads the warp itself, and `reflop evaluate` has scored it at that load on every held-out variant. Pin capacitances and leakage states are the base's times their predicted ratios, and each energy table the base's times the ratio of its edge. The area is the variant's own gate area. The header says that the tables are predicted, by which model and commit, and gives that model's worst share of the bound on its own held-out set from the summary that `reflop evaluate` stored beside it. The library is read back and its structure compared with the kit cell's before it is kept.
 
 A prediction is refused, and nothing is written, for:
 
@@ -252,14 +266,14 @@ A prediction is refused, and nothing is written, for:
 | no stored model, or a model of another corner or split | the model file and its corner or split |
 | a model that was never evaluated, or evaluated at another commit | the evaluation summary |
 | an effective scale outside the box of the cell's training variants (of every training variant for a held-out family) | the stage, its scale and the box |
-| a predicted k outside the spread fitted in the sweep, or a k whose index cannot cover the kit's loads | the table and the spread |
+| a predicted k outside the spread fitted in the sweep, or a k whose index and reach cannot cover the kit's loads | the table and the spread |
 | a target whose role no training cell has | the target and its role |
 
-A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at da5dd79, 13 of the 18 held-out variants were written and 5 refused as outside the trained box, and both variants within every bound (dfxtp_1 c110_m199_s130_o088 and dlxtp_1 c167_m164_o128) passed signoff, the worst delay or slew error 3.26%. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
+A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at d4e3aee, on the sweep drawn pinned, all 18 held-out variants were written, and the 13 within every bound passed every signoff item, the worst delay or slew error 6.17% (edfxtp_1 c134_m187_s173_o075, the CLK to Q rise slew between points). In the run at da5dd79, on the sweep drawn plainly, 5 of the 18 were refused as outside the trained box. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
 
 ## Anchored predictions
 
-Zero-shot, the model holds for dfxtp_1 alone. A few direct points of the new variant pull its prediction in at a small part of the cost of a sweep variant:
+Zero-shot, the model holds 13 of the full sweep's 18 held-out sizings and none of its unseen topology or function. A few direct points of the new variant pull its prediction in at a small part of the cost of a sweep variant:
 
     .venv/bin/reflop predict dfxtp_1 --scale clkbuf=1.4,master=1.2 --anchor 2
 
@@ -273,13 +287,13 @@ Zero-shot, the model holds for dfxtp_1 alone. A few direct points of the new var
 
 With any anchor the pins deck runs on the variant and its capacitances are written as measured, and each energy table is the base's scaled by the variant's own ratio at the reference point (0.0531 ns, 5 fF). Leakage stays the model's. The delay labels come from the anchored tables at the reference point and the energy label from the measured clock energy. The Liberty goes to `build/lib/anchored/CORNER/`, apart from the zero-shot one, and its header names every anchor point with its measured values, the ngspice work of the anchors, the model and the model's own held-out error in the same mode. A failed anchor run fails the prediction by name and nothing is written. A count other than 0, 1, 2 and 4, a cell the stored model has no unmodified run of, and a model never evaluated in that mode are refused. With one or two anchors a table whose role no training cell has is refused too, while four anchors fit it with no model.
 
-The full sweep's held-out variants within every bound, by mode (`reflop evaluate --label full`, zero-shot and `--anchor 1`, `2` and `4`, at 25495d9; the table of modes in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`):
+The full sweep's held-out variants within every bound, by mode (`reflop evaluate --label full`, zero-shot and `--anchor 1`, `2` and `4`, at d4e3aee on the models fitted at 7e8915a; the table of modes in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`):
 
 | Split | Zero-shot | 1 anchor | 2 anchors | 4 anchors |
 |---|---|---|---|---|
-| sizing | 2 of 18 | 10 | 13 | 15 |
-| topology | 0 of 11 | 6 | 10 | 10 |
-| function | 0 of 24 | 0 | 0 | 24 |
+| sizing | 13 of 18 | 15 | 15 | 14 |
+| topology | 0 of 11 | 8 | 10 | 10 |
+| function | 0 of 24 | 1 | 3 | 23 |
 
 In the function split one or two anchors keep the model's k and o1, and no training cell has dlxtp_1's D to Q, so only four anchors write it. Every miss stands in `signoff/pending` under its mode.
 
@@ -302,7 +316,7 @@ Leakage states and side-state screens take most of an anchored run of the scan f
 
 `reflop ring` times a written Liberty on the structures our probes will see, once in ngspice on the cell's own netlist and once in OpenSTA from the Liberty, and compares the two. The ring loads the variant's clock pin, and the chain runs through its written arcs:
 
-    .venv/bin/reflop ring --variant build/lib/predicted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1__c121_m166_s124_o099.lib --stages 11
+    .venv/bin/reflop ring --variant build/lib/predicted/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1__c189_m155_s147_o174.lib --stages 11
     .venv/bin/reflop ring --variant build/lib/characterised/tt_025C_1v80/sky130_fd_sc_hd__dlxtp_1.lib --stages 4 --chain
 
 The cell is read from the Liberty, which must hold exactly one. The netlist is the one beside a predicted Liberty, or `build/netlists/CORNER/CELL.sp` for a characterised cell, and `--netlist` gives another. Both checks need our own characterised inv_2 (`build/lib/characterised/CORNER/sky130_fd_sc_hd__inv_2.lib` and its netlist). Each run prints its figures, writes them to `build/ring/CORNER/CELL.ring.json` or `CELL.chain.json`, and keeps its deck, logs and OpenSTA netlist in `build/ring/CORNER/CELL/ring/` or `.../chain/`. The waveform file is removed once it has been read.
@@ -335,23 +349,23 @@ The ring sees a variant only as its clock pin capacitance, so it passes a Libert
 
 ### Figures
 
-On the Liberty under `build/` (the CI sample characterised at 2e1cebf, the predicted variant written at 0de4764), the checks gave the following. CPU seconds are those of the one ngspice process of each run.
+On the Liberty under `build/` (the CI sample characterised at 7e8915a, the predicted variant written by `make predict` at ed27fdd, each run on eight cores shared with a sweep), the checks gave the following. CPU seconds are those of the one ngspice process of each run. The characterised cells gave the same periods and delays at 2e1cebf.
 
 | Cell | Ring of 11, ngspice (ps) | OpenSTA (ps) | Error | ngspice CPU (s) |
 |---|---|---|---|---|
-| dfxtp_1 | 900.15 | 920.97 | +2.31% | 10.4 |
-| dfxtp_1__c121_m166_s124_o099 (predicted) | 925.28 | 947.67 | +2.42% | 13.4 |
-| dlxtp_1 | 899.01 | 915.97 | +1.89% | 8.0 |
-| dlclkp_2 | 1139.25 | 1135.67 | -0.31% | 12.5 |
+| dfxtp_1 | 900.15 | 920.97 | +2.31% | 10.6 |
+| dfxtp_1__c189_m155_s147_o174 (predicted) | 1008.11 | 1029.18 | +2.09% | 18.9 |
+| dlxtp_1 | 899.01 | 915.97 | +1.89% | 10.8 |
+| dlclkp_2 | 1139.25 | 1135.67 | -0.31% | 17.2 |
 
 | Cell | Chain of 4 | Rise, ngspice / OpenSTA (ps) | Error | Fall, ngspice / OpenSTA (ps) | Error | ngspice CPU (s) |
 |---|---|---|---|---|---|---|
-| dfxtp_1 | divider | 1400.54 / 1385.79 | -1.05% | 1395.02 / 1381.28 | -0.98% | 10.2 |
-| dfxtp_1__c121_m166_s124_o099 (predicted) | divider | 1306.63 / 1285.35 | -1.63% | 1310.21 / 1292.03 | -1.39% | 8.1 |
-| dlxtp_1 | latches | 1339.71 / 1342.61 | +0.22% | 907.90 / 913.62 | +0.63% | 1.5 |
-| dlclkp_2 | gates | 574.43 / 572.36 | -0.36% | 582.70 / 585.42 | +0.47% | 1.0 |
+| dfxtp_1 | divider | 1400.54 / 1385.79 | -1.05% | 1395.02 / 1381.28 | -0.98% | 9.1 |
+| dfxtp_1__c189_m155_s147_o174 (predicted) | divider | 1135.35 / 1147.24 | +1.05% | 1121.65 / 1130.22 | +0.76% | 11.1 |
+| dlxtp_1 | latches | 1339.71 / 1342.61 | +0.22% | 907.90 / 913.62 | +0.63% | 1.2 |
+| dlclkp_2 | gates | 574.43 / 572.36 | -0.36% | 582.70 / 585.42 | +0.47% | 1.2 |
 
-The ring's energies agreed within 0.2 fJ a cycle and stage for every cell (inverters 31.1 to 38.7 fJ, loads 26.3 to 48.2 fJ), well inside 5% or 2 fJ.
+The ring's energies agreed within 0.2 fJ a cycle and stage for every characterised cell (inverters 31.1 to 38.7 fJ, loads 26.3 to 42.1 fJ), and within 1.3 fJ for the predicted variant, whose loads drew 55.1 fJ in ngspice and 56.4 fJ in OpenSTA, inside 5% or 2 fJ.
 
 A run is refused, with a message that names the cause, for:
 

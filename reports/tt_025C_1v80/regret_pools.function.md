@@ -1,8 +1,8 @@
 # Score of the sweep regret on the function model at tt_025C_1v80
 
-This is a score of another sweep, never a gate, and it is not the evaluation of the function split's held-out set. Written by `reflop evaluate --split function --label full --sweep regret` at commit 25495d9. The model was fitted at commit da5dd79 with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 69908f9), from 51 training variants. Every variant of the sweep regret other than its unmodified cells, none of which is on that training list, was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound. A miss is listed in signoff/pending as `reflop:regret:VARIANT`.
+This is a score of another sweep, never a gate, and it is not the evaluation of the function split's held-out set. Written by `reflop evaluate --split function --label full --sweep regret` at commit fb6e38a. The model was fitted at commit 7e8915a with scikit-learn 1.9.1 on the sweep in `build/sweep/tt_025C_1v80.full.json` (made at 7e8915a), from 51 training variants. Every variant of the sweep regret other than its unmodified cells, none of which is on that training list, was predicted from the stored model and compared with its own direct runs: each table on its 4 x 4 training grid, the nine cell centres and the reference point, its pin capacitances, leakage states and energy points, and its labels. A share is the error over the bound. A miss is listed in signoff/pending as `reflop:regret:VARIANT`.
 
-14 of 120 variants of the sweep regret are within every bound.
+66 of 238 variants of the sweep regret are within every bound.
 
 ## Anchored modes
 
@@ -10,19 +10,19 @@ Every mode predicts the same variants. With anchors, each table is pulled in by 
 
 | Mode | Within every bound | Worst share | Where | MAPE delay_rise (%) | MAPE delay_fall (%) | MAPE leakage (%) | MAPE energy (%) | MAPE gate_area (%) |
 |---|---|---|---|---|---|---|---|---|
-| zero-shot | 14 of 120 | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 17.34 | 12.13 | 3.55 | 5.16 | 0.00 |
-| 1 anchor | 28 of 120 | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 2.85 | 0.63 | 3.55 | 0.00 | 0.00 |
-| 2 anchors | 33 of 120 | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094, warp D->Q combinational cell_rise no training cell has the role warp data_to_output cell_rise | 4.01 | 0.85 | 3.55 | 0.00 | 0.00 |
-| 4 anchors | 120 of 120 | 0.843 | sky130_fd_sc_hd__dlxtp_1__c112_m105_o245, warp GATE->Q rising_edge fall_transition centres 0.8912 ns 0.01342 pF | 0.17 | 0.44 | 3.55 | 0.00 | 0.00 |
+| zero-shot | 66 of 238 | not predicted | sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068, warp CLK->Q rising_edge fall_transition grid: load 1.316e-15 to 1.451e-12 lies outside the base's reach 1.818e-16 to 1.325e-12 | 6.50 | 4.22 | 1.69 | 3.03 | 0.00 |
+| 1 anchor | 123 of 238 | not predicted | sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068, warp CLK->Q rising_edge fall_transition grid: load 1.316e-15 to 1.451e-12 lies outside the base's reach 1.818e-16 to 1.325e-12 | 1.57 | 0.51 | 1.69 | 0.00 | 0.00 |
+| 2 anchors | 140 of 238 | not predicted | sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068, warp CLK->Q rising_edge fall_transition anchored: load 1.316e-15 to 1.451e-12 lies outside the base's reach 1.818e-16 to 1.325e-12 | 1.54 | 0.48 | 1.69 | 0.00 | 0.00 |
+| 4 anchors | 181 of 238 | 4.138 | sky130_fd_sc_hd__dfrtp_4__c113_m118_s236_o065, warp CLK->Q rising_edge fall_transition centres 0.1677 ns 0.02926 pF | 0.67 | 0.86 | 1.69 | 0.00 | 0.00 |
 
 ## Labels
 
 | Label | MAPE (%) | Worst (%) |
 |---|---|---|
-| delay_rise | 17.34 | 68.91 |
-| delay_fall | 12.13 | 61.84 |
-| leakage | 3.55 | 8.31 |
-| energy | 5.16 | 17.97 |
+| delay_rise | 6.50 | 44.36 |
+| delay_fall | 4.22 | 20.56 |
+| leakage | 1.69 | 6.89 |
+| energy | 3.03 | 17.25 |
 | gate_area (computed from the netlist) | 0.00 | 0.00 |
 
 Histograms of each label's errors: `build/reports/tt_025C_1v80/scores/regret/function.full/delay_rise.png`, `build/reports/tt_025C_1v80/scores/regret/function.full/delay_fall.png`, `build/reports/tt_025C_1v80/scores/regret/function.full/leakage.png`, `build/reports/tt_025C_1v80/scores/regret/function.full/energy.png`, `build/reports/tt_025C_1v80/scores/regret/function.full/gate_area.png`
@@ -31,56 +31,174 @@ Histograms of each label's errors: `build/reports/tt_025C_1v80/scores/regret/fun
 
 | Kind | Worst share | Variant | Item |
 |---|---|---|---|
-| tables (5% or 2 ps) | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094 | D->Q combinational cell_rise |
-| pin capacitance (5% or 0.05 fF) | 5.426 | sky130_fd_sc_hd__dlclkp_2__c168_m247_o142 | GATE rise |
-| leakage per state (5% or 20 pW) | 0.324 | sky130_fd_sc_hd__dlclkp_2__c112_m113_o127 | !CLK&GATE&!GCLK |
+| tables (5% or 2 ps) | not predicted | sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068 | CLK->Q rising_edge fall_transition |
+| pin capacitance (5% or 0.05 fF) | 5.477 | sky130_fd_sc_hd__dlclkp_2__c168_m247_o142 | GATE rise |
+| leakage per state (5% or 20 pW) | 0.128 | sky130_fd_sc_hd__dfrtp_4__c201_m180_s105_o173 | !CLK&!D&RESET_B&Q |
 | energy per pin and arc (5% or 2 fJ) | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094 | D->Q rise |
-| labels (5% or 2 ps, 20 pW, 2 fJ) | 13.781 | sky130_fd_sc_hd__dlxtp_1__c100_m195_o085 | delay_rise |
+| labels (5% or 2 ps, 20 pW, 2 fJ) | not predicted | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094 | delay_rise |
 
 ## Variants of the sweep regret
 
 | Variant | Worst share | Kind | Item | Point | Within |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hd__dfxtp_1__c227_m242_s136_o082 | 1.084 | warp | CLK->Q rising_edge rise_transition | centres 0.1677 ns 0.001967 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c200_m227_s237_o086 | 1.222 | warp | CLK->Q rising_edge rise_transition | centres 0.8912 ns 0.001967 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c196_m149_s165_o067 | 2.297 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.02359 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c158_m112_s142_o085 | 0.913 | warp | CLK->Q rising_edge cell_fall | centres 0.1677 ns 0.001967 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c186_m142_s178_o188 | 2.956 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.1621 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c242_m103_s149_o149 | 1.413 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c131_m116_s231_o102 | 1.496 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c138_m139_s125_o125 | 0.617 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.003435 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c150_m229_s156_o223 | 0.798 | warp | CLK->Q rising_edge rise_transition | grid 1.5 ns 0.0005 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c178_m131_s204_o145 | 0.704 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.1621 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c168_m194_s243_o106 | 2.576 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c123_m216_s212_o172 | 1.647 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c152_m196_s107_o182 | 8.076 | warp | CLK->Q rising_edge fall_transition | grid 0.2823 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c144_m181_s174_o074 | 0.856 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.0005 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c117_m169_s191_o158 | 2.028 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.01351 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c163_m135_s221_o122 | 0.939 | warp | CLK->Q rising_edge cell_fall | centres 0.1677 ns 0.001967 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c234_m187_s213_o132 | 1.207 | warp | CLK->Q rising_edge cell_rise | grid 0.05313 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c101_m202_s162_o113 | 1.934 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c187_m209_s132_o092 | 1.871 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.1621 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c106_m107_s139_o128 | 0.721 | label | delay_fall |  | yes |
-| sky130_fd_sc_hd__dfxtp_1__c250_m174_s201_o089 | 2.521 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.003435 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c108_m133_s128_o067 | 2.083 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.02359 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c229_m119_s152_o243 | 4.708 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.01351 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c123_m125_s194_o226 | 0.659 | warp | CLK->Q rising_edge rise_transition | grid 1.5 ns 0.003435 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c134_m128_s112_o076 | 1.305 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003435 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c192_m102_s104_o096 | 0.816 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.02359 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c176_m238_s228_o162 | 1.106 | warp | CLK->Q rising_edge cell_fall | centres 0.1677 ns 0.001967 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c117_m122_s170_o108 | 0.950 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c112_m108_s115_o099 | 0.700 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.02359 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c104_m206_s187_o115 | 2.417 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c148_m113_s114_o202 | 9.045 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c157_m248_s118_o218 | 8.439 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c221_m219_s122_o172 | 0.665 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c128_m162_s131_o078 | 0.826 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.1621 pF | yes |
-| sky130_fd_sc_hd__dfxtp_1__c206_m153_s183_o154 | 1.460 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.09283 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c136_m172_s106_o070 | 1.253 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.02359 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c110_m160_s147_o235 | 2.922 | warp | CLK->Q rising_edge fall_transition | centres 0.8912 ns 0.01351 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c211_m155_s249_o197 | 3.279 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.01351 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c171_m185_s100_o208 | 6.123 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dfxtp_1__c217_m145_s168_o136 | 0.670 | warp | CLK->Q rising_edge fall_transition | centres 0.1677 ns 0.09283 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c227_m242_s136_o082 | 1.040 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.09283 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c200_m227_s237_o086 | 1.216 | warp | CLK->Q rising_edge cell_fall | reference 0.05313 ns 0.005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c196_m149_s165_o067 | 0.802 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.003435 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c158_m112_s142_o085 | 0.557 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.01351 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c186_m142_s178_o188 | 0.729 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c242_m103_s149_o149 | 1.306 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c131_m116_s231_o102 | 1.224 | warp | CLK->Q rising_edge cell_rise | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c138_m139_s125_o125 | 0.528 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c150_m229_s156_o223 | 0.487 | warp | CLK->Q rising_edge cell_rise | grid 0.05313 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c178_m131_s204_o145 | 0.433 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c168_m194_s243_o106 | 0.653 | warp | CLK->Q rising_edge cell_fall | grid 0.2823 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c123_m216_s212_o172 | 1.259 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c152_m196_s107_o182 | 1.903 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c144_m181_s174_o074 | 1.106 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c117_m169_s191_o158 | 0.262 | warp | CLK->Q rising_edge cell_rise | centres 0.8912 ns 0.001967 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c163_m135_s221_o122 | 0.643 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c234_m187_s213_o132 | 1.003 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.02359 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c101_m202_s162_o113 | 0.784 | warp | CLK->Q rising_edge cell_fall | centres 0.8912 ns 0.001967 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c187_m209_s132_o092 | 0.747 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.1621 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c106_m107_s139_o128 | 0.691 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c250_m174_s201_o089 | 1.389 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.003435 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c108_m133_s128_o067 | 0.708 | warp | CLK->Q rising_edge rise_transition | centres 0.03157 ns 0.001967 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c229_m119_s152_o243 | 1.628 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c123_m125_s194_o226 | 0.565 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c134_m128_s112_o076 | 0.831 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c192_m102_s104_o096 | 1.351 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c176_m238_s228_o162 | 0.694 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.003435 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c117_m122_s170_o108 | 0.633 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c112_m108_s115_o099 | 0.350 | warp | CLK->Q rising_edge fall_transition | reference 0.05313 ns 0.005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c104_m206_s187_o115 | 1.273 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c148_m113_s114_o202 | 3.344 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c157_m248_s118_o218 | 1.566 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c221_m219_s122_o172 | 0.693 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c128_m162_s131_o078 | 0.508 | energy | CLK->Q rise | 1.5 ns 0.1621 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c206_m153_s183_o154 | 1.181 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c136_m172_s106_o070 | 0.572 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.1621 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c110_m160_s147_o235 | 0.905 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfxtp_1__c211_m155_s249_o197 | 1.216 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c171_m185_s100_o208 | 3.288 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfxtp_1__c217_m145_s168_o136 | 0.295 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__dfrtp_4__c225_m115_s214_o128 | 1.723 | warp | RESET_B->Q clear fall_transition | centres 0.03157 ns 0.002833 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c111_m129_s192_o078 | 2.443 | warp | CLK->Q rising_edge cell_fall | centres 0.03157 ns 0.3023 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c106_m103_s206_o189 | 2.457 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c150_m235_s202_o146 | 2.751 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c169_m149_s245_o222 | 2.504 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c102_m157_s198_o102 | 1.302 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.05335 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c152_m242_s115_o076 | 2.912 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068 | not predicted | warp | CLK->Q rising_edge fall_transition | grid: load 1.316e-15 to 1.451e-12 lies outside the base's reach 1.818e-16 to 1.325e-12 | no |
+| sky130_fd_sc_hd__dfrtp_4__c115_m108_s170_o071 | 2.412 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.05335 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c170_m158_s111_o158 | 2.125 | warp | CLK->Q rising_edge fall_transition | grid 0.2823 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c125_m213_s107_o093 | 3.179 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c238_m176_s210_o168 | 2.945 | warp | RESET_B->Q clear cell_fall | centres 0.03157 ns 0.3023 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c129_m123_s154_o115 | 1.401 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c126_m168_s228_o198 | 2.442 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c121_m153_s148_o097 | 0.932 | warp | RESET_B->Q clear cell_fall | centres 0.8912 ns 0.002833 pF | yes |
+| sky130_fd_sc_hd__dfrtp_4__c137_m101_s125_o235 | 1.776 | warp | RESET_B->Q clear fall_transition | grid 0.01 ns 0.05335 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c232_m201_s174_o213 | 1.862 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c156_m223_s187_o110 | 1.509 | warp | RESET_B->Q clear cell_fall | centres 0.8912 ns 0.002833 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c108_m131_s150_o073 | 2.245 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c178_m164_s101_o081 | 2.663 | warp | RESET_B->Q clear cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c197_m106_s165_o085 | 1.870 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c182_m148_s121_o142 | 1.196 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c239_m214_s114_o242 | not predicted | warp | CLK->Q rising_edge rise_transition | grid: load 1.641e-16 to 1.809e-13 lies outside the base's reach 1.818e-16 to 1.325e-12 | no |
+| sky130_fd_sc_hd__dfrtp_4__c164_m230_s127_o126 | 1.252 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c146_m194_s131_o117 | 1.600 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c218_m112_s221_o123 | 1.700 | warp | RESET_B->Q clear fall_transition | centres 0.03157 ns 0.002833 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c207_m132_s137_o233 | 2.785 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.05335 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c102_m224_s161_o183 | 2.164 | warp | RESET_B->Q clear cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c177_m113_s157_o155 | 2.174 | warp | RESET_B->Q clear cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c209_m206_s139_o098 | 1.184 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c188_m171_s242_o192 | 2.470 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.5512 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c139_m198_s225_o089 | 2.228 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c158_m142_s143_o084 | 0.974 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.05335 pF | yes |
+| sky130_fd_sc_hd__dfrtp_4__c142_m138_s177_o139 | 2.516 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c113_m118_s236_o065 | not predicted | warp | RESET_B->Q clear fall_transition | grid: load 1.298e-15 to 1.431e-12 lies outside the base's reach 1.818e-16 to 1.325e-12 | no |
+| sky130_fd_sc_hd__dfrtp_4__c194_m244_s103_o133 | 2.189 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c217_m186_s133_o166 | 1.697 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.005165 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c134_m183_s182_o205 | 1.117 | warp | RESET_B->Q clear cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c119_m120_s119_o106 | 1.919 | warp | RESET_B->Q clear cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dfrtp_4__c201_m180_s105_o173 | 2.467 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.05335 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c242_m129_s101_o118 | 0.898 | warp | CLK->Q rising_edge rise_transition | grid 1.5 ns 0.004257 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c232_m167_s138_o200 | 0.691 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.02025 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c235_m185_s148_o227 | 0.912 | warp | CLK->Q rising_edge fall_transition | centres 0.8912 ns 0.02025 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c167_m120_s211_o087 | 0.644 | warp | CLK->Q rising_edge cell_fall | grid 0.2823 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c158_m202_s180_o220 | 0.680 | capacitance | D rise |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c155_m206_s133_o154 | 0.701 | capacitance | D rise |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c155_m247_s128_o169 | 0.770 | capacitance | D fall |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c126_m113_s123_o108 | 0.301 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.004257 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c125_m160_s236_o132 | 1.221 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c146_m217_s243_o166 | 1.130 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c170_m187_s152_o119 | 0.647 | capacitance | D rise |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c201_m136_s249_o082 | 1.014 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c115_m156_s118_o158 | 0.637 | warp | CLK->Q rising_edge cell_rise | grid 0.05313 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c101_m126_s227_o095 | 1.071 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c137_m108_s173_o074 | 1.291 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.03624 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c226_m192_s131_o143 | 0.606 | capacitance | D rise |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c113_m116_s213_o098 | 0.868 | warp | CLK->Q rising_edge cell_rise | centres 0.8912 ns 0.002378 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c104_m105_s145_o212 | 1.588 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c189_m139_s165_o197 | 0.755 | warp | CLK->Q rising_edge cell_rise | centres 0.8912 ns 0.002378 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c221_m209_s220_o140 | 1.040 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.03624 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c148_m162_s196_o102 | 0.669 | warp | CLK->Q rising_edge cell_fall | grid 0.2823 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c112_m225_s106_o105 | 0.653 | capacitance | D fall |  | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c247_m123_s135_o178 | 1.003 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.004257 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c204_m153_s200_o092 | 1.765 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.004257 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c107_m242_s161_o071 | 1.065 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c190_m110_s182_o078 | 0.702 | warp | CLK->Q rising_edge cell_fall | grid 0.2823 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c185_m144_s114_o080 | 2.066 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c139_m238_s167_o065 | 1.134 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c177_m106_s116_o244 | 2.930 | warp | CLK->Q rising_edge fall_transition | centres 0.03157 ns 0.02025 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c105_m148_s188_o128 | 0.383 | warp | CLK->Q rising_edge cell_rise | centres 0.8912 ns 0.002378 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c132_m173_s112_o112 | 0.971 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c198_m221_s103_o238 | not predicted | warp | CLK->Q rising_edge fall_transition | grid: load 1.631e-16 to 1.007e-13 lies outside the base's reach 1.818e-16 to 7.42e-13 | no |
+| sky130_fd_sc_hd__sdfxtp_2__c210_m133_s194_o089 | 0.562 | warp | CLK->Q rising_edge cell_rise | grid 0.05313 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c177_m230_s108_o211 | 0.899 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c213_m147_s206_o148 | 0.497 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c118_m125_s157_o126 | 0.665 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.004257 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c165_m198_s144_o069 | 0.692 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__sdfxtp_2__c120_m101_s124_o072 | 0.947 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.3085 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c208_m108_s123_o066 | 1.751 | warp | CLK->Q rising_edge rise_transition | grid 0.2823 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c110_m182_s110_o117 | 1.295 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c226_m239_s137_o148 | 0.838 | warp | CLK->Q rising_edge rise_transition | centres 0.8912 ns 0.001999 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c209_m123_s167_o204 | 1.012 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c100_m246_s225_o113 | 1.219 | warp | CLK->Q rising_edge rise_transition | centres 0.1677 ns 0.001999 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c118_m186_s229_o084 | 1.467 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003498 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c151_m205_s117_o215 | 0.822 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.1712 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c167_m163_s100_o184 | 1.229 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c133_m138_s206_o105 | 2.031 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003498 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c143_m149_s149_o129 | 1.000 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c229_m138_s183_o069 | 1.164 | warp | CLK->Q rising_edge cell_fall | grid 0.2823 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c199_m127_s186_o169 | 0.640 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c183_m244_s133_o098 | 1.204 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.1712 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c181_m222_s128_o097 | 0.808 | warp | CLK->Q rising_edge fall_transition | grid 0.01 ns 0.02447 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c104_m162_s113_o186 | 1.069 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003498 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c159_m198_s161_o206 | 0.513 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c246_m218_s202_o090 | 1.106 | warp | CLK->Q rising_edge fall_transition | grid 1.5 ns 0.1712 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c176_m102_s146_o082 | 1.025 | warp | CLK->Q rising_edge fall_transition | grid 0.05313 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c131_m181_s105_o075 | 0.595 | warp | CLK->Q rising_edge cell_rise | centres 0.03157 ns 0.001999 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c146_m212_s213_o079 | 0.997 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.02447 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c173_m157_s190_o164 | 1.211 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c236_m228_s118_o086 | 1.656 | warp | CLK->Q rising_edge cell_fall | grid 0.05313 ns 0.1712 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c242_m142_s143_o192 | 2.268 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c138_m152_s195_o122 | 1.068 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003498 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c194_m194_s239_o133 | 0.952 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.02447 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c190_m113_s215_o094 | 0.624 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.003498 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c198_m103_s165_o072 | 0.849 | warp | CLK->Q rising_edge rise_transition | grid 0.05313 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c152_m228_s140_o158 | 0.676 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c155_m111_s250_o174 | 1.407 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c116_m117_s175_o155 | 0.850 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c127_m169_s132_o068 | 0.684 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.003498 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c220_m123_s104_o103 | 1.154 | warp | CLK->Q rising_edge cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c113_m144_s124_o240 | not predicted | warp | CLK->Q rising_edge fall_transition | grid: load 1.745e-16 to 5.977e-14 lies outside the base's reach 1.818e-16 to 4.117e-13 | no |
+| sky130_fd_sc_hd__edfxtp_1__c135_m176_s242_o243 | 2.094 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c125_m133_s108_o229 | not predicted | warp | CLK->Q rising_edge fall_transition | grid: load 1.676e-16 to 5.74e-14 lies outside the base's reach 1.818e-16 to 4.117e-13 | no |
+| sky130_fd_sc_hd__edfxtp_1__c213_m106_s173_o138 | 0.909 | warp | CLK->Q rising_edge fall_transition | grid 0.2823 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c108_m129_s155_o225 | 0.708 | warp | CLK->Q rising_edge cell_fall | centres 0.03157 ns 0.01399 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c122_m172_s152_o144 | 1.056 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__edfxtp_1__c163_m119_s220_o125 | 0.744 | warp | CLK->Q rising_edge cell_fall | grid 1.5 ns 0.0005 pF | yes |
+| sky130_fd_sc_hd__edfxtp_1__c105_m203_s181_o110 | 0.924 | warp | CLK->Q rising_edge cell_fall | grid 0.01 ns 0.02447 pF | yes |
 | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
 | sky130_fd_sc_hd__dlxtp_1__c125_m173_o192 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
 | sky130_fd_sc_hd__dlxtp_1__c104_m107_o092 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
@@ -121,46 +239,48 @@ Histograms of each label's errors: `build/reports/tt_025C_1v80/scores/regret/fun
 | sky130_fd_sc_hd__dlxtp_1__c112_m105_o245 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
 | sky130_fd_sc_hd__dlxtp_1__c152_m145_o105 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
 | sky130_fd_sc_hd__dlxtp_1__c220_m178_o234 | not predicted | warp | D->Q combinational cell_rise | no training cell has the role warp data_to_output cell_rise | no |
-| sky130_fd_sc_hd__dlclkp_2__c207_m138_o187 | 8.494 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c127_m109_o215 | 25.468 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c158_m161_o229 | 14.077 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c168_m247_o142 | 7.705 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c170_m124_o211 | 15.775 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c192_m195_o236 | 8.894 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c241_m165_o131 | 11.260 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c150_m233_o177 | 10.813 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c175_m219_o177 | 10.672 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c210_m119_o107 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 6.021e-16 to 3.561e-13 lies outside the base's index 1.818e-16 to 3.253e-13 | no |
-| sky130_fd_sc_hd__dlclkp_2__c131_m105_o199 | 24.574 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c232_m111_o138 | 9.047 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c117_m194_o120 | 18.931 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c110_m153_o193 | 23.237 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c202_m169_o116 | 9.274 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c160_m235_o123 | 9.526 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c224_m206_o119 | 10.166 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c145_m126_o202 | 19.326 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c118_m200_o245 | 18.380 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c221_m101_o219 | 12.829 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c165_m166_o185 | 12.012 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c125_m138_o132 | 18.960 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c101_m177_o111 | 23.635 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c123_m103_o161 | 24.243 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c112_m113_o127 | 23.394 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c152_m116_o169 | 18.074 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c215_m242_o146 | 12.872 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c138_m225_o205 | 13.052 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c245_m123_o171 | 10.825 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c195_m129_o156 | 9.707 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c133_m186_o241 | 16.279 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c108_m144_o115 | 22.741 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c236_m187_o226 | 10.152 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c178_m213_o151 | 9.441 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c185_m151_o107 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 5.822e-16 to 3.443e-13 lies outside the base's index 1.818e-16 to 3.253e-13 | no |
-| sky130_fd_sc_hd__dlclkp_2__c144_m178_o136 | 13.704 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c107_m135_o102 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 6.068e-16 to 3.589e-13 lies outside the base's index 1.818e-16 to 3.253e-13 | no |
-| sky130_fd_sc_hd__dlclkp_2__c104_m209_o150 | 21.152 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c137_m157_o163 | 16.849 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
-| sky130_fd_sc_hd__dlclkp_2__c186_m144_o104 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 6.038e-16 to 3.571e-13 lies outside the base's index 1.818e-16 to 3.253e-13 | no |
+| sky130_fd_sc_hd__dlclkp_2__c207_m138_o187 | 3.668 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c127_m109_o215 | 11.085 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c158_m161_o229 | 7.364 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c168_m247_o142 | 5.477 | capacitance | GATE rise |  | no |
+| sky130_fd_sc_hd__dlclkp_2__c170_m124_o211 | 6.945 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c192_m195_o236 | 4.701 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c241_m165_o131 | 4.885 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c150_m233_o177 | 6.837 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c175_m219_o177 | 5.016 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c210_m119_o107 | 4.465 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c131_m105_o199 | 10.104 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c232_m111_o138 | 3.652 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c117_m194_o120 | 8.247 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c110_m153_o193 | 10.852 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c202_m169_o116 | 4.036 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c160_m235_o123 | 5.080 | capacitance | GATE rise |  | no |
+| sky130_fd_sc_hd__dlclkp_2__c224_m206_o119 | 4.001 | capacitance | GATE rise |  | no |
+| sky130_fd_sc_hd__dlclkp_2__c145_m126_o202 | 8.615 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c118_m200_o245 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 1.677e-16 to 9.916e-14 lies outside the base's reach 1.818e-16 to 3.549e-13 | no |
+| sky130_fd_sc_hd__dlclkp_2__c221_m101_o219 | 5.013 | energy | CLK->GCLK fall | 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c165_m166_o185 | 6.015 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c125_m138_o132 | 7.406 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c101_m177_o111 | 9.807 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c123_m103_o161 | 9.490 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c112_m113_o127 | 8.946 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c152_m116_o169 | 7.438 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c215_m242_o146 | 5.342 | capacitance | GATE rise |  | no |
+| sky130_fd_sc_hd__dlclkp_2__c138_m225_o205 | 8.164 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c245_m123_o171 | 3.715 | energy | CLK->GCLK fall | 1.5 ns 0.005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c195_m129_o156 | 3.605 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c133_m186_o241 | not predicted | warp | CLK->GCLK combinational cell_rise | grid: load 1.767e-16 to 1.045e-13 lies outside the base's reach 1.818e-16 to 3.549e-13 | no |
+| sky130_fd_sc_hd__dlclkp_2__c108_m144_o115 | 8.946 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c236_m187_o226 | 2.812 | energy | CLK->GCLK fall | 1.5 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c178_m213_o151 | 4.158 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c185_m151_o107 | 3.229 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c144_m178_o136 | 5.896 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c107_m135_o102 | 9.108 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c104_m209_o150 | 10.247 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c137_m157_o163 | 7.649 | warp | CLK->GCLK combinational cell_rise | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__dlclkp_2__c186_m144_o104 | 3.486 | warp | CLK->GCLK combinational cell_fall | grid 0.01 ns 0.0005 pF | no |
+| sky130_fd_sc_hd__sdfxtp_2__c130_m181_s176_o178 | | | | failed in the sweep (sky130_fd_sc_hd__sdfxtp_2__c130_m181_s176_o178 leakage in state CLK&D&!SCD&SCE&Q: supply current still moving over the window (6.988e-12 A, then 7.064e-12 A)) | no |
+| sky130_fd_sc_hd__sdfxtp_2__c144_m176_s231_o189 | | | | failed in the sweep (sky130_fd_sc_hd__sdfxtp_2__c144_m176_s231_o189 leakage in state CLK&D&!SCD&SCE&Q: supply current still moving over the window (6.924e-12 A, then 6.996e-12 A)) | no |
 
 ## Structural distance
 
@@ -208,6 +328,124 @@ Each variant's netlist is read as a graph of devices and nets, devices labelled 
 | sky130_fd_sc_hd__dfxtp_1__c211_m155_s249_o197 | 0.0000 | sky130_fd_sc_hd__dfxtp_1 |
 | sky130_fd_sc_hd__dfxtp_1__c171_m185_s100_o208 | 0.0000 | sky130_fd_sc_hd__dfxtp_1 |
 | sky130_fd_sc_hd__dfxtp_1__c217_m145_s168_o136 | 0.0000 | sky130_fd_sc_hd__dfxtp_1 |
+| sky130_fd_sc_hd__dfrtp_4__c225_m115_s214_o128 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c111_m129_s192_o078 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c106_m103_s206_o189 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c150_m235_s202_o146 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c169_m149_s245_o222 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c102_m157_s198_o102 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c152_m242_s115_o076 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c248_m137_s168_o068 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c115_m108_s170_o071 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c170_m158_s111_o158 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c125_m213_s107_o093 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c238_m176_s210_o168 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c129_m123_s154_o115 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c126_m168_s228_o198 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c121_m153_s148_o097 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c137_m101_s125_o235 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c232_m201_s174_o213 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c156_m223_s187_o110 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c108_m131_s150_o073 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c178_m164_s101_o081 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c197_m106_s165_o085 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c182_m148_s121_o142 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c239_m214_s114_o242 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c164_m230_s127_o126 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c146_m194_s131_o117 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c218_m112_s221_o123 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c207_m132_s137_o233 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c102_m224_s161_o183 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c177_m113_s157_o155 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c209_m206_s139_o098 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c188_m171_s242_o192 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c139_m198_s225_o089 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c158_m142_s143_o084 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c142_m138_s177_o139 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c113_m118_s236_o065 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c194_m244_s103_o133 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c217_m186_s133_o166 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c134_m183_s182_o205 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c119_m120_s119_o106 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__dfrtp_4__c201_m180_s105_o173 | 0.0000 | sky130_fd_sc_hd__dfrtp_4 |
+| sky130_fd_sc_hd__sdfxtp_2__c242_m129_s101_o118 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c232_m167_s138_o200 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c235_m185_s148_o227 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c167_m120_s211_o087 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c158_m202_s180_o220 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c155_m206_s133_o154 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c155_m247_s128_o169 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c126_m113_s123_o108 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c125_m160_s236_o132 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c146_m217_s243_o166 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c170_m187_s152_o119 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c201_m136_s249_o082 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c115_m156_s118_o158 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c101_m126_s227_o095 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c137_m108_s173_o074 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c226_m192_s131_o143 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c113_m116_s213_o098 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c104_m105_s145_o212 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c189_m139_s165_o197 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c221_m209_s220_o140 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c148_m162_s196_o102 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c112_m225_s106_o105 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c247_m123_s135_o178 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c204_m153_s200_o092 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c107_m242_s161_o071 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c190_m110_s182_o078 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c185_m144_s114_o080 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c139_m238_s167_o065 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c177_m106_s116_o244 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c105_m148_s188_o128 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c132_m173_s112_o112 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c198_m221_s103_o238 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c210_m133_s194_o089 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c177_m230_s108_o211 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c213_m147_s206_o148 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c118_m125_s157_o126 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c165_m198_s144_o069 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__sdfxtp_2__c120_m101_s124_o072 | 0.0000 | sky130_fd_sc_hd__sdfxtp_2 |
+| sky130_fd_sc_hd__edfxtp_1__c208_m108_s123_o066 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c110_m182_s110_o117 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c226_m239_s137_o148 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c209_m123_s167_o204 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c100_m246_s225_o113 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c118_m186_s229_o084 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c151_m205_s117_o215 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c167_m163_s100_o184 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c133_m138_s206_o105 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c143_m149_s149_o129 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c229_m138_s183_o069 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c199_m127_s186_o169 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c183_m244_s133_o098 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c181_m222_s128_o097 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c104_m162_s113_o186 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c159_m198_s161_o206 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c246_m218_s202_o090 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c176_m102_s146_o082 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c131_m181_s105_o075 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c146_m212_s213_o079 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c173_m157_s190_o164 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c236_m228_s118_o086 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c242_m142_s143_o192 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c138_m152_s195_o122 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c194_m194_s239_o133 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c190_m113_s215_o094 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c198_m103_s165_o072 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c152_m228_s140_o158 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c155_m111_s250_o174 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c116_m117_s175_o155 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c127_m169_s132_o068 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c220_m123_s104_o103 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c113_m144_s124_o240 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c135_m176_s242_o243 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c125_m133_s108_o229 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c213_m106_s173_o138 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c108_m129_s155_o225 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c122_m172_s152_o144 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c163_m119_s220_o125 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
+| sky130_fd_sc_hd__edfxtp_1__c105_m203_s181_o110 | 0.0000 | sky130_fd_sc_hd__edfxtp_1 |
 | sky130_fd_sc_hd__dlxtp_1__c212_m235_o094 | 0.1442 | sky130_fd_sc_hd__edfxtp_1 |
 | sky130_fd_sc_hd__dlxtp_1__c125_m173_o192 | 0.1442 | sky130_fd_sc_hd__edfxtp_1 |
 | sky130_fd_sc_hd__dlxtp_1__c104_m107_o092 | 0.1442 | sky130_fd_sc_hd__edfxtp_1 |
@@ -297,70 +535,71 @@ Each cell's variants form one pool, as one function does in the CellBench paper.
 
 | Label | Budget | Pools | Model regret (%) | Random regret (%) | Model near-optimal (%) | Random near-optimal (%) |
 |---|---|---|---|---|---|---|
-| delay_rise | 1 | 3 | 10.29 | 12.11 | 33.3 | 6.7 |
-| delay_rise | 5% | 3 | 0.65 | 7.55 | 66.7 | 13.0 |
-| delay_fall | 1 | 3 | 7.62 | 14.86 | 33.3 | 5.0 |
-| delay_fall | 5% | 3 | 7.50 | 9.78 | 33.3 | 9.8 |
-| leakage | 1 | 3 | 0.56 | 4.43 | 66.7 | 6.7 |
-| leakage | 5% | 3 | 0.50 | 2.86 | 66.7 | 12.9 |
-| energy | 1 | 3 | 0.00 | 25.37 | 100.0 | 3.3 |
-| energy | 5% | 3 | 0.00 | 16.58 | 100.0 | 6.6 |
-| gate_area | 1 | 3 | 0.00 | 46.52 | 100.0 | 2.5 |
-| gate_area | 5% | 3 | 0.00 | 31.96 | 100.0 | 5.0 |
-| all labels | 1 | 3 | 3.70 | 20.66 | 66.7 | 4.8 |
-| all labels | 5% | 3 | 1.73 | 13.75 | 73.3 | 9.5 |
+| delay_rise | 1 | 5 | 1.42 | 15.20 | 60.0 | 6.0 |
+| delay_rise | 5% | 5 | 1.40 | 9.57 | 60.0 | 11.8 |
+| delay_fall | 1 | 5 | 4.34 | 18.97 | 20.0 | 4.0 |
+| delay_fall | 5% | 5 | 2.06 | 12.21 | 20.0 | 8.0 |
+| leakage | 1 | 6 | 1.67 | 4.20 | 33.3 | 8.9 |
+| leakage | 5% | 6 | 1.49 | 2.67 | 33.3 | 16.9 |
+| energy | 1 | 6 | 0.34 | 21.60 | 83.3 | 2.9 |
+| energy | 5% | 6 | 0.00 | 14.32 | 100.0 | 5.9 |
+| gate_area | 1 | 6 | 0.00 | 44.67 | 100.0 | 2.9 |
+| gate_area | 5% | 6 | 0.00 | 30.62 | 100.0 | 5.9 |
+| all labels | 1 | 6 | 1.46 | 21.20 | 60.7 | 5.0 |
+| all labels | 5% | 6 | 0.94 | 14.09 | 64.3 | 9.7 |
 
 | Cell | Variants | k at 1 | k at 5% |
 |---|---|---|---|
 | dfxtp_1 | 40 | 1 | 2 |
+| dfrtp_4 | 40 | 1 | 2 |
+| sdfxtp_2 | 38 | 1 | 2 |
+| edfxtp_1 | 40 | 1 | 2 |
 | dlxtp_1 | 40 | 1 | 2 |
 | dlclkp_2 | 40 | 1 | 2 |
 
+Left out of the delay_rise pools, with no predicted value: sky130_fd_sc_hd__dlxtp_1__c212_m235_o094, sky130_fd_sc_hd__dlxtp_1__c125_m173_o192, sky130_fd_sc_hd__dlxtp_1__c104_m107_o092, sky130_fd_sc_hd__dlxtp_1__c100_m195_o085, sky130_fd_sc_hd__dlxtp_1__c144_m163_o099, sky130_fd_sc_hd__dlxtp_1__c235_m139_o204, sky130_fd_sc_hd__dlxtp_1__c140_m101_o219, sky130_fd_sc_hd__dlxtp_1__c186_m166_o178, sky130_fd_sc_hd__dlxtp_1__c176_m244_o089, sky130_fd_sc_hd__dlxtp_1__c198_m160_o138, sky130_fd_sc_hd__dlxtp_1__c164_m227_o152, sky130_fd_sc_hd__dlxtp_1__c192_m152_o115, sky130_fd_sc_hd__dlxtp_1__c146_m186_o179, sky130_fd_sc_hd__dlxtp_1__c126_m232_o110, sky130_fd_sc_hd__dlxtp_1__c117_m110_o158, sky130_fd_sc_hd__dlxtp_1__c119_m112_o165, sky130_fd_sc_hd__dlxtp_1__c162_m217_o141, sky130_fd_sc_hd__dlxtp_1__c242_m248_o126, sky130_fd_sc_hd__dlxtp_1__c133_m176_o081, sky130_fd_sc_hd__dlxtp_1__c184_m104_o135, sky130_fd_sc_hd__dlxtp_1__c172_m133_o069, sky130_fd_sc_hd__dlxtp_1__c107_m222_o078, sky130_fd_sc_hd__dlxtp_1__c169_m210_o101, sky130_fd_sc_hd__dlxtp_1__c151_m122_o168, sky130_fd_sc_hd__dlxtp_1__c130_m194_o112, sky130_fd_sc_hd__dlxtp_1__c226_m117_o121, sky130_fd_sc_hd__dlxtp_1__c181_m185_o215, sky130_fd_sc_hd__dlxtp_1__c199_m142_o187, sky130_fd_sc_hd__dlxtp_1__c232_m130_o198, sky130_fd_sc_hd__dlxtp_1__c245_m126_o074, sky130_fd_sc_hd__dlxtp_1__c109_m119_o067, sky130_fd_sc_hd__dlxtp_1__c121_m137_o228, sky130_fd_sc_hd__dlxtp_1__c135_m156_o150, sky130_fd_sc_hd__dlxtp_1__c156_m125_o065, sky130_fd_sc_hd__dlxtp_1__c217_m208_o076, sky130_fd_sc_hd__dlxtp_1__c113_m149_o127, sky130_fd_sc_hd__dlxtp_1__c206_m200_o082, sky130_fd_sc_hd__dlxtp_1__c112_m105_o245, sky130_fd_sc_hd__dlxtp_1__c152_m145_o105, sky130_fd_sc_hd__dlxtp_1__c220_m178_o234.
+Left out of the delay_fall pools, with no predicted value: sky130_fd_sc_hd__dlxtp_1__c212_m235_o094, sky130_fd_sc_hd__dlxtp_1__c125_m173_o192, sky130_fd_sc_hd__dlxtp_1__c104_m107_o092, sky130_fd_sc_hd__dlxtp_1__c100_m195_o085, sky130_fd_sc_hd__dlxtp_1__c144_m163_o099, sky130_fd_sc_hd__dlxtp_1__c235_m139_o204, sky130_fd_sc_hd__dlxtp_1__c140_m101_o219, sky130_fd_sc_hd__dlxtp_1__c186_m166_o178, sky130_fd_sc_hd__dlxtp_1__c176_m244_o089, sky130_fd_sc_hd__dlxtp_1__c198_m160_o138, sky130_fd_sc_hd__dlxtp_1__c164_m227_o152, sky130_fd_sc_hd__dlxtp_1__c192_m152_o115, sky130_fd_sc_hd__dlxtp_1__c146_m186_o179, sky130_fd_sc_hd__dlxtp_1__c126_m232_o110, sky130_fd_sc_hd__dlxtp_1__c117_m110_o158, sky130_fd_sc_hd__dlxtp_1__c119_m112_o165, sky130_fd_sc_hd__dlxtp_1__c162_m217_o141, sky130_fd_sc_hd__dlxtp_1__c242_m248_o126, sky130_fd_sc_hd__dlxtp_1__c133_m176_o081, sky130_fd_sc_hd__dlxtp_1__c184_m104_o135, sky130_fd_sc_hd__dlxtp_1__c172_m133_o069, sky130_fd_sc_hd__dlxtp_1__c107_m222_o078, sky130_fd_sc_hd__dlxtp_1__c169_m210_o101, sky130_fd_sc_hd__dlxtp_1__c151_m122_o168, sky130_fd_sc_hd__dlxtp_1__c130_m194_o112, sky130_fd_sc_hd__dlxtp_1__c226_m117_o121, sky130_fd_sc_hd__dlxtp_1__c181_m185_o215, sky130_fd_sc_hd__dlxtp_1__c199_m142_o187, sky130_fd_sc_hd__dlxtp_1__c232_m130_o198, sky130_fd_sc_hd__dlxtp_1__c245_m126_o074, sky130_fd_sc_hd__dlxtp_1__c109_m119_o067, sky130_fd_sc_hd__dlxtp_1__c121_m137_o228, sky130_fd_sc_hd__dlxtp_1__c135_m156_o150, sky130_fd_sc_hd__dlxtp_1__c156_m125_o065, sky130_fd_sc_hd__dlxtp_1__c217_m208_o076, sky130_fd_sc_hd__dlxtp_1__c113_m149_o127, sky130_fd_sc_hd__dlxtp_1__c206_m200_o082, sky130_fd_sc_hd__dlxtp_1__c112_m105_o245, sky130_fd_sc_hd__dlxtp_1__c152_m145_o105, sky130_fd_sc_hd__dlxtp_1__c220_m178_o234.
 
 For comparison, the CellBench paper (response to reviewer VCKT, Table 3) reports a mean regret of 3.69 to 14.03% at a budget of one and 0.16 to 0.65% at 5% for its three models, against 191.13% and 23.44% for random selection. Its pools are the candidates of each of 48 functions of its Test-3 set, of several topologies, and its figures are averaged over its five metrics. Ours hold the sized variants of one cell, all of one topology.
 
 ## Warp residual
 
-The warp alone, fitted on each variant's grid, left at most 3.597 of the bound over the 77 variants of the model's own sweep (sky130_fd_sc_hd__dfrtp_4__c196_m138_s246_o154, RESET_B->Q clear fall_transition at centres 0.8912 ns 0.002833 pF). 13 variants are past the warp's share of 0.75: sky130_fd_sc_hd__dfrtp_4__c107_m100_s174_o115 (0.83), sky130_fd_sc_hd__dfrtp_4__c231_m200_s137_o082 (0.82), sky130_fd_sc_hd__dfrtp_4__c163_m125_s157_o160 (1.06), sky130_fd_sc_hd__dfrtp_4__c145_m243_s207_o204 (1.26), sky130_fd_sc_hd__dfrtp_4__c128_m219_s111_o189 (1.45), sky130_fd_sc_hd__dfrtp_4__c196_m138_s246_o154 (3.60), sky130_fd_sc_hd__dfrtp_4__c113_m158_s228_o072 (2.49), sky130_fd_sc_hd__dfrtp_4__c152_m113_s125_o238 (2.12), sky130_fd_sc_hd__dfrtp_4__c233_m183_s188_o080 (1.75), sky130_fd_sc_hd__dfrtp_4__c122_m194_s163_o105 (0.91), sky130_fd_sc_hd__edfxtp_1__c243_m169_s218_o069 (1.04), sky130_fd_sc_hd__edfxtp_1__c196_m112_s243_o195 (0.92), sky130_fd_sc_hd__edfxtp_1__c222_m213_s211_o159 (0.88).
+The warp alone, fitted on each variant's grid, left at most 1.453 of the bound over the 77 variants of the model's own sweep (sky130_fd_sc_hd__dfrtp_4__c113_m158_s228_o065, RESET_B->Q clear fall_transition at grid 0.2823 ns 0.0005 pF). 2 variants are past the warp's share of 0.75: sky130_fd_sc_hd__dfrtp_4__c113_m158_s228_o065 (1.45), sky130_fd_sc_hd__dfrtp_4__c152_m113_s125_o250 (1.10).
 
 ## Regressors
 
-Each group's family was chosen by five-fold cross-validation over its training variants, each held-back row scored by its worst share of the bound. The least worst row wins and the mean breaks ties. Each cell gives worst / mean.
+Each group's family and form were chosen by five-fold cross-validation over its training variants, each held-back row scored by its worst share of the bound. The least worst row wins and the mean breaks ties. The pooled form is one regression over every training cell, the corrected form adds a ridge fitted on each cell's own residuals, and the own form fits each cell alone. Only the sizing split tries the last two. Each cell gives the worst / mean of the family in its best form.
 
 | Group | Rows | Variants | Ridge | Gaussian process | Gradient boosting | Chosen |
 |---|---|---|---|---|---|---|
-| capacitance async fall | 13 | 13 | 0.345 / 0.142 | 0.358 / 0.116 | 2.664 / 0.947 | ridge |
-| capacitance async rise | 13 | 13 | 0.355 / 0.142 | 0.367 / 0.120 | 2.645 / 0.789 | ridge |
-| capacitance clock fall | 51 | 51 | 0.167 / 0.040 | 0.145 / 0.033 | 0.665 / 0.109 | gaussian_process |
-| capacitance clock rise | 51 | 51 | 0.168 / 0.040 | 0.147 / 0.033 | 0.710 / 0.115 | gaussian_process |
-| capacitance data fall | 63 | 51 | 0.855 / 0.199 | 7.261 / 1.096 | 1.438 / 0.436 | ridge |
-| capacitance data rise | 63 | 51 | 0.852 / 0.199 | 7.261 / 1.096 | 1.496 / 0.432 | ridge |
-| capacitance select fall | 25 | 25 | 0.532 / 0.186 | 0.287 / 0.091 | 2.230 / 0.621 | gaussian_process |
-| capacitance select rise | 25 | 25 | 0.529 / 0.185 | 0.287 / 0.091 | 2.232 / 0.624 | gaussian_process |
-| energy async_pin fall | 13 | 13 | 0.166 / 0.042 | 0.118 / 0.032 | 0.589 / 0.171 | gaussian_process |
-| energy async_pin rise | 13 | 13 | 0.151 / 0.044 | 0.111 / 0.036 | 0.527 / 0.155 | gaussian_process |
-| energy async_to_output fall | 13 | 13 | 1.380 / 0.705 | 1.707 / 0.688 | 4.304 / 2.540 | ridge |
-| energy clock_pin fall | 51 | 51 | 0.678 / 0.250 | 0.377 / 0.152 | 1.024 / 0.385 | gaussian_process |
-| energy clock_pin rise | 51 | 51 | 0.314 / 0.141 | 0.242 / 0.096 | 0.588 / 0.238 | gaussian_process |
-| energy clock_to_output fall | 51 | 51 | 1.806 / 0.609 | 1.444 / 0.326 | 2.832 / 0.942 | gaussian_process |
-| energy clock_to_output rise | 51 | 51 | 1.216 / 0.495 | 0.558 / 0.281 | 3.085 / 0.881 | gaussian_process |
-| energy data_pin fall | 63 | 51 | 0.442 / 0.148 | 2.757 / 0.470 | 0.906 / 0.245 | ridge |
-| energy data_pin rise | 63 | 51 | 0.268 / 0.079 | 2.612 / 0.400 | 1.089 / 0.165 | ridge |
-| energy select_pin fall | 25 | 25 | 0.538 / 0.261 | 0.338 / 0.147 | 2.134 / 0.442 | gaussian_process |
-| energy select_pin rise | 25 | 25 | 0.323 / 0.129 | 0.210 / 0.085 | 0.780 / 0.231 | gaussian_process |
-| label delay_fall | 51 | 51 | 1.479 / 0.577 | 1.602 / 0.402 | 3.556 / 0.997 | ridge |
-| label delay_rise | 51 | 51 | 2.013 / 0.513 | 2.291 / 0.481 | 3.314 / 1.000 | ridge |
-| label energy | 51 | 51 | 0.268 / 0.074 | 0.034 / 0.012 | 0.473 / 0.178 | gaussian_process |
-| label leakage | 51 | 51 | 0.079 / 0.015 | 0.054 / 0.013 | 0.047 / 0.011 | gradient_boosting |
-| leakage q0_clk0_async0 | 200 | 51 | 0.119 / 0.027 | 0.115 / 0.027 | 0.087 / 0.025 | gradient_boosting |
-| leakage q0_clk0_async1 | 26 | 13 | 0.184 / 0.052 | 0.185 / 0.047 | 0.156 / 0.045 | gradient_boosting |
-| leakage q0_clk1_async0 | 200 | 51 | 0.105 / 0.032 | 0.104 / 0.032 | 0.097 / 0.030 | gradient_boosting |
-| leakage q0_clk1_async1 | 26 | 13 | 0.172 / 0.060 | 0.175 / 0.059 | 0.113 / 0.052 | gradient_boosting |
-| leakage q1_clk0_async0 | 200 | 51 | 0.112 / 0.025 | 0.130 / 0.020 | 0.141 / 0.026 | ridge |
-| leakage q1_clk1_async0 | 200 | 51 | 0.148 / 0.032 | 0.113 / 0.031 | 0.161 / 0.035 | gaussian_process |
-| warp async_to_output cell_fall | 13 | 13 | not predicted / 3.979 | not predicted / 4.325 | 6.549 / 3.325 | gradient_boosting |
-| warp async_to_output fall_transition | 13 | 13 | not predicted / 4.009 | not predicted / 5.724 | 8.880 / 4.981 | gradient_boosting |
-| warp clock_to_output cell_fall | 51 | 51 | not predicted / 1.371 | not predicted / 0.861 | 3.561 / 1.377 | gradient_boosting |
-| warp clock_to_output cell_rise | 51 | 51 | 2.412 / 0.822 | not predicted / 0.747 | 3.735 / 1.359 | ridge |
-| warp clock_to_output fall_transition | 51 | 51 | not predicted / 2.493 | not predicted / 1.177 | 10.157 / 1.887 | gradient_boosting |
-| warp clock_to_output rise_transition | 51 | 51 | 2.443 / 0.853 | not predicted / 0.586 | 4.157 / 1.346 | ridge |
+| capacitance async fall | 13 | 13 | 0.315 / 0.150 pooled | 0.332 / 0.125 pooled | 2.803 / 0.927 pooled | ridge pooled |
+| capacitance async rise | 13 | 13 | 0.326 / 0.154 pooled | 0.342 / 0.130 pooled | 2.889 / 0.898 pooled | ridge pooled |
+| capacitance clock fall | 51 | 51 | 0.230 / 0.038 pooled | 0.174 / 0.040 pooled | 0.778 / 0.100 pooled | gaussian_process pooled |
+| capacitance clock rise | 51 | 51 | 0.260 / 0.042 pooled | 0.177 / 0.041 pooled | 0.551 / 0.098 pooled | gaussian_process pooled |
+| capacitance data fall | 63 | 51 | 0.874 / 0.203 pooled | 7.650 / 1.125 pooled | 1.492 / 0.455 pooled | ridge pooled |
+| capacitance data rise | 63 | 51 | 0.871 / 0.204 pooled | 7.650 / 1.126 pooled | 1.515 / 0.443 pooled | ridge pooled |
+| capacitance select fall | 25 | 25 | 0.542 / 0.200 pooled | 0.314 / 0.102 pooled | 2.557 / 0.597 pooled | gaussian_process pooled |
+| capacitance select rise | 25 | 25 | 0.539 / 0.200 pooled | 0.313 / 0.102 pooled | 2.589 / 0.605 pooled | gaussian_process pooled |
+| energy async_pin fall | 13 | 13 | 0.174 / 0.048 pooled | 0.121 / 0.037 pooled | 0.635 / 0.161 pooled | gaussian_process pooled |
+| energy async_pin rise | 13 | 13 | 0.160 / 0.049 pooled | 0.118 / 0.040 pooled | 0.537 / 0.156 pooled | gaussian_process pooled |
+| energy async_to_output fall | 13 | 13 | 1.557 / 0.757 pooled | 1.904 / 0.751 pooled | 4.520 / 2.673 pooled | ridge pooled |
+| energy clock_pin fall | 51 | 51 | 0.859 / 0.260 pooled | 0.505 / 0.161 pooled | 1.418 / 0.397 pooled | gaussian_process pooled |
+| energy clock_pin rise | 51 | 51 | 0.376 / 0.148 pooled | 0.318 / 0.102 pooled | 0.880 / 0.258 pooled | gaussian_process pooled |
+| energy clock_to_output fall | 51 | 51 | 2.074 / 0.670 pooled | 1.701 / 0.350 pooled | 3.172 / 0.935 pooled | gaussian_process pooled |
+| energy clock_to_output rise | 51 | 51 | 1.317 / 0.532 pooled | 0.862 / 0.293 pooled | 2.647 / 0.860 pooled | gaussian_process pooled |
+| energy data_pin fall | 63 | 51 | 0.526 / 0.156 pooled | 2.799 / 0.481 pooled | 1.033 / 0.257 pooled | ridge pooled |
+| energy data_pin rise | 63 | 51 | 0.312 / 0.080 pooled | 2.814 / 0.413 pooled | 1.187 / 0.167 pooled | ridge pooled |
+| energy select_pin fall | 25 | 25 | 0.703 / 0.279 pooled | 0.401 / 0.163 pooled | 2.548 / 0.465 pooled | gaussian_process pooled |
+| energy select_pin rise | 25 | 25 | 0.315 / 0.133 pooled | 0.260 / 0.091 pooled | 0.927 / 0.251 pooled | gaussian_process pooled |
+| leakage q0_clk0_async0 | 200 | 51 | 0.144 / 0.029 pooled | 0.145 / 0.028 pooled | 0.107 / 0.029 pooled | gradient_boosting pooled |
+| leakage q0_clk0_async1 | 26 | 13 | 0.194 / 0.055 pooled | 0.194 / 0.051 pooled | 0.209 / 0.050 pooled | gaussian_process pooled |
+| leakage q0_clk1_async0 | 200 | 51 | 0.116 / 0.033 pooled | 0.113 / 0.032 pooled | 0.111 / 0.031 pooled | gradient_boosting pooled |
+| leakage q0_clk1_async1 | 26 | 13 | 0.175 / 0.064 pooled | 0.177 / 0.061 pooled | 0.127 / 0.056 pooled | gradient_boosting pooled |
+| leakage q1_clk0_async0 | 200 | 51 | 0.165 / 0.027 pooled | 0.175 / 0.022 pooled | 0.130 / 0.027 pooled | gradient_boosting pooled |
+| leakage q1_clk1_async0 | 200 | 51 | 0.122 / 0.033 pooled | 0.119 / 0.032 pooled | 0.151 / 0.037 pooled | gaussian_process pooled |
+| warp async_to_output cell_fall | 13 | 13 | not predicted / 2.220 pooled | not predicted / 3.686 pooled | 7.373 / 3.012 pooled | gradient_boosting pooled |
+| warp async_to_output fall_transition | 13 | 13 | not predicted / 1.618 pooled | not predicted / 3.698 pooled | not predicted / 2.791 pooled | ridge pooled |
+| warp clock_to_output cell_fall | 51 | 51 | not predicted / 1.015 pooled | not predicted / 0.687 pooled | 3.868 / 1.260 pooled | gradient_boosting pooled |
+| warp clock_to_output cell_rise | 51 | 51 | 3.913 / 0.886 pooled | not predicted / 0.674 pooled | 4.004 / 1.329 pooled | ridge pooled |
+| warp clock_to_output fall_transition | 51 | 51 | not predicted / 0.775 pooled | not predicted / 0.753 pooled | not predicted / 1.211 pooled | gaussian_process pooled |
+| warp clock_to_output rise_transition | 51 | 51 | not predicted / 0.688 pooled | not predicted / 0.543 pooled | not predicted / 1.067 pooled | gaussian_process pooled |

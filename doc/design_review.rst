@@ -599,7 +599,7 @@ The zero-shot model across the six cells (targets relative to the cell, labels t
      - ``reflop evaluate`` scores a warp up to one interval past the base's last load, while ``predict`` wrote only base points times k and refused a k whose index fell short of the kit's last load. So edfxtp_1 c134_m187_s173_o075 of the full sweep, found within every bound (0.972 of the bound), was refused by ``make full-predicted`` (k = 0.548 reaching 0.160 of the kit's 0.171 pF).
      - medium
      - Where the kit's last load over k lies within the warp's reach, it is written in place of the base's last point. At each slew the warp is a straight line in load over the base's last interval and past it, so the written table read linearly is the warp that was scored, and no short last interval is written. Past the reach the prediction is still refused. A review of the change with the requirements only found that the reach could write values past what evaluate had scored: the point written is the kit's last load, a point of every held-out variant's grid, and the variant refused before passed all 23 signoff items once written (6.17% worst, a slew between points).
-     - ``tests/test_predict.py`` (the written point by hand, linear reads at three places of the last interval and off the grid in slew, a k just inside and one just past the reach); ``make full-predicted`` at d4e3aee (reports/tt_025C_1v80/predicted.md)
+     - ``tests/test_predict.py`` (the written point by hand, linear reads at three places of the last interval and off the grid in slew, a k just inside and one just past the reach); ``make full-predicted`` at fb6e38a (reports/tt_025C_1v80/predicted.md)
    * - W1
      - A predicted table written at the base's slews alone is read linearly across the bend that m moves, so the tool's value between written slews is not the warp's.
      - high

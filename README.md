@@ -205,7 +205,7 @@ The warp is fitted to each variant's 4 x 4 training grid in shares of the bound.
 
 The model is loaded and never refitted. The command refuses a sweep that shares a variant with the model's training list, and a cell whose characterisation differs from the one the model was fitted against, because every target is relative to that base. Such a score is never a gate, so `--gate` with `--sweep` is refused. A miss is listed under `reflop:LABEL:VARIANT` (`reflop:fresh:sky130_fd_sc_hd__dfxtp_1__c175_m129_s213_o068`), and `--pending-rows` prints rows in that form. The report and histograms go to `build/reports/CORNER/scores/LABEL/` and the summary to `build/models/CORNER/scores/LABEL/`, so a score never overwrites the split's own evaluation. The label must be one word and must not be the name of a split, `warp` or `sweep`, whose rows already name variants.
 
-The CI sample's three held-out variants (dfxtp_1 c189_m155_s147_o174, c111_m115_s165_o086 and c161_m149_s140_o155) are within every bound, the worst a CLK to Q cell_rise at 0.762 of the bound at 1.5 ns and 0.5 fF, and 0.546, 0.520 and 0.429 with 1, 2 and 4 anchors (`make sweep model` at ed27fdd, on the sweep drawn pinned). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`, each with the distance of every held-out variant and its regret table (`make full-model`, fitted at 7e8915a and evaluated at d4e3aee, on the sweep that `make full-sweep` drew pinned at 7e8915a). Beside them, the figures of the same splits before the targets were made relative to the cell and before the warp's slew scale, on the sweep drawn plainly at 69908f9 (the sizing model fitted at 421c9c1, the other two at da5dd79). The two draws hold different variants, as the pinned draw moved each stage's ends, so the columns compare methods and not the same variants:
+The CI sample's three held-out variants (dfxtp_1 c189_m155_s147_o174, c111_m115_s165_o086 and c161_m149_s140_o155) are within every bound, the worst a CLK to Q cell_rise at 0.762 of the bound at 1.5 ns and 0.5 fF, and 0.546, 0.520 and 0.429 with 1, 2 and 4 anchors (`make sweep model` at ed27fdd, on the sweep drawn pinned). The full sweep's splits are reported in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`, each with the distance of every held-out variant and its regret table (`make full-model`, fitted at 7e8915a and evaluated at fb6e38a, on the sweep that `make full-sweep` drew pinned at 7e8915a). Beside them, the figures of the same splits before the targets were made relative to the cell and before the warp's slew scale, on the sweep drawn plainly at 69908f9 (the sizing model fitted at 421c9c1, the other two at da5dd79). The two draws hold different variants, as the pinned draw moved each stage's ends, so the columns compare methods and not the same variants:
 
 | Split | Within every bound | MAPE delay_rise, delay_fall, leakage, energy (%) | Worst share of the bound | Before: within every bound | Before: MAPE (%) |
 |---|---|---|---|---|---|
@@ -269,7 +269,7 @@ A prediction is refused, and nothing is written, for:
 | a predicted k outside the spread fitted in the sweep, or a k whose index and reach cannot cover the kit's loads | the table and the spread |
 | a target whose role no training cell has | the target and its role |
 
-A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at d4e3aee, on the sweep drawn pinned, all 18 held-out variants were written, and the 13 within every bound passed every signoff item, the worst delay or slew error 6.17% (edfxtp_1 c134_m187_s173_o075, the CLK to Q rise slew between points). In the run at da5dd79, on the sweep drawn plainly, 5 of the 18 were refused as outside the trained box. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
+A predicted library is not signed off until `signoff run` has passed on it and its own netlist. Outside CI, `make full-predicted` predicts the held-out variants of the full sweep's sizing split into `build/lib/predicted/CORNER/full/`, signs off by name in `signoff/predicted_full.toml` those that `reflop evaluate` found within every bound, and `reflop predict-report` writes `reports/tt_025C_1v80/predicted.md`. In its run at fb6e38a, on the sweep drawn pinned, all 18 held-out variants were written, and the 13 within every bound passed every signoff item, the worst delay or slew error 6.17% (edfxtp_1 c134_m187_s173_o075, the CLK to Q rise slew between points). In the run at da5dd79, on the sweep drawn plainly, 5 of the 18 were refused as outside the trained box. `make predict` writes the CI sample's three held-out variants and `make check` signs them off with `signoff/predicted.toml`, which includes the locked `signoff/predicted.limits.toml` and names them. That is the unseen-points gate in Liberty form. Its fault, `tests/faults/swap_clkbuf_slave.patch`, makes the feature builder swap the clock buffer's and the slave's widths. Signoff rebuilds only the predicted libraries in its copy, with the model that the clean run stored (a refit would learn the swap), and the arcs check must fail. On the CI sample the swap took the worst table of the held-out variants from 0.66 to 3.13 of the bound (c225_m139_s105_o075, CLK to Q cell_fall), by `reflop evaluate --split sizing` in a patched copy of 0de4764 on the model fitted at 69908f9, and signoff's arcs check failed on 8 of its 50 items there.
 
 ## Anchored predictions
 
@@ -287,7 +287,7 @@ Zero-shot, the model holds 13 of the full sweep's 18 held-out sizings and none o
 
 With any anchor the pins deck runs on the variant and its capacitances are written as measured, and each energy table is the base's scaled by the variant's own ratio at the reference point (0.0531 ns, 5 fF). Leakage stays the model's. The delay labels come from the anchored tables at the reference point and the energy label from the measured clock energy. The Liberty goes to `build/lib/anchored/CORNER/`, apart from the zero-shot one, and its header names every anchor point with its measured values, the ngspice work of the anchors, the model and the model's own held-out error in the same mode. A failed anchor run fails the prediction by name and nothing is written. A count other than 0, 1, 2 and 4, a cell the stored model has no unmodified run of, and a model never evaluated in that mode are refused. With one or two anchors a table whose role no training cell has is refused too, while four anchors fit it with no model.
 
-The full sweep's held-out variants within every bound, by mode (`reflop evaluate --label full`, zero-shot and `--anchor 1`, `2` and `4`, at d4e3aee on the models fitted at 7e8915a; the table of modes in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`):
+The full sweep's held-out variants within every bound, by mode (`reflop evaluate --label full`, zero-shot and `--anchor 1`, `2` and `4`, at fb6e38a on the models fitted at 7e8915a; the table of modes in `reports/tt_025C_1v80/sizing.md`, `topology.md` and `function.md`):
 
 | Split | Zero-shot | 1 anchor | 2 anchors | 4 anchors |
 |---|---|---|---|---|

@@ -73,7 +73,7 @@ def test_a_k_whose_index_cannot_cover_the_kit_loads_is_refused():
 
 
 @pytest.mark.parametrize("scale", [0.5, 0.401])
-def test_a_k_that_leaves_the_kit_last_load_within_the_reach_writes_it_after_the_base_points(scale):
+def test_a_k_that_leaves_the_kit_last_load_within_the_reach_writes_it_in_place_of_the_base_last_point(scale):
     base = base_table()
     found = warp.Warp(1.07, scale, -12e-12, 4e-3)
     keep, past = predict.written_loads(base.index_2, scale, KIT_LOADS, warp.load_limit(base))

@@ -159,7 +159,8 @@ def written_slews(base_slews, slew_scale):
 
 def warped_table(found, base, kit_loads):
     """(slew index, load index, rows) of a warp written at the base's own points, g T0(s_i, C_j) + o(m s_i)
-    at s = m s_i and C = k C_j, besides the base's own slews."""
+    at s = m s_i and C = k C_j, besides the base's own slews, and at the kit's last load where written_loads
+    puts it in place of the base's last point."""
     keep, past = written_loads(base.index_2, found.scale, kit_loads, warp.load_limit(base))
     loads = [float(base.index_2[j] * found.scale) for j in keep] + ([past] if past is not None else [])
     slews = written_slews(base.index_1, found.slew_scale)
